@@ -1,0 +1,22 @@
+# HELVA flow
+
+CARGO ?= cargo
+HELVA := target/release/helva
+CORNERS := tt ss ff
+
+.PHONY: all build probe test clean
+
+all: probe
+
+build:
+	$(CARGO) build --release --locked
+
+probe: build
+	$(HELVA) probe $(addprefix --corner ,$(CORNERS))
+
+test: build
+	$(CARGO) test --release --locked
+	signoff run signoff/helva.toml
+
+clean:
+	rm -rf build

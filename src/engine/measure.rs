@@ -1,0 +1,126 @@
+// Measure output parser
+
+use anyhow::{Result, bail};
+use nom::{
+    IResult, Parser,
+    branch::alt,
+    bytes::complete::tag,
+    character::complete::{alpha1, alphanumeric1, char, space0, space1},
+    combinator::{all_consuming, opt, recognize},
+    multi::many0_count,
+    number::complete::double,
+    sequence::{pair, preceded},
+};
+use std::collections::BTreeMap;
+
+pub const BLOCK_BEGIN: &str = "helva-measures-begin";
+pub const BLOCK_END: &str = "helva-measures-end";
+
+pub type Measures = BTreeMap<String, f64>;
+
+fn name(input: &str) -> IResult<&str, &str> {
+    recognize(pair(alt((alpha1, tag("_"))), many0_count(alt((alphanumeric1, tag("_")))))).parse(input)
+}
+
+// One `name = value` line, as ngspice's print and meas write it ("at=" and "with=" tails are allowed)
+fn measure_line(input: &str) -> IResult<&str, (&str, f64)> {
+    let tail = opt(preceded(space1, (alt((tag("at="), tag("with="))), space0, double)));
+    let (rest, (_, key, _, _, _, value, _, _)) =
+        all_consuming((space0, name, space0, char('='), space0, double, tail, space0)).parse(input)?;
+    Ok((rest, (key, value)))
+}
+
+/// Parse one measure line into its lower-case name and value.
+pub fn parse_line(line: &str) -> Result<(String, f64)> {
+    match measure_line(line) {
+        Ok((_, (key, value))) => Ok((key.to_ascii_lowercase(), value)),
+        Err(_) => bail!("unparsed line in measure block: {line:?}"),
+    }
+}
+
+/// Parse the block between the begin and end markers of an ngspice log.
+pub fn parse_block(log: &str) -> Result<Measures> {
+    let mut lines = log.lines();
+    if !lines.by_ref().any(|line| line.trim() == BLOCK_BEGIN) {
+        bail!("log has no measure block");
+    }
+    let mut measures = Measures::new();
+    for line in lines {
+        if line.trim() == BLOCK_END {
+            return Ok(measures);
+        }
+        if line.trim().is_empty() {
+            continue;
+        }
+        let (key, value) = parse_line(line)?;
+        if measures.insert(key.clone(), value).is_some() {
+            bail!("measure {key} is printed twice");
+        }
+    }
+    bail!("measure block has no end marker")
+}
+
+/// Parse a cache file, which holds only measure lines.
+pub fn parse_plain(text: &str) -> Result<Measures> {
+    let mut measures = Measures::new();
+    for line in text.lines().filter(|line| !line.trim().is_empty()) {
+        let (key, value) = parse_line(line)?;
+        measures.insert(key, value);
+    }
+    Ok(measures)
+}
+
+/// Every declared measure must be present and finite.
+pub fn check_declared(measures: &Measures, declared: &[String]) -> Result<()> {
+    let missing: Vec<&str> = declared.iter().filter(|k| !measures.contains_key(&k.to_ascii_lowercase())).map(String::as_str).collect();
+    if !missing.is_empty() {
+        bail!("measure {} is missing", missing.join(", "));
+    }
+    for key in declared {
+        let value = measures[&key.to_ascii_lowercase()];
+        if !value.is_finite() {
+            bail!("measure {key} is not finite ({value})");
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_print_and_meas_forms() {
+        assert_eq!(parse_line("x_a = 1.500000e+00").unwrap(), ("x_a".into(), 1.5));
+        assert_eq!(parse_line("gmax_n1_2           =  2.732451e+01 at=  -1.310000e-01").unwrap().1, 27.32451);
+        assert_eq!(parse_line("vmax = -1.31e-01 with=  2.73e+01").unwrap().1, -0.131);
+    }
+
+    #[test]
+    fn garbled_line_fails() {
+        assert!(parse_line("vq1 = 5.99e-01x").is_err());
+        assert!(parse_line("vq1 5.99e-01").is_err());
+        assert!(parse_line("Error: measure vq1 failed!").is_err());
+        let log = format!("{BLOCK_BEGIN}\nvq1 = 0.5\nvq05 = oops\n{BLOCK_END}\n");
+        assert!(parse_block(&log).is_err());
+    }
+
+    #[test]
+    fn missing_and_failed_measures_fail() {
+        let log = format!("noise\n{BLOCK_BEGIN}\nvq1 = 0.5\n{BLOCK_END}\n");
+        let measures = parse_block(&log).unwrap();
+        assert!(check_declared(&measures, &["vq1".into()]).is_ok());
+        assert!(check_declared(&measures, &["vq1".into(), "vq05".into()]).is_err());
+        let mut bad = measures.clone();
+        bad.insert("vq05".into(), f64::NAN);
+        assert!(check_declared(&bad, &["vq05".into()]).is_err());
+        bad.insert("vq05".into(), f64::INFINITY);
+        assert!(check_declared(&bad, &["vq05".into()]).is_err());
+    }
+
+    #[test]
+    fn block_needs_both_markers() {
+        assert!(parse_block("vq1 = 0.5\n").is_err());
+        assert!(parse_block(&format!("{BLOCK_BEGIN}\nvq1 = 0.5\n")).is_err());
+    }
+}

@@ -1,0 +1,177 @@
+// Process kit description
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+use crate::engine::Models;
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub name: String,
+    pub section: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+pub enum Polarity {
+    #[serde(rename = "n")]
+    N,
+    #[serde(rename = "p")]
+    P,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Device {
+    pub name: String,
+    pub polarity: Polarity,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Geometry {
+    pub name: String,
+    pub nfet_w: f64,
+    pub pfet_w: f64,
+    pub l: f64,
+}
+
+impl Geometry {
+    pub fn width(&self, polarity: Polarity) -> f64 {
+        match polarity {
+            Polarity::N => self.nfet_w,
+            Polarity::P => self.pfet_w,
+        }
+    }
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ProbeSettings {
+    pub vds_mv: Vec<f64>,
+    pub vg_off_side: f64,
+    pub vg_step_mv: f64,
+    /// The normalising window starts where ID reaches this multiple of its off-end value.
+    pub window_ratio: f64,
+    /// Largest rise of gm/ID from the window's low end to the off end that still counts as a plateau.
+    pub plateau_rise: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub name: String,
+    pub models: PathBuf,
+    #[serde(rename = "corner")]
+    pub corners: Vec<Corner>,
+    #[serde(rename = "device")]
+    pub devices: Vec<Device>,
+    #[serde(rename = "geometry")]
+    pub geometries: Vec<Geometry>,
+    pub probe: ProbeSettings,
+}
+
+/// Boltzmann constant over the electron charge, in V/K.
+pub const K_OVER_Q: f64 = 8.617_333_262e-5;
+
+/// Thermal voltage at a temperature in degrees Celsius.
+pub fn thermal_voltage(temp_c: f64) -> f64 {
+    K_OVER_Q * (temp_c + 273.15)
+}
+
+impl Kit {
+    /// Read `kit/NAME.toml` below the project root.
+    pub fn load(root: &Path, name: &str) -> Result<Kit> {
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("kit name {name:?} is not a plain name");
+        }
+        let path = root.join("kit").join(format!("{name}.toml"));
+        if !path.exists() {
+            bail!("unknown kit {name}: there is no {}", path.display());
+        }
+        let text = std::fs::read_to_string(&path)?;
+        let kit: Kit = toml::from_str(&text).with_context(|| format!("kit file {}", path.display()))?;
+        if kit.name != name {
+            bail!("kit file {} names itself {}", path.display(), kit.name);
+        }
+        Ok(kit)
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corners.iter().find(|c| c.name == name).with_context(|| {
+            let known: Vec<&str> = self.corners.iter().map(|c| c.name.as_str()).collect();
+            format!("kit {} has no corner {name} (it has {})", self.name, known.join(", "))
+        })
+    }
+
+    /// The model library in the PDK, which must exist.
+    pub fn model_library(&self) -> Result<PathBuf> {
+        let root = std::env::var_os("PDK_ROOT").filter(|v| !v.is_empty()).context("PDK_ROOT is not set; it must name the folder that holds sky130A")?;
+        let path = PathBuf::from(root).join(&self.models);
+        if !path.is_file() {
+            bail!("model library {} is missing (PDK_ROOT is {})", path.display(), std::env::var("PDK_ROOT").unwrap_or_default());
+        }
+        Ok(path)
+    }
+
+    /// The lines that load one corner's models on their own.
+    pub fn corner_models(&self, corner: &Corner) -> Result<Models> {
+        Ok(Models::Library { file: self.model_library()?, section: corner.section.clone() })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn corners_equal_the_signoff_limits() {
+        #[derive(Deserialize)]
+        struct LimitCorner {
+            name: String,
+            process: String,
+            vdd: f64,
+            temp: f64,
+        }
+        #[derive(Deserialize)]
+        struct Limits {
+            corner: Vec<LimitCorner>,
+        }
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        let text = std::fs::read_to_string(root().join("signoff/helva.limits.toml")).unwrap();
+        let limits: Limits = toml::from_str(&text).unwrap();
+        assert_eq!(kit.corners.len(), limits.corner.len());
+        for (ours, locked) in kit.corners.iter().zip(&limits.corner) {
+            assert_eq!(ours.name, locked.name);
+            assert_eq!(ours.section, locked.process);
+            assert_eq!(ours.vdd, locked.vdd);
+            assert_eq!(ours.temp, locked.temp);
+        }
+    }
+
+    #[test]
+    fn wrong_kit_name_fails() {
+        let err = Kit::load(&root(), "nokit").unwrap_err();
+        assert!(err.to_string().contains("unknown kit nokit"), "{err}");
+        assert!(Kit::load(&root(), "../kit/sky130hd").is_err());
+    }
+
+    #[test]
+    fn unknown_corner_fails() {
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        assert!(kit.corner("tt").is_ok());
+        assert!(kit.corner("sf").is_err());
+    }
+
+    #[test]
+    fn thermal_voltage_at_room_temperature() {
+        assert!((thermal_voltage(27.0) - 0.025865).abs() < 2e-6);
+    }
+}

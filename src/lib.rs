@@ -1,0 +1,5 @@
+// HELVA library
+
+pub mod engine;
+pub mod kit;
+pub mod threshold;

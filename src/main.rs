@@ -1,0 +1,142 @@
+// helva command line
+
+use anyhow::{Context, Result, bail};
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+use helva::engine::{Deck, Engine};
+use helva::kit::Kit;
+use helva::threshold::figures::Outcome;
+use helva::threshold::probe;
+
+#[derive(Parser)]
+#[command(name = "helva", version, about = "Characterise sky130_fd_sc_hd cells and devices with ngspice")]
+struct Cli {
+    /// Folder for run folders, the cache and results
+    #[arg(long, global = true, default_value = "build")]
+    build: PathBuf,
+    /// Parallel ngspice runs (default: the number of cores)
+    #[arg(long, global = true)]
+    jobs: Option<usize>,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Extract Vth, n and IS of the kit's devices by the gm/ID methods
+    Probe {
+        /// Corner to run; every corner of the kit when none is given
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Include this sign-off header instead of the kit's model library (one corner, from --corner or SIGNOFF_CORNER)
+        #[arg(long)]
+        header: Option<PathBuf>,
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
+    /// Run plain decks through the engine and print their measures
+    Run {
+        /// Decks to run; each must have a .control section
+        decks: Vec<PathBuf>,
+        /// Measures that every deck must print, separated by commas
+        #[arg(long, value_delimiter = ',', required = true)]
+        measure: Vec<String>,
+    },
+}
+
+fn main() {
+    let cli = Cli::parse();
+    let status = match run(cli) {
+        Ok(code) => code,
+        Err(err) => {
+            eprintln!("helva: {err:#}");
+            2
+        }
+    };
+    std::process::exit(status);
+}
+
+fn run(cli: Cli) -> Result<i32> {
+    let engine = Engine::new(&cli.build, cli.jobs);
+    match cli.command {
+        Command::Probe { corner, header, kit } => probe_command(&engine, &kit, corner, header),
+        Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
+    }
+}
+
+fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, header: Option<PathBuf>) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+
+    // Pick the corners
+    if header.is_some() && corners.is_empty() {
+        corners.push(std::env::var("SIGNOFF_CORNER").context("--header needs --corner or SIGNOFF_CORNER")?);
+    }
+    if header.is_some() && corners.len() != 1 {
+        bail!("--header serves exactly one corner");
+    }
+    let chosen = if corners.is_empty() {
+        kit.corners.clone()
+    } else {
+        corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()?
+    };
+
+    let results = probe::run(&root, &kit, engine, &chosen, header.as_deref())?;
+    let mut failed = 0;
+    for (corner, result) in chosen.iter().zip(results) {
+        let result = match result {
+            Ok(result) => result,
+            Err(err) => {
+                eprintln!("helva: probe at {} failed: {err:#}", corner.name);
+                failed += 1;
+                continue;
+            }
+        };
+        if header.is_none() {
+            println!("# corner {}", corner.name);
+        }
+        for (dev, outcome) in &result.outcomes {
+            match outcome {
+                Outcome::Reported(figures) => {
+                    for (name, value) in probe::figure_lines(dev, figures) {
+                        println!("{name} = {value:.6e}");
+                    }
+                }
+                Outcome::NoPlateau(reason) => {
+                    eprintln!("{} {}: no Vth figures at {}, because {reason}", dev.device, dev.geometry, corner.name);
+                }
+            }
+        }
+        eprintln!("wrote {}", engine.build.join("probe").join(format!("{}.csv", corner.name)).display());
+    }
+    Ok(if failed == 0 { 0 } else { 1 })
+}
+
+fn run_command(engine: &Engine, paths: &[PathBuf], measures: &[String]) -> Result<i32> {
+    if paths.is_empty() {
+        bail!("no deck is given");
+    }
+    let mut decks = Vec::new();
+    for path in paths {
+        let text = std::fs::read_to_string(path).with_context(|| format!("deck {} can't be read", path.display()))?;
+        let stem = path.file_stem().and_then(|s| s.to_str()).unwrap_or("deck");
+        decks.push(Deck::new(stem, &text, measures.to_vec())?);
+    }
+    let mut failed = 0;
+    for (path, result) in paths.iter().zip(engine.run(&decks)) {
+        match result {
+            Ok(values) => {
+                for name in measures {
+                    println!("{} {} = {:e}", path.display(), name, values[&name.to_ascii_lowercase()]);
+                }
+            }
+            Err(err) => {
+                eprintln!("helva: {err:#}");
+                failed += 1;
+            }
+        }
+    }
+    Ok(if failed == 0 { 0 } else { 1 })
+}

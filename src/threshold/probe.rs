@@ -1,0 +1,244 @@
+// Threshold probe decks and reports
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use super::figures::{self, DeviceFigures, Outcome};
+use super::levels;
+use super::measures::{self, Levels, Sweep};
+use crate::engine::{Deck, Engine, Models, template};
+use crate::kit::{Corner, Kit, Polarity, thermal_voltage};
+
+/// One device at one geometry.
+#[derive(Clone, Debug)]
+pub struct Probed {
+    pub device: String,
+    pub geometry: String,
+    pub polarity: Polarity,
+    pub width: f64,
+    pub length: f64,
+}
+
+impl Probed {
+    pub fn tag(&self) -> String {
+        format!("{}_{}", self.device, self.geometry)
+    }
+}
+
+/// Every device at every geometry, in the kit's order.
+pub fn probed(kit: &Kit) -> Vec<Probed> {
+    let mut list = Vec::new();
+    for device in &kit.devices {
+        for geometry in &kit.geometries {
+            list.push(Probed {
+                device: device.name.clone(),
+                geometry: geometry.name.clone(),
+                polarity: device.polarity,
+                width: geometry.width(device.polarity),
+                length: geometry.l,
+            });
+        }
+    }
+    list
+}
+
+pub fn sweep(kit: &Kit, corner: &Corner) -> Sweep {
+    Sweep { start: -kit.probe.vg_off_side, stop: corner.vdd, step: kit.probe.vg_step_mv * 1e-3 }
+}
+
+pub fn drain_voltages(kit: &Kit) -> Vec<f64> {
+    kit.probe.vds_mv.iter().map(|mv| mv * 1e-3).collect()
+}
+
+/// Render the probe deck of one corner.
+pub fn deck(root: &Path, kit: &Kit, corner: &Corner, models: &Models) -> Result<Deck> {
+    let template_path = root.join("decks/probe.sp");
+    let template_text = std::fs::read_to_string(&template_path).with_context(|| format!("deck template {} is missing", template_path.display()))?;
+    let phi_t = thermal_voltage(corner.temp);
+    let sweep = sweep(kit, corner);
+    let devices = probed(kit);
+
+    // Devices and saved vectors
+    let mut device_lines = String::new();
+    let mut saves = Vec::new();
+    for dev in &devices {
+        let tag = dev.tag();
+        let (drain, gate) = match dev.polarity {
+            Polarity::N => ("drain", "gate"),
+            Polarity::P => ("pdrain", "pgate"),
+        };
+        let _ = writeln!(device_lines, "vs_{tag} s_{tag} 0 0");
+        let _ = writeln!(device_lines, "x{tag} {drain} {gate} s_{tag} 0 sky130_fd_pr__{} w={} l={}", dev.device, dev.width, dev.length);
+        saves.push(format!("i(vs_{tag})"));
+        saves.push(format!("@{}[gm]", instance(dev)));
+    }
+
+    // One gate sweep per drain voltage, then every device's measures
+    let mut sweeps = String::new();
+    let mut names = Vec::new();
+    for (index, vds) in drain_voltages(kit).iter().enumerate() {
+        let vd = vds / phi_t;
+        let corrected = Levels { q1: levels::level_q1(vd)?, q05: levels::level_q05(vd)? };
+        let _ = writeln!(sweeps, "\n* VDS = {} mV\nalter vd dc={vds}\ndc vg {} {} {}", vds * 1e3, sweep.start, sweep.stop, sweep.step);
+        let mut this_sweep = Vec::new();
+        for dev in &devices {
+            let tag = dev.tag();
+            sweeps.push_str(&measures::curves(&tag, &format!("abs(i(vs_{tag}))"), &format!("abs(@{}[gm])", instance(dev))));
+            let (text, declared) = measures::device_block(&tag, index, sweep, kit.probe.window_ratio, corrected);
+            sweeps.push_str(&text);
+            this_sweep.extend(declared);
+        }
+
+        // Keep the results in the const plot, because each dc opens a plot of its own
+        sweeps.push_str("setplot const\n");
+        for name in &this_sweep {
+            let _ = writeln!(sweeps, "let {name} = dc{}.{name}", index + 1);
+        }
+        names.extend(this_sweep);
+    }
+
+    let values: BTreeMap<String, String> = [
+        ("corner", corner.name.clone()),
+        ("fingerprint", models.fingerprint()?),
+        ("models", models.deck_lines()),
+        ("temp", format!("{}", corner.temp)),
+        ("devices", device_lines.trim_end().to_string()),
+        ("saves", saves.join(" ")),
+        ("sweeps", sweeps.trim().to_string()),
+    ]
+    .into_iter()
+    .map(|(k, v)| (k.to_string(), v))
+    .collect();
+    let text = template::render("decks/probe.sp", &template_text, &values)?;
+    Deck::new(&format!("probe-{}", corner.name), &text, names)
+}
+
+fn instance(dev: &Probed) -> String {
+    format!("m.x{}.msky130_fd_pr__{}", dev.tag(), dev.device)
+}
+
+/// Results of one corner.
+pub struct CornerResult {
+    pub corner: Corner,
+    pub outcomes: Vec<(Probed, Outcome)>,
+}
+
+/// Turn one corner's measures into per-device outcomes.
+pub fn assemble(kit: &Kit, corner: &Corner, measures: &crate::engine::Measures) -> Result<CornerResult> {
+    let phi_t = thermal_voltage(corner.temp);
+    let sweep = sweep(kit, corner);
+    let vds = drain_voltages(kit);
+    let mut outcomes = Vec::new();
+    for dev in probed(kit) {
+        let outcome = figures::device(measures, &dev.tag(), &vds, phi_t, sweep, kit.probe.plateau_rise)?;
+        outcomes.push((dev, outcome));
+    }
+    Ok(CornerResult { corner: corner.clone(), outcomes })
+}
+
+/// Read the temperature and supply that a sign-off header sets, and check them against the kit's corner.
+pub fn check_header(header: &Path, corner: &Corner) -> Result<()> {
+    let text = std::fs::read_to_string(header).with_context(|| format!("header {} can't be read", header.display()))?;
+    let mut temp = None;
+    let mut vdd = None;
+    for line in text.lines() {
+        let lower = line.trim().to_ascii_lowercase();
+        if let Some(rest) = lower.strip_prefix(".temp") {
+            temp = Some(rest.trim().parse::<f64>().with_context(|| format!("header {}: unparsed line {line:?}", header.display()))?);
+        }
+        if let Some(rest) = lower.strip_prefix(".param vdd") {
+            let value = rest.trim().trim_start_matches('=').trim();
+            vdd = Some(value.parse::<f64>().with_context(|| format!("header {}: unparsed line {line:?}", header.display()))?);
+        }
+    }
+    let temp = temp.with_context(|| format!("header {} sets no .temp", header.display()))?;
+    if (temp - corner.temp).abs() > 1e-9 {
+        bail!("header {} sets .temp {temp}, but corner {} is at {} C", header.display(), corner.name, corner.temp);
+    }
+    if let Some(vdd) = vdd {
+        if (vdd - corner.vdd).abs() > 1e-9 {
+            bail!("header {} sets vdd {vdd}, but corner {} is at {} V", header.display(), corner.name, corner.vdd);
+        }
+    }
+    Ok(())
+}
+
+/// Figures of one device as `name = value` pairs.
+pub fn figure_lines(dev: &Probed, figures: &DeviceFigures) -> Vec<(String, f64)> {
+    let tag = dev.tag();
+    let first = &figures.points[0];
+    let mut lines = Vec::new();
+    for spread in &figures.spreads {
+        let method = spread.method;
+        lines.push((format!("spread_ratio_{method}_{tag}"), spread.ratio()));
+        lines.push((format!("spread_uncorrected_{method}_{tag}_mv"), spread.uncorrected * 1e3));
+        lines.push((format!("spread_corrected_{method}_{tag}_mv"), spread.corrected * 1e3));
+    }
+    lines.push((format!("vth_q1_{tag}_mv"), first.vth_q1_corrected * 1e3));
+    lines.push((format!("vth_q05_{tag}_mv"), first.vth_q05_corrected * 1e3));
+    lines.push((format!("vth_peak_{tag}_mv"), first.vth_peak_corrected() * 1e3));
+    lines.push((format!("n_{tag}"), figures.n));
+    lines.push((format!("is_{tag}_na"), figures.specific_current * 1e9));
+    lines.push((format!("qid_{tag}"), figures.q_drain));
+    lines.push((format!("gap_{tag}_mv"), figures.gap * 1e3));
+    lines.push((format!("gap_acm_{tag}_mv"), figures.gap_acm * 1e3));
+    lines.push((format!("gm_error_{tag}"), figures.gm_error));
+    lines
+}
+
+/// The CSV of one corner: a row per device, geometry and drain voltage.
+pub fn csv(result: &CornerResult) -> String {
+    let mut text = String::from(
+        "corner,device,geometry,vds_mv,status,vth_q1_mv,vth_q1_corrected_mv,vth_q05_mv,vth_q05_corrected_mv,vth_peak_mv,vth_peak_corrected_mv,level_q1,level_q05,peak_shift_mv,gmid_max_per_v,window_start_v,gm_error,id_at_vth_q1_a,n,is_a,note\n",
+    );
+    for (dev, outcome) in &result.outcomes {
+        match outcome {
+            Outcome::Reported(f) => {
+                for p in &f.points {
+                    let _ = writeln!(
+                        text,
+                        "{},{},{},{},reported,{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.6},{:.6},{:.4},{:.4},{:.4},{:.3e},{:.4e},{:.4},{:.4e},",
+                        result.corner.name, dev.device, dev.geometry, p.vds * 1e3,
+                        p.vth_q1 * 1e3, p.vth_q1_corrected * 1e3, p.vth_q05 * 1e3, p.vth_q05_corrected * 1e3,
+                        p.vth_peak * 1e3, p.vth_peak_corrected() * 1e3, p.level_q1, p.level_q05, p.peak_shift * 1e3,
+                        p.gmid_max, p.window_start, p.gm_error, p.id_at_vth_q1, f.n, f.specific_current,
+                    );
+                }
+            }
+            Outcome::NoPlateau(reason) => {
+                let _ = writeln!(text, "{},{},{},,no_plateau,,,,,,,,,,,,,,,,\"{}\"", result.corner.name, dev.device, dev.geometry, reason.replace('"', "'"));
+            }
+        }
+    }
+    text
+}
+
+/// Run the probe at some corners and write `build/probe/CORNER.csv` for each.
+pub fn run(root: &Path, kit: &Kit, engine: &Engine, corners: &[Corner], header: Option<&Path>) -> Result<Vec<Result<CornerResult>>> {
+    let mut decks = Vec::new();
+    for corner in corners {
+        let models = match header {
+            Some(file) => {
+                check_header(file, corner)?;
+                Models::Include { file: std::path::absolute(file)? }
+            }
+            None => kit.corner_models(corner)?,
+        };
+        decks.push(deck(root, kit, corner, &models)?);
+    }
+
+    let out_dir = engine.build.join("probe");
+    std::fs::create_dir_all(&out_dir)?;
+    let mut results = Vec::new();
+    for (corner, measured) in corners.iter().zip(engine.run(&decks)) {
+        let result = measured.and_then(|measures| assemble(kit, corner, &measures));
+        if let Ok(result) = &result {
+            let path: PathBuf = out_dir.join(format!("{}.csv", corner.name));
+            std::fs::write(&path, csv(result)).with_context(|| format!("can't write {}", path.display()))?;
+        }
+        results.push(result);
+    }
+    Ok(results)
+}

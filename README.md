@@ -1,0 +1,30 @@
+# HELVA
+
+HELVA is a Rust kit for checking sky130_fd_sc_hd timing against transistor-level ngspice runs and for tracing each disagreement back to device threshold voltage. It extracts Vth, the slope factor n and the specific current IS of the kit's devices by the gm/ID methods of the reference papers. Later stages fit a logical-effort model to extracted cells, write NLDM Liberty, and time paths with OpenSTA, the effort model and ngspice.
+
+Every figure comes from HELVA's own ngspice runs. Decks are rendered from the templates in `decks/`, run by ngspice in batch mode, and read back only through their measures. Results are cached under `build/cache/`, keyed by the SHA-256 of the deck text, which carries a fingerprint of every model file that the deck loads.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo, edition 2024) | building HELVA |
+| ngspice 45 | every simulation |
+| sky130A in `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
+| `signoff` | the project's sign-off |
+| Magic 8.3, netgen, OpenSTA, Yosys | extraction, Liberty reading and path timing, once those stages land |
+
+The crates are the ones the statement names where the stage exists (clap, nom, rayon), with sha2, serde, toml, anyhow, indicatif and lambert_w. Every crate is served by crates.io.
+
+## Commands
+
+```
+make          # build HELVA and run the threshold probe at tt, ss and ff
+make test     # cargo test, then signoff run signoff/helva.toml
+```
+
+`make` writes `build/probe/CORNER.csv` and prints each figure as `name = value`. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
+
+## Sign-off
+
+`signoff run signoff/helva.toml` is the project's sign-off, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met or not built yet, which CI prints. `.ci/run` installs what it uses and calls `make test`.
