@@ -73,7 +73,7 @@ First review
    * - 12
      - With the window at 100 times the off-end current, pfet_01v8 min and two more pfets peak at the window's edge, and failing the deck would void every device.
      - high
-     - A device without a plateau prints no figures and says why, and the rest of the deck reports. The drain current is now taken at the source, which removes the floor, and a low-end maximum counts as a plateau where gm/ID rises no more than 1% to the off end. Only pfet_01v8 min at ss is then without a plateau.
+     - A device without a plateau prints no figures and says why, and the rest of the deck reports. The drain current is now taken at the source, which removes the floor, and the plateau is judged by how far Vth moves with the normaliser (P2 below). pfet_01v8 min is then without a plateau at every corner, and the other seven devices report at all three.
      - ``device_without_plateau_prints_nothing_while_another_reports`` in ``src/threshold/figures.rs``; the ss window test
    * - 13
      - The RC netlist misses the kit median at every corner, and the C-only netlist still misses at ff.
@@ -123,3 +123,43 @@ Second review
      - high
      - Not built yet. The pending row for the path cases says that every side input is tied to a constant in the Verilog, the deck and the effort prediction.
      - pending ``helva-todo:paths:cases``
+
+Review of the probe as built
+----------------------------
+
+The probe departs from the plan in where it takes the drain current, in its plateau rule, in its run folders and in how it reads measures back. These changes were reviewed in the same way, with short ngspice runs on the probe's own netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - -d(gm/ID)/dVG of several devices has two maxima of nearly equal height, and the greater one changes with VDS. pfet_01v8_hvt long at tt jumped from 928.6 to 1125.9 mV and passed at 0.945, which was only the jump.
+     - high
+     - The peak is searched over the window at 0.1 mV only, and then within 25 mV of the previous peak. A peak on the edge of that band is lost, and the device prints no peak figures. The rows of pfet_01v8_hvt long, nfet_01v8_lvt long and nfet_01v8 min now miss and are listed.
+     - ``peak_is_tracked_where_a_second_one_grows_higher`` in ``tests/criteria.rs``; ``lost_peak_drops_only_the_peak_figures``
+   * - P2
+     - A 1% bound on the rise of gm/ID below the window bounds the normaliser, not Vth. pfet_01v8 min at tt passed it and moved Vth(q=1) from 539.5 to 520.1 mV when the sweep started at -0.45 V.
+     - high
+     - The corrected crossings are taken again with the greatest gm/ID below the window as the normaliser, and the plateau holds only where Vth moves by 1 mV or less. pfet_01v8 min has no figures at any corner.
+     - ``normaliser_shift_just_inside_and_past_the_limit``; ``sweep_start_moves_no_reported_vth_by_more_than_a_millivolt`` in ``tests/probe.rs``
+   * - P3
+     - One device whose crossing fails makes ngspice print an error, which voids the whole corner. ngspice's ``min`` over an empty interval returns 0 with no error.
+     - medium
+     - Each device's measures run in stages under flags that the deck prints, and no stage runs where its interval would be empty.
+     - ``device_without_plateau_leaves_the_deck_and_its_neighbour`` in ``tests/criteria.rs``
+   * - P4
+     - Two processes in separate PID namespaces can have the same host name and PID, and so the same run folder.
+     - low
+     - Each batch claims its run folder by creating it, and takes the next serial number where the name is taken.
+     - ``claimed_run_folders_differ`` in ``src/engine/mod.rs``
+   * - P5
+     - The plan gives 8.72 mV for equation (14) at 20 mV. Equation (14) as restored gives 6.94 mV at n = 1.177 and 27 C, which is Table 4's 6.93 mV, and the exact ACM shift is 11.07 mV.
+     - low
+     - The user guide gives the figures that the code and the ACM curve produce.
+     - ``peak_shift_reproduces_table_4`` in ``src/threshold/levels.rs``

@@ -37,6 +37,9 @@ def main(build):
                 if points[0]["status"] != "reported":
                     spread_rows.append([device, geometry, method, corner, "none", "", "", ""])
                     continue
+                if not points[0][plain]:
+                    spread_rows.append([device, geometry, method, corner, "no peak", "", "", ""])
+                    continue
                 before = [float(p[plain]) for p in points]
                 after = [float(p[corrected]) for p in points]
                 unc, cor = max(before) - min(before), max(after) - min(after)

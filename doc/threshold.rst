@@ -35,10 +35,14 @@ Every figure is found by ``meas`` inside the deck and read back from its printed
 * The peak of -d(gm/ID)/dVG is the grid minimum of the first difference of gm/ID, refined to the rising zero crossing of the second difference.
 * The gm check is the worst relative difference between the operating-point gm and the difference of ID, from Vth(q=0.5) - 100 mV to Vth(q=1) + 100 mV.
 
+Each device's measures run in stages, and each stage sets a flag that the deck prints (``turnon``, ``inside``, ``falls``, ``rises``, ``offok``, ``searched`` and ``peaked``). A stage whose flag is 0 takes no measure, so one device that has no window, no crossing or no peak never stops the deck, and the other devices still report. Note that ngspice's ``min`` and ``max`` over an empty interval return 0 without an error, which is why nothing is measured between a maximum at the on end and the on end itself.
+
 Weak-inversion plateau
 ~~~~~~~~~~~~~~~~~~~~~~
 
-With the floor removed, gm/ID of a BSIM4 device rises monotonically towards the off end and approaches 1/(n phi_t). Its window maximum therefore sits at the window's low end. The probe accepts that maximum as the plateau when gm/ID rises by no more than 1% from there to the off end of the sweep (``plateau_rise`` in the kit file). A 1% error in the normaliser moves Vth(q=1) by about 1.5 mV. A device that fails this test, or whose maximum lies at the on end of the sweep, prints no figures. Its CSV row says ``no_plateau`` with the reason, the log says why, and the other devices of the deck still report.
+With the floor removed, gm/ID of a BSIM4 device rises monotonically towards the off end and approaches 1/(n phi_t), so its window maximum usually sits at the window's low end. Whether that maximum is the plateau is judged by its effect on Vth. Where gm/ID is higher anywhere below the window than in it, the corrected crossings are taken a second time with that higher value as the normaliser. The window maximum counts as the plateau when neither corrected Vth(q=1) nor Vth(q=0.5) moves by more than 1 mV (``plateau_shift_mv`` in the kit file). A device fails the test where Vth moves by more, where gm/ID below the window is so high that the curve never reaches the corrected levels, or where the maximum lies at the on end of the sweep. It then prints no figures. Its CSV row says ``no_plateau`` with the reason, the log says why, and the other devices of the deck still report.
+
+On the reported devices the second normaliser moved Vth by at most 0.36 mV (ss). Starting the sweep at 0.45 V instead of 0.3 V on the off side moved no reported Vth at ss by more than 0.26 mV.
 
 Criteria and their corrections
 ------------------------------
@@ -95,6 +99,8 @@ Equation (14) of the first paper approximates the peak charge as q_S* = (sqrt(1 
    \Delta V_G = n\phi_t\left[\ln 0.5 + \ln\!\left(\sqrt{1+\tfrac{16}{1+e^{-2v_D/3}}}-1\right) + 0.25\left(\sqrt{1+\tfrac{16}{1+e^{-2v_D/3}}}-3\right)\right].
 
 The text copy has e^(+2 V_D / 3 phi_t) in both roots. That sign gives q_S* below 0.5 and a negative shift, while Table 4 of the paper shows the peak moving up with VDS. With the minus sign, dVG(0) = 0 because the root is then 3, and with n = 1.177 from (19) at 27 C the form gives 3.69, 6.93 and 14.07 mV at 10, 20 and 50 mV, which is Table 4's shift column. The corrected peak is Vth = V_G,peak - dVG, with n from the probe's own weak-inversion maximum.
+
+Several kit devices have two maxima of -d(gm/ID)/dVG of nearly equal height, and the greater one can change with VDS. The peak is therefore searched over the whole window only at the first drain voltage. At each later one it is searched within 25 mV of the previous peak, so that one maximum is followed. That band is more than three times the largest step of the exact ACM shift between two drain voltages of the sweep (7.5 mV at n = 1.55, the largest slope factor of the kit's devices). Where the grid minimum lands on the edge of that band, the peak has been lost, and the device prints no peak figures while its gm/ID figures stand.
 
 Equation (14) is an approximation. On an ACM curve at constant n (n = 1.3, 25 C), which ngspice solves from the charge relation in ``tests/criteria.rs``, the peak moved by 12.2 mV at 20 mV and 26.4 mV at 50 mV, while (14) gives 7.7 and 15.5 mV. The corrected crossings of the same curve returned the exact Vth(q=1) and Vth(q=0.5) within 0.001 mV at every drain voltage.
 
@@ -234,10 +240,10 @@ pfet_01v8_hvt  min       ff      1.321  10.0     185.5     31.7          1.25
 Findings
 ~~~~~~~~
 
-The correction works for the long nfets, whose q=1 ratios lie between 0.07 and 0.29 at every corner. It fails for most pfet rows, which stand on the pending list with their ratios. The normalised gm/ID of the pfets has a shoulder that hardly moves with VDS (pfet_01v8 long at tt moves its uncorrected Vth(q=0.5) by only 2.9 mV over the sweep), so the corrected levels slide along it. The gap between Vth(q=1) and Vth(q=0.5) shows the same thing: it is 1.3 to 2.2 times the ACM value for the nfets and 1.7 to 8.9 times for the pfets.
+The correction works for the long nfets, whose q=1 ratios lie between 0.07 and 0.29 at every corner. It fails for most pfet rows, which stand on the pending list with their ratios. The normalised gm/ID of the pfets has a shoulder that hardly moves with VDS (pfet_01v8 long at tt moves its uncorrected Vth(q=0.5) by only 2.9 mV over the sweep), so the corrected levels slide along it. The gap between Vth(q=1) and Vth(q=0.5) shows the same thing: it is 1.3 to 2.2 times the ACM value for the nfets and 1.7 to 6.0 times for the pfets.
 
-At ff, -d(gm/ID)/dVG of nfet_01v8 min and nfet_01v8_lvt long has two maxima of nearly equal height (for nfet_01v8_lvt long at VDS = 10 mV, 112.6 per V^2 at 0.385 V and 117.3 at 0.475 V). The peak method takes the greater, and which one that is changes with VDS, so the peak spreads of these devices are large before and after correction. pfet_01v8 long shows the same at ss.
+At ff, -d(gm/ID)/dVG of nfet_01v8 min and nfet_01v8_lvt long has two maxima of nearly equal height (for nfet_01v8_lvt long at VDS = 10 mV, 112.6 per V^2 at 0.385 V and 117.3 at 0.475 V). Followed from 0.1 mV, the tracked maximum moves against the correction, and both peak rows miss at ff. pfet_01v8_hvt long loses its peak at ss, where it moves by more than 25 mV between 0.1 and 10 mV.
 
-The gm check is below 0.25% for the long devices, 0.8% to 1.6% for the minimum-length pfets and 2.2% to 5.0% for the minimum-length nfets, whose operating-point gm and the difference of the source current disagree by that much.
+The gm check is below 0.25% for the long devices, 0.8% to 1.6% for pfet_01v8_hvt min and 2.2% to 5.0% for the minimum-length nfets, whose operating-point gm and the difference of the source current disagree by that much.
 
-pfet_01v8 min has no weak-inversion plateau at ss, where its gm/ID still rises 4.2% from the window's low end to the off end of the sweep. It reports at tt and ff.
+pfet_01v8 min has no weak-inversion plateau at any corner. Its gm/ID below the window exceeds the window maximum by 0.65% at tt, 4.17% at ss and 0.05% at ff, and normalising to that moves its Vth by 20.2, 48.4 and 7.1 mV.

@@ -56,8 +56,9 @@ pub struct ProbeSettings {
     pub vg_step_mv: f64,
     /// The normalising window starts where ID reaches this multiple of its off-end value.
     pub window_ratio: f64,
-    /// Largest rise of gm/ID from the window's low end to the off end that still counts as a plateau.
-    pub plateau_rise: f64,
+    /// Largest move of the corrected Vth, when the off-end gm/ID replaces the window maximum as the
+    /// normaliser, for which the window maximum still counts as the weak-inversion plateau (mV).
+    pub plateau_shift_mv: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]

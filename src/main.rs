@@ -103,6 +103,9 @@ fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, head
                     for (name, value) in probe::figure_lines(dev, figures) {
                         println!("{name} = {value:.6e}");
                     }
+                    for (method, reason) in &figures.missing {
+                        eprintln!("{} {}: no {method} figures at {}, because {reason}", dev.device, dev.geometry, corner.name);
+                    }
                 }
                 Outcome::NoPlateau(reason) => {
                     eprintln!("{} {}: no Vth figures at {}, because {reason}", dev.device, dev.geometry, corner.name);

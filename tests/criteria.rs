@@ -36,17 +36,18 @@ fn acm_deck(name: &str, sweep: Sweep, vds: f64, full: bool) -> (Deck, Levels) {
     let corrected = Levels { q1: levels::level_q1(vd).unwrap(), q05: levels::level_q05(vd).unwrap() };
     let mut control = format!("dc vg {} {} {}\n", sweep.start, sweep.stop, sweep.step);
     control.push_str(&measures::curves("t", "v(idn)", "v(gmn)"));
-    let (block, mut names) = if full {
-        measures::device_block("t", 0, sweep, 100.0, corrected)
+    let (block, required, optional) = if full {
+        let (required, optional) = measures::names("t", 0);
+        (measures::device_block("t", 0, sweep, 100.0, corrected), required, optional)
     } else {
         let mut text = measures::window("t", "t_0", sweep, 100.0);
-        text.push_str(&measures::crossing("t", "vq1c_t_0", corrected.q1, "t_0"));
-        (text, vec!["wlo_t_0".to_string(), "gmax_t_0".to_string(), "vq1c_t_0".to_string()])
+        text.push_str(&measures::crossing("gn_t", "vq1c_t_0", corrected.q1, "t_0"));
+        let required = ["ioff_t_0", "goff_t_0", "idtop_t_0", "turnon_t_0", "inside_t_0", "wlo_t_0", "gmax_t_0", "vmax_t_0", "gbelow_t_0", "gnlow_t_0", "vq1c_t_0"];
+        (text, required.iter().map(|s| s.to_string()).collect(), Vec::new())
     };
     control.push_str(&block);
-    names.sort();
     let text = format!("{name}\n{}.control\n{control}.endc\n.end\n", acm_circuit(phi_t, vds));
-    (Deck::new(name, &text, names).unwrap(), corrected)
+    (Deck::with_optional(name, &text, required, optional).unwrap(), corrected)
 }
 
 fn run(engine: &Engine, deck: Deck) -> Measures {
@@ -108,6 +109,39 @@ fn peak_is_found_off_the_grid_and_corrected_by_its_shift() {
     }
 }
 
+// Two falls of gm/ID at 0.3 V and 0.6 V whose heights swap as the drain voltage rises
+fn swapping_peaks() -> Deck {
+    let sweep = Sweep { start: -0.3, stop: 1.0, step: 0.001 };
+    let circuit = "vg g 0 0\nvd d 0 0\nbid idn 0 v = 1e-12*exp(v(g)/0.03)\n\
+         bgi gin 0 v = 1 + (2 - 10*v(d))/(1 + exp((v(g)-0.3)/0.03)) + (1.9 + 10*v(d))/(1 + exp((v(g)-0.6)/0.03))\n\
+         bgm gmn 0 v = v(gin)*v(idn)\n\
+         .option reltol=1e-9 vntol=1e-30 abstol=1e-30\n";
+    let levels = Levels { q1: 0.5, q05: 2.0 / 3.0 };
+    let mut control = String::new();
+    let (mut required, mut optional) = (Vec::new(), Vec::new());
+    for (index, vds) in [0.0, 0.02].iter().enumerate() {
+        control.push_str(&format!("alter vd dc={vds}\ndc vg {} {} {}\n", sweep.start, sweep.stop, sweep.step));
+        control.push_str(&measures::curves("h", "v(idn)", "v(gmn)"));
+        control.push_str(&measures::device_block("h", index, sweep, 100.0, levels));
+        control.push_str("setplot const\n");
+        control.push_str(&measures::keep("h", index, &format!("dc{}", index + 1)));
+        let (must, may) = measures::names("h", index);
+        required.extend(must);
+        optional.extend(may);
+    }
+    let text = format!("swapping peaks\n{circuit}.control\n{control}.endc\n.end\n");
+    Deck::with_optional("swapping", &text, required, optional).unwrap()
+}
+
+#[test]
+fn peak_is_tracked_where_a_second_one_grows_higher() {
+    let engine = engine("swapping");
+    let m = run(&engine, swapping_peaks());
+    println!("peak {:.4} V at VDS 0 and {:.4} V at 20 mV", m["vpk_h_0"], m["vpk_h_1"]);
+    assert!((m["vpk_h_0"] - 0.3).abs() < 1e-3);
+    assert!((m["vpk_h_1"] - 0.3).abs() < 1e-3, "the tracked peak jumped to {}", m["vpk_h_1"]);
+}
+
 fn humps(name: &str, first: f64, second: f64) -> Deck {
     let sweep = Sweep { start: -0.3, stop: 1.0, step: 0.001 };
     let circuit = format!(
@@ -119,7 +153,8 @@ fn humps(name: &str, first: f64, second: f64) -> Deck {
     control.push_str(&measures::curves("h", "v(idn)", "v(gmn)"));
     control.push_str(&measures::window("h", "h_0", sweep, 100.0));
     let text = format!("{name}\n{circuit}.control\n{control}.endc\n.end\n");
-    Deck::new(name, &text, vec!["gmax_h_0".into(), "vmax_h_0".into(), "wlo_h_0".into()]).unwrap()
+    let names = ["ioff_h_0", "goff_h_0", "idtop_h_0", "turnon_h_0", "inside_h_0", "gmax_h_0", "vmax_h_0", "wlo_h_0", "gbelow_h_0", "gnlow_h_0"];
+    Deck::new(name, &text, names.iter().map(|s| s.to_string()).collect()).unwrap()
 }
 
 #[test]
@@ -131,4 +166,34 @@ fn normalising_maximum_in_both_orders() {
     assert!((later["vmax_h_0"] - 0.5).abs() < 1e-3 && (later["gmax_h_0"] - 3.0).abs() < 1e-3);
     // The window starts two decades above the off-end current: 0.03 ln 100 above -0.3 V
     assert!((earlier["wlo_h_0"] - (-0.3 + 0.03 * 100f64.ln())).abs() < 1e-4);
+}
+
+#[test]
+fn device_without_plateau_leaves_the_deck_and_its_neighbour() {
+    // An ACM device beside one whose gm/ID rises all the way to the on end
+    use helva::threshold::figures::{self, Outcome};
+    let engine = engine("neighbour");
+    let phi_t = thermal_voltage(25.0);
+    let sweep = Sweep { start: -0.3, stop: 1.2, step: 0.001 };
+    let vd = 1e-4 / phi_t;
+    let levels = Levels { q1: levels::level_q1(vd).unwrap(), q05: levels::level_q05(vd).unwrap() };
+    let circuit = format!("{}bie ien 0 v = 1e-12*exp(v(g)/0.03)\nbge gen 0 v = v(ien)*(30 + 10*v(g))\n", acm_circuit(phi_t, 1e-4));
+    let mut control = format!("dc vg {} {} {}\n", sweep.start, sweep.stop, sweep.step);
+    let (mut required, mut optional) = (Vec::new(), Vec::new());
+    for (tag, id, gm) in [("t", "v(idn)", "v(gmn)"), ("e", "v(ien)", "v(gen)")] {
+        control.push_str(&measures::curves(tag, id, gm));
+        control.push_str(&measures::device_block(tag, 0, sweep, 100.0, levels));
+        let (must, may) = measures::names(tag, 0);
+        required.extend(must);
+        optional.extend(may);
+    }
+    let text = format!("neighbour\n{circuit}.control\n{control}.endc\n.end\n");
+    let m = run(&engine, Deck::with_optional("neighbour", &text, required, optional).unwrap());
+
+    let good = figures::device(&m, "t", &[1e-4], phi_t, sweep, 1e-3).unwrap();
+    let edge = figures::device(&m, "e", &[1e-4], phi_t, sweep, 1e-3).unwrap();
+    assert!(matches!(good, Outcome::Reported(_)));
+    let Outcome::NoPlateau(reason) = edge else { panic!("the rising device reported") };
+    println!("{reason}");
+    assert!(reason.contains("on end"), "{reason}");
 }

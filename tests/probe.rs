@@ -71,7 +71,7 @@ fn window_on_the_ss_curves_of_all_eight_devices() {
             Outcome::NoPlateau(reason) => {
                 println!("{}: {reason}", dev.tag());
                 assert_eq!(dev.tag(), "pfet_01v8_min", "only pfet_01v8 min had no plateau at ss when this test was written");
-                assert!(reason.contains("still rises"), "{reason}");
+                assert!(reason.contains("higher below its window"), "{reason}");
             }
         }
     }
@@ -148,17 +148,32 @@ fn header_run_prints_every_figure() {
         .unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = String::from_utf8(output.stdout).unwrap();
-    let mut ratios = 0;
+    let mut ratios = Vec::new();
     for line in text.lines() {
         let (name, value) = line.split_once(" = ").unwrap_or_else(|| panic!("not a figure line: {line}"));
         let value: f64 = value.parse().unwrap();
         assert!(value.is_finite());
-        if name.starts_with("spread_ratio_") {
-            ratios += 1;
+        if let Some(row) = name.strip_prefix("spread_ratio_") {
+            ratios.push(row.to_string());
         }
     }
-    assert_eq!(ratios, 24);
-    assert!(dir.join("build/probe/tt.csv").exists());
+
+    // Every method that the CSV reports has its ratio printed, and no other
+    let csv = std::fs::read_to_string(dir.join("build/probe/tt.csv")).unwrap();
+    let mut expected = Vec::new();
+    for row in csv.lines().skip(1).filter(|row| row.contains(",0.1,reported,")) {
+        let cells: Vec<&str> = row.split(',').collect();
+        let tag = format!("{}_{}", cells[1], cells[2]);
+        expected.push(format!("q1_{tag}"));
+        expected.push(format!("q05_{tag}"));
+        if !cells[9].is_empty() {
+            expected.push(format!("peak_{tag}"));
+        }
+    }
+    ratios.sort();
+    expected.sort();
+    assert_eq!(ratios, expected);
+    assert!(ratios.contains(&"peak_nfet_01v8_long".to_string()));
 }
 
 #[test]
@@ -199,4 +214,52 @@ fn wrong_kit_name_is_a_clear_error() {
         .unwrap();
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("unknown kit nokit"));
+}
+
+#[test]
+fn changed_model_file_gives_a_new_deck_key() {
+    use helva::engine::Models;
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("probe-fingerprint");
+    let kit = kit();
+    let corner = kit.corner("tt").unwrap();
+    let first = header(&dir, 25.0);
+    let models = Models::Include { file: first.clone() };
+    let before = probe::deck(&root(), &kit, corner, &models).unwrap();
+
+    // Append a model card to the header: same deck lines, new fingerprint
+    let mut text = std::fs::read_to_string(&first).unwrap();
+    text.push_str(".model spare nmos\n");
+    std::fs::write(&first, text).unwrap();
+    let after = probe::deck(&root(), &kit, corner, &models).unwrap();
+    assert_ne!(before.key(), after.key());
+    assert_eq!(before.text.lines().count(), after.text.lines().count());
+}
+
+#[test]
+fn sweep_start_moves_no_reported_vth_by_more_than_a_millivolt() {
+    // Run ss from 0.45 V on the off side instead of 0.3 V, in a copy of the kit file
+    let copy = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("probe-start");
+    std::fs::create_dir_all(copy.join("kit")).unwrap();
+    std::fs::create_dir_all(copy.join("decks")).unwrap();
+    std::fs::copy(root().join("decks/probe.sp"), copy.join("decks/probe.sp")).unwrap();
+    let text = std::fs::read_to_string(root().join("kit/sky130hd.toml")).unwrap();
+    assert!(text.contains("vg_off_side = 0.3\n"));
+    std::fs::write(copy.join("kit/sky130hd.toml"), text.replace("vg_off_side = 0.3\n", "vg_off_side = 0.45\n")).unwrap();
+    let wide_kit = Kit::load(&copy, "sky130hd").unwrap();
+    let corner = wide_kit.corner("ss").unwrap().clone();
+    println!("running the probe at ss from -0.45 V");
+    let wide = probe::run(&copy, &wide_kit, &engine(), &[corner], None).unwrap().remove(0).unwrap();
+    let normal = corner_result("ss");
+
+    let mut compared = 0;
+    for ((dev, a), (_, b)) in normal.outcomes.iter().zip(&wide.outcomes) {
+        if let (Outcome::Reported(a), Outcome::Reported(b)) = (a, b) {
+            let q1 = (a.points[0].vth_q1_corrected - b.points[0].vth_q1_corrected).abs();
+            let q05 = (a.points[0].vth_q05_corrected - b.points[0].vth_q05_corrected).abs();
+            println!("{}: Vth moved {:.3} and {:.3} mV", dev.tag(), q1 * 1e3, q05 * 1e3);
+            assert!(q1 < 1e-3 && q05 < 1e-3, "{}", dev.tag());
+            compared += 1;
+        }
+    }
+    assert!(compared >= 7, "only {compared} devices reported with both starts");
 }

@@ -70,14 +70,18 @@ pub fn parse_plain(text: &str) -> Result<Measures> {
     Ok(measures)
 }
 
-/// Every declared measure must be present and finite.
-pub fn check_declared(measures: &Measures, declared: &[String]) -> Result<()> {
+/// Every declared measure must be present and finite, an optional one finite where present,
+/// and nothing else may be printed.
+pub fn check_declared(measures: &Measures, declared: &[String], optional: &[String]) -> Result<()> {
+    let known = |key: &String| declared.iter().chain(optional).any(|d| d.eq_ignore_ascii_case(key));
+    if let Some(stray) = measures.keys().find(|k| !known(k)) {
+        bail!("measure {stray} is printed but not declared");
+    }
     let missing: Vec<&str> = declared.iter().filter(|k| !measures.contains_key(&k.to_ascii_lowercase())).map(String::as_str).collect();
     if !missing.is_empty() {
         bail!("measure {} is missing", missing.join(", "));
     }
-    for key in declared {
-        let value = measures[&key.to_ascii_lowercase()];
+    for (key, value) in measures {
         if !value.is_finite() {
             bail!("measure {key} is not finite ({value})");
         }
@@ -109,13 +113,16 @@ mod tests {
     fn missing_and_failed_measures_fail() {
         let log = format!("noise\n{BLOCK_BEGIN}\nvq1 = 0.5\n{BLOCK_END}\n");
         let measures = parse_block(&log).unwrap();
-        assert!(check_declared(&measures, &["vq1".into()]).is_ok());
-        assert!(check_declared(&measures, &["vq1".into(), "vq05".into()]).is_err());
+        assert!(check_declared(&measures, &["vq1".into()], &[]).is_ok());
+        assert!(check_declared(&measures, &["vq1".into(), "vq05".into()], &[]).is_err());
+        assert!(check_declared(&measures, &["vq1".into()], &["vq05".into()]).is_ok());
         let mut bad = measures.clone();
         bad.insert("vq05".into(), f64::NAN);
-        assert!(check_declared(&bad, &["vq05".into()]).is_err());
+        assert!(check_declared(&bad, &["vq1".into(), "vq05".into()], &[]).is_err());
+        assert!(check_declared(&bad, &["vq1".into()], &["vq05".into()]).is_err());
         bad.insert("vq05".into(), f64::INFINITY);
-        assert!(check_declared(&bad, &["vq05".into()]).is_err());
+        assert!(check_declared(&bad, &["vq1".into(), "vq05".into()], &[]).is_err());
+        assert!(check_declared(&measures, &[], &[]).is_err());
     }
 
     #[test]

@@ -17,17 +17,24 @@ use std::time::Instant;
 pub use fingerprint::Models;
 pub use measure::Measures;
 
-/// A rendered deck and the measures that it must print.
+/// A rendered deck, the measures that it must print and those that it prints only where a stage ran.
 #[derive(Clone, Debug)]
 pub struct Deck {
     pub name: String,
     pub text: String,
     pub measures: Vec<String>,
+    pub optional: Vec<String>,
 }
 
 impl Deck {
     /// Close the deck's control section with a block that prints every declared measure.
     pub fn new(name: &str, rendered: &str, measures: Vec<String>) -> Result<Deck> {
+        Deck::with_optional(name, rendered, measures, Vec::new())
+    }
+
+    /// A deck some of whose measures may be absent, because the deck itself decides not to take them.
+    /// Such a measure is never given a value; where it is printed it must be finite.
+    pub fn with_optional(name: &str, rendered: &str, measures: Vec<String>, optional: Vec<String>) -> Result<Deck> {
         if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '-' || c == '_') {
             bail!("deck name {name:?} must be letters, digits, '-' and '_'");
         }
@@ -41,7 +48,7 @@ impl Deck {
 
         let mut block = String::from("\nset numdgt=12\necho ");
         block.push_str(measure::BLOCK_BEGIN);
-        for name in &measures {
+        for name in measures.iter().chain(&optional) {
             block.push_str("\nprint ");
             block.push_str(name);
         }
@@ -52,7 +59,7 @@ impl Deck {
         text.push_str(&rendered[..end]);
         text.push_str(&block);
         text.push_str(&rendered[end..]);
-        Ok(Deck { name: name.to_string(), text, measures })
+        Ok(Deck { name: name.to_string(), text, measures, optional })
     }
 
     /// The cache key: SHA-256 of the whole deck text.
@@ -66,7 +73,7 @@ pub struct Engine {
     pub build: PathBuf,
     pub jobs: usize,
     pub ngspice: String,
-    run_root: PathBuf,
+    label: String,
     serial: AtomicUsize,
 }
 
@@ -74,12 +81,24 @@ impl Engine {
     pub fn new(build: &Path, jobs: Option<usize>) -> Engine {
         let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)).max(1);
 
-        // Name run folders by host and process, so that parallel helva processes never share one
         let host = std::fs::read_to_string("/proc/sys/kernel/hostname").map(|h| h.trim().to_string()).unwrap_or_else(|_| "host".into());
-        static ENGINES: AtomicUsize = AtomicUsize::new(0);
-        let engine = ENGINES.fetch_add(1, Ordering::Relaxed);
-        let run_root = build.join("runs").join(format!("{host}-{}-{engine}", std::process::id()));
-        Engine { build: build.to_path_buf(), jobs, ngspice: "ngspice".into(), run_root, serial: AtomicUsize::new(0) }
+        let label = format!("{host}-{}", std::process::id());
+        Engine { build: build.to_path_buf(), jobs, ngspice: "ngspice".into(), label, serial: AtomicUsize::new(0) }
+    }
+
+    // Claim a run folder of this batch's own; creation fails where another process holds the name
+    fn claim_runs(&self) -> Result<PathBuf> {
+        let parent = self.build.join("runs");
+        std::fs::create_dir_all(&parent).with_context(|| format!("can't create {}", parent.display()))?;
+        for serial in 0..10_000 {
+            let folder = parent.join(format!("{}-{serial}", self.label));
+            match std::fs::create_dir(&folder) {
+                Ok(()) => return Ok(folder),
+                Err(err) if err.kind() == std::io::ErrorKind::AlreadyExists => continue,
+                Err(err) => return Err(err).with_context(|| format!("can't create {}", folder.display())),
+            }
+        }
+        bail!("no free run folder under {}", parent.display())
     }
 
     pub fn cache_path(&self, key: &str) -> PathBuf {
@@ -94,6 +113,10 @@ impl Engine {
             return decks.iter().map(|_| Err(anyhow!("two decks are named {}", pair[0]))).collect();
         }
 
+        let runs = match self.claim_runs() {
+            Ok(runs) => runs,
+            Err(err) => return decks.iter().map(|_| Err(anyhow!("{err:#}"))).collect(),
+        };
         let progress = Progress::new(decks.len());
         let pool = match rayon::ThreadPoolBuilder::new().num_threads(self.jobs).build() {
             Ok(pool) => pool,
@@ -106,7 +129,7 @@ impl Engine {
                     let worker = rayon::current_thread_index().unwrap_or(0);
                     progress.start(&deck.name, worker);
                     let started = Instant::now();
-                    let result = self.run_one(deck, worker);
+                    let result = self.run_one(deck, worker, &runs);
                     progress.finish(&deck.name, &result, started);
                     result.map(|(measures, _)| measures)
                 })
@@ -116,63 +139,65 @@ impl Engine {
 
         // Keep the run folders only where a run failed, because its message names them
         if results.iter().all(Result::is_ok) {
-            let _ = std::fs::remove_dir_all(&self.run_root);
+            let _ = std::fs::remove_dir_all(&runs);
         }
         results
     }
 
-    fn run_one(&self, deck: &Deck, worker: usize) -> Result<(Measures, bool)> {
+    fn run_one(&self, deck: &Deck, worker: usize, runs: &Path) -> Result<(Measures, bool)> {
         let key = deck.key();
         let cached = self.cache_path(&key);
         if cached.exists() {
             let text = std::fs::read_to_string(&cached)?;
             let measures = measure::parse_plain(&text).with_context(|| format!("cache entry {} is garbled", cached.display()))?;
-            measure::check_declared(&measures, &deck.measures).with_context(|| format!("cache entry {}", cached.display()))?;
+            measure::check_declared(&measures, &deck.measures, &deck.optional).with_context(|| format!("cache entry {}", cached.display()))?;
             return Ok((measures, true));
         }
 
         // Prepare the worker's run folder
-        let folder = self.run_root.join(format!("worker-{worker}"));
+        let folder = runs.join(format!("worker-{worker}"));
         std::fs::create_dir_all(&folder).with_context(|| format!("can't create {}", folder.display()))?;
         std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n")?;
         let deck_path = folder.join(format!("{}.sp", deck.name));
         let log_path = folder.join(format!("{}.log", deck.name));
+        let err_path = folder.join(format!("{}.err", deck.name));
         std::fs::write(&deck_path, &deck.text)?;
 
-        // Run ngspice with its output in the log
-        let log = std::fs::File::create(&log_path)?;
+        // Run ngspice with its two streams in files of their own, because they interleave mid-line
         let status = Command::new(&self.ngspice)
             .arg("-b")
             .arg(deck_path.file_name().unwrap())
             .current_dir(&folder)
             .stdin(Stdio::null())
-            .stdout(log.try_clone()?)
-            .stderr(log)
+            .stdout(std::fs::File::create(&log_path)?)
+            .stderr(std::fs::File::create(&err_path)?)
             .status()
             .with_context(|| format!("can't start {} for deck {}", self.ngspice, deck_path.display()))?;
         let text = std::fs::read_to_string(&log_path).unwrap_or_default();
+        let errors = std::fs::read_to_string(&err_path).unwrap_or_default();
         let fail = |why: String| -> anyhow::Error {
-            anyhow!("ngspice run failed: {why}\n  deck: {}\n  log:  {}", deck_path.display(), log_path.display())
+            anyhow!("ngspice run failed: {why}\n  deck: {}\n  log:  {} and {}", deck_path.display(), log_path.display(), err_path.display())
         };
 
+        let first = first_error(&errors).or_else(|| first_error(&text));
         if !status.success() {
-            return Err(fail(format!("exit status {status}; first error: {}", first_error(&text).unwrap_or("none printed"))));
+            return Err(fail(format!("exit status {status}; first error: {}", first.unwrap_or("none printed"))));
         }
-        if let Some(line) = first_error(&text) {
+        if let Some(line) = first {
             return Err(fail(format!("log holds an error: {line}")));
         }
         let measures = measure::parse_block(&text).map_err(|err| fail(err.to_string()))?;
-        measure::check_declared(&measures, &deck.measures).map_err(|err| fail(err.to_string()))?;
+        measure::check_declared(&measures, &deck.measures, &deck.optional).map_err(|err| fail(err.to_string()))?;
 
-        self.store(&cached, &measures)?;
+        self.store(&cached, &measures, runs)?;
         Ok((measures, false))
     }
 
     // Write to a name of this process's own, then rename, so that no reader sees half a file
-    fn store(&self, path: &Path, measures: &Measures) -> Result<()> {
+    fn store(&self, path: &Path, measures: &Measures, runs: &Path) -> Result<()> {
         std::fs::create_dir_all(path.parent().unwrap())?;
         let serial = self.serial.fetch_add(1, Ordering::Relaxed);
-        let temporary = path.with_extension(format!("{}-{}.tmp", self.run_root.file_name().unwrap().to_string_lossy(), serial));
+        let temporary = path.with_extension(format!("{}-{serial}.tmp", runs.file_name().unwrap().to_string_lossy()));
         let text: String = measures.iter().map(|(k, v)| format!("{k} = {v:e}\n")).collect();
         std::fs::write(&temporary, text)?;
         std::fs::rename(&temporary, path).with_context(|| format!("can't store cache entry {}", path.display()))?;
@@ -229,5 +254,25 @@ impl Progress {
         if let Some(bar) = &self.bar {
             bar.finish_and_clear();
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn claimed_run_folders_differ() {
+        let build = std::env::temp_dir().join(format!("helva-claim-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        let engine = Engine::new(&build, Some(1));
+
+        // A folder that another process holds under the same name is passed over
+        std::fs::create_dir_all(build.join("runs").join(format!("{}-0", engine.label))).unwrap();
+        let first = engine.claim_runs().unwrap();
+        let second = engine.claim_runs().unwrap();
+        assert!(first.ends_with(format!("{}-1", engine.label)));
+        assert_ne!(first, second);
+        let _ = std::fs::remove_dir_all(&build);
     }
 }

@@ -77,26 +77,26 @@ pub fn deck(root: &Path, kit: &Kit, corner: &Corner, models: &Models) -> Result<
 
     // One gate sweep per drain voltage, then every device's measures
     let mut sweeps = String::new();
-    let mut names = Vec::new();
+    let mut required = Vec::new();
+    let mut optional = Vec::new();
     for (index, vds) in drain_voltages(kit).iter().enumerate() {
         let vd = vds / phi_t;
         let corrected = Levels { q1: levels::level_q1(vd)?, q05: levels::level_q05(vd)? };
         let _ = writeln!(sweeps, "\n* VDS = {} mV\nalter vd dc={vds}\ndc vg {} {} {}", vds * 1e3, sweep.start, sweep.stop, sweep.step);
-        let mut this_sweep = Vec::new();
         for dev in &devices {
             let tag = dev.tag();
             sweeps.push_str(&measures::curves(&tag, &format!("abs(i(vs_{tag}))"), &format!("abs(@{}[gm])", instance(dev))));
-            let (text, declared) = measures::device_block(&tag, index, sweep, kit.probe.window_ratio, corrected);
-            sweeps.push_str(&text);
-            this_sweep.extend(declared);
+            sweeps.push_str(&measures::device_block(&tag, index, sweep, kit.probe.window_ratio, corrected));
+            let (must, may) = measures::names(&tag, index);
+            required.extend(must);
+            optional.extend(may);
         }
 
         // Keep the results in the const plot, because each dc opens a plot of its own
         sweeps.push_str("setplot const\n");
-        for name in &this_sweep {
-            let _ = writeln!(sweeps, "let {name} = dc{}.{name}", index + 1);
+        for dev in &devices {
+            sweeps.push_str(&measures::keep(&dev.tag(), index, &format!("dc{}", index + 1)));
         }
-        names.extend(this_sweep);
     }
 
     let values: BTreeMap<String, String> = [
@@ -112,7 +112,7 @@ pub fn deck(root: &Path, kit: &Kit, corner: &Corner, models: &Models) -> Result<
     .map(|(k, v)| (k.to_string(), v))
     .collect();
     let text = template::render("decks/probe.sp", &template_text, &values)?;
-    Deck::new(&format!("probe-{}", corner.name), &text, names)
+    Deck::with_optional(&format!("probe-{}", corner.name), &text, required, optional)
 }
 
 fn instance(dev: &Probed) -> String {
@@ -132,7 +132,7 @@ pub fn assemble(kit: &Kit, corner: &Corner, measures: &crate::engine::Measures) 
     let vds = drain_voltages(kit);
     let mut outcomes = Vec::new();
     for dev in probed(kit) {
-        let outcome = figures::device(measures, &dev.tag(), &vds, phi_t, sweep, kit.probe.plateau_rise)?;
+        let outcome = figures::device(measures, &dev.tag(), &vds, phi_t, sweep, kit.probe.plateau_shift_mv * 1e-3)?;
         outcomes.push((dev, outcome));
     }
     Ok(CornerResult { corner: corner.clone(), outcomes })
@@ -178,7 +178,9 @@ pub fn figure_lines(dev: &Probed, figures: &DeviceFigures) -> Vec<(String, f64)>
     }
     lines.push((format!("vth_q1_{tag}_mv"), first.vth_q1_corrected * 1e3));
     lines.push((format!("vth_q05_{tag}_mv"), first.vth_q05_corrected * 1e3));
-    lines.push((format!("vth_peak_{tag}_mv"), first.vth_peak_corrected() * 1e3));
+    if let Some(peak) = first.vth_peak_corrected() {
+        lines.push((format!("vth_peak_{tag}_mv"), peak * 1e3));
+    }
     lines.push((format!("n_{tag}"), figures.n));
     lines.push((format!("is_{tag}_na"), figures.specific_current * 1e9));
     lines.push((format!("qid_{tag}"), figures.q_drain));
@@ -191,24 +193,27 @@ pub fn figure_lines(dev: &Probed, figures: &DeviceFigures) -> Vec<(String, f64)>
 /// The CSV of one corner: a row per device, geometry and drain voltage.
 pub fn csv(result: &CornerResult) -> String {
     let mut text = String::from(
-        "corner,device,geometry,vds_mv,status,vth_q1_mv,vth_q1_corrected_mv,vth_q05_mv,vth_q05_corrected_mv,vth_peak_mv,vth_peak_corrected_mv,level_q1,level_q05,peak_shift_mv,gmid_max_per_v,window_start_v,gm_error,id_at_vth_q1_a,n,is_a,note\n",
+        "corner,device,geometry,vds_mv,status,vth_q1_mv,vth_q1_corrected_mv,vth_q05_mv,vth_q05_corrected_mv,vth_peak_mv,vth_peak_corrected_mv,level_q1,level_q05,peak_shift_mv,gmid_max_per_v,window_start_v,normaliser_shift_mv,gm_error,id_at_vth_q1_a,n,is_a,note\n",
     );
     for (dev, outcome) in &result.outcomes {
         match outcome {
             Outcome::Reported(f) => {
+                let millivolts = |v: Option<f64>| v.map(|v| format!("{:.4}", v * 1e3)).unwrap_or_default();
+                let note = f.missing.iter().map(|(method, why)| format!("no {method} figures: {why}")).collect::<Vec<_>>().join("; ");
+                let note = if note.is_empty() { note } else { format!("\"{}\"", note.replace('"', "'")) };
                 for p in &f.points {
                     let _ = writeln!(
                         text,
-                        "{},{},{},{},reported,{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.6},{:.6},{:.4},{:.4},{:.4},{:.3e},{:.4e},{:.4},{:.4e},",
+                        "{},{},{},{},reported,{:.4},{:.4},{:.4},{:.4},{},{},{:.6},{:.6},{:.4},{:.4},{:.4},{:.4},{:.3e},{:.4e},{:.4},{:.4e},{}",
                         result.corner.name, dev.device, dev.geometry, p.vds * 1e3,
                         p.vth_q1 * 1e3, p.vth_q1_corrected * 1e3, p.vth_q05 * 1e3, p.vth_q05_corrected * 1e3,
-                        p.vth_peak * 1e3, p.vth_peak_corrected() * 1e3, p.level_q1, p.level_q05, p.peak_shift * 1e3,
-                        p.gmid_max, p.window_start, p.gm_error, p.id_at_vth_q1, f.n, f.specific_current,
+                        millivolts(p.vth_peak), millivolts(p.vth_peak_corrected()), p.level_q1, p.level_q05, p.peak_shift * 1e3,
+                        p.gmid_max, p.window_start, p.normaliser_shift * 1e3, p.gm_error, p.id_at_vth_q1, f.n, f.specific_current, note,
                     );
                 }
             }
             Outcome::NoPlateau(reason) => {
-                let _ = writeln!(text, "{},{},{},,no_plateau,,,,,,,,,,,,,,,,\"{}\"", result.corner.name, dev.device, dev.geometry, reason.replace('"', "'"));
+                let _ = writeln!(text, "{},{},{},,no_plateau,,,,,,,,,,,,,,,,,\"{}\"", result.corner.name, dev.device, dev.geometry, reason.replace('"', "'"));
             }
         }
     }
