@@ -129,7 +129,7 @@ Each kind of figure is compared at one point with a second simulation or a hand 
 Results
 -------
 
-The tables below come from ``make`` (``helva probe`` at tt, ss and ff) at commit 562c4ff, and were written by ``doc/probe_tables.py`` from its ``build/probe`` files. The sign-off bench printed the same spread ratios. Vth is the corrected value at VDS = 0.1 mV, and "none" marks a device with no weak-inversion plateau at that corner.
+The tables below come from ``make`` (``helva probe`` at tt, ss and ff) at commit 0eed895, and were written by ``doc/probe_tables.py`` from its ``build/probe`` files. The sign-off bench printed the same spread ratios. Vth is the corrected value at VDS = 0.1 mV. "none" marks a device with no weak-inversion plateau at that corner, and "no peak" one whose peak was lost.
 
 =============  ========  ======  ======  ========  ===========  ==============  =======
 Device         Geometry  Method  Corner  Vth (mV)  Spread (mV)  Corrected (mV)  Ratio
@@ -151,7 +151,7 @@ nfet_01v8      min       q05     ss      674.0     33.7         13.8            
 nfet_01v8      min       q05     ff      677.1     18.8         43.6            2.319
 nfet_01v8      min       peak    tt      722.3     58.5         41.5            0.709
 nfet_01v8      min       peak    ss      723.3     35.0         17.0            0.485
-nfet_01v8      min       peak    ff      661.7     163.0        151.5           0.930
+nfet_01v8      min       peak    ff      661.7     23.9         39.9            1.671
 pfet_01v8      long      q1      tt      939.4     91.7         109.0           1.190
 pfet_01v8      long      q1      ss      861.1     60.5         38.1            0.630
 pfet_01v8      long      q1      ff      1006.5    129.5        158.2           1.221
@@ -159,17 +159,17 @@ pfet_01v8      long      q05     tt      786.0     2.9          51.4            
 pfet_01v8      long      q05     ss      730.2     14.3         49.2            3.449
 pfet_01v8      long      q05     ff      828.9     0.3          46.2            169.755
 pfet_01v8      long      peak    tt      743.9     3.1          17.9            5.756
-pfet_01v8      long      peak    ss      688.5     318.4        315.9           0.992
+pfet_01v8      long      peak    ss      688.5     14.6         30.5            2.087
 pfet_01v8      long      peak    ff      794.7     0.3          13.6            44.922
-pfet_01v8      min       q1      tt      539.5     161.1        258.9           1.607
+pfet_01v8      min       q1      tt      none
 pfet_01v8      min       q1      ss      none
-pfet_01v8      min       q1      ff      592.0     226.1        301.7           1.334
-pfet_01v8      min       q05     tt      240.6     5.7          67.5            11.785
+pfet_01v8      min       q1      ff      none
+pfet_01v8      min       q05     tt      none
 pfet_01v8      min       q05     ss      none
-pfet_01v8      min       q05     ff      276.6     8.9          64.2            7.178
-pfet_01v8      min       peak    tt      186.2     6.7          24.0            3.596
+pfet_01v8      min       q05     ff      none
+pfet_01v8      min       peak    tt      none
 pfet_01v8      min       peak    ss      none
-pfet_01v8      min       peak    ff      235.5     9.0          24.9            2.764
+pfet_01v8      min       peak    ff      none
 nfet_01v8_lvt  long      q1      tt      447.1     34.0         2.6             0.075
 nfet_01v8_lvt  long      q1      ss      434.9     31.0         2.6             0.084
 nfet_01v8_lvt  long      q1      ff      456.7     39.3         11.3            0.289
@@ -178,7 +178,7 @@ nfet_01v8_lvt  long      q05     ss      370.5     37.6         4.0             
 nfet_01v8_lvt  long      q05     ff      397.6     26.9         30.6            1.138
 nfet_01v8_lvt  long      peak    tt      425.2     48.2         34.1            0.708
 nfet_01v8_lvt  long      peak    ss      411.5     34.4         19.2            0.559
-nfet_01v8_lvt  long      peak    ff      390.3     121.7        108.9           0.895
+nfet_01v8_lvt  long      peak    ff      390.3     30.6         43.3            1.416
 nfet_01v8_lvt  min       q1      tt      704.5     22.1         12.8            0.578
 nfet_01v8_lvt  min       q1      ss      733.8     21.8         15.0            0.686
 nfet_01v8_lvt  min       q1      ff      669.0     23.3         11.6            0.498
@@ -194,9 +194,9 @@ pfet_01v8_hvt  long      q1      ff      1109.5    79.3         85.5            
 pfet_01v8_hvt  long      q05     tt      962.2     34.0         42.4            1.250
 pfet_01v8_hvt  long      q05     ss      912.5     48.5         16.0            0.329
 pfet_01v8_hvt  long      q05     ff      991.5     6.4          49.1            7.612
-pfet_01v8_hvt  long      peak    tt      935.1     220.0        207.9           0.945
-pfet_01v8_hvt  long      peak    ss      965.1     77.5         59.9            0.772
-pfet_01v8_hvt  long      peak    ff      955.5     283.4        279.3           0.985
+pfet_01v8_hvt  long      peak    tt      935.1     30.2         46.6            1.543
+pfet_01v8_hvt  long      peak    ss      no peak
+pfet_01v8_hvt  long      peak    ff      955.5     6.1          20.9            3.437
 pfet_01v8_hvt  min       q1      tt      735.9     89.3         119.3           1.335
 pfet_01v8_hvt  min       q1      ss      683.3     61.2         50.3            0.823
 pfet_01v8_hvt  min       q1      ff      790.7     117.6        167.1           1.421
@@ -220,9 +220,9 @@ nfet_01v8      min       ff      1.489  351.8    76.9      35.7          3.51
 pfet_01v8      long      tt      1.239  78.0     153.4     38.0          0.07
 pfet_01v8      long      ss      1.240  187.5    130.9     47.6          0.06
 pfet_01v8      long      ff      1.239  23.1     177.6     29.7          0.10
-pfet_01v8      min       tt      1.456  14.2     298.9     44.6          1.07
+pfet_01v8      min       tt      none
 pfet_01v8      min       ss      none
-pfet_01v8      min       ff      1.477  2.3      315.4     35.4          1.56
+pfet_01v8      min       ff      none
 nfet_01v8_lvt  long      tt      1.184  1114.2   58.1      36.3          0.13
 nfet_01v8_lvt  long      ss      1.185  1459.0   64.4      45.5          0.10
 nfet_01v8_lvt  long      ff      1.184  737.1    59.1      28.4          0.16
@@ -244,6 +244,6 @@ The correction works for the long nfets, whose q=1 ratios lie between 0.07 and 0
 
 At ff, -d(gm/ID)/dVG of nfet_01v8 min and nfet_01v8_lvt long has two maxima of nearly equal height (for nfet_01v8_lvt long at VDS = 10 mV, 112.6 per V^2 at 0.385 V and 117.3 at 0.475 V). Followed from 0.1 mV, the tracked maximum moves against the correction, and both peak rows miss at ff. pfet_01v8_hvt long loses its peak at ss, where it moves by more than 25 mV between 0.1 and 10 mV.
 
-The gm check is below 0.25% for the long devices, 0.8% to 1.6% for pfet_01v8_hvt min and 2.2% to 5.0% for the minimum-length nfets, whose operating-point gm and the difference of the source current disagree by that much.
+The gm check is below 0.25% for the long devices, 0.8% to 1.3% for pfet_01v8_hvt min and 2.2% to 5.0% for the minimum-length nfets, whose operating-point gm and the difference of the source current disagree by that much.
 
 pfet_01v8 min has no weak-inversion plateau at any corner. Its gm/ID below the window exceeds the window maximum by 0.65% at tt, 4.17% at ss and 0.05% at ff, and normalising to that moves its Vth by 20.2, 48.4 and 7.1 mV.
