@@ -137,15 +137,21 @@ fn header(dir: &Path, temp: f64) -> PathBuf {
     path
 }
 
-#[test]
-fn header_run_prints_every_figure() {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("probe-header");
+// Run the probe at tt through a header at some temperature
+fn header_run(name: &str, temp: f64) -> (PathBuf, std::process::Output) {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
     let output = Command::new(env!("CARGO_BIN_EXE_helva"))
         .args(["--build", dir.join("build").to_str().unwrap(), "probe", "--corner", "tt", "--header"])
-        .arg(header(&dir, 25.0))
+        .arg(header(&dir, temp))
         .current_dir(root())
         .output()
         .unwrap();
+    (dir, output)
+}
+
+#[test]
+fn header_run_prints_every_figure() {
+    let (dir, output) = header_run("probe-header", 25.0);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = String::from_utf8(output.stdout).unwrap();
     let mut ratios = Vec::new();
@@ -178,13 +184,7 @@ fn header_run_prints_every_figure() {
 
 #[test]
 fn header_at_another_temperature_is_refused() {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("probe-header-wrong");
-    let output = Command::new(env!("CARGO_BIN_EXE_helva"))
-        .args(["--build", dir.join("build").to_str().unwrap(), "probe", "--corner", "tt", "--header"])
-        .arg(header(&dir, 100.0))
-        .current_dir(root())
-        .output()
-        .unwrap();
+    let (_, output) = header_run("probe-header-wrong", 100.0);
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("sets .temp 100"));
 }

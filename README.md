@@ -14,7 +14,7 @@ Every figure comes from HELVA's own ngspice runs. Decks are rendered from the te
 | `signoff` | the project's sign-off |
 | Magic 8.3, netgen, OpenSTA, Yosys | extraction, Liberty reading and path timing, once those stages land |
 
-The crates are the ones the statement names where the stage exists (clap, nom, rayon), with sha2, serde, toml, anyhow, indicatif and lambert_w. Every crate is served by crates.io.
+HELVA uses the crates clap, nom, rayon, sha2, serde, toml, anyhow, indicatif and lambert_w, all served by crates.io. nalgebra comes in with the effort model's fit.
 
 ## Commands
 
