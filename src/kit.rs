@@ -56,8 +56,8 @@ pub struct ProbeSettings {
     pub vg_step_mv: f64,
     /// The normalising window starts where ID reaches this multiple of its off-end value.
     pub window_ratio: f64,
-    /// Largest move of the corrected Vth, when the off-end gm/ID replaces the window maximum as the
-    /// normaliser, for which the window maximum still counts as the weak-inversion plateau (mV).
+    /// Largest move of the corrected Vth, when the greatest gm/ID below the window replaces the window
+    /// maximum as the normaliser, for which the window maximum still counts as the plateau (mV).
     pub plateau_shift_mv: f64,
 }
 

@@ -117,15 +117,13 @@ fn swapping_peaks() -> Deck {
          bgm gmn 0 v = v(gin)*v(idn)\n\
          .option reltol=1e-9 vntol=1e-30 abstol=1e-30\n";
     let levels = Levels { q1: 0.5, q05: 2.0 / 3.0 };
+    let curves = [("h".to_string(), "v(idn)".to_string(), "v(gmn)".to_string())];
     let mut control = String::new();
     let (mut required, mut optional) = (Vec::new(), Vec::new());
     for (index, vds) in [0.0, 0.02].iter().enumerate() {
         control.push_str(&format!("alter vd dc={vds}\ndc vg {} {} {}\n", sweep.start, sweep.stop, sweep.step));
-        control.push_str(&measures::curves("h", "v(idn)", "v(gmn)"));
-        control.push_str(&measures::device_block("h", index, sweep, 100.0, levels));
-        control.push_str("setplot const\n");
-        control.push_str(&measures::keep("h", index, &format!("dc{}", index + 1)));
-        let (must, may) = measures::names("h", index);
+        let (text, must, may) = measures::after_sweep(&curves, index, sweep, 100.0, levels);
+        control.push_str(&text);
         required.extend(must);
         optional.extend(may);
     }
@@ -178,15 +176,12 @@ fn device_without_plateau_leaves_the_deck_and_its_neighbour() {
     let vd = 1e-4 / phi_t;
     let levels = Levels { q1: levels::level_q1(vd).unwrap(), q05: levels::level_q05(vd).unwrap() };
     let circuit = format!("{}bie ien 0 v = 1e-12*exp(v(g)/0.03)\nbge gen 0 v = v(ien)*(30 + 10*v(g))\n", acm_circuit(phi_t, 1e-4));
-    let mut control = format!("dc vg {} {} {}\n", sweep.start, sweep.stop, sweep.step);
-    let (mut required, mut optional) = (Vec::new(), Vec::new());
-    for (tag, id, gm) in [("t", "v(idn)", "v(gmn)"), ("e", "v(ien)", "v(gen)")] {
-        control.push_str(&measures::curves(tag, id, gm));
-        control.push_str(&measures::device_block(tag, 0, sweep, 100.0, levels));
-        let (must, may) = measures::names(tag, 0);
-        required.extend(must);
-        optional.extend(may);
-    }
+    let curves: Vec<(String, String, String)> = [("t", "v(idn)", "v(gmn)"), ("e", "v(ien)", "v(gen)")]
+        .iter()
+        .map(|(tag, id, gm)| (tag.to_string(), id.to_string(), gm.to_string()))
+        .collect();
+    let (block, required, optional) = measures::after_sweep(&curves, 0, sweep, 100.0, levels);
+    let control = format!("dc vg {} {} {}\n{block}", sweep.start, sweep.stop, sweep.step);
     let text = format!("neighbour\n{circuit}.control\n{control}.endc\n.end\n");
     let m = run(&engine, Deck::with_optional("neighbour", &text, required, optional).unwrap());
 

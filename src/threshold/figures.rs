@@ -34,10 +34,10 @@ pub fn at_on_end(at: f64, sweep: Sweep) -> bool {
 
 /// How far the corrected Vth(q=1) and Vth(q=0.5) move when the greatest gm/ID below the window
 /// replaces the window maximum as the normaliser; the plateau holds where neither moves by more than `limit`.
-pub fn normaliser_shift(q1: (f64, f64), q05: (f64, f64), limit: f64) -> Result<f64, (f64, String)> {
-    let shift = greatest(&[(q1.0 - q1.1).abs(), (q05.0 - q05.1).abs()]).map_err(|err| (f64::NAN, err.to_string()))?;
+pub fn normaliser_shift(q1: (f64, f64), q05: (f64, f64), limit: f64) -> Result<f64, String> {
+    let shift = greatest(&[(q1.0 - q1.1).abs(), (q05.0 - q05.1).abs()]).map_err(|err| err.to_string())?;
     if shift > limit {
-        return Err((shift, format!("normalising to that moves Vth by {:.2} mV", shift * 1e3)));
+        return Err(format!("normalising to that moves Vth by {:.2} mV", shift * 1e3));
     }
     Ok(shift)
 }
@@ -156,19 +156,16 @@ pub fn device(measures: &Measures, tag: &str, vds: &[f64], phi_t: f64, sweep: Sw
             return Ok(Outcome::NoPlateau(format!("{at}: normalised gm/ID never falls below 0.5 after its maximum")));
         }
         let mut shift = 0.0;
-        if r.flag("rises")? && !r.flag("offok")? {
-            let rise = 100.0 * (r.required("gbelow")? / maximum - 1.0);
-            return Ok(Outcome::NoPlateau(format!("{at}: gm/ID is {rise:.1}% higher below its window than in it, too high to normalise to")));
-        }
         if r.flag("rises")? {
+            let rise = 100.0 * (r.required("gbelow")? / maximum - 1.0);
+            if !r.flag("offok")? {
+                return Ok(Outcome::NoPlateau(format!("{at}: gm/ID is {rise:.1}% higher below its window than in it, too high to normalise to")));
+            }
             let q1 = (r.required("vq1c")?, r.required("vq1o")?);
             let q05 = (r.required("vq05c")?, r.required("vq05o")?);
             match normaliser_shift(q1, q05, shift_limit) {
                 Ok(moved) => shift = moved,
-                Err((_, reason)) => {
-                    let rise = 100.0 * (r.required("gbelow")? / maximum - 1.0);
-                    return Ok(Outcome::NoPlateau(format!("{at}: gm/ID is {rise:.2}% higher below its window than in it, and {reason}")));
-                }
+                Err(reason) => return Ok(Outcome::NoPlateau(format!("{at}: gm/ID is {rise:.2}% higher below its window than in it, and {reason}"))),
             }
         }
         windows.push((start, maximum, shift));

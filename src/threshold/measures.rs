@@ -26,13 +26,15 @@ pub const PEAK_TRACK: f64 = 0.025;
 /// Measures that every device prints at every drain voltage: values and stage flags.
 pub const REQUIRED: [&str; 10] = ["ioff", "goff", "idtop", "turnon", "inside", "falls", "rises", "offok", "searched", "peaked"];
 
-/// Measures that exist only where their stage flag is set.
-pub const AFTER_TURNON: [&str; 4] = ["wlo", "gmax", "vmax", "gbelow"];
-pub const AFTER_INSIDE: [&str; 1] = ["gnlow"];
-pub const AFTER_FALL: [&str; 6] = ["vq1", "vq05", "vq1c", "vq05c", "gmerr", "idq1c"];
-pub const AFTER_RISE: [&str; 2] = ["vq1o", "vq05o"];
-pub const AFTER_SEARCH: [&str; 1] = ["vpkg"];
-pub const AFTER_PEAK: [&str; 1] = ["vpk"];
+/// Measures that exist only where their stage flag is set, by flag.
+pub const STAGES: [(&str, &[&str]); 6] = [
+    ("turnon", &["wlo", "gmax", "vmax", "gbelow"]),
+    ("inside", &["gnlow"]),
+    ("falls", &["vq1", "vq05", "vq1c", "vq05c", "gmerr", "idq1c"]),
+    ("offok", &["vq1o", "vq05o"]),
+    ("searched", &["vpkg"]),
+    ("peaked", &["vpk"]),
+];
 
 /// Build the curves of one device after a sweep: ID, gm and gm/ID with its first and second differences.
 pub fn curves(tag: &str, drain_current: &str, transconductance: &str) -> String {
@@ -164,14 +166,7 @@ pub fn keep(tag: &str, index: usize, plot: &str) -> String {
     let suffix = format!("{tag}_{index}");
     let copy = |names: &[&str]| names.iter().map(|m| format!("let {m}_{suffix} = {plot}.{m}_{suffix}\n")).collect::<String>();
     let mut text = copy(&REQUIRED);
-    for (flag, names) in [
-        ("turnon", &AFTER_TURNON[..]),
-        ("inside", &AFTER_INSIDE[..]),
-        ("falls", &AFTER_FALL[..]),
-        ("offok", &AFTER_RISE[..]),
-        ("searched", &AFTER_SEARCH[..]),
-        ("peaked", &AFTER_PEAK[..]),
-    ] {
+    for (flag, names) in STAGES {
         let _ = write!(text, "if {flag}_{suffix}\n{}end\n", copy(names));
     }
     text
@@ -181,10 +176,26 @@ pub fn keep(tag: &str, index: usize, plot: &str) -> String {
 pub fn names(tag: &str, index: usize) -> (Vec<String>, Vec<String>) {
     let suffix = format!("{tag}_{index}");
     let required = REQUIRED.iter().map(|m| format!("{m}_{suffix}")).collect();
-    let optional = [&AFTER_TURNON[..], &AFTER_INSIDE[..], &AFTER_FALL[..], &AFTER_RISE[..], &AFTER_SEARCH[..], &AFTER_PEAK[..]]
-        .concat()
-        .iter()
-        .map(|m| format!("{m}_{suffix}"))
-        .collect();
+    let optional = STAGES.iter().flat_map(|(_, names)| names.iter()).map(|m| format!("{m}_{suffix}")).collect();
     (required, optional)
+}
+
+/// Curves and measures of every device after one sweep, then the copy of their results into the
+/// const plot, because each dc opens a plot of its own. Each device is (tag, drain current, gm).
+/// Returns the text and the names that the deck must and may print.
+pub fn after_sweep(devices: &[(String, String, String)], index: usize, sweep: Sweep, ratio: f64, levels: Levels) -> (String, Vec<String>, Vec<String>) {
+    let mut text = String::new();
+    let (mut required, mut optional) = (Vec::new(), Vec::new());
+    for (tag, drain_current, transconductance) in devices {
+        text.push_str(&curves(tag, drain_current, transconductance));
+        text.push_str(&device_block(tag, index, sweep, ratio, levels));
+        let (must, may) = names(tag, index);
+        required.extend(must);
+        optional.extend(may);
+    }
+    text.push_str("setplot const\n");
+    for (tag, _, _) in devices {
+        text.push_str(&keep(tag, index, &format!("dc{}", index + 1)));
+    }
+    (text, required, optional)
 }

@@ -83,20 +83,18 @@ pub fn deck(root: &Path, kit: &Kit, corner: &Corner, models: &Models) -> Result<
         let vd = vds / phi_t;
         let corrected = Levels { q1: levels::level_q1(vd)?, q05: levels::level_q05(vd)? };
         let _ = writeln!(sweeps, "\n* VDS = {} mV\nalter vd dc={vds}\ndc vg {} {} {}", vds * 1e3, sweep.start, sweep.stop, sweep.step);
-        for dev in &devices {
-            let tag = dev.tag();
-            sweeps.push_str(&measures::curves(&tag, &format!("abs(i(vs_{tag}))"), &format!("abs(@{}[gm])", instance(dev))));
-            sweeps.push_str(&measures::device_block(&tag, index, sweep, kit.probe.window_ratio, corrected));
-            let (must, may) = measures::names(&tag, index);
-            required.extend(must);
-            optional.extend(may);
-        }
-
-        // Keep the results in the const plot, because each dc opens a plot of its own
-        sweeps.push_str("setplot const\n");
-        for dev in &devices {
-            sweeps.push_str(&measures::keep(&dev.tag(), index, &format!("dc{}", index + 1)));
-        }
+        let curves: Vec<(String, String, String)> = devices
+            .iter()
+            .map(|dev| {
+                let tag = dev.tag();
+                let current = format!("abs(i(vs_{tag}))");
+                (tag, current, format!("abs(@{}[gm])", instance(dev)))
+            })
+            .collect();
+        let (text, must, may) = measures::after_sweep(&curves, index, sweep, kit.probe.window_ratio, corrected);
+        sweeps.push_str(&text);
+        required.extend(must);
+        optional.extend(may);
     }
 
     let values: BTreeMap<String, String> = [
@@ -192,9 +190,8 @@ pub fn figure_lines(dev: &Probed, figures: &DeviceFigures) -> Vec<(String, f64)>
 
 /// The CSV of one corner: a row per device, geometry and drain voltage.
 pub fn csv(result: &CornerResult) -> String {
-    let mut text = String::from(
-        "corner,device,geometry,vds_mv,status,vth_q1_mv,vth_q1_corrected_mv,vth_q05_mv,vth_q05_corrected_mv,vth_peak_mv,vth_peak_corrected_mv,level_q1,level_q05,peak_shift_mv,gmid_max_per_v,window_start_v,normaliser_shift_mv,gm_error,id_at_vth_q1_a,n,is_a,note\n",
-    );
+    const HEADER: &str = "corner,device,geometry,vds_mv,status,vth_q1_mv,vth_q1_corrected_mv,vth_q05_mv,vth_q05_corrected_mv,vth_peak_mv,vth_peak_corrected_mv,level_q1,level_q05,peak_shift_mv,gmid_max_per_v,window_start_v,normaliser_shift_mv,gm_error,id_at_vth_q1_a,n,is_a,note";
+    let mut text = format!("{HEADER}\n");
     for (dev, outcome) in &result.outcomes {
         match outcome {
             Outcome::Reported(f) => {
@@ -213,7 +210,9 @@ pub fn csv(result: &CornerResult) -> String {
                 }
             }
             Outcome::NoPlateau(reason) => {
-                let _ = writeln!(text, "{},{},{},,no_plateau,,,,,,,,,,,,,,,,,\"{}\"", result.corner.name, dev.device, dev.geometry, reason.replace('"', "'"));
+                // Leave every figure column empty: all but the five leading ones and the note
+                let empty = ",".repeat(HEADER.split(',').count() - 5);
+                let _ = writeln!(text, "{},{},{},,no_plateau{empty}\"{}\"", result.corner.name, dev.device, dev.geometry, reason.replace('"', "'"));
             }
         }
     }
