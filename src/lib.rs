@@ -1,5 +1,6 @@
 // HELVA library
 
+pub mod acm;
 pub mod engine;
 pub mod kit;
 pub mod threshold;

@@ -4,6 +4,7 @@ use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
+use helva::acm;
 use helva::engine::{Deck, Engine};
 use helva::kit::Kit;
 use helva::threshold::figures::Outcome;
@@ -36,6 +37,12 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Solve the ACM model of the first reference paper, apply the probe's criteria to it and compare with the paper
+    Acm {
+        /// Settings under kit/
+        #[arg(long, default_value = "acm")]
+        settings: String,
+    },
     /// Run plain decks through the engine and print their measures
     Run {
         /// Decks to run; each must have a .control section
@@ -62,8 +69,22 @@ fn run(cli: Cli) -> Result<i32> {
     let engine = Engine::new(&cli.build, cli.jobs);
     match cli.command {
         Command::Probe { corner, header, kit } => probe_command(&engine, &kit, corner, header),
+        Command::Acm { settings } => acm_command(&engine, &settings),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
+}
+
+fn acm_command(engine: &Engine, name: &str) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let settings = acm::Settings::load(&root, name)?;
+    let result = acm::run::run(&root, &settings, engine)?;
+    for (name, value) in acm::run::figure_lines(&result)? {
+        println!("{name} = {value:.6e}");
+    }
+    for path in acm::run::write(&engine.build, &result, settings.sweep())? {
+        eprintln!("wrote {}", path.display());
+    }
+    Ok(0)
 }
 
 fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, header: Option<PathBuf>) -> Result<i32> {
