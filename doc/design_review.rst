@@ -33,8 +33,8 @@ First review
    * - 4
      - The ACM ground truth cannot be met within 0.1 mV while n follows VG, and VFB = +0.8 V does not give 283.6 mV.
      - high
-     - Not built yet (ACM solver). The probe's own crossing and peak measures are already checked on an ACM curve at constant n, where the corrected crossings return the exact Vth within 0.001 mV.
-     - ``tests/criteria.rs``; the solver itself is pending
+     - VFB is taken as -0.8 V, and the printed sign is listed as a difference. The ground truth is gated on the solver's constant-n variant, where the probe's corrected crossings return the exact thresholds within 0.0007 mV. The physical variant's residuals (2.4 to 2.9 mV) and equation (14)'s (up to 9.75 mV at 50 mV) are reported.
+     - the ``acm_ground_truth`` and ``acm_vth_equation_6`` rows of the ``acm`` bench; the ``criteria_exchanged`` fault, which moves the ground truth to 36.01 mV; ``corrected_criteria_return_the_constant_n_threshold`` in ``tests/acm.rs``; ``equation_6_by_hand`` in ``src/acm.rs``
    * - 5
      - The tau explanation misses any fixed bound on a clean run, and an nfet and pfet exchange can improve one item.
      - high

@@ -104,6 +104,18 @@ Several kit devices have two maxima of -d(gm/ID)/dVG of nearly equal height, and
 
 Equation (14) is an approximation. On an ACM curve at constant n (n = 1.3, 25 C), which ngspice solves from the charge relation in ``tests/criteria.rs``, the peak moved by 12.2 mV at 20 mV and 26.4 mV at 50 mV, while (14) gives 7.7 and 15.5 mV. The corrected crossings of the same curve returned the exact Vth(q=1) and Vth(q=0.5) within 0.001 mV at every drain voltage.
 
+The ACM solver gives the exact shift in closed form, as the maximum of the paper's equation (5) on a constant-n curve (see the ACM solver guide). The shift is n phi_t times a function of v_D alone, so the ratio of (14) to it does not depend on n. At each corner temperature of the probe, (14) has the sign of the exact shift at every drain voltage of the sweep, and reaches only part of it:
+
+===========  ==========  ==========  ==========
+VDS (mV)     tt (25 C)   ss (100 C)  ff (-40 C)
+===========  ==========  ==========  ==========
+10           0.647       0.651       0.641
+20           0.627       0.635       0.616
+50           0.589       0.595       0.599
+===========  ==========  ==========  ==========
+
+These ratios come from ``probe_shift_has_the_sign_of_the_exact_one_and_falls_short`` in ``tests/acm.rs``. The probe's dVG therefore under-corrects the peak by 35% to 41% of the true shift, and its corrected peak stays above Vth(q=0.5). On the solver's constant-n curves this leaves a corrected peak spread of 0.41 times the uncorrected one, which is the ratio that a peak row of the probe would show on a device that follows the constant-n ACM model exactly.
+
 Figures
 -------
 

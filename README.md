@@ -19,11 +19,11 @@ HELVA uses the crates clap, nom, rayon, sha2, serde, toml, anyhow, indicatif and
 ## Commands
 
 ```
-make          # build HELVA and run the threshold probe at tt, ss and ff
+make          # build HELVA, run the threshold probe at tt, ss and ff, and run the ACM solver
 make test     # cargo test, then signoff run signoff/helva.toml
 ```
 
-`make` writes `build/probe/CORNER.csv` and prints each figure as `name = value`. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
+`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
 
 ## Sign-off
 
