@@ -274,6 +274,15 @@ impl Solver {
         Ok(CurvePoint { vg, n, q_source, q_drain, id, gm_over_id, gm_over_id_slope })
     }
 
+    /// dgm/ID / dVG of the curve itself, by a central difference of its closed form. Where n follows VG
+    /// this differs from equation (5), which holds n constant.
+    pub fn gm_over_id_derivative(&self, variant: Variant, vg: f64, vds: f64) -> Result<f64> {
+        let step = 1e-5;
+        let above = self.point(variant, vg + step, vds)?.gm_over_id;
+        let below = self.point(variant, vg - step, vds)?.gm_over_id;
+        Ok((above - below) / (2.0 * step))
+    }
+
     /// Every sweep point of one variant at one drain voltage.
     pub fn curve(&self, variant: Variant, vds: f64, sweep: Sweep) -> Result<Vec<CurvePoint>> {
         grid(sweep)?.into_iter().map(|vg| self.point(variant, vg, vds)).collect()
@@ -397,9 +406,16 @@ mod tests {
 
     #[test]
     fn threshold_sits_where_the_pinch_off_voltage_vanishes() {
+        // By hand, from n = 1.166960: ln(n / (n - 1)) = ln(6.989458) = 1.944403,
+        // phi_0 = 0.803381 + 25.8649 mV * 2.944403 = 0.879537 V, sqrt(phi_0) = 0.937837,
+        // n = 1 + 0.313162 / (2 * 0.937837) = 1.166960, and VG = -0.8 + 0.879537 + 0.293694 = 0.373232 V
         let solver = Solver::new(process()).unwrap();
+        assert!((solver.n_threshold - 1.166960).abs() < 2e-6, "{}", solver.n_threshold);
+        assert!((solver.threshold - 0.373232).abs() < 2e-6, "{}", solver.threshold);
         let p = &solver.process;
-        // At threshold phi_sa = phi_0(n), so VG = VFB + phi_0 + gamma sqrt(phi_0) by hand from n
+        assert!((p.phi_0(1.166960) - 0.879537).abs() < 2e-6, "{}", p.phi_0(1.166960));
+
+        // At threshold phi_sa = phi_0(n), so VG = VFB + phi_0 + gamma sqrt(phi_0)
         let phi_0 = p.phi_0(solver.n_threshold);
         let by_hand = p.vfb + phi_0 + p.gamma() * phi_0.sqrt();
         assert!((solver.threshold - by_hand).abs() < 1e-9, "{} against {by_hand}", solver.threshold);
@@ -409,6 +425,18 @@ mod tests {
         let gap = solver.n_threshold * p.phi_t() * (0.5 + std::f64::consts::LN_2);
         assert!((solver.threshold - q05 - gap).abs() < 1e-12);
         assert!((solver.exact_threshold(Variant::Physical, 1.0).unwrap() - solver.threshold).abs() < 1e-9);
+
+        // Physical q=0.5 by fixed-point iteration on phi_sa = phi_0(n) + VP, independent of the bisection
+        let target = p.phi_t() * (0.5f64.ln() - 0.5);
+        let mut phi_sa = 0.8;
+        for _ in 0..100 {
+            let n = 1.0 + p.gamma() / (2.0 * f64::sqrt(phi_sa));
+            phi_sa = p.phi_0(n) + target;
+        }
+        let by_iteration = p.vfb + phi_sa + p.gamma() * phi_sa.sqrt();
+        let physical = solver.exact_threshold(Variant::Physical, 0.5).unwrap();
+        assert!((physical - by_iteration).abs() < 1e-9, "{physical} against {by_iteration}");
+        assert!((physical - q05).abs() > 1e-4, "the variants should differ at q=0.5");
     }
 
     #[test]

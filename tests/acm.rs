@@ -39,13 +39,34 @@ fn corrected_criteria_return_the_constant_n_threshold() {
 
 #[test]
 fn found_peak_against_the_exact_one() {
-    // Two calculations of the same peak: ngspice's difference of the tabulated gm/ID and the maximum of equation (5)
+    // Two calculations of the same peak: ngspice's difference of the tabulated gm/ID, and the maximum of the closed-form slope
     let result = result();
-    for (point, exact) in result.constant.figures.points.iter().zip(&result.constant.exact_peak) {
-        let found = point.vth_peak.unwrap();
-        println!("VDS {:.1} mV: peak found at {:.4} mV, exact {:.4} mV", point.vds * 1e3, found * 1e3, exact * 1e3);
-        assert!((found - exact).abs() < 5e-5);
+    for part in [&result.constant, &result.physical] {
+        for (point, exact) in part.figures.points.iter().zip(&part.exact_peak) {
+            let found = point.vth_peak.unwrap();
+            println!("{} VDS {:.1} mV: peak found at {:.4} mV, exact {:.4} mV", part.variant.tag(), point.vds * 1e3, found * 1e3, exact * 1e3);
+            assert!((found - exact).abs() < 5e-5);
+        }
     }
+}
+
+#[test]
+fn physical_peak_is_that_of_the_curve_not_of_equation_5() {
+    // Where n follows VG, equation (5) leaves out dn/dVG, and its maximum lies about 0.3 mV below the curve's
+    let settings = settings();
+    let solver = Solver::new(settings.process.clone()).unwrap();
+    let q05 = solver.exact_threshold(Variant::Physical, 0.5).unwrap();
+    let curve = run::curve_peak(&solver, Variant::Physical, 0.02, q05).unwrap();
+    let mut equation_5 = (f64::NEG_INFINITY, 0.0);
+    for step in 0..20_000 {
+        let vg = q05 - 0.05 + step as f64 * 1e-5;
+        let height = -solver.point(Variant::Physical, vg, 0.02).unwrap().gm_over_id_slope;
+        if height > equation_5.0 {
+            equation_5 = (height, vg);
+        }
+    }
+    println!("physical peak at 20 mV: curve {:.4} mV, equation (5) {:.4} mV", curve * 1e3, equation_5.1 * 1e3);
+    assert!(curve - equation_5.1 > 2e-4);
 }
 
 #[test]
@@ -56,7 +77,7 @@ fn equation_5_peak_against_the_closed_shift() {
     let phi_t = solver.process.phi_t();
     let q05 = solver.exact_threshold(Variant::ConstantN, 0.5).unwrap();
     for vds in settings.drain_voltages() {
-        let peak = run::equation_5_peak(&solver, Variant::ConstantN, vds, q05).unwrap();
+        let peak = run::curve_peak(&solver, Variant::ConstantN, vds, q05).unwrap();
         let shift = acm::exact_peak_shift(solver.n_threshold, phi_t, vds / phi_t).unwrap();
         assert!((peak - q05 - shift).abs() < 1e-7, "{vds}: {} against {shift}", peak - q05);
     }
@@ -87,6 +108,37 @@ fn tables_follow_the_physical_variant() {
     assert!(md.contains("| eq6 |  | vth_mv | 283.6 |"));
     assert!(md.contains("with +0.8 V equation (6) gives 1884.1 mV"));
     assert_eq!(result.differences.len(), 119);
+
+    // The slope factor of (19) is the physical variant's, which differs from the constant one at q=0.5
+    let n_q05 = result.differences.iter().find(|d| d.key.source == "eq19" && d.key.quantity == "n_q05").unwrap().helva;
+    assert_eq!(n_q05, result.physical.n_q05);
+    assert!((result.physical.n_q05 - result.constant.n_q05).abs() > 1e-3);
+}
+
+#[test]
+fn drain_voltages_must_be_the_papers() {
+    let solver = Solver::new(settings().process).unwrap();
+    let vds: Vec<f64> = [0.1, 10.0, 20.0, 30.0, 40.0, 60.0].iter().map(|mv| mv * 1e-3).collect();
+    let err = run::helva_figures(&solver, &result().physical, &vds).unwrap_err();
+    assert!(err.to_string().contains("60 mV stands where the paper's tables have 50 mV"), "{err}");
+    assert!(run::helva_figures(&solver, &result().physical, &vds[..5]).is_err());
+}
+
+#[test]
+fn window_must_start_deep_in_weak_inversion() {
+    // The sweep start at which the window's charge reaches its limit, then a millivolt either side
+    let mut settings = settings();
+    let solver = Solver::new(settings.process.clone()).unwrap();
+    let charge = run::WINDOW_CHARGE / settings.sweep.window_ratio;
+    let edge = Variant::ALL.iter().map(|v| solver.exact_threshold(*v, charge).unwrap()).fold(f64::INFINITY, f64::min);
+    println!("the sweep may start up to {:.1} mV", edge * 1e3);
+    settings.sweep.vg_start = edge - 1e-3;
+    assert!(run::check_window(&settings, &solver).is_ok());
+    settings.sweep.vg_start = edge + 1e-3;
+    let err = run::check_window(&settings, &solver).unwrap_err();
+    assert!(err.to_string().contains("start the sweep lower"), "{err}");
+    settings.sweep.vg_start = 0.0;
+    assert!(run::check_window(&settings, &solver).is_err());
 }
 
 fn helva(dir: &Path, args: &[&str]) -> std::process::Output {

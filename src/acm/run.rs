@@ -20,7 +20,7 @@ pub struct VariantResult {
     /// Gate voltages where qIS is 1 and 0.5
     pub exact_q1: f64,
     pub exact_q05: f64,
-    /// Greatest -d(gm/ID)/dVG by equation (5), per drain voltage
+    /// Greatest -d(gm/ID)/dVG of the curve, per drain voltage
     pub exact_peak: Vec<f64>,
     /// Slope factor at the two exact thresholds
     pub n_q1: f64,
@@ -54,9 +54,16 @@ pub struct AcmResult {
     pub differences: Vec<Difference>,
 }
 
-/// Gate voltage of the greatest -d(gm/ID)/dVG by equation (5), by golden-section search near Vth(q=0.5).
-pub fn equation_5_peak(solver: &Solver, variant: Variant, vds: f64, near: f64) -> Result<f64> {
-    let height = |vg: f64| -> Result<f64> { Ok(-solver.point(variant, vg, vds)?.gm_over_id_slope) };
+/// Gate voltage of the greatest -d(gm/ID)/dVG of a curve, by golden-section search near Vth(q=0.5).
+/// The constant-n curve uses equation (5), which is its exact slope; the physical curve differentiates
+/// equation (4) with n following VG.
+pub fn curve_peak(solver: &Solver, variant: Variant, vds: f64, near: f64) -> Result<f64> {
+    let height = |vg: f64| -> Result<f64> {
+        Ok(match variant {
+            Variant::ConstantN => -solver.point(variant, vg, vds)?.gm_over_id_slope,
+            Variant::Physical => -solver.gm_over_id_derivative(variant, vg, vds)?,
+        })
+    };
     let ratio = (5f64.sqrt() - 1.0) / 2.0;
     let (mut low, mut high) = (near - 0.05, near + 0.1);
     let mut left = high - ratio * (high - low);
@@ -148,7 +155,7 @@ pub fn variant_result(measures: &Measures, settings: &Settings, solver: &Solver,
     }
     let exact_q1 = solver.exact_threshold(variant, 1.0)?;
     let exact_q05 = solver.exact_threshold(variant, 0.5)?;
-    let exact_peak = vds.iter().map(|v| equation_5_peak(solver, variant, *v, exact_q05)).collect::<Result<Vec<f64>>>()?;
+    let exact_peak = vds.iter().map(|v| curve_peak(solver, variant, *v, exact_q05)).collect::<Result<Vec<f64>>>()?;
     let n_q1 = solver.slope_factor(variant, exact_q1)?;
     let n_q05 = solver.slope_factor(variant, exact_q05)?;
     Ok(VariantResult { variant, figures, exact_q1, exact_q05, exact_peak, n_q1, n_q05 })
@@ -158,6 +165,12 @@ pub fn variant_result(measures: &Measures, settings: &Settings, solver: &Solver,
 pub fn helva_figures(solver: &Solver, physical: &VariantResult, vds: &[f64]) -> Result<Figures> {
     if vds.len() != 6 {
         bail!("the paper's tables have six drain voltages, and the sweep has {}", vds.len());
+    }
+    for (row, drain) in paper::ROWS.iter().zip(vds) {
+        let paper_mv: f64 = row.parse()?;
+        if (paper_mv - drain * 1e3).abs() > 1e-9 {
+            bail!("the sweep's drain voltage {} mV stands where the paper's tables have {row} mV", drain * 1e3);
+        }
     }
     let mut figures = Figures::new();
     let points = &physical.figures.points;
@@ -204,10 +217,30 @@ pub fn helva_figures(solver: &Solver, physical: &VariantResult, vds: &[f64]) -> 
     Ok(figures)
 }
 
+/// Greatest source-end charge at which the normalising window may start.
+pub const WINDOW_CHARGE: f64 = 1e-5;
+
+/// Refuse a sweep whose normalising window starts so near threshold that gm/ID there falls short of
+/// its weak-inversion value, which would move every corrected crossing of the constant-n curves.
+pub fn check_window(settings: &Settings, solver: &Solver) -> Result<()> {
+    let start = settings.sweep.vg_start;
+    for variant in Variant::ALL {
+        let charge = settings.sweep.window_ratio * solver.point(variant, start, 0.0)?.q_source;
+        if charge > WINDOW_CHARGE {
+            bail!(
+                "the sweep starts at {start} V, where the normalising window of the {} curves begins at qIS = {charge:.2e}, above {WINDOW_CHARGE:e}; start the sweep lower",
+                variant.tag()
+            );
+        }
+    }
+    Ok(())
+}
+
 /// Solve, run the criteria deck and compare with the paper.
 pub fn run(root: &Path, settings: &Settings, engine: &Engine) -> Result<AcmResult> {
     let paper_figures = paper::read(&root.join(&settings.paper_tables))?;
     let solver = Solver::new(settings.process.clone())?;
+    check_window(settings, &solver)?;
     let deck = deck(root, settings, &solver)?;
     let measures = engine.run(&[deck]).remove(0)?;
     let physical = variant_result(&measures, settings, &solver, Variant::Physical)?;
@@ -233,7 +266,11 @@ pub fn figure_lines(result: &AcmResult) -> Result<Vec<(String, f64)>> {
         .zip(constant.exact_shifts())
         .map(|(vds, exact)| exact - levels::peak_shift(result.solver.n_threshold, phi_t, vds / phi_t))
         .collect();
-    let found: Vec<f64> = constant.figures.points.iter().zip(&constant.exact_peak).map(|(p, exact)| p.vth_peak.map_or(f64::NAN, |v| v - exact)).collect();
+    let found: Vec<f64> = [constant, physical]
+        .iter()
+        .flat_map(|part| part.figures.points.iter().zip(&part.exact_peak))
+        .map(|(p, exact)| p.vth_peak.map_or(f64::NAN, |v| v - exact))
+        .collect();
 
     Ok(vec![
         ("vth_eq6_mv".into(), result.solver.process.vth_equation_6() * mv),
@@ -309,6 +346,16 @@ pub fn differences_md(result: &AcmResult) -> Result<String> {
     let _ = writeln!(text, "| mu0 | 0.*36238 m^2/Vs (text copy) | {} m^2/Vs | scales ID and IS only |", process.mu0);
     let _ = writeln!(text, "| eps_si, eps_ox, ni | not printed | {}, {}, {:e} cm^-3 | set gamma and phiF of equation (6) |", process.eps_si, process.eps_ox, process.ni_per_cm3);
     let _ = writeln!(text, "| temperature | 27 C | {:.2} K | at 300.00 K equation (6) gives {:.2} mV |", process.temp_c + 273.15, at_300_k.vth_equation_6() * 1e3);
+    let last = result.vds.last().context("no drain voltage")?;
+    let _ = writeln!(
+        text,
+        "| n of dVG, equation (14) | n(Vth q=0.5) of (19), 1.177 | {:.4}, from the gm/ID maximum as the probe takes it | with n(Vth q=0.5) = {:.4} the shift at {} mV is {:.3} mV, not {:.3} mV |",
+        result.physical.figures.n,
+        result.physical.n_q05,
+        last * 1e3,
+        levels::peak_shift(result.physical.n_q05, phi_t, last / phi_t) * 1e3,
+        levels::peak_shift(result.physical.figures.n, phi_t, last / phi_t) * 1e3
+    );
     let _ = writeln!(text);
 
     // Tables and equations
@@ -336,7 +383,7 @@ pub fn differences_md(result: &AcmResult) -> Result<String> {
     // Equation (14)
     let _ = writeln!(
         text,
-        "\n## Equation (14) against the exact peak shift\n\nOn the constant-n curves (n = {:.4}) the peak of -d(gm/ID)/dVG by equation (5) lies above Vth(q=0.5) by the exact shift.\n\n| VDS (mV) | Equation (14) (mV) | Exact (mV) | Exact - (14) (mV) | (14) / exact |\n|---|---|---|---|---|",
+        "\n## Equation (14) against the exact peak shift\n\nOn the constant-n curves (n = {:.4}) the peak of -d(gm/ID)/dVG, the maximum of equation (5), lies above Vth(q=0.5) by the exact shift.\n\n| VDS (mV) | Equation (14) (mV) | Exact (mV) | Exact - (14) (mV) | (14) / exact |\n|---|---|---|---|---|",
         result.solver.n_threshold
     );
     for (vds, exact) in result.vds.iter().zip(result.constant.exact_shifts()) {
