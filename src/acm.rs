@@ -310,38 +310,44 @@ pub fn grid(sweep: Sweep) -> Result<Vec<f64>> {
     Ok((0..=steps as usize).map(|k| sweep.start + k as f64 * sweep.step).collect())
 }
 
-/// Source-end charge at the greatest -d(gm/ID)/dVG of a constant-n curve, by golden-section search.
+/// Abscissa of the greatest value of a function with one maximum in [low, high], by golden-section search.
+/// A maximum within `edge` of either end is refused, because the true one may lie outside.
+pub fn golden_maximum(function: impl Fn(f64) -> Result<f64>, low: f64, high: f64, edge: f64) -> Result<f64> {
+    let ratio = (5f64.sqrt() - 1.0) / 2.0;
+    let (mut a, mut b) = (low, high);
+    let mut left = b - ratio * (b - a);
+    let mut right = a + ratio * (b - a);
+    let (mut at_left, mut at_right) = (function(left)?, function(right)?);
+    while b - a > 1e-12 * (1.0 + a.abs()) {
+        if at_left < at_right {
+            a = left;
+            left = right;
+            at_left = at_right;
+            right = a + ratio * (b - a);
+            at_right = function(right)?;
+        } else {
+            b = right;
+            right = left;
+            at_right = at_left;
+            left = b - ratio * (b - a);
+            at_left = function(left)?;
+        }
+    }
+    let found = 0.5 * (a + b);
+    if found - low < edge || high - found < edge {
+        bail!("the maximum lies at the edge of its search from {low} to {high} ({found})");
+    }
+    Ok(found)
+}
+
+/// Source-end charge at the greatest -d(gm/ID)/dVG of a constant-n curve.
 pub fn exact_peak_charge(vd: f64) -> Result<f64> {
     let height = |q: f64| -> Result<f64> {
         let drain = levels::drain_charge(q, vd)?;
         Ok((q / (1.0 + q) + drain / (1.0 + drain)) / (2.0 + q + drain).powi(2))
     };
     // The maximum lies between 0.5 (vanishing VDS) and 1.5 for the sweep's drain voltages
-    let ratio = (5f64.sqrt() - 1.0) / 2.0;
-    let (mut low, mut high) = (0.3, 3.0);
-    let mut left = high - ratio * (high - low);
-    let mut right = low + ratio * (high - low);
-    let (mut at_left, mut at_right) = (height(left)?, height(right)?);
-    for _ in 0..200 {
-        if at_left < at_right {
-            low = left;
-            left = right;
-            at_left = at_right;
-            right = low + ratio * (high - low);
-            at_right = height(right)?;
-        } else {
-            high = right;
-            right = left;
-            at_right = at_left;
-            left = high - ratio * (high - low);
-            at_left = height(left)?;
-        }
-    }
-    let q = 0.5 * (low + high);
-    if q < 0.31 || q > 2.99 {
-        bail!("the peak charge at vD = {vd} lies at the edge of its search ({q})");
-    }
-    Ok(q)
+    golden_maximum(height, 0.3, 3.0, 0.01).with_context(|| format!("peak charge at vD = {vd}"))
 }
 
 /// Exact shift of the peak of -d(gm/ID)/dVG from Vth(q=0.5) on a constant-n curve: n phi_t [ln(2 q*) + q* - 0.5].
@@ -521,6 +527,15 @@ mod tests {
         assert!((charge(1.693_147_180_559_945).unwrap() - 2.0).abs() < 1e-12);
         assert!(charge(800.0).is_err());
         assert!(charge(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn golden_maximum_inside_and_at_the_edge() {
+        let hump = |x: f64| -> Result<f64> { Ok(-(x - 0.37).powi(2)) };
+        assert!((golden_maximum(hump, 0.0, 1.0, 1e-3).unwrap() - 0.37).abs() < 1e-6);
+        assert!((golden_maximum(hump, 0.3, 2.0, 1e-3).unwrap() - 0.37).abs() < 1e-6);
+        assert!(golden_maximum(hump, 0.4, 1.0, 1e-3).is_err());
+        assert!(golden_maximum(hump, 0.0, 0.3699, 1e-3).is_err());
     }
 
     #[test]

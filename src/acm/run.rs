@@ -64,31 +64,7 @@ pub fn curve_peak(solver: &Solver, variant: Variant, vds: f64, near: f64) -> Res
             Variant::Physical => -solver.gm_over_id_derivative(variant, vg, vds)?,
         })
     };
-    let ratio = (5f64.sqrt() - 1.0) / 2.0;
-    let (mut low, mut high) = (near - 0.05, near + 0.1);
-    let mut left = high - ratio * (high - low);
-    let mut right = low + ratio * (high - low);
-    let (mut at_left, mut at_right) = (height(left)?, height(right)?);
-    for _ in 0..120 {
-        if at_left < at_right {
-            low = left;
-            left = right;
-            at_left = at_right;
-            right = low + ratio * (high - low);
-            at_right = height(right)?;
-        } else {
-            high = right;
-            right = left;
-            at_right = at_left;
-            left = high - ratio * (high - low);
-            at_left = height(left)?;
-        }
-    }
-    let peak = 0.5 * (low + high);
-    if peak - (near - 0.05) < 1e-4 || (near + 0.1) - peak < 1e-4 {
-        bail!("the {} peak at VDS {} mV lies at the edge of its search ({peak} V)", variant.tag(), vds * 1e3);
-    }
-    Ok(peak)
+    super::golden_maximum(height, near - 0.05, near + 0.1, 1e-4).with_context(|| format!("the {} peak at VDS {} mV", variant.tag(), vds * 1e3))
 }
 
 fn table(points: &[super::CurvePoint], value: impl Fn(&super::CurvePoint) -> f64) -> String {
