@@ -36,14 +36,14 @@ The solver runs in two variants:
 * The physical variant lets n follow VG through equation (3), as the paper does.
 * The constant-n variant holds n at its value at threshold and uses VP = (VG - Vth) / n, with the same threshold. On these curves the corrected criteria are exact, so any error is HELVA's.
 
-The threshold (qIS = 1 at VS = 0) is the gate voltage at which VP vanishes, found by bisection. Vth(q=0.5) lies where VP = phi_t (ln 0.5 - 0.5). The exact peak of -d(gm/ID)/dVG is the maximum of equation (5), found by golden-section search.
+The threshold (qIS = 1 at VS = 0) is the gate voltage at which VP vanishes, found by bisection. Vth(q=0.5) lies where VP = phi_t (ln 0.5 - 0.5). The exact peak of -d(gm/ID)/dVG is found by golden-section search on the curve's own slope. On the constant-n curves that slope is equation (5). Where n follows VG, equation (5) leaves out dn/dVG and puts the peak about 0.3 mV low, so the physical curve's slope is taken as a central difference of equation (4).
 
 Running the solver
 ------------------
 
 ``make acm`` builds HELVA and runs the solver, and ``target/release/helva acm`` runs it alone. It takes under a second.
 
-The solver tabulates ID and gm of both variants at every drain voltage of the paper's sweep (0.1, 10, 20, 30, 40 and 50 mV) over VG from -0.3 V to 1.0 V in 1 mV steps. The tables go into one ngspice deck (``decks/acm.sp``) as piecewise-linear sources over the gate voltage, and the deck runs the probe's measures on them. The Vth figures are then read back through the probe's own code, which also applies the dVG correction of equation (14). Every crossing, peak and correction is therefore found exactly as it is for the kit's devices.
+The solver tabulates ID and gm of both variants at every drain voltage of the paper's sweep (0.1, 10, 20, 30, 40 and 50 mV) over VG from -0.3 V to 1.0 V in 1 mV steps. The sweep must start deep enough in weak inversion that the normalising window, which begins at 100 times the off-end current, starts below qIS = 1e-5. Otherwise gm/ID at the window falls short of its weak-inversion value and moves every corrected crossing (starting at 0 V moves them by 0.16 mV), so the solver refuses such a sweep. The tables go into one ngspice deck (``decks/acm.sp``) as piecewise-linear sources over the gate voltage, and the deck runs the probe's measures on them. The Vth figures are then read back through the probe's own code, which also applies the dVG correction of equation (14). Every crossing, peak and correction is therefore found exactly as it is for the kit's devices.
 
 ======================  ==========================================================================
 File                    Contents
@@ -74,8 +74,8 @@ physical_error_q05_mv       the same for q=0.5                                  
 peak_error_constant_n_mv    worst distance of the corrected peak from Vth(q=0.5), constant n  no
 peak_error_physical_mv      the same, physical variant                                        no
 peak_shift_residual_mv      worst exact peak shift less equation (14), constant n             no
-peak_location_error_mv      distance of the peak found by the probe's measures from the       no
-                            maximum of equation (5), constant n
+peak_location_error_mv      worst distance of the peak found by the probe's measures from     no
+                            the exact peak, both variants
 vth_q1_mv, vth_q05_mv       exact thresholds of the physical variant                          no
 n_q1, n_q05, n_constant     slope factor at those thresholds, and the constant-n value        no
 gm_check_physical           worst difference between gm from equation (4) and dID/dVG         no

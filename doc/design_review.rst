@@ -163,3 +163,49 @@ The probe departs from the plan in where it takes the drain current, in its plat
      - low
      - The user guide gives the figures that the code and the ACM curve produce.
      - ``peak_shift_reproduces_table_4`` in ``src/threshold/levels.rs``
+
+Review of the ACM solver as built
+---------------------------------
+
+The ACM solver was reviewed in the same way, by recomputing its closed forms and figures apart from HELVA's code and by changing its code and settings in a copy. Every equation and figure that was recomputed agreed with the solver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - A1
+     - The logarithm of equation (3) turned upside down (ln((n - 1)/n)) moved Vth(q=1) from 373.2 to 256.9 mV, and every test and gated figure still passed, because the threshold test took its value from the same function.
+     - medium
+     - The threshold, n and phi_0 are checked against values worked out by hand in the test's comments.
+     - ``threshold_sits_where_the_pinch_off_voltage_vanishes`` in ``src/acm.rs``
+   * - A2
+     - The physical variant's exact peak was the maximum of equation (5), which holds n constant. The curve's own peak lies 0.3 to 0.4 mV higher, so the peak finder looked 0.3 mV off on these curves while it is 0.006 mV off on the constant-n ones.
+     - low
+     - The physical curve's slope is a central difference of equation (4) with n following VG. The found peak now lies within 0.0068 mV of it on both variants.
+     - ``found_peak_against_the_exact_one`` and ``physical_peak_is_that_of_the_curve_not_of_equation_5`` in ``tests/acm.rs``
+   * - A3
+     - HELVA's dVG takes n from the gm/ID maximum (1.1906), where the paper's Table 4 takes n at Vth(q=0.5) (1.177). With HELVA's own n at Vth(q=0.5) the shift at 50 mV would be 14.003 mV, not 14.249 mV.
+     - low
+     - Kept, because the counterpart must be what the probe does. The choice of n is listed as a difference with its effect.
+     - ``build/acm/differences.md``; the results of the ACM solver
+   * - A4
+     - A sweep whose last drain voltage is 60 mV wrote its figures under the paper's 50 mV row, and the run passed.
+     - low
+     - Each drain voltage must equal its row of the paper's tables.
+     - ``drain_voltages_must_be_the_papers`` in ``tests/acm.rs``
+   * - A5
+     - The table test passed when the constant-n variant stood in for the physical one.
+     - low
+     - The test also checks the slope factor of (19), which the two variants do not share.
+     - ``tables_follow_the_physical_variant`` in ``tests/acm.rs``
+   * - A6
+     - A sweep starting at 0 V put the ground truth at 0.162 mV, over its limit, because the normalising window then starts near qIS = 1e-3.
+     - low
+     - The solver refuses a sweep whose window starts above qIS = 1e-5.
+     - ``window_must_start_deep_in_weak_inversion`` in ``tests/acm.rs``
+

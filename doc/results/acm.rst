@@ -1,7 +1,7 @@
 ACM solver results
 ==================
 
-These figures come from ``helva acm`` at commit 9e6317a, whose full table of differences is ``build/acm/differences.md``. The sign-off run of the same commit printed the same four gated figures.
+These figures come from ``helva acm`` at commit b674b41, whose full table of differences is ``build/acm/differences.md``. The sign-off run of the same commit printed the same four gated figures.
 
 Gated figures
 -------------
@@ -35,11 +35,14 @@ Table 2, uncorrected Vth                   370.7 to 396.3   375.8 to 401.7   +5.
 Table 2, error without correction          0.5 to 26.1 mV   2.5 to 28.4 mV   +1.9 to +2.5 mV
 Table 3, change of the q=1 level (x 1000)  2.4 to 107.3     0.24 to 107.29   -2.16 at 0.1 mV
 Table 3, error with correction             0.0 to 0.5 mV    2.4 to 2.9 mV    +2.3 to +2.5 mV
+n of dVG in equation (14)                  1.177            1.1906           +0.014
 Table 4, dVG of equation (14)              0.04 to 14.07    0.04 to 14.25    up to +0.18 mV
 Table 4, error of the corrected peak       0.01 to 8.13 mV  0.81 to 10.84    -0.53 to +3.06 mV
 =========================================  ===============  ===============  ==============
 
 With the printed VFB of +0.8 V, equation (6) gives 1884.1 mV. At 300.00 K instead of 300.15 K it gives 283.60 mV. The paper's own (18) and (19) give 286.36 and 286.18 mV through the definitions of its Table 1, where its (20) prints 286.7 and 285.8 mV.
+
+The paper's dVG takes n at Vth(q=0.5) from its (19). HELVA's takes n from the gm/ID maximum, as the probe does, and that value is 1.1906 against 1.1700 at Vth(q=0.5). With 1.1700 the shift at 50 mV would be 14.003 mV instead of 14.249 mV.
 
 The change of the q=1 level agrees with the paper within 0.04 at every drain voltage but 0.1 mV, where the paper prints 2.4 and the closed form gives 0.24.
 
@@ -48,7 +51,7 @@ Most of the remaining difference has two causes. HELVA's thresholds lie 3.0 to 3
 Residuals of the method
 -----------------------
 
-On the constant-n variant the corrected q=1 and q=0.5 crossings return the exact thresholds within 0.0007 mV at every drain voltage. The peak found by the probe's measures lies within 0.0064 mV of the maximum of equation (5).
+On the constant-n variant the corrected q=1 and q=0.5 crossings return the exact thresholds within 0.0007 mV at every drain voltage. On both variants the peak found by the probe's measures lies within 0.0068 mV of the exact peak of the curve.
 
 Equation (14) moves the peak in the right direction but by less than the exact shift, so the corrected peak stays above Vth(q=0.5).
 
