@@ -67,17 +67,10 @@ pub fn curve_peak(solver: &Solver, variant: Variant, vds: f64, near: f64) -> Res
     super::golden_maximum(height, near - 0.05, near + 0.1, 1e-4).with_context(|| format!("the {} peak at VDS {} mV", variant.tag(), vds * 1e3))
 }
 
+// Write a curve as the point pairs of a pwl() over the gate voltage, six pairs to a continuation line
 fn table(points: &[super::CurvePoint], value: impl Fn(&super::CurvePoint) -> f64) -> String {
-    let mut text = String::new();
-    for (index, chunk) in points.chunks(6).enumerate() {
-        text.push_str(if index == 0 { "" } else { "\n+ " });
-        let pairs: Vec<String> = chunk.iter().map(|p| format!("{:.6},{:.15e}", p.vg, value(p))).collect();
-        text.push_str(&pairs.join(","));
-        if (index + 1) * 6 < points.len() {
-            text.push(',');
-        }
-    }
-    text
+    let pairs: Vec<String> = points.iter().map(|p| format!("{:.6},{:.15e}", p.vg, value(p))).collect();
+    pairs.chunks(6).map(|chunk| chunk.join(",")).collect::<Vec<_>>().join(",\n+ ")
 }
 
 /// Render the deck: each variant's ID and gm at each drain voltage as tables over the gate voltage,
