@@ -21,7 +21,7 @@ eps_si, eps_ox     11.7, 3.97            not printed
 ni                 1.08e10 cm^-3         not printed
 =================  ====================  ==========================================
 
-The parameters live in ``kit/acm.toml``. Only VFB = -0.8 V reproduces the paper's 283.6 mV through its equation (6), Vth = VFB + 2 phiF + gamma sqrt(2 phiF). The printed +0.8 V gives 1884.1 mV.
+The parameters live in ``kit/acm.toml``. Equation (6) of the paper, Vth = VFB + 2 phiF + gamma sqrt(2 phiF), gives its 283.6 mV only with VFB = -0.8 V, and the printed +0.8 V gives 1884.1 mV. The three constants that the paper leaves out were chosen among common textbook values because they reproduce the 283.6 mV at 300 K. They are a choice, not a reading of the paper: with eps_ox = 3.9 the same equation gives 289.1 mV.
 
 The surface potential in weak inversion, phi_sa, follows from VG = VFB + phi_sa + gamma sqrt(phi_sa), and the slope factor is n = 1 + gamma / (2 sqrt(phi_sa)). Equation (3) gives the pinch-off voltage,
 

@@ -40,7 +40,7 @@ Table 4, dVG of equation (14)              0.04 to 14.07    0.04 to 14.25    up 
 Table 4, error of the corrected peak       0.01 to 8.13 mV  0.81 to 10.84    -0.53 to +3.06 mV
 =========================================  ===============  ===============  ==============
 
-With the printed VFB of +0.8 V, equation (6) gives 1884.1 mV. At 300.00 K instead of 300.15 K it gives 283.60 mV. The paper's own (18) and (19) give 286.36 and 286.18 mV through the definitions of its Table 1, where its (20) prints 286.7 and 285.8 mV.
+With the printed VFB of +0.8 V, equation (6) gives 1884.1 mV. At 300.00 K instead of 300.15 K it gives 283.60 mV. The equation (6) row therefore checks HELVA's code with the chosen constants (eps_ox = 3.97, ni = 1.08e10 cm^-3), which the paper does not print. With eps_ox = 3.9 it would give 289.1 mV. The paper's own (18) and (19) give 286.36 and 286.18 mV through the definitions of its Table 1, where its (20) prints 286.7 and 285.8 mV.
 
 The paper's dVG takes n at Vth(q=0.5) from its (19). HELVA's takes n from the gm/ID maximum, as the probe does, and that value is 1.1906 against 1.1700 at Vth(q=0.5). With 1.1700 the shift at 50 mV would be 14.003 mV instead of 14.249 mV.
 

@@ -313,7 +313,12 @@ pub fn differences_md(result: &AcmResult) -> Result<String> {
     let _ = writeln!(text, "## Process\n\n| Item | Paper | HELVA | Effect |\n|---|---|---|---|");
     let _ = writeln!(text, "| VFB | 0.8 V | {} V | with +0.8 V equation (6) gives {:.1} mV |", process.vfb, printed_vfb.vth_equation_6() * 1e3);
     let _ = writeln!(text, "| mu0 | 0.*36238 m^2/Vs (text copy) | {} m^2/Vs | scales ID and IS only |", process.mu0);
-    let _ = writeln!(text, "| eps_si, eps_ox, ni | not printed | {}, {}, {:e} cm^-3 | set gamma and phiF of equation (6) |", process.eps_si, process.eps_ox, process.ni_per_cm3);
+    let common_oxide = super::Process { eps_ox: 3.9, ..process.clone() };
+    let _ = writeln!(
+        text,
+        "| eps_si, eps_ox, ni | not printed | {}, {}, {:e} cm^-3 | chosen among textbook values because they give 283.6 mV through equation (6); with eps_ox = 3.9 it gives {:.1} mV |",
+        process.eps_si, process.eps_ox, process.ni_per_cm3, common_oxide.vth_equation_6() * 1e3
+    );
     let _ = writeln!(text, "| temperature | 27 C | {:.2} K | at 300.00 K equation (6) gives {:.2} mV |", process.temp_c + 273.15, at_300_k.vth_equation_6() * 1e3);
     let last = result.vds.last().context("no drain voltage")?;
     let _ = writeln!(
