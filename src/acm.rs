@@ -366,21 +366,9 @@ pub fn classical_from_q05(vth_q05: f64, n: f64, phi_t: f64) -> f64 {
     vth_q05 - phi_t * (1.0 + n * ((n / (2.0 * (n - 1.0))).ln() - 0.5))
 }
 
-/// Greatest magnitude of a set of residuals, with the index where it occurs.
-pub fn worst(values: &[f64]) -> Result<(usize, f64)> {
-    if values.is_empty() {
-        bail!("worst of no values");
-    }
-    if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
-        bail!("worst over a value that is not finite ({bad})");
-    }
-    let mut best = (0, values[0].abs());
-    for (index, value) in values.iter().enumerate().skip(1) {
-        if value.abs() > best.1 {
-            best = (index, value.abs());
-        }
-    }
-    Ok(best)
+/// Greatest magnitude of a set of residuals.
+pub fn worst(values: &[f64]) -> Result<f64> {
+    crate::threshold::figures::greatest(&values.iter().map(|v| v.abs()).collect::<Vec<_>>())
 }
 
 #[cfg(test)]
@@ -563,9 +551,10 @@ mod tests {
 
     #[test]
     fn worst_in_both_orders() {
-        assert_eq!(worst(&[0.01, -0.03, 0.02]).unwrap(), (1, 0.03));
-        assert_eq!(worst(&[-0.03, 0.01, 0.02]).unwrap(), (0, 0.03));
-        assert_eq!(worst(&[0.02, 0.01, -0.03]).unwrap(), (2, 0.03));
+        assert_eq!(worst(&[0.01, -0.03, 0.02]).unwrap(), 0.03);
+        assert_eq!(worst(&[-0.03, 0.01, 0.02]).unwrap(), 0.03);
+        assert_eq!(worst(&[0.02, 0.01, -0.03]).unwrap(), 0.03);
+        assert_eq!(worst(&[0.04, -0.03]).unwrap(), 0.04);
         assert!(worst(&[]).is_err());
         assert!(worst(&[0.1, f64::NAN]).is_err());
     }

@@ -136,8 +136,7 @@ pub fn summary(values: &[f64]) -> Result<(f64, f64)> {
         bail!("a summary needs six finite values, not {values:?}");
     }
     let mean = values.iter().sum::<f64>() / values.len() as f64;
-    let greatest = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    Ok((mean, greatest))
+    Ok((mean, crate::threshold::figures::greatest(values)?))
 }
 
 #[cfg(test)]

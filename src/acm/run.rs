@@ -224,11 +224,12 @@ pub fn figure_lines(result: &AcmResult) -> Result<Vec<(String, f64)>> {
     let mv = 1e3;
     let constant = &result.constant;
     let physical = &result.physical;
-    let q1 = worst(&constant.errors_q1())?.1;
-    let q05 = worst(&constant.errors_q05())?.1;
+    let q1 = worst(&constant.errors_q1())?;
+    let q05 = worst(&constant.errors_q05())?;
+    let ground_truth = worst(&[constant.errors_q1(), constant.errors_q05()].concat())?;
     let phi_t = result.solver.process.phi_t();
 
-    // Exact shift against equation (14), and the found peak against the exact one, on the constant-n curves
+    // Exact shift against equation (14) on the constant-n curves, and the found peak against the exact one on both
     let shift_residuals: Vec<f64> = result
         .vds
         .iter()
@@ -245,15 +246,15 @@ pub fn figure_lines(result: &AcmResult) -> Result<Vec<(String, f64)>> {
         ("vth_eq6_mv".into(), result.solver.process.vth_equation_6() * mv),
         ("check_point_qid".into(), levels::drain_charge(1.0, 0.5)?),
         ("check_point_level".into(), levels::level_q1(0.5)?),
-        ("ground_truth_error_mv".into(), q1.max(q05) * mv),
+        ("ground_truth_error_mv".into(), ground_truth * mv),
         ("ground_truth_error_q1_mv".into(), q1 * mv),
         ("ground_truth_error_q05_mv".into(), q05 * mv),
-        ("physical_error_q1_mv".into(), worst(&physical.errors_q1())?.1 * mv),
-        ("physical_error_q05_mv".into(), worst(&physical.errors_q05())?.1 * mv),
-        ("peak_error_constant_n_mv".into(), worst(&constant.errors_peak()?)?.1 * mv),
-        ("peak_error_physical_mv".into(), worst(&physical.errors_peak()?)?.1 * mv),
-        ("peak_shift_residual_mv".into(), worst(&shift_residuals)?.1 * mv),
-        ("peak_location_error_mv".into(), worst(&found)?.1 * mv),
+        ("physical_error_q1_mv".into(), worst(&physical.errors_q1())? * mv),
+        ("physical_error_q05_mv".into(), worst(&physical.errors_q05())? * mv),
+        ("peak_error_constant_n_mv".into(), worst(&constant.errors_peak()?)? * mv),
+        ("peak_error_physical_mv".into(), worst(&physical.errors_peak()?)? * mv),
+        ("peak_shift_residual_mv".into(), worst(&shift_residuals)? * mv),
+        ("peak_location_error_mv".into(), worst(&found)? * mv),
         ("vth_q1_mv".into(), physical.exact_q1 * mv),
         ("vth_q05_mv".into(), physical.exact_q05 * mv),
         ("n_q1".into(), physical.n_q1),
