@@ -1,6 +1,6 @@
 // Engine runs on small decks
 
-use helva::engine::{Deck, Engine};
+use helva::engine::{Deck, Engine, measure};
 use std::path::PathBuf;
 use std::process::Command;
 
@@ -62,8 +62,86 @@ fn missing_measure_fails() {
     let engine = Engine::new(&build, Some(1));
     let deck = Deck::new("missing", &divider(1000.0), names(&["vb", "nothing_here"])).unwrap();
     let err = engine.run(std::slice::from_ref(&deck)).remove(0).unwrap_err().to_string();
-    assert!(err.contains("nothing_here"), "{err}");
+    println!("{err}");
+    assert!(err.contains("1 of 2 declared measures is missing: nothing_here"), "{err}");
+    assert!(!err.contains("simulate the deck again"), "{err}");
     assert!(!engine.cache_path(&deck.key()).exists());
+}
+
+#[test]
+fn device_size_without_a_model_bin_names_the_cause() {
+    // Find the kit's model library
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so the kit's models can't be loaded");
+    let library = PathBuf::from(root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    assert!(library.is_file(), "model library {} is missing", library.display());
+
+    // Run a transistor narrower than any bin
+    let build = scratch("nobin");
+    let engine = Engine::new(&build, Some(1));
+    let text = format!(
+        "nobin\n.lib {} tt\nvd d 0 1.8\nvg g 0 1.8\nxm1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.05 l=0.15\n.control\nop\nlet id = -i(vd)\n.endc\n.end\n",
+        library.display()
+    );
+    let deck = Deck::new("nobin", &text, names(&["id"])).unwrap();
+    println!("running an nfet of w=0.05 l=0.15 on {}", library.display());
+    let err = engine.run(std::slice::from_ref(&deck)).remove(0).unwrap_err().to_string();
+    println!("{err}");
+    assert!(err.contains("Error on line"), "{err}");
+    assert!(err.contains("could not find a valid modelname"), "{err}");
+    assert!(!engine.cache_path(&deck.key()).exists());
+}
+
+#[test]
+fn truncated_cache_entry_fails_with_advice() {
+    let build = scratch("truncated");
+    let engine = Engine::new(&build, Some(1));
+    let measures: Vec<String> = (1..=12).map(|k| format!("m{k:02}")).collect();
+    let mut text = String::from("ladder\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\n");
+    for (k, name) in measures.iter().enumerate() {
+        text.push_str(&format!("let {name} = v(b) * {} / 7\n", k + 1));
+    }
+    text.push_str(".endc\n.end\n");
+    let deck = Deck::new("ladder", &text, measures.clone()).unwrap();
+
+    // Fill the cache
+    println!("running a deck of {} measures", measures.len());
+    let first = engine.run(std::slice::from_ref(&deck)).remove(0).unwrap();
+    assert_eq!(first.len(), measures.len());
+    let cached = engine.cache_path(&deck.key());
+    let whole = std::fs::read_to_string(&cached).unwrap();
+
+    // Keep the first two lines
+    let head: String = whole.lines().take(2).map(|line| format!("{line}\n")).collect();
+    std::fs::write(&cached, &head).unwrap();
+    println!("running it again on a cache entry of two lines");
+    let result = engine.run(std::slice::from_ref(&deck)).remove(0);
+    let err = match result {
+        Ok(values) => panic!("a truncated cache entry passed with {} measures", values.len()),
+        Err(err) => err.to_string(),
+    };
+    println!("{err}");
+    assert!(err.contains("10 of 12 declared measures are missing"), "{err}");
+    assert!(err.contains("m03, m04, m05, m06, m07 and 5 more"), "{err}");
+    assert!(err.contains(&cached.display().to_string()), "{err}");
+    assert!(err.contains("deleting that entry makes the next run simulate the deck again"), "{err}");
+    assert_eq!(std::fs::read_to_string(&cached).unwrap(), head);
+
+    // Cut the last line mid-number
+    let cut = &whole[..whole.len() - 5];
+    let last = cut.lines().last().unwrap();
+    assert!(measure::parse_line(last).is_ok(), "{last:?} no longer parses, so this case tests nothing");
+    std::fs::write(&cached, cut).unwrap();
+    println!("running it again on a cache entry ending in {last:?}");
+    let err = engine.run(std::slice::from_ref(&deck)).remove(0).unwrap_err().to_string();
+    println!("{err}");
+    assert!(err.contains("cut short") && err.contains("simulate the deck again"), "{err}");
+
+    // Delete the entry as the message advises
+    std::fs::remove_file(&cached).unwrap();
+    println!("running it again without the entry");
+    let again = engine.run(std::slice::from_ref(&deck)).remove(0).unwrap();
+    assert_eq!(again, first);
+    assert_eq!(std::fs::read_to_string(&cached).unwrap(), whole);
 }
 
 #[test]

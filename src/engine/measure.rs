@@ -79,7 +79,7 @@ pub fn check_declared(measures: &Measures, declared: &[String], optional: &[Stri
     }
     let missing: Vec<&str> = declared.iter().filter(|k| !measures.contains_key(&k.to_ascii_lowercase())).map(String::as_str).collect();
     if !missing.is_empty() {
-        bail!("measure {} is missing", missing.join(", "));
+        bail!("{}", missing_report(&missing, declared.len()));
     }
     for (key, value) in measures {
         if !value.is_finite() {
@@ -87,6 +87,18 @@ pub fn check_declared(measures: &Measures, declared: &[String], optional: &[Stri
         }
     }
     Ok(())
+}
+
+/// Most missing measures that a message names.
+const NAMED_MISSING: usize = 5;
+
+// Count the missing measures and name the first few, in the deck's order
+fn missing_report(missing: &[&str], declared: usize) -> String {
+    let verb = if missing.len() == 1 { "is" } else { "are" };
+    let named = missing[..missing.len().min(NAMED_MISSING)].join(", ");
+    let rest = missing.len().saturating_sub(NAMED_MISSING);
+    let more = if rest > 0 { format!(" and {rest} more") } else { String::new() };
+    format!("{} of {declared} declared measures {verb} missing: {named}{more}", missing.len())
 }
 
 #[cfg(test)]
@@ -123,6 +135,25 @@ mod tests {
         bad.insert("vq05".into(), f64::INFINITY);
         assert!(check_declared(&bad, &["vq1".into(), "vq05".into()], &[]).is_err());
         assert!(check_declared(&measures, &[], &[]).is_err());
+    }
+
+    #[test]
+    fn missing_measures_are_counted_and_the_first_named() {
+        let declared: Vec<String> = (1..=12).map(|k| format!("m{k:02}")).collect();
+        let measures: Measures = [("m01".to_string(), 0.5), ("m02".to_string(), 1.0)].into();
+
+        // Name five of ten
+        let err = check_declared(&measures, &declared, &[]).unwrap_err().to_string();
+        println!("{err}");
+        assert_eq!(err, "10 of 12 declared measures are missing: m03, m04, m05, m06, m07 and 5 more");
+        assert!(!err.contains("cache") && !err.contains("simulate"), "{err}");
+
+        // Name all of a few
+        let err = check_declared(&measures, &declared[..4], &[]).unwrap_err().to_string();
+        println!("{err}");
+        assert_eq!(err, "2 of 4 declared measures are missing: m03, m04");
+        let err = check_declared(&measures, &declared[..3], &[]).unwrap_err().to_string();
+        assert_eq!(err, "1 of 3 declared measures is missing: m03");
     }
 
     #[test]

@@ -148,10 +148,14 @@ impl Engine {
         let key = deck.key();
         let cached = self.cache_path(&key);
         if cached.exists() {
-            let text = std::fs::read_to_string(&cached)?;
-            let measures = measure::parse_plain(&text).with_context(|| format!("cache entry {} is garbled", cached.display()))?;
-            measure::check_declared(&measures, &deck.measures, &deck.optional).with_context(|| format!("cache entry {}", cached.display()))?;
-            return Ok((measures, true));
+            let text = std::fs::read_to_string(&cached).with_context(|| format!("can't read cache entry {}", cached.display()))?;
+            return match read_cached(&text, deck) {
+                Ok(measures) => Ok((measures, true)),
+                Err(err) => Err(anyhow!(
+                    "cache entry {} is unusable: {err:#}\n  deleting that entry makes the next run simulate the deck again",
+                    cached.display()
+                )),
+            };
         }
 
         // Prepare the worker's run folder
@@ -181,10 +185,10 @@ impl Engine {
 
         let first = first_error(&errors).or_else(|| first_error(&text));
         if !status.success() {
-            return Err(fail(format!("exit status {status}; first error: {}", first.unwrap_or("none printed"))));
+            return Err(fail(format!("{status}; first error: {}", first.as_deref().unwrap_or("none printed"))));
         }
-        if let Some(line) = first {
-            return Err(fail(format!("log holds an error: {line}")));
+        if let Some(report) = first {
+            return Err(fail(format!("log holds an error: {report}")));
         }
         let measures = measure::parse_block(&text).map_err(|err| fail(err.to_string()))?;
         measure::check_declared(&measures, &deck.measures, &deck.optional).map_err(|err| fail(err.to_string()))?;
@@ -205,12 +209,38 @@ impl Engine {
     }
 }
 
-/// The first line of an ngspice log that reports an error.
-pub fn first_error(log: &str) -> Option<&str> {
-    log.lines().map(str::trim).find(|line| {
+// Check a cache entry as strictly as a fresh run. The store ends every line with a newline, so a last
+// line without one was cut short and may still parse as a wrong number.
+fn read_cached(text: &str, deck: &Deck) -> Result<Measures> {
+    let measures = measure::parse_plain(text)?;
+    measure::check_declared(&measures, &deck.measures, &deck.optional)?;
+    if !text.ends_with('\n') {
+        bail!("its last line has no newline, so the entry was cut short");
+    }
+    Ok(measures)
+}
+
+/// Most lines of an error report that a message shows.
+const ERROR_LINES: usize = 10;
+
+/// The first error report of an ngspice log: the line that names the error and the lines below it
+/// up to the next blank line, at most ERROR_LINES of them, each after the first on an indented line.
+/// ngspice often names the cause only on a later line, as in "could not find a valid modelname".
+pub fn first_error(log: &str) -> Option<String> {
+    let lines: Vec<&str> = log.lines().map(str::trim).collect();
+    let start = lines.iter().position(|line| {
         let lower = line.to_ascii_lowercase();
         lower.starts_with("error") || lower.contains("error:") || lower.contains(" failed!") || lower.starts_with("fatal")
-    })
+    })?;
+    let report: Vec<&str> = lines[start..].iter().copied().take_while(|line| !line.is_empty()).collect();
+
+    // Join at most ERROR_LINES
+    let mut text = report[..report.len().min(ERROR_LINES)].join("\n    ");
+    if report.len() > ERROR_LINES {
+        let rest = report.len() - ERROR_LINES;
+        text.push_str(&format!("\n    (cut after {ERROR_LINES} lines; {rest} more up to the next blank line are in the log)"));
+    }
+    Some(text)
 }
 
 // Progress as runs start and finish
@@ -274,5 +304,27 @@ mod tests {
         assert!(first.ends_with(format!("{}-1", engine.label)));
         assert_ne!(first, second);
         let _ = std::fs::remove_dir_all(&build);
+    }
+
+    #[test]
+    fn error_report_runs_to_the_blank_line() {
+        // Gather lines below the error
+        let log = "Circuit: nobin\n\nError on line 770 or its substitute:\n  m.xm1 d g 0 0 xm1:nshort_model l=0.15 w=0.05\ncould not find a valid modelname\n\nError: incomplete or empty netlist\n";
+        let report = first_error(log).unwrap();
+        println!("{report}");
+        assert_eq!(report, "Error on line 770 or its substitute:\n    m.xm1 d g 0 0 xm1:nshort_model l=0.15 w=0.05\n    could not find a valid modelname");
+
+        // Take an error on the last line
+        assert_eq!(first_error("Circuit: sweep\n\nError: measure cross failed!").unwrap(), "Error: measure cross failed!");
+        assert_eq!(first_error("Circuit: sweep\n\nError: measure cross failed!\n").unwrap(), "Error: measure cross failed!");
+        assert_eq!(first_error("Circuit: divider\n\nvb = 0.25\n"), None);
+
+        // Cut a long report
+        let long: String = std::iter::once("Error: too many\n".to_string()).chain((1..=14).map(|k| format!("line {k}\n"))).collect();
+        let report = first_error(&long).unwrap();
+        println!("{report}");
+        assert_eq!(report.lines().count(), ERROR_LINES + 1);
+        assert!(report.contains("line 9\n") && !report.contains("line 10"), "{report}");
+        assert!(report.ends_with("(cut after 10 lines; 5 more up to the next blank line are in the log)"), "{report}");
     }
 }
