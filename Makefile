@@ -4,9 +4,9 @@ CARGO ?= cargo
 HELVA := target/release/helva
 CORNERS := tt ss ff
 
-.PHONY: all build probe acm test clean
+.PHONY: all build probe acm extract test clean
 
-all: probe acm
+all: probe acm extract
 
 build:
 	$(CARGO) build --release --locked
@@ -16,6 +16,9 @@ probe: build
 
 acm: build
 	$(HELVA) acm
+
+extract: build
+	$(HELVA) extract --check
 
 test: build
 	$(CARGO) test --release --locked

@@ -61,6 +61,25 @@ pub struct ProbeSettings {
     pub plateau_shift_mv: f64,
 }
 
+/// The standard-cell library and the files that extraction reads, as paths under PDK_ROOT.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Library {
+    pub name: String,
+    pub layout: PathBuf,
+    pub schematic: PathBuf,
+    pub magicrc: PathBuf,
+    pub tech: PathBuf,
+    pub netgen_setup: PathBuf,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cell {
+    pub name: String,
+    pub output: String,
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Kit {
@@ -73,6 +92,15 @@ pub struct Kit {
     #[serde(rename = "geometry")]
     pub geometries: Vec<Geometry>,
     pub probe: ProbeSettings,
+    pub library: Library,
+    #[serde(rename = "cell")]
+    pub cells: Vec<Cell>,
+}
+
+/// The folder that holds sky130A, from PDK_ROOT.
+pub fn pdk_root() -> Result<PathBuf> {
+    let root = std::env::var_os("PDK_ROOT").filter(|v| !v.is_empty()).context("PDK_ROOT is not set; it must name the folder that holds sky130A")?;
+    Ok(PathBuf::from(root))
 }
 
 /// Boltzmann constant over the electron charge, in V/K.
@@ -108,10 +136,16 @@ impl Kit {
         })
     }
 
+    pub fn cell(&self, name: &str) -> Result<&Cell> {
+        self.cells.iter().find(|c| c.name == name).with_context(|| {
+            let known: Vec<&str> = self.cells.iter().map(|c| c.name.as_str()).collect();
+            format!("kit {} has no cell {name} (it has {})", self.name, known.join(", "))
+        })
+    }
+
     /// The model library in the PDK, which must exist.
     pub fn model_library(&self) -> Result<PathBuf> {
-        let root = std::env::var_os("PDK_ROOT").filter(|v| !v.is_empty()).context("PDK_ROOT is not set; it must name the folder that holds sky130A")?;
-        let path = PathBuf::from(root).join(&self.models);
+        let path = pdk_root()?.join(&self.models);
         if !path.is_file() {
             bail!("model library {} is missing (PDK_ROOT is {})", path.display(), std::env::var("PDK_ROOT").unwrap_or_default());
         }
@@ -162,6 +196,14 @@ mod tests {
         let err = Kit::load(&root(), "nokit").unwrap_err();
         assert!(err.to_string().contains("unknown kit nokit"), "{err}");
         assert!(Kit::load(&root(), "../kit/sky130hd").is_err());
+    }
+
+    #[test]
+    fn unknown_cell_fails() {
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        assert_eq!(kit.cell("nand3_1").unwrap().output, "Y");
+        let err = kit.cell("nocell").unwrap_err().to_string();
+        assert!(err.contains("no cell nocell") && err.contains("inv_2"), "{err}");
     }
 
     #[test]

@@ -2,5 +2,6 @@
 
 pub mod acm;
 pub mod engine;
+pub mod extract;
 pub mod kit;
 pub mod threshold;

@@ -6,6 +6,7 @@ use std::path::PathBuf;
 
 use helva::acm;
 use helva::engine::{Deck, Engine};
+use helva::extract::{self, Extractor};
 use helva::kit::Kit;
 use helva::threshold::figures::Outcome;
 use helva::threshold::probe;
@@ -43,6 +44,18 @@ enum Command {
         #[arg(long, default_value = "acm")]
         settings: String,
     },
+    /// Extract cells from the kit's layout with Magic, and check the written netlists with netgen
+    Extract {
+        /// Cell to extract; every cell of the kit when none is given
+        #[arg(long)]
+        cell: Vec<String>,
+        /// Compare each written netlist, resistors shorted and capacitors dropped, with the kit's schematic
+        #[arg(long)]
+        check: bool,
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
     /// Run plain decks through the engine and print their measures
     Run {
         /// Decks to run; each must have a .control section
@@ -70,6 +83,7 @@ fn run(cli: Cli) -> Result<i32> {
     match cli.command {
         Command::Probe { corner, header, kit } => probe_command(&engine, &kit, corner, header),
         Command::Acm { settings } => acm_command(&engine, &settings),
+        Command::Extract { cell, check, kit } => extract_command(&engine, &kit, cell, check),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
 }
@@ -85,6 +99,43 @@ fn acm_command(engine: &Engine, name: &str) -> Result<i32> {
         eprintln!("wrote {}", path.display());
     }
     Ok(0)
+}
+
+fn extract_command(engine: &Engine, kit_name: &str, mut cells: Vec<String>, check: bool) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    if cells.is_empty() {
+        cells = kit.cells.iter().map(|c| c.name.clone()).collect();
+    }
+    let extractor = Extractor::new(engine, &root, &kit)?;
+    let results = extractor.run(&cells, check)?;
+
+    // Figures of every cell that reached its netlists; the others say why not. A failed check is a
+    // measured figure, so only a cell that could not be extracted or checked sets the exit status.
+    let mut failed = 0;
+    let mut reports = Vec::new();
+    for (cell, result) in cells.iter().zip(results) {
+        match result {
+            Ok(report) => {
+                for (name, value) in report.figure_lines() {
+                    println!("{name} = {}", if value.fract() == 0.0 { format!("{value}") } else { format!("{value:.5}") });
+                }
+                if check && !report.passed() {
+                    let first = report.checked.iter().find_map(|c| c.verdict.first.as_deref()).unwrap_or("none given");
+                    eprintln!("helva: {cell} fails the extraction check ({} mismatches), so its netlists are removed; first difference: {first}", report.mismatches());
+                }
+                reports.push(report);
+            }
+            Err(err) => {
+                eprintln!("helva: {err:#}");
+                failed += 1;
+            }
+        }
+    }
+    let summary = extractor.output_folder().join("summary.csv");
+    std::fs::write(&summary, extract::summary_csv(&reports))?;
+    eprintln!("wrote {}", summary.display());
+    Ok(if failed == 0 { 0 } else { 1 })
 }
 
 fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, header: Option<PathBuf>) -> Result<i32> {

@@ -87,7 +87,7 @@ impl Engine {
     }
 
     // Claim a run folder of this batch's own; creation fails where another process holds the name
-    fn claim_runs(&self) -> Result<PathBuf> {
+    pub fn claim_runs(&self) -> Result<PathBuf> {
         let parent = self.build.join("runs");
         std::fs::create_dir_all(&parent).with_context(|| format!("can't create {}", parent.display()))?;
         for serial in 0..10_000 {

@@ -1,0 +1,537 @@
+// Extracted netlists: reader, writer and resistor shorting
+
+use anyhow::{Context, Result, anyhow, bail};
+use std::collections::{BTreeMap, BTreeSet};
+
+/// Lowest and highest device width or length taken as microns.
+pub const MICRONS: (f64, f64) = (0.01, 100.0);
+
+/// One element line of a flat subcircuit.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Element {
+    /// A device subcircuit of the kit (`X...`), with its terminals, model and parameters as written
+    Device { name: String, nodes: Vec<String>, model: String, params: Vec<(String, String)> },
+    /// A resistor, with its value as written and in ohms
+    Resistor { name: String, nodes: [String; 2], value: String, ohms: f64 },
+    /// A capacitor, with its value as written and in farads
+    Capacitor { name: String, nodes: [String; 2], value: String, farads: f64 },
+}
+
+/// A flat `.subckt` as read from a file.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub elements: Vec<Element>,
+}
+
+impl Subckt {
+    pub fn devices(&self) -> impl Iterator<Item = &Element> {
+        self.elements.iter().filter(|e| matches!(e, Element::Device { .. }))
+    }
+
+    pub fn count(&self) -> Counts {
+        let mut counts = Counts::default();
+        for element in &self.elements {
+            match element {
+                Element::Device { .. } => counts.devices += 1,
+                Element::Resistor { .. } => counts.resistors += 1,
+                Element::Capacitor { .. } => counts.capacitors += 1,
+            }
+        }
+        counts
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Counts {
+    pub devices: usize,
+    pub resistors: usize,
+    pub capacitors: usize,
+}
+
+/// A number as SPICE writes it, with an optional scale suffix (0.18068f, 1e+06u, 2.5meg).
+pub fn spice_number(text: &str) -> Result<f64> {
+    let lower = text.to_ascii_lowercase();
+    let split = lower.find(|c: char| c.is_ascii_alphabetic() && c != 'e').unwrap_or(lower.len());
+    let (mantissa, suffix) = lower.split_at(split);
+    let value: f64 = mantissa.parse().map_err(|_| anyhow!("{text:?} is not a number"))?;
+    let scale = match suffix {
+        "" => 1.0,
+        "t" => 1e12,
+        "g" => 1e9,
+        "meg" => 1e6,
+        "k" => 1e3,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        "a" => 1e-18,
+        _ => bail!("{text:?} has an unknown scale suffix"),
+    };
+    Ok(value * scale)
+}
+
+// Join continuation lines and drop comments and blank lines, keeping each line's number
+fn logical_lines(text: &str) -> Vec<(usize, String)> {
+    let mut lines: Vec<(usize, String)> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        if let Some(rest) = line.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.1.push(' ');
+                last.1.push_str(rest.trim());
+                continue;
+            }
+        }
+        lines.push((index + 1, line.to_string()));
+    }
+    lines
+}
+
+fn element(line: &str) -> Result<Element> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let name = words[0].to_string();
+    match name.chars().next().unwrap().to_ascii_uppercase() {
+        'X' => {
+            let first_param = words.iter().position(|w| w.contains('=')).unwrap_or(words.len());
+            if first_param < 3 {
+                bail!("device {name} has no terminals or no model");
+            }
+            let model = words[first_param - 1].to_string();
+            let nodes = words[1..first_param - 1].iter().map(|s| s.to_string()).collect();
+            let mut params = Vec::new();
+            for word in &words[first_param..] {
+                let (key, value) = word.split_once('=').ok_or_else(|| anyhow!("device {name}: {word:?} is not a parameter"))?;
+                if key.is_empty() || value.is_empty() {
+                    bail!("device {name}: {word:?} is not a parameter");
+                }
+                params.push((key.to_ascii_lowercase(), value.to_string()));
+            }
+            Ok(Element::Device { name, nodes, model, params })
+        }
+        kind @ ('R' | 'C') => {
+            if words.len() != 4 {
+                bail!("{name} must have two nodes and a value");
+            }
+            let nodes = [words[1].to_string(), words[2].to_string()];
+            let text = words[3].to_string();
+            let number = spice_number(&text).with_context(|| format!("value of {name}"))?;
+            if !number.is_finite() || number < 0.0 {
+                bail!("{name} has the value {text}");
+            }
+            Ok(if kind == 'R' {
+                Element::Resistor { name, nodes, value: text, ohms: number }
+            } else {
+                Element::Capacitor { name, nodes, value: text, farads: number }
+            })
+        }
+        _ => bail!("element {name} is of a kind that an extracted cell does not hold"),
+    }
+}
+
+/// Read the one `.subckt` named `cell` from a netlist file's text. Every line inside it must be a device,
+/// a resistor or a capacitor.
+pub fn read_subckt(text: &str, cell: &str) -> Result<Subckt> {
+    let lines = logical_lines(text);
+    let start = lines
+        .iter()
+        .position(|(_, line)| {
+            let mut words = line.split_whitespace();
+            words.next().is_some_and(|w| w.eq_ignore_ascii_case(".subckt")) && words.next() == Some(cell)
+        })
+        .ok_or_else(|| anyhow!("no .subckt {cell}"))?;
+    let ports: Vec<String> = lines[start].1.split_whitespace().skip(2).map(str::to_string).collect();
+    if ports.iter().any(|p| p.contains('=')) {
+        bail!(".subckt {cell} has parameters, which an extracted cell never has");
+    }
+
+    let mut elements = Vec::new();
+    for (number, line) in &lines[start + 1..] {
+        let lower = line.to_ascii_lowercase();
+        if lower.starts_with(".ends") {
+            return Ok(Subckt { name: cell.to_string(), ports, elements });
+        }
+        if lower.starts_with('.') {
+            bail!("line {number} of .subckt {cell}: {line:?} is a control line inside the cell");
+        }
+        elements.push(element(line).with_context(|| format!("line {number} of .subckt {cell}"))?);
+    }
+    bail!(".subckt {cell} has no .ends")
+}
+
+/// Order a netlist's ports as the kit's schematic orders them. A missing or extra port fails.
+pub fn order_ports(ports: &[String], kit_ports: &[String]) -> Result<Vec<String>> {
+    let ours: BTreeSet<&String> = ports.iter().collect();
+    let theirs: BTreeSet<&String> = kit_ports.iter().collect();
+    if ours.len() != ports.len() {
+        bail!("the extracted cell names a port twice ({})", ports.join(" "));
+    }
+    let missing: Vec<&str> = theirs.difference(&ours).map(|s| s.as_str()).collect();
+    let extra: Vec<&str> = ours.difference(&theirs).map(|s| s.as_str()).collect();
+    if !missing.is_empty() || !extra.is_empty() {
+        bail!(
+            "ports differ from the kit's schematic: missing [{}], extra [{}]",
+            missing.join(" "),
+            extra.join(" ")
+        );
+    }
+    Ok(kit_ports.to_vec())
+}
+
+// Width or length of a device in microns, which the combined models' scale=1.0u expects
+fn size(name: &str, params: &[(String, String)], key: &str) -> Result<f64> {
+    let text = params.iter().find(|(k, _)| k == key).map(|(_, v)| v).ok_or_else(|| anyhow!("device {name} has no {key}"))?;
+    let value = spice_number(text).with_context(|| format!("{key} of device {name}"))?;
+    if !(MICRONS.0..=MICRONS.1).contains(&value) {
+        bail!("device {name} has {key}={text}, which is not a size in microns");
+    }
+    Ok(value)
+}
+
+/// Write a cell as the flow simulates it: one flat `.subckt` with the kit's port order and every device
+/// of the kit's primitive library sized in microns.
+pub fn write(raw: &Subckt, kit_ports: &[String], header: &[String]) -> Result<String> {
+    let ports = order_ports(&raw.ports, kit_ports)?;
+    let mut text = String::new();
+    for line in header {
+        text.push_str(&format!("* {line}\n"));
+    }
+    text.push_str(&format!("\n.subckt {} {}\n", raw.name, ports.join(" ")));
+    for element in &raw.elements {
+        match element {
+            Element::Device { name, nodes, model, params } => {
+                if !model.starts_with("sky130_fd_pr__") {
+                    bail!("{name} calls {model}, which is not a device of the kit's primitive library, so the cell is not flat");
+                }
+                size(name, params, "w")?;
+                size(name, params, "l")?;
+                let params: Vec<String> = params.iter().map(|(k, v)| format!("{k}={v}")).collect();
+                text.push_str(&format!("{name} {} {model} {}\n", nodes.join(" "), params.join(" ")));
+            }
+            Element::Resistor { name, nodes, value, .. } | Element::Capacitor { name, nodes, value, .. } => {
+                text.push_str(&format!("{name} {} {} {value}\n", nodes[0], nodes[1]))
+            }
+        }
+    }
+    text.push_str(".ends\n");
+    Ok(text)
+}
+
+/// A netlist with its resistors shorted and its capacitors dropped, as netgen compares it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Shorted {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Element>,
+    /// The merged node that each node of the written netlist became
+    pub node_of: BTreeMap<String, String>,
+}
+
+struct Merge {
+    parent: BTreeMap<String, String>,
+}
+
+impl Merge {
+    fn root(&mut self, node: &str) -> String {
+        let mut current = node.to_string();
+        loop {
+            let parent = self.parent.entry(current.clone()).or_insert_with(|| current.clone()).clone();
+            if parent == current {
+                return current;
+            }
+            current = parent;
+        }
+    }
+
+    fn join(&mut self, a: &str, b: &str) {
+        let (ra, rb) = (self.root(a), self.root(b));
+        if ra != rb {
+            let (low, high) = if ra < rb { (ra, rb) } else { (rb, ra) };
+            self.parent.insert(high, low);
+        }
+    }
+}
+
+/// Short every resistor, merging the nodes that it joins, and drop every capacitor. A merged node takes
+/// the name of the port on it, else its lowest node name. Resistors that join two ports, a device
+/// terminal that reaches nothing else, and resistors that reach no device or port all fail.
+pub fn short(netlist: &Subckt) -> Result<Shorted> {
+    let mut merge = Merge { parent: BTreeMap::new() };
+    for port in &netlist.ports {
+        merge.root(port);
+    }
+    for element in &netlist.elements {
+        match element {
+            Element::Device { nodes, .. } => nodes.iter().for_each(|n| {
+                merge.root(n);
+            }),
+            Element::Resistor { nodes, .. } => merge.join(&nodes[0], &nodes[1]),
+            Element::Capacitor { nodes, .. } => nodes.iter().for_each(|n| {
+                merge.root(n);
+            }),
+        }
+    }
+
+    // Name each merged node by its port
+    let all: Vec<String> = merge.parent.keys().cloned().collect();
+    let mut port_of_root: BTreeMap<String, String> = BTreeMap::new();
+    for port in &netlist.ports {
+        let root = merge.root(port);
+        if let Some(other) = port_of_root.insert(root, port.clone()) {
+            bail!("resistors join the ports {other} and {port}");
+        }
+    }
+    let mut node_of = BTreeMap::new();
+    for node in &all {
+        let root = merge.root(node);
+        node_of.insert(node.clone(), port_of_root.get(&root).cloned().unwrap_or(root));
+    }
+
+    // Count what reaches each merged node
+    let mut terminals: BTreeMap<&str, usize> = BTreeMap::new();
+    for element in &netlist.elements {
+        if let Element::Device { nodes, .. } = element {
+            for node in nodes {
+                *terminals.entry(node_of[node].as_str()).or_default() += 1;
+            }
+        }
+    }
+    let ports: BTreeSet<&str> = netlist.ports.iter().map(String::as_str).collect();
+    for element in &netlist.elements {
+        match element {
+            Element::Device { name, nodes, .. } => {
+                for (index, node) in nodes.iter().enumerate() {
+                    let merged = node_of[node].as_str();
+                    if terminals[merged] == 1 && !ports.contains(merged) {
+                        bail!("terminal {} of device {name} is on {node}, which reaches no other device or port", index + 1);
+                    }
+                }
+            }
+            Element::Resistor { name, nodes, .. } => {
+                let merged = node_of[&nodes[0]].as_str();
+                if !terminals.contains_key(merged) && !ports.contains(merged) {
+                    bail!("resistor {name} is on {}, which reaches no device or port", nodes[0]);
+                }
+            }
+            Element::Capacitor { .. } => {}
+        }
+    }
+
+    let devices = netlist
+        .elements
+        .iter()
+        .filter_map(|element| match element {
+            Element::Device { name, nodes, model, params } => Some(Element::Device {
+                name: name.clone(),
+                nodes: nodes.iter().map(|n| node_of[n].clone()).collect(),
+                model: model.clone(),
+                params: params.clone(),
+            }),
+            _ => None,
+        })
+        .collect();
+    Ok(Shorted { name: netlist.name.clone(), ports: netlist.ports.clone(), devices, node_of })
+}
+
+impl Shorted {
+    pub fn to_spice(&self) -> String {
+        let mut text = format!("* {} with resistors shorted and capacitors dropped\n.subckt {} {}\n", self.name, self.name, self.ports.join(" "));
+        for device in &self.devices {
+            if let Element::Device { name, nodes, model, params } = device {
+                let params: Vec<String> = params.iter().map(|(k, v)| format!("{k}={v}")).collect();
+                text.push_str(&format!("{name} {} {model} {}\n", nodes.join(" "), params.join(" ")));
+            }
+        }
+        text.push_str(".ends\n");
+        text
+    }
+}
+
+/// Total capacitance from a net to every other net, in farads, after shorting the resistors. A capacitor
+/// whose two ends merge into the net itself adds nothing.
+pub fn net_capacitance(netlist: &Subckt, net: &str) -> Result<f64> {
+    if !netlist.ports.iter().any(|p| p == net) {
+        bail!("{} has no port {net}", netlist.name);
+    }
+    let shorted = short(netlist)?;
+    let mut total = 0.0;
+    for element in &netlist.elements {
+        if let Element::Capacitor { nodes, farads, .. } = element {
+            let ends = [shorted.node_of[&nodes[0]].as_str(), shorted.node_of[&nodes[1]].as_str()];
+            if (ends[0] == net) != (ends[1] == net) {
+                total += farads;
+            }
+        }
+    }
+    Ok(total)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn numbers_with_suffixes() {
+        assert_eq!(spice_number("0.18068f").unwrap(), 0.18068e-15);
+        assert!((spice_number("1e+06u").unwrap() - 1.0).abs() < 1e-12);
+        assert_eq!(spice_number("2.5meg").unwrap(), 2.5e6);
+        assert_eq!(spice_number("0").unwrap(), 0.0);
+        assert!(spice_number("3x").is_err());
+        assert!(spice_number("f").is_err());
+    }
+
+    #[test]
+    fn continuation_lines_are_joined() {
+        let text = ".subckt cell A\n+ Y\nX0 Y A\n+ 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n";
+        let cell = read_subckt(text, "cell").unwrap();
+        assert_eq!(cell.ports, ["A", "Y"]);
+        assert_eq!(cell.count().devices, 1);
+    }
+
+    #[test]
+    fn garbled_netlists_fail() {
+        let good = ".subckt cell A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 Y 0 1f\n.ends\n";
+        assert!(read_subckt(good, "cell").is_ok());
+        println!("no .ends, another element kind, a bad value, a control line, another cell");
+        assert!(read_subckt(&good.replace(".ends\n", ""), "cell").unwrap_err().to_string().contains("no .ends"));
+        assert!(read_subckt(&good.replace("C0 Y 0 1f", "L0 Y 0 1n"), "cell").is_err());
+        assert!(read_subckt(&good.replace("C0 Y 0 1f", "C0 Y 0 1x"), "cell").is_err());
+        assert!(read_subckt(&good.replace("C0 Y 0 1f", "C0 Y 0"), "cell").is_err());
+        assert!(read_subckt(&good.replace("C0 Y 0 1f", ".param x=1"), "cell").is_err());
+        assert!(read_subckt(&good.replace("w=0.65", "w="), "cell").is_err());
+        assert!(read_subckt(good, "nocell").unwrap_err().to_string().contains("no .subckt nocell"));
+    }
+
+    fn names(list: &str) -> Vec<String> {
+        list.split_whitespace().map(str::to_string).collect()
+    }
+
+    #[test]
+    fn ports_take_the_kits_order() {
+        let kit = names("A VGND VNB VPB VPWR Y");
+        assert_eq!(order_ports(&names("Y A VPWR VGND VNB VPB"), &kit).unwrap(), kit);
+        let missing = order_ports(&names("A VGND VNB VPB VPWR"), &kit).unwrap_err().to_string();
+        assert!(missing.contains("missing [Y]"), "{missing}");
+        let extra = order_ports(&names("A VGND VNB VPB VPWR Y Z"), &kit).unwrap_err().to_string();
+        assert!(extra.contains("extra [Z]"), "{extra}");
+        assert!(order_ports(&names("A A VGND VNB VPB VPWR Y"), &kit).is_err());
+    }
+
+    fn inverter(ports: &str, size: &str) -> Subckt {
+        let text = format!(".subckt inv {ports}\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 {size}\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nC0 Y VGND 0.5f\n.ends\n");
+        read_subckt(&text, "inv").unwrap()
+    }
+
+    #[test]
+    fn writer_orders_ports_and_keeps_values() {
+        let kit = names("A VGND VNB VPB VPWR Y");
+        let text = write(&inverter("Y A VPWR VGND VNB VPB", "w=0.65 l=0.15"), &kit, &["title".into()]).unwrap();
+        assert!(text.starts_with("* title\n"));
+        assert!(text.contains(".subckt inv A VGND VNB VPB VPWR Y\n"), "{text}");
+        assert!(text.contains("C0 Y VGND 0.5f\n"), "{text}");
+        assert_eq!(read_subckt(&text, "inv").unwrap().elements, inverter("Y", "w=0.65 l=0.15").elements);
+    }
+
+    #[test]
+    fn sizes_must_be_microns() {
+        let kit = names("A VGND VNB VPB VPWR Y");
+        let ports = "A VGND VNB VPB VPWR Y";
+        println!("sizes at and just past each end of the micron range");
+        assert!(write(&inverter(ports, "w=0.01 l=0.15"), &kit, &[]).is_ok());
+        assert!(write(&inverter(ports, "w=100 l=0.15"), &kit, &[]).is_ok());
+        assert!(write(&inverter(ports, "w=0.0099 l=0.15"), &kit, &[]).is_err());
+        assert!(write(&inverter(ports, "w=0.65 l=100.1"), &kit, &[]).is_err());
+        let metres = write(&inverter(ports, "w=0.65 l=1.5e-07"), &kit, &[]).unwrap_err().to_string();
+        assert!(metres.contains("l=1.5e-07") && metres.contains("not a size in microns"), "{metres}");
+
+        // The kit's own SPICE writes 0.15 um as 150000u
+        assert!(write(&inverter(ports, "w=650000u l=150000u"), &kit, &[]).is_ok());
+        assert!(write(&inverter(ports, "w=0.65"), &kit, &[]).unwrap_err().to_string().contains("has no l"));
+    }
+
+    #[test]
+    fn writer_refuses_a_hierarchical_cell() {
+        let text = ".subckt top A Y\nX0 A Y sub w=1 l=1\n.ends\n";
+        let err = write(&read_subckt(text, "top").unwrap(), &names("A Y"), &[]).unwrap_err().to_string();
+        assert!(err.contains("not flat"), "{err}");
+    }
+
+    fn shorted(body: &str) -> Result<Shorted> {
+        short(&read_subckt(&format!(".subckt cell A Y VGND VNB\n{body}.ends\n"), "cell").unwrap())
+    }
+
+    fn terminals(result: &Shorted) -> Vec<Vec<String>> {
+        result
+            .devices
+            .iter()
+            .map(|d| match d {
+                Element::Device { nodes, .. } => nodes.clone(),
+                _ => unreachable!(),
+            })
+            .collect()
+    }
+
+    const NFET: &str = "sky130_fd_pr__nfet_01v8 w=0.65 l=0.15";
+
+    #[test]
+    fn chain_of_three_resistors_is_one_node() {
+        let body = format!("X0 n1 A VGND VNB {NFET}\nX1 Y n4 n4.b VNB {NFET}\nX2 Y A n4.b VNB {NFET}\nR0 n1 n2 10\nR1 n2 n3 10\nR2 n3 n4 10\nC0 n2 VGND 1f\n");
+        let result = shorted(&body).unwrap();
+        assert_eq!(terminals(&result)[0][0], "n1");
+        assert_eq!(terminals(&result)[1][1], "n1");
+        assert_eq!(result.node_of["n3"], "n1");
+        assert!(!result.to_spice().contains("R0") && !result.to_spice().contains("C0"));
+    }
+
+    #[test]
+    fn resistor_loop_is_one_node() {
+        let body = format!("X0 c A VGND VNB {NFET}\nX1 Y b VGND VNB {NFET}\nX2 Y A a VNB {NFET}\nR0 a b 1\nR1 b c 2\nR2 c a 3\n");
+        let result = shorted(&body).unwrap();
+        assert_eq!(terminals(&result), [names("a A VGND VNB"), names("Y a VGND VNB"), names("Y A a VNB")]);
+    }
+
+    #[test]
+    fn resistor_to_a_port_takes_the_ports_name() {
+        let body = format!("X0 Y.t0 A VGND.t0 VNB {NFET}\nR0 Y Y.t0 50\nR1 VGND.t0 VGND 20\nR2 a.t0 Y.t0 5\n");
+        let result = shorted(&body).unwrap();
+        assert_eq!(terminals(&result), [names("Y A VGND VNB")]);
+        assert_eq!(result.node_of["a.t0"], "Y");
+    }
+
+    #[test]
+    fn terminal_on_a_resistor_only_node_fails() {
+        // X1's gate reaches only a resistor whose far end touches nothing
+        let body = format!("X0 Y A VGND VNB {NFET}\nX1 Y g.t0 VGND VNB {NFET}\nR0 g.t0 g.t1 30\n");
+        let err = shorted(&body).unwrap_err().to_string();
+        assert!(err.contains("terminal 2 of device X1") && err.contains("reaches no other device or port"), "{err}");
+    }
+
+    #[test]
+    fn resistors_joining_two_ports_fail() {
+        let body = format!("X0 Y A VGND VNB {NFET}\nR0 A Y 1\n");
+        assert!(shorted(&body).unwrap_err().to_string().contains("join the ports"));
+    }
+
+    #[test]
+    fn resistor_island_fails() {
+        let body = format!("X0 Y A VGND VNB {NFET}\nR0 p q 1\nR1 q r 1\n");
+        assert!(shorted(&body).unwrap_err().to_string().contains("reaches no device or port"));
+    }
+
+    #[test]
+    fn output_capacitance_by_hand() {
+        // 1 fF to VGND and 2 fF from a piece of Y to VNB count; a capacitor across two pieces of Y
+        // and one that misses Y do not: 3 fF
+        let body = format!("X0 Y.t0 A VGND VNB {NFET}\nR0 Y Y.t0 10\nC0 Y VGND 1f\nC1 Y.t0 VNB 2f\nC2 Y Y.t0 5f\nC3 A VGND 7f\n");
+        let cell = read_subckt(&format!(".subckt cell A Y VGND VNB\n{body}.ends\n"), "cell").unwrap();
+        let total = net_capacitance(&cell, "Y").unwrap();
+        assert!((total - 3e-15).abs() < 1e-21, "{total}");
+        assert!((net_capacitance(&cell, "A").unwrap() - 7e-15).abs() < 1e-21);
+        assert!(net_capacitance(&cell, "Z").is_err());
+    }
+}

@@ -12,18 +12,19 @@ Every figure comes from HELVA's own ngspice runs. Decks are rendered from the te
 | ngspice 45 | every simulation |
 | sky130A in `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
 | `signoff` | the project's sign-off |
-| Magic 8.3, netgen, OpenSTA, Yosys | extraction, Liberty reading and path timing, once those stages land |
+| Magic 8.3 and netgen 1.5 | extracting the cells from the kit's layout, and checking each written netlist against the kit's schematic |
+| OpenSTA, Yosys | Liberty reading and path timing, once those stages land |
 
-HELVA uses the crates clap, nom, rayon, sha2, serde, toml, anyhow, indicatif and lambert_w, all served by crates.io. nalgebra comes in with the effort model's fit.
+HELVA uses the crates clap, nom, rayon, sha2, serde, serde_json, toml, anyhow, indicatif and lambert_w, all served by crates.io. nalgebra comes in with the effort model's fit.
 
 ## Commands
 
 ```
-make          # build HELVA, run the threshold probe at tt, ss and ff, and run the ACM solver
+make          # build HELVA, run the threshold probe at tt, ss and ff, run the ACM solver, and extract the six cells
 make test     # cargo test, then signoff run signoff/helva.toml
 ```
 
-`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
+`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
 
 ## Sign-off
 
