@@ -43,8 +43,8 @@ First review
    * - 6
      - Checking a second, resistor-free extraction passes a writer that doubles one length of nand3_1.
      - high
-     - Not built yet (extraction).
-     - pending
+     - The check reads both written netlists back, shorts their resistors, drops their capacitors and compares them with the kit's schematic by netgen. Any property error fails, although netgen's last line still reads "Circuits match uniquely.".
+     - the fault ``nand3_1_length_doubled``; ``wrong_size_or_connection_fails_and_removes_the_netlists`` in ``tests/extract.rs``
    * - 7
      - The budget was short, with effort decks of about 150 RC cells and sign-off reruns outside the flow's cache.
      - high
@@ -78,8 +78,8 @@ First review
    * - 13
      - The RC netlist misses the kit median at every corner, and the C-only netlist still misses at ff.
      - high
-     - Not built yet (extraction and Liberty).
-     - pending
+     - The capacitance-only netlist is written as ``CELL.spice`` for every later stage, and the RC netlist is kept for the resistance study. The medians are not measured yet (Liberty).
+     - ``doc/extraction.rst``; pending for the medians
 
 Second review
 -------------
