@@ -490,6 +490,16 @@ impl<'a> Extractor<'a> {
     }
 }
 
+/// Write the summary through a name of this process's own, so a second helva process never sees half
+/// a file.
+pub fn write_summary(folder: &Path, reports: &[CellReport]) -> Result<PathBuf> {
+    let path = folder.join("summary.csv");
+    let temporary = folder.join(format!("summary.{}.tmp", std::process::id()));
+    std::fs::write(&temporary, summary_csv(reports))?;
+    std::fs::rename(&temporary, &path).with_context(|| format!("can't write {}", path.display()))?;
+    Ok(path)
+}
+
 /// A CSV of every cell's figures, one row per cell and kind.
 pub fn summary_csv(reports: &[CellReport]) -> String {
     let mut text = String::from("cell,kind,devices,schematic_devices,capacitors,resistors,output_cap_ff,mismatches,magic_s,cached\n");

@@ -132,8 +132,7 @@ fn extract_command(engine: &Engine, kit_name: &str, mut cells: Vec<String>, chec
             }
         }
     }
-    let summary = extractor.output_folder().join("summary.csv");
-    std::fs::write(&summary, extract::summary_csv(&reports))?;
+    let summary = extract::write_summary(&extractor.output_folder(), &reports)?;
     eprintln!("wrote {}", summary.display());
     Ok(if failed == 0 { 0 } else { 1 })
 }

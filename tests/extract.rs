@@ -55,6 +55,13 @@ fn six_cells_pass_the_check_and_hit_the_cache() {
         }
     }
 
+    // One summary row per cell and netlist
+    let summary = std::fs::read_to_string(helva::extract::write_summary(&engine.build.join("extracted"), &first).unwrap()).unwrap();
+    let rows: Vec<&str> = summary.lines().collect();
+    assert!(rows[0].starts_with("cell,kind,devices,schematic_devices,"));
+    assert_eq!(rows.len(), 1 + 2 * CELLS.len());
+    assert!(rows[1].starts_with("inv_2,c,4,4,") && rows[2].starts_with("inv_2,rc,4,4,"), "{summary}");
+
     println!("running again from the cache");
     let second: Vec<_> = extractor.run(&names(&CELLS), true).unwrap().into_iter().map(Result::unwrap).collect();
     for (a, b) in first.iter().zip(&second) {
