@@ -267,6 +267,9 @@ impl<'a> Extractor<'a> {
     /// fails its check loses both netlists. Inputs are checked before any run starts.
     pub fn run(&self, cells: &[String], check: bool) -> Result<Vec<Result<CellReport>>> {
         // Check the inputs
+        if let Some(twice) = cells.iter().enumerate().find_map(|(i, c)| cells[..i].contains(c).then_some(c)) {
+            bail!("cell {twice} is named twice");
+        }
         self.setup.check()?;
         let version = self.tools.find(check)?;
         let library = std::fs::read_to_string(&self.setup.schematic).with_context(|| format!("kit schematic {}", self.setup.schematic.display()))?;
@@ -416,7 +419,7 @@ impl<'a> Extractor<'a> {
         // Judge the run by its own marker and netlist, because Magic exits 0 after most errors
         let text = std::fs::read_to_string(&log_path).unwrap_or_default();
         let fail = |why: String| anyhow!("Magic failed on {label}: {why}\n  log: {}", log_path.display());
-        if let Some(line) = text.lines().find(|l| l.starts_with("helva-extract-error:")) {
+        if let Some(line) = text.lines().find(|l| l.starts_with("helva-extract-error:") || l.contains("contained format error")) {
             return Err(fail(line.to_string()));
         }
         if !status.success() {

@@ -135,6 +135,16 @@ fn missing_tools_files_and_cells_are_named() {
     let err = run(&extractor, &["inv_2"], true);
     assert!(err.contains("nonetgen"), "{err}");
 
+    println!("a cell named twice, and a layout that Magic can't read");
+    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
+    assert!(run(&extractor, &["inv_2", "inv_2"], false).contains("named twice"));
+    let layouts = scratch("missing-garbled");
+    std::fs::write(layouts.join("sky130_fd_sc_hd__inv_2.mag"), "this is not a layout\n").unwrap();
+    let mut extractor = Extractor::new(&engine, &root(), &kit).unwrap();
+    extractor.setup.layout = layouts;
+    let err = format!("{:#}", extractor.run(&names(&["inv_2"]), false).unwrap().remove(0).unwrap_err());
+    assert!(err.contains("Magic failed on inv_2") && err.contains("format error"), "{err}");
+
     println!("tech file and layout folder missing");
     let mut extractor = Extractor::new(&engine, &root(), &kit).unwrap();
     extractor.setup.tech = PathBuf::from("/nonexistent/sky130A.tech");
