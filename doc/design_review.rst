@@ -209,3 +209,58 @@ The ACM solver was reviewed in the same way, by recomputing its closed forms and
      - The solver refuses a sweep whose window starts above qIS = 1e-5.
      - ``window_must_start_deep_in_weak_inversion`` in ``tests/acm.rs``
 
+
+Review of the extraction as built
+---------------------------------
+
+The extraction was reviewed in the same way, by changing Magic's cached netlists in a copy and rerunning ``helva extract --check``, and by simulating the written netlists in ngspice. A changed model, ``m=2``, a moved bulk, a moved gate, a drain shorted to an input, a duplicate ``w=``, an open that leaves a port unconnected, a resistor that joins two ports, a cut cache entry, a missing netgen and an unknown cell were all caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - A resistor of inv_2's RC netlist set to 1e9 ohm passed the check, and Y never fell in ngspice. Deleting the only resistors to one piece of Y, which then held only capacitors, also passed.
+     - high
+     - A resistor above 100 kohm is refused as an open, and a resistor or capacitor on a piece of a net that reaches no device or port fails the shorting.
+     - ``resistor_just_past_the_open_limit_fails`` and ``capacitor_on_a_piece_that_reaches_nothing_fails`` in ``src/extract/netlist.rs``; ``faults_that_netgen_passes_fail_on_helvas_own_checks`` in ``tests/extract.rs``
+   * - E2
+     - ``nf=2`` on one nfet of nand3_1 (26% less current) and source and drain areas a hundred times too large on inv_2 (falling delay 28.1 to 62.9 ps) passed, because the kit's netgen setup deletes ``nf``, ``as``, ``ad``, ``ps`` and ``pd``.
+     - medium
+     - Only ``w``, ``l``, ``as``, ``ad``, ``ps`` and ``pd`` are allowed, and areas and perimeters are bounded by the width and 1 um of diffusion.
+     - ``parameters_and_diffusion_within_limits`` in ``src/extract/netlist.rs``; ``faults_that_netgen_passes_fail_on_helvas_own_checks``
+   * - E3
+     - inv_2 with one of its two parallel nfets dropped and the other widened to 1.3 um passed with 3 devices against 4, because netgen merges parallel devices and adds their widths.
+     - medium
+     - Every device of the netlist must find a partner of the same model, width and length in the schematic, and the other way round.
+     - ``devices_are_matched_by_model_and_size_both_ways`` in ``src/extract/netlist.rs``; ``faults_that_netgen_passes_fail_on_helvas_own_checks``
+   * - E4
+     - A width of 0.655 um against 0.65 um (one 5 nm grid step) passed, because the kit's setup allows 1% on w and l.
+     - low
+     - The device matching of E3 compares sizes to 1e-6 um.
+     - ``faults_that_netgen_passes_fail_on_helvas_own_checks``
+   * - E5
+     - ``helva extract`` without ``--check`` rewrote a netlist that had failed its check, with no mark, beside the earlier report that said it passed.
+     - medium
+     - Writing a cell deletes its stamp and reports. A passed check writes ``CELL.checked`` with each netlist's hash, and readers take netlists through ``checked_netlist``, which fails without a matching stamp.
+     - ``only_a_checked_unchanged_netlist_is_served`` in ``tests/extract.rs``
+   * - E6
+     - A cell named four times raced on its own run folders, and one run in six failed on netgen's half-written JSON.
+     - low
+     - A cell named twice is refused.
+     - ``missing_tools_files_and_cells_are_named`` in ``tests/extract.rs``
+   * - E7
+     - After a failed write, the cell's report from an earlier run stayed and still said that it matched.
+     - low
+     - Writing a cell deletes its old reports first (E5).
+     - ``only_a_checked_unchanged_netlist_is_served``
+   * - E8
+     - Found by sign-off, which starts the extract bench once per corner at the same moment: the three processes shared temporary file names, and one removed netlists that another was checking, so the planted fault's run gave no figure.
+     - high
+     - Temporary names carry the process, and one process at a time writes and checks ``build/extracted``.
+     - ``parallel_runs_leave_each_other_alone`` in ``tests/extract.rs``; the sign-off run of the fault

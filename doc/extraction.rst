@@ -10,10 +10,21 @@ File                   Contents                                                 
 ``CELL.rc.spice``      the same, with each net split into its resistors (``extresist``)        the resistance study of the findings report
 ``CELL.lvs.log``       netgen's report on ``CELL.spice``                                       you, when a check fails
 ``CELL.rc.lvs.log``    netgen's report on ``CELL.rc.spice``                                    you, when a check fails
+``CELL.checked``       the SHA-256 of both netlists, written when the cell passes its check   every stage that reads a netlist
 ``summary.csv``        the figures below, one row per cell and netlist                         you
 =====================  ======================================================================  ==========================================================
 
-Each netlist is one flat ``.subckt`` named as the kit names the cell (``sky130_fd_sc_hd__nand3_1``), with its ports in the order of the kit's SPICE ``.subckt`` line. Device sizes are in microns (``w=0.65 l=0.15``), because the combined model library sets ``.option scale=1.0u``. The kit's own SPICE writes the same size as ``650000u``. The writer refuses a width or length outside 0.01 to 100 um, which catches a size written in metres.
+Each netlist is one flat ``.subckt`` named as the kit names the cell (``sky130_fd_sc_hd__nand3_1``), with its ports in the order of the kit's SPICE ``.subckt`` line. Device sizes are in microns (``w=0.65 l=0.15``), because the combined model library sets ``.option scale=1.0u``. The kit's own SPICE writes the same size as ``650000u``.
+
+The writer refuses a netlist that cannot be simulated as drawn:
+
+* a device that is not one of the kit's primitives, so the cell is not flat,
+* a device parameter other than ``w``, ``l``, ``as``, ``ad``, ``ps`` and ``pd`` (``nf`` or ``m`` would change the device),
+* a width or length outside 0.01 to 100 um, which catches a size written in metres,
+* a source or drain area above w times 1 um, or a perimeter above 2 (w + 1 um), because ngspice takes junction capacitance from them (the six cells reach 0.4 um),
+* a resistor above 100 kohm, which is an open and not a wire (the six cells reach 2.7 kohm).
+
+A stage that simulates an extracted cell reads it through ``checked_netlist`` in ``src/extract.rs``. That call fails unless ``CELL.checked`` holds the netlist's present hash. Writing a cell's netlists, with or without ``--check``, first deletes its stamp and its old reports, so a netlist written without the check is never taken for a checked one.
 
 Running it
 ----------
@@ -34,13 +45,17 @@ The check
 
 ``--check`` reads each written netlist back from ``build/extracted``, shorts every resistor (the nodes that it joins become one), drops every capacitor, and compares the result with the cell's ``.subckt`` in the kit's ``sky130_fd_sc_hd.spice`` by netgen with the kit's ``sky130A_setup.tcl``. Both netlists of every cell are checked. The check reads the written file, not a second extraction, so that a fault in the writer is caught.
 
-Shorting fails on its own before netgen runs when resistors join two ports, when a device terminal reaches no other device or port (a dropped resistor leaves such a terminal), or when a resistor network reaches no device or port. The capacitors are dropped because netgen counts them as devices and then cannot match the pins.
+The capacitors are dropped because netgen counts them as devices and then cannot match the pins. Before netgen runs, HELVA checks the written netlist on its own, because the kit's netgen setup lets several faults through. It merges parallel devices and adds their widths, so a dropped finger whose twin was widened passes. It allows 1% on w and l, so a width one 5 nm grid step off passes. It deletes ``nf``, ``as``, ``ad``, ``ps`` and ``pd`` before comparing. HELVA's own checks count one mismatch for each of these:
 
-A cell fails when netgen reports any device class whose count differs, a net count that differs, an unmatched net or device, a property error, or a pin that does not match. Each of these counts as one mismatch. A property error fails the cell even though netgen's last line still reads "Circuits match uniquely.". The JSON report is read for the figures and the text report's final result is read as a second opinion. Where the two disagree, or either cannot be read, the check fails. A failed cell loses both netlists, and its first difference is printed, for example::
+* a failure of the rules that the writer applies, listed above,
+* each device of the netlist or of the schematic whose model, width and length (to 1e-6 um) find no partner on the other side,
+* a shorting that fails: resistors that join two ports, a device terminal that reaches no other device or port (a dropped resistor leaves such a terminal), or a resistor or capacitor on a piece of a net that reaches no device or port. netgen is not run on such a netlist.
+
+netgen then adds one mismatch for each device class whose count differs, a net count that differs, an unmatched net or device, a property error, or a pin that does not match. A property error fails the cell even though netgen's last line still reads "Circuits match uniquely.". The JSON report is read for the figures and the text report's final result is read as a second opinion. Where the two disagree, or either cannot be read, the check fails. A failed cell loses both netlists, and its first difference is printed, for example::
 
    FAILED check nand3_1 c: 1 mismatches, first property error on sky130_fd_pr__nfet_01v8:3: l 0.3 in the netlist against 0.15 in the schematic
 
-netgen merges parallel devices before it compares properties. A wrong length on one of inv_2's two parallel nfets is therefore reported as a width (0.65 against the merged 1.3), but it still fails.
+The first difference is HELVA's own where it has one, else netgen's. ``CELL.lvs.log`` holds netgen's report followed by HELVA's own findings. A passed cell gets its ``CELL.checked`` stamp.
 
 The exit status is non-zero only when a cell could not be extracted or checked. A cell that fails its check is a measured result: its figures are printed with the mismatch count, and its netlists are gone, so the next stage stops on the missing file.
 
@@ -61,7 +76,7 @@ Name                                 Meaning
 ``CELL_output_cap_ff_c``, ``_rc``    capacitance from the output net to every other net in fF, resistors shorted
 ===================================  ===========================================================================
 
-Sign-off runs ``helva extract --check`` as the ``extract`` bench, with no corner because nothing in extraction depends on one, and holds ``CELL_mismatches`` of each cell to at most 0. The planted fault ``nand3_1_length_doubled`` doubles the length of one nfet of nand3_1 in the writer, and must fail nand3_1's row.
+Sign-off runs ``helva extract --check`` as the ``extract`` bench, with no corner because nothing in extraction depends on one, and holds ``CELL_mismatches`` of each cell to at most 0. The planted fault ``nand3_1_length_doubled`` doubles the length of one nfet of nand3_1 in the writer. Each netlist then has 3 mismatches (the long device and its schematic twin, and netgen's property error), and nand3_1's row fails.
 
 The output-net capacitance was compared with a second simulation in ``tests/extract.rs``. An ngspice AC run at 1 MHz drives Y of inv_2 through the netlist's own capacitors and resistors, with every other port grounded and the devices left out, and gives 0.49256 fF (C) and 0.95196 fF (RC), equal to the printed figures.
 
@@ -88,4 +103,4 @@ Magic 8.3.629 writes the ports of all six cells in the kit's order already, beca
 
 The units were checked by simulation. In ``tests/extract.rs`` inv_2 drives 10 fF at tt from a 50 ps rising ramp: the extracted netlist gives a falling delay of 34.62 ps and the kit's netlist 32.93 ps (+5.1%, within the test's 20%).
 
-The RC netlists hold 1.4 to 1.9 times the C-only capacitance on the output net. Magic's ``extresist`` adds each coupling capacitor of a split net again as capacitance to the substrate and keeps the original coupling capacitor as well (Magic issue "extresist converts coupling capacitance to substrate capacitance and can double-count preserved coupling caps", open). The resistance study of the findings report must take this into account before it credits any delay difference to resistance.
+The RC netlists hold 1.4 to 1.9 times the C-only capacitance on the output net. In every cell the RC netlist's capacitance from Y to VNB, summed over the pieces of Y, equals the C-only netlist's whole output-net capacitance within 0.2% (inv_2: 0.49256 fF in both, mux2i_1: 0.3251 against 0.3245 fF), while the capacitance to the other nets stays about the same. Magic's ``extresist`` adds each coupling capacitor of a split net again as capacitance to the substrate and keeps the original coupling capacitor as well (Magic issue "extresist converts coupling capacitance to substrate capacitance and can double-count preserved coupling caps", open). The resistance study of the findings report must take this into account before it credits any delay difference to resistance.

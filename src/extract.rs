@@ -314,6 +314,7 @@ impl<'a> Extractor<'a> {
         let mut reports: Vec<Result<CellReport>> = Vec::new();
         let mut pending = extractions.into_iter();
         for (i, cell) in cells.iter().enumerate() {
+            self.clear_check(cell);
             let mut written = Vec::new();
             let mut failure = None;
             for kind in KINDS {
@@ -338,7 +339,7 @@ impl<'a> Extractor<'a> {
             let checks: Vec<Result<Checked>> = pool.install(|| {
                 jobs.par_iter()
                     .map(|&(i, kind)| match &reports[i] {
-                        Ok(_) => self.check_one(&cells[i], kind, &schematics[i].0, &runs),
+                        Ok(_) => self.check_one(&cells[i], kind, &schematics[i].0, &schematics[i].1, &runs),
                         Err(_) => Err(anyhow!("not checked")),
                     })
                     .collect()
@@ -350,9 +351,12 @@ impl<'a> Extractor<'a> {
                     Err(err) => reports[*i] = Err(err.context(format!("check of {}", cells[*i]))),
                 }
             }
-            for (cell, report) in cells.iter().zip(&reports) {
+            for (cell, report) in cells.iter().zip(reports.iter_mut()) {
                 if !report.as_ref().is_ok_and(CellReport::passed) {
                     self.remove(cell);
+                } else if let Err(err) = self.stamp(cell) {
+                    self.remove(cell);
+                    *report = Err(err.context(format!("stamp of {cell}")));
                 }
             }
         }
@@ -462,25 +466,78 @@ impl<'a> Extractor<'a> {
         Ok(Written { kind, path, counts: written.count(), output_farads, seconds: extraction.seconds, cached: extraction.cached })
     }
 
-    fn check_one(&self, cell: &str, kind: Kind, schematic: &str, runs: &Path) -> Result<Checked> {
+    fn check_one(&self, cell: &str, kind: Kind, schematic_text: &str, schematic: &Subckt, runs: &Path) -> Result<Checked> {
         let full = self.setup.full_name(cell);
         let path = self.output_folder().join(format!("{cell}{}", kind.suffix()));
         let text = std::fs::read_to_string(&path).with_context(|| format!("{} can't be read", path.display()))?;
-        let shorted = netlist::short(&netlist::read_subckt(&text, &full)?)?;
+        let written = netlist::read_subckt(&text, &full).with_context(|| format!("{} can't be read", path.display()))?;
 
-        let folder = runs.join(format!("netgen-{cell}-{}", kind.tag()));
-        std::fs::create_dir_all(&folder)?;
-        std::fs::write(folder.join("layout.spice"), shorted.to_spice())?;
-        std::fs::write(folder.join("schematic.spice"), schematic)?;
-        let verdict = netgen::compare(&self.tools.netgen, &self.setup.netgen_setup, &folder, Path::new("layout.spice"), Path::new("schematic.spice"), &full)?;
+        // Check devices, parameters and resistors here, each failure one mismatch
+        let mut own = Vec::new();
+        if let Err(err) = netlist::validate(&written) {
+            own.push(format!("{err:#}"));
+        }
+        own.extend(netlist::unmatched_devices(&written, schematic)?);
+        let shorted = match netlist::short(&written) {
+            Ok(shorted) => Some(shorted),
+            Err(err) => {
+                own.push(format!("{err:#}"));
+                None
+            }
+        };
 
+        // Compare what could be shorted with the schematic
+        let mut report = String::new();
+        let mut verdict = netgen::Verdict { mismatches: 0, first: None };
+        if let Some(shorted) = shorted {
+            let folder = runs.join(format!("netgen-{cell}-{}", kind.tag()));
+            std::fs::create_dir_all(&folder)?;
+            std::fs::write(folder.join("layout.spice"), shorted.to_spice())?;
+            std::fs::write(folder.join("schematic.spice"), schematic_text)?;
+            verdict = netgen::compare(&self.tools.netgen, &self.setup.netgen_setup, &folder, Path::new("layout.spice"), Path::new("schematic.spice"), &full)?;
+            report = std::fs::read_to_string(folder.join("report.out"))?;
+        } else {
+            report.push_str("netgen was not run, because the netlist could not be shorted\n");
+        }
+        report.push_str("\nHELVA's own checks of devices, parameters and resistors:\n");
+        if own.is_empty() {
+            report.push_str("no failure\n");
+        }
+        for line in &own {
+            report.push_str(&format!("{line}\n"));
+        }
         let log = self.output_folder().join(format!("{cell}{}", kind.suffix().replace(".spice", ".lvs.log")));
-        std::fs::copy(folder.join("report.out"), &log)?;
+        std::fs::write(&log, report)?;
+
+        verdict.mismatches += own.len();
+        verdict.first = own.into_iter().next().or(verdict.first);
         match &verdict.first {
             Some(first) => eprintln!("FAILED check {cell} {}: {} mismatches, first {first}", kind.tag(), verdict.mismatches),
             None => eprintln!("passed check {cell} {}", kind.tag()),
         }
         Ok(Checked { kind, verdict, log })
+    }
+
+    // Stamp the netlists of a cell that passed with their hashes, so a reader can tell a checked netlist
+    fn stamp(&self, cell: &str) -> Result<()> {
+        let mut text = String::from("# helva extract --check passed these netlists; SHA-256 of each as checked\n");
+        for kind in KINDS {
+            let name = format!("{cell}{}", kind.suffix());
+            let bytes = std::fs::read(self.output_folder().join(&name))?;
+            text.push_str(&format!("{name} {}\n", fingerprint::hex(&Sha256::digest(&bytes))));
+        }
+        let path = self.output_folder().join(format!("{cell}.checked"));
+        let temporary = path.with_extension(format!("{}.tmp", std::process::id()));
+        std::fs::write(&temporary, text)?;
+        std::fs::rename(&temporary, &path).with_context(|| format!("can't write {}", path.display()))?;
+        Ok(())
+    }
+
+    // Forget an earlier check of a cell before its netlists are written again
+    fn clear_check(&self, cell: &str) {
+        for name in [format!("{cell}.checked"), format!("{cell}.lvs.log"), format!("{cell}.rc.lvs.log")] {
+            let _ = std::fs::remove_file(self.output_folder().join(name));
+        }
     }
 
     fn remove(&self, cell: &str) {
@@ -491,6 +548,24 @@ impl<'a> Extractor<'a> {
             }
         }
     }
+}
+
+/// A netlist under `folder` that `helva extract --check` passed and that has not changed since. Every
+/// stage that simulates an extracted cell reads it through here.
+pub fn checked_netlist(folder: &Path, cell: &str, kind: Kind) -> Result<PathBuf> {
+    let name = format!("{cell}{}", kind.suffix());
+    let path = folder.join(&name);
+    let stamp = folder.join(format!("{cell}.checked"));
+    let text = std::fs::read_to_string(&stamp).map_err(|_| anyhow!("{} has not passed the extraction check (no {}); run helva extract --check", path.display(), stamp.display()))?;
+    let hash = text
+        .lines()
+        .find_map(|line| line.strip_prefix(&format!("{name} ")))
+        .ok_or_else(|| anyhow!("{} names no {name}; run helva extract --check", stamp.display()))?;
+    let bytes = std::fs::read(&path).with_context(|| format!("{} is missing", path.display()))?;
+    if fingerprint::hex(&Sha256::digest(&bytes)) != hash.trim() {
+        bail!("{} has changed since it passed the extraction check; run helva extract --check", path.display());
+    }
+    Ok(path)
 }
 
 /// Write the summary through a name of this process's own, so a second helva process never sees half

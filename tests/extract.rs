@@ -1,7 +1,7 @@
 // Extraction with Magic and its netgen check
 
 use helva::engine::{Deck, Engine, template};
-use helva::extract::{Extractor, Kind, subckt_text};
+use helva::extract::{Extractor, Kind, checked_netlist, subckt_text};
 use helva::kit::{Kit, pdk_root};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -157,12 +157,18 @@ fn missing_tools_files_and_cells_are_named() {
 
 // Edit one device line in every cache entry of a cell, as a faulty extractor would
 fn tamper(build: &Path, cell: &str, device: &str, edit: impl Fn(&mut Vec<String>)) {
+    assert_eq!(tamper_entries(build, cell, false, device, edit), 2, "cache entries of {cell}");
+}
+
+// The same on the chosen entries; a line whose words are cleared is deleted
+fn tamper_entries(build: &Path, cell: &str, rc_only: bool, device: &str, edit: impl Fn(&mut Vec<String>)) -> usize {
     let mut count = 0;
     for bucket in std::fs::read_dir(build.join("cache")).unwrap() {
         for entry in std::fs::read_dir(bucket.unwrap().path()).unwrap() {
             let path = entry.unwrap().path();
             let text = std::fs::read_to_string(&path).unwrap();
-            if path.extension().is_some_and(|e| e == "spice") && text.contains(&format!(".subckt sky130_fd_sc_hd__{cell} ")) {
+            let chosen = !rc_only || text.contains("\nR0 ");
+            if path.extension().is_some_and(|e| e == "spice") && text.contains(&format!(".subckt sky130_fd_sc_hd__{cell} ")) && chosen {
                 let edited: Vec<String> = text
                     .lines()
                     .map(|line| {
@@ -174,6 +180,7 @@ fn tamper(build: &Path, cell: &str, device: &str, edit: impl Fn(&mut Vec<String>
                             line.to_string()
                         }
                     })
+                    .filter(|line| !line.is_empty())
                     .collect();
                 assert_ne!(edited.join("\n"), text.trim_end(), "{device} is not edited in {}", path.display());
                 std::fs::write(&path, edited.join("\n") + "\n").unwrap();
@@ -181,7 +188,73 @@ fn tamper(build: &Path, cell: &str, device: &str, edit: impl Fn(&mut Vec<String>
             }
         }
     }
-    assert_eq!(count, 2, "cache entries of {cell}");
+    count
+}
+
+#[test]
+fn faults_that_netgen_passes_fail_on_helvas_own_checks() {
+    let kit = kit();
+    let build = scratch("own-checks");
+    let engine = Engine::new(&build, Some(2));
+    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
+    let cells = names(&["inv_2", "nand3_1", "nor2_4", "a21oi_2", "mux2i_1"]);
+    assert!(extractor.run(&cells, true).unwrap().iter().all(|r| r.as_ref().unwrap().passed()));
+    let set = |key: &'static str, value: &'static str| {
+        move |words: &mut Vec<String>| {
+            let word = words.iter_mut().find(|w| w.starts_with(&format!("{key}="))).unwrap();
+            *word = format!("{key}={value}");
+        }
+    };
+
+    // Each of these passes netgen with the kit's setup
+    println!("an open resistor, nf=2, a dropped parallel device, a 5 nm width and a hundredfold source area");
+    assert_eq!(tamper_entries(&build, "inv_2", true, "R0", |words| words[3] = "1e9".into()), 1);
+    tamper(&build, "nand3_1", "X2", |words| words.push("nf=2".into()));
+    tamper(&build, "nor2_4", "X3", |words| words.clear());
+    tamper(&build, "nor2_4", "X1", set("w", "1.3"));
+    tamper(&build, "a21oi_2", "X0", set("w", "0.655"));
+    tamper(&build, "mux2i_1", "X0", set("as", "8.775"));
+    let expected = ["is an open", "nf=2", "no counterpart", "w=0.655", "as=8.775"];
+
+    // The writer refuses what it can judge alone; the check finds the rest
+    let results = extractor.run(&cells, true).unwrap();
+    for ((cell, result), words) in cells.iter().zip(results).zip(expected) {
+        let failed: Vec<String> = match result {
+            Err(err) => vec![format!("{err:#}")],
+            Ok(report) => {
+                assert!(!report.passed(), "{cell} passed");
+                report.checked.iter().filter_map(|c| c.verdict.first.clone()).collect()
+            }
+        };
+        println!("{cell}: {failed:?}");
+        assert!(!failed.is_empty() && failed.iter().all(|first| first.contains(words)), "{cell}: {failed:?}");
+        assert!(!build.join("extracted").join(format!("{cell}.spice")).exists());
+        assert!(!build.join("extracted").join(format!("{cell}.checked")).exists());
+    }
+}
+
+#[test]
+fn only_a_checked_unchanged_netlist_is_served() {
+    let kit = kit();
+    let build = scratch("stamp");
+    let engine = Engine::new(&build, Some(2));
+    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
+    let folder = build.join("extracted");
+    let cells = names(&["inv_2"]);
+
+    println!("checked, then changed, then written again without the check");
+    extractor.run(&cells, true).unwrap();
+    assert_eq!(checked_netlist(&folder, "inv_2", Kind::C).unwrap(), folder.join("inv_2.spice"));
+    assert!(checked_netlist(&folder, "inv_2", Kind::Rc).is_ok());
+    let path = folder.join("inv_2.spice");
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, text.replace("w=0.65", "w=0.7")).unwrap();
+    assert!(checked_netlist(&folder, "inv_2", Kind::C).unwrap_err().to_string().contains("has changed"));
+    extractor.run(&cells, false).unwrap();
+    let err = checked_netlist(&folder, "inv_2", Kind::C).unwrap_err().to_string();
+    assert!(err.contains("has not passed the extraction check"), "{err}");
+    assert!(!folder.join("inv_2.lvs.log").exists());
+    assert!(checked_netlist(&folder, "nocell", Kind::C).is_err());
 }
 
 #[test]
@@ -209,9 +282,10 @@ fn wrong_size_or_connection_fails_and_removes_the_netlists() {
             assert!(!build.join("extracted").join(format!("{}{kind}", report.cell)).exists());
         }
     }
-    assert_eq!(reports[0].mismatches(), 2);
-    // netgen merges inv_2's two parallel nfets in the schematic, so the doubled length shows as a width
-    assert!(reports[0].checked[0].verdict.first.as_deref().unwrap().contains("property error on sky130_fd_pr__nfet_01v8"));
+    // Per netlist: the long device and its schematic twin are unmatched, and netgen, which merges inv_2's
+    // two parallel nfets, reports a width
+    assert_eq!(reports[0].mismatches(), 6);
+    assert!(reports[0].checked[0].verdict.first.as_deref().unwrap().contains("w=0.65 l=0.3 in the netlist has no counterpart"));
     assert!(reports[1].checked[0].verdict.first.as_deref().unwrap().contains("unmatched nets"));
 }
 
@@ -306,7 +380,7 @@ fn extracted_inv_2_falls_within_20_percent_of_the_kit_netlist() {
     assert!(report.passed());
 
     println!("simulating inv_2 from the extracted and the kit's netlist");
-    let extracted = std::fs::read_to_string(build.join("extracted/inv_2.spice")).unwrap();
+    let extracted = std::fs::read_to_string(checked_netlist(&build.join("extracted"), "inv_2", Kind::C).unwrap()).unwrap();
     let schematic = subckt_text(&kit_schematic(), "sky130_fd_sc_hd__inv_2").unwrap();
     let ours = fall_delay(&engine, "extracted", &extracted);
     let theirs = fall_delay(&engine, "kit", &schematic);

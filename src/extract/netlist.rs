@@ -6,6 +6,16 @@ use std::collections::{BTreeMap, BTreeSet};
 /// Lowest and highest device width or length taken as microns.
 pub const MICRONS: (f64, f64) = (0.01, 100.0);
 
+/// The device parameters that Magic writes and the models read; nf or m would change the device.
+pub const PARAMETERS: [&str; 6] = ["w", "l", "as", "ad", "ps", "pd"];
+
+/// Longest diffusion beside a gate, in microns, that source and drain areas and perimeters may imply.
+/// The six cells reach 0.4 um.
+pub const DIFFUSION_UM: f64 = 1.0;
+
+/// Largest parasitic resistor; a larger one is an open, not a wire. The six cells reach 2.7 kohm.
+pub const MAX_OHMS: f64 = 1e5;
+
 /// One element line of a flat subcircuit.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Element {
@@ -193,10 +203,74 @@ fn size(name: &str, params: &[(String, String)], key: &str) -> Result<f64> {
     Ok(value)
 }
 
+/// Every device must be one of the kit's primitives with only the parameters that Magic writes, sized
+/// in microns, with diffusion no longer than DIFFUSION_UM; every resistor must be at most MAX_OHMS.
+pub fn validate(cell: &Subckt) -> Result<()> {
+    for element in &cell.elements {
+        match element {
+            Element::Device { name, model, params, .. } => {
+                if !model.starts_with("sky130_fd_pr__") {
+                    bail!("{name} calls {model}, which is not a device of the kit's primitive library, so the cell is not flat");
+                }
+                if let Some((key, value)) = params.iter().find(|(k, _)| !PARAMETERS.contains(&k.as_str())) {
+                    bail!("device {name} has {key}={value}, a parameter that an extracted device never carries");
+                }
+                let width = size(name, params, "w")?;
+                size(name, params, "l")?;
+                for (key, limit) in [("as", width * DIFFUSION_UM), ("ad", width * DIFFUSION_UM), ("ps", 2.0 * (width + DIFFUSION_UM)), ("pd", 2.0 * (width + DIFFUSION_UM))] {
+                    if let Some((_, text)) = params.iter().find(|(k, _)| k == key) {
+                        let value = spice_number(text).with_context(|| format!("{key} of device {name}"))?;
+                        if !(0.0..=limit).contains(&value) {
+                            bail!("device {name} has {key}={text}, more than {limit:.4} for w={width}");
+                        }
+                    }
+                }
+            }
+            Element::Resistor { name, value, ohms, .. } if *ohms > MAX_OHMS => {
+                bail!("resistor {name} of {value} ohm is an open, not a wire (at most {MAX_OHMS:e})");
+            }
+            _ => {}
+        }
+    }
+    Ok(())
+}
+
+/// Devices of one netlist that the other lacks, compared by model, width and length. Each unmatched
+/// device on either side is one entry.
+pub fn unmatched_devices(netlist: &Subckt, schematic: &Subckt) -> Result<Vec<String>> {
+    let sizes = |cell: &Subckt| -> Result<Vec<(String, f64, f64)>> {
+        let mut list = Vec::new();
+        for element in cell.devices() {
+            if let Element::Device { name, model, params, .. } = element {
+                let w = spice_number(params.iter().find(|(k, _)| k == "w").map(|(_, v)| v).ok_or_else(|| anyhow!("device {name} has no w"))?)?;
+                let l = spice_number(params.iter().find(|(k, _)| k == "l").map(|(_, v)| v).ok_or_else(|| anyhow!("device {name} has no l"))?)?;
+                list.push((model.clone(), w, l));
+            }
+        }
+        Ok(list)
+    };
+    let ours = sizes(netlist)?;
+    let mut theirs = sizes(schematic)?;
+    let mut missing = Vec::new();
+    for (model, w, l) in ours {
+        match theirs.iter().position(|(m, tw, tl)| *m == model && (tw - w).abs() < 1e-6 && (tl - l).abs() < 1e-6) {
+            Some(index) => {
+                theirs.remove(index);
+            }
+            None => missing.push(format!("{model} w={w} l={l} in the netlist has no counterpart in the schematic")),
+        }
+    }
+    for (model, w, l) in theirs {
+        missing.push(format!("{model} w={w} l={l} in the schematic has no counterpart in the netlist"));
+    }
+    Ok(missing)
+}
+
 /// Write a cell as the flow simulates it: one flat `.subckt` with the kit's port order and every device
 /// of the kit's primitive library sized in microns.
 pub fn write(raw: &Subckt, kit_ports: &[String], header: &[String]) -> Result<String> {
     let ports = order_ports(&raw.ports, kit_ports)?;
+    validate(raw)?;
     let mut text = String::new();
     for line in header {
         text.push_str(&format!("* {line}\n"));
@@ -205,11 +279,6 @@ pub fn write(raw: &Subckt, kit_ports: &[String], header: &[String]) -> Result<St
     for element in &raw.elements {
         match element {
             Element::Device { name, nodes, model, params } => {
-                if !model.starts_with("sky130_fd_pr__") {
-                    bail!("{name} calls {model}, which is not a device of the kit's primitive library, so the cell is not flat");
-                }
-                size(name, params, "w")?;
-                size(name, params, "l")?;
                 let params: Vec<String> = params.iter().map(|(k, v)| format!("{k}={v}")).collect();
                 text.push_str(&format!("{name} {} {model} {}\n", nodes.join(" "), params.join(" ")));
             }
@@ -259,7 +328,8 @@ impl Merge {
 
 /// Short every resistor, merging the nodes that it joins, and drop every capacitor. A merged node takes
 /// the name of the port on it, else its lowest node name. Resistors that join two ports, a device
-/// terminal that reaches nothing else, and resistors that reach no device or port all fail.
+/// terminal that reaches nothing else, and a resistor or capacitor on a node that reaches no device or
+/// port all fail.
 pub fn short(netlist: &Subckt) -> Result<Shorted> {
     let mut merge = Merge { parent: BTreeMap::new() };
     for port in &netlist.ports {
@@ -312,13 +382,14 @@ pub fn short(netlist: &Subckt) -> Result<Shorted> {
                     }
                 }
             }
-            Element::Resistor { name, nodes, .. } => {
-                let merged = node_of[&nodes[0]].as_str();
-                if !terminals.contains_key(merged) && !ports.contains(merged) {
-                    bail!("resistor {name} is on {}, which reaches no device or port", nodes[0]);
+            Element::Resistor { name, nodes, .. } | Element::Capacitor { name, nodes, .. } => {
+                for node in nodes {
+                    let merged = node_of[node].as_str();
+                    if !terminals.contains_key(merged) && !ports.contains(merged) {
+                        bail!("{name} is on {node}, which reaches no device or port");
+                    }
                 }
             }
-            Element::Capacitor { .. } => {}
         }
     }
 
@@ -533,5 +604,54 @@ mod tests {
         assert!((total - 3e-15).abs() < 1e-21, "{total}");
         assert!((net_capacitance(&cell, "A").unwrap() - 7e-15).abs() < 1e-21);
         assert!(net_capacitance(&cell, "Z").is_err());
+    }
+
+    #[test]
+    fn parameters_and_diffusion_within_limits() {
+        let cell = |params: &str| read_subckt(&format!(".subckt c A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 {params}\n.ends\n"), "c").unwrap();
+        println!("parameters, areas and perimeters at and just past their limits");
+        assert!(validate(&cell("w=0.5 l=0.15 as=0.5 ad=0.1 ps=3 pd=1")).is_ok());
+        assert!(validate(&cell("w=0.5 l=0.15 as=0.5001 ad=0.1")).unwrap_err().to_string().contains("as=0.5001"));
+        assert!(validate(&cell("w=0.5 l=0.15 ad=0.5001")).is_err());
+        assert!(validate(&cell("w=0.5 l=0.15 pd=3.001")).unwrap_err().to_string().contains("pd=3.001"));
+        assert!(validate(&cell("w=0.5 l=0.15 ps=3.001")).is_err());
+        assert!(validate(&cell("w=0.5 l=0.15 nf=1")).unwrap_err().to_string().contains("nf=1"));
+        assert!(validate(&cell("w=0.5 l=0.15 m=2")).is_err());
+    }
+
+    #[test]
+    fn resistor_just_past_the_open_limit_fails() {
+        let cell = |ohms: &str| read_subckt(&format!(".subckt c A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 Y Y.t0 {ohms}\n.ends\n"), "c").unwrap();
+        assert!(validate(&cell("1e5")).is_ok());
+        assert!(validate(&cell("100.001k")).unwrap_err().to_string().contains("is an open"));
+    }
+
+    #[test]
+    fn devices_are_matched_by_model_and_size_both_ways() {
+        let cell = |body: &str| read_subckt(&format!(".subckt c A Y\n{body}.ends\n"), "c").unwrap();
+        let schematic = cell(&format!("X0 Y A 0 0 {NFET}\nX1 Y A 0 0 {NFET}\nX2 Y A 1 1 sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"));
+        let same = cell(&format!("X5 Y A 0 0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nX6 Y A 0 0 {NFET}\nX7 Y A 0 0 {NFET}\n"));
+        assert!(unmatched_devices(&same, &schematic).unwrap().is_empty());
+
+        // One nfet dropped and the other widened: one extra in the netlist, two missing from it
+        let merged = cell("X6 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15\nX5 Y A 0 0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n");
+        let found = unmatched_devices(&merged, &schematic).unwrap();
+        assert_eq!(found.len(), 3, "{found:?}");
+        assert!(found[0].contains("w=1.3 l=0.15 in the netlist"));
+        assert!(found[1].contains("w=0.65 l=0.15 in the schematic"));
+        let reversed = unmatched_devices(&schematic, &merged).unwrap();
+        assert_eq!(reversed.len(), 3);
+        assert!(reversed[0].contains("w=0.65 l=0.15 in the netlist") && reversed[2].contains("w=1.3 l=0.15 in the schematic"));
+
+        // Another model of the same size
+        let lvt = cell(&format!("X6 Y A 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15\nX7 Y A 0 0 {NFET}\nX5 Y A 0 0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"));
+        assert_eq!(unmatched_devices(&lvt, &schematic).unwrap().len(), 2);
+    }
+
+    #[test]
+    fn capacitor_on_a_piece_that_reaches_nothing_fails() {
+        let body = format!("X0 Y A VGND VNB {NFET}\nC0 Y.n3 VNB 1f\n");
+        let err = shorted(&body).unwrap_err().to_string();
+        assert!(err.contains("C0 is on Y.n3"), "{err}");
     }
 }
