@@ -1,8 +1,9 @@
 // Extraction with Magic and its netgen check
 
 use helva::engine::{Deck, Engine, template};
-use helva::extract::{Extractor, Kind, checked_netlist, subckt_text};
+use helva::extract::{CellReport, Extractor, Kind, checked_netlist, subckt_text};
 use helva::kit::{Kit, pdk_root};
+use anyhow::Result;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -25,6 +26,17 @@ fn scratch(name: &str) -> PathBuf {
 
 fn names(cells: &[&str]) -> Vec<String> {
     cells.iter().map(|s| s.to_string()).collect()
+}
+
+// Extract and check cells in a build folder, as one helva process would
+fn check(build: &Path, cells: &[&str]) -> Vec<Result<CellReport>> {
+    let kit = kit();
+    let engine = Engine::new(build, Some(2));
+    Extractor::new(&engine, &root(), &kit).unwrap().run(&names(cells), true).unwrap()
+}
+
+fn all_pass(results: &[Result<CellReport>]) -> bool {
+    results.iter().all(|r| r.as_ref().is_ok_and(CellReport::passed))
 }
 
 fn kit_schematic() -> String {
@@ -193,12 +205,9 @@ fn tamper_entries(build: &Path, cell: &str, rc_only: bool, device: &str, edit: i
 
 #[test]
 fn faults_that_netgen_passes_fail_on_helvas_own_checks() {
-    let kit = kit();
     let build = scratch("own-checks");
-    let engine = Engine::new(&build, Some(2));
-    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
-    let cells = names(&["inv_2", "nand3_1", "nor2_4", "a21oi_2", "mux2i_1"]);
-    assert!(extractor.run(&cells, true).unwrap().iter().all(|r| r.as_ref().unwrap().passed()));
+    let cells = ["inv_2", "nand3_1", "nor2_4", "a21oi_2", "mux2i_1"];
+    assert!(all_pass(&check(&build, &cells)));
     let set = |key: &'static str, value: &'static str| {
         move |words: &mut Vec<String>| {
             let word = words.iter_mut().find(|w| w.starts_with(&format!("{key}="))).unwrap();
@@ -217,8 +226,7 @@ fn faults_that_netgen_passes_fail_on_helvas_own_checks() {
     let expected = ["is an open", "nf=2", "no counterpart", "w=0.655", "as=8.775"];
 
     // The writer refuses what it can judge alone; the check finds the rest
-    let results = extractor.run(&cells, true).unwrap();
-    for ((cell, result), words) in cells.iter().zip(results).zip(expected) {
+    for ((cell, result), words) in cells.iter().zip(check(&build, &cells)).zip(expected) {
         let failed: Vec<String> = match result {
             Err(err) => vec![format!("{err:#}")],
             Ok(report) => {
@@ -259,12 +267,9 @@ fn only_a_checked_unchanged_netlist_is_served() {
 
 #[test]
 fn wrong_size_or_connection_fails_and_removes_the_netlists() {
-    let kit = kit();
     let build = scratch("tampered");
-    let engine = Engine::new(&build, Some(2));
-    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
-    let cells = names(&["inv_2", "nand3_1"]);
-    assert!(extractor.run(&cells, true).unwrap().iter().all(|r| r.as_ref().unwrap().passed()));
+    let cells = ["inv_2", "nand3_1"];
+    assert!(all_pass(&check(&build, &cells)));
 
     println!("doubling one length of inv_2 and moving one gate of nand3_1");
     tamper(&build, "inv_2", "X1", |words| {
@@ -272,7 +277,7 @@ fn wrong_size_or_connection_fails_and_removes_the_netlists() {
         *length = "l=0.3".into();
     });
     tamper(&build, "nand3_1", "X3", |words| words[2] = words[2].replacen('A', "B", 1));
-    let reports: Vec<_> = extractor.run(&cells, true).unwrap().into_iter().map(Result::unwrap).collect();
+    let reports: Vec<_> = check(&build, &cells).into_iter().map(Result::unwrap).collect();
     for report in &reports {
         let firsts: Vec<&str> = report.checked.iter().filter_map(|c| c.verdict.first.as_deref()).collect();
         println!("{}: {} mismatches, {firsts:?}", report.cell, report.mismatches());
@@ -291,12 +296,9 @@ fn wrong_size_or_connection_fails_and_removes_the_netlists() {
 
 #[test]
 fn parallel_runs_leave_each_other_alone() {
-    let kit = kit();
     let build = scratch("parallel");
-    let engine = Engine::new(&build, Some(1));
-    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
-    let cells = names(&["inv_2", "nand3_1"]);
-    extractor.run(&cells, true).unwrap();
+    let cells = ["inv_2", "nand3_1"];
+    assert!(all_pass(&check(&build, &cells)));
     tamper(&build, "nand3_1", "X3", |words| words[2] = words[2].replacen('A', "B", 1));
 
     // A run must wait while another holds the output folder
@@ -307,12 +309,7 @@ fn parallel_runs_leave_each_other_alone() {
     let before = std::fs::metadata(&written).unwrap().modified().unwrap();
     let waiting = std::thread::spawn({
         let build = build.clone();
-        let kit = kit.clone();
-        let cells = cells.clone();
-        move || {
-            let engine = Engine::new(&build, Some(1));
-            Extractor::new(&engine, &root(), &kit).unwrap().run(&cells, true).unwrap().len()
-        }
+        move || check(&build, &cells).len()
     });
     std::thread::sleep(std::time::Duration::from_secs(2));
     assert!(!waiting.is_finished());
@@ -326,11 +323,7 @@ fn parallel_runs_leave_each_other_alone() {
     let results: Vec<_> = std::thread::scope(|scope| {
         let handles: Vec<_> = (0..3)
             .map(|_| {
-                scope.spawn(|| {
-                    let engine = Engine::new(&build, Some(1));
-                    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
-                    extractor.run(&cells, true).unwrap().into_iter().map(|r| r.map_err(|e| format!("{e:#}"))).collect::<Vec<_>>()
-                })
+                scope.spawn(|| check(&build, &cells).into_iter().map(|r| r.map_err(|e| format!("{e:#}"))).collect::<Vec<_>>())
             })
             .collect();
         handles.into_iter().map(|h| h.join().unwrap()).collect()
