@@ -249,6 +249,8 @@ struct Extraction {
     raw: String,
     seconds: f64,
     cached: bool,
+    /// The cache entry that holds this netlist
+    entry: PathBuf,
 }
 
 const CACHE_TAG: &str = "* helva extraction cache:";
@@ -393,7 +395,7 @@ impl<'a> Extractor<'a> {
                 .and_then(|s| s.parse::<f64>().ok())
                 .ok_or_else(|| anyhow!("cache entry {} is garbled; delete it and the next run extracts the cell again", cached.display()))?;
             eprintln!("cached magic {label}");
-            return Ok(Extraction { raw: raw.to_string(), seconds, cached: true });
+            return Ok(Extraction { raw: raw.to_string(), seconds, cached: true, entry: cached });
         }
 
         // Copy the layout into a run folder of its own, so Magic reads exactly the hashed file
@@ -440,12 +442,14 @@ impl<'a> Extractor<'a> {
         let temporary = cached.with_extension(format!("{}-{cell}-{}.tmp", runs.file_name().unwrap().to_string_lossy(), kind.tag()));
         std::fs::write(&temporary, format!("{CACHE_TAG} {seconds:.6} s\n{raw}"))?;
         std::fs::rename(&temporary, &cached).with_context(|| format!("can't store cache entry {}", cached.display()))?;
-        Ok(Extraction { raw, seconds, cached: false })
+        Ok(Extraction { raw, seconds, cached: false, entry: cached })
     }
 
     fn write_one(&self, cell: &str, kind: Kind, extraction: &Extraction, schematic: &Subckt, version: &str) -> Result<Written> {
         let full = self.setup.full_name(cell);
-        let raw = netlist::read_subckt(&extraction.raw, &full).context("Magic's netlist")?;
+        let raw = netlist::read_subckt(&extraction.raw, &full).with_context(|| {
+            format!("Magic's netlist in cache entry {}; deleting that entry makes the next run extract the cell again", extraction.entry.display())
+        })?;
         if raw.count().devices == 0 {
             bail!("Magic's netlist of {cell} holds no device");
         }

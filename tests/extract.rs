@@ -157,6 +157,20 @@ fn missing_tools_files_and_cells_are_named() {
     let err = format!("{:#}", extractor.run(&names(&["inv_2"]), false).unwrap().remove(0).unwrap_err());
     assert!(err.contains("Magic failed on inv_2") && err.contains("format error"), "{err}");
 
+    println!("a cache entry cut short");
+    let build = scratch("missing-cut");
+    assert!(all_pass(&check(&build, &["inv_2"])));
+    for bucket in std::fs::read_dir(build.join("cache")).unwrap() {
+        for entry in std::fs::read_dir(bucket.unwrap().path()).unwrap() {
+            let path = entry.unwrap().path();
+            let text = std::fs::read_to_string(&path).unwrap();
+            std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+        }
+    }
+    let err = format!("{:#}", check(&build, &["inv_2"]).remove(0).unwrap_err());
+    assert!(err.contains("cache entry") && err.contains("no .ends") && err.contains("deleting that entry"), "{err}");
+    assert!(!build.join("extracted/inv_2.spice").exists());
+
     println!("tech file and layout folder missing");
     let mut extractor = Extractor::new(&engine, &root(), &kit).unwrap();
     extractor.setup.tech = PathBuf::from("/nonexistent/sky130A.tech");
