@@ -53,7 +53,7 @@ The capacitors are dropped because netgen counts them as devices and then cannot
 
 netgen then adds one mismatch for each device class whose count differs, a net count that differs, an unmatched net or device, a property error, or a pin that does not match. A property error fails the cell even though netgen's last line still reads "Circuits match uniquely.". The JSON report is read for the figures and the text report's final result is read as a second opinion. Where the two disagree, or either cannot be read, the check fails. A failed cell loses both netlists, and its first difference is printed, for example::
 
-   FAILED check nand3_1 c: 1 mismatches, first property error on sky130_fd_pr__nfet_01v8:3: l 0.3 in the netlist against 0.15 in the schematic
+   FAILED check nand3_1 c: 3 mismatches, first sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 in the netlist has no counterpart in the schematic
 
 The first difference is HELVA's own where it has one, else netgen's. ``CELL.lvs.log`` holds netgen's report followed by HELVA's own findings. A passed cell gets its ``CELL.checked`` stamp.
 
@@ -69,7 +69,7 @@ Name                                 Meaning
 ===================================  ===========================================================================
 ``CELL_devices_c``, ``_rc``          devices in the written netlist
 ``CELL_devices_schematic``           devices in the kit's schematic
-``CELL_mismatches``                  netgen mismatches of both netlists together (with ``--check``)
+``CELL_mismatches``                  mismatches of both netlists together, HELVA's and netgen's (``--check``)
 ``CELL_mismatches_c``, ``_rc``       the same per netlist
 ``CELL_capacitors_c``, ``_rc``       parasitic capacitors
 ``CELL_resistors_rc``                parasitic resistors
