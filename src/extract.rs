@@ -10,7 +10,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::Instant;
 
-use crate::engine::{Engine, fingerprint};
+use crate::engine::{Engine, fingerprint, write_whole};
 use crate::kit::{Kit, Library};
 use netlist::{Counts, Subckt};
 
@@ -160,6 +160,7 @@ pub struct Written {
 #[derive(Clone, Debug)]
 pub struct Checked {
     pub kind: Kind,
+    /// netgen's mismatches and HELVA's own together; the first difference is HELVA's where it has one
     pub verdict: netgen::Verdict,
     pub log: PathBuf,
 }
@@ -437,11 +438,10 @@ impl<'a> Extractor<'a> {
         let raw = std::fs::read_to_string(folder.join(format!("{full}.spice"))).map_err(|_| fail("no netlist was written".into()))?;
         eprintln!("done   magic {label} in {seconds:.1} s");
 
-        // Store through a temporary name, as the deck cache does
+        // Store as the deck cache does
         std::fs::create_dir_all(cached.parent().unwrap())?;
-        let temporary = cached.with_extension(format!("{}-{cell}-{}.tmp", runs.file_name().unwrap().to_string_lossy(), kind.tag()));
-        std::fs::write(&temporary, format!("{CACHE_TAG} {seconds:.6} s\n{raw}"))?;
-        std::fs::rename(&temporary, &cached).with_context(|| format!("can't store cache entry {}", cached.display()))?;
+        let unique = format!("{}-{cell}-{}", runs.file_name().unwrap().to_string_lossy(), kind.tag());
+        write_whole(&cached, &format!("{CACHE_TAG} {seconds:.6} s\n{raw}"), &unique)?;
         Ok(Extraction { raw, seconds, cached: false, entry: cached })
     }
 
@@ -463,16 +463,14 @@ impl<'a> Extractor<'a> {
         let written = netlist::read_subckt(&text, &full).context("the written netlist")?;
         let output = &self.kit.cell(cell)?.output;
         let output_farads = netlist::net_capacitance(&written, output)?;
-        let path = self.output_folder().join(format!("{cell}{}", kind.suffix()));
-        let temporary = path.with_extension(format!("{}.tmp", std::process::id()));
-        std::fs::write(&temporary, &text)?;
-        std::fs::rename(&temporary, &path).with_context(|| format!("can't write {}", path.display()))?;
+        let path = self.netlist_path(cell, kind);
+        write_whole(&path, &text, &std::process::id().to_string())?;
         Ok(Written { kind, path, counts: written.count(), output_farads, seconds: extraction.seconds, cached: extraction.cached })
     }
 
     fn check_one(&self, cell: &str, kind: Kind, schematic_text: &str, schematic: &Subckt, runs: &Path) -> Result<Checked> {
         let full = self.setup.full_name(cell);
-        let path = self.output_folder().join(format!("{cell}{}", kind.suffix()));
+        let path = self.netlist_path(cell, kind);
         let text = std::fs::read_to_string(&path).with_context(|| format!("{} can't be read", path.display()))?;
         let written = netlist::read_subckt(&text, &full).with_context(|| format!("{} can't be read", path.display()))?;
 
@@ -510,7 +508,7 @@ impl<'a> Extractor<'a> {
         for line in &own {
             report.push_str(&format!("{line}\n"));
         }
-        let log = self.output_folder().join(format!("{cell}{}", kind.suffix().replace(".spice", ".lvs.log")));
+        let log = self.log_path(cell, kind);
         std::fs::write(&log, report)?;
 
         verdict.mismatches += own.len();
@@ -526,27 +524,31 @@ impl<'a> Extractor<'a> {
     fn stamp(&self, cell: &str) -> Result<()> {
         let mut text = String::from("# helva extract --check passed these netlists; SHA-256 of each as checked\n");
         for kind in KINDS {
-            let name = format!("{cell}{}", kind.suffix());
-            let bytes = std::fs::read(self.output_folder().join(&name))?;
-            text.push_str(&format!("{name} {}\n", fingerprint::hex(&Sha256::digest(&bytes))));
+            let bytes = std::fs::read(self.netlist_path(cell, kind))?;
+            text.push_str(&format!("{cell}{} {}\n", kind.suffix(), fingerprint::hex(&Sha256::digest(&bytes))));
         }
-        let path = self.output_folder().join(format!("{cell}.checked"));
-        let temporary = path.with_extension(format!("{}.tmp", std::process::id()));
-        std::fs::write(&temporary, text)?;
-        std::fs::rename(&temporary, &path).with_context(|| format!("can't write {}", path.display()))?;
-        Ok(())
+        write_whole(&self.output_folder().join(format!("{cell}.checked")), &text, &std::process::id().to_string())
     }
 
     // Forget an earlier check of a cell before its netlists are written again
     fn clear_check(&self, cell: &str) {
-        for name in [format!("{cell}.checked"), format!("{cell}.lvs.log"), format!("{cell}.rc.lvs.log")] {
-            let _ = std::fs::remove_file(self.output_folder().join(name));
+        let _ = std::fs::remove_file(self.output_folder().join(format!("{cell}.checked")));
+        for kind in KINDS {
+            let _ = std::fs::remove_file(self.log_path(cell, kind));
         }
+    }
+
+    pub fn netlist_path(&self, cell: &str, kind: Kind) -> PathBuf {
+        self.output_folder().join(format!("{cell}{}", kind.suffix()))
+    }
+
+    fn log_path(&self, cell: &str, kind: Kind) -> PathBuf {
+        self.output_folder().join(format!("{cell}{}", kind.suffix().replace(".spice", ".lvs.log")))
     }
 
     fn remove(&self, cell: &str) {
         for kind in KINDS {
-            let path = self.output_folder().join(format!("{cell}{}", kind.suffix()));
+            let path = self.netlist_path(cell, kind);
             if path.exists() && std::fs::remove_file(&path).is_ok() {
                 eprintln!("removed {}", path.display());
             }
@@ -576,9 +578,7 @@ pub fn checked_netlist(folder: &Path, cell: &str, kind: Kind) -> Result<PathBuf>
 /// a file.
 pub fn write_summary(folder: &Path, reports: &[CellReport]) -> Result<PathBuf> {
     let path = folder.join("summary.csv");
-    let temporary = folder.join(format!("summary.{}.tmp", std::process::id()));
-    std::fs::write(&temporary, summary_csv(reports))?;
-    std::fs::rename(&temporary, &path).with_context(|| format!("can't write {}", path.display()))?;
+    write_whole(&path, &summary_csv(reports), &std::process::id().to_string())?;
     Ok(path)
 }
 

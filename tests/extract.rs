@@ -379,12 +379,9 @@ fn fall_delay(engine: &Engine, label: &str, netlist: &str) -> f64 {
 
 #[test]
 fn extracted_inv_2_falls_within_20_percent_of_the_kit_netlist() {
-    let kit = kit();
     let build = scratch("delay");
+    assert!(all_pass(&check(&build, &["inv_2"])));
     let engine = Engine::new(&build, Some(2));
-    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
-    let report = extractor.run(&names(&["inv_2"]), true).unwrap().remove(0).unwrap();
-    assert!(report.passed());
 
     println!("simulating inv_2 from the extracted and the kit's netlist");
     let extracted = std::fs::read_to_string(checked_netlist(&build.join("extracted"), "inv_2", Kind::C).unwrap()).unwrap();
@@ -398,11 +395,9 @@ fn extracted_inv_2_falls_within_20_percent_of_the_kit_netlist() {
 
 #[test]
 fn output_capacitance_and_counts_agree_with_a_second_reading() {
-    let kit = kit();
     let build = scratch("second");
+    let report = check(&build, &["inv_2"]).remove(0).unwrap();
     let engine = Engine::new(&build, Some(2));
-    let extractor = Extractor::new(&engine, &root(), &kit).unwrap();
-    let report = extractor.run(&names(&["inv_2"]), false).unwrap().remove(0).unwrap();
 
     for written in &report.written {
         let text = std::fs::read_to_string(&written.path).unwrap();

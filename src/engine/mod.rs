@@ -201,12 +201,17 @@ impl Engine {
     fn store(&self, path: &Path, measures: &Measures, runs: &Path) -> Result<()> {
         std::fs::create_dir_all(path.parent().unwrap())?;
         let serial = self.serial.fetch_add(1, Ordering::Relaxed);
-        let temporary = path.with_extension(format!("{}-{serial}.tmp", runs.file_name().unwrap().to_string_lossy()));
         let text: String = measures.iter().map(|(k, v)| format!("{k} = {v:e}\n")).collect();
-        std::fs::write(&temporary, text)?;
-        std::fs::rename(&temporary, path).with_context(|| format!("can't store cache entry {}", path.display()))?;
-        Ok(())
+        write_whole(path, &text, &format!("{}-{serial}", runs.file_name().unwrap().to_string_lossy()))
     }
+}
+
+/// Write a file through a temporary name that carries `unique`, then rename it over `path`, so that
+/// no reader, in this process or another, sees half a file.
+pub fn write_whole(path: &Path, contents: &str, unique: &str) -> Result<()> {
+    let temporary = path.with_extension(format!("{unique}.tmp"));
+    std::fs::write(&temporary, contents).with_context(|| format!("can't write {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("can't write {}", path.display()))
 }
 
 // Check a cache entry as strictly as a fresh run. The store ends every line with a newline, so a last

@@ -27,6 +27,26 @@ pub enum Element {
     Capacitor { name: String, nodes: [String; 2], value: String, farads: f64 },
 }
 
+impl Element {
+    pub fn nodes(&self) -> &[String] {
+        match self {
+            Element::Device { nodes, .. } => nodes,
+            Element::Resistor { nodes, .. } | Element::Capacitor { nodes, .. } => nodes,
+        }
+    }
+
+    /// The element as one netlist line, values as they were written.
+    pub fn line(&self) -> String {
+        match self {
+            Element::Device { name, nodes, model, params } => {
+                let params: Vec<String> = params.iter().map(|(k, v)| format!("{k}={v}")).collect();
+                format!("{name} {} {model} {}", nodes.join(" "), params.join(" "))
+            }
+            Element::Resistor { name, nodes, value, .. } | Element::Capacitor { name, nodes, value, .. } => format!("{name} {} {} {value}", nodes[0], nodes[1]),
+        }
+    }
+}
+
 /// A flat `.subckt` as read from a file.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Subckt {
@@ -193,10 +213,23 @@ pub fn order_ports(ports: &[String], kit_ports: &[String]) -> Result<Vec<String>
     Ok(kit_ports.to_vec())
 }
 
+// One parameter of a device as written and as a number, where the device has it
+fn parameter<'a>(name: &str, params: &'a [(String, String)], key: &str) -> Result<Option<(&'a str, f64)>> {
+    match params.iter().find(|(k, _)| k == key) {
+        Some((_, text)) => Ok(Some((text, spice_number(text).with_context(|| format!("{key} of device {name}"))?))),
+        None => Ok(None),
+    }
+}
+
+// Width or length of a device, which it must have
+fn required(name: &str, params: &[(String, String)], key: &str) -> Result<(String, f64)> {
+    let (text, value) = parameter(name, params, key)?.ok_or_else(|| anyhow!("device {name} has no {key}"))?;
+    Ok((text.to_string(), value))
+}
+
 // Width or length of a device in microns, which the combined models' scale=1.0u expects
 fn size(name: &str, params: &[(String, String)], key: &str) -> Result<f64> {
-    let text = params.iter().find(|(k, _)| k == key).map(|(_, v)| v).ok_or_else(|| anyhow!("device {name} has no {key}"))?;
-    let value = spice_number(text).with_context(|| format!("{key} of device {name}"))?;
+    let (text, value) = required(name, params, key)?;
     if !(MICRONS.0..=MICRONS.1).contains(&value) {
         bail!("device {name} has {key}={text}, which is not a size in microns");
     }
@@ -218,8 +251,7 @@ pub fn validate(cell: &Subckt) -> Result<()> {
                 let width = size(name, params, "w")?;
                 size(name, params, "l")?;
                 for (key, limit) in [("as", width * DIFFUSION_UM), ("ad", width * DIFFUSION_UM), ("ps", 2.0 * (width + DIFFUSION_UM)), ("pd", 2.0 * (width + DIFFUSION_UM))] {
-                    if let Some((_, text)) = params.iter().find(|(k, _)| k == key) {
-                        let value = spice_number(text).with_context(|| format!("{key} of device {name}"))?;
+                    if let Some((text, value)) = parameter(name, params, key)? {
                         if !(0.0..=limit).contains(&value) {
                             bail!("device {name} has {key}={text}, more than {limit:.4} for w={width}");
                         }
@@ -242,9 +274,7 @@ pub fn unmatched_devices(netlist: &Subckt, schematic: &Subckt) -> Result<Vec<Str
         let mut list = Vec::new();
         for element in cell.devices() {
             if let Element::Device { name, model, params, .. } = element {
-                let w = spice_number(params.iter().find(|(k, _)| k == "w").map(|(_, v)| v).ok_or_else(|| anyhow!("device {name} has no w"))?)?;
-                let l = spice_number(params.iter().find(|(k, _)| k == "l").map(|(_, v)| v).ok_or_else(|| anyhow!("device {name} has no l"))?)?;
-                list.push((model.clone(), w, l));
+                list.push((model.clone(), required(name, params, "w")?.1, required(name, params, "l")?.1));
             }
         }
         Ok(list)
@@ -277,15 +307,8 @@ pub fn write(raw: &Subckt, kit_ports: &[String], header: &[String]) -> Result<St
     }
     text.push_str(&format!("\n.subckt {} {}\n", raw.name, ports.join(" ")));
     for element in &raw.elements {
-        match element {
-            Element::Device { name, nodes, model, params } => {
-                let params: Vec<String> = params.iter().map(|(k, v)| format!("{k}={v}")).collect();
-                text.push_str(&format!("{name} {} {model} {}\n", nodes.join(" "), params.join(" ")));
-            }
-            Element::Resistor { name, nodes, value, .. } | Element::Capacitor { name, nodes, value, .. } => {
-                text.push_str(&format!("{name} {} {} {value}\n", nodes[0], nodes[1]))
-            }
-        }
+        text.push_str(&element.line());
+        text.push('\n');
     }
     text.push_str(".ends\n");
     Ok(text)
@@ -337,11 +360,8 @@ pub fn short(netlist: &Subckt) -> Result<Shorted> {
     }
     for element in &netlist.elements {
         match element {
-            Element::Device { nodes, .. } => nodes.iter().for_each(|n| {
-                merge.root(n);
-            }),
             Element::Resistor { nodes, .. } => merge.join(&nodes[0], &nodes[1]),
-            Element::Capacitor { nodes, .. } => nodes.iter().for_each(|n| {
+            _ => element.nodes().iter().for_each(|n| {
                 merge.root(n);
             }),
         }
@@ -413,10 +433,8 @@ impl Shorted {
     pub fn to_spice(&self) -> String {
         let mut text = format!("* {} with resistors shorted and capacitors dropped\n.subckt {} {}\n", self.name, self.name, self.ports.join(" "));
         for device in &self.devices {
-            if let Element::Device { name, nodes, model, params } = device {
-                let params: Vec<String> = params.iter().map(|(k, v)| format!("{k}={v}")).collect();
-                text.push_str(&format!("{name} {} {model} {}\n", nodes.join(" "), params.join(" ")));
-            }
+            text.push_str(&device.line());
+            text.push('\n');
         }
         text.push_str(".ends\n");
         text
