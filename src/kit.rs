@@ -2,6 +2,7 @@
 
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::engine::Models;
@@ -73,11 +74,93 @@ pub struct Library {
     pub netgen_setup: PathBuf,
 }
 
+/// How an output follows an input, in Liberty's words.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+pub enum Sense {
+    #[serde(rename = "positive_unate")]
+    Positive,
+    #[serde(rename = "negative_unate")]
+    Negative,
+}
+
+impl Sense {
+    pub fn inverting(self) -> bool {
+        self == Sense::Negative
+    }
+
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+        }
+    }
+}
+
+/// One timing arc: the switching input pin, its sense, and the level of every other input.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Arc {
+    pub pin: String,
+    pub sense: Sense,
+    #[serde(default)]
+    pub side: BTreeMap<String, u8>,
+}
+
+impl Arc {
+    /// Side states as Liberty's `when` condition, such as `!A1&A2`; empty with no side input.
+    pub fn when(&self) -> String {
+        self.side.iter().map(|(pin, level)| if *level == 0 { format!("!{pin}") } else { pin.clone() }).collect::<Vec<_>>().join("&")
+    }
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Cell {
     pub name: String,
     pub output: String,
+    #[serde(default)]
+    pub arcs: Vec<Arc>,
+}
+
+impl Cell {
+    /// A short label for an arc: the pin alone where it has one arc, else the pin and its side states
+    /// (`B1.A1=0.A2=1`).
+    pub fn arc_label(&self, arc: &Arc) -> String {
+        let shared = self.arcs.iter().filter(|other| other.pin == arc.pin).count();
+        if shared <= 1 {
+            return arc.pin.clone();
+        }
+        let states: Vec<String> = arc.side.iter().map(|(pin, level)| format!("{pin}={level}")).collect();
+        format!("{}.{}", arc.pin, states.join("."))
+    }
+
+    /// Check that every arc names its pin once, sets each other input to 0 or 1, and that no two arcs
+    /// are the same. `inputs` are the cell's input pins.
+    pub fn check_arcs(&self, inputs: &[String]) -> Result<()> {
+        if self.arcs.is_empty() {
+            bail!("cell {} has no arc", self.name);
+        }
+        for (index, arc) in self.arcs.iter().enumerate() {
+            let label = self.arc_label(arc);
+            if !inputs.contains(&arc.pin) {
+                bail!("cell {} arc {label}: {} is not an input pin (inputs are {})", self.name, arc.pin, inputs.join(", "));
+            }
+            for input in inputs.iter().filter(|input| **input != arc.pin) {
+                match arc.side.get(input) {
+                    Some(0 | 1) => {}
+                    Some(level) => bail!("cell {} arc {label}: side input {input} is set to {level}, which is not 0 or 1", self.name),
+                    None => bail!("cell {} arc {label}: side input {input} has no state", self.name),
+                }
+            }
+            if let Some(extra) = arc.side.keys().find(|pin| !inputs.contains(pin) || **pin == arc.pin) {
+                bail!("cell {} arc {label}: {extra} is given a side state but is not another input pin", self.name);
+            }
+            if self.arcs[..index].iter().any(|other| other.pin == arc.pin && other.side == arc.side) {
+                bail!("cell {} lists arc {label} twice", self.name);
+            }
+        }
+        Ok(())
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -204,6 +287,39 @@ mod tests {
         assert_eq!(kit.cell("nand3_1").unwrap().output, "Y");
         let err = kit.cell("nocell").unwrap_err().to_string();
         assert!(err.contains("no cell nocell") && err.contains("inv_2"), "{err}");
+    }
+
+    #[test]
+    fn arcs_are_listed_once_with_labels() {
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        let counts: Vec<usize> = kit.cells.iter().map(|c| c.arcs.len()).collect();
+        assert_eq!(counts, [1, 3, 2, 5, 6, 4]);
+        let a21oi = kit.cell("a21oi_2").unwrap();
+        let labels: Vec<String> = a21oi.arcs.iter().map(|arc| a21oi.arc_label(arc)).collect();
+        assert_eq!(labels, ["A1", "A2", "B1.A1=0.A2=0", "B1.A1=0.A2=1", "B1.A1=1.A2=0"]);
+        assert_eq!(a21oi.arcs[3].when(), "!A1&A2");
+    }
+
+    #[test]
+    fn bad_arcs_fail() {
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        let inputs: Vec<String> = ["A1", "A2", "B1"].map(String::from).to_vec();
+        let good = kit.cell("a21oi_2").unwrap().clone();
+        good.check_arcs(&inputs).unwrap();
+
+        // Break one thing at a time
+        let broken = |edit: &dyn Fn(&mut Cell)| {
+            let mut cell = good.clone();
+            edit(&mut cell);
+            cell.check_arcs(&inputs).unwrap_err().to_string()
+        };
+        assert!(broken(&|c| c.arcs[0].pin = "C1".into()).contains("C1 is not an input pin"));
+        assert!(broken(&|c| { c.arcs[0].side.remove("B1"); }).contains("side input B1 has no state"));
+        assert!(broken(&|c| { c.arcs[0].side.insert("B1".into(), 2); }).contains("set to 2"));
+        assert!(broken(&|c| { c.arcs[0].side.insert("A1".into(), 0); }).contains("A1 is given a side state"));
+        assert!(broken(&|c| { c.arcs[0].side.insert("D".into(), 0); }).contains("D is given a side state"));
+        assert!(broken(&|c| c.arcs[3].side = c.arcs[2].side.clone()).contains("twice"));
+        assert!(broken(&|c| c.arcs.clear()).contains("has no arc"));
     }
 
     #[test]
