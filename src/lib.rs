@@ -4,4 +4,5 @@ pub mod acm;
 pub mod engine;
 pub mod extract;
 pub mod kit;
+pub mod liberty;
 pub mod threshold;
