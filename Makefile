@@ -4,9 +4,9 @@ CARGO ?= cargo
 HELVA := target/release/helva
 CORNERS := tt ss ff
 
-.PHONY: all build probe acm extract test clean
+.PHONY: all build probe acm extract effort test clean
 
-all: probe acm extract
+all: probe acm extract effort
 
 build:
 	$(CARGO) build --release --locked
@@ -20,7 +20,11 @@ acm: build
 extract: build
 	$(HELVA) extract --check
 
-test: build
+effort: extract
+	$(HELVA) effort $(addprefix --corner ,$(CORNERS))
+
+# The effort benches of sign-off simulate the checked extraction, so it is made first
+test: extract
 	$(CARGO) test --release --locked
 	signoff run signoff/helva.toml
 

@@ -556,6 +556,25 @@ impl<'a> Extractor<'a> {
     }
 }
 
+/// Hold the extraction folder against a `helva extract` run while netlists are read from it, since an
+/// extraction removes each cell's stamp before it writes the cell again. Dropping the file releases it.
+pub fn hold_shared(folder: &Path) -> Result<std::fs::File> {
+    if !folder.is_dir() {
+        bail!("there is no extraction folder {}; run helva extract --check", folder.display());
+    }
+    let lock_path = folder.join(".lock");
+    let lock = std::fs::File::options().create(true).truncate(false).write(true).open(&lock_path).with_context(|| format!("can't open {}", lock_path.display()))?;
+    match lock.try_lock_shared() {
+        Ok(()) => {}
+        Err(std::fs::TryLockError::WouldBlock) => {
+            eprintln!("waiting for helva extract to finish with {}", folder.display());
+            lock.lock_shared().with_context(|| format!("can't lock {}", lock_path.display()))?;
+        }
+        Err(std::fs::TryLockError::Error(err)) => return Err(err).with_context(|| format!("can't lock {}", lock_path.display())),
+    }
+    Ok(lock)
+}
+
 /// A netlist under `folder` that `helva extract --check` passed and that has not changed since. Every
 /// stage that simulates an extracted cell reads it through here.
 pub fn checked_netlist(folder: &Path, cell: &str, kind: Kind) -> Result<PathBuf> {

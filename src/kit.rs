@@ -163,6 +163,57 @@ impl Cell {
     }
 }
 
+/// Fanout sweeps of the effort model.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct EffortSettings {
+    /// Liberty file under PDK_ROOT whose header sets the delay and slew thresholds
+    pub thresholds: PathBuf,
+    /// Fanouts of every sweep, in increasing order
+    pub fanouts: Vec<u32>,
+    /// Fanouts that the fit uses; the others are played back against the fit
+    pub fit: Vec<u32>,
+    /// Hold-out bound: the larger of this share of the measured delay (percent) and `error_ps`
+    pub error_pct: f64,
+    pub error_ps: f64,
+    /// Rise and fall time of the ideal ramp that drives the shaping inverter (s)
+    pub ramp: f64,
+    /// Start of the ramp (s)
+    pub start: f64,
+    /// Each level of the first run at fanout 1 lasts this long, to learn the slews (s)
+    pub first_level: f64,
+    /// Largest time step of the first run (s)
+    pub first_step: f64,
+    /// Each level lasts this many expected slews, plus `settle_extra`
+    pub settle_slews: f64,
+    pub settle_extra: f64,
+    /// The largest time step is the expected slew over this
+    pub steps_per_slew: f64,
+    /// A node has settled where it lies within this share of the supply from a rail
+    pub settled_share: f64,
+}
+
+impl EffortSettings {
+    /// Check the fanout lists, which the fit and the deck both rely on.
+    pub fn check(&self) -> Result<()> {
+        if self.fanouts.is_empty() || self.fanouts[0] < 1 || self.fanouts.windows(2).any(|w| w[1] <= w[0]) {
+            bail!("effort fanouts {:?} must be increasing whole numbers from 1 up", self.fanouts);
+        }
+        if self.fit.len() < 3 || self.fit.iter().any(|h| !self.fanouts.contains(h)) {
+            bail!("effort fit fanouts {:?} must be at least three of the fanouts {:?}", self.fit, self.fanouts);
+        }
+        if self.held_out().is_empty() {
+            bail!("effort fit fanouts {:?} leave no fanout to play back", self.fit);
+        }
+        Ok(())
+    }
+
+    /// The fanouts left out of the fit.
+    pub fn held_out(&self) -> Vec<u32> {
+        self.fanouts.iter().copied().filter(|h| !self.fit.contains(h)).collect()
+    }
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Kit {
@@ -176,6 +227,7 @@ pub struct Kit {
     pub geometries: Vec<Geometry>,
     pub probe: ProbeSettings,
     pub library: Library,
+    pub effort: EffortSettings,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
 }
@@ -272,6 +324,43 @@ mod tests {
             assert_eq!(ours.vdd, locked.vdd);
             assert_eq!(ours.temp, locked.temp);
         }
+    }
+
+    #[test]
+    fn effort_bound_equals_the_signoff_limits() {
+        #[derive(Deserialize)]
+        struct Bounds {
+            arc_error_pct: f64,
+            arc_error_ps: f64,
+        }
+        #[derive(Deserialize)]
+        struct Limits {
+            limits: Bounds,
+        }
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        let text = std::fs::read_to_string(root().join("signoff/helva.limits.toml")).unwrap();
+        let limits: Limits = toml::from_str(&text).unwrap();
+        assert_eq!(kit.effort.error_pct, limits.limits.arc_error_pct);
+        assert_eq!(kit.effort.error_ps, limits.limits.arc_error_ps);
+        kit.effort.check().unwrap();
+        assert_eq!(kit.effort.held_out(), [3, 5, 8]);
+    }
+
+    #[test]
+    fn bad_fanout_lists_fail() {
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        let with = |fanouts: &[u32], fit: &[u32]| {
+            let mut effort = kit.effort.clone();
+            effort.fanouts = fanouts.to_vec();
+            effort.fit = fit.to_vec();
+            effort.check()
+        };
+        assert!(with(&[1, 2, 3, 4], &[1, 2, 4]).is_ok());
+        assert!(with(&[1, 2, 2, 4], &[1, 2, 4]).is_err());
+        assert!(with(&[0, 2, 3, 4], &[2, 3, 4]).is_err());
+        assert!(with(&[1, 2, 3, 4], &[1, 2, 5]).is_err());
+        assert!(with(&[1, 2, 4], &[1, 2, 4]).is_err());
+        assert!(with(&[1, 2, 3, 4], &[1, 2]).is_err());
     }
 
     #[test]

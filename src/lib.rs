@@ -1,6 +1,7 @@
 // HELVA library
 
 pub mod acm;
+pub mod effort;
 pub mod engine;
 pub mod extract;
 pub mod kit;

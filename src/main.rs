@@ -5,9 +5,11 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
 use helva::acm;
-use helva::engine::{Deck, Engine};
+use helva::effort::{self, Plan};
+use helva::engine::{Deck, Engine, Models};
 use helva::extract::{self, Extractor};
-use helva::kit::Kit;
+use helva::kit::{Kit, pdk_root};
+use helva::liberty;
 use helva::threshold::figures::Outcome;
 use helva::threshold::probe;
 
@@ -56,6 +58,29 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Fit logical effort, parasitic delay and tau to fanout sweeps of every arc, and play the fit back
+    /// at the fanouts that it left out
+    Effort {
+        /// Corner to run; every corner of the kit when none is given
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Cell to run; every cell of the kit when none is given (inv_2 always runs, for tau)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// Include this sign-off header's text instead of the kit's model library, and print one cell's
+        /// bench figures (one corner, from --corner or SIGNOFF_CORNER)
+        #[arg(long)]
+        header: Option<PathBuf>,
+        /// Sign-off netlist that includes the cell's checked extraction (with --header)
+        #[arg(long, requires = "header")]
+        netlist: Option<PathBuf>,
+        /// Pending list whose helva-effort rows the bench's worst figure leaves out (with --header)
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
     /// Run plain decks through the engine and print their measures
     Run {
         /// Decks to run; each must have a .control section
@@ -84,6 +109,10 @@ fn run(cli: Cli) -> Result<i32> {
         Command::Probe { corner, header, kit } => probe_command(&engine, &kit, corner, header),
         Command::Acm { settings } => acm_command(&engine, &settings),
         Command::Extract { cell, check, kit } => extract_command(&engine, &kit, cell, check),
+        Command::Effort { corner, cell, header, netlist, pending, kit } => match header {
+            Some(header) => effort_bench(&engine, &kit, corner, cell, &header, netlist, &pending),
+            None => effort_command(&engine, &kit, corner, cell),
+        },
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
 }
@@ -135,6 +164,69 @@ fn extract_command(engine: &Engine, kit_name: &str, mut cells: Vec<String>, chec
     let summary = extract::write_summary(&extractor.output_folder(), &reports)?;
     eprintln!("wrote {}", summary.display());
     Ok(if failed == 0 { 0 } else { 1 })
+}
+
+fn effort_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
+    let corners = if corners.is_empty() { kit.corners.clone() } else { corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()? };
+    let cells = if cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
+    let folder = engine.build.join("effort");
+    std::fs::create_dir_all(&folder)?;
+
+    let mut failed = 0;
+    for corner in &corners {
+        let models = kit.corner_models(corner)?;
+        let plan = Plan { kit: &kit, corner, thresholds: &thresholds, models: &models, folder: engine.build.join("extracted"), cells: cells.clone() };
+        let result = effort::run(&root, &plan, engine)?;
+        for path in effort::write(&folder, &result, &kit.effort.held_out(), engine)? {
+            eprintln!("wrote {}", path.display());
+        }
+        print!("{}", effort::summary(&result));
+        for (arc, err) in &result.failed {
+            eprintln!("helva: effort run of {arc} at {} failed: {err:#}", corner.name);
+        }
+        failed += result.failed.len();
+    }
+    Ok(if failed == 0 { 0 } else { 1 })
+}
+
+// One cell at one corner under sign-off: the bench's figures as `name = value` lines
+fn effort_bench(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, header: &std::path::Path, netlist: Option<PathBuf>, pending: &std::path::Path) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    let corner_name = match corners.as_slice() {
+        [] => std::env::var("SIGNOFF_CORNER").context("--header needs --corner or SIGNOFF_CORNER")?,
+        [one] => one.clone(),
+        _ => bail!("--header serves exactly one corner"),
+    };
+    let corner = kit.corner(&corner_name)?;
+    let [cell_name] = cells.as_slice() else { bail!("--header serves exactly one --cell") };
+    let cell = kit.cell(cell_name)?;
+    probe::check_header(header, corner)?;
+    let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
+    let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
+    let listed = effort::listed_misses(&listed_text)?;
+
+    let folder = match netlist {
+        Some(file) => effort::signoff_folder(&file, cell_name, &kit)?,
+        None => engine.build.join("extracted"),
+    };
+    let models = Models::inline(header)?;
+    let plan = Plan { kit: &kit, corner, thresholds: &thresholds, models: &models, folder, cells: vec![cell] };
+    let result = effort::run(&root, &plan, engine)?;
+    eprint!("{}", effort::summary(&result));
+    if !result.failed.is_empty() {
+        for (arc, err) in &result.failed {
+            eprintln!("helva: effort run of {arc} at {corner_name} failed: {err:#}");
+        }
+        return Ok(1);
+    }
+    for (name, value) in effort::bench_figures(&result, cell_name, &listed)? {
+        println!("{name} = {value:.6e}");
+    }
+    Ok(0)
 }
 
 fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, header: Option<PathBuf>) -> Result<i32> {

@@ -11,6 +11,9 @@ pub enum Models {
     Library { file: PathBuf, section: String },
     /// `.include FILE`, such as a sign-off header
     Include { file: PathBuf },
+    /// The text of a sign-off header, written into the deck itself so that benches whose headers hold
+    /// the same text under different paths share cache entries. `base` resolves relative includes.
+    Inline { text: String, base: PathBuf },
 }
 
 impl Models {
@@ -19,7 +22,15 @@ impl Models {
         match self {
             Models::Library { file, section } => format!(".lib \"{}\" {section}", file.display()),
             Models::Include { file } => format!(".include \"{}\"", file.display()),
+            Models::Inline { text, .. } => text.trim_end().to_string(),
         }
+    }
+
+    /// A sign-off header's text, to go into the deck.
+    pub fn inline(header: &Path) -> Result<Models> {
+        let text = std::fs::read_to_string(header).with_context(|| format!("header {} can't be read", header.display()))?;
+        let base = std::path::absolute(header)?.parent().unwrap_or(Path::new("/")).to_path_buf();
+        Ok(Models::Inline { text, base })
     }
 
     /// Every file that the deck reads through these lines, in the order it reads them.
@@ -28,6 +39,7 @@ impl Models {
         match self {
             Models::Library { file, section } => collect(file, Some(section), &mut files, 0)?,
             Models::Include { file } => collect(file, None, &mut files, 0)?,
+            Models::Inline { text, base } => scan(text, base, None, &mut files, 0, &base.join("(inline header)"))?,
         }
         Ok(files)
     }
@@ -60,8 +72,11 @@ fn collect(file: &Path, section: Option<&str>, files: &mut Vec<PathBuf>, depth: 
     if !files.iter().any(|f| f == file) {
         files.push(file.to_path_buf());
     }
-    let dir = file.parent().unwrap_or(Path::new("."));
+    scan(&text, file.parent().unwrap_or(Path::new(".")), section, files, depth, file)
+}
 
+// Follow the includes and library calls of one file's text
+fn scan(text: &str, dir: &Path, section: Option<&str>, files: &mut Vec<PathBuf>, depth: usize, file: &Path) -> Result<()> {
     let mut in_section = section.is_none();
     let mut found = section.is_none();
     let mut skipping_definition = false;
@@ -137,6 +152,27 @@ mod tests {
         assert_eq!(before, models.fingerprint().unwrap());
         std::fs::write(dir.join("sub/a.spice"), "* a\n.model a nmos vth0=0.5\n").unwrap();
         assert_ne!(before, models.fingerprint().unwrap());
+    }
+
+    #[test]
+    fn inline_headers_of_equal_text_agree() {
+        let dir = scratch("inline");
+        std::fs::write(dir.join("sub/a.spice"), "* a\n").unwrap();
+        let text = format!("* tt\n.include {}\n.temp 25\n", dir.join("sub/a.spice").display());
+        std::fs::create_dir_all(dir.join("one")).unwrap();
+        std::fs::create_dir_all(dir.join("two")).unwrap();
+        std::fs::write(dir.join("one/header.spice"), &text).unwrap();
+        std::fs::write(dir.join("two/header.spice"), &text).unwrap();
+        let one = Models::inline(&dir.join("one/header.spice")).unwrap();
+        let two = Models::inline(&dir.join("two/header.spice")).unwrap();
+        assert_eq!(one.deck_lines(), two.deck_lines());
+        assert_eq!(one.fingerprint().unwrap(), two.fingerprint().unwrap());
+        assert_eq!(one.files().unwrap(), vec![dir.join("sub/a.spice")]);
+
+        // A missing header or include fails
+        assert!(Models::inline(&dir.join("three/header.spice")).is_err());
+        std::fs::write(dir.join("one/header.spice"), ".include gone.spice\n").unwrap();
+        assert!(Models::inline(&dir.join("one/header.spice")).unwrap().fingerprint().is_err());
     }
 
     #[test]

@@ -1,0 +1,527 @@
+// Effort model: fanout sweeps, fit and hold-out
+
+pub mod chain;
+pub mod fit;
+
+use anyhow::{Context, Result, anyhow, bail};
+use std::collections::BTreeSet;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use crate::engine::{Deck, Engine, Models, write_whole};
+use crate::extract::{Kind, checked_netlist, hold_shared};
+use crate::kit::{Arc, Cell, Corner, Kit};
+use crate::liberty::Thresholds;
+use chain::{Chain, Netlist, Point};
+use fit::{Bound, Line, Playback};
+
+/// Output edges, rising first.
+pub const EDGES: [bool; 2] = [true, false];
+
+pub fn edge_name(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+/// One output edge of one arc: the fitted line and its playback at the held-out fanouts.
+#[derive(Clone, Debug)]
+pub struct EdgeFit {
+    pub rising: bool,
+    pub line: Line,
+    pub playbacks: Vec<Playback>,
+}
+
+impl EdgeFit {
+    pub fn worst(&self) -> &Playback {
+        fit::worst(&self.playbacks).expect("every fit has held-out fanouts")
+    }
+
+    pub fn passes(&self) -> bool {
+        self.worst().ratio <= 1.0
+    }
+}
+
+/// Both edges of one arc at one corner.
+#[derive(Clone, Debug)]
+pub struct ArcResult {
+    pub cell: String,
+    pub label: String,
+    pub arc: Arc,
+    pub deck: String,
+    pub points: Vec<Point>,
+    pub edges: Vec<EdgeFit>,
+}
+
+impl ArcResult {
+    /// The name under which a miss of one edge is listed, such as `helva-effort:nor2_4/A/rise/ff`.
+    pub fn key(&self, edge: &EdgeFit, corner: &str) -> String {
+        format!("helva-effort:{}/{}/{}/{corner}", self.cell, self.label, edge_name(edge.rising))
+    }
+}
+
+/// Fit both edges of one arc from its points.
+pub fn fit_arc(points: &[Point], fit_fanouts: &[u32], bound: Bound) -> Result<Vec<EdgeFit>> {
+    let mut edges = Vec::new();
+    for rising in EDGES {
+        let fitted: Vec<(f64, f64)> = points.iter().filter(|p| fit_fanouts.contains(&p.fanout)).map(|p| (p.fanout as f64, p.delay(rising))).collect();
+        let held: Vec<(u32, f64)> = points.iter().filter(|p| !fit_fanouts.contains(&p.fanout)).map(|p| (p.fanout, p.delay(rising))).collect();
+        if fitted.len() != fit_fanouts.len() || held.is_empty() {
+            bail!("the sweep lacks fit or held-out fanouts ({} fit, {} held out)", fitted.len(), held.len());
+        }
+        let line = fit::fit_line(&fitted)?;
+        edges.push(EdgeFit { rising, line, playbacks: fit::play_back(&line, &held, bound) });
+    }
+    Ok(edges)
+}
+
+/// Process time constant and p_inv of one edge, from inv_2, whose g is 1.
+#[derive(Clone, Copy, Debug)]
+pub struct Tau {
+    pub rising: bool,
+    pub tau: f64,
+    pub p_inv: f64,
+}
+
+/// The results of one corner: every arc that ran, every arc that failed to run, tau, and the decks.
+pub struct CornerResult {
+    pub corner: Corner,
+    pub decks: Vec<Deck>,
+    pub arcs: Vec<ArcResult>,
+    pub failed: Vec<(String, anyhow::Error)>,
+    pub tau: Vec<Tau>,
+}
+
+impl CornerResult {
+    /// g and p of an edge, where inv_2 gave tau for that edge.
+    pub fn effort(&self, edge: &EdgeFit) -> Option<(f64, f64)> {
+        self.tau.iter().find(|t| t.rising == edge.rising).map(|t| edge.line.effort(t.tau))
+    }
+}
+
+/// Where the cell netlists come from.
+pub enum Netlists {
+    /// The checked extraction folder, for every cell
+    Folder(PathBuf),
+    /// A sign-off netlist file that includes one cell's checked extraction; other cells from the same folder
+    Signoff { file: PathBuf, cell: String },
+}
+
+impl Netlists {
+    /// The checked extraction folder that the netlists come from.
+    pub fn folder(&self, kit: &Kit) -> Result<PathBuf> {
+        match self {
+            Netlists::Folder(folder) => Ok(folder.clone()),
+            Netlists::Signoff { file, cell } => signoff_folder(file, cell, kit),
+        }
+    }
+}
+
+/// The folder of the checked extraction that a sign-off netlist includes. A netlist that defines the
+/// cell itself, or includes a file that has not passed the extraction check, is refused.
+pub fn signoff_folder(file: &Path, cell: &str, kit: &Kit) -> Result<PathBuf> {
+    let text = std::fs::read_to_string(file).with_context(|| format!("sign-off netlist {} can't be read", file.display()))?;
+    let base = file.parent().unwrap_or(Path::new("."));
+    let wanted = format!("{cell}{}", Kind::C.suffix());
+    let mut found = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().map(|w| w.to_ascii_lowercase()) {
+            Some(card) if card == ".include" || card == ".inc" => {
+                let path = base.join(words.get(1).map(|w| w.trim_matches('"')).unwrap_or(""));
+                if path.file_name().is_some_and(|name| name == wanted.as_str()) {
+                    found.push(path);
+                }
+            }
+            Some(card) if card == ".subckt" => bail!("sign-off netlist {} defines {} itself; it must include the checked extraction {wanted}", file.display(), words.get(1).unwrap_or(&"")),
+            _ => {}
+        }
+    }
+    let path = match found.as_slice() {
+        [one] => one.clone(),
+        [] => bail!("sign-off netlist {} includes no {wanted}, so it is not HELVA's extraction of {}__{cell}", file.display(), kit.library.name),
+        _ => bail!("sign-off netlist {} includes {wanted} more than once", file.display()),
+    };
+    let folder = path.parent().unwrap_or(Path::new(".")).to_path_buf();
+    let _hold = hold_shared(&folder)?;
+    checked_netlist(&folder, cell, Kind::C)?;
+    Ok(folder)
+}
+
+/// Read a cell's checked capacitance-only netlist.
+pub fn read_netlist(folder: &Path, kit: &Kit, cell: &str) -> Result<Netlist> {
+    let path = checked_netlist(folder, cell, Kind::C)?;
+    let text = std::fs::read_to_string(&path).with_context(|| format!("{} can't be read", path.display()))?;
+    Netlist::new(&format!("{}__{cell}", kit.library.name), &text, &path)
+}
+
+/// Every deck of one corner: inv_2 first, for tau, then each arc of the other cells.
+pub struct Plan<'a> {
+    pub kit: &'a Kit,
+    pub corner: &'a Corner,
+    pub thresholds: &'a Thresholds,
+    pub models: &'a Models,
+    pub folder: PathBuf,
+    pub cells: Vec<&'a Cell>,
+}
+
+/// Sweep every arc of the plan's cells and fit it. The shaping inv_2 runs as a cell of its own, so
+/// that tau is known; a run that fails leaves the others.
+pub fn run(root: &Path, plan: &Plan, engine: &Engine) -> Result<CornerResult> {
+    let kit = plan.kit;
+    let settings = &kit.effort;
+    settings.check()?;
+    let bound = Bound { pct: settings.error_pct, ps: settings.error_ps };
+
+    // Cells: inv_2 always, for tau
+    let mut cells: Vec<&Cell> = vec![kit.cell(chain::SHAPER)?];
+    cells.extend(plan.cells.iter().copied().filter(|c| c.name != chain::SHAPER));
+
+    // Read every netlist while no extraction rewrites them
+    let hold = hold_shared(&plan.folder)?;
+    let netlists = cells.iter().map(|cell| read_netlist(&plan.folder, kit, &cell.name)).collect::<Result<Vec<_>>>()?;
+    drop(hold);
+    let shaper = &netlists[0];
+
+    // Decks
+    let mut decks = Vec::new();
+    let mut arcs = Vec::new();
+    for (cell, stage) in cells.iter().zip(&netlists) {
+        let inputs: Vec<String> = stage.ports.iter().filter(|p| !["VPWR", "VPB", "VGND", "VNB"].contains(&p.as_str()) && **p != cell.output).cloned().collect();
+        cell.check_arcs(&inputs)?;
+        for arc in &cell.arcs {
+            let chain = Chain { cell, arc, corner: plan.corner, settings, thresholds: plan.thresholds, models: plan.models, stage, shaper };
+            decks.push(chain.deck(root)?);
+            arcs.push((*cell, arc));
+        }
+    }
+    let outcomes = engine.run(&decks);
+
+    // Fits
+    let mut result = CornerResult { corner: plan.corner.clone(), decks: decks.clone(), arcs: Vec::new(), failed: Vec::new(), tau: Vec::new() };
+    for ((cell, arc), (deck, outcome)) in arcs.into_iter().zip(decks.iter().zip(outcomes)) {
+        let label = cell.arc_label(arc);
+        let fitted = outcome.and_then(|measures| {
+            let points = chain::points(&measures, &settings.fanouts)?;
+            let edges = fit_arc(&points, &settings.fit, bound)?;
+            Ok((points, edges))
+        });
+        match fitted {
+            Ok((points, edges)) => {
+                if cell.name == chain::SHAPER {
+                    result.tau = edges.iter().map(|e| Tau { rising: e.rising, tau: e.line.slope, p_inv: e.line.intercept / e.line.slope }).collect();
+                }
+                result.arcs.push(ArcResult { cell: cell.name.clone(), label, arc: arc.clone(), deck: deck.name.clone(), points, edges });
+            }
+            Err(err) => result.failed.push((format!("{} {label}", cell.name), err.context(format!("deck {}", deck.name)))),
+        }
+    }
+    Ok(result)
+}
+
+/// Rows of `signoff/pending` that list effort misses, as (cell, arc label, edge, corner).
+pub fn listed_misses(pending: &str) -> Result<Vec<(String, String, String, String)>> {
+    let mut rows = Vec::new();
+    for line in pending.lines() {
+        let Some(key) = line.split_whitespace().next() else { continue };
+        let Some(rest) = key.strip_prefix("helva-effort:") else { continue };
+        let parts: Vec<&str> = rest.split('/').collect();
+        match parts.as_slice() {
+            [cell, label, edge, corner] if !cell.is_empty() && !label.is_empty() && ["rise", "fall"].contains(edge) && !corner.is_empty() => {
+                rows.push((cell.to_string(), label.to_string(), edge.to_string(), corner.to_string()))
+            }
+            _ => bail!("pending row {key} is not helva-effort:CELL/ARC/rise|fall/CORNER"),
+        }
+    }
+    Ok(rows)
+}
+
+/// A figure name part made of lower-case letters, digits and '_'.
+pub fn slug(text: &str) -> String {
+    text.chars().map(|c| if c.is_ascii_alphanumeric() { c.to_ascii_lowercase() } else { '_' }).collect()
+}
+
+/// The bench's figures for one cell at one corner: every edge's worst ratio, g and p, tau where inv_2
+/// is the cell, and the worst ratio over the edges that the pending list does not hold. A listed
+/// edge that meets the bound, a listed edge that does not exist, and a cell with nothing left to
+/// judge are errors.
+pub fn bench_figures(result: &CornerResult, cell: &str, listed: &[(String, String, String, String)]) -> Result<Vec<(String, f64)>> {
+    let corner = &result.corner.name;
+    let listed: BTreeSet<(String, String)> = listed.iter().filter(|(c, _, _, k)| c == cell && k == corner).map(|(_, label, edge, _)| (label.clone(), edge.clone())).collect();
+    let mut figures = Vec::new();
+    let mut seen = BTreeSet::new();
+    let mut worst: Option<f64> = None;
+    let mut judged = 0;
+    for arc in result.arcs.iter().filter(|a| a.cell == cell) {
+        for edge in &arc.edges {
+            let name = format!("{}_{}", slug(&arc.label), edge_name(edge.rising));
+            let ratio = edge.worst().ratio;
+            figures.push((format!("holdout_{name}"), ratio));
+            if let Some((g, p)) = result.effort(edge) {
+                figures.push((format!("g_{name}"), g));
+                figures.push((format!("p_{name}"), p));
+            }
+            let key = (arc.label.clone(), edge_name(edge.rising).to_string());
+            if listed.contains(&key) {
+                if edge.passes() {
+                    bail!("{} is listed as a miss but meets the bound now (worst {:.3} of the bound); remove its row from signoff/pending", arc.key(edge, corner), ratio);
+                }
+                seen.insert(key);
+                continue;
+            }
+            judged += 1;
+            worst = Some(worst.map_or(ratio, |w: f64| w.max(ratio)));
+        }
+    }
+    if cell == chain::SHAPER {
+        for tau in &result.tau {
+            figures.push((format!("tau_ps_{}", edge_name(tau.rising)), tau.tau * 1e12));
+            figures.push((format!("p_inv_{}", edge_name(tau.rising)), tau.p_inv));
+        }
+    }
+    if let Some((label, edge)) = listed.iter().find(|key| !seen.contains(*key)) {
+        bail!("signoff/pending lists helva-effort:{cell}/{label}/{edge}/{corner}, which is no arc edge of {cell} that ran here");
+    }
+    let worst = worst.ok_or_else(|| anyhow!("{cell} has no arc edge left to judge at {corner}; every one is listed as a miss or failed to run"))?;
+    figures.push(("judged".into(), judged as f64));
+    figures.push(("listed".into(), listed.len() as f64));
+    figures.push(("worst".into(), worst));
+    Ok(figures)
+}
+
+/// The effort table of one corner: every edge that meets the bound (or every one that misses).
+pub fn csv(result: &CornerResult, held_out: &[u32], misses: bool) -> String {
+    let mut text = String::from("corner,cell,arc,pin,when,sense,edge,g,p,slope_ps,intercept_ps,tau_ps,p_inv");
+    for fanout in held_out {
+        let _ = write!(text, ",error_h{fanout}_ps");
+    }
+    text.push_str(",worst_fanout,worst_error_ps,worst_bound_ps,worst_ratio,deck\n");
+    for arc in &result.arcs {
+        for edge in arc.edges.iter().filter(|e| e.passes() != misses) {
+            let tau = result.tau.iter().find(|t| t.rising == edge.rising);
+            let (g, p) = result.effort(edge).map(|(g, p)| (format!("{g:.4}"), format!("{p:.4}"))).unwrap_or_default();
+            let (tau_ps, p_inv) = tau.map(|t| (format!("{:.4}", t.tau * 1e12), format!("{:.4}", t.p_inv))).unwrap_or_default();
+            let _ = write!(
+                text,
+                "{},{},{},{},{},{},{},{g},{p},{:.4},{:.4},{tau_ps},{p_inv}",
+                result.corner.name,
+                arc.cell,
+                arc.label,
+                arc.arc.pin,
+                arc.arc.when(),
+                arc.arc.sense.liberty(),
+                edge_name(edge.rising),
+                edge.line.slope * 1e12,
+                edge.line.intercept * 1e12
+            );
+            for playback in &edge.playbacks {
+                let _ = write!(text, ",{:.4}", playback.error() * 1e12);
+            }
+            let worst = edge.worst();
+            let _ = writeln!(text, ",{},{:.4},{:.4},{:.4},{}", worst.fanout, worst.error() * 1e12, worst.bound * 1e12, worst.ratio, arc.deck);
+        }
+    }
+    text
+}
+
+/// Measured points of every arc of one corner.
+pub fn points_csv(result: &CornerResult) -> String {
+    let mut text = String::from("corner,cell,arc,fanout,delay_rise_ps,delay_fall_ps,slew_rise_ps,slew_fall_ps,input_slew_rise_ps,input_slew_fall_ps\n");
+    for arc in &result.arcs {
+        for p in &arc.points {
+            let _ = writeln!(
+                text,
+                "{},{},{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4}",
+                result.corner.name,
+                arc.cell,
+                arc.label,
+                p.fanout,
+                p.delay_rise * 1e12,
+                p.delay_fall * 1e12,
+                p.slew_rise * 1e12,
+                p.slew_fall * 1e12,
+                p.input_slew_rise * 1e12,
+                p.input_slew_fall * 1e12
+            );
+        }
+    }
+    text
+}
+
+/// Write the corner's effort table, its misses, its points and the log that names every deck, and
+/// keep each rendered deck under `decks/`. Returns the files written.
+pub fn write(folder: &Path, result: &CornerResult, held_out: &[u32], engine: &Engine) -> Result<Vec<PathBuf>> {
+    let deck_folder = folder.join("decks");
+    std::fs::create_dir_all(&deck_folder).with_context(|| format!("can't create {}", deck_folder.display()))?;
+    let unique = std::process::id().to_string();
+    let corner = &result.corner.name;
+
+    // Decks and the log
+    let mut log = format!("# Effort decks at corner {corner}: deck file, cache entry, outcome\n");
+    for deck in &result.decks {
+        let path = deck_folder.join(format!("{}.sp", deck.name));
+        write_whole(&path, &deck.text, &unique)?;
+        let outcome = if result.arcs.iter().any(|a| a.deck == deck.name) { "fitted".to_string() } else { "failed".to_string() };
+        let _ = writeln!(log, "{} {} {outcome}", path.display(), engine.cache_path(&deck.key()).display());
+    }
+    for (arc, err) in &result.failed {
+        let _ = writeln!(log, "# {arc} failed: {}", format!("{err:#}").replace('\n', "\n#   "));
+    }
+
+    let files = [
+        (folder.join(format!("{corner}.csv")), csv(result, held_out, false)),
+        (folder.join(format!("{corner}.misses.csv")), csv(result, held_out, true)),
+        (folder.join(format!("{corner}.points.csv")), points_csv(result)),
+        (folder.join(format!("{corner}.log")), log),
+    ];
+    for (path, text) in &files {
+        write_whole(path, text, &unique)?;
+    }
+    Ok(files.into_iter().map(|(path, _)| path).collect())
+}
+
+/// A short table of every arc and edge, for the end of a run.
+pub fn summary(result: &CornerResult) -> String {
+    let mut text = format!("corner {}\n", result.corner.name);
+    for tau in &result.tau {
+        let _ = writeln!(text, "  tau {} {:.3} ps, p_inv {:.3}", edge_name(tau.rising), tau.tau * 1e12, tau.p_inv);
+    }
+    let _ = writeln!(text, "  {:<10} {:<16} {:<5} {:>7} {:>7} {:>10} {:>7}  verdict", "cell", "arc", "edge", "g", "p", "worst ps", "ratio");
+    for arc in &result.arcs {
+        for edge in &arc.edges {
+            let (g, p) = result.effort(edge).map(|(g, p)| (format!("{g:.3}"), format!("{p:.3}"))).unwrap_or(("-".into(), "-".into()));
+            let worst = edge.worst();
+            let verdict = if edge.passes() { "pass".to_string() } else { format!("miss, list {}", arc.key(edge, &result.corner.name)) };
+            let _ = writeln!(
+                text,
+                "  {:<10} {:<16} {:<5} {g:>7} {p:>7} {:>10.3} {:>7.3}  {verdict} (h={})",
+                arc.cell,
+                arc.label,
+                edge_name(edge.rising),
+                worst.error() * 1e12,
+                worst.ratio,
+                worst.fanout
+            );
+        }
+    }
+    for (arc, err) in &result.failed {
+        let _ = writeln!(text, "  {arc} did not run: {err:#}");
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Sense;
+
+    const PS: f64 = 1e-12;
+
+    // An edge whose worst held-out ratio is `ratio`, at fanout 8 with a 10 ps bound
+    fn edge(rising: bool, ratio: f64) -> EdgeFit {
+        let line = Line { slope: 20.0 * PS, intercept: 10.0 * PS };
+        let playback = Playback { fanout: 8, measured: 170.0 * PS - ratio * 10.0 * PS, predicted: 170.0 * PS, bound: 10.0 * PS, ratio };
+        EdgeFit { rising, line, playbacks: vec![playback] }
+    }
+
+    fn arc(cell: &str, label: &str, rise: f64, fall: f64) -> ArcResult {
+        let arc = Arc { pin: label.to_string(), sense: Sense::Negative, side: Default::default() };
+        ArcResult { cell: cell.into(), label: label.into(), arc, deck: "deck".into(), points: Vec::new(), edges: vec![edge(true, rise), edge(false, fall)] }
+    }
+
+    fn result(arcs: Vec<ArcResult>) -> CornerResult {
+        let corner = Corner { name: "ss".into(), section: "ss".into(), vdd: 1.6, temp: 100.0 };
+        let tau = vec![Tau { rising: true, tau: 20.0 * PS, p_inv: 0.5 }, Tau { rising: false, tau: 10.0 * PS, p_inv: 0.6 }];
+        CornerResult { corner, decks: Vec::new(), arcs, failed: Vec::new(), tau }
+    }
+
+    fn figure(figures: &[(String, f64)], name: &str) -> f64 {
+        figures.iter().find(|(n, _)| n == name).unwrap_or_else(|| panic!("no figure {name} in {figures:?}")).1
+    }
+
+    fn listed(text: &str) -> Vec<(String, String, String, String)> {
+        listed_misses(text).unwrap()
+    }
+
+    #[test]
+    fn worst_over_judged_edges_in_either_order() {
+        for arcs in [vec![arc("nor2_4", "A", 0.4, 0.9), arc("nor2_4", "B", 0.2, 0.3)], vec![arc("nor2_4", "B", 0.2, 0.3), arc("nor2_4", "A", 0.4, 0.9)]] {
+            let figures = bench_figures(&result(arcs), "nor2_4", &[]).unwrap();
+            assert_eq!(figure(&figures, "worst"), 0.9);
+            assert_eq!(figure(&figures, "judged"), 4.0);
+            assert_eq!(figure(&figures, "holdout_b_rise"), 0.2);
+
+            // g and p against the tau of the same edge
+            assert_eq!(figure(&figures, "g_a_rise"), 1.0);
+            assert_eq!(figure(&figures, "g_a_fall"), 2.0);
+            assert_eq!(figure(&figures, "p_a_fall"), 1.0);
+        }
+    }
+
+    #[test]
+    fn a_miss_past_the_bound_raises_the_worst_figure() {
+        let figures = bench_figures(&result(vec![arc("nor2_4", "A", 1.01, 0.9)]), "nor2_4", &[]).unwrap();
+        assert_eq!(figure(&figures, "worst"), 1.01);
+    }
+
+    #[test]
+    fn listed_misses_stay_out_of_the_worst_figure() {
+        let arcs = vec![arc("nor2_4", "A", 1.3, 0.9), arc("nor2_4", "B", 0.2, 0.3)];
+        let rows = listed("# effort\nhelva-effort:nor2_4/A/rise/ss  1.3 of the bound at h=8\nhelva-effort:nor2_4/A/rise/ff  other corner\nhelva:spec:x  y\n");
+        let figures = bench_figures(&result(arcs), "nor2_4", &rows).unwrap();
+        assert_eq!(figure(&figures, "worst"), 0.9);
+        assert_eq!(figure(&figures, "listed"), 1.0);
+        assert_eq!(figure(&figures, "holdout_a_rise"), 1.3);
+    }
+
+    #[test]
+    fn stale_unknown_or_total_listing_fails() {
+        let arcs = || vec![arc("nor2_4", "A", 1.3, 0.9)];
+        let stale = bench_figures(&result(arcs()), "nor2_4", &listed("helva-effort:nor2_4/A/fall/ss x\n")).unwrap_err().to_string();
+        assert!(stale.contains("meets the bound now"), "{stale}");
+        let unknown = bench_figures(&result(arcs()), "nor2_4", &listed("helva-effort:nor2_4/C/fall/ss x\n")).unwrap_err().to_string();
+        assert!(unknown.contains("no arc edge"), "{unknown}");
+        let everything = vec![arc("nor2_4", "A", 1.3, 1.2)];
+        let all = bench_figures(&result(everything), "nor2_4", &listed("helva-effort:nor2_4/A/rise/ss x\nhelva-effort:nor2_4/A/fall/ss x\n")).unwrap_err().to_string();
+        assert!(all.contains("no arc edge left"), "{all}");
+        assert!(bench_figures(&result(Vec::new()), "nor2_4", &[]).is_err());
+    }
+
+    #[test]
+    fn garbled_pending_rows_fail() {
+        assert!(listed_misses("helva-effort:nor2_4/A/rise\n").is_err());
+        assert!(listed_misses("helva-effort:nor2_4/A/up/ss\n").is_err());
+        assert!(listed_misses("helva-effort:/A/rise/ss\n").is_err());
+        assert_eq!(listed("helva-effort:a21oi_2/B1.A1=0.A2=1/fall/ff x\n")[0].1, "B1.A1=0.A2=1");
+    }
+
+    #[test]
+    fn tables_split_passes_from_misses() {
+        let result = result(vec![arc("nor2_4", "A", 1.3, 0.9)]);
+        let passes = csv(&result, &[8], false);
+        let misses = csv(&result, &[8], true);
+        println!("{passes}{misses}");
+        assert_eq!(passes.lines().count(), 2);
+        assert!(passes.lines().nth(1).unwrap().starts_with("ss,nor2_4,A,A,,negative_unate,fall,2.0000,1.0000,20.0000,10.0000,10.0000,0.6000,9.0000,8,9.0000,10.0000,0.9000,"));
+        assert!(misses.lines().nth(1).unwrap().contains(",rise,1.0000,0.5000,"));
+        assert!(summary(&result).contains("miss, list helva-effort:nor2_4/A/rise/ss"));
+    }
+
+    #[test]
+    fn signoff_netlist_must_include_a_checked_extraction() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::load(&root, "sky130hd").unwrap();
+        let dir = std::env::temp_dir().join(format!("helva-effort-signoff-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(dir.join("extracted")).unwrap();
+        let cells = dir.join("cells.spice");
+
+        // Defined in place, not included, included but never checked
+        std::fs::write(&cells, ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n").unwrap();
+        assert!(signoff_folder(&cells, "inv_2", &kit).unwrap_err().to_string().contains("defines"));
+        std::fs::write(&cells, "* nothing\n").unwrap();
+        assert!(signoff_folder(&cells, "inv_2", &kit).unwrap_err().to_string().contains("includes no inv_2.spice"));
+        std::fs::write(dir.join("extracted/inv_2.spice"), "* inv\n").unwrap();
+        std::fs::write(&cells, format!(".include \"{}\"", dir.join("extracted/inv_2.spice").display())).unwrap();
+        assert!(signoff_folder(&cells, "inv_2", &kit).unwrap_err().to_string().contains("has not passed the extraction check"));
+        assert!(signoff_folder(&dir.join("none.spice"), "inv_2", &kit).is_err());
+    }
+}

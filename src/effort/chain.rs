@@ -1,0 +1,442 @@
+// Equal-stage-effort chain decks
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+use crate::engine::{Deck, Measures, Models, template};
+use crate::kit::{Arc, Cell, Corner, EffortSettings};
+use crate::liberty::Thresholds;
+
+/// Load switch resistances (ohm).
+pub const ON: f64 = 1.0;
+pub const OFF: f64 = 1e9;
+
+/// The shaping stage between the ideal ramp and the chain.
+pub const SHAPER: &str = "inv_2";
+
+/// Supply ports of the kit's cells and the nets that they are tied to.
+const SUPPLIES: [(&str, &str); 4] = [("VPWR", "vdd"), ("VPB", "vdd"), ("VGND", "0"), ("VNB", "0")];
+
+/// A cell netlist as the deck inlines it, with its subcircuit name and ports.
+#[derive(Clone, Debug)]
+pub struct Netlist {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub text: String,
+}
+
+impl Netlist {
+    /// Read the `.subckt` line of `name` from a netlist's text.
+    pub fn new(name: &str, text: &str, source: &Path) -> Result<Netlist> {
+        let line = text
+            .lines()
+            .find(|line| {
+                let mut words = line.split_whitespace();
+                words.next().is_some_and(|w| w.eq_ignore_ascii_case(".subckt")) && words.next() == Some(name)
+            })
+            .with_context(|| format!("{} defines no subcircuit {name}", source.display()))?;
+        let ports: Vec<String> = line.split_whitespace().skip(2).map(String::from).collect();
+        if ports.is_empty() || ports.iter().any(|p| p.contains('=')) {
+            bail!("{}: the .subckt line of {name} has no plain port list: {line:?}", source.display());
+        }
+        Ok(Netlist { name: name.to_string(), ports, text: text.trim_end().to_string() })
+    }
+
+    /// An instance line: `pins` names the net of each signal port; supplies are tied to their rails.
+    pub fn instance(&self, instance: &str, pins: &BTreeMap<&str, String>) -> Result<String> {
+        let mut line = format!("x{instance}");
+        for port in &self.ports {
+            let net = match (pins.get(port.as_str()), SUPPLIES.iter().find(|(name, _)| name == port)) {
+                (Some(net), None) => net.clone(),
+                (None, Some((_, rail))) => rail.to_string(),
+                (Some(_), Some(_)) => bail!("{} port {port} is a supply and can't be driven", self.name),
+                (None, None) => bail!("{} port {port} is neither a supply nor given a net", self.name),
+            };
+            line.push(' ');
+            line.push_str(&net);
+        }
+        if let Some(extra) = pins.keys().find(|pin| !self.ports.iter().any(|port| port == *pin)) {
+            bail!("{} has no port {extra}", self.name);
+        }
+        line.push(' ');
+        line.push_str(&self.name);
+        Ok(line)
+    }
+}
+
+/// One arc of one cell at one corner, with everything its deck needs.
+pub struct Chain<'a> {
+    pub cell: &'a Cell,
+    pub arc: &'a Arc,
+    pub corner: &'a Corner,
+    pub settings: &'a EffortSettings,
+    pub thresholds: &'a Thresholds,
+    pub models: &'a Models,
+    pub stage: &'a Netlist,
+    pub shaper: &'a Netlist,
+}
+
+/// Measured delays and slews of the measured stage at one fanout (s).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub fanout: u32,
+    pub delay_rise: f64,
+    pub delay_fall: f64,
+    pub slew_rise: f64,
+    pub slew_fall: f64,
+    pub input_slew_rise: f64,
+    pub input_slew_fall: f64,
+}
+
+impl Point {
+    pub fn delay(&self, rising: bool) -> f64 {
+        if rising { self.delay_rise } else { self.delay_fall }
+    }
+}
+
+/// Measures of one fanout, in the order of Point's fields after the fanout, and the settle flag.
+const MEASURES: [&str; 7] = ["dr", "df", "slr", "slf", "sir", "sif", "ok"];
+
+pub fn measure_names(fanouts: &[u32]) -> Vec<String> {
+    fanouts.iter().flat_map(|h| MEASURES.iter().map(move |m| format!("{m}_h{h}"))).collect()
+}
+
+impl Chain<'_> {
+    /// A name for the deck: corner, cell and arc in letters, digits, '-' and '_'.
+    pub fn deck_name(&self) -> String {
+        let label = self.cell.arc_label(self.arc).replace('.', "_").replace('=', "-");
+        format!("effort-{}-{}-{label}", self.corner.name, self.cell.name)
+    }
+
+    // Nets of one instance of the measured cell
+    fn pins(&self, input: &str, output: &str) -> BTreeMap<&str, String> {
+        let mut pins: BTreeMap<&str, String> = self.arc.side.iter().map(|(pin, level)| (pin.as_str(), if *level == 0 { "0" } else { "vdd" }.to_string())).collect();
+        pins.insert(&self.arc.pin, input.to_string());
+        pins.insert(&self.cell.output, output.to_string());
+        pins
+    }
+
+    /// Render the deck: the chain, the load switches, and one transient per fanout.
+    pub fn deck(&self, root: &Path) -> Result<Deck> {
+        let template_path = root.join("decks/effort.sp");
+        let template_text = std::fs::read_to_string(&template_path).with_context(|| format!("deck template {} is missing", template_path.display()))?;
+        let settings = self.settings;
+        let largest = *settings.fanouts.last().unwrap();
+
+        // Stages
+        let shaper_pins: BTreeMap<&str, String> = [("A", "in".to_string()), ("Y", "a".to_string())].into_iter().collect();
+        let stages = [self.shaper.instance("shape", &shaper_pins)?, self.stage.instance("drive", &self.pins("a", "b"))?, self.stage.instance("measure", &self.pins("b", "c"))?];
+
+        // Loads: the measured stage always drives copy 1; each stage gains copies 2 and up as the fanout grows
+        let mut loads = vec![self.stage.instance("load1", &self.pins("c", "y1"))?];
+        for copy in 2..=largest {
+            loads.push(format!("rl{copy} c cl{copy} {OFF:e}"));
+            loads.push(self.stage.instance(&format!("load{copy}"), &self.pins(&format!("cl{copy}"), &format!("y{copy}")))?);
+            loads.push(format!("rk{copy} b bk{copy} {OFF:e}"));
+            loads.push(self.stage.instance(&format!("drive_load{copy}"), &self.pins(&format!("bk{copy}"), &format!("yk{copy}")))?);
+        }
+
+        let mut cells = self.shaper.text.clone();
+        if self.stage.name != self.shaper.name {
+            cells.push_str("\n\n");
+            cells.push_str(&self.stage.text);
+        }
+
+        let values: BTreeMap<String, String> = [
+            ("cell", self.cell.name.clone()),
+            ("arc", format!("{} {}", self.cell.arc_label(self.arc), self.arc.sense.liberty())),
+            ("corner", self.corner.name.clone()),
+            ("fingerprint", self.models.fingerprint()?),
+            ("models", self.models.deck_lines()),
+            ("temp", format!("{}", self.corner.temp)),
+            ("cells", cells),
+            ("vdd", format!("{}", self.corner.vdd)),
+            ("start", format!("{:e}", settings.start)),
+            ("ramp", format!("{:e}", settings.ramp)),
+            ("first_level", format!("{:e}", settings.first_level)),
+            ("stages", stages.join("\n")),
+            ("loads", loads.join("\n")),
+            ("runs", self.runs()),
+        ]
+        .into_iter()
+        .map(|(k, v)| (k.to_string(), v))
+        .collect();
+        let text = template::render("decks/effort.sp", &template_text, &values)?;
+        Deck::new(&self.deck_name(), &text, measure_names(&settings.fanouts))
+    }
+
+    // Measures of one transient: delays and slews of the measured stage, its input slews, and the
+    // nets at the end of each level
+    fn measures(&self, suffix: &str) -> String {
+        let vdd = self.corner.vdd;
+        let level = |share: f64| format!("{:.6}", share * vdd);
+        let inverting = self.arc.sense.inverting();
+        let mut text = String::new();
+        for output_rising in [true, false] {
+            let input_rising = output_rising != inverting;
+            let (input_share, output_share) = self.thresholds.delay_levels(input_rising, output_rising);
+            let _ = writeln!(
+                text,
+                "meas tran d{}_{suffix} trig v(b) val={} {}=1 targ v(c) val={} {}=1",
+                if output_rising { "r" } else { "f" },
+                level(input_share),
+                edge(input_rising),
+                level(output_share),
+                edge(output_rising)
+            );
+        }
+        for (net, prefix) in [("c", "sl"), ("b", "si")] {
+            for rising in [true, false] {
+                let (lower, upper) = self.thresholds.slew_levels(rising);
+                let (first, second) = if rising { (lower, upper) } else { (upper, lower) };
+                let _ = writeln!(
+                    text,
+                    "meas tran {prefix}{}_{suffix} trig v({net}) val={} {edge}=1 targ v({net}) val={} {edge}=1",
+                    if rising { "r" } else { "f" },
+                    level(first),
+                    level(second),
+                    edge = edge(rising)
+                );
+            }
+        }
+        for net in ["b", "c"] {
+            let _ = writeln!(text, "meas tran {net}mid_{suffix} find v({net}) at=$&flip");
+            let _ = writeln!(text, "meas tran {net}end_{suffix} find v({net}) at=$&last");
+        }
+        text
+    }
+
+    // The control block: a first run at fanout 1 with long levels to learn the slews, then one run
+    // per fanout whose levels and largest step follow the slew expected there
+    fn runs(&self) -> String {
+        let settings = self.settings;
+        let vdd = self.corner.vdd;
+        let near = format!("{:.6}", settings.settled_share * vdd);
+        let mut text = String::new();
+
+        // First run
+        let first_stop = settings.start + 2.0 * (settings.ramp + settings.first_level);
+        let first_flip = settings.start + settings.ramp + settings.first_level;
+        let _ = writeln!(text, "* First run at fanout 1\nlet flip = {first_flip:e}\nlet last = {:e}", first_flip + settings.first_level);
+        let _ = writeln!(text, "tran {step:e} {first_stop:e} 0 {step:e}", step = settings.first_step);
+        text.push_str(&self.measures("first"));
+        text.push_str("setplot const\n");
+        text.push_str(&largest_slew("tran1", "first"));
+
+        let mut previous = 1;
+        for (index, &fanout) in settings.fanouts.iter().enumerate() {
+            let plot = format!("tran{}", index + 2);
+            let suffix = format!("h{fanout}");
+            let _ = writeln!(text, "\n* Fanout {fanout}");
+            for copy in 2..=*settings.fanouts.last().unwrap() {
+                let value = if copy <= fanout { ON } else { OFF };
+                let _ = writeln!(text, "alter rl{copy} = {value:e}\nalter rk{copy} = {value:e}");
+            }
+            let _ = writeln!(
+                text,
+                "let expect = expect*{fanout}/{previous}\n\
+                 let half = {}*expect+{:e}\n\
+                 let flip = {:e}+half\n\
+                 let last = flip+half\n\
+                 let stop = last+{:e}\n\
+                 let tmax = expect/{}\n\
+                 alter @vin[pulse] = [ 0 {vdd} {:e} {:e} {:e} $&half 1 ]\n\
+                 tran $&tmax $&stop 0 $&tmax",
+                settings.settle_slews,
+                settings.settle_extra,
+                settings.start + settings.ramp,
+                settings.ramp,
+                settings.steps_per_slew,
+                settings.start,
+                settings.ramp,
+                settings.ramp,
+            );
+            text.push_str(&self.measures(&suffix));
+            text.push_str("setplot const\n");
+            for name in &MEASURES[..6] {
+                let _ = writeln!(text, "let {name}_{suffix} = {plot}.{name}_{suffix}");
+            }
+
+            // Settled: every net within `near` of a rail at the end of both levels
+            let settled: Vec<String> = ["bmid", "bend", "cmid", "cend"]
+                .iter()
+                .map(|net| format!("((abs({plot}.{net}_{suffix}) lt {near})+(abs({plot}.{net}_{suffix}-{vdd}) lt {near}))"))
+                .collect();
+            let _ = writeln!(text, "let ok_{suffix} = {}", settled.join("*"));
+            text.push_str(&largest_slew("const", &suffix));
+            previous = fanout;
+        }
+        text.trim_end().to_string()
+    }
+}
+
+fn edge(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+// The largest of the four slews of a run, as the next run's expected slew
+fn largest_slew(plot: &str, suffix: &str) -> String {
+    let mut text = format!("let expect = {plot}.slr_{suffix}\n");
+    for name in ["slf", "sir", "sif"] {
+        let _ = writeln!(text, "if {plot}.{name}_{suffix} gt expect\nlet expect = {plot}.{name}_{suffix}\nend");
+    }
+    text
+}
+
+/// Read the points of a deck's measures. A fanout whose nets had not settled at the end of a level,
+/// or with a delay or slew that is not positive, fails the arc.
+pub fn points(measures: &Measures, fanouts: &[u32]) -> Result<Vec<Point>> {
+    let mut points = Vec::new();
+    for &fanout in fanouts {
+        let get = |name: &str| -> Result<f64> {
+            let key = format!("{name}_h{fanout}");
+            measures.get(&key).copied().with_context(|| format!("measure {key} is missing"))
+        };
+        if get("ok")? != 1.0 {
+            bail!("at fanout {fanout} a net had not settled within a level, so the window was too short");
+        }
+        let point = Point {
+            fanout,
+            delay_rise: get("dr")?,
+            delay_fall: get("df")?,
+            slew_rise: get("slr")?,
+            slew_fall: get("slf")?,
+            input_slew_rise: get("sir")?,
+            input_slew_fall: get("sif")?,
+        };
+        let values = [point.delay_rise, point.delay_fall, point.slew_rise, point.slew_fall, point.input_slew_rise, point.input_slew_fall];
+        if values.iter().any(|v| !(*v > 0.0)) {
+            bail!("at fanout {fanout} a delay or slew is not positive: {point:?}");
+        }
+        points.push(point);
+    }
+    Ok(points)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Kit;
+    use std::path::PathBuf;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    const NAND: &str = "* nand\n.subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n";
+    const INV: &str = "* inv\n.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n";
+
+    // Levels that differ per edge, so that a swapped edge shows in the text
+    fn thresholds() -> Thresholds {
+        Thresholds {
+            input_rise: 40.0,
+            input_fall: 60.0,
+            output_rise: 45.0,
+            output_fall: 55.0,
+            slew_lower_rise: 10.0,
+            slew_lower_fall: 20.0,
+            slew_upper_rise: 90.0,
+            slew_upper_fall: 80.0,
+        }
+    }
+
+    #[test]
+    fn ports_and_instances() {
+        let nand = Netlist::new("sky130_fd_sc_hd__nand3_1", NAND, Path::new("nand.spice")).unwrap();
+        assert_eq!(nand.ports, ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        let pins: BTreeMap<&str, String> = [("A", "b"), ("B", "vdd"), ("C", "vdd"), ("Y", "c")].into_iter().map(|(k, v)| (k, v.to_string())).collect();
+        assert_eq!(nand.instance("measure", &pins).unwrap(), "xmeasure b vdd vdd 0 0 vdd vdd c sky130_fd_sc_hd__nand3_1");
+
+        // Refuse a port with no net, a driven supply and an unknown pin
+        let mut short = pins.clone();
+        short.remove("C");
+        assert!(nand.instance("m", &short).unwrap_err().to_string().contains("port C is neither"));
+        let mut supply = pins.clone();
+        supply.insert("VPWR", "in".into());
+        assert!(nand.instance("m", &supply).unwrap_err().to_string().contains("VPWR is a supply"));
+        let mut extra = pins.clone();
+        extra.insert("D", "0".into());
+        assert!(nand.instance("m", &extra).unwrap_err().to_string().contains("no port D"));
+    }
+
+    #[test]
+    fn missing_or_garbled_subckt_fails() {
+        assert!(Netlist::new("sky130_fd_sc_hd__nor2_4", NAND, Path::new("nand.spice")).unwrap_err().to_string().contains("defines no subcircuit"));
+        let garbled = NAND.replace("VPWR Y\n", "VPWR Y w=1\n");
+        assert!(Netlist::new("sky130_fd_sc_hd__nand3_1", &garbled, Path::new("nand.spice")).is_err());
+        let empty = ".subckt sky130_fd_sc_hd__nand3_1\n.ends\n";
+        assert!(Netlist::new("sky130_fd_sc_hd__nand3_1", empty, Path::new("nand.spice")).is_err());
+    }
+
+    #[test]
+    fn deck_measures_at_the_header_levels_on_the_right_edges() {
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        let cell = kit.cell("nand3_1").unwrap();
+        let corner = kit.corner("tt").unwrap();
+        let models = Models::Inline { text: "* no models\n".into(), base: PathBuf::from("/") };
+        let stage = Netlist::new("sky130_fd_sc_hd__nand3_1", NAND, Path::new("nand.spice")).unwrap();
+        let shaper = Netlist::new("sky130_fd_sc_hd__inv_2", INV, Path::new("inv.spice")).unwrap();
+        let thresholds = thresholds();
+        let chain = Chain { cell, arc: &cell.arcs[1], corner, settings: &kit.effort, thresholds: &thresholds, models: &models, stage: &stage, shaper: &shaper };
+        let deck = chain.deck(&root()).unwrap();
+        assert_eq!(deck.name, "effort-tt-nand3_1-B");
+        println!("{}", deck.text);
+
+        // An inverting arc: the rising output follows a falling input
+        assert!(deck.text.contains("meas tran dr_h3 trig v(b) val=1.080000 fall=1 targ v(c) val=0.810000 rise=1"));
+        assert!(deck.text.contains("meas tran df_h3 trig v(b) val=0.720000 rise=1 targ v(c) val=0.990000 fall=1"));
+        assert!(deck.text.contains("meas tran slr_h3 trig v(c) val=0.180000 rise=1 targ v(c) val=1.620000 rise=1"));
+        assert!(deck.text.contains("meas tran slf_h3 trig v(c) val=1.440000 fall=1 targ v(c) val=0.360000 fall=1"));
+
+        // Side inputs tied to the arc's state, and real load copies switched in at fanout 3
+        assert!(deck.text.contains("xmeasure vdd b vdd 0 0 vdd vdd c sky130_fd_sc_hd__nand3_1"));
+        assert!(deck.text.contains("rl8 c cl8 1e9\nxload8 vdd cl8 vdd 0 0 vdd vdd y8 sky130_fd_sc_hd__nand3_1"));
+        assert!(deck.text.contains("rk8 b bk8 1e9\nxdrive_load8 vdd bk8 vdd 0 0 vdd vdd yk8 sky130_fd_sc_hd__nand3_1"));
+        let fanout3 = deck.text.split("* Fanout 3\n").nth(1).unwrap();
+        assert!(fanout3.starts_with("alter rl2 = 1e0\nalter rk2 = 1e0\nalter rl3 = 1e0\nalter rk3 = 1e0\nalter rl4 = 1e9\n"), "{fanout3}");
+        assert!(!deck.text.contains(" m="));
+        assert_eq!(deck.measures.len(), 7 * kit.effort.fanouts.len());
+
+        // A positive arc: both edges in the same sense
+        let xnor = kit.cell("xnor2_1").unwrap();
+        let stage = Netlist::new("sky130_fd_sc_hd__xnor2_1", ".subckt sky130_fd_sc_hd__xnor2_1 A B VGND VNB VPB VPWR Y\n.ends\n", Path::new("x.spice")).unwrap();
+        let chain = Chain { cell: xnor, arc: &xnor.arcs[1], stage: &stage, ..chain };
+        let deck = chain.deck(&root()).unwrap();
+        assert_eq!(deck.name, "effort-tt-xnor2_1-A_B-1");
+        assert!(deck.text.contains("meas tran dr_h1 trig v(b) val=0.720000 rise=1 targ v(c) val=0.810000 rise=1"));
+        assert!(deck.text.contains("xmeasure b vdd 0 0 vdd vdd c sky130_fd_sc_hd__xnor2_1"));
+    }
+
+    fn measures(fanouts: &[u32]) -> Measures {
+        let mut measures = Measures::new();
+        for h in fanouts {
+            for (index, name) in MEASURES.iter().enumerate() {
+                let value = if *name == "ok" { 1.0 } else { (index as f64 + 1.0) * *h as f64 * 1e-12 };
+                measures.insert(format!("{name}_h{h}"), value);
+            }
+        }
+        measures
+    }
+
+    #[test]
+    fn points_read_back_and_refuse_bad_runs() {
+        let fanouts = [1, 2];
+        let points = points(&measures(&fanouts), &fanouts).unwrap();
+        assert_eq!(points[1].delay_rise, 2e-12);
+        assert_eq!(points[1].delay_fall, 4e-12);
+        assert_eq!(points[1].input_slew_fall, 12e-12);
+
+        // An unsettled net, a missing measure and a negative delay each fail
+        let mut unsettled = measures(&fanouts);
+        unsettled.insert("ok_h2".into(), 0.0);
+        assert!(super::points(&unsettled, &fanouts).unwrap_err().to_string().contains("not settled"));
+        let mut missing = measures(&fanouts);
+        missing.remove("slf_h1");
+        assert!(super::points(&missing, &fanouts).unwrap_err().to_string().contains("slf_h1"));
+        let mut negative = measures(&fanouts);
+        negative.insert("df_h1".into(), -1e-12);
+        assert!(super::points(&negative, &fanouts).unwrap_err().to_string().contains("not positive"));
+    }
+}

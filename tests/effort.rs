@@ -1,0 +1,145 @@
+// Effort model on extracted cells
+
+use helva::effort::chain::{self, Chain, Point};
+use helva::effort::{self, CornerResult, Plan};
+use helva::engine::{Deck, Engine};
+use helva::extract::Extractor;
+use helva::kit::{Kit, pdk_root};
+use helva::liberty;
+use std::path::PathBuf;
+use std::sync::OnceLock;
+
+const PS: f64 = 1e-12;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn kit() -> Kit {
+    Kit::load(&root(), "sky130hd").unwrap()
+}
+
+// A build folder of the tests' own with inv_2 and nand3_1 extracted and checked
+fn engine() -> &'static Engine {
+    static ENGINE: OnceLock<Engine> = OnceLock::new();
+    ENGINE.get_or_init(|| {
+        let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("effort-tests");
+        let engine = Engine::new(&build, Some(2));
+        println!("extracting inv_2 and nand3_1 into {}", build.display());
+        let kit = kit();
+        let reports = Extractor::new(&engine, &root(), &kit).unwrap().run(&["inv_2".into(), "nand3_1".into()], true).unwrap();
+        for report in reports {
+            assert!(report.unwrap().passed());
+        }
+        engine
+    })
+}
+
+fn tt() -> &'static CornerResult {
+    static TT: OnceLock<CornerResult> = OnceLock::new();
+    TT.get_or_init(|| {
+        let kit = kit();
+        let engine = engine();
+        let corner = kit.corner("tt").unwrap();
+        let thresholds = liberty::read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap();
+        let models = kit.corner_models(corner).unwrap();
+        let plan = Plan { kit: &kit, corner, thresholds: &thresholds, models: &models, folder: engine.build.join("extracted"), cells: vec![kit.cell("nand3_1").unwrap()] };
+        println!("sweeping inv_2 and nand3_1 at tt");
+        let result = effort::run(&root(), &plan, engine).unwrap();
+        assert!(result.failed.is_empty(), "{:?}", result.failed);
+        result
+    })
+}
+
+fn points<'a>(result: &'a CornerResult, cell: &str, label: &str) -> &'a [Point] {
+    &result.arcs.iter().find(|a| a.cell == cell && a.label == label).unwrap().points
+}
+
+fn delay(points: &[Point], fanout: u32, rising: bool) -> f64 {
+    points.iter().find(|p| p.fanout == fanout).unwrap().delay(rising)
+}
+
+fn relative(a: f64, b: f64) -> f64 {
+    (a - b).abs() / b.abs()
+}
+
+#[test]
+fn hand_calculation_of_nand3_1_a_at_tt() {
+    let result = tt();
+    let inverter = points(result, "inv_2", "A");
+    let nand = points(result, "nand3_1", "A");
+    let arc = result.arcs.iter().find(|a| a.cell == "nand3_1" && a.label == "A").unwrap();
+
+    // tau of each edge from inv_2's delays at fanouts 1 and 6
+    let tau = |rising: bool| (delay(inverter, 6, rising) - delay(inverter, 1, rising)) / 5.0;
+    for rising in [true, false] {
+        let fitted = result.tau.iter().find(|t| t.rising == rising).unwrap();
+        let hand = tau(rising);
+        let p_inv = delay(inverter, 1, rising) / hand - 1.0;
+        println!("tau {}: hand {:.3} ps, fit {:.3} ps; p_inv hand {p_inv:.4}, fit {:.4}", effort::edge_name(rising), hand / PS, fitted.tau / PS, fitted.p_inv);
+        assert!(relative(hand, fitted.tau) < 0.01);
+        assert!(relative(p_inv, fitted.p_inv) < 0.05);
+    }
+
+    // g and p of nand3_1 A rising: two delays over inv_2's tau of the same edge
+    let g_hand = |delays: bool, tau_edge: bool| (delay(nand, 6, delays) - delay(nand, 1, delays)) / (5.0 * tau(tau_edge));
+    let edge = &arc.edges[0];
+    assert!(edge.rising);
+    let (g, p) = result.effort(edge).unwrap();
+    let hand = g_hand(true, true);
+    let p_hand = delay(nand, 1, true) / tau(true) - hand;
+    println!("nand3_1 A rise: g hand {hand:.4}, fit {g:.4}; p hand {p_hand:.4}, fit {p:.4}");
+    assert!(relative(hand, g) < 0.01);
+    assert!(relative(p_hand, p) < 0.05);
+
+    // The comparison is tight enough to see a swapped edge or a factor of 2
+    for (what, wrong) in [("tau of the falling edge", g_hand(true, false)), ("delays of the falling edge", g_hand(false, true)), ("twice the delay", 2.0 * hand)] {
+        println!("with {what}: g {wrong:.4}, {:.1}% off", 100.0 * relative(wrong, g));
+        assert!(relative(wrong, g) > 0.01, "{what}");
+    }
+    let p_swapped = delay(nand, 1, false) / tau(false) - g_hand(false, false);
+    println!("p with the falling edge: {p_swapped:.4}, {:.1}% off", 100.0 * relative(p_swapped, p));
+    assert!(relative(p_swapped, p) > 0.05);
+
+    // Hold-out ratio of inv_2 falling at fanout 8, by the normal equations over fanouts 1, 2, 4 and 6
+    let fit = [1.0, 2.0, 4.0, 6.0];
+    let mean_h = fit.iter().sum::<f64>() / 4.0;
+    let mean_d = fit.iter().map(|h| delay(inverter, *h as u32, false)).sum::<f64>() / 4.0;
+    let sxx: f64 = fit.iter().map(|h| (h - mean_h).powi(2)).sum();
+    let sxy: f64 = fit.iter().map(|h| (h - mean_h) * (delay(inverter, *h as u32, false) - mean_d)).sum();
+    let predicted = mean_d + sxy / sxx * (8.0 - mean_h);
+    let measured = delay(inverter, 8, false);
+    let ratio = (predicted - measured).abs() / (0.05 * measured).max(2.0 * PS);
+    let inverter_fall = &result.arcs.iter().find(|a| a.cell == "inv_2").unwrap().edges[1];
+    let fitted = inverter_fall.playbacks.iter().find(|p| p.fanout == 8).unwrap();
+    println!("inv_2 fall at h=8: measured {:.3} ps, predicted {:.3} ps, ratio hand {ratio:.4}, fit {:.4}", measured / PS, predicted / PS, fitted.ratio);
+    assert!(relative(ratio, fitted.ratio) < 0.01);
+}
+
+#[test]
+fn four_real_copies_against_one_copy_with_m4() {
+    let kit = kit();
+    let engine = engine();
+    let corner = kit.corner("tt").unwrap();
+    let cell = kit.cell("inv_2").unwrap();
+    let thresholds = liberty::read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap();
+    let models = kit.corner_models(corner).unwrap();
+    let netlist = effort::read_netlist(&engine.build.join("extracted"), &kit, "inv_2").unwrap();
+    let mut settings = kit.effort.clone();
+    settings.fanouts = vec![1, 4];
+    let chain = Chain { cell, arc: &cell.arcs[0], corner, settings: &settings, thresholds: &thresholds, models: &models, stage: &netlist, shaper: &netlist };
+
+    // The same deck with copy 1 of the measured stage's load given m=4
+    let copies = chain.deck(&root()).unwrap();
+    let line = copies.text.lines().find(|l| l.starts_with("xload1 ")).unwrap().to_string();
+    assert!(copies.text.matches(&line).count() == 1);
+    let multiplied = Deck { name: format!("{}-m4", copies.name), text: copies.text.replace(&line, &format!("{line} m=4")), measures: copies.measures.clone(), optional: Vec::new() };
+    println!("running inv_2 at tt with four real copies and with one copy of m=4");
+    let results = engine.run(&[copies, multiplied]);
+    let four = &chain::points(results[0].as_ref().unwrap(), &settings.fanouts).unwrap()[1];
+    let one = &chain::points(results[1].as_ref().unwrap(), &settings.fanouts).unwrap()[0];
+    for rising in [true, false] {
+        println!("{}: four copies {:.2} ps, one copy with m=4 {:.2} ps", effort::edge_name(rising), four.delay(rising) / PS, one.delay(rising) / PS);
+        assert!(one.delay(rising) < 0.9 * four.delay(rising));
+    }
+}
