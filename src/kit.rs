@@ -62,7 +62,7 @@ pub struct ProbeSettings {
     pub plateau_shift_mv: f64,
 }
 
-/// The standard-cell library and the files that extraction reads, as paths under PDK_ROOT.
+/// The standard-cell library and the files that extraction and the arc check read, as paths under PDK_ROOT.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Library {
@@ -72,6 +72,9 @@ pub struct Library {
     pub magicrc: PathBuf,
     pub tech: PathBuf,
     pub netgen_setup: PathBuf,
+    /// Cell models, with the UDPs they use in `primitives`.
+    pub verilog: PathBuf,
+    pub primitives: PathBuf,
 }
 
 /// How an output follows an input, in Liberty's words.

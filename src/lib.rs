@@ -5,3 +5,4 @@ pub mod engine;
 pub mod extract;
 pub mod kit;
 pub mod threshold;
+pub mod verilog;

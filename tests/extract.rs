@@ -133,7 +133,7 @@ fn missing_tools_files_and_cells_are_named() {
 
     println!("a listed cell with no layout");
     let mut listed = kit.clone();
-    listed.cells.push(helva::kit::Cell { name: "nocell".into(), output: "Y".into() });
+    listed.cells.push(helva::kit::Cell { name: "nocell".into(), output: "Y".into(), arcs: Vec::new() });
     let err = run(&Extractor::new(&engine, &root(), &listed).unwrap(), &["nocell"], false);
     assert!(err.contains("sky130_fd_sc_hd__nocell.mag is missing"), "{err}");
 
