@@ -7,3 +7,4 @@ pub mod extract;
 pub mod kit;
 pub mod liberty;
 pub mod threshold;
+pub mod verilog;
