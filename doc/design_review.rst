@@ -48,13 +48,13 @@ First review
    * - 7
      - The budget was short, with effort decks of about 150 RC cells and sign-off reruns outside the flow's cache.
      - high
-     - Not built yet beyond the probe. The probe's three corners take about 10 s each. The whole CI run is timed on two cores for every landing.
+     - Each effort deck holds one arc at one corner, loads the models once and steps its seven fanouts inside, switching real load copies with ``alter``. Its window and largest step follow the expected slew (5 ps class steps where slews are short), so a deck costs 4 to 9 s against the trial's 29 to 40 s. In CI the effort figures come only from sign-off's benches, whose decks carry the header's text so that the six benches of a corner share inv_2's runs. A whole CI run on two cores took 7 min 15 s with the effort benches of all six cells at three corners, so the CI sample variant is not needed.
      - the timed CI run in the closing note
    * - 8
      - The subcircuit multiplier ``m`` does not scale an extracted cell's parasitics.
      - high
-     - Not built yet (effort model).
-     - pending
+     - Every load is a real copy. Four copies on inv_2's measured stage at tt give 110.07 ps rising and 79.77 ps falling, one copy with ``m=4`` 44.69 ps and 30.32 ps.
+     - ``four_real_copies_against_one_copy_with_m4`` in ``tests/effort.rs``
    * - 9
      - The kit median is near the gate at ss and ff.
      - medium

@@ -2,10 +2,11 @@
 
 use helva::effort::chain::{self, Chain, Point};
 use helva::effort::{self, CornerResult, Plan};
-use helva::engine::{Deck, Engine};
+use helva::engine::{Deck, Engine, template};
 use helva::extract::Extractor;
 use helva::kit::{Kit, pdk_root};
 use helva::liberty;
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::sync::OnceLock;
 
@@ -142,4 +143,27 @@ fn four_real_copies_against_one_copy_with_m4() {
         println!("{}: four copies {:.2} ps, one copy with m=4 {:.2} ps", effort::edge_name(rising), four.delay(rising) / PS, one.delay(rising) / PS);
         assert!(one.delay(rising) < 0.9 * four.delay(rising));
     }
+}
+
+#[test]
+fn second_simulation_of_one_point() {
+    let kit = kit();
+    let engine = engine();
+    let result = tt();
+    let netlist = effort::read_netlist(&engine.build.join("extracted"), &kit, "inv_2").unwrap();
+    let models = kit.corner_models(kit.corner("tt").unwrap()).unwrap();
+
+    // A plain deck at fanout 2, written by hand, against the chain's point
+    let path = root().join("tests/cases/effort/inv_2_fanout_2.sp");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let values: BTreeMap<String, String> = [("models".to_string(), models.deck_lines()), ("inverter".to_string(), netlist.text.clone())].into_iter().collect();
+    let deck = Deck::new("inv_2-fanout-2-plain", &template::render("inv_2_fanout_2.sp", &text, &values).unwrap(), vec!["rise".into(), "fall".into()]).unwrap();
+    println!("running the plain inv_2 deck at fanout 2");
+    let plain = engine.run(&[deck]).remove(0).unwrap();
+    let chain = points(result, "inv_2", "A").iter().find(|p| p.fanout == 2).unwrap();
+    for (name, rising) in [("rise", true), ("fall", false)] {
+        println!("{name}: plain deck {:.3} ps, chain {:.3} ps", plain[name] / PS, chain.delay(rising) / PS);
+        assert!((plain[name] - chain.delay(rising)).abs() < 0.3 * PS);
+    }
+    assert!((plain["rise"] - chain.delay(false)).abs() > 5.0 * PS, "the edges must differ enough to show a swap");
 }
