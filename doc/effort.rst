@@ -43,7 +43,7 @@ Window and time step
 
 The expected output slew of each fanout sets its transient. A first run at fanout 1 with 4 ns levels and a 20 ps largest step measures the four slews of the two stages. Each later fanout expects the largest slew of the run before it, scaled by the ratio of the fanouts. Each level then lasts 8 expected slews plus 100 ps, and the largest time step is one twentieth of the expected slew. After each transient the deck checks that both stages' outputs lie within 2% of the supply from a rail at the end of each level. A fanout that has not settled fails the arc with that reason, and is never given a value.
 
-The largest step matters. On nand3_1 A at ss a fixed 1 ps step costs 34 s a deck, 5 ps costs 9.8 s and moves the delay at fanout 1 by 0.02 ps, and 20 ps moves it by 0.3 ps. The window that follows the slew gives the 5 ps class of result where the slews are short and a longer step where they are long (at ss and h = 8 the rising output of xnor2_1 A with B = 0 reaches 1.17 ns of slew, and that of mux2i_1 S with A0 = 0 and A1 = 1 reaches 1.35 ns).
+The largest step matters, because a step fixed for the slowest arc makes the fast ones cost several times more, and one fixed for the fastest makes the slow ones inaccurate. The window that follows the slew keeps the step near one twentieth of each run's own slew (at ss and h = 8 the rising output of xnor2_1 A with B = 0 reaches 1.17 ns of slew, and that of mux2i_1 S with A0 = 0 and A1 = 1 reaches 1.35 ns). The second simulation in ``tests/effort.rs`` shows the effect on one point: a plain deck of inv_2 at fanout 2 at tt with a fixed 1 ps step and no switched loads gives 61.91 ps rising and 44.59 ps falling, and the chain 62.02 ps and 44.54 ps. The test allows 0.3 ps.
 
 The fit
 -------
