@@ -4,14 +4,9 @@ import csv
 import sys
 from pathlib import Path
 
+from probe_tables import table
+
 CORNERS = ["tt", "ss", "ff"]
-
-
-def table(header, rows):
-    widths = [max(len(str(c)) for c in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * w for w in widths)
-    line = lambda cells: "  ".join(str(c).ljust(w) for c, w in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule] + [line(r) for r in rows] + [rule])
 
 
 def read(build):

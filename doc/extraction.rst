@@ -38,7 +38,7 @@ Running it
 
 Magic's netlists are cached in ``build/cache/`` under a key over the layout, the tech file, the start-up file, ``tcl/extract.tcl`` and Magic's version. A changed layout or script extracts the cell again, and an unchanged one does not. The port order, the size check and the check below run on every call, so a change to the writer never hides behind the cache.
 
-Only one ``helva extract`` at a time writes and checks ``build/extracted``. A second process waits for the first and says so, because a failed check removes netlists that the other process would be reading. Sign-off starts the extract bench once per corner at the same moment, so this wait is normal there.
+Only one ``helva extract`` at a time writes and checks ``build/extracted``. A second process waits for the first and says so, because a failed check removes netlists that the other process would be reading. Sign-off starts the extract bench once per corner at the same moment, so this wait is normal there. A stage that reads the netlists, such as ``helva effort``, holds the same lock shared while it reads them and their stamps, so it never sees a cell between its stamp being removed and written again.
 
 The check
 ---------

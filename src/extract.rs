@@ -302,16 +302,7 @@ impl<'a> Extractor<'a> {
         // that a second helva process would be checking
         let output = self.output_folder();
         std::fs::create_dir_all(&output).with_context(|| format!("can't create {}", output.display()))?;
-        let lock_path = output.join(".lock");
-        let lock = std::fs::File::options().create(true).truncate(false).write(true).open(&lock_path).with_context(|| format!("can't open {}", lock_path.display()))?;
-        match lock.try_lock() {
-            Ok(()) => {}
-            Err(std::fs::TryLockError::WouldBlock) => {
-                eprintln!("waiting for another helva process to finish with {}", output.display());
-                lock.lock().with_context(|| format!("can't lock {}", lock_path.display()))?;
-            }
-            Err(std::fs::TryLockError::Error(err)) => return Err(err).with_context(|| format!("can't lock {}", lock_path.display())),
-        }
+        let _lock = hold(&output, false)?;
 
         // Write the netlists, then check them
         let mut reports: Vec<Result<CellReport>> = Vec::new();
@@ -562,13 +553,19 @@ pub fn hold_shared(folder: &Path) -> Result<std::fs::File> {
     if !folder.is_dir() {
         bail!("there is no extraction folder {}; run helva extract --check", folder.display());
     }
+    hold(folder, true)
+}
+
+// Lock the folder's .lock file, shared for readers and exclusive for a writer, and say so when waiting
+fn hold(folder: &Path, shared: bool) -> Result<std::fs::File> {
     let lock_path = folder.join(".lock");
     let lock = std::fs::File::options().create(true).truncate(false).write(true).open(&lock_path).with_context(|| format!("can't open {}", lock_path.display()))?;
-    match lock.try_lock_shared() {
+    let attempt = if shared { lock.try_lock_shared() } else { lock.try_lock() };
+    match attempt {
         Ok(()) => {}
         Err(std::fs::TryLockError::WouldBlock) => {
-            eprintln!("waiting for helva extract to finish with {}", folder.display());
-            lock.lock_shared().with_context(|| format!("can't lock {}", lock_path.display()))?;
+            eprintln!("waiting for another helva process to finish with {}", folder.display());
+            if shared { lock.lock_shared() } else { lock.lock() }.with_context(|| format!("can't lock {}", lock_path.display()))?;
         }
         Err(std::fs::TryLockError::Error(err)) => return Err(err).with_context(|| format!("can't lock {}", lock_path.display())),
     }
