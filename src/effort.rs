@@ -52,6 +52,18 @@ pub struct ArcResult {
 }
 
 impl ArcResult {
+    /// The worst relative difference between the measured stage's input slew and its own output slew
+    /// of the same edge, over the fanouts. An equal-effort chain makes it small.
+    pub fn input_slew_error(&self, rising: bool) -> f64 {
+        self.points
+            .iter()
+            .map(|p| {
+                let (input, output) = if rising { (p.input_slew_rise, p.slew_rise) } else { (p.input_slew_fall, p.slew_fall) };
+                (input / output - 1.0).abs()
+            })
+            .fold(0.0, f64::max)
+    }
+
     /// The name under which a miss of one edge is listed, such as `helva-effort:nor2_4/A/rise/ff`.
     pub fn key(&self, edge: &EdgeFit, corner: &str) -> String {
         format!("helva-effort:{}/{}/{}/{corner}", self.cell, self.label, edge_name(edge.rising))
@@ -79,21 +91,31 @@ pub struct Tau {
     pub rising: bool,
     pub tau: f64,
     pub p_inv: f64,
+    /// inv_2's own fit of this edge meets the hold-out bound
+    pub passes: bool,
+}
+
+/// One arc's deck.
+pub struct Run {
+    pub cell: String,
+    pub label: String,
+    pub deck: Deck,
 }
 
 /// The results of one corner: every arc that ran, every arc that failed to run, tau, and the decks.
 pub struct CornerResult {
     pub corner: Corner,
-    pub decks: Vec<Deck>,
+    pub runs: Vec<Run>,
     pub arcs: Vec<ArcResult>,
     pub failed: Vec<(String, anyhow::Error)>,
     pub tau: Vec<Tau>,
 }
 
 impl CornerResult {
-    /// g and p of an edge, where inv_2 gave tau for that edge.
+    /// g and p of an edge, where inv_2 gave tau for that edge and its own fit meets the bound. A tau
+    /// whose fit misses is not used, because every g and p of that edge would rest on it.
     pub fn effort(&self, edge: &EdgeFit) -> Option<(f64, f64)> {
-        self.tau.iter().find(|t| t.rising == edge.rising).map(|t| edge.line.effort(t.tau))
+        self.tau.iter().find(|t| t.rising == edge.rising && t.passes).map(|t| edge.line.effort(t.tau))
     }
 }
 
@@ -196,7 +218,8 @@ pub fn run(root: &Path, plan: &Plan, engine: &Engine) -> Result<CornerResult> {
     let outcomes = engine.run(&decks);
 
     // Fits
-    let mut result = CornerResult { corner: plan.corner.clone(), decks: decks.clone(), arcs: Vec::new(), failed: Vec::new(), tau: Vec::new() };
+    let runs = arcs.iter().zip(&decks).map(|((cell, arc), deck)| Run { cell: cell.name.clone(), label: cell.arc_label(arc), deck: deck.clone() }).collect();
+    let mut result = CornerResult { corner: plan.corner.clone(), runs, arcs: Vec::new(), failed: Vec::new(), tau: Vec::new() };
     for ((cell, arc), (deck, outcome)) in arcs.into_iter().zip(decks.iter().zip(outcomes)) {
         let label = cell.arc_label(arc);
         let fitted = outcome.and_then(|measures| {
@@ -207,7 +230,7 @@ pub fn run(root: &Path, plan: &Plan, engine: &Engine) -> Result<CornerResult> {
         match fitted {
             Ok((points, edges)) => {
                 if cell.name == chain::SHAPER {
-                    result.tau = edges.iter().map(|e| Tau { rising: e.rising, tau: e.line.slope, p_inv: e.line.intercept / e.line.slope }).collect();
+                    result.tau = edges.iter().map(|e| Tau { rising: e.rising, tau: e.line.slope, p_inv: e.line.intercept / e.line.slope, passes: e.passes() }).collect();
                 }
                 result.arcs.push(ArcResult { cell: cell.name.clone(), label, arc: arc.clone(), deck: deck.name.clone(), points, edges });
             }
@@ -217,21 +240,62 @@ pub fn run(root: &Path, plan: &Plan, engine: &Engine) -> Result<CornerResult> {
     Ok(result)
 }
 
-/// Rows of `signoff/pending` that list effort misses, as (cell, arc label, edge, corner).
-pub fn listed_misses(pending: &str) -> Result<Vec<(String, String, String, String)>> {
+/// A row of `signoff/pending` that lists an effort miss with its measured ratio to the bound:
+/// `helva-effort:CELL/ARC/EDGE/CORNER  ratio R; words`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Listed {
+    pub cell: String,
+    pub label: String,
+    pub edge: String,
+    pub corner: String,
+    pub ratio: f64,
+}
+
+impl Listed {
+    pub fn key(&self) -> String {
+        format!("helva-effort:{}/{}/{}/{}", self.cell, self.label, self.edge, self.corner)
+    }
+
+    /// The listed ratio agrees with a measured one: within 1% and 0.005, for rounding.
+    pub fn agrees(&self, measured: f64) -> bool {
+        (measured - self.ratio).abs() <= 0.01 * self.ratio + 0.005
+    }
+}
+
+/// Every effort row of a pending list.
+pub fn listed_misses(pending: &str) -> Result<Vec<Listed>> {
     let mut rows = Vec::new();
     for line in pending.lines() {
-        let Some(key) = line.split_whitespace().next() else { continue };
+        let mut words = line.split_whitespace();
+        let Some(key) = words.next() else { continue };
         let Some(rest) = key.strip_prefix("helva-effort:") else { continue };
         let parts: Vec<&str> = rest.split('/').collect();
-        match parts.as_slice() {
-            [cell, label, edge, corner] if !cell.is_empty() && !label.is_empty() && ["rise", "fall"].contains(edge) && !corner.is_empty() => {
-                rows.push((cell.to_string(), label.to_string(), edge.to_string(), corner.to_string()))
-            }
-            _ => bail!("pending row {key} is not helva-effort:CELL/ARC/rise|fall/CORNER"),
+        let [cell, label, edge, corner] = parts.as_slice() else {
+            bail!("pending row {key} is not helva-effort:CELL/ARC/rise|fall/CORNER");
+        };
+        if cell.is_empty() || label.is_empty() || corner.is_empty() || !["rise", "fall"].contains(edge) {
+            bail!("pending row {key} is not helva-effort:CELL/ARC/rise|fall/CORNER");
         }
+        let ratio = match (words.next(), words.next().map(|w| w.trim_end_matches(';').parse::<f64>())) {
+            (Some("ratio"), Some(Ok(ratio))) if ratio.is_finite() => ratio,
+            _ => bail!("pending row {key} must give its measured figure first, as 'ratio 1.27;'"),
+        };
+        rows.push(Listed { cell: cell.to_string(), label: label.to_string(), edge: edge.to_string(), corner: corner.to_string(), ratio });
     }
     Ok(rows)
+}
+
+/// Every listed row must name a cell, arc and corner of the kit.
+pub fn check_listed(kit: &Kit, listed: &[Listed]) -> Result<()> {
+    for row in listed {
+        let cell = kit.cell(&row.cell).with_context(|| format!("pending row {}", row.key()))?;
+        kit.corner(&row.corner).with_context(|| format!("pending row {}", row.key()))?;
+        let labels: Vec<String> = cell.arcs.iter().map(|arc| cell.arc_label(arc)).collect();
+        if !labels.contains(&row.label) {
+            bail!("pending row {} names no arc of {} (its arcs are {})", row.key(), row.cell, labels.join(", "));
+        }
+    }
+    Ok(())
 }
 
 /// A figure name part made of lower-case letters, digits and '_'.
@@ -241,11 +305,11 @@ pub fn slug(text: &str) -> String {
 
 /// The bench's figures for one cell at one corner: every edge's worst ratio, g and p, tau where inv_2
 /// is the cell, and the worst ratio over the edges that the pending list does not hold. A listed
-/// edge that meets the bound, a listed edge that does not exist, and a cell with nothing left to
-/// judge are errors.
-pub fn bench_figures(result: &CornerResult, cell: &str, listed: &[(String, String, String, String)]) -> Result<Vec<(String, f64)>> {
+/// edge that meets the bound or whose listed ratio is not the measured one, a listed edge that did
+/// not run, and a cell with nothing left to judge are errors.
+pub fn bench_figures(result: &CornerResult, cell: &str, listed: &[Listed]) -> Result<Vec<(String, f64)>> {
     let corner = &result.corner.name;
-    let listed: BTreeSet<(String, String)> = listed.iter().filter(|(c, _, _, k)| c == cell && k == corner).map(|(_, label, edge, _)| (label.clone(), edge.clone())).collect();
+    let listed: Vec<&Listed> = listed.iter().filter(|row| row.cell == cell && row.corner == *corner).collect();
     let mut figures = Vec::new();
     let mut seen = BTreeSet::new();
     let mut worst: Option<f64> = None;
@@ -259,12 +323,14 @@ pub fn bench_figures(result: &CornerResult, cell: &str, listed: &[(String, Strin
                 figures.push((format!("g_{name}"), g));
                 figures.push((format!("p_{name}"), p));
             }
-            let key = (arc.label.clone(), edge_name(edge.rising).to_string());
-            if listed.contains(&key) {
+            if let Some(row) = listed.iter().find(|row| row.label == arc.label && row.edge == edge_name(edge.rising)) {
                 if edge.passes() {
-                    bail!("{} is listed as a miss but meets the bound now (worst {:.3} of the bound); remove its row from signoff/pending", arc.key(edge, corner), ratio);
+                    bail!("{} is listed as a miss but meets the bound now (worst {ratio:.3} of the bound); remove its row from signoff/pending", row.key());
                 }
-                seen.insert(key);
+                if !row.agrees(ratio) {
+                    bail!("{} lists ratio {} but the run measured {ratio:.3}; write the measured figure in signoff/pending", row.key(), row.ratio);
+                }
+                seen.insert(row.key());
                 continue;
             }
             judged += 1;
@@ -277,8 +343,8 @@ pub fn bench_figures(result: &CornerResult, cell: &str, listed: &[(String, Strin
             figures.push((format!("p_inv_{}", edge_name(tau.rising)), tau.p_inv));
         }
     }
-    if let Some((label, edge)) = listed.iter().find(|key| !seen.contains(*key)) {
-        bail!("signoff/pending lists helva-effort:{cell}/{label}/{edge}/{corner}, which is no arc edge of {cell} that ran here");
+    if let Some(row) = listed.iter().find(|row| !seen.contains(&row.key())) {
+        bail!("signoff/pending lists {}, which is no arc edge of {cell} that ran here", row.key());
     }
     let worst = worst.ok_or_else(|| anyhow!("{cell} has no arc edge left to judge at {corner}; every one is listed as a miss or failed to run"))?;
     figures.push(("judged".into(), judged as f64));
@@ -287,16 +353,36 @@ pub fn bench_figures(result: &CornerResult, cell: &str, listed: &[(String, Strin
     Ok(figures)
 }
 
+/// Lines that compare a run's misses with the pending list: misses that are not listed or are listed
+/// with another figure, and listed edges that now meet the bound.
+pub fn compare_listed(result: &CornerResult, listed: &[Listed]) -> Vec<String> {
+    let corner = &result.corner.name;
+    let mut lines = Vec::new();
+    for arc in &result.arcs {
+        for edge in &arc.edges {
+            let key = arc.key(edge, corner);
+            let ratio = edge.worst().ratio;
+            match (listed.iter().find(|row| row.key() == key), edge.passes()) {
+                (None, false) => lines.push(format!("{key} misses (ratio {ratio:.3}) and is not listed in signoff/pending")),
+                (Some(row), false) if !row.agrees(ratio) => lines.push(format!("{key} is listed with ratio {} but measures {ratio:.3}", row.ratio)),
+                (Some(_), true) => lines.push(format!("{key} is listed but meets the bound now (ratio {ratio:.3})")),
+                _ => {}
+            }
+        }
+    }
+    lines
+}
+
 /// The effort table of one corner: every edge that meets the bound (or every one that misses).
 pub fn csv(result: &CornerResult, held_out: &[u32], misses: bool) -> String {
     let mut text = String::from("corner,cell,arc,pin,when,sense,edge,g,p,slope_ps,intercept_ps,tau_ps,p_inv");
     for fanout in held_out {
         let _ = write!(text, ",error_h{fanout}_ps");
     }
-    text.push_str(",worst_fanout,worst_error_ps,worst_bound_ps,worst_ratio,deck\n");
+    text.push_str(",worst_fanout,worst_error_ps,worst_bound_ps,worst_ratio,input_slew_error_pct,deck\n");
     for arc in &result.arcs {
         for edge in arc.edges.iter().filter(|e| e.passes() != misses) {
-            let tau = result.tau.iter().find(|t| t.rising == edge.rising);
+            let tau = result.tau.iter().find(|t| t.rising == edge.rising && t.passes);
             let (g, p) = result.effort(edge).map(|(g, p)| (format!("{g:.4}"), format!("{p:.4}"))).unwrap_or_default();
             let (tau_ps, p_inv) = tau.map(|t| (format!("{:.4}", t.tau * 1e12), format!("{:.4}", t.p_inv))).unwrap_or_default();
             let _ = write!(
@@ -316,7 +402,16 @@ pub fn csv(result: &CornerResult, held_out: &[u32], misses: bool) -> String {
                 let _ = write!(text, ",{:.4}", playback.error() * 1e12);
             }
             let worst = edge.worst();
-            let _ = writeln!(text, ",{},{:.4},{:.4},{:.4},{}", worst.fanout, worst.error() * 1e12, worst.bound * 1e12, worst.ratio, arc.deck);
+            let _ = writeln!(
+                text,
+                ",{},{:.4},{:.4},{:.4},{:.2},{}",
+                worst.fanout,
+                worst.error() * 1e12,
+                worst.bound * 1e12,
+                worst.ratio,
+                100.0 * arc.input_slew_error(edge.rising),
+                arc.deck
+            );
         }
     }
     text
@@ -346,34 +441,81 @@ pub fn points_csv(result: &CornerResult) -> String {
     text
 }
 
+/// The deck log of one corner: each deck's file, its cache entry, and whether it was fitted.
+pub fn log_csv(result: &CornerResult, deck_folder: &Path, engine: &Engine) -> String {
+    let mut text = String::from("corner,cell,arc,deck,cache_entry,outcome,error\n");
+    for run in &result.runs {
+        let error = result.failed.iter().find(|(arc, _)| *arc == format!("{} {}", run.cell, run.label)).map(|(_, err)| format!("{err:#}"));
+        let outcome = if error.is_some() { "failed" } else { "fitted" };
+        let error = error.map(|e| format!("\"{}\"", e.replace('"', "'").replace('\n', " | "))).unwrap_or_default();
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{outcome},{error}",
+            result.corner.name,
+            run.cell,
+            run.label,
+            deck_folder.join(format!("{}.sp", run.deck.name)).display(),
+            engine.cache_path(&run.deck.key()).display()
+        );
+    }
+    text
+}
+
+/// An earlier table's rows of the cells that a run did not sweep, with the run's rows, in the kit's
+/// order of cells. Every table has the cell in its second column. Where the columns have changed,
+/// the earlier rows are dropped and the second value says so.
+pub fn merge_rows(earlier: Option<&str>, fresh: &str, swept: &[String], order: &[String]) -> (String, bool) {
+    let cell_of = |line: &str| line.split(',').nth(1).unwrap_or("").to_string();
+    let mut lines = fresh.lines();
+    let header = lines.next().unwrap_or("");
+    let mut rows: Vec<&str> = lines.collect();
+    let mut dropped = false;
+    if let Some(earlier) = earlier {
+        let mut old = earlier.lines();
+        if old.next() == Some(header) {
+            rows.extend(old.filter(|line| !swept.contains(&cell_of(line))));
+        } else {
+            dropped = true;
+        }
+    }
+    rows.sort_by_key(|line| order.iter().position(|c| *c == cell_of(line)).unwrap_or(usize::MAX));
+    let mut text = format!("{header}\n");
+    for row in rows {
+        text.push_str(row);
+        text.push('\n');
+    }
+    (text, dropped)
+}
+
 /// Write the corner's effort table, its misses, its points and the log that names every deck, and
-/// keep each rendered deck under `decks/`. Returns the files written.
-pub fn write(folder: &Path, result: &CornerResult, held_out: &[u32], engine: &Engine) -> Result<Vec<PathBuf>> {
+/// keep each rendered deck under `decks/`. Rows of cells that this run did not sweep are kept from
+/// the earlier files. Returns the files written.
+pub fn write(folder: &Path, result: &CornerResult, kit: &Kit, engine: &Engine) -> Result<Vec<PathBuf>> {
     let deck_folder = folder.join("decks");
     std::fs::create_dir_all(&deck_folder).with_context(|| format!("can't create {}", deck_folder.display()))?;
     let unique = std::process::id().to_string();
     let corner = &result.corner.name;
-
-    // Decks and the log
-    let mut log = format!("# Effort decks at corner {corner}: deck file, cache entry, outcome\n");
-    for deck in &result.decks {
-        let path = deck_folder.join(format!("{}.sp", deck.name));
-        write_whole(&path, &deck.text, &unique)?;
-        let outcome = if result.arcs.iter().any(|a| a.deck == deck.name) { "fitted".to_string() } else { "failed".to_string() };
-        let _ = writeln!(log, "{} {} {outcome}", path.display(), engine.cache_path(&deck.key()).display());
-    }
-    for (arc, err) in &result.failed {
-        let _ = writeln!(log, "# {arc} failed: {}", format!("{err:#}").replace('\n', "\n#   "));
+    for run in &result.runs {
+        write_whole(&deck_folder.join(format!("{}.sp", run.deck.name)), &run.deck.text, &unique)?;
     }
 
+    // Tables, merged with the earlier ones by cell
+    let held_out = kit.effort.held_out();
+    let swept: Vec<String> = result.runs.iter().map(|run| run.cell.clone()).collect();
+    let order: Vec<String> = kit.cells.iter().map(|c| c.name.clone()).collect();
     let files = [
-        (folder.join(format!("{corner}.csv")), csv(result, held_out, false)),
-        (folder.join(format!("{corner}.misses.csv")), csv(result, held_out, true)),
+        (folder.join(format!("{corner}.csv")), csv(result, &held_out, false)),
+        (folder.join(format!("{corner}.misses.csv")), csv(result, &held_out, true)),
         (folder.join(format!("{corner}.points.csv")), points_csv(result)),
-        (folder.join(format!("{corner}.log")), log),
+        (folder.join(format!("{corner}.log")), log_csv(result, &deck_folder, engine)),
     ];
-    for (path, text) in &files {
-        write_whole(path, text, &unique)?;
+    for (path, fresh) in &files {
+        let earlier = std::fs::read_to_string(path).ok();
+        let (text, dropped) = merge_rows(earlier.as_deref(), fresh, &swept, &order);
+        if dropped {
+            eprintln!("{} had other columns, so its rows of cells not swept now are dropped", path.display());
+        }
+        write_whole(path, &text, &unique)?;
     }
     Ok(files.into_iter().map(|(path, _)| path).collect())
 }
@@ -429,15 +571,15 @@ mod tests {
 
     fn result(arcs: Vec<ArcResult>) -> CornerResult {
         let corner = Corner { name: "ss".into(), section: "ss".into(), vdd: 1.6, temp: 100.0 };
-        let tau = vec![Tau { rising: true, tau: 20.0 * PS, p_inv: 0.5 }, Tau { rising: false, tau: 10.0 * PS, p_inv: 0.6 }];
-        CornerResult { corner, decks: Vec::new(), arcs, failed: Vec::new(), tau }
+        let tau = vec![Tau { rising: true, tau: 20.0 * PS, p_inv: 0.5, passes: true }, Tau { rising: false, tau: 10.0 * PS, p_inv: 0.6, passes: true }];
+        CornerResult { corner, runs: Vec::new(), arcs, failed: Vec::new(), tau }
     }
 
     fn figure(figures: &[(String, f64)], name: &str) -> f64 {
         figures.iter().find(|(n, _)| n == name).unwrap_or_else(|| panic!("no figure {name} in {figures:?}")).1
     }
 
-    fn listed(text: &str) -> Vec<(String, String, String, String)> {
+    fn listed(text: &str) -> Vec<Listed> {
         listed_misses(text).unwrap()
     }
 
@@ -465,7 +607,7 @@ mod tests {
     #[test]
     fn listed_misses_stay_out_of_the_worst_figure() {
         let arcs = vec![arc("nor2_4", "A", 1.3, 0.9), arc("nor2_4", "B", 0.2, 0.3)];
-        let rows = listed("# effort\nhelva-effort:nor2_4/A/rise/ss  1.3 of the bound at h=8\nhelva-effort:nor2_4/A/rise/ff  other corner\nhelva:spec:x  y\n");
+        let rows = listed("# effort\nhelva-effort:nor2_4/A/rise/ss  ratio 1.30; at h=8\nhelva-effort:nor2_4/A/rise/ff  ratio 2.0; other corner\nhelva:spec:x  y\n");
         let figures = bench_figures(&result(arcs), "nor2_4", &rows).unwrap();
         assert_eq!(figure(&figures, "worst"), 0.9);
         assert_eq!(figure(&figures, "listed"), 1.0);
@@ -473,24 +615,80 @@ mod tests {
     }
 
     #[test]
+    fn listed_ratio_must_be_the_measured_one() {
+        let arcs = || vec![arc("nor2_4", "A", 1.3, 0.9)];
+        let run = |ratio: &str| bench_figures(&result(arcs()), "nor2_4", &listed(&format!("helva-effort:nor2_4/A/rise/ss ratio {ratio}; x\n")));
+        assert!(run("1.3").is_ok());
+        assert!(run("1.31").is_ok());
+        assert!(run("1.29").is_ok());
+        let low = run("1.25").unwrap_err().to_string();
+        assert!(low.contains("lists ratio 1.25 but the run measured 1.300"), "{low}");
+        assert!(run("1.40").is_err());
+        assert!(run("0.01").is_err());
+    }
+
+    #[test]
     fn stale_unknown_or_total_listing_fails() {
         let arcs = || vec![arc("nor2_4", "A", 1.3, 0.9)];
-        let stale = bench_figures(&result(arcs()), "nor2_4", &listed("helva-effort:nor2_4/A/fall/ss x\n")).unwrap_err().to_string();
+        let stale = bench_figures(&result(arcs()), "nor2_4", &listed("helva-effort:nor2_4/A/fall/ss ratio 1.2; x\n")).unwrap_err().to_string();
         assert!(stale.contains("meets the bound now"), "{stale}");
-        let unknown = bench_figures(&result(arcs()), "nor2_4", &listed("helva-effort:nor2_4/C/fall/ss x\n")).unwrap_err().to_string();
+        let unknown = bench_figures(&result(arcs()), "nor2_4", &listed("helva-effort:nor2_4/C/fall/ss ratio 1.2; x\n")).unwrap_err().to_string();
         assert!(unknown.contains("no arc edge"), "{unknown}");
         let everything = vec![arc("nor2_4", "A", 1.3, 1.2)];
-        let all = bench_figures(&result(everything), "nor2_4", &listed("helva-effort:nor2_4/A/rise/ss x\nhelva-effort:nor2_4/A/fall/ss x\n")).unwrap_err().to_string();
+        let all = bench_figures(&result(everything), "nor2_4", &listed("helva-effort:nor2_4/A/rise/ss ratio 1.3; x\nhelva-effort:nor2_4/A/fall/ss ratio 1.2; x\n")).unwrap_err().to_string();
         assert!(all.contains("no arc edge left"), "{all}");
         assert!(bench_figures(&result(Vec::new()), "nor2_4", &[]).is_err());
     }
 
     #[test]
-    fn garbled_pending_rows_fail() {
-        assert!(listed_misses("helva-effort:nor2_4/A/rise\n").is_err());
-        assert!(listed_misses("helva-effort:nor2_4/A/up/ss\n").is_err());
-        assert!(listed_misses("helva-effort:/A/rise/ss\n").is_err());
-        assert_eq!(listed("helva-effort:a21oi_2/B1.A1=0.A2=1/fall/ff x\n")[0].1, "B1.A1=0.A2=1");
+    fn listed_rows_must_name_the_kits_cells_arcs_and_corners() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::load(&root, "sky130hd").unwrap();
+        check_listed(&kit, &listed("helva-effort:a21oi_2/B1.A1=0.A2=1/fall/ff ratio 1.2; x\n")).unwrap();
+        for (row, says) in [
+            ("helva-effort:nor2_4x/B/fall/ff ratio 1.2; x", "no cell nor2_4x"),
+            ("helva-effort:nor2_4/B/fall/FF ratio 1.2; x", "no corner FF"),
+            ("helva-effort:a21oi_2/B1/fall/ff ratio 1.2; x", "names no arc of a21oi_2"),
+        ] {
+            let err = format!("{:#}", check_listed(&kit, &listed(row)).unwrap_err());
+            assert!(err.contains(says), "{err}");
+        }
+
+        // The project's own list
+        let pending = std::fs::read_to_string(root.join("signoff/pending")).unwrap();
+        check_listed(&kit, &listed_misses(&pending).unwrap()).unwrap();
+    }
+
+    #[test]
+    fn failed_inverter_fit_withholds_g_and_p() {
+        let mut result = result(vec![arc("nor2_4", "A", 0.4, 0.5)]);
+        result.tau[1].passes = false;
+        let figures = bench_figures(&result, "nor2_4", &[]).unwrap();
+        assert_eq!(figure(&figures, "g_a_rise"), 1.0);
+        assert!(!figures.iter().any(|(name, _)| name == "g_a_fall" || name == "p_a_fall"));
+        assert!(csv(&result, &[8], false).contains(",fall,,,20.0000,10.0000,,,"));
+    }
+
+    #[test]
+    fn tables_merge_by_cell() {
+        let order: Vec<String> = ["inv_2", "nand3_1", "nor2_4"].map(String::from).to_vec();
+        let earlier = "corner,cell,x\ntt,inv_2,1\ntt,nand3_1,2\ntt,nor2_4,3\n";
+        let fresh = "corner,cell,x\ntt,inv_2,4\ntt,nor2_4,5\n";
+        let swept: Vec<String> = ["inv_2", "nor2_4"].map(String::from).to_vec();
+        assert_eq!(merge_rows(Some(earlier), fresh, &swept, &order), ("corner,cell,x\ntt,inv_2,4\ntt,nand3_1,2\ntt,nor2_4,5\n".to_string(), false));
+        assert_eq!(merge_rows(None, fresh, &swept, &order).0, fresh);
+        assert_eq!(merge_rows(Some("corner,cell,y\ntt,nand3_1,2\n"), fresh, &swept, &order), (fresh.to_string(), true));
+    }
+
+    #[test]
+    fn comparison_with_the_list_names_each_difference() {
+        let result = result(vec![arc("nor2_4", "A", 1.3, 0.9), arc("nor2_4", "B", 1.1, 0.3)]);
+        let lines = compare_listed(&result, &listed("helva-effort:nor2_4/A/rise/ss ratio 1.2; x\nhelva-effort:nor2_4/A/fall/ss ratio 1.2; x\n"));
+        println!("{lines:#?}");
+        assert_eq!(lines.len(), 3);
+        assert!(lines[0].contains("A/rise/ss is listed with ratio 1.2 but measures 1.300"));
+        assert!(lines[1].contains("A/fall/ss is listed but meets the bound now"));
+        assert!(lines[2].contains("B/rise/ss misses (ratio 1.100) and is not listed"));
     }
 
     #[test]

@@ -179,6 +179,9 @@ pub struct EffortSettings {
     /// Hold-out bound: the larger of this share of the measured delay (percent) and `error_ps`
     pub error_pct: f64,
     pub error_ps: f64,
+    /// Stages of the measured cell between the shaping inverter and the driving stage, each driving its
+    /// own fanout, so that the driving stage's input edge is one of the cell's own
+    pub lead_stages: usize,
     /// Rise and fall time of the ideal ramp that drives the shaping inverter (s)
     pub ramp: f64,
     /// Start of the ramp (s)
@@ -190,7 +193,7 @@ pub struct EffortSettings {
     /// Each level lasts this many expected slews, plus `settle_extra`
     pub settle_slews: f64,
     pub settle_extra: f64,
-    /// The largest time step is the expected slew over this
+    /// The largest time step is the fastest expected slew over this
     pub steps_per_slew: f64,
     /// A node has settled where it lies within this share of the supply from a rail
     pub settled_share: f64,

@@ -174,16 +174,24 @@ fn effort_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: 
     let cells = if cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
     let folder = engine.build.join("effort");
     std::fs::create_dir_all(&folder)?;
+    let listed = match std::fs::read_to_string("signoff/pending") {
+        Ok(text) => effort::listed_misses(&text)?,
+        Err(_) => Vec::new(),
+    };
+    effort::check_listed(&kit, &listed)?;
 
     let mut failed = 0;
     for corner in &corners {
         let models = kit.corner_models(corner)?;
         let plan = Plan { kit: &kit, corner, thresholds: &thresholds, models: &models, folder: engine.build.join("extracted"), cells: cells.clone() };
         let result = effort::run(&root, &plan, engine)?;
-        for path in effort::write(&folder, &result, &kit.effort.held_out(), engine)? {
+        for path in effort::write(&folder, &result, &kit, engine)? {
             eprintln!("wrote {}", path.display());
         }
         print!("{}", effort::summary(&result));
+        for line in effort::compare_listed(&result, &listed) {
+            eprintln!("helva: {line}");
+        }
         for (arc, err) in &result.failed {
             eprintln!("helva: effort run of {arc} at {} failed: {err:#}", corner.name);
         }
@@ -208,6 +216,7 @@ fn effort_bench(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Ve
     let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
     let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
     let listed = effort::listed_misses(&listed_text)?;
+    effort::check_listed(&kit, &listed)?;
 
     let folder = match netlist {
         Some(file) => effort::signoff_folder(&file, cell_name, &kit)?,

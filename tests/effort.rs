@@ -60,6 +60,17 @@ fn delay(points: &[Point], fanout: u32, rising: bool) -> f64 {
     points.iter().find(|p| p.fanout == fanout).unwrap().delay(rising)
 }
 
+// Slope and intercept through fanouts 1, 2, 4 and 6 from the sums
+fn normal_equations(points: &[Point], rising: bool) -> (f64, f64) {
+    let fit = [1.0, 2.0, 4.0, 6.0];
+    let mean_h = fit.iter().sum::<f64>() / 4.0;
+    let mean_d = fit.iter().map(|h| delay(points, *h as u32, rising)).sum::<f64>() / 4.0;
+    let sxx: f64 = fit.iter().map(|h| (h - mean_h).powi(2)).sum();
+    let sxy: f64 = fit.iter().map(|h| (h - mean_h) * (delay(points, *h as u32, rising) - mean_d)).sum();
+    let slope = sxy / sxx;
+    (slope, mean_d - slope * mean_h)
+}
+
 fn relative(a: f64, b: f64) -> f64 {
     (a - b).abs() / b.abs()
 }
@@ -71,44 +82,40 @@ fn hand_calculation_of_nand3_1_a_at_tt() {
     let nand = points(result, "nand3_1", "A");
     let arc = result.arcs.iter().find(|a| a.cell == "nand3_1" && a.label == "A").unwrap();
 
-    // tau of each edge from inv_2's delays at fanouts 1 and 6
-    let tau = |rising: bool| (delay(inverter, 6, rising) - delay(inverter, 1, rising)) / 5.0;
+    // tau and p_inv of each edge from inv_2's delays by the normal equations over fanouts 1, 2, 4 and 6
     for rising in [true, false] {
         let fitted = result.tau.iter().find(|t| t.rising == rising).unwrap();
-        let hand = tau(rising);
-        let p_inv = delay(inverter, 1, rising) / hand - 1.0;
-        println!("tau {}: hand {:.3} ps, fit {:.3} ps; p_inv hand {p_inv:.4}, fit {:.4}", effort::edge_name(rising), hand / PS, fitted.tau / PS, fitted.p_inv);
-        assert!(relative(hand, fitted.tau) < 0.01);
-        assert!(relative(p_inv, fitted.p_inv) < 0.05);
+        let (slope, intercept) = normal_equations(inverter, rising);
+        println!("tau {}: hand {:.3} ps, fit {:.3} ps; p_inv hand {:.4}, fit {:.4}", effort::edge_name(rising), slope / PS, fitted.tau / PS, intercept / slope, fitted.p_inv);
+        assert!(relative(slope, fitted.tau) < 0.001);
+        assert!(relative(intercept / slope, fitted.p_inv) < 0.001);
     }
 
-    // g and p of nand3_1 A rising: two delays over inv_2's tau of the same edge
+    // g of nand3_1 A rising from two of its delays over inv_2's tau of the same edge, and p by the
+    // normal equations
+    let tau = |rising: bool| normal_equations(inverter, rising).0;
     let g_hand = |delays: bool, tau_edge: bool| (delay(nand, 6, delays) - delay(nand, 1, delays)) / (5.0 * tau(tau_edge));
     let edge = &arc.edges[0];
     assert!(edge.rising);
     let (g, p) = result.effort(edge).unwrap();
     let hand = g_hand(true, true);
-    let p_hand = delay(nand, 1, true) / tau(true) - hand;
+    let p_hand = normal_equations(nand, true).1 / tau(true);
     println!("nand3_1 A rise: g hand {hand:.4}, fit {g:.4}; p hand {p_hand:.4}, fit {p:.4}");
     assert!(relative(hand, g) < 0.01);
-    assert!(relative(p_hand, p) < 0.05);
+    assert!(relative(p_hand, p) < 0.001);
 
     // The comparison is tight enough to see a swapped edge or a factor of 2
     for (what, wrong) in [("tau of the falling edge", g_hand(true, false)), ("delays of the falling edge", g_hand(false, true)), ("twice the delay", 2.0 * hand)] {
         println!("with {what}: g {wrong:.4}, {:.1}% off", 100.0 * relative(wrong, g));
         assert!(relative(wrong, g) > 0.01, "{what}");
     }
-    let p_swapped = delay(nand, 1, false) / tau(false) - g_hand(false, false);
+    let p_swapped = normal_equations(nand, false).1 / tau(false);
     println!("p with the falling edge: {p_swapped:.4}, {:.1}% off", 100.0 * relative(p_swapped, p));
-    assert!(relative(p_swapped, p) > 0.05);
+    assert!(relative(p_swapped, p) > 0.01);
 
-    // Hold-out ratio of inv_2 falling at fanout 8, by the normal equations over fanouts 1, 2, 4 and 6
-    let fit = [1.0, 2.0, 4.0, 6.0];
-    let mean_h = fit.iter().sum::<f64>() / 4.0;
-    let mean_d = fit.iter().map(|h| delay(inverter, *h as u32, false)).sum::<f64>() / 4.0;
-    let sxx: f64 = fit.iter().map(|h| (h - mean_h).powi(2)).sum();
-    let sxy: f64 = fit.iter().map(|h| (h - mean_h) * (delay(inverter, *h as u32, false) - mean_d)).sum();
-    let predicted = mean_d + sxy / sxx * (8.0 - mean_h);
+    // Hold-out ratio of inv_2 falling at fanout 8
+    let (slope, intercept) = normal_equations(inverter, false);
+    let predicted = slope * 8.0 + intercept;
     let measured = delay(inverter, 8, false);
     let ratio = (predicted - measured).abs() / (0.05 * measured).max(2.0 * PS);
     let inverter_fall = &result.arcs.iter().find(|a| a.cell == "inv_2").unwrap().edges[1];
@@ -130,11 +137,21 @@ fn four_real_copies_against_one_copy_with_m4() {
     settings.fanouts = vec![1, 4];
     let chain = Chain { cell, arc: &cell.arcs[0], corner, settings: &settings, thresholds: &thresholds, models: &models, stage: &netlist, shaper: &netlist };
 
-    // The same deck with copy 1 of the measured stage's load given m=4
-    let copies = chain.deck(&root()).unwrap();
-    let line = copies.text.lines().find(|l| l.starts_with("xload1 ")).unwrap().to_string();
-    assert!(copies.text.matches(&line).count() == 1);
-    let multiplied = Deck { name: format!("{}-m4", copies.name), text: copies.text.replace(&line, &format!("{line} m=4")), measures: copies.measures.clone(), optional: Vec::new() };
+    // Four real copies on the measured stage with every other stage at fanout 1, against the same
+    // deck with one copy given m=4, so that only the load differs
+    let deck = chain.deck(&root()).unwrap();
+    let mut text = deck.text.clone();
+    for copy in 2..=4 {
+        for other in ["rdload", "rlload1_"] {
+            let on = format!("alter {other}{copy} = 1e0\n");
+            assert_eq!(text.matches(&on).count(), 1, "{on}");
+            text = text.replace(&on, &format!("alter {other}{copy} = 1e9\n"));
+        }
+    }
+    let copies = Deck { name: format!("{}-copies", deck.name), text: text.clone(), measures: deck.measures.clone(), optional: Vec::new() };
+    let line = text.lines().find(|l| l.starts_with("xload1 ")).unwrap().to_string();
+    assert_eq!(text.matches(&line).count(), 1);
+    let multiplied = Deck { name: format!("{}-m4", deck.name), text: text.replace(&line, &format!("{line} m=4")), measures: deck.measures.clone(), optional: Vec::new() };
     println!("running inv_2 at tt with four real copies and with one copy of m=4");
     let results = engine.run(&[copies, multiplied]);
     let four = &chain::points(results[0].as_ref().unwrap(), &settings.fanouts).unwrap()[1];
@@ -166,4 +183,24 @@ fn second_simulation_of_one_point() {
         assert!((plain[name] - chain.delay(rising)).abs() < 0.3 * PS);
     }
     assert!((plain["rise"] - chain.delay(false)).abs() > 5.0 * PS, "the edges must differ enough to show a swap");
+}
+
+#[test]
+fn bench_refuses_a_header_of_another_process() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("effort-process");
+    std::fs::create_dir_all(&dir).unwrap();
+    let header = dir.join("header.spice");
+    std::fs::write(&header, "* ss\n.temp 100\n.param vdd=1.6\n").unwrap();
+    println!("running helva effort under a sign-off header of process tt at corner ss");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_helva"))
+        .args(["--build", dir.join("build").to_str().unwrap(), "effort", "--cell", "inv_2", "--header"])
+        .arg(&header)
+        .env("SIGNOFF_CORNER", "ss")
+        .env("SIGNOFF_PROCESS", "tt")
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let err = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(err.contains("sign-off runs process tt, but corner ss is process ss"), "{err}");
 }

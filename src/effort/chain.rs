@@ -110,6 +110,14 @@ impl Chain<'_> {
         format!("effort-{}-{}-{label}", self.corner.name, self.cell.name)
     }
 
+    // Nets whose load copies are switched, with the tag of their copies: the measured stage's output,
+    // the driving stage's output and each lead stage's output
+    fn switched_nets(&self) -> Vec<(String, String)> {
+        let mut nets = vec![("c".to_string(), "load".to_string()), ("b".to_string(), "dload".to_string())];
+        nets.extend((1..=self.settings.lead_stages).map(|k| (format!("p{k}"), format!("lload{k}_"))));
+        nets
+    }
+
     // Nets of one instance of the measured cell
     fn pins(&self, input: &str, output: &str) -> BTreeMap<&str, String> {
         let mut pins: BTreeMap<&str, String> = self.arc.side.iter().map(|(pin, level)| (pin.as_str(), if *level == 0 { "0" } else { "vdd" }.to_string())).collect();
@@ -125,17 +133,25 @@ impl Chain<'_> {
         let settings = self.settings;
         let largest = *settings.fanouts.last().unwrap();
 
-        // Stages
+        // Stages: the shaper, the lead stages of the cell, which give the driving stage an input of
+        // its own kind, the driving stage and the measured stage. Nets run a, p1, p2, ..., b, c.
         let shaper_pins: BTreeMap<&str, String> = [("A", "in".to_string()), ("Y", "a".to_string())].into_iter().collect();
-        let stages = [self.shaper.instance("shape", &shaper_pins)?, self.stage.instance("drive", &self.pins("a", "b"))?, self.stage.instance("measure", &self.pins("b", "c"))?];
+        let leads = settings.lead_stages;
+        let lead_net = |k: usize| if k == 0 { "a".to_string() } else { format!("p{k}") };
+        let mut stages = vec![self.shaper.instance("shape", &shaper_pins)?];
+        for k in 1..=leads {
+            stages.push(self.stage.instance(&format!("lead{k}"), &self.pins(&lead_net(k - 1), &lead_net(k)))?);
+        }
+        stages.push(self.stage.instance("drive", &self.pins(&lead_net(leads), "b"))?);
+        stages.push(self.stage.instance("measure", &self.pins("b", "c"))?);
 
-        // Loads: the measured stage always drives copy 1; each stage gains copies 2 and up as the fanout grows
+        // Loads: the measured stage always drives copy 1; every stage gains copies 2 and up as the fanout grows
         let mut loads = vec![self.stage.instance("load1", &self.pins("c", "y1"))?];
         for copy in 2..=largest {
-            loads.push(format!("rl{copy} c cl{copy} {OFF:e}"));
-            loads.push(self.stage.instance(&format!("load{copy}"), &self.pins(&format!("cl{copy}"), &format!("y{copy}")))?);
-            loads.push(format!("rk{copy} b bk{copy} {OFF:e}"));
-            loads.push(self.stage.instance(&format!("drive_load{copy}"), &self.pins(&format!("bk{copy}"), &format!("yk{copy}")))?);
+            for (net, tag) in self.switched_nets() {
+                loads.push(format!("r{tag}{copy} {net} {net}_{tag}{copy} {OFF:e}"));
+                loads.push(self.stage.instance(&format!("{tag}{copy}"), &self.pins(&format!("{net}_{tag}{copy}"), &format!("y_{tag}{copy}")))?);
+            }
         }
 
         let mut cells = self.shaper.text.clone();
@@ -209,7 +225,8 @@ impl Chain<'_> {
     }
 
     // The control block: a first run at fanout 1 with long levels to learn the slews, then one run
-    // per fanout whose levels and largest step follow the slew expected there
+    // per fanout whose levels follow the slowest slew expected there and whose largest step follows
+    // the fastest
     fn runs(&self) -> String {
         let settings = self.settings;
         let vdd = self.corner.vdd;
@@ -223,7 +240,7 @@ impl Chain<'_> {
         let _ = writeln!(text, "tran {step:e} {first_stop:e} 0 {step:e}", step = settings.first_step);
         text.push_str(&self.measures("first"));
         text.push_str("setplot const\n");
-        text.push_str(&largest_slew("tran1", "first"));
+        text.push_str(&slew_bounds("tran1", "first"));
 
         let mut previous = 1;
         for (index, &fanout) in settings.fanouts.iter().enumerate() {
@@ -232,16 +249,19 @@ impl Chain<'_> {
             let _ = writeln!(text, "\n* Fanout {fanout}");
             for copy in 2..=*settings.fanouts.last().unwrap() {
                 let value = if copy <= fanout { ON } else { OFF };
-                let _ = writeln!(text, "alter rl{copy} = {value:e}\nalter rk{copy} = {value:e}");
+                for (_, tag) in self.switched_nets() {
+                    let _ = writeln!(text, "alter r{tag}{copy} = {value:e}");
+                }
             }
             let _ = writeln!(
                 text,
                 "let expect = expect*{fanout}/{previous}\n\
+                 let fastest = fastest*{fanout}/{previous}\n\
                  let half = {}*expect+{:e}\n\
                  let flip = {:e}+half\n\
                  let last = flip+half\n\
                  let stop = last+{:e}\n\
-                 let tmax = expect/{}\n\
+                 let tmax = fastest/{}\n\
                  alter @vin[pulse] = [ 0 {vdd} {:e} {:e} {:e} $&half 1 ]\n\
                  tran $&tmax $&stop 0 $&tmax",
                 settings.settle_slews,
@@ -265,7 +285,7 @@ impl Chain<'_> {
                 .map(|net| format!("((abs({plot}.{net}_{suffix}) lt {near})+(abs({plot}.{net}_{suffix}-{vdd}) lt {near}))"))
                 .collect();
             let _ = writeln!(text, "let ok_{suffix} = {}", settled.join("*"));
-            text.push_str(&largest_slew("const", &suffix));
+            text.push_str(&slew_bounds("const", &suffix));
             previous = fanout;
         }
         text.trim_end().to_string()
@@ -276,11 +296,13 @@ fn edge(rising: bool) -> &'static str {
     if rising { "rise" } else { "fall" }
 }
 
-// The largest of the four slews of a run, as the next run's expected slew
-fn largest_slew(plot: &str, suffix: &str) -> String {
-    let mut text = format!("let expect = {plot}.slr_{suffix}\n");
+// The largest and the smallest of the four slews of a run, as the next run's expected slew, which
+// sets its window, and its fastest, which sets its step
+fn slew_bounds(plot: &str, suffix: &str) -> String {
+    let mut text = format!("let expect = {plot}.slr_{suffix}\nlet fastest = {plot}.slr_{suffix}\n");
     for name in ["slf", "sir", "sif"] {
         let _ = writeln!(text, "if {plot}.{name}_{suffix} gt expect\nlet expect = {plot}.{name}_{suffix}\nend");
+        let _ = writeln!(text, "if {plot}.{name}_{suffix} lt fastest\nlet fastest = {plot}.{name}_{suffix}\nend");
     }
     text
 }
@@ -392,10 +414,12 @@ mod tests {
 
         // Side inputs tied to the arc's state, and real load copies switched in at fanout 3
         assert!(deck.text.contains("xmeasure vdd b vdd 0 0 vdd vdd c sky130_fd_sc_hd__nand3_1"));
-        assert!(deck.text.contains("rl8 c cl8 1e9\nxload8 vdd cl8 vdd 0 0 vdd vdd y8 sky130_fd_sc_hd__nand3_1"));
-        assert!(deck.text.contains("rk8 b bk8 1e9\nxdrive_load8 vdd bk8 vdd 0 0 vdd vdd yk8 sky130_fd_sc_hd__nand3_1"));
+        assert!(deck.text.contains("xshape in 0 0 vdd vdd a sky130_fd_sc_hd__inv_2\nxlead1 vdd a vdd 0 0 vdd vdd p1 sky130_fd_sc_hd__nand3_1\nxdrive vdd p1 vdd 0 0 vdd vdd b sky130_fd_sc_hd__nand3_1\n"));
+        assert!(deck.text.contains("rload8 c c_load8 1e9\nxload8 vdd c_load8 vdd 0 0 vdd vdd y_load8 sky130_fd_sc_hd__nand3_1"));
+        assert!(deck.text.contains("rdload8 b b_dload8 1e9\nxdload8 vdd b_dload8 vdd 0 0 vdd vdd y_dload8 sky130_fd_sc_hd__nand3_1"));
+        assert!(deck.text.contains("rlload1_8 p1 p1_lload1_8 1e9\nxlload1_8 vdd p1_lload1_8 vdd 0 0 vdd vdd y_lload1_8 sky130_fd_sc_hd__nand3_1"));
         let fanout3 = deck.text.split("* Fanout 3\n").nth(1).unwrap();
-        assert!(fanout3.starts_with("alter rl2 = 1e0\nalter rk2 = 1e0\nalter rl3 = 1e0\nalter rk3 = 1e0\nalter rl4 = 1e9\n"), "{fanout3}");
+        assert!(fanout3.starts_with("alter rload2 = 1e0\nalter rdload2 = 1e0\nalter rlload1_2 = 1e0\nalter rload3 = 1e0\nalter rdload3 = 1e0\nalter rlload1_3 = 1e0\nalter rload4 = 1e9\n"), "{fanout3}");
         assert!(!deck.text.contains(" m="));
         assert_eq!(deck.measures.len(), 7 * kit.effort.fanouts.len());
 

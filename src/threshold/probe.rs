@@ -152,6 +152,23 @@ pub fn check_header(header: &Path, corner: &Corner) -> Result<()> {
         }
     }
     let temp = temp.with_context(|| format!("header {} sets no .temp", header.display()))?;
+
+    // Process: sign-off names it, and the kit's corner files carry it in their path
+    if let Ok(process) = std::env::var("SIGNOFF_PROCESS") {
+        if !process.is_empty() && process != corner.section {
+            bail!("sign-off runs process {process}, but corner {} is process {}", corner.name, corner.section);
+        }
+    }
+    for line in text.lines() {
+        let Some(path) = line.split_whitespace().nth(1).filter(|_| line.trim_start().to_ascii_lowercase().starts_with(".inc")) else { continue };
+        let path = path.trim_matches('"');
+        let named = path.split('/').collect::<Vec<_>>().windows(2).find(|pair| pair[0] == "corners").map(|pair| pair[1].trim_end_matches(".spice").to_string());
+        if let Some(named) = named {
+            if named != corner.section {
+                bail!("header {} includes the {named} corner's models ({path}), but corner {} is process {}", header.display(), corner.name, corner.section);
+            }
+        }
+    }
     if (temp - corner.temp).abs() > 1e-9 {
         bail!("header {} sets .temp {temp}, but corner {} is at {} C", header.display(), corner.name, corner.temp);
     }
@@ -245,4 +262,30 @@ pub fn run(root: &Path, kit: &Kit, engine: &Engine, corners: &[Corner], header: 
         results.push(result);
     }
     Ok(results)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn corner(name: &str, temp: f64, vdd: f64) -> Corner {
+        Corner { name: name.into(), section: name.into(), vdd, temp }
+    }
+
+    #[test]
+    fn header_of_another_process_is_refused() {
+        let dir = std::env::temp_dir().join(format!("helva-header-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let header = dir.join("header.spice");
+        let text = "* ss\n.include /pdk/combined/continuous/models_fet.spice\n.include /pdk/combined/corners/tt.spice\n.temp 100\n.param vdd=1.6\n";
+        std::fs::write(&header, text).unwrap();
+        let err = check_header(&header, &corner("ss", 100.0, 1.6)).unwrap_err().to_string();
+        assert!(err.contains("includes the tt corner's models"), "{err}");
+
+        // The same header names the right corner's files
+        std::fs::write(&header, text.replace("corners/tt.spice", "corners/ss.spice")).unwrap();
+        check_header(&header, &corner("ss", 100.0, 1.6)).unwrap();
+        assert!(check_header(&header, &corner("ss", 100.0, 1.8)).is_err());
+        assert!(check_header(&dir.join("none.spice"), &corner("ss", 100.0, 1.6)).is_err());
+    }
 }
