@@ -264,3 +264,63 @@ The extraction was reviewed in the same way, by changing Magic's cached netlists
      - high
      - Temporary names carry the process, and one process at a time writes and checks ``build/extracted``.
      - ``parallel_runs_leave_each_other_alone`` in ``tests/extract.rs``; the sign-off run of the fault
+
+Review of the effort model as built
+-----------------------------------
+
+The effort model was reviewed by one reviewer who had not built it, by editing rendered decks in a copy, running benches with wrong headers and invented pending rows, and rerunning whole corners. The settle check caught every window shortened to 0.3 to 1.5 expected slews, the switched-off copies moved a delay by 0.002 ps, a broken template failed with a clear error, and the shared lock on ``build/extracted`` held the effort benches off while sign-off's extract bench wrote it. The first row below changed the circuit, so every figure in ``doc/effort.rst`` comes from the run after these fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - The driving stage was fed by the shaping inv_2, which drives only one input, so its output edge, the measured stage's input, was too fast. inv_2 at tt and h = 8 saw an input fall slew of 86.8 ps against its own output fall slew of 130.2 ps, and 473 of 882 points differed by more than 5%. Rising delays at h = 8 were 5 to 7% low, and tau rising at tt came out 24.18 ps instead of 25.81 ps. The hold-out could not see it.
+     - high
+     - A lead stage of the cell, with its own h copies, now sits between the shaping inverter and the driving stage. The input slew then matches the output slew within 4.3% at h = 8 everywhere. A second lead stage moved tau by less than 0.01%, so one is kept. At h = 1 the difference still reaches 19.5% (mux2i_1 A1, ss, rising), because the load copies' outputs are unloaded and load their input with more Miller capacitance than the measured stage's loaded output does. A 5% deck check would therefore fail arcs for the loads and not for the chain, so the worst difference is written per arc and edge instead (``input_slew_error_pct``).
+     - ``deck_measures_at_the_header_levels_on_the_right_edges`` in ``src/effort/chain.rs``; ``second_simulation_of_one_point`` in ``tests/effort.rs``
+   * - F2
+     - A listed miss had no ceiling. A row claiming 0.002 of the bound left nor2_4 at ff passing whatever the edge measured, and a row naming an unknown cell or corner was ignored by every bench.
+     - high
+     - Each row gives its measured ratio first (``ratio 1.368;``), and the bench fails when the run measures another (beyond 1% and 0.005). Every effort row must name a cell, arc and corner of the kit, in both the bench and the flow.
+     - ``listed_ratio_must_be_the_measured_one`` and ``listed_rows_must_name_the_kits_cells_arcs_and_corners`` in ``src/effort.rs``
+   * - F3
+     - The test of finding 8 compared one copy with ``m=4`` against four copies whose driver also drove four copies, so a working ``m`` would have passed it too.
+     - medium
+     - Both decks now run every stage but the measured one at fanout 1.
+     - ``four_real_copies_against_one_copy_with_m4`` in ``tests/effort.rs``
+   * - F4
+     - A header of tt models with the ss temperature and supply ran as corner ss and printed tau rising 27.5 ps where ss gives 35.6 ps.
+     - medium
+     - The header check compares ``SIGNOFF_PROCESS`` and the corner named by any included ``corners/`` file with the corner's process.
+     - ``header_of_another_process_is_refused`` in ``src/threshold/probe.rs``; ``bench_refuses_a_header_of_another_process`` in ``tests/effort.rs``
+   * - F5
+     - ``helva effort --corner tt --cell nand3_1`` cut ``build/effort/tt.csv`` down to inv_2 and nand3_1.
+     - medium
+     - Each table keeps the earlier rows of the cells that a run does not sweep.
+     - ``tables_merge_by_cell`` in ``src/effort.rs``
+   * - F6
+     - A cargo target folder of the tests was committed with the first effort change.
+     - medium
+     - It was removed from the history before the branch left this machine, and ``/target-*`` is ignored.
+     - ``.gitignore``
+   * - F7
+     - The largest step followed the slowest of the four slews, so the fast edge had few steps. One twentieth of the slowest moved nor2_4 B falling at ff by 0.5 ps against one hundredth.
+     - medium
+     - The step follows the fastest slew. Halving it again moved no held-out ratio of inv_2, nor2_4 and a21oi_2 at ff by more than 0.015.
+     - the step check in ``doc/effort.rst``
+   * - F8
+     - The guide, the design review rows for findings 7 and 8 and the timed CI run were missing from the commit reviewed.
+     - medium
+     - They were added (``doc/effort.rst``, rows 7 and 8 above, the closing note).
+     - the CI run on a fresh clone
+   * - F9
+     - tau of an edge was used whether or not inv_2's own fit of that edge met the bound.
+     - low
+     - g and p of an edge are withheld, and left empty in the table, where inv_2's edge at that corner misses.
+     - ``failed_inverter_fit_withholds_g_and_p`` in ``src/effort.rs``

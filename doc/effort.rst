@@ -28,11 +28,13 @@ xnor2_1     4     A and B with the other input at 0 and at 1
 
 Three of these arcs do not invert: xnor2_1 A with B = 1, xnor2_1 B with A = 1, and mux2i_1 S with A0 = 1 and A1 = 0.
 
-Each deck holds one arc at one corner. An ideal ramp (20 ps rise and fall, from 50 ps) drives a shaping inv_2, which drives a driving stage, which drives the measured stage. The driving and the measured stage are both the cell under test, switching through the same arc, so a non-inverting arc is measured in a chain of its own cell. Each of the two stages drives h copies of the arc's input pin, the measured stage among the copies of the driving stage, so both run at the same stage effort and the measured stage sees the input slew of an equal-effort driver. Every side input of every stage and copy is tied to its rail as the arc's state requires.
+Each deck holds one arc at one corner. An ideal ramp (20 ps rise and fall, from 50 ps) drives a shaping inv_2, which drives a lead stage, a driving stage and the measured stage in turn. The lead, driving and measured stages are all the cell under test, switching through the same arc, so a non-inverting arc is measured in a chain of its own cell. Each of them drives h copies of the arc's input pin, the next stage among them, so all run at the same stage effort. Every side input of every stage and copy is tied to its rail as the arc's state requires.
 
-The loads are real subcircuit copies, never one copy with a multiplier. In ngspice 45 ``m`` does not scale the parasitic capacitors of an extracted cell: ``tests/effort.rs`` runs inv_2 at tt with four copies on the measured stage, 110.07 ps rising and 79.77 ps falling, and with one copy given ``m=4``, 44.69 ps and 30.32 ps. The test fails if the single copy with ``m=4`` is not at least 10% faster on both edges.
+The lead stage is there because the shaping inverter drives a single input, so its edges are fast. Without it the driving stage's output, which is the measured stage's input, was too fast as well. In the run of commit 2c47649, which had no lead stage, inv_2 at tt and h = 8 saw an input fall slew of 86.8 ps against its own output fall slew of 130.2 ps, and rising delays at h = 8 came out 5 to 7% low. With the lead stage the measured stage's input slew matches its own output slew of the same edge within 4.3% at h = 8 on every arc and corner. A second lead stage moved tau by less than 0.01%. At h = 1 the two still differ by up to 19.5% (mux2i_1 A1 with A0 = 0, ss, rising), because the load copies' outputs are unloaded, so their inputs carry more Miller capacitance than the measured stage's loaded output gives its own input. The table gives this difference for every arc and edge as ``input_slew_error_pct``, the worst over the fanouts.
 
-Copies 2 to 8 of each stage hang on 1 Gohm resistors. The control block switches the first h of them in (1 ohm) with ``alter`` before each fanout's transient, so the model library is loaded once per deck for all seven fanouts. A copy that is switched out stays at its DC level, because 1 Gohm against a few fF is microseconds.
+The loads are real subcircuit copies, never one copy with a multiplier. In ngspice 45 ``m`` does not scale the parasitic capacitors of an extracted cell. ``tests/effort.rs`` runs inv_2 at tt with every stage but the measured one at fanout 1. Four real copies on the measured stage give 91.46 ps rising and 48.43 ps falling, and one copy given ``m=4`` gives 44.69 ps and 30.34 ps. The test fails if the single copy with ``m=4`` is not at least 10% faster on both edges.
+
+Copies 2 to 8 on the output of each stage hang on 1 Gohm resistors. The control block switches the first h of them in (1 ohm) with ``alter`` before each fanout's transient, so the model library is loaded once per deck for all seven fanouts. A copy that is switched out stays at its DC level, because 1 Gohm against a few fF is microseconds.
 
 Delay is timed from the measured stage's input to its output, and slew on its output, at the delay and slew thresholds of the kit's tt Liberty header (``sky130_fd_sc_hd__tt_025C_1v80.lib``): 50% for both input and output, and 20% to 80% for slew, on both edges. ``src/liberty/header.rs`` reads only these eight attributes and stops at the first cell. A missing or garbled one is an error that names it. The same levels serve all three corners.
 
@@ -41,9 +43,11 @@ Both output edges come from one transient. The ramp rises, is held, then falls a
 Window and time step
 --------------------
 
-The expected output slew of each fanout sets its transient. A first run at fanout 1 with 4 ns levels and a 20 ps largest step measures the four slews of the two stages. Each later fanout expects the largest slew of the run before it, scaled by the ratio of the fanouts. Each level then lasts 8 expected slews plus 100 ps, and the largest time step is one twentieth of the expected slew. After each transient the deck checks that both stages' outputs lie within 2% of the supply from a rail at the end of each level. A fanout that has not settled fails the arc with that reason, and is never given a value.
+The expected slews of each fanout set its transient. A first run at fanout 1 with 4 ns levels and a 20 ps largest step measures both edges' slews at the measured stage's input and output. Each later fanout expects the slews of the run before it, scaled by the ratio of the fanouts. Each level then lasts 8 times the slowest expected slew plus 100 ps, and the largest time step is one twentieth of the fastest. After each transient the deck checks that both stages' outputs lie within 2% of the supply from a rail at the end of each level. A fanout that has not settled fails the arc with that reason, and is never given a value.
 
-The largest step matters, because a step fixed for the slowest arc makes the fast ones cost several times more, and one fixed for the fastest makes the slow ones inaccurate. The window that follows the slew keeps the step near one twentieth of each run's own slew (at ss and h = 8 the rising output of xnor2_1 A with B = 0 reaches 1.17 ns of slew, and that of mux2i_1 S with A0 = 0 and A1 = 1 reaches 1.35 ns). The second simulation in ``tests/effort.rs`` shows the effect on one point: a plain deck of inv_2 at fanout 2 at tt with a fixed 1 ps step and no switched loads gives 61.91 ps rising and 44.59 ps falling, and the chain 62.02 ps and 44.54 ps. The test allows 0.3 ps.
+The step follows the fastest slew because a step set by the slowest leaves the fast edge with few points. In the review of this stage, one twentieth of the slowest slew moved nor2_4 B falling at ff by 0.5 ps against one hundredth of it. At ss and h = 8 the slews reach 1.17 ns (xnor2_1 A with B = 0, rising) and 1.35 ns (mux2i_1 S with A0 = 0 and A1 = 1, rising), so one fixed window would be either long for the fast arcs or short for these. The step was checked by halving it (``steps_per_slew = 40``) for inv_2, nor2_4 and a21oi_2 at ff, where the tightest cases are: no held-out ratio moved by more than 0.015, and inv_2 falling went from 0.962 to 0.965.
+
+The second simulation in ``tests/effort.rs`` checks one point of the chain. A plain deck of inv_2 at fanout 2 at tt, written by hand with a fixed 1 ps step and no switched loads, gives 63.670 ps rising and 44.578 ps falling, and the chain 63.688 ps and 44.570 ps. The test allows 0.3 ps.
 
 The fit
 -------
@@ -52,7 +56,7 @@ For each arc and output edge a straight line is fitted through the delays at fan
 
 The line is then played back at fanouts 3, 5 and 8, which the fit never saw. The bound at each point is the larger of 5% of the measured delay and 2 ps. The figure of an arc and edge is its worst error over the bound, so 1 is the limit. An edge whose figure exceeds 1 is a miss: it is left out of the written effort table, written to ``CORNER.misses.csv``, and the summary names the key under which it must be listed in ``signoff/pending``, for example ``helva-effort:nor2_4/B/fall/ff``.
 
-The fit was compared with a hand calculation in ``tests/effort.rs`` at tt. Taken from two delays of each (fanouts 1 and 6), tau is 24.157 ps rising against the fit's 24.177 ps, and g of nand3_1 A rising is 1.4564 against 1.4580. With the falling edge's tau instead, g comes out 38% off, with the falling delays 23% off, and with twice the delay 100% off, and the test requires that each of these is more than 1% off. The held-out ratio of inv_2 falling at h = 8 by the normal equations is 0.1910, equal to the fit's.
+The fit was compared with a hand calculation in ``tests/effort.rs`` at tt. tau and p_inv from the normal equations over inv_2's four fitted delays agree with the fit within 0.1% (25.812 ps and 0.4832 rising). g of nand3_1 A rising, taken from two of its delays (fanouts 1 and 6) over that tau, must agree with the fit within 1%. With the falling edge's tau instead, g comes out 47% off, with the falling delays 23% off, and with twice the delay 100% off, and the test requires each of these to be more than 1% off. The held-out ratio of inv_2 falling at h = 8 by hand is 0.1939, equal to the fit's.
 
 Running it
 ----------
@@ -62,7 +66,7 @@ Running it
    make effort                                              # the six cells at tt, ss and ff
    target/release/helva effort --corner ff --cell nor2_4    # one cell at one corner
 
-inv_2 always runs, because tau comes from it. ``--jobs N`` sets how many decks run in parallel. Each corner writes to ``build/effort/``:
+inv_2 always runs, because tau comes from it. ``--jobs N`` sets how many decks run in parallel. Each corner writes to ``build/effort/``, and a run of some cells keeps the other cells' rows from the earlier files:
 
 ========================  ==================================================================================
 File                      Contents
@@ -72,18 +76,24 @@ File                      Contents
                           edge within the bound
 ``CORNER.misses.csv``     the same for every arc and edge past the bound
 ``CORNER.points.csv``     delays, output slews and input slews at every fanout
-``CORNER.log``            every deck with its file, its cache entry and whether it was fitted or failed
+``CORNER.log``            every deck with its file, its cache entry, and whether it was fitted or failed and why
 ``decks/NAME.sp``         the rendered decks, which ngspice runs as they are
 ========================  ==================================================================================
 
-A deck that fails (ngspice error, a missing measure, a window too short) is reported with its deck and log and leaves the other arcs, and the command exits non-zero. A miss is a measured result, and exits 0.
+A deck that fails (ngspice error, a missing measure, a window too short) is reported with its deck and log and leaves the other arcs, and the command exits non-zero. A miss is a measured result, and exits 0. The command also compares its misses with ``signoff/pending`` and names each miss that is not listed, each listed edge that now meets the bound, and each listed ratio that is not the one measured.
+
+g and p of an edge are left empty where inv_2's own fit of that edge misses the bound at that corner, because all of them would rest on that tau.
 
 Sign-off
 --------
 
 Sign-off runs one bench per cell, ``effort_CELL``, at each corner. It hands the bench its header and ``$SIGNOFF_NETLIST``, a file that includes HELVA's own ``build/extracted/CELL.spice``, which the ``[[cell]]`` entries of ``signoff/helva.toml`` name. The bench refuses a netlist that does not include a checked extraction of the cell. It copies the header's text into each deck, so the benches of one corner share cache entries for inv_2. It prints, for every arc and edge, ``holdout_ARC_EDGE`` with ``g_`` and ``p_`` (and ``tau_ps_EDGE`` and ``p_inv_EDGE`` for inv_2), and ``worst``, the largest figure over the edges that ``signoff/pending`` does not list. The row ``effort_holdout_CELL`` holds ``worst`` to at most 1 at each corner. CI fails when that row stands on the pending list.
 
-The bench fails, and so the row fails, when a listed edge meets the bound again (its row must then be removed), when a listed edge names no arc that ran, and when every edge of the cell is listed, because the gate never passes on nothing.
+A listed miss gives its measured ratio first::
+
+   helva-effort:nor2_4/B/fall/ff  ratio 1.363; 7.14 ps at h=8 against a bound of 5.24 ps
+
+The bench fails, and so the row fails, when a listed edge meets the bound again (its row must then be removed), when the run measures another ratio than the row gives (beyond 1% and 0.005), when a row names a cell, arc or corner that the kit does not have, and when every edge of the cell is listed, because the gate never passes on nothing. The header's process is checked as well: ``SIGNOFF_PROCESS`` and any ``corners/`` model file that the header includes must name the corner's process.
 
 ``make test`` extracts the cells before it runs sign-off. The extract bench writes ``build/extracted`` again while the effort benches run, so every reader holds a shared lock on ``build/extracted/.lock`` while it reads the netlists and their stamps.
 
@@ -161,6 +171,6 @@ That inv_2 case is the tightest in the plan's trial: at ff, falling output, h = 
 Limits
 ------
 
-* The load copies' outputs are left unloaded, so their Miller capacitance is that of a fast output edge.
+* The load copies' outputs are left unloaded, so their Miller capacitance is that of a fast output edge. In the review of this stage, before the lead stage was added, 20 fF on each load output moved inv_2's rising delay at tt and h = 4 by 1.9%.
 * tau and p_inv come from inv_2 only, and g = 1 is its definition, not a measurement.
 * The fit is per corner. How much of tau's change between corners the probe's Vth and specific current explain is the next step.
