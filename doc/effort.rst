@@ -30,7 +30,7 @@ Three of these arcs do not invert: xnor2_1 A with B = 1, xnor2_1 B with A = 1, a
 
 Each deck holds one arc at one corner. An ideal ramp (20 ps rise and fall, from 50 ps) drives a shaping inv_2, which drives a lead stage, a driving stage and the measured stage in turn. The lead, driving and measured stages are all the cell under test, switching through the same arc, so a non-inverting arc is measured in a chain of its own cell. Each of them drives h copies of the arc's input pin, the next stage among them, so all run at the same stage effort. Every side input of every stage and copy is tied to its rail as the arc's state requires.
 
-The lead stage is there because the shaping inverter drives a single input, so its edges are fast. Without it the driving stage's output, which is the measured stage's input, was too fast as well. In the run of commit 2c47649, which had no lead stage, inv_2 at tt and h = 8 saw an input fall slew of 86.8 ps against its own output fall slew of 130.2 ps, and rising delays at h = 8 came out 5 to 7% low. With the lead stage the measured stage's input slew matches its own output slew of the same edge within 4.3% at h = 8 on every arc and corner. A second lead stage moved tau by less than 0.01%. At h = 1 the two still differ by up to 19.5% (mux2i_1 A1 with A0 = 0, ss, rising), because the load copies' outputs are unloaded, so their inputs carry more Miller capacitance than the measured stage's loaded output gives its own input. The table gives this difference for every arc and edge as ``input_slew_error_pct``, the worst over the fanouts.
+The lead stage is there because the shaping inverter drives a single input, so its edges are fast. Without it the driving stage's output, which is the measured stage's input, was too fast as well. In the run of commit 2c47649, which had no lead stage, inv_2 at tt and h = 8 saw an input fall slew of 86.8 ps against its own output fall slew of 130.2 ps, and rising delays at h = 8 came out 5 to 7% low. With the lead stage the measured stage's input slew matches its own output slew of the same edge within 4.3% at h = 8 on every arc and corner. A run with two lead stages (``lead_stages = 2`` in the kit file) moved tau by less than 0.01%, so one is kept. At h = 1 the two still differ by up to 19.5% (mux2i_1 A1 with A0 = 0, ss, rising), because the load copies' outputs are unloaded, so their inputs carry more Miller capacitance than the measured stage's loaded output gives its own input. The table gives this difference for every arc and edge as ``input_slew_error_pct``, the worst over the fanouts.
 
 The loads are real subcircuit copies, never one copy with a multiplier. In ngspice 45 ``m`` does not scale the parasitic capacitors of an extracted cell. ``tests/effort.rs`` runs inv_2 at tt with every stage but the measured one at fanout 1. Four real copies on the measured stage give 91.46 ps rising and 48.43 ps falling, and one copy given ``m=4`` gives 44.69 ps and 30.34 ps. The test fails if the single copy with ``m=4`` is not at least 10% faster on both edges.
 
@@ -91,7 +91,7 @@ Sign-off runs one bench per cell, ``effort_CELL``, at each corner. It hands the 
 
 A listed miss gives its measured ratio first::
 
-   helva-effort:nor2_4/B/fall/ff  ratio 1.363; 7.14 ps at h=8 against a bound of 5.24 ps
+   helva-effort:nor2_4/B/fall/ff  ratio 1.368; 7.16 ps at h=8 against a bound of 5.24 ps
 
 The bench fails, and so the row fails, when a listed edge meets the bound again (its row must then be removed), when the run measures another ratio than the row gives (beyond 1% and 0.005), when a row names a cell, arc or corner that the kit does not have, and when every edge of the cell is listed, because the gate never passes on nothing. The header's process is checked as well: ``SIGNOFF_PROCESS`` and any ``corners/`` model file that the header includes must name the corner's process.
 
@@ -100,19 +100,19 @@ The bench fails, and so the row fails, when a listed edge meets the bound again 
 Results
 -------
 
-The tables below come from ``helva effort`` at commit f3c7465 with an empty cache, run on two cores (``taskset -c 2,3 ... --jobs 2``), and were written by ``doc/effort_tables.py`` from its ``build/effort`` files. The 66 decks took 5 min 37 s of wall time and 10 min 9 s of CPU time. Sign-off's benches printed the same figures.
+The tables below come from ``helva effort`` at commit 16c288e with an empty cache, run on six cores (``taskset -c 2-7 ... --jobs 6``), and were written by ``doc/effort_tables.py`` from its ``build/effort`` files. The 66 decks took 3 min 52 s of wall time and 19 min 22 s of CPU time. ``signoff run signoff/helva.toml`` at the same commit printed the same 126 held-out ratios and every g and p, within the table's rounding (5e-5). Its worst figures per cell and corner lie between 0.16 (inv_2, ss) and 0.96 (inv_2, ff).
 
 Tau and p_inv:
 
 ======  ===========  ========  ======
 Corner  Output edge  tau (ps)  p_inv
 ======  ===========  ========  ======
-tt      rise         24.1766   0.5820
-tt      fall         17.4824   0.5520
-ss      rise         33.5678   0.6726
-ss      fall         27.6398   0.5403
-ff      rise         22.3855   0.4371
-ff      fall         11.3499   0.7130
+tt      rise         25.8119   0.4832
+tt      fall         17.4915   0.5515
+ss      rise         35.5858   0.5846
+ss      fall         27.6769   0.5395
+ff      rise         24.0022   0.3383
+ff      fall         11.3424   0.7130
 ======  ===========  ========  ======
 
 g, p and the worst error at fanouts 3, 5 and 8 (ps, with its ratio to the bound and its fanout); "miss" marks an edge left out of the effort table and listed:
@@ -120,53 +120,53 @@ g, p and the worst error at fanouts 3, 5 and 8 (ps, with its ratio to the bound 
 =======  ============  ====  ======  ======  ==================  ======  ======  ==================  ======  ======  ======================
 Cell     Arc           Edge  g tt    p tt    worst tt            g ss    p ss    worst ss            g ff    p ff    worst ff
 =======  ============  ====  ======  ======  ==================  ======  ======  ==================  ======  ======  ======================
-inv_2    A             rise  1.0000  0.5820  -3.48 (0.33, h=8)   1.0000  0.6726  -2.98 (0.20, h=8)   1.0000  0.4371  -5.31 (0.55, h=8)
-inv_2    A             fall  1.0000  0.5520  +1.41 (0.19, h=8)   1.0000  0.5403  +0.32 (0.07, h=3)   1.0000  0.7130  +4.45 (0.94, h=8)
-nand3_1  A             rise  1.4580  1.7023  -3.40 (0.21, h=8)   1.6243  2.0123  -4.77 (0.19, h=8)   1.1985  1.3540  -2.57 (0.21, h=8)
-nand3_1  A             fall  1.5525  2.0629  +1.24 (0.21, h=3)   1.5663  2.2961  -4.31 (0.21, h=8)   1.7137  1.9815  +1.00 (0.25, h=3)
-nand3_1  B             rise  1.4724  2.2062  -3.95 (0.23, h=8)   1.6389  2.5394  -5.52 (0.21, h=8)   1.2253  1.7971  -2.91 (0.22, h=8)
-nand3_1  B             fall  1.4971  2.6622  -3.15 (0.24, h=8)   1.5185  2.9925  -4.90 (0.23, h=8)   1.6551  2.5844  +0.85 (0.20, h=3)
-nand3_1  C             rise  1.4211  2.5350  -2.56 (0.15, h=8)   1.5706  2.8595  -4.59 (0.18, h=8)   1.1795  2.1482  -3.14 (0.24, h=8)
-nand3_1  C             fall  1.2922  3.0207  -1.04 (0.09, h=8)   1.3701  3.3670  -0.86 (0.04, h=8)   1.4000  2.8427  +0.64 (0.16, h=3)
-nor2_4   A             rise  1.6604  2.1654  -3.32 (0.18, h=8)   1.6642  2.4447  -2.74 (0.10, h=8)   1.5628  1.7738  -9.48 (0.58, h=8)
-nor2_4   A             fall  1.3858  1.3653  +0.25 (0.05, h=3)   1.4539  1.3964  +1.43 (0.18, h=3)   1.3157  1.4687  +5.85 (0.90, h=8)
-nor2_4   B             rise  1.8039  1.2901  -11.56 (0.59, h=8)  1.7444  1.5903  -7.08 (0.27, h=8)   1.8073  0.8736  +3.19 (0.46, h=3)
-nor2_4   B             fall  1.3711  1.0165  +7.50 (0.74, h=8)   1.5156  0.9777  +0.67 (0.09, h=3)   1.0637  1.3536  +6.69 (1.27, h=8) miss
-a21oi_2  A1            rise  1.7922  2.4859  -2.72 (0.13, h=8)   1.8741  2.8157  -2.06 (0.07, h=8)   1.5913  2.0392  -3.09 (0.19, h=8)
-a21oi_2  A1            fall  1.6789  1.9787  +0.80 (0.13, h=3)   1.7320  2.1358  +1.65 (0.16, h=3)   1.7207  1.9422  +0.32 (0.08, h=3)
-a21oi_2  A2            rise  1.9460  3.4023  -3.36 (0.15, h=8)   2.0338  3.7536  -2.73 (0.08, h=8)   1.7285  2.8501  -2.69 (0.14, h=8)
-a21oi_2  A2            fall  1.6177  2.3638  +0.50 (0.08, h=3)   1.6948  2.5616  -1.01 (0.05, h=8)   1.6788  2.3427  +0.34 (0.04, h=8)
-a21oi_2  B1.A1=0.A2=0  rise  1.3836  1.0099  -5.45 (0.37, h=8)   1.3821  1.1957  -4.69 (0.23, h=8)   1.3457  0.7339  -6.97 (0.53, h=8)
-a21oi_2  B1.A1=0.A2=0  fall  1.2250  0.8502  +2.48 (0.27, h=8)   1.2820  0.8609  +0.66 (0.10, h=3)   1.1144  1.0401  +5.72 (1.07, h=8) miss
-a21oi_2  B1.A1=0.A2=1  rise  1.8220  1.1669  -10.49 (0.54, h=8)  1.7807  1.4372  -6.85 (0.26, h=8)   1.8007  0.7845  +2.88 (0.42, h=3)
-a21oi_2  B1.A1=0.A2=1  fall  1.3783  1.0005  +6.89 (0.68, h=8)   1.5108  0.9827  +1.30 (0.07, h=8)   1.1025  1.2907  +6.04 (1.11, h=8) miss
-a21oi_2  B1.A1=1.A2=0  rise  1.8205  2.2738  -8.97 (0.43, h=8)   1.7817  2.5951  -6.26 (0.22, h=8)   1.6984  1.8930  -2.72 (0.16, h=8)
-a21oi_2  B1.A1=1.A2=0  fall  1.3383  1.1101  +4.60 (0.46, h=8)   1.4766  1.0962  +0.99 (0.13, h=3)   1.2048  1.1288  +0.15 (0.02, h=8)
-mux2i_1  A0.A1=0.S=0   rise  1.9307  1.7494  -4.30 (0.20, h=8)   2.0209  2.0669  -6.04 (0.20, h=8)   1.6891  1.3605  -4.62 (0.27, h=8)
-mux2i_1  A0.A1=0.S=0   fall  1.7873  2.7067  +0.81 (0.12, h=3)   1.8554  3.0133  +1.51 (0.13, h=3)   1.8088  2.5843  +0.27 (0.06, h=3)
-mux2i_1  A0.A1=1.S=0   rise  1.9892  3.2946  -5.30 (0.23, h=8)   2.0679  3.7490  -5.19 (0.15, h=8)   1.7841  2.5967  +1.79 (0.20, h=3)
-mux2i_1  A0.A1=1.S=0   fall  1.6866  1.6743  +1.10 (0.19, h=3)   1.7784  1.8189  +2.20 (0.22, h=3)   1.6261  1.7030  +0.10 (0.03, h=3)
-mux2i_1  A1.A0=0.S=1   rise  2.0621  1.9039  -6.06 (0.27, h=8)   2.1620  2.2301  -8.19 (0.25, h=8)   1.8162  1.4740  -6.63 (0.36, h=8)
-mux2i_1  A1.A0=0.S=1   fall  2.0411  2.9597  +0.71 (0.09, h=3)   2.1261  3.3170  +1.40 (0.10, h=3)   2.0590  2.8159  +1.98 (0.18, h=8)
-mux2i_1  A1.A0=1.S=1   rise  2.1352  3.3695  -7.21 (0.29, h=8)   2.2117  3.8425  -6.30 (0.17, h=8)   1.9356  2.6357  +2.29 (0.24, h=3)
-mux2i_1  A1.A0=1.S=1   fall  1.8581  1.6290  +1.29 (0.21, h=3)   1.9658  1.7528  +2.71 (0.26, h=3)   1.7569  1.7202  -0.25 (0.06, h=3)
-mux2i_1  S.A0=0.A1=1   rise  3.9600  3.3876  -12.59 (0.29, h=8)  4.0493  3.9086  -9.98 (0.16, h=8)   3.6206  2.6747  -16.86 (0.46, h=8)
-mux2i_1  S.A0=0.A1=1   fall  3.2470  2.7243  +7.30 (0.30, h=8)   3.4832  2.8009  +3.03 (0.07, h=8)   3.1222  3.0057  +11.93 (0.78, h=8)
-mux2i_1  S.A0=1.A1=0   rise  3.4420  5.8634  +11.74 (0.30, h=8)  3.7677  6.4887  +18.92 (0.31, h=8)  2.8945  4.7278  +7.03 (0.23, h=8)
-mux2i_1  S.A0=1.A1=0   fall  2.1299  5.8004  +7.82 (0.40, h=8)   2.2481  5.9001  +12.95 (0.40, h=8)  2.1254  6.5426  +3.94 (0.30, h=8)
-xnor2_1  A.B=0         rise  3.5908  3.6833  -2.30 (0.06, h=8)   3.7255  4.1178  -3.43 (0.06, h=8)   3.1531  3.1066  -1.93 (0.06, h=8)
-xnor2_1  A.B=0         fall  2.7616  2.9517  +0.56 (0.03, h=8)   2.9452  3.1577  +2.23 (0.06, h=8)   2.8474  2.8325  +0.23 (0.04, h=3)
-xnor2_1  A.B=1         rise  1.8196  3.5751  +7.92 (0.37, h=8)   1.8849  4.1824  +9.79 (0.31, h=8)   1.6772  2.7817  +7.54 (0.42, h=8)
-xnor2_1  A.B=1         fall  2.1323  5.7246  +7.16 (0.37, h=8)   2.2440  5.6270  +12.62 (0.40, h=8)  2.1199  6.7903  +4.46 (0.34, h=8)
-xnor2_1  B.A=0         rise  3.9113  2.9346  +1.54 (0.09, h=3)   4.0679  3.3567  -5.43 (0.09, h=8)   3.3928  2.4505  -6.10 (0.18, h=8)
-xnor2_1  B.A=0         fall  2.6719  2.3907  +2.11 (0.10, h=8)   2.9005  2.5264  +2.14 (0.06, h=8)   2.6668  2.2961  +3.01 (0.23, h=8)
-xnor2_1  B.A=1         rise  1.7423  3.6647  +8.30 (0.40, h=8)   1.8412  4.2865  +11.09 (0.35, h=8)  1.5808  2.7992  +6.81 (0.40, h=8)
-xnor2_1  B.A=1         fall  2.2489  5.7068  +6.73 (0.33, h=8)   2.3841  5.7324  +12.09 (0.36, h=8)  2.2198  6.5621  +3.77 (0.28, h=8)
+inv_2    A             rise  1.0000  0.4832  -3.16 (0.28, h=8)   1.0000  0.5846  -2.45 (0.16, h=8)   1.0000  0.3383  -5.59 (0.54, h=8)
+inv_2    A             fall  1.0000  0.5515  +1.44 (0.19, h=8)   1.0000  0.5395  +0.29 (0.06, h=3)   1.0000  0.7130  +4.53 (0.96, h=8)
+nand3_1  A             rise  1.3911  1.5982  -2.82 (0.17, h=8)   1.5509  1.9060  -3.85 (0.15, h=8)   1.1509  1.2609  -2.20 (0.17, h=8)
+nand3_1  A             fall  1.5857  2.0991  -2.07 (0.16, h=8)   1.6203  2.3457  -3.04 (0.14, h=8)   1.7285  2.0010  +0.87 (0.22, h=3)
+nand3_1  B             rise  1.4052  2.0765  -3.56 (0.20, h=8)   1.5648  2.4078  -4.80 (0.18, h=8)   1.1725  1.6847  -2.90 (0.22, h=8)
+nand3_1  B             fall  1.5274  2.5807  -2.62 (0.20, h=8)   1.5655  2.8795  -3.88 (0.18, h=8)   1.6685  2.5307  -1.77 (0.19, h=8)
+nand3_1  C             rise  1.3574  2.3731  -2.70 (0.16, h=8)   1.4960  2.7042  -4.57 (0.17, h=8)   1.1146  2.0375  -2.97 (0.22, h=8)
+nand3_1  C             fall  1.3205  2.8265  -1.40 (0.12, h=8)   1.4030  3.1208  -0.24 (0.02, h=3)   1.4104  2.7301  +0.31 (0.08, h=3)
+nor2_4   A             rise  1.6799  2.0716  -3.08 (0.15, h=8)   1.6919  2.4137  -2.69 (0.09, h=8)   1.5696  1.6491  -9.64 (0.55, h=8)
+nor2_4   A             fall  1.3846  1.3715  +0.24 (0.05, h=3)   1.4530  1.3978  +1.39 (0.18, h=3)   1.3191  1.4696  +5.61 (0.86, h=8)
+nor2_4   B             rise  1.8180  1.1254  -12.78 (0.61, h=8)  1.7746  1.4325  -6.61 (0.23, h=8)   1.8078  0.7095  +3.44 (0.48, h=3)
+nor2_4   B             fall  1.3747  1.0127  +7.80 (0.77, h=8)   1.5152  0.9746  +0.61 (0.08, h=3)   1.0630  1.3591  +7.16 (1.37, h=8) miss
+a21oi_2  A1            rise  1.7641  2.5147  -3.06 (0.14, h=8)   1.8450  2.9342  -2.14 (0.07, h=8)   1.5668  2.0069  -3.32 (0.19, h=8)
+a21oi_2  A1            fall  1.6781  1.9868  +0.68 (0.11, h=3)   1.7318  2.1455  +1.53 (0.15, h=3)   1.7185  1.9489  +0.31 (0.08, h=3)
+a21oi_2  A2            rise  1.9121  3.3719  -2.69 (0.11, h=8)   2.0013  3.8068  -3.83 (0.11, h=8)   1.6935  2.7756  -2.17 (0.11, h=8)
+a21oi_2  A2            fall  1.6230  2.2813  +0.53 (0.09, h=3)   1.6807  2.4639  -1.89 (0.09, h=8)   1.6768  2.3188  -0.12 (0.03, h=3)
+a21oi_2  B1.A1=0.A2=0  rise  1.3951  0.9116  -5.26 (0.33, h=8)   1.4000  1.1101  -4.29 (0.19, h=8)   1.3519  0.6294  -7.46 (0.53, h=8)
+a21oi_2  B1.A1=0.A2=0  fall  1.2247  0.8517  +2.37 (0.26, h=8)   1.2811  0.8621  +0.60 (0.09, h=3)   1.1146  1.0434  +5.79 (1.08, h=8) miss
+a21oi_2  B1.A1=0.A2=1  rise  1.8391  1.0579  -10.85 (0.52, h=8)  1.8099  1.3434  -5.94 (0.21, h=8)   1.8025  0.6738  +3.02 (0.42, h=3)
+a21oi_2  B1.A1=0.A2=1  fall  1.3781  1.0062  +6.64 (0.65, h=8)   1.5105  0.9863  +1.05 (0.06, h=8)   1.1025  1.2988  +6.49 (1.20, h=8) miss
+a21oi_2  B1.A1=1.A2=0  rise  1.8407  2.1977  -8.69 (0.39, h=8)   1.8162  2.5446  -4.41 (0.14, h=8)   1.7012  1.8112  -0.68 (0.04, h=8)
+a21oi_2  B1.A1=1.A2=0  fall  1.3430  1.0960  +5.32 (0.53, h=8)   1.4819  1.0814  +0.79 (0.10, h=3)   1.2023  1.1123  +0.36 (0.09, h=5)
+mux2i_1  A0.A1=0.S=0   rise  1.9168  1.6873  +1.61 (0.17, h=3)   2.0050  2.0325  -5.38 (0.17, h=8)   1.6776  1.2894  -4.16 (0.23, h=8)
+mux2i_1  A0.A1=0.S=0   fall  1.7818  2.6531  -1.19 (0.08, h=8)   1.8560  2.9175  +1.06 (0.09, h=3)   1.8103  2.5382  +0.41 (0.09, h=3)
+mux2i_1  A0.A1=1.S=0   rise  1.9705  3.2574  -3.76 (0.15, h=8)   2.0531  3.7532  -3.27 (0.09, h=8)   1.7712  2.5116  +1.54 (0.17, h=3)
+mux2i_1  A0.A1=1.S=0   fall  1.6973  1.6477  +1.00 (0.17, h=3)   1.7900  1.8012  +1.69 (0.17, h=3)   1.6181  1.6935  +0.85 (0.10, h=8)
+mux2i_1  A1.A0=0.S=1   rise  2.0649  1.8669  -5.37 (0.22, h=8)   2.1572  2.2493  -7.59 (0.22, h=8)   1.8222  1.3973  -6.74 (0.35, h=8)
+mux2i_1  A1.A0=0.S=1   fall  2.0307  2.8832  +0.44 (0.06, h=3)   2.1147  3.1999  +1.08 (0.08, h=3)   2.0551  2.7526  +1.66 (0.15, h=8)
+mux2i_1  A1.A0=1.S=1   rise  2.1162  3.3205  -6.12 (0.23, h=8)   2.1978  3.8331  -4.16 (0.11, h=8)   1.9268  2.5350  +2.13 (0.22, h=3)
+mux2i_1  A1.A0=1.S=1   fall  1.8669  1.6084  +1.09 (0.17, h=3)   1.9751  1.7456  +2.16 (0.21, h=3)   1.7407  1.7290  -0.56 (0.14, h=3)
+mux2i_1  S.A0=0.A1=1   rise  3.8604  3.4259  -12.74 (0.28, h=8)  3.9538  4.0322  -11.79 (0.18, h=8)  3.5175  2.6902  -14.93 (0.40, h=8)
+mux2i_1  S.A0=0.A1=1   fall  3.2681  2.5502  +6.97 (0.28, h=8)   3.4740  2.6106  +1.21 (0.03, h=8)   3.1278  2.9448  +12.14 (0.80, h=8)
+mux2i_1  S.A0=1.A1=0   rise  3.2224  5.4850  +12.02 (0.30, h=8)  3.5509  6.1156  +18.45 (0.30, h=8)  2.6949  4.4053  +6.78 (0.22, h=8)
+mux2i_1  S.A0=1.A1=0   fall  2.1100  5.8050  +6.59 (0.34, h=8)   2.2236  5.9092  +11.66 (0.36, h=8)  2.1053  6.5516  +3.82 (0.29, h=8)
+xnor2_1  A.B=0         rise  3.5103  3.5076  -2.90 (0.07, h=8)   3.6468  3.9736  -5.39 (0.09, h=8)   3.0806  2.9439  -1.16 (0.04, h=8)
+xnor2_1  A.B=0         fall  2.7732  2.7523  +0.50 (0.02, h=8)   2.9255  2.9095  +0.15 (0.01, h=3)   2.8574  2.7376  +0.26 (0.04, h=3)
+xnor2_1  A.B=1         rise  1.7040  3.3492  +7.92 (0.37, h=8)   1.7774  3.9472  +9.62 (0.30, h=8)   1.5634  2.5948  +7.63 (0.43, h=8)
+xnor2_1  A.B=1         fall  2.1310  5.7253  +7.25 (0.37, h=8)   2.2409  5.6233  +12.66 (0.40, h=8)  2.1182  6.8008  +4.30 (0.32, h=8)
+xnor2_1  B.A=0         rise  3.8054  2.7577  +2.02 (0.11, h=3)   3.9669  3.2050  -5.63 (0.09, h=8)   3.2997  2.2997  -5.39 (0.16, h=8)
+xnor2_1  B.A=0         fall  2.6935  2.1808  -0.49 (0.05, h=3)   2.8967  2.2795  +0.40 (0.03, h=3)   2.7063  2.1456  +4.13 (0.31, h=8)
+xnor2_1  B.A=1         rise  1.6318  3.4368  +8.38 (0.40, h=8)   1.7377  4.0480  +11.50 (0.37, h=8)  1.4718  2.6144  +6.75 (0.40, h=8)
+xnor2_1  B.A=1         fall  2.2479  5.7082  +6.80 (0.33, h=8)   2.3808  5.7295  +12.11 (0.36, h=8)  2.2189  6.5730  +3.74 (0.28, h=8)
 =======  ============  ====  ======  ======  ==================  ======  ======  ==================  ======  ======  ======================
 
-Three falling edges at ff miss the bound, all at h = 8, and are listed: nor2_4 B (6.69 ps against 5.26 ps) and a21oi_2 B1 with A1 = 0 (5.72 ps against 5.36 ps with A2 = 0, 6.04 ps against 5.44 ps with A2 = 1). Every other arc, edge and corner passes, the next closest being inv_2 falling at ff.
+Three falling edges at ff miss the bound, all at h = 8, and are listed: nor2_4 B (7.16 ps against 5.24 ps) and a21oi_2 B1 with A1 = 0 (5.79 ps against 5.36 ps with A2 = 0, 6.49 ps against 5.41 ps with A2 = 1). Every other arc, edge and corner passes, the next closest being inv_2 falling at ff.
 
-That inv_2 case is the tightest in the plan's trial: at ff, falling output, h = 8 the fit predicts 4.45 ps more than the direct run, against a bound of 4.72 ps (ratio 0.94). Falling delays at ff curve down at large fanouts because the driving stage's rise, which sets the measured stage's input slew, is about twice as slow as its fall there (tau 22.4 ps rising against 11.3 ps falling). Rising delays curve up, because each real copy loads more as the edge slows. Both curvatures grow with h, so fanout 8, past the fitted range, is where every one of the worst errors sits.
+That inv_2 case is the tightest one in the plan's trial, which gave 4.60 ps against 4.67 ps. Here, at ff, falling output, h = 8, the fit predicts 4.53 ps more than the direct run, against a bound of 4.71 ps (ratio 0.962). Falling delays at ff curve down at large fanouts because the driving stage's rise, which sets the measured stage's input slew, is about twice as slow as its fall there (tau 24.0 ps rising against 11.3 ps falling). Rising delays curve up, because each real copy loads more as the edge slows. Both curvatures grow with h, so fanout 8, past the fitted range, is where every one of the worst errors sits.
 
 Limits
 ------
