@@ -268,7 +268,7 @@ The extraction was reviewed in the same way, by changing Magic's cached netlists
 Review of the effort model as built
 -----------------------------------
 
-The effort model was reviewed by one reviewer who had not built it, by editing rendered decks in a copy, running benches with wrong headers and invented pending rows, and rerunning whole corners. The settle check caught every window shortened to 0.3 to 1.5 expected slews, the switched-off copies moved a delay by 0.002 ps, a broken template failed with a clear error, and the shared lock on ``build/extracted`` held the effort benches off while sign-off's extract bench wrote it. The first row below changed the circuit, so every figure in ``doc/effort.rst`` comes from the run after these fixes.
+The effort model as built was reviewed in a separate copy of the project, by editing rendered decks, running benches with wrong headers and made-up pending rows, and rerunning whole corners. The review reported that the settle check caught each window it shortened (levels of 0.3 to 1.5 expected slews), that the switched-off copies moved a delay by 0.002 ps, that a broken template failed with a clear error, and that the shared lock on ``build/extracted`` held the effort benches off while sign-off's extract bench wrote it. Those probes were not run again after the fixes below. The first row changed the circuit, so the results tables of ``doc/effort.rst`` come from the run after these fixes, and the few figures there from before them name their run.
 
 .. list-table::
    :header-rows: 1

@@ -77,7 +77,7 @@ pub fn fit_arc(points: &[Point], fit_fanouts: &[u32], bound: Bound) -> Result<Ve
         let fitted: Vec<(f64, f64)> = points.iter().filter(|p| fit_fanouts.contains(&p.fanout)).map(|p| (p.fanout as f64, p.delay(rising))).collect();
         let held: Vec<(u32, f64)> = points.iter().filter(|p| !fit_fanouts.contains(&p.fanout)).map(|p| (p.fanout, p.delay(rising))).collect();
         if fitted.len() != fit_fanouts.len() || held.is_empty() {
-            bail!("the sweep lacks fit or held-out fanouts ({} fit, {} held out)", fitted.len(), held.len());
+            bail!("the sweep has {} of the fit's {} fanouts and {} to play the fit back at", fitted.len(), fit_fanouts.len(), held.len());
         }
         let line = fit::fit_line(&fitted)?;
         edges.push(EdgeFit { rising, line, playbacks: fit::play_back(&line, &held, bound) });
@@ -95,23 +95,28 @@ pub struct Tau {
     pub passes: bool,
 }
 
-/// One arc's deck.
+/// One arc's deck, and why it gave no fit where it failed.
 pub struct Run {
     pub cell: String,
     pub label: String,
     pub deck: Deck,
+    pub error: Option<anyhow::Error>,
 }
 
-/// The results of one corner: every arc that ran, every arc that failed to run, tau, and the decks.
+/// The results of one corner: every deck, every arc that was fitted, and tau.
 pub struct CornerResult {
     pub corner: Corner,
     pub runs: Vec<Run>,
     pub arcs: Vec<ArcResult>,
-    pub failed: Vec<(String, anyhow::Error)>,
     pub tau: Vec<Tau>,
 }
 
 impl CornerResult {
+    /// The runs that failed.
+    pub fn failures(&self) -> impl Iterator<Item = &Run> {
+        self.runs.iter().filter(|run| run.error.is_some())
+    }
+
     /// g and p of an edge, where inv_2 gave tau for that edge and its own fit meets the bound. A tau
     /// whose fit misses is not used, because every g and p of that edge would rest on it.
     pub fn effort(&self, edge: &EdgeFit) -> Option<(f64, f64)> {
@@ -119,26 +124,9 @@ impl CornerResult {
     }
 }
 
-/// Where the cell netlists come from.
-pub enum Netlists {
-    /// The checked extraction folder, for every cell
-    Folder(PathBuf),
-    /// A sign-off netlist file that includes one cell's checked extraction; other cells from the same folder
-    Signoff { file: PathBuf, cell: String },
-}
-
-impl Netlists {
-    /// The checked extraction folder that the netlists come from.
-    pub fn folder(&self, kit: &Kit) -> Result<PathBuf> {
-        match self {
-            Netlists::Folder(folder) => Ok(folder.clone()),
-            Netlists::Signoff { file, cell } => signoff_folder(file, cell, kit),
-        }
-    }
-}
-
-/// The folder of the checked extraction that a sign-off netlist includes. A netlist that defines the
-/// cell itself, or includes a file that has not passed the extraction check, is refused.
+/// The folder of the extraction that a sign-off netlist includes. A netlist that defines the cell
+/// itself, or includes it from elsewhere or twice, is refused. The run reads the cell from that folder
+/// through its stamp, so a netlist that has not passed the extraction check fails there.
 pub fn signoff_folder(file: &Path, cell: &str, kit: &Kit) -> Result<PathBuf> {
     let text = std::fs::read_to_string(file).with_context(|| format!("sign-off netlist {} can't be read", file.display()))?;
     let base = file.parent().unwrap_or(Path::new("."));
@@ -162,10 +150,7 @@ pub fn signoff_folder(file: &Path, cell: &str, kit: &Kit) -> Result<PathBuf> {
         [] => bail!("sign-off netlist {} includes no {wanted}, so it is not HELVA's extraction of {}__{cell}", file.display(), kit.library.name),
         _ => bail!("sign-off netlist {} includes {wanted} more than once", file.display()),
     };
-    let folder = path.parent().unwrap_or(Path::new(".")).to_path_buf();
-    let _hold = hold_shared(&folder)?;
-    checked_netlist(&folder, cell, Kind::C)?;
-    Ok(folder)
+    Ok(path.parent().unwrap_or(Path::new(".")).to_path_buf())
 }
 
 /// Read a cell's checked capacitance-only netlist.
@@ -207,8 +192,7 @@ pub fn run(root: &Path, plan: &Plan, engine: &Engine) -> Result<CornerResult> {
     let mut decks = Vec::new();
     let mut arcs = Vec::new();
     for (cell, stage) in cells.iter().zip(&netlists) {
-        let inputs: Vec<String> = stage.ports.iter().filter(|p| !["VPWR", "VPB", "VGND", "VNB"].contains(&p.as_str()) && **p != cell.output).cloned().collect();
-        cell.check_arcs(&inputs)?;
+        cell.check_arcs(&stage.inputs(&cell.output))?;
         for arc in &cell.arcs {
             let chain = Chain { cell, arc, corner: plan.corner, settings, thresholds: plan.thresholds, models: plan.models, stage, shaper };
             decks.push(chain.deck(root)?);
@@ -218,10 +202,10 @@ pub fn run(root: &Path, plan: &Plan, engine: &Engine) -> Result<CornerResult> {
     let outcomes = engine.run(&decks);
 
     // Fits
-    let runs = arcs.iter().zip(&decks).map(|((cell, arc), deck)| Run { cell: cell.name.clone(), label: cell.arc_label(arc), deck: deck.clone() }).collect();
-    let mut result = CornerResult { corner: plan.corner.clone(), runs, arcs: Vec::new(), failed: Vec::new(), tau: Vec::new() };
-    for ((cell, arc), (deck, outcome)) in arcs.into_iter().zip(decks.iter().zip(outcomes)) {
+    let mut result = CornerResult { corner: plan.corner.clone(), runs: Vec::new(), arcs: Vec::new(), tau: Vec::new() };
+    for ((cell, arc), (deck, outcome)) in arcs.into_iter().zip(decks.into_iter().zip(outcomes)) {
         let label = cell.arc_label(arc);
+        let mut error = None;
         let fitted = outcome.and_then(|measures| {
             let points = chain::points(&measures, &settings.fanouts)?;
             let edges = fit_arc(&points, &settings.fit, bound)?;
@@ -232,10 +216,11 @@ pub fn run(root: &Path, plan: &Plan, engine: &Engine) -> Result<CornerResult> {
                 if cell.name == chain::SHAPER {
                     result.tau = edges.iter().map(|e| Tau { rising: e.rising, tau: e.line.slope, p_inv: e.line.intercept / e.line.slope, passes: e.passes() }).collect();
                 }
-                result.arcs.push(ArcResult { cell: cell.name.clone(), label, arc: arc.clone(), deck: deck.name.clone(), points, edges });
+                result.arcs.push(ArcResult { cell: cell.name.clone(), label: label.clone(), arc: arc.clone(), deck: deck.name.clone(), points, edges });
             }
-            Err(err) => result.failed.push((format!("{} {label}", cell.name), err.context(format!("deck {}", deck.name)))),
+            Err(err) => error = Some(err.context(format!("deck {}", deck.name))),
         }
+        result.runs.push(Run { cell: cell.name.clone(), label, deck, error });
     }
     Ok(result)
 }
@@ -259,6 +244,18 @@ impl Listed {
     /// The listed ratio agrees with a measured one: within 1% and 0.005, for rounding.
     pub fn agrees(&self, measured: f64) -> bool {
         (measured - self.ratio).abs() <= 0.01 * self.ratio + 0.005
+    }
+
+    /// What is wrong with this row against the measured edge, if anything.
+    pub fn fault(&self, edge: &EdgeFit) -> Option<String> {
+        let ratio = edge.worst().ratio;
+        if edge.passes() {
+            Some(format!("{} is listed as a miss but meets the bound now (worst {ratio:.3} of the bound); remove its row from signoff/pending", self.key()))
+        } else if !self.agrees(ratio) {
+            Some(format!("{} lists ratio {} but the run measured {ratio:.3}; write the measured figure in signoff/pending", self.key(), self.ratio))
+        } else {
+            None
+        }
     }
 }
 
@@ -323,12 +320,9 @@ pub fn bench_figures(result: &CornerResult, cell: &str, listed: &[Listed]) -> Re
                 figures.push((format!("g_{name}"), g));
                 figures.push((format!("p_{name}"), p));
             }
-            if let Some(row) = listed.iter().find(|row| row.label == arc.label && row.edge == edge_name(edge.rising)) {
-                if edge.passes() {
-                    bail!("{} is listed as a miss but meets the bound now (worst {ratio:.3} of the bound); remove its row from signoff/pending", row.key());
-                }
-                if !row.agrees(ratio) {
-                    bail!("{} lists ratio {} but the run measured {ratio:.3}; write the measured figure in signoff/pending", row.key(), row.ratio);
+            if let Some(row) = listed.iter().find(|row| row.key() == arc.key(edge, corner)) {
+                if let Some(fault) = row.fault(edge) {
+                    bail!("{fault}");
                 }
                 seen.insert(row.key());
                 continue;
@@ -361,12 +355,10 @@ pub fn compare_listed(result: &CornerResult, listed: &[Listed]) -> Vec<String> {
     for arc in &result.arcs {
         for edge in &arc.edges {
             let key = arc.key(edge, corner);
-            let ratio = edge.worst().ratio;
-            match (listed.iter().find(|row| row.key() == key), edge.passes()) {
-                (None, false) => lines.push(format!("{key} misses (ratio {ratio:.3}) and is not listed in signoff/pending")),
-                (Some(row), false) if !row.agrees(ratio) => lines.push(format!("{key} is listed with ratio {} but measures {ratio:.3}", row.ratio)),
-                (Some(_), true) => lines.push(format!("{key} is listed but meets the bound now (ratio {ratio:.3})")),
-                _ => {}
+            match listed.iter().find(|row| row.key() == key) {
+                Some(row) => lines.extend(row.fault(edge)),
+                None if !edge.passes() => lines.push(format!("{key} misses (ratio {:.3}) and is not listed in signoff/pending", edge.worst().ratio)),
+                None => {}
             }
         }
     }
@@ -445,9 +437,8 @@ pub fn points_csv(result: &CornerResult) -> String {
 pub fn log_csv(result: &CornerResult, deck_folder: &Path, engine: &Engine) -> String {
     let mut text = String::from("corner,cell,arc,deck,cache_entry,outcome,error\n");
     for run in &result.runs {
-        let error = result.failed.iter().find(|(arc, _)| *arc == format!("{} {}", run.cell, run.label)).map(|(_, err)| format!("{err:#}"));
-        let outcome = if error.is_some() { "failed" } else { "fitted" };
-        let error = error.map(|e| format!("\"{}\"", e.replace('"', "'").replace('\n', " | "))).unwrap_or_default();
+        let outcome = if run.error.is_some() { "failed" } else { "fitted" };
+        let error = run.error.as_ref().map(|e| format!("\"{}\"", format!("{e:#}").replace('"', "'").replace('\n', " | "))).unwrap_or_default();
         let _ = writeln!(
             text,
             "{},{},{},{},{},{outcome},{error}",
@@ -544,8 +535,8 @@ pub fn summary(result: &CornerResult) -> String {
             );
         }
     }
-    for (arc, err) in &result.failed {
-        let _ = writeln!(text, "  {arc} did not run: {err:#}");
+    for run in result.failures() {
+        let _ = writeln!(text, "  {:<10} {:<16} did not run", run.cell, run.label);
     }
     text
 }
@@ -572,7 +563,7 @@ mod tests {
     fn result(arcs: Vec<ArcResult>) -> CornerResult {
         let corner = Corner { name: "ss".into(), section: "ss".into(), vdd: 1.6, temp: 100.0 };
         let tau = vec![Tau { rising: true, tau: 20.0 * PS, p_inv: 0.5, passes: true }, Tau { rising: false, tau: 10.0 * PS, p_inv: 0.6, passes: true }];
-        CornerResult { corner, runs: Vec::new(), arcs, failed: Vec::new(), tau }
+        CornerResult { corner, runs: Vec::new(), arcs, tau }
     }
 
     fn figure(figures: &[(String, f64)], name: &str) -> f64 {
@@ -686,8 +677,8 @@ mod tests {
         let lines = compare_listed(&result, &listed("helva-effort:nor2_4/A/rise/ss ratio 1.2; x\nhelva-effort:nor2_4/A/fall/ss ratio 1.2; x\n"));
         println!("{lines:#?}");
         assert_eq!(lines.len(), 3);
-        assert!(lines[0].contains("A/rise/ss is listed with ratio 1.2 but measures 1.300"));
-        assert!(lines[1].contains("A/fall/ss is listed but meets the bound now"));
+        assert!(lines[0].contains("A/rise/ss lists ratio 1.2 but the run measured 1.300"));
+        assert!(lines[1].contains("A/fall/ss is listed as a miss but meets the bound now"));
         assert!(lines[2].contains("B/rise/ss misses (ratio 1.100) and is not listed"));
     }
 
@@ -719,7 +710,9 @@ mod tests {
         assert!(signoff_folder(&cells, "inv_2", &kit).unwrap_err().to_string().contains("includes no inv_2.spice"));
         std::fs::write(dir.join("extracted/inv_2.spice"), "* inv\n").unwrap();
         std::fs::write(&cells, format!(".include \"{}\"", dir.join("extracted/inv_2.spice").display())).unwrap();
-        assert!(signoff_folder(&cells, "inv_2", &kit).unwrap_err().to_string().contains("has not passed the extraction check"));
+        let folder = signoff_folder(&cells, "inv_2", &kit).unwrap();
+        assert_eq!(folder, dir.join("extracted"));
+        assert!(read_netlist(&folder, &kit, "inv_2").unwrap_err().to_string().contains("has not passed the extraction check"));
         assert!(signoff_folder(&dir.join("none.spice"), "inv_2", &kit).is_err());
     }
 }

@@ -197,10 +197,10 @@ fn effort_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: 
         for line in effort::compare_listed(&result, &listed) {
             eprintln!("helva: {line}");
         }
-        for (arc, err) in &result.failed {
-            eprintln!("helva: effort run of {arc} at {} failed: {err:#}", corner.name);
+        for run in result.failures() {
+            eprintln!("helva: effort run of {} {} at {} failed: {:#}", run.cell, run.label, corner.name, run.error.as_ref().unwrap());
+            failed += 1;
         }
-        failed += result.failed.len();
     }
     Ok(if failed == 0 { 0 } else { 1 })
 }
@@ -209,11 +209,7 @@ fn effort_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: 
 fn effort_bench(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, header: &std::path::Path, netlist: Option<PathBuf>, pending: &std::path::Path) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
-    let corner_name = match corners.as_slice() {
-        [] => std::env::var("SIGNOFF_CORNER").context("--header needs --corner or SIGNOFF_CORNER")?,
-        [one] => one.clone(),
-        _ => bail!("--header serves exactly one corner"),
-    };
+    let corner_name = header_corner(&corners)?;
     let corner = kit.corner(&corner_name)?;
     let [cell_name] = cells.as_slice() else { bail!("--header serves exactly one --cell") };
     let cell = kit.cell(cell_name)?;
@@ -231,9 +227,9 @@ fn effort_bench(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Ve
     let plan = Plan { kit: &kit, corner, thresholds: &thresholds, models: &models, folder, cells: vec![cell] };
     let result = effort::run(&root, &plan, engine)?;
     eprint!("{}", effort::summary(&result));
-    if !result.failed.is_empty() {
-        for (arc, err) in &result.failed {
-            eprintln!("helva: effort run of {arc} at {corner_name} failed: {err:#}");
+    if result.failures().count() > 0 {
+        for run in result.failures() {
+            eprintln!("helva: effort run of {} {} at {corner_name} failed: {:#}", run.cell, run.label, run.error.as_ref().unwrap());
         }
         return Ok(1);
     }
@@ -243,16 +239,22 @@ fn effort_bench(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Ve
     Ok(0)
 }
 
+// The one corner that a sign-off header serves: the one given, or sign-off's own
+fn header_corner(corners: &[String]) -> Result<String> {
+    match corners {
+        [] => std::env::var("SIGNOFF_CORNER").context("--header needs --corner or SIGNOFF_CORNER"),
+        [one] => Ok(one.clone()),
+        _ => bail!("--header serves exactly one corner"),
+    }
+}
+
 fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, header: Option<PathBuf>) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
 
     // Pick the corners
-    if header.is_some() && corners.is_empty() {
-        corners.push(std::env::var("SIGNOFF_CORNER").context("--header needs --corner or SIGNOFF_CORNER")?);
-    }
-    if header.is_some() && corners.len() != 1 {
-        bail!("--header serves exactly one corner");
+    if header.is_some() {
+        corners = vec![header_corner(&corners)?];
     }
     let chosen = if corners.is_empty() {
         kit.corners.clone()

@@ -47,7 +47,7 @@ fn tt() -> &'static CornerResult {
         let plan = Plan { kit: &kit, corner, thresholds: &thresholds, models: &models, folder: engine.build.join("extracted"), cells: vec![kit.cell("nand3_1").unwrap()] };
         println!("sweeping inv_2 and nand3_1 at tt");
         let result = effort::run(&root(), &plan, engine).unwrap();
-        assert!(result.failed.is_empty(), "{:?}", result.failed);
+        assert_eq!(result.failures().count(), 0, "a deck failed");
         result
     })
 }

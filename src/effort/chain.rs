@@ -8,6 +8,7 @@ use std::path::Path;
 use crate::engine::{Deck, Measures, Models, template};
 use crate::kit::{Arc, Cell, Corner, EffortSettings};
 use crate::liberty::Thresholds;
+use super::edge_name;
 
 /// Load switch resistances (ohm).
 pub const ON: f64 = 1.0;
@@ -42,6 +43,11 @@ impl Netlist {
             bail!("{}: the .subckt line of {name} has no plain port list: {line:?}", source.display());
         }
         Ok(Netlist { name: name.to_string(), ports, text: text.trim_end().to_string() })
+    }
+
+    /// The signal ports other than the output.
+    pub fn inputs(&self, output: &str) -> Vec<String> {
+        self.ports.iter().filter(|port| *port != output && !SUPPLIES.iter().any(|(name, _)| name == port)).cloned().collect()
     }
 
     /// An instance line: `pins` names the net of each signal port; supplies are tied to their rails.
@@ -198,9 +204,9 @@ impl Chain<'_> {
                 "meas tran d{}_{suffix} trig v(b) val={} {}=1 targ v(c) val={} {}=1",
                 if output_rising { "r" } else { "f" },
                 level(input_share),
-                edge(input_rising),
+                edge_name(input_rising),
                 level(output_share),
-                edge(output_rising)
+                edge_name(output_rising)
             );
         }
         for (net, prefix) in [("c", "sl"), ("b", "si")] {
@@ -213,7 +219,7 @@ impl Chain<'_> {
                     if rising { "r" } else { "f" },
                     level(first),
                     level(second),
-                    edge = edge(rising)
+                    edge = edge_name(rising)
                 );
             }
         }
@@ -290,10 +296,6 @@ impl Chain<'_> {
         }
         text.trim_end().to_string()
     }
-}
-
-fn edge(rising: bool) -> &'static str {
-    if rising { "rise" } else { "fall" }
 }
 
 // The largest and the smallest of the four slews of a run, as the next run's expected slew, which
