@@ -2,6 +2,7 @@
 
 pub mod chain;
 pub mod fit;
+pub mod tau;
 
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeSet;

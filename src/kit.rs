@@ -220,6 +220,38 @@ impl EffortSettings {
     }
 }
 
+/// Devices that explain the change of tau between corners.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TauSettings {
+    /// Probed device that pulls a falling output down
+    pub fall_device: String,
+    /// Probed device that pulls a rising output up
+    pub rise_device: String,
+    /// Probed geometry of both
+    pub geometry: String,
+    /// Corner against which every ratio is taken
+    pub reference: String,
+}
+
+impl Kit {
+    /// Check that the tau devices are probed, with the polarity of their edge, and that the reference corner exists.
+    pub fn check_tau(&self) -> Result<()> {
+        let tau = &self.tau;
+        for (name, polarity, edge) in [(&tau.fall_device, Polarity::N, "fall"), (&tau.rise_device, Polarity::P, "rise")] {
+            let device = self.devices.iter().find(|d| &d.name == name).with_context(|| format!("tau {edge}_device {name} is not a probed device of kit {}", self.name))?;
+            if device.polarity != polarity {
+                bail!("tau {edge}_device {name} has the wrong polarity for a {edge}ing output");
+            }
+        }
+        if !self.geometries.iter().any(|g| g.name == tau.geometry) {
+            bail!("tau geometry {} is not a probed geometry of kit {}", tau.geometry, self.name);
+        }
+        self.corner(&tau.reference).context("tau reference corner")?;
+        Ok(())
+    }
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Kit {
@@ -234,6 +266,7 @@ pub struct Kit {
     pub probe: ProbeSettings,
     pub library: Library,
     pub effort: EffortSettings,
+    pub tau: TauSettings,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
 }
@@ -422,6 +455,22 @@ mod tests {
         let kit = Kit::load(&root(), "sky130hd").unwrap();
         assert!(kit.corner("tt").is_ok());
         assert!(kit.corner("sf").is_err());
+    }
+
+    #[test]
+    fn tau_devices_are_probed_with_their_edges_polarity() {
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        kit.check_tau().unwrap();
+        let broken = |edit: &dyn Fn(&mut Kit)| {
+            let mut kit = kit.clone();
+            edit(&mut kit);
+            format!("{:#}", kit.check_tau().unwrap_err())
+        };
+        assert!(broken(&|k| k.tau.fall_device = "pfet_01v8_hvt".into()).contains("wrong polarity"));
+        assert!(broken(&|k| k.tau.rise_device = "nfet_01v8".into()).contains("wrong polarity"));
+        assert!(broken(&|k| k.tau.fall_device = "nfet_05v0".into()).contains("not a probed device"));
+        assert!(broken(&|k| k.tau.geometry = "short".into()).contains("not a probed geometry"));
+        assert!(broken(&|k| k.tau.reference = "sf".into()).contains("no corner sf"));
     }
 
     #[test]

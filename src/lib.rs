@@ -6,5 +6,6 @@ pub mod engine;
 pub mod extract;
 pub mod kit;
 pub mod liberty;
+pub mod table;
 pub mod threshold;
 pub mod verilog;

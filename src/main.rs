@@ -5,7 +5,7 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
 use helva::acm;
-use helva::effort::{self, Plan};
+use helva::effort::{self, Plan, tau};
 use helva::engine::{Deck, Engine, Models};
 use helva::extract::{self, Extractor};
 use helva::kit::{Kit, pdk_root};
@@ -81,6 +81,13 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Explain the change of tau between corners from the probe's Vth, n and IS, and from the devices'
+    /// on-current, against the tau that inv_2's effort sweep measures
+    Tau {
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
     /// Run plain decks through the engine and print their measures
     Run {
         /// Decks to run; each must have a .control section
@@ -113,6 +120,7 @@ fn run(cli: Cli) -> Result<i32> {
             Some(header) => effort_bench(&engine, &kit, corner, cell, &header, netlist, &pending),
             None => effort_command(&engine, &kit, corner, cell),
         },
+        Command::Tau { kit } => tau_command(&engine, &kit),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
 }
@@ -248,6 +256,19 @@ fn header_corner(corners: &[String]) -> Result<String> {
     }
 }
 
+fn tau_command(engine: &Engine, kit_name: &str) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
+    let report = tau::run(&root, &kit, &thresholds, engine)?;
+    for (name, value) in report.figures() {
+        println!("{name} = {value:.6e}");
+    }
+    eprint!("{}", report.summary());
+    eprintln!("wrote {}", tau::write(&engine.build, &report, &kit)?.display());
+    Ok(0)
+}
+
 fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, header: Option<PathBuf>) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
@@ -262,7 +283,7 @@ fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, head
         corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()?
     };
 
-    let results = probe::run(&root, &kit, engine, &chosen, header.as_deref())?;
+    let results = probe::run(&root, &kit, engine, &chosen, header.as_deref(), &engine.build.join("probe"))?;
     let mut failed = 0;
     for (corner, result) in chosen.iter().zip(results) {
         let result = match result {

@@ -24,7 +24,7 @@ fn corner_result(name: &str) -> CornerResult {
     let kit = kit();
     let corner = kit.corner(name).unwrap().clone();
     println!("running the probe at {name}");
-    probe::run(&root(), &kit, &engine(), &[corner], None).unwrap().remove(0).unwrap()
+    probe::run(&root(), &kit, &engine(), &[corner], None, &engine().build.join("probe")).unwrap().remove(0).unwrap()
 }
 
 fn tt() -> &'static CornerResult {

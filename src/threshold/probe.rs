@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use super::figures::{self, DeviceFigures, Outcome};
 use super::levels;
 use super::measures::{self, Levels, Sweep};
-use crate::engine::{Deck, Engine, Models, template};
+use crate::engine::{Deck, Engine, Models, template, write_whole};
 use crate::kit::{Corner, Kit, Polarity, thermal_voltage};
 
 /// One device at one geometry.
@@ -236,8 +236,8 @@ pub fn csv(result: &CornerResult) -> String {
     text
 }
 
-/// Run the probe at some corners and write `build/probe/CORNER.csv` for each.
-pub fn run(root: &Path, kit: &Kit, engine: &Engine, corners: &[Corner], header: Option<&Path>) -> Result<Vec<Result<CornerResult>>> {
+/// Run the probe at some corners and write `CORNER.csv` for each into `out_dir`.
+pub fn run(root: &Path, kit: &Kit, engine: &Engine, corners: &[Corner], header: Option<&Path>, out_dir: &Path) -> Result<Vec<Result<CornerResult>>> {
     let mut decks = Vec::new();
     for corner in corners {
         let models = match header {
@@ -250,14 +250,14 @@ pub fn run(root: &Path, kit: &Kit, engine: &Engine, corners: &[Corner], header: 
         decks.push(deck(root, kit, corner, &models)?);
     }
 
-    let out_dir = engine.build.join("probe");
-    std::fs::create_dir_all(&out_dir)?;
+    std::fs::create_dir_all(out_dir).with_context(|| format!("can't create {}", out_dir.display()))?;
+    let unique = std::process::id().to_string();
     let mut results = Vec::new();
     for (corner, measured) in corners.iter().zip(engine.run(&decks)) {
         let result = measured.and_then(|measures| assemble(kit, corner, &measures));
         if let Ok(result) = &result {
             let path: PathBuf = out_dir.join(format!("{}.csv", corner.name));
-            std::fs::write(&path, csv(result)).with_context(|| format!("can't write {}", path.display()))?;
+            write_whole(&path, &csv(result), &unique)?;
         }
         results.push(result);
     }
