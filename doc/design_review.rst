@@ -38,8 +38,8 @@ First review
    * - 5
      - The tau explanation misses any fixed bound on a clean run, and an nfet and pfet exchange can improve one item.
      - high
-     - Not built yet (tau explanation).
-     - pending
+     - The errors of both predictions (the ACM on-current from Vth, n and IS, and one operating point's on-current) are reported and not gated. The predicted fall ratio at ss is held within 1% of a hand calculation from the probe's nfet_01v8 min figures (1.6998). With the Vth exchanged it is 1.5036, and its error against the measured change moves from +20.2% to -13.5%, smaller in size, as the review foresaw.
+     - the ``tau_fall_ss_hand`` row of the ``tau`` bench; the ``tau_vth_swapped`` fault; ``on_current_by_hand`` in ``src/effort/tau.rs``; ``on_current_against_a_drain_sweep`` in ``tests/tau.rs``
    * - 6
      - Checking a second, resistor-free extraction passes a writer that doubles one length of nand3_1.
      - high
