@@ -324,3 +324,43 @@ The effort model as built was reviewed in a separate copy of the project, by edi
      - low
      - g and p of an edge are withheld, and left empty in the table, where inv_2's edge at that corner misses.
      - ``failed_inverter_fit_withholds_g_and_p`` in ``src/effort.rs``
+
+Review of the tau explanation as built
+--------------------------------------
+
+The tau explanation at commit 458a4fb was reviewed in a separate copy of the project, by one-line changes to its code, garbled probe rows, a cold run and a recomputation of the hand calculation from the probe's tables. The review found the formula, the hand calculation, the spec row's bounds and the planted fault sound, and the three concurrent sign-off runs free of torn files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - T1
+     - The rising edge was neither tested nor gated. Taking the rise figures from the nfet, the rise tau from the fall row or the pfet's width from the nfet's, and writing the other edge's figures into ``tau.csv``, each passed every test and the only sign-off row.
+     - medium
+     - Unit tests read a table of both devices and both edges, every figure distinct, through ``CornerInputs::read``, ``explain`` and the CSV writer. A second hand-written drain sweep checks the pfet's on-current. The rise ratios stay ungated, because their errors are a finding with no fixed bound.
+     - ``each_edge_reads_its_own_device_tau_and_current`` and ``table_rows_carry_each_edges_own_figures`` in ``src/effort/tau.rs``; ``on_current_against_a_drain_sweep`` in ``tests/tau.rs``
+   * - T2
+     - A probe row with Vth(q=1) of -735.9 mV or 7359 mV was read without complaint.
+     - low
+     - Vth(q=1) must lie between 0 and the corner's VDD. A slip of mV for V (0.736 mV) still passes this range.
+     - ``vth_must_lie_between_zero_and_the_supply`` in ``src/effort/tau.rs``
+   * - T3
+     - The guide blamed velocity saturation and mobility reduction for the gap between the two predictions, which lower the operating point's current, while the pfet's ACM current is five times below it.
+     - low
+     - The guide now says that figures which do not fit the ACM model can put the operating point far above it, and the results give the pfet's figures.
+     - ``doc/tau.rst``; ``doc/results/tau.rst``
+   * - T4
+     - The guide said that sign-off runs the bench once. It starts it once per corner, three at once, and its decks share no cache entry with the probe and effort benches.
+     - low
+     - The guide states this and its cost, and the bench runs with ``--jobs 1``.
+     - the timed CI run in the closing note
+   * - T5
+     - ``doc/results/tau.rst`` was missing from the reviewed commit.
+     - low
+     - It was added in the next commit.
+     - ``doc/results/tau.rst``

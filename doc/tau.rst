@@ -12,7 +12,7 @@ Vth and IS      the ACM model of the threshold probe, with the corner's correcte
 on-current      one ngspice operating point of the same device at that corner (``decks/tau.sp``)
 ==============  =======================================================================================
 
-The measured ratio is tau of inv_2 at the corner over tau at tt, for the same output edge, from the effort model's fit. The on-current prediction shows how far any explanation that rests on the devices' drive current can reach. The gap between the two predictions is what the ACM model with three figures per device leaves out, such as velocity saturation and mobility reduction at high gate drive, together with any error of the three figures themselves. The gap between the on-current prediction and the measured ratio lies beyond any explanation from the full-drive current alone, because the cells' capacitances and the currents below full gate drive, which every edge passes through, also change between corners.
+The measured ratio is tau of inv_2 at the corner over tau at tt, for the same output edge, from the effort model's fit. The on-current prediction shows how far any explanation that rests on the devices' drive current can reach. The gap between the two predictions is what three figures from weak and moderate inversion fail to say about the device at full drive. Velocity saturation and mobility reduction put the operating point below the ACM current, and figures that do not fit the ACM model can put it far above. The gap between the on-current prediction and the measured ratio lies beyond any explanation from the full-drive current alone, because the cells' capacitances and the currents below full gate drive, which every edge passes through, also change between corners.
 
 The model's limit is the load capacitance, which is taken as the same at every corner. A corner that changes the cells' capacitance therefore shows up as an error of both predictions.
 
@@ -28,7 +28,7 @@ The probe reports, for each device and corner, Vth(q=1) corrected for drain volt
 
    I_{on} = I_S \left[ (q_S^2 + 2 q_S) - (q_D^2 + 2 q_D) \right]
 
-Both charges are solved with the ACM solver's own ``charge()`` (q = W(e^(x+1))). The figures are taken from the probe's table at its first drain voltage (0.1 mV), the row that the probe's ``vth_q1_DEVICE_mv`` figure also reports. pfet figures are magnitudes.
+Both charges are solved with the ACM solver's own ``charge()`` (q = W(e^(x+1))). The figures are taken from the probe's table at its first drain voltage (0.1 mV), the row that the probe's ``vth_q1_DEVICE_mv`` figure also reports. pfet figures are magnitudes, and a Vth(q=1) outside 0 to VDD is refused.
 
 Hand calculation
 ----------------
@@ -78,6 +78,6 @@ Each error is the prediction's distance from the measured ratio over the measure
 Sign-off
 --------
 
-The ``tau`` bench runs ``helva tau`` once with no corner of its own, because it compares the three corners in one run, each with its own corner's model section. It prints, for each edge (``rise``, ``fall``) and corner (``ss``, ``ff``), ``ratio_measured_EDGE_CORNER``, ``ratio_vth_is_EDGE_CORNER`` and ``ratio_current_EDGE_CORNER``, the errors ``error_vth_is_EDGE_CORNER_pct`` and ``error_current_EDGE_CORNER_pct``, and each prediction's worst error over the four, ``worst_error_vth_is_pct`` and ``worst_error_current_pct``. Only ``tau_fall_ss_hand`` is gated. The errors are reported and not gated: on a clean run they range from 4% to over 1000%, so no fixed bound would pass a clean run and fail a wrong one.
+The ``tau`` bench has no corner of its own, because one run compares the three corners, each with its own model section from the kit's library and not sign-off's header. Sign-off still starts it once for each corner, three at once, so the bench runs with ``--jobs 1``. Its decks share no cache entry with the probe and effort benches, whose decks carry sign-off's header, so in CI each of the three runs simulates the probe, inv_2's sweep and the on-current decks at three corners (52 s on two cores from an empty cache). It prints, for each edge (``rise``, ``fall``) and corner (``ss``, ``ff``), ``ratio_measured_EDGE_CORNER``, ``ratio_vth_is_EDGE_CORNER`` and ``ratio_current_EDGE_CORNER``, the errors ``error_vth_is_EDGE_CORNER_pct`` and ``error_current_EDGE_CORNER_pct``, and each prediction's worst error over the four, ``worst_error_vth_is_pct`` and ``worst_error_current_pct``. Only ``tau_fall_ss_hand`` is gated. The errors are reported and not gated: on a clean run they range from 4% to over 1000%, so no fixed bound would pass a clean run and fail a wrong one.
 
-The on-current deck is compared with a second simulation in ``tests/tau.rs``: a deck written by hand sweeps the drain of nfet_01v8 min at tt to 1.8 V with the gate at 1.8 V and reads the current at the drain, and the two agree within 0.2% (2.9614e-4 A and 2.9615e-4 A). pfet_01v8_hvt gives 1.3373e-4 A, so an exchanged device would fail the test.
+The on-current deck is compared with a second simulation in ``tests/tau.rs``. Two decks written by hand sweep the drain of each device at tt, with its source and bulk at its own rail and the gate fully on, and read the current at the drain. The test holds each within 0.2% of the operating point: nfet_01v8 min gives 2.9615e-4 A against 2.9614e-4 A, and pfet_01v8_hvt min 1.3373e-4 A against 1.3373e-4 A. The two devices differ by 55%, so exchanged devices or widths fail the test. Unit tests in ``src/effort/tau.rs`` read a table of both devices and both edges, every figure distinct, and check that each edge takes its own device, tau and current, in the explanation and in ``tau.csv``.

@@ -248,7 +248,7 @@ fn sweep_start_moves_no_reported_vth_by_more_than_a_millivolt() {
     let wide_kit = Kit::load(&copy, "sky130hd").unwrap();
     let corner = wide_kit.corner("ss").unwrap().clone();
     println!("running the probe at ss from -0.45 V");
-    let wide = probe::run(&copy, &wide_kit, &engine(), &[corner], None).unwrap().remove(0).unwrap();
+    let wide = probe::run(&copy, &wide_kit, &engine(), &[corner], None, &engine().build.join("probe-wide")).unwrap().remove(0).unwrap();
     let normal = corner_result("ss");
 
     let mut compared = 0;

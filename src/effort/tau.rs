@@ -27,8 +27,9 @@ pub struct ProbeFigures {
 }
 
 /// Read one device's figures from a probe table of one corner. A missing device, a device without
-/// figures and a garbled row are errors.
-pub fn probe_figures(table: &Table, corner: &str, device: &str, geometry: &str) -> Result<ProbeFigures> {
+/// figures, a garbled row and a Vth magnitude outside 0 to VDD are errors.
+pub fn probe_figures(table: &Table, corner: &Corner, device: &str, geometry: &str) -> Result<ProbeFigures> {
+    let (vdd, corner) = (corner.vdd, corner.name.as_str());
     let mut first: Option<(f64, ProbeFigures)> = None;
     for row in table.rows() {
         if row.text("device")? != device || row.text("geometry")? != geometry {
@@ -46,6 +47,9 @@ pub fn probe_figures(table: &Table, corner: &str, device: &str, geometry: &str) 
         let figures = ProbeFigures { vth: row.number("vth_q1_corrected_mv")? * 1e-3, n: row.number("n")?, specific_current: row.number("is_a")? };
         if figures.n < 1.0 || figures.specific_current <= 0.0 {
             bail!("{at}: n {} and IS {} A are not those of a device (n must be at least 1 and IS positive)", figures.n, figures.specific_current);
+        }
+        if figures.vth <= 0.0 || figures.vth >= vdd {
+            bail!("{at}: Vth(q=1) of {} mV is no magnitude between 0 and the corner's {vdd} V", figures.vth * 1e3);
         }
         if first.is_none_or(|(least, _)| vds < least) {
             first = Some((vds, figures));
@@ -107,8 +111,8 @@ impl CornerInputs {
         let settings = &kit.tau;
         Ok(CornerInputs {
             corner: corner.clone(),
-            fall: probe_figures(probe, &corner.name, &settings.fall_device, &settings.geometry)?,
-            rise: probe_figures(probe, &corner.name, &settings.rise_device, &settings.geometry)?,
+            fall: probe_figures(probe, corner, &settings.fall_device, &settings.geometry)?,
+            rise: probe_figures(probe, corner, &settings.rise_device, &settings.geometry)?,
             tau_fall: effort_tau(effort, &corner.name, false)?,
             tau_rise: effort_tau(effort, &corner.name, true)?,
             current_fall: current("ion_fall")?,
@@ -420,29 +424,48 @@ mod tests {
         Table::parse(text, "tt.csv").unwrap()
     }
 
+    fn tt() -> Corner {
+        Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 }
+    }
+
     #[test]
     fn probe_figures_come_from_the_first_drain_voltage() {
-        let figures = probe_figures(&table(&probe_table()), "tt", "nfet_01v8", "min").unwrap();
+        let figures = probe_figures(&table(&probe_table()), &tt(), "nfet_01v8", "min").unwrap();
         assert_eq!(figures, ProbeFigures { vth: 0.7519942, n: 1.4294, specific_current: 4.5592e-7 });
     }
 
     #[test]
     fn missing_or_unreported_or_garbled_device_fails() {
         let text = probe_table();
-        let missing = probe_figures(&table(&text), "tt", "pfet_01v8_hvt", "min").unwrap_err().to_string();
+        let missing = probe_figures(&table(&text), &tt(), "pfet_01v8_hvt", "min").unwrap_err().to_string();
         assert!(missing.contains("tt.csv has no row of pfet_01v8_hvt min"), "{missing}");
-        let unreported = probe_figures(&table(&text), "tt", "pfet_01v8", "min").unwrap_err().to_string();
+        let unreported = probe_figures(&table(&text), &tt(), "pfet_01v8", "min").unwrap_err().to_string();
         assert!(unreported.contains("line 4: the probe gives pfet_01v8 min no Vth figures at tt (no_plateau: gm/ID below"), "{unreported}");
-        let other_corner = probe_figures(&table(&text), "ss", "nfet_01v8", "min").unwrap_err().to_string();
+        let ss = Corner { name: "ss".into(), section: "ss".into(), vdd: 1.6, temp: 100.0 };
+        let other_corner = probe_figures(&table(&text), &ss, "nfet_01v8", "min").unwrap_err().to_string();
         assert!(other_corner.contains("line 2 is of corner tt"), "{other_corner}");
 
         // A garbled number, a row cut short and an unphysical n
-        let garbled = probe_figures(&table(&text.replace("1.4294,4.5592e-7,\n", "1.4294,4.5592e-7x,\n")), "tt", "nfet_01v8", "min").unwrap_err().to_string();
+        let garbled = probe_figures(&table(&text.replace("1.4294,4.5592e-7,\n", "1.4294,4.5592e-7x,\n")), &tt(), "nfet_01v8", "min").unwrap_err().to_string();
         assert!(garbled.contains("column is_a holds \"4.5592e-7x\""), "{garbled}");
         let cut = format!("{:#}", Table::parse(&text.replace(",1.4294,4.5592e-7,\n", ",1.4294\n"), "tt.csv").unwrap_err());
         assert!(cut.contains("line 2 has 20 fields where the header has 22"), "{cut}");
-        let low_n = probe_figures(&table(&text.replace("1.4294", "0.9")), "tt", "nfet_01v8", "min").unwrap_err().to_string();
+        let low_n = probe_figures(&table(&text.replace("1.4294", "0.9")), &tt(), "nfet_01v8", "min").unwrap_err().to_string();
         assert!(low_n.contains("n must be at least 1"), "{low_n}");
+    }
+
+    #[test]
+    fn vth_must_lie_between_zero_and_the_supply() {
+        let with_vth = |millivolts: &str| {
+            let text = probe_table().replace("reported,752.1023,751.9942,", &format!("reported,752.1023,{millivolts},"));
+            probe_figures(&table(&text), &tt(), "nfet_01v8", "min")
+        };
+        assert!((with_vth("1799.9").unwrap().vth - 1.7999).abs() < 1e-12);
+        assert!((with_vth("0.1").unwrap().vth - 1e-4).abs() < 1e-12);
+        for bad in ["1800.1", "-751.9942", "0", "7519.942"] {
+            let err = with_vth(bad).unwrap_err().to_string();
+            assert!(err.contains("line 3: Vth(q=1) of") && err.contains("is no magnitude between 0 and the corner's 1.8 V"), "{bad}: {err}");
+        }
     }
 
     const EFFORT_HEADER: &str = "corner,cell,arc,pin,when,sense,edge,g,p,slope_ps,intercept_ps,tau_ps,p_inv";
@@ -479,7 +502,7 @@ mod tests {
     }
 
     #[test]
-    fn on_current_at_vanishing_drain_voltage_is_nil() {
+    fn on_current_is_nil_without_supply_and_grows_with_it() {
         let device = ProbeFigures { vth: 0.5, n: 1.3, specific_current: 1e-7 };
         assert!(on_current(0.0, 0.0257, &device).unwrap().abs() < 1e-30);
         assert!(on_current(1.8, 0.0257, &device).unwrap() > on_current(1.6, 0.0257, &device).unwrap());
@@ -558,5 +581,68 @@ mod tests {
         assert!((rows[0].measured - 1.4).abs() < 1e-12);
         assert!((rows[0].current - (1.6 / 0.8e-4) / (1.8 / 1.3e-4)).abs() < 1e-12);
         assert!(explain(&corners, "ff").unwrap_err().to_string().contains("no reference corner ff"));
+    }
+
+    fn kit() -> Kit {
+        Kit::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), "sky130hd").unwrap()
+    }
+
+    // A probe table of both tau devices, a decoy of the other pfet, and inv_2's two edges, every figure distinct
+    fn corner_tables() -> (Table, Table, Measures) {
+        let probe = format!(
+            "{PROBE_HEADER}\n\
+             tt,nfet_01v8,min,0.1,reported,752.1,751.9942,0,0,0,0,0,0,0,0,0,0,0,0,1.4294,4.5592e-7,\n\
+             tt,pfet_01v8,min,0.1,reported,650.0,649.0,0,0,0,0,0,0,0,0,0,0,0,0,1.2000,1.0000e-7,\n\
+             tt,pfet_01v8_hvt,min,0.1,reported,736.3,735.9249,0,0,0,0,0,0,0,0,0,0,0,0,1.3098,2.9313e-8,\n"
+        );
+        let effort = format!("{EFFORT_HEADER}\ntt,inv_2,A,A,,negative_unate,rise,1,0.48,25.8119,12.47,25.8119,0.48\ntt,inv_2,A,A,,negative_unate,fall,1,0.55,17.4915,9.65,17.4915,0.55\n");
+        let currents: Measures = [("ion_fall".to_string(), 2.961e-4), ("ion_rise".to_string(), 1.337e-4)].into_iter().collect();
+        (Table::parse(&probe, "probe/tt.csv").unwrap(), Table::parse(&effort, "effort/tt.csv").unwrap(), currents)
+    }
+
+    #[test]
+    fn each_edge_reads_its_own_device_tau_and_current() {
+        let kit = kit();
+        let (probe, effort, currents) = corner_tables();
+        let inputs = CornerInputs::read(&kit, &tt(), &probe, &effort, &currents).unwrap();
+        assert_eq!(inputs.fall, ProbeFigures { vth: 0.7519942, n: 1.4294, specific_current: 4.5592e-7 });
+        assert_eq!(inputs.rise, ProbeFigures { vth: 0.7359249, n: 1.3098, specific_current: 2.9313e-8 });
+        assert!((inputs.tau(false) - 17.4915e-12).abs() < 1e-18 && (inputs.tau(true) - 25.8119e-12).abs() < 1e-18);
+        assert_eq!((inputs.current(false), inputs.current(true)), (2.961e-4, 1.337e-4));
+        assert_eq!(inputs.device(true), &inputs.rise);
+
+        // A missing or non-positive current fails
+        for (name, value) in [("ion_rise", None), ("ion_fall", Some(0.0)), ("ion_rise", Some(-1e-4))] {
+            let mut broken = currents.clone();
+            match value {
+                Some(value) => broken.insert(name.to_string(), value),
+                None => broken.remove(name),
+            };
+            let err = CornerInputs::read(&kit, &tt(), &probe, &effort, &broken).unwrap_err().to_string();
+            assert!(err.contains(name), "{err}");
+        }
+    }
+
+    #[test]
+    fn table_rows_carry_each_edges_own_figures() {
+        let kit = kit();
+        let (probe, effort, currents) = corner_tables();
+        let base = CornerInputs::read(&kit, &tt(), &probe, &effort, &currents).unwrap();
+        let mut slow = inputs("ss", 1.6, 100.0, (27.68e-12, 35.59e-12), (1.729e-4, 0.852e-4));
+        slow.rise = ProbeFigures { vth: 0.6833, n: 1.3010, specific_current: 6.3271e-8 };
+        let rows = explain(&[base.clone(), slow.clone()], "tt").unwrap();
+        let report = Report { reference: "tt".into(), inputs: vec![base, slow], rows };
+        let text = report.csv(&kit).unwrap();
+        println!("{text}");
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 5);
+        assert!(lines[1].starts_with("rise,tt,pfet_01v8_hvt,1.8,25,735.9249,1.3098,2.9313e-8,"), "{}", lines[1]);
+        assert!(lines[1].contains(",1.3370e-4,25.8119,1,1,1,,,"), "{}", lines[1]);
+        assert!(lines[2].starts_with("rise,ss,pfet_01v8_hvt,1.6,100,683.3000,1.3010,6.3271e-8,"), "{}", lines[2]);
+        assert!(lines[2].contains(",8.5200e-5,35.5900,1.3788,"), "{}", lines[2]);
+        assert!(lines[3].starts_with("fall,tt,nfet_01v8,1.8,25,751.9942,1.4294,4.5592e-7,"), "{}", lines[3]);
+        assert!(lines[4].contains(",1.7290e-4,27.6800,1.5825,"), "{}", lines[4]);
+        let summary = report.summary();
+        assert!(summary.contains("rise  ss") && summary.contains("fall  ss"), "{summary}");
     }
 }
