@@ -48,7 +48,7 @@ First review
    * - 7
      - The budget was short, with effort decks of about 150 RC cells and sign-off reruns outside the flow's cache.
      - high
-     - Each effort deck holds one arc at one corner, loads the models once and steps its seven fanouts inside, switching real load copies with ``alter``. Its window follows the slowest expected slew and its step the fastest. A deck took 8 to 41 s with six running at once in the run that ``doc/effort.rst`` reports. In CI the effort figures come only from sign-off's benches, whose decks carry the header's text so that the six benches of a corner share inv_2's runs. A whole CI run on two cores took 11 min 30 s at commit 48264cd, of which sign-off's spec checks took 432 s, with the effort benches of all six cells at three corners, so the CI sample variant is not needed.
+     - Each effort deck holds one arc at one corner, loads the models once and steps its seven fanouts inside, switching real load copies with ``alter``. Its window follows the slowest expected slew and its step the fastest. A deck took 8 to 41 s with six running at once in the run that ``doc/effort.rst`` reports. In CI the effort figures come only from sign-off's benches, whose decks carry the header's text so that the six benches of a corner share inv_2's runs. A whole CI run on two cores took 11 min 30 s at commit 48264cd, of which sign-off's spec checks took 432 s, with the effort benches of all six cells at three corners, so the CI sample variant is not needed. With the tau bench it took 15 min 36 s at commit f6892bc (spec checks 614 s, four faults 100 s).
      - the timed CI run in the closing note
    * - 8
      - The subcircuit multiplier ``m`` does not scale an extracted cell's parasitics.

@@ -1,7 +1,7 @@
 Tau explanation results
 =======================
 
-These figures come from ``helva tau`` at commit 458a4fb, run from an empty cache on two cores (``taskset -c 2,3 ... --jobs 2``), which took 52 s. The tables were written by ``doc/tau_tables.py`` from its ``tau.csv``, and a second run from the cache of the earlier flow gave the same file. The sign-off run of the same commit printed the same ``ratio_vth_is_fall_ss`` (1.699783), and the ``tau_fall_ss_hand`` row passed. The method and the hand calculation are in the tau explanation's guide.
+These figures come from ``helva tau`` at commit 458a4fb, run from an empty cache on two cores (``taskset -c 2,3 ... --jobs 2``), which took 52 s. The tables were written by ``doc/tau_tables.py`` from its ``tau.csv``, and a second run from the cache of the earlier flow gave the same file. The CI run of commit f6892bc on two cores, whose code gives the same figures, wrote the same ``tau.csv`` from sign-off's ``tau`` bench, which printed ``ratio_vth_is_fall_ss`` = 1.699783, so the ``tau_fall_ss_hand`` row passed. The method and the hand calculation are in the tau explanation's guide.
 
 Inputs
 ------
