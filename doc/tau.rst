@@ -28,7 +28,7 @@ The probe reports, for each device and corner, Vth(q=1) corrected for drain volt
 
    I_{on} = I_S \left[ (q_S^2 + 2 q_S) - (q_D^2 + 2 q_D) \right]
 
-Both charges are solved with the ACM solver's own ``charge()`` (q = W(e^(x+1))). The figures are taken from the probe's table at its first drain voltage (0.1 mV), the row that the probe's ``vth_q1_DEVICE_mv`` figure also reports. pfet figures are magnitudes, and a Vth(q=1) outside 0 to VDD is refused.
+qS is solved with the ACM solver's own ``charge()`` (q = W(e^(x+1))), and the bracket with the probe's ``current_factor()``, the relation from which the probe takes IS. The figures are taken from the probe's table at its first drain voltage (0.1 mV), the row that the probe's ``vth_q1_DEVICE_mv`` figure also reports. pfet figures are magnitudes, and a Vth(q=1) outside 0 to VDD is refused.
 
 Hand calculation
 ----------------

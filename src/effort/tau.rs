@@ -1,6 +1,6 @@
 // Tau explanation from the threshold probe
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -11,7 +11,7 @@ use crate::engine::{Deck, Engine, Measures, template, write_whole};
 use crate::kit::{Corner, Kit, Polarity, thermal_voltage};
 use crate::liberty::Thresholds;
 use crate::table::Table;
-use crate::threshold::probe;
+use crate::threshold::{levels, probe};
 
 /// A relative error is given only where tau changes by more than this share between corners.
 pub const MIN_CHANGE: f64 = 1e-3;
@@ -79,12 +79,11 @@ pub fn effort_tau(table: &Table, corner: &str, rising: bool) -> Result<f64> {
 }
 
 /// Drain current at |VGS| = |VDS| = VDD by the ACM charge relation, with the pinch-off voltage
-/// (VG - Vth) / n so that qIS = 1 at Vth(q=1): ID = IS [(qS^2 + 2 qS) - (qD^2 + 2 qD)].
+/// (VG - Vth) / n so that qIS = 1 at Vth(q=1): ID = IS [(qS^2 + 2 qS) - (qD^2 + 2 qD)], the relation
+/// from which the probe takes IS.
 pub fn on_current(vdd: f64, phi_t: f64, device: &ProbeFigures) -> Result<f64> {
-    let source = (vdd - device.vth) / (device.n * phi_t);
-    let drain = source - vdd / phi_t;
-    let (q_source, q_drain) = (acm::charge(source)?, acm::charge(drain)?);
-    Ok(device.specific_current * ((q_source * q_source + 2.0 * q_source) - (q_drain * q_drain + 2.0 * q_drain)))
+    let q_source = acm::charge((vdd - device.vth) / (device.n * phi_t))?;
+    Ok(device.specific_current * levels::current_factor(q_source, vdd / phi_t)?)
 }
 
 /// What one corner gives the explanation.
@@ -375,9 +374,8 @@ pub fn run(root: &Path, kit: &Kit, thresholds: &Thresholds, engine: &Engine) -> 
         let plan = Plan { kit, corner, thresholds, models: &models, folder: engine.build.join("extracted"), cells: vec![shaper] };
         let result = super::run(root, &plan, engine)?;
         super::write(&effort_folder, &result, kit, engine)?;
-        if let Some(run) = result.failures().next() {
-            let error = run.error.as_ref().map(|e| format!("{e:#}")).unwrap_or_default();
-            return Err(anyhow!("{error}")).context(format!("effort run of {} at {}", chain::SHAPER, corner.name));
+        if let Some(error) = result.runs.into_iter().find_map(|run| run.error) {
+            return Err(error.context(format!("effort run of {} at {}", chain::SHAPER, corner.name)));
         }
     }
 
