@@ -3,10 +3,11 @@
 CARGO ?= cargo
 HELVA := target/release/helva
 CORNERS := tt ss ff
+LIB_CELLS := inv_2 nand3_1 nor2_4 xnor2_1
 
-.PHONY: all build probe acm extract effort tau test clean
+.PHONY: all build probe acm extract effort tau nldm lib test clean
 
-all: probe acm extract effort tau
+all: probe acm extract effort tau lib
 
 build:
 	$(CARGO) build --release --locked
@@ -27,8 +28,14 @@ effort: extract
 tau: extract
 	$(HELVA) tau
 
-# The effort benches of sign-off simulate the checked extraction, so it is made first
-test: extract
+# Tables of the library's cells at every corner, whether or not the corner is signed
+nldm: extract
+	$(HELVA) nldm $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(LIB_CELLS))
+
+lib: nldm
+
+# The effort benches of sign-off simulate the checked extraction, and the tables are measured afresh
+test: lib
 	$(CARGO) test --release --locked
 	signoff run signoff/helva.toml
 

@@ -234,6 +234,71 @@ pub struct TauSettings {
     pub reference: String,
 }
 
+/// NLDM tables: grids, refinement and the transient of each table point.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NldmSettings {
+    /// The kit's Liberty file of each corner, under PDK_ROOT, whose index values start every grid
+    pub liberty: BTreeMap<String, PathBuf>,
+    /// Between-point bound: the larger of this share of the simulated value (percent) and `error_ps`
+    pub error_pct: f64,
+    pub error_ps: f64,
+    /// Refinement rounds after the first grid, and the most index values an axis may hold
+    pub rounds: usize,
+    pub max_values: usize,
+    /// Start of the input ramp (s)
+    pub start: f64,
+    /// Each level of the learning runs lasts this long, and their largest step is `learn_step` (s)
+    pub learn_level: f64,
+    pub learn_step: f64,
+    /// Each level lasts the full input ramp, this many expected output slews, and `settle_extra`
+    pub settle_slews: f64,
+    pub settle_extra: f64,
+    /// The largest time step is the fastest expected output slew over this
+    pub steps_per_slew: f64,
+    /// The output has settled where it lies within this share of the supply from a rail
+    pub settled_share: f64,
+    pub capacitance: CapacitanceSettings,
+}
+
+/// Pin capacitance by the charge over a full input swing, and its cross-check through a resistor.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CapacitanceSettings {
+    /// 20% to 80% time of the input ramp whose charge is integrated (s)
+    pub slew: f64,
+    /// Series resistor of the cross-check's step (ohm)
+    pub resistor: f64,
+}
+
+impl NldmSettings {
+    /// The kit Liberty file of a corner, which must exist.
+    pub fn liberty_of(&self, corner: &str) -> Result<PathBuf> {
+        let relative = self.liberty.get(corner).with_context(|| format!("[nldm] liberty names no file for corner {corner}"))?;
+        let path = pdk_root()?.join(relative);
+        if !path.is_file() {
+            bail!("kit Liberty file {} of corner {corner} is missing", path.display());
+        }
+        Ok(path)
+    }
+
+    /// Check the limits that refinement and the decks rely on.
+    pub fn check(&self) -> Result<()> {
+        if !(self.error_pct > 0.0 && self.error_ps > 0.0) {
+            bail!("[nldm] error_pct and error_ps must be positive");
+        }
+        if self.max_values < 2 {
+            bail!("[nldm] max_values must be at least 2");
+        }
+        for (name, value) in [("start", self.start), ("learn_level", self.learn_level), ("learn_step", self.learn_step), ("settle_slews", self.settle_slews), ("steps_per_slew", self.steps_per_slew), ("settled_share", self.settled_share), ("capacitance.slew", self.capacitance.slew), ("capacitance.resistor", self.capacitance.resistor)] {
+            if !(value > 0.0 && value.is_finite()) {
+                bail!("[nldm] {name} must be positive, not {value}");
+            }
+        }
+        Ok(())
+    }
+}
+
 impl Kit {
     /// Check that the tau devices are probed, with the polarity of their edge, and that the reference corner exists.
     pub fn check_tau(&self) -> Result<()> {
@@ -267,6 +332,7 @@ pub struct Kit {
     pub library: Library,
     pub effort: EffortSettings,
     pub tau: TauSettings,
+    pub nldm: NldmSettings,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
 }

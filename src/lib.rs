@@ -6,6 +6,7 @@ pub mod engine;
 pub mod extract;
 pub mod kit;
 pub mod liberty;
+pub mod nldm;
 pub mod table;
 pub mod threshold;
 pub mod verilog;

@@ -10,6 +10,7 @@ use helva::engine::{Deck, Engine, Models};
 use helva::extract::{self, Extractor};
 use helva::kit::{Kit, pdk_root};
 use helva::liberty;
+use helva::nldm;
 use helva::threshold::figures::Outcome;
 use helva::threshold::probe;
 
@@ -88,6 +89,22 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Measure the NLDM delay and slew tables and the pin capacitances of cells, refining each grid
+    /// where interpolation misses between its points
+    Nldm {
+        /// Corner to run; every corner of the kit when none is given
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Cell to run; every cell of the kit when none is given
+        #[arg(long)]
+        cell: Vec<String>,
+        /// Pending list whose helva-nldm rows the misses are compared with
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
     /// Run plain decks through the engine and print their measures
     Run {
         /// Decks to run; each must have a .control section
@@ -121,6 +138,7 @@ fn run(cli: Cli) -> Result<i32> {
             None => effort_command(&engine, &kit, corner, cell),
         },
         Command::Tau { kit } => tau_command(&engine, &kit),
+        Command::Nldm { corner, cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, &pending),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
 }
@@ -256,6 +274,49 @@ fn header_corner(corners: &[String]) -> Result<String> {
     }
 }
 
+fn nldm_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, pending: &std::path::Path) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
+    let corners = if corners.is_empty() { kit.corners.clone() } else { corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()? };
+    let cells = if cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
+    let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
+    let listed = nldm::listed_misses(&listed_text)?;
+
+    // Measure and refine
+    let setup = nldm::Setup { kit: &kit, thresholds: &thresholds, folder: engine.build.join("extracted") };
+    let results = nldm::run(&root, &setup, &corners, &cells, engine)?;
+    for path in nldm::write(&engine.build, &results)? {
+        eprintln!("wrote {}", path.display());
+    }
+
+    // Report the tables, their cost and their misses
+    let mut failed = 0;
+    for result in &results {
+        if let Some(err) = &result.error {
+            eprintln!("helva: tables of {} at {} failed: {err:#}", result.cell.name, result.corner.name);
+            failed += 1;
+        }
+    }
+    let loads = nldm::time_loads(&results, &setup, engine);
+    eprintln!();
+    eprint!("{}", nldm::cost_summary(&results, &loads));
+    eprintln!();
+    eprint!("{}", nldm::summary(&results));
+    for result in &results {
+        for group in &result.groups {
+            if let Some(row) = nldm::miss_row(result, group) {
+                eprintln!("{row}");
+            }
+        }
+    }
+    for line in nldm::compare_listed(&results, &listed) {
+        eprintln!("helva: {line}");
+        failed += 1;
+    }
+    Ok(if failed == 0 { 0 } else { 1 })
+}
+
 fn tau_command(engine: &Engine, kit_name: &str) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
@@ -313,6 +374,9 @@ fn probe_command(engine: &Engine, kit_name: &str, mut corners: Vec<String>, head
             }
         }
         eprintln!("wrote {}", engine.build.join("probe").join(format!("{}.csv", corner.name)).display());
+        if header.is_none() {
+            eprint!("{}", probe::summary(&result));
+        }
     }
     Ok(if failed == 0 { 0 } else { 1 })
 }

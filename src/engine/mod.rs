@@ -68,6 +68,13 @@ impl Deck {
     }
 }
 
+/// Wall and CPU seconds of one ngspice run; a deck served by the cache has none.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Cost {
+    pub wall: f64,
+    pub cpu: f64,
+}
+
 /// Runs decks on a pool of workers, each in a run folder of its own.
 pub struct Engine {
     pub build: PathBuf,
@@ -107,6 +114,11 @@ impl Engine {
 
     /// Run every deck; each result stands alone, so one failed deck leaves the others.
     pub fn run(&self, decks: &[Deck]) -> Vec<Result<Measures>> {
+        self.run_costed(decks).into_iter().map(|result| result.map(|(measures, _)| measures)).collect()
+    }
+
+    /// Run every deck as `run` does, with the cost of each deck that ngspice ran.
+    pub fn run_costed(&self, decks: &[Deck]) -> Vec<Result<(Measures, Option<Cost>)>> {
         let mut names: Vec<&str> = decks.iter().map(|d| d.name.as_str()).collect();
         names.sort();
         if let Some(pair) = names.windows(2).find(|w| w[0] == w[1]) {
@@ -122,7 +134,7 @@ impl Engine {
             Ok(pool) => pool,
             Err(err) => return decks.iter().map(|_| Err(anyhow!("worker pool: {err}"))).collect(),
         };
-        let results: Vec<Result<Measures>> = pool.install(|| {
+        let results: Vec<Result<(Measures, Option<Cost>)>> = pool.install(|| {
             decks
                 .par_iter()
                 .map(|deck| {
@@ -131,7 +143,7 @@ impl Engine {
                     let started = Instant::now();
                     let result = self.run_one(deck, worker, &runs);
                     progress.finish(&deck.name, &result, started);
-                    result.map(|(measures, _)| measures)
+                    result
                 })
                 .collect()
         });
@@ -144,20 +156,33 @@ impl Engine {
         results
     }
 
-    fn run_one(&self, deck: &Deck, worker: usize, runs: &Path) -> Result<(Measures, bool)> {
+    /// Run one deck past the cache and return its cost, for timing a deck whose result is known.
+    pub fn time(&self, deck: &Deck) -> Result<Cost> {
+        let runs = self.claim_runs()?;
+        let (_, cost) = self.simulate(deck, 0, &runs)?;
+        let _ = std::fs::remove_dir_all(&runs);
+        Ok(cost)
+    }
+
+    fn run_one(&self, deck: &Deck, worker: usize, runs: &Path) -> Result<(Measures, Option<Cost>)> {
         let key = deck.key();
         let cached = self.cache_path(&key);
         if cached.exists() {
             let text = std::fs::read_to_string(&cached).with_context(|| format!("can't read cache entry {}", cached.display()))?;
             return match read_cached(&text, deck) {
-                Ok(measures) => Ok((measures, true)),
+                Ok(measures) => Ok((measures, None)),
                 Err(err) => Err(anyhow!(
                     "cache entry {} is unusable: {err:#}\n  deleting that entry makes the next run simulate the deck again",
                     cached.display()
                 )),
             };
         }
+        let (measures, cost) = self.simulate(deck, worker, runs)?;
+        self.store(&cached, &measures, runs)?;
+        Ok((measures, Some(cost)))
+    }
 
+    fn simulate(&self, deck: &Deck, worker: usize, runs: &Path) -> Result<(Measures, Cost)> {
         // Prepare the worker's run folder
         let folder = runs.join(format!("worker-{worker}"));
         std::fs::create_dir_all(&folder).with_context(|| format!("can't create {}", folder.display()))?;
@@ -168,15 +193,18 @@ impl Engine {
         std::fs::write(&deck_path, &deck.text)?;
 
         // Run ngspice with its two streams in files of their own, because they interleave mid-line
-        let status = Command::new(&self.ngspice)
+        let started = Instant::now();
+        let child = Command::new(&self.ngspice)
             .arg("-b")
             .arg(deck_path.file_name().unwrap())
             .current_dir(&folder)
             .stdin(Stdio::null())
             .stdout(std::fs::File::create(&log_path)?)
             .stderr(std::fs::File::create(&err_path)?)
-            .status()
+            .spawn()
             .with_context(|| format!("can't start {} for deck {}", self.ngspice, deck_path.display()))?;
+        let (status, cpu) = wait_with_cpu(child).with_context(|| format!("can't wait for {} on deck {}", self.ngspice, deck_path.display()))?;
+        let cost = Cost { wall: started.elapsed().as_secs_f64(), cpu };
         let text = std::fs::read_to_string(&log_path).unwrap_or_default();
         let errors = std::fs::read_to_string(&err_path).unwrap_or_default();
         let fail = |why: String| -> anyhow::Error {
@@ -192,9 +220,7 @@ impl Engine {
         }
         let measures = measure::parse_block(&text).map_err(|err| fail(err.to_string()))?;
         measure::check_declared(&measures, &deck.measures, &deck.optional).map_err(|err| fail(err.to_string()))?;
-
-        self.store(&cached, &measures, runs)?;
-        Ok((measures, false))
+        Ok((measures, cost))
     }
 
     // Write to a name of this process's own, then rename, so that no reader sees half a file
@@ -204,6 +230,29 @@ impl Engine {
         let text: String = measures.iter().map(|(k, v)| format!("{k} = {v:e}\n")).collect();
         write_whole(path, &text, &format!("{}-{serial}", runs.file_name().unwrap().to_string_lossy()))
     }
+}
+
+// Wait for a child and take its user and system seconds from wait4, because std keeps a child's
+// resource use to itself
+fn wait_with_cpu(child: std::process::Child) -> Result<(std::process::ExitStatus, f64)> {
+    use std::os::unix::process::ExitStatusExt;
+    let pid = child.id() as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        // SAFETY: status and usage are valid for writes, and pid is this process's own unreaped child
+        let reaped = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+        if reaped == pid {
+            break;
+        }
+        let err = std::io::Error::last_os_error();
+        if reaped == -1 && err.kind() == std::io::ErrorKind::Interrupted {
+            continue;
+        }
+        return Err(err.into());
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
+    Ok((std::process::ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime)))
 }
 
 /// Write a file through a temporary name that carries `unique`, then rename it over `path`, so that
@@ -270,10 +319,10 @@ impl Progress {
         }
     }
 
-    fn finish(&self, name: &str, result: &Result<(Measures, bool)>, started: Instant) {
+    fn finish(&self, name: &str, result: &Result<(Measures, Option<Cost>)>, started: Instant) {
         let line = match result {
-            Ok((_, true)) => format!("cached {name}"),
-            Ok((_, false)) => format!("done   {name} in {:.1} s", started.elapsed().as_secs_f64()),
+            Ok((_, None)) => format!("cached {name}"),
+            Ok((_, Some(_))) => format!("done   {name} in {:.1} s", started.elapsed().as_secs_f64()),
             Err(_) => format!("FAILED {name} after {:.1} s", started.elapsed().as_secs_f64()),
         };
         match &self.bar {

@@ -174,7 +174,7 @@ fn read_header(reader: impl BufRead) -> std::io::Result<String> {
     Ok(header)
 }
 
-fn comment(input: &str) -> IResult<&str, &str> {
+pub(crate) fn comment(input: &str) -> IResult<&str, &str> {
     recognize((tag("/*"), take_until("*/"), tag("*/"))).parse(input)
 }
 
@@ -182,12 +182,12 @@ fn quoted(input: &str) -> IResult<&str, &str> {
     recognize(delimited(char('"'), take_till(|c| c == '"'), char('"'))).parse(input)
 }
 
-fn identifier(input: &str) -> IResult<&str, &str> {
+pub(crate) fn identifier(input: &str) -> IResult<&str, &str> {
     recognize(pair(alt((alpha1, tag("_"))), many0_count(alt((alphanumeric1, tag("_")))))).parse(input)
 }
 
 // Skip white space, comments and line continuations
-fn skip_blank(input: &str) -> &str {
+pub(crate) fn skip_blank(input: &str) -> &str {
     let mut blank = many0_count(alt((multispace1, comment, recognize(pair(char('\\'), line_ending)))));
     match blank.parse(input) {
         Ok((rest, _)) => rest,
@@ -206,7 +206,7 @@ fn simple_value(input: &str) -> IResult<&str, &str> {
     Ok((rest, value))
 }
 
-fn terminator(input: &str) -> IResult<&str, char> {
+pub(crate) fn terminator(input: &str) -> IResult<&str, char> {
     let (rest, _) = many0_count(alt((space1, comment))).parse(input)?;
     char(';')(rest)
 }
@@ -221,7 +221,7 @@ fn body(input: &str) -> IResult<&str, &str> {
     recognize(delimited(char('{'), many0_count(alt((quoted, comment, body, is_not("{}\"/"), tag("/")))), char('}'))).parse(input)
 }
 
-fn library_head(input: &str) -> IResult<&str, &str> {
+pub(crate) fn library_head(input: &str) -> IResult<&str, &str> {
     let rest = skip_blank(input);
     let (rest, _) = tag("library")(rest)?;
     let (rest, _) = space0(rest)?;

@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use super::figures::{self, DeviceFigures, Outcome};
+use super::figures::{self, DeviceFigures, METHODS, Outcome};
 use super::levels;
 use super::measures::{self, Levels, Sweep};
 use crate::engine::{Deck, Engine, Models, template, write_whole};
@@ -236,6 +236,97 @@ pub fn csv(result: &CornerResult) -> String {
     text
 }
 
+/// The table of one corner: a row per device and geometry, with Vth at the first and last drain
+/// voltage as uncorrected/corrected, the three spread ratios and the verdict.
+pub fn summary(result: &CornerResult) -> String {
+    let millivolts = |vds: f64| format!("{:.1}", vds * 1e3).trim_end_matches(".0").to_string();
+    let ends = result.outcomes.iter().find_map(|(_, outcome)| match outcome {
+        Outcome::Reported(f) => Some((f.points.first()?.vds, f.points.last()?.vds)),
+        Outcome::NoPlateau(_) => None,
+    });
+    let (first, last) = match ends {
+        Some((first, last)) => (format!("{} mV", millivolts(first)), format!("{} mV", millivolts(last))),
+        None => ("first".to_string(), "last".to_string()),
+    };
+
+    // Title and column names
+    let mut text = format!("corner {}: Vth in mV as uncorrected/corrected, ratio of corrected to uncorrected spread\n", result.corner.name);
+    let _ = write!(text, "  {:<14} {:<8}", "device", "geometry");
+    for method in METHODS {
+        let _ = write!(text, " {:>13} {:>13}", format!("{method} {first}"), format!("{method} {last}"));
+    }
+    for method in METHODS {
+        let _ = write!(text, " {:>10}", format!("{method} ratio"));
+    }
+    text.push_str("  verdict\n");
+
+    for (dev, outcome) in &result.outcomes {
+        let _ = write!(text, "  {:<14} {:<8}", dev.device, dev.geometry);
+        let figures = match outcome {
+            Outcome::Reported(figures) => figures,
+            Outcome::NoPlateau(reason) => {
+                text.push_str(&format!(" {:>13}", "-").repeat(2 * METHODS.len()));
+                text.push_str(&format!(" {:>10}", "-").repeat(METHODS.len()));
+                let _ = writeln!(text, "  no Vth figures, because {reason}");
+                continue;
+            }
+        };
+
+        // Vth at both ends of the drain sweep
+        for method in METHODS {
+            for point in [figures.points.first(), figures.points.last()] {
+                let cell = point.and_then(|p| vth_pair(p, method)).map(|(plain, corrected)| format!("{:.1}/{:.1}", plain * 1e3, corrected * 1e3));
+                let _ = write!(text, " {:>13}", cell.unwrap_or_else(|| "-".to_string()));
+            }
+        }
+
+        // Ratios, then the verdict
+        for method in METHODS {
+            let ratio = figures.spreads.iter().find(|s| s.method == method).map(|s| format!("{:.3}", s.ratio()));
+            let _ = write!(text, " {:>10}", ratio.unwrap_or_else(|| "-".to_string()));
+        }
+        let _ = writeln!(text, "  {}", verdict(figures));
+    }
+    text
+}
+
+// Uncorrected and corrected Vth of one method at one drain voltage
+fn vth_pair(point: &figures::Point, method: &str) -> Option<(f64, f64)> {
+    match method {
+        "q1" => Some((point.vth_q1, point.vth_q1_corrected)),
+        "q05" => Some((point.vth_q05, point.vth_q05_corrected)),
+        "peak" => Some((point.vth_peak?, point.vth_peak_corrected()?)),
+        _ => None,
+    }
+}
+
+// Pass where every method's spread ratio is below 1; otherwise the methods that miss, and those that
+// gave no ratio with the reason
+/// Greatest spread ratio that passes, the specification's limit of the threshold probe's rows.
+pub const SPREAD_LIMIT: f64 = 0.999;
+
+fn verdict(figures: &DeviceFigures) -> String {
+    let mut misses = Vec::new();
+    let mut absent = Vec::new();
+    for method in METHODS {
+        match figures.spreads.iter().find(|s| s.method == method) {
+            // A NaN ratio compares false, so it misses rather than passes
+            Some(spread) if spread.ratio() <= SPREAD_LIMIT => {}
+            Some(_) => misses.push(method),
+            None => {
+                let reason = figures.missing.iter().find(|(m, _)| *m == method).map(|(_, why)| why.as_str()).unwrap_or("it was not computed");
+                absent.push(format!("no {method} ratio, because {reason}"));
+            }
+        }
+    }
+    let mut parts = Vec::new();
+    if !misses.is_empty() {
+        parts.push(format!("miss {}", misses.join(", ")));
+    }
+    parts.extend(absent);
+    if parts.is_empty() { "pass".to_string() } else { parts.join("; ") }
+}
+
 /// Run the probe at some corners and write `CORNER.csv` for each into `out_dir`.
 pub fn run(root: &Path, kit: &Kit, engine: &Engine, corners: &[Corner], header: Option<&Path>, out_dir: &Path) -> Result<Vec<Result<CornerResult>>> {
     let mut decks = Vec::new();
@@ -270,6 +361,89 @@ mod tests {
 
     fn corner(name: &str, temp: f64, vdd: f64) -> Corner {
         Corner { name: name.into(), section: name.into(), vdd, temp }
+    }
+
+    // A device whose uncorrected Vth rises by 30 mV from 0.1 to 50 mV, with the given spread ratios
+    fn reported(name: &str, ratios: [f64; 3]) -> (Probed, Outcome) {
+        let point = |vds: f64, moved: f64| figures::Point {
+            vds,
+            level_q1: 1.0,
+            level_q05: 0.5,
+            vth_q1: 0.6 + moved,
+            vth_q1_corrected: 0.6,
+            vth_q05: 0.55 + moved,
+            vth_q05_corrected: 0.55,
+            vth_peak: Some(0.57 + moved),
+            peak_shift: 0.5 * moved,
+            gmid_max: 27.0,
+            window_start: -0.1,
+            normaliser_shift: 0.0,
+            gm_error: 1e-3,
+            id_at_vth_q1: 1e-7,
+        };
+        let spreads = METHODS.iter().zip(ratios).map(|(&method, ratio)| figures::Spread { method, uncorrected: 0.03, corrected: 0.03 * ratio }).collect();
+        let figures = DeviceFigures { points: vec![point(1e-4, 0.0), point(0.05, 0.03)], n: 1.4, specific_current: 1e-7, q_drain: 1.0, gap: 0.05, gap_acm: 0.05, gm_error: 1e-3, spreads, missing: Vec::new() };
+        let dev = Probed { device: name.into(), geometry: "long".into(), polarity: Polarity::N, width: 32.0, length: 3.2 };
+        (dev, Outcome::Reported(figures))
+    }
+
+    fn row<'a>(text: &'a str, device: &str) -> &'a str {
+        text.lines().find(|line| line.split_whitespace().next() == Some(device)).unwrap_or_else(|| panic!("no row of {device} in\n{text}"))
+    }
+
+    #[test]
+    fn summary_gives_each_device_its_verdict() {
+        let mut lost = reported("lost", [0.2, 0.3, 0.5]);
+        if let Outcome::Reported(f) = &mut lost.1 {
+            f.spreads.pop();
+            f.missing.push(("peak", "the peak left its band".into()));
+            f.points.iter_mut().for_each(|p| p.vth_peak = None);
+        }
+        let flat = Probed { device: "flat".into(), geometry: "min".into(), polarity: Polarity::P, width: 1.0, length: 0.15 };
+        let outcomes = vec![
+            reported("good", [0.101, 0.205, 0.999]),
+            reported("late", [0.5, 1.2, 0.4]),
+            reported("early", [1.2, 0.5, 0.4]),
+            reported("edge", [0.5, 0.4, 0.9991]),
+            lost,
+            (flat, Outcome::NoPlateau("VDS 0.1 mV: gm/ID is greatest at the on end of the sweep (1.800 V)".into())),
+        ];
+        let text = summary(&CornerResult { corner: corner("tt", 25.0, 1.8), outcomes });
+        eprintln!("{text}");
+
+        // Columns name both ends of the drain sweep
+        assert!(text.starts_with("corner tt:"), "{text}");
+        assert!(text.contains("q1 0.1 mV") && text.contains("peak 50 mV") && text.contains("q05 ratio"), "{text}");
+
+        // Vth as uncorrected/corrected, ratios to three decimals
+        let good = row(&text, "good");
+        assert!(good.contains(" 600.0/600.0 ") && good.contains(" 630.0/600.0 ") && good.contains(" 600.0/585.0 "), "{good}");
+        assert!(good.contains(" 0.101 ") && good.contains(" 0.205 ") && good.ends_with("  pass"), "{good}");
+
+        // The ratio that misses is named, in either order, and one just past the limit misses
+        assert!(row(&text, "late").ends_with("  miss q05"), "{text}");
+        assert!(row(&text, "early").ends_with("  miss q1"), "{text}");
+        assert!(row(&text, "edge").ends_with("  miss peak"), "{text}");
+
+        // A lost peak or a device without figures says why, and is no pass
+        let lost = row(&text, "lost");
+        assert!(lost.ends_with("  no peak ratio, because the peak left its band"), "{lost}");
+        assert_eq!(lost.matches(" -").count(), 3, "{lost}");
+        let flat = row(&text, "flat");
+        assert!(flat.ends_with("  no Vth figures, because VDS 0.1 mV: gm/ID is greatest at the on end of the sweep (1.800 V)"), "{flat}");
+        assert!(!flat.contains("pass"));
+    }
+
+    #[test]
+    fn summary_names_every_miss_and_a_ratio_that_is_not_a_number() {
+        let (_, Outcome::Reported(mut f)) = reported("d", [1.5, 1.01, 0.2]) else { panic!() };
+        assert_eq!(verdict(&f), "miss q1, q05");
+        f.spreads[2].corrected = f64::NAN;
+        assert_eq!(verdict(&f), "miss q1, q05, peak");
+
+        // A method in neither list is reported as not computed
+        f.spreads.remove(0);
+        assert_eq!(verdict(&f), "miss q05, peak; no q1 ratio, because it was not computed");
     }
 
     #[test]

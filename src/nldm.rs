@@ -1,0 +1,717 @@
+// NLDM tables: grids, refinement and pin capacitance
+
+pub mod capacitance;
+pub mod deck;
+pub mod grid;
+
+use anyhow::{Context, Result, anyhow, bail};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use crate::effort::chain::Netlist;
+use crate::effort::read_netlist;
+use crate::engine::{Cost, Deck, Engine, Models, template, write_whole};
+use crate::extract::hold_shared;
+use crate::kit::{Cell, Corner, Kit, Sense};
+use crate::liberty::Thresholds;
+use crate::liberty::index::{GroupIndex, read_index};
+use capacitance::PinCapacitance;
+use deck::{Request, Windows};
+use grid::{Axis, Bound, CentreCheck, Grid, TABLES, Table};
+
+/// Voltage source that drives input `pin` of the cell under test.
+pub fn source_name(pin: &str) -> String {
+    format!("vpin_{pin}")
+}
+
+/// Net of input `pin` of the cell under test.
+pub fn input_net(pin: &str) -> String {
+    format!("in_{pin}")
+}
+
+/// Output net of the cell under test, and the capacitor that loads it.
+pub const OUTPUT_NET: &str = "out";
+pub const LOAD: &str = "cload";
+
+/// A timing group: one related pin and sense, and the arcs (side states) that it covers.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    pub pin: String,
+    pub sense: Sense,
+    /// Indices into the cell's arcs
+    pub arcs: Vec<usize>,
+}
+
+impl Group {
+    pub fn label(&self) -> String {
+        format!("{}/{}", self.pin, self.sense.liberty())
+    }
+}
+
+/// The timing groups of a cell, in the order of their first arc.
+pub fn groups(cell: &Cell) -> Vec<Group> {
+    let mut groups: Vec<Group> = Vec::new();
+    for (index, arc) in cell.arcs.iter().enumerate() {
+        match groups.iter_mut().find(|g| g.pin == arc.pin && g.sense == arc.sense) {
+            Some(group) => group.arcs.push(index),
+            None => groups.push(Group { pin: arc.pin.clone(), sense: arc.sense, arcs: vec![index] }),
+        }
+    }
+    groups
+}
+
+// Exact key of a point
+fn key(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+/// Simulated values of one arc, point by point, with the round that simulated each.
+pub type Points = BTreeMap<(u64, u64), ([f64; 4], usize)>;
+
+/// The greatest value over the group's side states at a point, table by table. A side state can be
+/// the slowest in one part of a table and not in another, so each point and table is taken alone.
+pub fn greatest(arcs: &[&Points], slew: f64, load: f64) -> Result<[f64; 4]> {
+    let mut result = [f64::NEG_INFINITY; 4];
+    for points in arcs {
+        let (values, _) = points.get(&key(slew, load)).ok_or_else(|| anyhow!("no simulated value at {slew:e} s and {load:e} F"))?;
+        for (slot, value) in result.iter_mut().zip(values) {
+            *slot = slot.max(*value);
+        }
+    }
+    if arcs.is_empty() {
+        bail!("a group without arcs has no value");
+    }
+    Ok(result)
+}
+
+/// One timing group's grid, tables and centre checks at one corner.
+#[derive(Clone, Debug)]
+pub struct GroupResult {
+    pub group: Group,
+    pub grid: Grid,
+    /// Refinement rounds that added values to this grid
+    pub rounds: usize,
+    pub tables: Option<[Table; 4]>,
+    pub checks: Vec<CentreCheck>,
+}
+
+impl GroupResult {
+    pub fn worst(&self) -> Option<&CentreCheck> {
+        grid::worst(&self.checks)
+    }
+
+    pub fn passes(&self) -> bool {
+        self.tables.is_some() && self.worst().is_some_and(|w| w.ratio <= 1.0)
+    }
+
+    /// The pending key of a miss, such as `helva-nldm:xnor2_1/A/negative_unate/ss`.
+    pub fn key(&self, cell: &str, corner: &str) -> String {
+        format!("helva-nldm:{cell}/{}/{}/{corner}", self.group.pin, self.group.sense.liberty())
+    }
+}
+
+/// A deck that a cell's run used, and what it cost where ngspice ran it.
+#[derive(Clone, Debug)]
+pub struct DeckCost {
+    pub name: String,
+    pub round: usize,
+    pub transients: usize,
+    pub points: usize,
+    pub cost: Option<Cost>,
+}
+
+/// One cell at one corner.
+pub struct CellResult {
+    pub cell: Cell,
+    pub corner: Corner,
+    pub groups: Vec<GroupResult>,
+    pub points: Vec<Points>,
+    pub capacitance: Vec<PinCapacitance>,
+    pub decks: Vec<DeckCost>,
+    pub error: Option<anyhow::Error>,
+}
+
+/// What a run needs besides its cells and corners.
+pub struct Setup<'a> {
+    pub kit: &'a Kit,
+    pub thresholds: &'a Thresholds,
+    pub folder: PathBuf,
+}
+
+// The state of one cell at one corner between rounds
+struct Work<'a> {
+    result: CellResult,
+    netlist: Netlist,
+    models: Models,
+    windows: Vec<Windows>,
+    requests: Vec<Request>,
+    settings_cell: &'a Cell,
+}
+
+/// The grid of every group of a cell from the kit's index values at that corner.
+pub fn start_grids(cell: &Cell, index: &[GroupIndex], source: &str) -> Result<Vec<(Group, Grid)>> {
+    let mut grids = Vec::new();
+    for group in groups(cell) {
+        let found = index
+            .iter()
+            .find(|g| g.related_pin == group.pin && g.sense == group.sense)
+            .with_context(|| format!("{source} has no {} timing group of pin {} in cell {}", group.sense.liberty(), group.pin, cell.name))?;
+        let grid = Grid { slews: Axis::new(found.slews.clone())?, loads: Axis::new(found.loads.clone())? };
+        grids.push((group, grid));
+    }
+    Ok(grids)
+}
+
+/// Points of a group's grid and centres that an arc has not simulated yet.
+fn missing(grid: &Grid, points: &Points, arc: usize) -> Vec<Request> {
+    grid.points().into_iter().chain(grid.centres()).filter(|&(s, c)| !points.contains_key(&key(s, c))).map(|(slew, load)| Request { arc, slew, load }).collect()
+}
+
+/// The four tables of a group as written: the greatest over its side states at every grid point.
+pub fn group_tables(group: &Group, grid: &Grid, points: &[Points]) -> Result<[Table; 4]> {
+    let arcs: Vec<&Points> = group.arcs.iter().map(|&a| &points[a]).collect();
+    let mut values = [vec![], vec![], vec![], vec![]];
+    for &slew in &grid.slews.values {
+        let mut rows = [vec![], vec![], vec![], vec![]];
+        for &load in &grid.loads.values {
+            let point = greatest(&arcs, slew, load)?;
+            for (row, value) in rows.iter_mut().zip(point) {
+                row.push(value);
+            }
+        }
+        for (table, row) in values.iter_mut().zip(rows) {
+            table.push(row);
+        }
+    }
+    let make = |v: Vec<Vec<f64>>| Table::new(grid.slews.values.clone(), grid.loads.values.clone(), v);
+    let [a, b, c, d] = values;
+    Ok([make(a)?, make(b)?, make(c)?, make(d)?])
+}
+
+/// Measure, refine and check the tables of every cell at every corner. A cell whose deck fails keeps
+/// its error and leaves the others.
+pub fn run(root: &Path, setup: &Setup, corners: &[Corner], cells: &[&Cell], engine: &Engine) -> Result<Vec<CellResult>> {
+    let kit = setup.kit;
+    let settings = &kit.nldm;
+    settings.check()?;
+    let bound = Bound { pct: settings.error_pct, seconds: settings.error_ps * 1e-12 };
+
+    // Read the netlists while no extraction rewrites them
+    let hold = hold_shared(&setup.folder)?;
+    let netlists = cells.iter().map(|cell| read_netlist(&setup.folder, kit, &cell.name)).collect::<Result<Vec<_>>>()?;
+    drop(hold);
+
+    // Start every cell and corner from the kit's index values
+    let mut work: Vec<Work> = Vec::new();
+    for corner in corners {
+        let liberty = settings.liberty_of(&corner.name)?;
+        let models = kit.corner_models(corner)?;
+        for (cell, netlist) in cells.iter().zip(&netlists) {
+            cell.check_arcs(&netlist.inputs(&cell.output))?;
+            let full_name = format!("{}__{}", kit.library.name, cell.name);
+            let index = read_index(&liberty, &full_name)?;
+            let grids = start_grids(cell, &index, &liberty.display().to_string())?;
+            let points: Vec<Points> = cell.arcs.iter().map(|_| Points::new()).collect();
+            let mut windows = vec![Windows::Learn { slews: [0.0; 2], loads: [0.0; 2] }; cell.arcs.len()];
+            let mut requests = Vec::new();
+            let mut group_results = Vec::new();
+            for (group, grid) in grids {
+                for &arc in &group.arcs {
+                    windows[arc] = Windows::Learn {
+                        slews: [grid.slews.values[0], *grid.slews.values.last().unwrap()],
+                        loads: [grid.loads.values[0], *grid.loads.values.last().unwrap()],
+                    };
+                    requests.extend(missing(&grid, &points[arc], arc));
+                }
+                group_results.push(GroupResult { group, grid, rounds: 0, tables: None, checks: Vec::new() });
+            }
+            let result = CellResult { cell: (*cell).clone(), corner: corner.clone(), groups: group_results, points, capacitance: Vec::new(), decks: Vec::new(), error: None };
+            work.push(Work { result, netlist: netlist.clone(), models: models.clone(), windows, requests, settings_cell: cell });
+        }
+    }
+
+    for round in 0..=settings.rounds {
+        // Decks of every cell with new points
+        let active: Vec<usize> = (0..work.len()).filter(|&k| work[k].result.error.is_none() && !work[k].requests.is_empty()).collect();
+        if active.is_empty() {
+            break;
+        }
+        eprintln!("nldm round {round}: {} decks", active.len());
+        let mut decks = Vec::new();
+        for &k in &active {
+            let item = &work[k];
+            let extra = if round == 0 {
+                let smallest = item.result.groups.iter().map(|g| g.grid.loads.values[0]).fold(f64::INFINITY, f64::min);
+                Some(capacitance::runs(item.settings_cell, &item.result.corner, &settings.capacitance, smallest)?)
+            } else {
+                None
+            };
+            let plan = deck::Plan {
+                cell: item.settings_cell,
+                corner: &item.result.corner,
+                netlist: &item.netlist,
+                models: &item.models,
+                thresholds: setup.thresholds,
+                settings,
+                round,
+                windows: item.windows.clone(),
+                requests: item.requests.clone(),
+                extra,
+            };
+            decks.push(plan.deck(root)?);
+        }
+        let outcomes = engine.run_costed(&decks);
+
+        // Take each deck's points and check each group
+        for ((&k, deck), outcome) in active.iter().zip(&decks).zip(outcomes) {
+            let item = &mut work[k];
+            let transients = item.requests.len() + item.windows.iter().filter(|w| matches!(w, Windows::Learn { .. })).count() * 4;
+            item.result.decks.push(DeckCost { name: deck.name.clone(), round, transients, points: item.requests.len(), cost: outcome.as_ref().ok().and_then(|(_, cost)| *cost) });
+            let taken = outcome.and_then(|(measures, _)| take(item, deck, &measures, round));
+            if let Err(err) = taken {
+                item.result.error = Some(err);
+                continue;
+            }
+            if let Err(err) = advance(item, round, settings.rounds, settings.max_values, bound) {
+                item.result.error = Some(err.context(format!("deck {}", deck.name)));
+            }
+        }
+    }
+    Ok(work.into_iter().map(|w| w.result).collect())
+}
+
+// Store a deck's points, learned windows and capacitances
+fn take(item: &mut Work, deck: &Deck, measures: &crate::engine::Measures, round: usize) -> Result<()> {
+    let context = || format!("deck {} of {} at {}", deck.name, item.result.cell.name, item.result.corner.name);
+    for (index, request) in item.requests.iter().enumerate() {
+        let (values, settled) = deck::point_values(measures, index).with_context(context)?;
+        if !settled {
+            bail!("{}: point {index} ({} at {:e} s and {:e} F) did not settle within its window", context(), item.result.cell.arc_label(&item.result.cell.arcs[request.arc]), request.slew, request.load);
+        }
+        if let Some(bad) = values.iter().position(|v| !v.is_finite()) {
+            bail!("{}: point {index} gave a {} that is not finite", context(), TABLES[bad]);
+        }
+        item.result.points[request.arc].insert(key(request.slew, request.load), (values, round));
+    }
+    for arc in 0..item.windows.len() {
+        if let Windows::Learn { slews, loads } = item.windows[arc] {
+            if item.requests.iter().any(|r| r.arc == arc) {
+                item.windows[arc] = Windows::Known(deck::learned(measures, arc, slews, loads).with_context(context)?);
+            }
+        }
+    }
+    if round == 0 {
+        item.result.capacitance = capacitance::read(&item.result.cell, measures).with_context(context)?;
+    }
+    item.requests.clear();
+    Ok(())
+}
+
+// Check every group's centres and ask for the next round's points where a group misses
+fn advance(item: &mut Work, round: usize, rounds: usize, max_values: usize, bound: Bound) -> Result<()> {
+    let points = &item.result.points;
+    let mut requests = Vec::new();
+    for group in &mut item.result.groups {
+        let tables = group_tables(&group.group, &group.grid, points)?;
+        let arcs: Vec<&Points> = group.group.arcs.iter().map(|&a| &points[a]).collect();
+        group.checks = grid::check_centres(&tables, bound, |s, c| greatest(&arcs, s, c))?;
+        let misses = group.checks.iter().any(|c| c.ratio > 1.0);
+        if misses && round < rounds {
+            if let Some(refined) = grid::refine(&group.grid, &tables, &group.checks, round + 1, max_values) {
+                group.grid = refined;
+                group.rounds = round + 1;
+                group.tables = None;
+                for &arc in &group.group.arcs {
+                    requests.extend(missing(&group.grid, &points[arc], arc));
+                }
+                continue;
+            }
+        }
+        group.tables = Some(tables);
+    }
+    item.requests = requests;
+    Ok(())
+}
+
+fn ns(seconds: f64) -> f64 {
+    seconds * 1e9
+}
+
+fn pf(farads: f64) -> f64 {
+    farads * 1e12
+}
+
+/// The side states of an arc as written in the tables, such as `B=0`.
+fn side(cell: &Cell, arc: usize) -> String {
+    cell.arcs[arc].side.iter().map(|(pin, level)| format!("{pin}={level}")).collect::<Vec<_>>().join(" ")
+}
+
+/// A cell's tables at one corner as CSV: index values with their rounds, every side state's points,
+/// the tables as written, the centres and the pin capacitances (times in ns, loads in pF).
+pub fn csv(result: &CellResult) -> Result<String> {
+    if let Some(err) = &result.error {
+        bail!("{} at {} has no tables: {err:#}", result.cell.name, result.corner.name);
+    }
+    let mut text = String::from("record,pin,sense,side,table,slew_ns,load_pf,value,interpolated,ratio,round\n");
+    let cell = &result.cell;
+    for group in &result.groups {
+        let (pin, sense) = (&group.group.pin, group.group.sense.liberty());
+        for (record, axis, scale) in [("slew_index", &group.grid.slews, 1e9), ("load_index", &group.grid.loads, 1e12)] {
+            for (value, round) in axis.values.iter().zip(&axis.rounds) {
+                let _ = writeln!(text, "{record},{pin},{sense},,,,,{:.10},,,{round}", value * scale);
+            }
+        }
+        for &arc in &group.group.arcs {
+            for (&(slew, load), (values, round)) in &result.points[arc] {
+                let (slew, load) = (f64::from_bits(slew), f64::from_bits(load));
+                for (table, value) in TABLES.iter().zip(values) {
+                    let _ = writeln!(text, "point,{pin},{sense},{},{table},{:.10},{:.10},{:.7},,,{round}", side(cell, arc), ns(slew), pf(load), ns(*value));
+                }
+            }
+        }
+        if let Some(tables) = &group.tables {
+            for (name, table) in TABLES.iter().zip(tables) {
+                for (i, slew) in table.slews.iter().enumerate() {
+                    for (j, load) in table.loads.iter().enumerate() {
+                        let _ = writeln!(text, "table,{pin},{sense},,{name},{:.10},{:.10},{:.7},,,", ns(*slew), pf(*load), ns(table.values[i][j]));
+                    }
+                }
+            }
+        }
+        for check in &group.checks {
+            let _ = writeln!(text, "centre,{pin},{sense},,{},{:.10},{:.10},{:.7},{:.7},{:.4},", TABLES[check.table], ns(check.slew), pf(check.load), ns(check.simulated), ns(check.interpolated), check.ratio);
+        }
+    }
+    for pin in &result.capacitance {
+        for (name, value) in [("rise_capacitance", pin.rise), ("fall_capacitance", pin.fall), ("capacitance", pin.mean())] {
+            let _ = writeln!(text, "capacitance,{},,,{name},,,{:.8},,,", pin.pin, pf(value));
+        }
+    }
+    Ok(text)
+}
+
+/// Write `build/nldm/CORNER/CELL.csv` for every cell that gave tables.
+pub fn write(build: &Path, results: &[CellResult]) -> Result<Vec<PathBuf>> {
+    let mut written = Vec::new();
+    for result in results.iter().filter(|r| r.error.is_none()) {
+        let folder = build.join("nldm").join(&result.corner.name);
+        std::fs::create_dir_all(&folder).with_context(|| format!("can't create {}", folder.display()))?;
+        let path = folder.join(format!("{}.csv", result.cell.name));
+        write_whole(&path, &csv(result)?, &std::process::id().to_string())?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+/// A table's listed miss: its key and its measured figure.
+pub fn miss_row(result: &CellResult, group: &GroupResult) -> Option<String> {
+    let worst = group.worst()?;
+    if worst.ratio <= 1.0 {
+        return None;
+    }
+    Some(format!(
+        "{}  ratio {:.3}; {} centre error {:.2} ps against a bound of {:.2} ps at {:.4} ns and {:.5} pF, grid {}x{} after {} rounds",
+        group.key(&result.cell.name, &result.corner.name),
+        worst.ratio,
+        TABLES[worst.table],
+        worst.error().abs() * 1e12,
+        worst.bound * 1e12,
+        ns(worst.slew),
+        pf(worst.load),
+        group.grid.slews.len(),
+        group.grid.loads.len(),
+        group.rounds
+    ))
+}
+
+/// One line per group: grid size, rounds, worst centre and verdict.
+pub fn summary(results: &[CellResult]) -> String {
+    let mut text = format!("{:<6} {:<9} {:<20} {:>6} {:>6} {:>8}  {:<16} verdict\n", "corner", "cell", "group", "grid", "rounds", "worst", "table");
+    for result in results {
+        if let Some(err) = &result.error {
+            let _ = writeln!(text, "{:<6} {:<9} did not run: {}", result.corner.name, result.cell.name, format!("{err:#}").lines().next().unwrap_or(""));
+            continue;
+        }
+        for group in &result.groups {
+            let Some(worst) = group.worst() else { continue };
+            let verdict = if group.passes() { "pass".to_string() } else { format!("miss, list {}", group.key(&result.cell.name, &result.corner.name)) };
+            let _ = writeln!(
+                text,
+                "{:<6} {:<9} {:<20} {:>6} {:>6} {:>8.3}  {:<16} {verdict}",
+                result.corner.name,
+                result.cell.name,
+                group.group.label(),
+                format!("{}x{}", group.grid.slews.len(), group.grid.loads.len()),
+                group.rounds,
+                worst.ratio,
+                TABLES[worst.table]
+            );
+        }
+    }
+    text
+}
+
+/// A row of the pending list under `helva-nldm:`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Listed {
+    pub key: String,
+    pub ratio: f64,
+}
+
+/// The `helva-nldm:` rows of a pending list, each of which must give its ratio first.
+pub fn listed_misses(pending: &str) -> Result<Vec<Listed>> {
+    let mut rows = Vec::new();
+    for line in pending.lines() {
+        let mut words = line.split_whitespace();
+        let Some(key) = words.next() else { continue };
+        let Some(rest) = key.strip_prefix("helva-nldm:") else { continue };
+        let parts: Vec<&str> = rest.split('/').collect();
+        if parts.len() != 4 || parts.iter().any(|p| p.is_empty()) || !["negative_unate", "positive_unate"].contains(&parts[2]) {
+            bail!("pending row {key} is not helva-nldm:CELL/PIN/SENSE/CORNER");
+        }
+        let ratio = match (words.next(), words.next().map(|w| w.trim_end_matches(';').parse::<f64>())) {
+            (Some("ratio"), Some(Ok(ratio))) if ratio.is_finite() => ratio,
+            _ => bail!("pending row {key} must give its measured figure first, as 'ratio 1.27;'"),
+        };
+        rows.push(Listed { key: key.to_string(), ratio });
+    }
+    Ok(rows)
+}
+
+/// Differences between a run and the listed misses of the cells and corners that it ran: a miss that
+/// is not listed, a listed row that now passes, and a listed ratio more than 1% off the measured one.
+pub fn compare_listed(results: &[CellResult], listed: &[Listed]) -> Vec<String> {
+    let mut lines = Vec::new();
+    for result in results.iter().filter(|r| r.error.is_none()) {
+        for group in &result.groups {
+            let key = group.key(&result.cell.name, &result.corner.name);
+            let Some(worst) = group.worst() else { continue };
+            let row = listed.iter().find(|row| row.key == key);
+            match (row, worst.ratio > 1.0) {
+                (None, true) => lines.push(format!("{key} misses (ratio {:.3}) and is not listed in signoff/pending", worst.ratio)),
+                (Some(_), false) => lines.push(format!("{key} is listed in signoff/pending but passes (ratio {:.3})", worst.ratio)),
+                (Some(row), true) if (row.ratio / worst.ratio - 1.0).abs() > 0.01 => {
+                    lines.push(format!("{key} is listed with ratio {} but measures {:.3}", row.ratio, worst.ratio))
+                }
+                _ => {}
+            }
+        }
+    }
+    lines
+}
+
+/// Time a deck that only loads one corner's models and the cell, for the cost table.
+pub fn load_deck(cell: &Cell, netlist: &Netlist, corner: &Corner, models: &Models) -> Result<Deck> {
+    let template_text = "HELVA model load at corner {corner}\n{models}\n.temp {temp}\n{netlist}\nvdd vdd 0 {vdd}\n.control\nop\nlet done = 1\n.endc\n.end\n";
+    let values: BTreeMap<String, String> = [
+        ("corner", corner.name.clone()),
+        ("models", models.deck_lines()),
+        ("temp", format!("{}", corner.temp)),
+        ("netlist", netlist.text.clone()),
+        ("vdd", format!("{}", corner.vdd)),
+    ]
+    .into_iter()
+    .map(|(k, v)| (k.to_string(), v))
+    .collect();
+    let text = template::render("model load", template_text, &values)?;
+    Deck::new(&format!("nldm-load-{}-{}", corner.name, cell.name), &text, vec!["done".into()])
+}
+
+/// The model load of each corner, timed past the cache, where some deck of that corner ran.
+pub fn time_loads(results: &[CellResult], setup: &Setup, engine: &Engine) -> Vec<(String, Result<Cost>)> {
+    let mut wanted: Vec<&CellResult> = Vec::new();
+    for result in results {
+        if result.decks.iter().any(|d| d.cost.is_some()) && !wanted.iter().any(|w| w.corner.name == result.corner.name) {
+            wanted.push(result);
+        }
+    }
+    wanted
+        .par_iter()
+        .map(|result| {
+            let cost = (|| {
+                let netlist = read_netlist(&setup.folder, setup.kit, &result.cell.name)?;
+                let models = setup.kit.corner_models(&result.corner)?;
+                engine.time(&load_deck(&result.cell, &netlist, &result.corner, &models)?)
+            })();
+            (result.corner.name.clone(), cost)
+        })
+        .collect()
+}
+
+/// The cost table: each deck that ngspice ran, with its seconds per point once the model load is taken
+/// off, a 7x7 table's CPU seconds in a deck of its own over its transient time (the goal is at most
+/// 1.2), and the same ratio for the deck as run.
+pub fn cost_summary(results: &[CellResult], loads: &[(String, Result<Cost>)]) -> String {
+    let mut text = String::new();
+    for (corner, load) in loads {
+        match load {
+            Ok(cost) => {
+                let _ = writeln!(text, "model load at {corner}: {:.2} s wall, {:.2} s CPU", cost.wall, cost.cpu);
+            }
+            Err(err) => {
+                let _ = writeln!(text, "model load at {corner}: not timed ({err:#})");
+            }
+        }
+    }
+    let _ = writeln!(text, "{:<26} {:>6} {:>8} {:>8} {:>10} {:>10} {:>11} {:>9} {:>10}", "deck", "points", "wall s", "CPU s", "wall/pt s", "CPU/pt s", "7x7 table s", "7x7 ratio", "deck ratio");
+    let mut cached = 0;
+    for result in results {
+        let load = loads.iter().find(|(c, _)| *c == result.corner.name).and_then(|(_, l)| l.as_ref().ok());
+        for deck in &result.decks {
+            let (Some(cost), Some(load)) = (deck.cost, load) else {
+                cached += 1;
+                continue;
+            };
+            let transients = deck.transients.max(1) as f64;
+            let wall_point = (cost.wall - load.wall).max(0.0) / transients;
+            let cpu_point = (cost.cpu - load.cpu).max(0.0) / transients;
+            let table = load.cpu + 49.0 * cpu_point;
+            let deck_ratio = cost.cpu / (cost.cpu - load.cpu);
+            let _ = writeln!(
+                text,
+                "{:<26} {:>6} {:>8.2} {:>8.2} {:>10.4} {:>10.4} {:>11.2} {:>9.2} {:>10.2}",
+                deck.name,
+                deck.points,
+                cost.wall,
+                cost.cpu,
+                wall_point,
+                cpu_point,
+                table,
+                table / (49.0 * cpu_point),
+                deck_ratio
+            );
+        }
+    }
+    if cached > 0 {
+        let _ = writeln!(text, "{cached} decks came from the cache and have no cost");
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Arc;
+
+    const PS: f64 = 1e-12;
+
+    fn arc(pin: &str, sense: Sense, side: &[(&str, u8)]) -> Arc {
+        Arc { pin: pin.into(), sense, side: side.iter().map(|(p, l)| (p.to_string(), *l)).collect() }
+    }
+
+    fn points(entries: &[((f64, f64), [f64; 4])]) -> Points {
+        entries.iter().map(|&((s, c), v)| (key(s, c), (v, 0))).collect()
+    }
+
+    #[test]
+    fn groups_gather_side_states_by_pin_and_sense() {
+        let cell = Cell {
+            name: "a21oi_2".into(),
+            output: "Y".into(),
+            arcs: vec![
+                arc("A1", Sense::Negative, &[("A2", 1), ("B1", 0)]),
+                arc("B1", Sense::Negative, &[("A1", 0), ("A2", 0)]),
+                arc("B1", Sense::Negative, &[("A1", 0), ("A2", 1)]),
+                arc("S", Sense::Positive, &[("A1", 1)]),
+                arc("S", Sense::Negative, &[("A1", 0)]),
+            ],
+        };
+        let groups = groups(&cell);
+        let found: Vec<(String, Vec<usize>)> = groups.iter().map(|g| (g.label(), g.arcs.clone())).collect();
+        assert_eq!(
+            found,
+            vec![
+                ("A1/negative_unate".to_string(), vec![0]),
+                ("B1/negative_unate".to_string(), vec![1, 2]),
+                ("S/positive_unate".to_string(), vec![3]),
+                ("S/negative_unate".to_string(), vec![4]),
+            ]
+        );
+    }
+
+    #[test]
+    fn greatest_is_taken_point_by_point_and_table_by_table() {
+        println!("two side states that cross inside the table");
+        let first = points(&[((1.0, 1.0), [10.0, 5.0, 1.0, 7.0]), ((2.0, 1.0), [20.0, 5.0, 1.0, 7.0])]);
+        let second = points(&[((1.0, 1.0), [12.0, 4.0, 2.0, 7.0]), ((2.0, 1.0), [18.0, 6.0, 0.5, 7.5])]);
+
+        // Either order gives the same greatest values
+        for arcs in [[&first, &second], [&second, &first]] {
+            assert_eq!(greatest(&arcs, 1.0, 1.0).unwrap(), [12.0, 5.0, 2.0, 7.0]);
+            assert_eq!(greatest(&arcs, 2.0, 1.0).unwrap(), [20.0, 6.0, 1.0, 7.5]);
+        }
+
+        // Negative delays compare as numbers
+        let negative = points(&[((1.0, 1.0), [-3.0, -1.0, 1.0, 1.0])]);
+        let less = points(&[((1.0, 1.0), [-5.0, -0.5, 1.0, 1.0])]);
+        assert_eq!(greatest(&[&negative, &less], 1.0, 1.0).unwrap()[..2], [-3.0, -0.5]);
+
+        // A point that one side state lacks fails
+        assert!(greatest(&[&first, &negative], 2.0, 1.0).is_err());
+        assert!(greatest(&[], 1.0, 1.0).is_err());
+    }
+
+    #[test]
+    fn group_tables_hold_the_greatest() {
+        let group = Group { pin: "A0".into(), sense: Sense::Negative, arcs: vec![0, 1] };
+        let grid = Grid { slews: Axis::new(vec![1.0, 2.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0]).unwrap() };
+        let value = |s: f64, c: f64, shift: f64| [s + c + shift, s * c, 1.0 + shift, 2.0];
+        let make = |shift: f64| points(&[1.0, 2.0].iter().flat_map(|&s| [1.0, 2.0].map(|c| ((s, c), value(s, c, if s > 1.5 { shift } else { -shift })))).collect::<Vec<_>>());
+        let tables = group_tables(&group, &grid, &[make(1.0), make(-1.0)]).unwrap();
+        assert_eq!(tables[0].values, vec![vec![3.0, 4.0], vec![4.0, 5.0]]);
+        assert_eq!(tables[2].values, vec![vec![2.0, 2.0], vec![2.0, 2.0]]);
+    }
+
+    #[test]
+    fn start_grid_needs_every_group_in_the_kit() {
+        let cell = Cell { name: "xnor2_1".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[("B", 0)]), arc("A", Sense::Positive, &[("B", 1)])] };
+        let index = |sense| GroupIndex { related_pin: "A".into(), sense, slews: vec![1e-11, 1.5e-9], loads: vec![5e-16, 1e-13] };
+        let grids = start_grids(&cell, &[index(Sense::Negative), index(Sense::Positive)], "tt.lib").unwrap();
+        assert_eq!(grids.len(), 2);
+        let err = start_grids(&cell, &[index(Sense::Negative)], "tt.lib").unwrap_err().to_string();
+        assert!(err.contains("tt.lib has no positive_unate timing group of pin A in cell xnor2_1"), "{err}");
+    }
+
+    #[test]
+    fn listed_rows_are_read_and_checked() {
+        let rows = listed_misses("# x\nhelva-nldm:inv_2/A/negative_unate/tt  ratio 1.25; cell_fall\nhelva:spec:x  y\n").unwrap();
+        assert_eq!(rows, vec![Listed { key: "helva-nldm:inv_2/A/negative_unate/tt".into(), ratio: 1.25 }]);
+        for bad in ["helva-nldm:inv_2/A/tt  ratio 1.2;", "helva-nldm:inv_2/A/rising/tt  ratio 1.2;", "helva-nldm:inv_2/A/negative_unate/tt  worst 1.2", "helva-nldm:inv_2/A/negative_unate/tt  ratio x;"] {
+            assert!(listed_misses(bad).is_err(), "{bad}");
+        }
+    }
+
+    // A cell result whose one group has its worst centre at `ratio`
+    fn result_with(ratio: f64) -> CellResult {
+        let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
+        let grid = Grid { slews: Axis::new(vec![1.0, 2.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0]).unwrap() };
+        let check = CentreCheck { table: 1, slew_interval: 0, load_interval: 0, slew: 1.5, load: 1.5, simulated: 100.0 * PS, interpolated: 100.0 * PS + ratio * 5.0 * PS, bound: 5.0 * PS, ratio };
+        let group = GroupResult { group: groups(&cell).remove(0), grid, rounds: 3, tables: None, checks: vec![check] };
+        let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
+        CellResult { cell, corner, groups: vec![group], points: vec![Points::new()], capacitance: Vec::new(), decks: Vec::new(), error: None }
+    }
+
+    #[test]
+    fn misses_must_be_listed_with_their_figure() {
+        let key = "helva-nldm:inv_2/A/negative_unate/tt";
+        let listed = |ratio: f64| vec![Listed { key: key.into(), ratio }];
+
+        // A miss just past the bound must be listed, with its ratio within 1%
+        assert_eq!(compare_listed(&[result_with(1.001)], &[]).len(), 1);
+        assert!(compare_listed(&[result_with(1.25)], &listed(1.25)).is_empty());
+        assert!(compare_listed(&[result_with(1.25)], &listed(1.26)).is_empty());
+        assert_eq!(compare_listed(&[result_with(1.25)], &listed(1.3)).len(), 1);
+
+        // A listed row that passes is stale
+        let lines = compare_listed(&[result_with(0.999)], &listed(1.2));
+        assert!(lines[0].contains("passes"), "{lines:?}");
+
+        // The row names the worst table and its figures
+        let result = result_with(1.25);
+        let row = miss_row(&result, &result.groups[0]).unwrap();
+        assert!(row.starts_with(&format!("{key}  ratio 1.250; cell_fall centre error 6.25 ps against a bound of 5.00 ps")), "{row}");
+        assert!(miss_row(&result_with(1.0), &result_with(1.0).groups[0]).is_none());
+    }
+}

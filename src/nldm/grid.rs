@@ -1,0 +1,411 @@
+// Table grids, interpolation and refinement
+
+use anyhow::{Result, bail};
+
+/// Liberty names of the four tables of a timing group, in the order of every `[f64; 4]`.
+pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// Index values of one axis, increasing, each with the round that added it (0 for the kit's own).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Axis {
+    pub values: Vec<f64>,
+    pub rounds: Vec<usize>,
+}
+
+impl Axis {
+    pub fn new(values: Vec<f64>) -> Result<Axis> {
+        check_index(&values, "index")?;
+        let rounds = vec![0; values.len()];
+        Ok(Axis { values, rounds })
+    }
+
+    pub fn len(&self) -> usize {
+        self.values.len()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.values.is_empty()
+    }
+
+    /// Centres of the intervals.
+    pub fn centres(&self) -> Vec<f64> {
+        self.values.windows(2).map(|w| midpoint(w[0], w[1])).collect()
+    }
+
+    // Add the midpoints of the given intervals
+    fn split(&self, intervals: &[usize], round: usize) -> Axis {
+        let mut pairs: Vec<(f64, usize)> = self.values.iter().copied().zip(self.rounds.iter().copied()).collect();
+        pairs.extend(intervals.iter().map(|&i| (midpoint(self.values[i], self.values[i + 1]), round)));
+        pairs.sort_by(|a, b| a.0.total_cmp(&b.0));
+        Axis { values: pairs.iter().map(|p| p.0).collect(), rounds: pairs.iter().map(|p| p.1).collect() }
+    }
+}
+
+/// The middle of an interval, kept to 7 significant digits so that the value written is the value
+/// simulated.
+pub fn midpoint(low: f64, high: f64) -> f64 {
+    let middle = 0.5 * (low + high);
+    let rounded: f64 = format!("{middle:.6e}").parse().unwrap();
+    if rounded > low && rounded < high { rounded } else { middle }
+}
+
+/// Refuse an index that is empty, not finite, not positive or not strictly increasing.
+pub fn check_index(values: &[f64], name: &str) -> Result<()> {
+    if values.len() < 2 {
+        bail!("{name} has {} values; a table needs at least 2", values.len());
+    }
+    if values.iter().any(|v| !v.is_finite() || *v <= 0.0) {
+        bail!("{name} {values:?} holds a value that is not a positive number");
+    }
+    if values.windows(2).any(|w| w[1] <= w[0]) {
+        bail!("{name} {values:?} is not strictly increasing");
+    }
+    Ok(())
+}
+
+/// The grid of a timing group, shared by its four tables.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Grid {
+    pub slews: Axis,
+    pub loads: Axis,
+}
+
+impl Grid {
+    pub fn points(&self) -> Vec<(f64, f64)> {
+        self.slews.values.iter().flat_map(|&s| self.loads.values.iter().map(move |&c| (s, c))).collect()
+    }
+
+    pub fn centres(&self) -> Vec<(f64, f64)> {
+        let loads = self.loads.centres();
+        self.slews.centres().into_iter().flat_map(|s| loads.iter().map(move |&c| (s, c))).collect()
+    }
+}
+
+/// One table over input slew (first index) and load (second index).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// values[i][j] at slews[i] and loads[j]
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    pub fn new(slews: Vec<f64>, loads: Vec<f64>, values: Vec<Vec<f64>>) -> Result<Table> {
+        check_index(&slews, "slew index")?;
+        check_index(&loads, "load index")?;
+        if values.len() != slews.len() || values.iter().any(|row| row.len() != loads.len()) {
+            bail!("table values are not {} rows of {}", slews.len(), loads.len());
+        }
+        if values.iter().flatten().any(|v| !v.is_finite()) {
+            bail!("table holds a value that is not finite");
+        }
+        Ok(Table { slews, loads, values })
+    }
+
+    /// Bilinear interpolation, as a timing tool reads the table; a point outside the index fails.
+    pub fn interpolate(&self, slew: f64, load: f64) -> Result<f64> {
+        let (i, u) = locate(&self.slews, slew, "input slew")?;
+        let (j, v) = locate(&self.loads, load, "load")?;
+        let at = |a: usize, b: usize| self.values[i + a][j + b];
+        Ok((1.0 - u) * (1.0 - v) * at(0, 0) + u * (1.0 - v) * at(1, 0) + (1.0 - u) * v * at(0, 1) + u * v * at(1, 1))
+    }
+}
+
+// The interval that holds x and the share of the way through it
+fn locate(index: &[f64], x: f64, name: &str) -> Result<(usize, f64)> {
+    let first = index[0];
+    let last = *index.last().unwrap();
+    if !(x >= first && x <= last) {
+        bail!("{name} {x:e} lies outside the table's index ({first:e} to {last:e})");
+    }
+    let i = index.windows(2).position(|w| x <= w[1]).unwrap();
+    Ok((i, (x - index[i]) / (index[i + 1] - index[i])))
+}
+
+/// Between-point bound: the larger of a share of the simulated value and a fixed time.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bound {
+    pub pct: f64,
+    pub seconds: f64,
+}
+
+impl Bound {
+    pub fn at(&self, value: f64) -> f64 {
+        (self.pct / 100.0 * value.abs()).max(self.seconds)
+    }
+}
+
+/// One table at the centre of one grid cell.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CentreCheck {
+    pub table: usize,
+    pub slew_interval: usize,
+    pub load_interval: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub simulated: f64,
+    pub interpolated: f64,
+    pub bound: f64,
+    pub ratio: f64,
+}
+
+impl CentreCheck {
+    pub fn error(&self) -> f64 {
+        self.interpolated - self.simulated
+    }
+}
+
+/// Compare every centre of the grid with the interpolation of the four tables. `centre` gives the
+/// simulated values at a centre.
+pub fn check_centres(tables: &[Table; 4], bound: Bound, centre: impl Fn(f64, f64) -> Result<[f64; 4]>) -> Result<Vec<CentreCheck>> {
+    let slews = &tables[0].slews;
+    let loads = &tables[0].loads;
+    let mut checks = Vec::new();
+    for i in 0..slews.len() - 1 {
+        for j in 0..loads.len() - 1 {
+            let slew = midpoint(slews[i], slews[i + 1]);
+            let load = midpoint(loads[j], loads[j + 1]);
+            let simulated = centre(slew, load)?;
+            for (table, values) in tables.iter().enumerate() {
+                let interpolated = values.interpolate(slew, load)?;
+                let limit = bound.at(simulated[table]);
+                let ratio = (interpolated - simulated[table]).abs() / limit;
+                checks.push(CentreCheck { table, slew_interval: i, load_interval: j, slew, load, simulated: simulated[table], interpolated, bound: limit, ratio });
+            }
+        }
+    }
+    Ok(checks)
+}
+
+/// The check with the greatest ratio.
+pub fn worst(checks: &[CentreCheck]) -> Option<&CentreCheck> {
+    checks.iter().fold(None, |worst: Option<&CentreCheck>, check| match worst {
+        Some(w) if w.ratio >= check.ratio => Some(w),
+        _ => Some(check),
+    })
+}
+
+/// Which axis an interval is split on.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Split {
+    Slew,
+    Load,
+}
+
+/// The interpolation error that the curvature along each axis predicts over one grid cell of one
+/// table: h^2/8 times the second derivative, from the second divided differences of the rows and
+/// columns that bound the cell. An axis with two values has no second difference.
+pub fn curvature(table: &Table, i: usize, j: usize) -> (f64, f64) {
+    let along = |index: &[f64], value: &dyn Fn(usize) -> f64, k: usize| -> f64 {
+        let h = index[k + 1] - index[k];
+        let mut second: f64 = 0.0;
+        for start in [k.checked_sub(1), Some(k)].into_iter().flatten() {
+            if start + 2 < index.len() {
+                let (x0, x1, x2) = (index[start], index[start + 1], index[start + 2]);
+                let divided = ((value(start + 2) - value(start + 1)) / (x2 - x1) - (value(start + 1) - value(start)) / (x1 - x0)) / (x2 - x0);
+                second = second.max((2.0 * divided).abs());
+            }
+        }
+        h * h / 8.0 * second
+    };
+    let along_slews = [j, j + 1].iter().map(|&column| along(&table.slews, &|row| table.values[row][column], i)).fold(0.0, f64::max);
+    let along_loads = [i, i + 1].iter().map(|&row| along(&table.loads, &|column| table.values[row][column], j)).fold(0.0, f64::max);
+    (along_slews, along_loads)
+}
+
+/// The axis on which a missed cell is split: the one with the larger curvature error, or the other
+/// one where that axis is full.
+pub fn split_axis(table: &Table, i: usize, j: usize, slews_full: bool, loads_full: bool) -> Option<Split> {
+    let (along_slews, along_loads) = curvature(table, i, j);
+    let preferred = if along_slews >= along_loads { Split::Slew } else { Split::Load };
+    match (preferred, slews_full, loads_full) {
+        (_, true, true) => None,
+        (Split::Slew, false, _) | (Split::Load, _, true) => Some(Split::Slew),
+        _ => Some(Split::Load),
+    }
+}
+
+/// The grid of the next round: a midpoint for every missed cell, on the axis that `split_axis`
+/// picks, and no axis past `max_values`. The misses with the greatest ratios are served first. None
+/// where nothing can be added.
+pub fn refine(grid: &Grid, tables: &[Table; 4], checks: &[CentreCheck], round: usize, max_values: usize) -> Option<Grid> {
+    let mut misses: Vec<&CentreCheck> = checks.iter().filter(|c| c.ratio > 1.0).collect();
+    misses.sort_by(|a, b| b.ratio.total_cmp(&a.ratio));
+    let mut slew_splits: Vec<usize> = Vec::new();
+    let mut load_splits: Vec<usize> = Vec::new();
+    for miss in misses {
+        let (i, j) = (miss.slew_interval, miss.load_interval);
+        if slew_splits.contains(&i) || load_splits.contains(&j) {
+            continue;
+        }
+        let slews_full = grid.slews.len() + slew_splits.len() >= max_values;
+        let loads_full = grid.loads.len() + load_splits.len() >= max_values;
+        match split_axis(&tables[miss.table], i, j, slews_full, loads_full) {
+            Some(Split::Slew) => slew_splits.push(i),
+            Some(Split::Load) => load_splits.push(j),
+            None => {}
+        }
+    }
+    if slew_splits.is_empty() && load_splits.is_empty() {
+        return None;
+    }
+    Some(Grid { slews: grid.slews.split(&slew_splits, round), loads: grid.loads.split(&load_splits, round) })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PS: f64 = 1e-12;
+
+    // A 3x3 table whose corners all differ: f = 10 + 2 s + 3 c + s c, exact under bilinear interpolation
+    fn plane() -> Table {
+        let slews = vec![1.0, 2.0, 4.0];
+        let loads = vec![1.0, 3.0, 7.0];
+        let values = slews.iter().map(|&s| loads.iter().map(|&c| 10.0 + 2.0 * s + 3.0 * c + s * c).collect()).collect();
+        Table::new(slews, loads, values).unwrap()
+    }
+
+    #[test]
+    fn interpolation_off_the_grid() {
+        let table = plane();
+        println!("interpolating a bilinear table off its index values");
+
+        // Off the grid on both axes, in the first cell and in the last interval of each axis
+        for (s, c) in [(1.5, 2.0), (3.0, 5.5), (3.9, 1.2), (1.1, 6.9), (2.0, 5.0)] {
+            let got = table.interpolate(s, c).unwrap();
+            assert!((got - (10.0 + 2.0 * s + 3.0 * c + s * c)).abs() < 1e-12, "({s}, {c}) gave {got}");
+        }
+
+        // Corners and edges give the table's own values
+        assert_eq!(table.interpolate(4.0, 7.0).unwrap(), table.values[2][2]);
+        assert_eq!(table.interpolate(1.0, 1.0).unwrap(), table.values[0][0]);
+
+        // A bend between the points is not reproduced: the midpoint of the last cell is the mean of its corners
+        let mut bent = table.clone();
+        bent.values[2][2] += 8.0;
+        let mean = (bent.values[1][1] + bent.values[1][2] + bent.values[2][1] + bent.values[2][2]) / 4.0;
+        assert!((bent.interpolate(3.0, 5.0).unwrap() - mean).abs() < 1e-12);
+    }
+
+    #[test]
+    fn interpolation_outside_fails() {
+        let table = plane();
+        for (s, c) in [(0.99, 2.0), (4.01, 2.0), (2.0, 0.5), (2.0, 7.5), (f64::NAN, 2.0)] {
+            let err = table.interpolate(s, c).unwrap_err().to_string();
+            assert!(err.contains("outside"), "({s}, {c}): {err}");
+        }
+    }
+
+    #[test]
+    fn bad_tables_fail() {
+        assert!(Table::new(vec![1.0, 2.0], vec![1.0, 2.0], vec![vec![1.0, 2.0]]).is_err());
+        assert!(Table::new(vec![1.0, 1.0], vec![1.0, 2.0], vec![vec![1.0, 2.0], vec![1.0, 2.0]]).is_err());
+        assert!(Table::new(vec![2.0, 1.0], vec![1.0, 2.0], vec![vec![1.0, 2.0], vec![1.0, 2.0]]).is_err());
+        assert!(Table::new(vec![1.0, 2.0], vec![1.0, 2.0], vec![vec![1.0, f64::NAN], vec![1.0, 2.0]]).is_err());
+        assert!(Axis::new(vec![0.0, 1.0]).is_err());
+        assert!(Axis::new(vec![1.0]).is_err());
+    }
+
+    #[test]
+    fn bound_is_the_larger_of_share_and_time() {
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS };
+        assert_eq!(bound.at(10.0 * PS), 2.0 * PS);
+        assert!((bound.at(100.0 * PS) - 5.0 * PS).abs() < 1e-18);
+        assert!((bound.at(-100.0 * PS) - 5.0 * PS).abs() < 1e-18);
+    }
+
+    // Four tables equal to `table`, with the centres simulated as `centre`
+    fn checks_of(table: &Table, centre: impl Fn(f64, f64) -> f64) -> Vec<CentreCheck> {
+        let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
+        check_centres(&tables, Bound { pct: 5.0, seconds: 2.0 * PS }, |s, c| Ok([centre(s, c); 4])).unwrap()
+    }
+
+    // A 3x3 table of 100 ps at every point, whose centres are simulated at 100 ps plus `extra` in cell (1, 1)
+    fn flat_with_bump(extra: f64) -> (Table, Vec<CentreCheck>) {
+        let table = Table::new(vec![1.0, 2.0, 3.0], vec![1.0, 2.0, 3.0], vec![vec![100.0 * PS; 3]; 3]).unwrap();
+        let checks = checks_of(&table, |s, c| if s > 2.0 && c > 2.0 { (100.0 + extra) * PS } else { 100.0 * PS });
+        (table, checks)
+    }
+
+    #[test]
+    fn centre_just_past_the_bound_gains_a_value() {
+        println!("a centre 5.3 ps off a 100 ps table misses; 5.25 ps off does not");
+
+        // The bound at 105.3 ps is 5.265 ps, at 105.25 ps it is 5.2625 ps
+        let (table, checks) = flat_with_bump(5.3);
+        let past = worst(&checks).unwrap();
+        assert!(past.ratio > 1.0 && past.ratio < 1.01, "{past:?}");
+        let grid = Grid { slews: Axis::new(table.slews.clone()).unwrap(), loads: Axis::new(table.loads.clone()).unwrap() };
+        let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
+        let refined = refine(&grid, &tables, &checks, 1, 12).unwrap();
+        assert_eq!(refined.slews.len() + refined.loads.len(), 7);
+
+        let (_, checks) = flat_with_bump(5.25);
+        let inside = worst(&checks).unwrap();
+        assert!(inside.ratio < 1.0 && inside.ratio > 0.99, "{inside:?}");
+        assert_eq!(refine(&grid, &tables, &checks, 1, 12), None);
+    }
+
+    #[test]
+    fn worst_centre_in_both_orders() {
+        let check = |ratio: f64| CentreCheck { table: 0, slew_interval: 0, load_interval: 0, slew: 1.0, load: 1.0, simulated: 0.0, interpolated: 0.0, bound: 1.0, ratio };
+        assert_eq!(worst(&[check(0.5), check(1.5)]).unwrap().ratio, 1.5);
+        assert_eq!(worst(&[check(1.5), check(0.5)]).unwrap().ratio, 1.5);
+        assert!(worst(&[]).is_none());
+    }
+
+    // A 4x4 table bent along one axis: f = s^2 or f = c^2
+    fn bent(along_slews: bool) -> Table {
+        let index = vec![1.0, 2.0, 3.0, 4.0];
+        let values = index.iter().map(|&s| index.iter().map(|&c| if along_slews { s * s } else { c * c } * PS).collect()).collect();
+        Table::new(index.clone(), index, values).unwrap()
+    }
+
+    #[test]
+    fn split_follows_the_larger_curvature() {
+        println!("the axis with the larger second difference is split, in both orders");
+        let (slews, loads) = curvature(&bent(true), 1, 1);
+        assert!(slews > 0.0 && loads == 0.0);
+        assert_eq!(split_axis(&bent(true), 1, 1, false, false), Some(Split::Slew));
+        let (slews, loads) = curvature(&bent(false), 1, 1);
+        assert!(loads > 0.0 && slews == 0.0);
+        assert_eq!(split_axis(&bent(false), 1, 1, false, false), Some(Split::Load));
+
+        // h^2/8 times f'' = 2: 0.25 on unit intervals
+        assert!((curvature(&bent(true), 2, 0).0 / PS - 0.25).abs() < 1e-9);
+
+        // A full axis hands the split to the other one; two full axes give none
+        assert_eq!(split_axis(&bent(true), 1, 1, true, false), Some(Split::Load));
+        assert_eq!(split_axis(&bent(false), 1, 1, false, true), Some(Split::Slew));
+        assert_eq!(split_axis(&bent(true), 1, 1, true, true), None);
+    }
+
+    #[test]
+    fn refinement_stops_at_the_value_limit() {
+        // Every centre misses on a table bent along the slews
+        let table = bent(true);
+        let grid = Grid { slews: Axis::new(table.slews.clone()).unwrap(), loads: Axis::new(table.loads.clone()).unwrap() };
+        let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
+        let checks = checks_of(&table, |_, _| 1000.0 * PS);
+
+        // Five values allowed: one slew interval fills the slews, then one load interval fills the loads
+        let refined = refine(&grid, &tables, &checks, 2, 5).unwrap();
+        assert_eq!(refined.slews.len(), 5);
+        assert_eq!(refined.loads.len(), 5);
+        assert_eq!(refined.slews.rounds.iter().filter(|r| **r == 2).count(), 1);
+
+        // A grid at the limit on both axes takes nothing more
+        assert_eq!(refine(&grid, &tables, &checks, 2, 4), None);
+    }
+
+    #[test]
+    fn midpoints_are_kept_short() {
+        assert_eq!(midpoint(0.01e-9, 0.0230506e-9), 1.65253e-11);
+        assert_eq!(midpoint(1.0, 2.0), 1.5);
+        let axis = Axis::new(vec![1.0, 2.0, 4.0]).unwrap().split(&[1], 3);
+        assert_eq!(axis.values, vec![1.0, 2.0, 3.0, 4.0]);
+        assert_eq!(axis.rounds, vec![0, 0, 3, 0]);
+    }
+}
