@@ -364,3 +364,48 @@ The tau explanation at commit 458a4fb was reviewed in a separate copy of the pro
      - low
      - It was added in the next commit.
      - ``doc/results/tau.rst``
+
+Review of the NLDM and Liberty plan
+-----------------------------------
+
+The plan's sections on tables, Liberty, the unseen-point gate, mapping and the budget were reviewed before the first table was measured, by one reviewer who saw the requirements, the plan and the project as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 14
+     - Every corner was to start from the kit's tt index values, so the ss tables would stop at 1.5 ns and 0.331 pF (inv_2) while the kit's run to 5 ns and 0.705 pF, and a max_transition past the last slew index would make OpenSTA extrapolate.
+     - high
+     - Each corner's grid starts from the kit's index values of that corner, read by ``src/liberty/index.rs``. max_transition and max_capacitance belong to the Liberty writer, which is not built yet.
+     - ``reads_kit_inv_2`` and ``reads_kit_xnor2_1`` in ``src/liberty/index.rs``, which read the tt and ss files; the ss grids of ``helva nldm`` (``doc/nldm.rst``); pending for the writer (``helva-todo:liberty`` rows)
+   * - 15
+     - Refinement rounds were not in the budget, each deck paying a model load of 4.6 to 6.8 s, and the CI sample of three cells could not time six-cell paths.
+     - high
+     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. The path cases are not built yet.
+     - the timed CI run of this issue's closing note; pending for the paths (``helva-todo:paths`` rows)
+   * - 16
+     - OpenSTA 3.1 crashes on a bare cell group, so per-cell files joined by make would each fail a read.
+     - high
+     - Not built yet (Liberty writer).
+     - pending (``helva-todo:liberty`` rows)
+   * - 17
+     - A pin capacitance cross-check by a resistor's 50% time within 15% can't catch exchanged rise and fall capacitances.
+     - high
+     - Each edge of nor2_4 B is compared with a second simulation of the same quantity, a step through 10 kohm with the resistor's current integrated, within 2%. They agree within 0.05%. The charge over a full settled swing is the same up as down, so rise and fall of nor2_4 B differ by 0.022% and an exchange still passes. That case is listed.
+     - ``nor2_4_b_against_a_step_through_the_resistor`` in ``tests/capacitance.rs``; pending ``helva-capacitance:nor2_4/B/exchanged_edges``
+   * - 18
+     - The ff library was to be written on every run while sign-off gets no ff ``lib``, so a warning in it would pass CI.
+     - high
+     - The ff tables are measured and kept as CSV in every run. Writing Liberty only for signed corners and the ff study belong to the Liberty issue.
+     - ``build/nldm/ff`` of every ``make lib``; pending for the rest (``helva-todo:liberty`` rows)
+   * - C1
+     - A six-cell study put the kit median at 13.1% at ss and 15.8% at ff with the combined models, so ss is expected to miss as well.
+     - high
+     - Not built yet (Liberty and the reference check). A corner that misses is left out whole by one rule.
+     - pending (``helva-todo:liberty`` rows)

@@ -19,7 +19,7 @@ Running the probe
 
     target/release/helva probe --corner tt
 
-The probe writes ``build/probe/CORNER.csv`` with a row per device, geometry and drain voltage, and prints every figure as ``name = value``. With ``--header FILE`` the deck includes a sign-off header in place of the kit's model library, which is how the ``probe`` bench of ``signoff/helva.toml`` runs it. The header must set the corner's temperature, and its ``vdd`` parameter where it sets one. ``--jobs N`` limits the number of parallel ngspice runs.
+The probe writes ``build/probe/CORNER.csv`` with a row per device, geometry and drain voltage, and prints every figure as ``name = value``. A normal run ends each corner with a summary table: Vth four ways at the first and last drain voltage (uncorrected and corrected), the three spread ratios, and the verdict of each device and geometry against the specification's limit of 0.999, or the reason why it has no figures. With ``--header FILE`` the deck includes a sign-off header in place of the kit's model library, which is how the ``probe`` bench of ``signoff/helva.toml`` runs it. The header must set the corner's temperature, and its ``vdd`` parameter where it sets one. ``--jobs N`` limits the number of parallel ngspice runs.
 
 Deck and measurement
 --------------------

@@ -117,8 +117,8 @@ impl GroupResult {
 pub struct DeckCost {
     pub name: String,
     pub round: usize,
+    /// Table points and learning runs, a transient each
     pub transients: usize,
-    pub points: usize,
     pub cost: Option<Cost>,
 }
 
@@ -268,7 +268,7 @@ pub fn run(root: &Path, setup: &Setup, corners: &[Corner], cells: &[&Cell], engi
         for ((&k, deck), outcome) in active.iter().zip(&decks).zip(outcomes) {
             let item = &mut work[k];
             let transients = item.requests.len() + item.windows.iter().filter(|w| matches!(w, Windows::Learn { .. })).count() * 4;
-            item.result.decks.push(DeckCost { name: deck.name.clone(), round, transients, points: item.requests.len(), cost: outcome.as_ref().ok().and_then(|(_, cost)| *cost) });
+            item.result.decks.push(DeckCost { name: deck.name.clone(), round, transients, cost: outcome.as_ref().ok().and_then(|(_, cost)| *cost) });
             let taken = outcome.and_then(|(measures, _)| take(item, deck, &measures, round));
             if let Err(err) = taken {
                 item.result.error = Some(err);
@@ -555,7 +555,7 @@ pub fn cost_summary(results: &[CellResult], loads: &[(String, Result<Cost>)]) ->
             }
         }
     }
-    let _ = writeln!(text, "{:<26} {:>6} {:>8} {:>8} {:>10} {:>10} {:>11} {:>9} {:>10}", "deck", "points", "wall s", "CPU s", "wall/pt s", "CPU/pt s", "7x7 table s", "7x7 ratio", "deck ratio");
+    let _ = writeln!(text, "{:<26} {:>10} {:>8} {:>8} {:>10} {:>10} {:>11} {:>9} {:>10}", "deck", "transients", "wall s", "CPU s", "wall/tr s", "CPU/tr s", "7x7 table s", "7x7 ratio", "deck ratio");
     let mut cached = 0;
     for result in results {
         let load = loads.iter().find(|(c, _)| *c == result.corner.name).and_then(|(_, l)| l.as_ref().ok());
@@ -571,9 +571,9 @@ pub fn cost_summary(results: &[CellResult], loads: &[(String, Result<Cost>)]) ->
             let deck_ratio = cost.cpu / (cost.cpu - load.cpu);
             let _ = writeln!(
                 text,
-                "{:<26} {:>6} {:>8.2} {:>8.2} {:>10.4} {:>10.4} {:>11.2} {:>9.2} {:>10.2}",
+                "{:<26} {:>10} {:>8.2} {:>8.2} {:>10.4} {:>10.4} {:>11.2} {:>9.2} {:>10.2}",
                 deck.name,
-                deck.points,
+                deck.transients,
                 cost.wall,
                 cost.cpu,
                 wall_point,

@@ -462,4 +462,20 @@ mod tests {
         assert!(check_header(&header, &corner("ss", 100.0, 1.8)).is_err());
         assert!(check_header(&dir.join("none.spice"), &corner("ss", 100.0, 1.6)).is_err());
     }
+
+    #[test]
+    fn summary_limit_is_the_specification_s() {
+        #[derive(serde::Deserialize)]
+        struct Limits {
+            spec: Vec<toml::Value>,
+        }
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(root.join("signoff/helva.limits.toml")).unwrap();
+        let limits: Limits = toml::from_str(&text).unwrap();
+        let spreads: Vec<&toml::Value> = limits.spec.iter().filter(|row| row["name"].as_str().is_some_and(|name| name.starts_with("vth_spread_"))).collect();
+        assert_eq!(spreads.len(), 24);
+        for row in spreads {
+            assert_eq!(row["max"].as_float(), Some(SPREAD_LIMIT), "{row:?}");
+        }
+    }
 }

@@ -1,6 +1,6 @@
 # HELVA
 
-HELVA is a Rust kit for checking sky130_fd_sc_hd timing against transistor-level ngspice runs and for tracing each disagreement back to device threshold voltage. It extracts Vth, the slope factor n and the specific current IS of the kit's devices by the gm/ID methods of the reference papers. It extracts six cells from the kit's layout with Magic, fits a logical-effort model to every arc of them, and reports how much of the change of the process time constant tau between corners the devices' Vth and specific current explain. Later stages write NLDM Liberty and time paths with OpenSTA, the effort model and ngspice.
+HELVA is a Rust kit for checking sky130_fd_sc_hd timing against transistor-level ngspice runs and for tracing each disagreement back to device threshold voltage. It extracts Vth, the slope factor n and the specific current IS of the kit's devices by the gm/ID methods of the reference papers. It extracts six cells from the kit's layout with Magic, fits a logical-effort model to every arc of them, and reports how much of the change of the process time constant tau between corners the devices' Vth and specific current explain. It measures NLDM tables of the cells directly in ngspice. Later stages write them as Liberty and time paths with OpenSTA, the effort model and ngspice.
 
 Every figure comes from HELVA's own ngspice runs. Decks are rendered from the templates in `decks/`, run by ngspice in batch mode, and read back only through their measures. Results are cached under `build/cache/`, keyed by the SHA-256 of the deck text, which carries a fingerprint of every model file that the deck loads.
 
@@ -15,16 +15,16 @@ Every figure comes from HELVA's own ngspice runs. Decks are rendered from the te
 | Magic 8.3 and netgen 1.5 | extracting the cells from the kit's layout, and checking each written netlist against the kit's schematic |
 | OpenSTA, Yosys | Liberty reading and path timing, once those stages land |
 
-HELVA uses the crates clap, nalgebra, nom, rayon, sha2, serde, serde_json, toml, anyhow, indicatif and lambert_w, all served by crates.io.
+HELVA uses the crates clap, nalgebra, nom, rayon, sha2, serde, serde_json, toml, anyhow, indicatif, lambert_w and libc (for the CPU time of each ngspice run), all served by crates.io.
 
 ## Commands
 
 ```
-make          # build HELVA, run the threshold probe at tt, ss and ff, run the ACM solver, extract the six cells, fit the effort model, and explain tau
-make test     # extract the six cells, cargo test, then signoff run signoff/helva.toml
+make          # build HELVA, run the threshold probe at tt, ss and ff, run the ACM solver, extract the six cells, fit the effort model, explain tau, and measure the NLDM tables
+make test     # extract the six cells, measure the NLDM tables, cargo test, then signoff run signoff/helva.toml
 ```
 
-`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make effort` runs `helva effort` at the three corners, which sweeps every arc of the six extracted cells over fanouts 1 to 6 and 8, fits logical effort g, parasitic delay p and tau, and writes `build/effort/CORNER.csv` with the error of each fit at the fanouts that it left out. `make tau` runs `helva tau`, which predicts the ratio of tau at ss and ff to tau at tt from the probe's Vth, n and IS of nfet_01v8 and pfet_01v8_hvt at minimum length and from their on-current, and writes `build/tau/tau.csv` with the measured ratio and the error of each prediction. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
+`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make effort` runs `helva effort` at the three corners, which sweeps every arc of the six extracted cells over fanouts 1 to 6 and 8, fits logical effort g, parasitic delay p and tau, and writes `build/effort/CORNER.csv` with the error of each fit at the fanouts that it left out. `make tau` runs `helva tau`, which predicts the ratio of tau at ss and ff to tau at tt from the probe's Vth, n and IS of nfet_01v8 and pfet_01v8_hvt at minimum length and from their on-current, and writes `build/tau/tau.csv` with the measured ratio and the error of each prediction. `make lib` runs `helva nldm` at the three corners for inv_2, nand3_1, nor2_4 and xnor2_1, which measures the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group and the pin capacitances, refines each grid where interpolation misses between its points, and writes `build/nldm/CORNER/CELL.csv`. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
 
 ## Sign-off
 
