@@ -20,13 +20,13 @@ The code takes a group's tables as the greatest value over its side states, poin
 Decks
 -----
 
-One deck holds one cell at one corner and one round of refinement (``nldm-CORNER-CELL-rROUND``). It carries the points of every arc of the cell, because each deck pays a model load of about 6 s. Every input pin of the cell has a voltage source of its own (``vpin_A`` on net ``in_A``), the output drives a plain capacitor (``cload``), and the ``.control`` block sets both for each point with ``alter``. The side inputs of an arc are held at their levels by sources whose two pulse levels are equal.
+One deck holds one cell at one corner and one round of refinement (``nldm-CORNER-CELL-rROUND``). It carries the points of every arc of the cell, because each deck pays a model load of 5 to 6 s. Every input pin of the cell has a voltage source of its own (``vpin_A`` on net ``in_A``), the output drives a plain capacitor (``cload``), and the ``.control`` block sets both for each point with ``alter``. The side inputs of an arc are held at their levels by sources whose two pulse levels are equal.
 
-Each point is one transient with both input edges. The input rises at 50 ps and falls half a window later, as a straight ramp whose 20% to 80% time is the slew index value. Delay runs from 50% of the input to 50% of the output, and slew from 20% to 80% of the output, the thresholds of the kit's tt header, which ``src/liberty/header.rs`` reads. A negative unate arc gives cell_fall on the rising input and cell_rise on the falling one, and a positive unate arc the other way round. Negative delays are true values and are kept: at slow inputs and light loads the output of inv_2 crosses 50% before its input does (cell_fall is -30.1 ps at 1.5 ns and 1.48 fF at tt).
+Each point is one transient with both input edges. The input rises at 50 ps and falls half a window later, as a straight ramp whose 20% to 80% time is the slew index value. Delay runs from 50% of the input to 50% of the output, and slew from 20% to 80% of the output, the thresholds of the kit's tt header, which ``src/liberty/header.rs`` reads. A negative unate arc gives cell_fall on the rising input and cell_rise on the falling one, and a positive unate arc the other way round. Negative delays are true values and are kept. At slow inputs and light loads the output of inv_2 crosses 50% before its input does, and its cell_fall is -30.1 ps at 1.5 ns and 1.48 fF at tt.
 
 The window and the largest time step follow each point's expected output slews. Before its points, each arc runs four learning transients at the corners of its grid (smallest and largest slew, smallest and largest load) with 20 ns levels and a 20 ps step. Each point expects the rising and falling output slews that bilinear interpolation of these four gives. Each level then lasts the full input ramp, six times the slower expected slew and 100 ps, and the largest step is the faster expected slew over 20. After the transient the deck checks that the output lies within 2% of the supply from the right rail at the end of each level. A point that has not settled fails its cell and corner with the deck and the point named, and no value is written for it. A measure that fails or is missing fails the deck in the same way. Later rounds take the learned slews of the first round as numbers and run no learning transients.
 
-``inv_2_tables_under_a_finer_step`` in ``tests/nldm.rs`` runs inv_2's 49 grid points and 36 centres at tt with 20 and with 80 steps per expected slew. The largest change of any value is 1.605 ps at 559.8 ps (cell_fall at 0.0531 ns and 0.331 pF), 0.29% and 0.57 of the 0.5% that the test allows.
+``inv_2_tables_under_a_finer_step`` in ``tests/nldm.rs`` runs inv_2's 49 grid points and 36 centres at tt with 20 and with 80 steps per expected slew. In a run of ``cargo test --release --test nldm --test capacitance -- --nocapture`` at commit 7f4a268, the largest change of any value was 1.605 ps at 559.8 ps (cell_fall at 0.0531 ns and 0.331 pF), 0.29% and 0.57 of the 0.5% that the test allows. The second simulations below, of table points and of pin capacitance, were run in the same command.
 
 Two points are compared with a second simulation, from decks written by hand in ``tests/cases/nldm/`` with a fixed 0.5 ps step, 3 ns levels and their own measures:
 
@@ -94,3 +94,84 @@ The run ends with a summary (grid size, rounds, worst centre ratio and verdict o
 
 Results
 -------
+
+The tables below come from ``helva nldm`` for the four cells at tt, ss and ff at commit 7f4a268, run from an empty cache on two cores (``taskset -c 0,1 ... --jobs 2``), and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files and its printed cost table. Its 31 decks ran 4320 transients in 289 s of wall time and 469 s of CPU time. Every table file is byte for byte the one that the CI run at commit 80deab6 wrote (``make lib`` inside ``.ci/run`` on two cores).
+
+Grid size after refinement (slews x loads), the last round that added a value, and the worst centre ratio with its table:
+
+=======  ==========  ========  ===============  =========  =====================  =========  ===============
+Cell     Group       grid tt   worst tt         grid ss    worst ss               grid ff    worst ff
+=======  ==========  ========  ===============  =========  =====================  =========  ===============
+inv_2    A negative  9x10 (2)  0.983 cell_fall  12x12 (2)  1.492 cell_fall miss   9x12 (2)   0.986 cell_fall
+nand3_1  A negative  8x7 (1)   0.820 cell_fall  9x7 (1)    0.916 rise_transition  9x8 (1)    0.943 cell_fall
+nand3_1  B negative  7x7 (0)   0.955 cell_fall  8x7 (1)    0.990 rise_transition  9x7 (1)    0.854 cell_fall
+nand3_1  C negative  7x7 (0)   0.957 cell_fall  8x7 (1)    0.898 cell_fall        8x7 (1)    0.990 cell_fall
+nor2_4   A negative  8x8 (1)   0.964 cell_fall  10x9 (2)   0.982 cell_fall        11x10 (2)  0.973 cell_fall
+nor2_4   B negative  9x9 (2)   0.981 cell_fall  12x11 (3)  0.900 cell_fall        9x12 (2)   0.899 cell_fall
+xnor2_1  A negative  7x7 (0)   0.965 cell_fall  8x7 (1)    0.925 cell_fall        9x7 (1)    0.821 cell_fall
+xnor2_1  A positive  7x7 (0)   0.666 cell_rise  7x7 (0)    0.998 cell_rise        8x7 (1)    0.608 cell_rise
+xnor2_1  B negative  8x7 (1)   0.769 cell_fall  9x7 (1)    0.799 cell_fall        10x8 (2)   0.943 cell_fall
+xnor2_1  B positive  7x7 (0)   0.659 cell_rise  8x7 (1)    0.739 cell_rise        8x7 (1)    0.591 cell_rise
+=======  ==========  ========  ===============  =========  =====================  =========  ===============
+
+29 of the 30 groups meet the bound. inv_2 A at ss misses at 1.492 (cell_fall, 4.66 ps off at 4.19 ns and 2.66 fF against 3.12 ps), with both axes at 12 values after two rounds. It stands in ``signoff/pending`` as ``helva-nldm:inv_2/A/negative_unate/ss``. At slow inputs and light loads cell_fall changes sign and bends along both axes, where the inputs of 1.77 to 5 ns at ss stretch the region that tt and ff keep below 1.5 ns. The worst centre lies in cell_fall in 22 of the 30 groups, in cell_rise in the six positive unate groups, and in rise_transition in two (nand3_1 A and B at ss).
+
+Pin capacitance (fF), rise and fall, from the same run (the smallest index load on the output):
+
+=======  ===  =======  =======  =======  =======  =======  =======
+Cell     Pin  rise tt  fall tt  rise ss  fall ss  rise ff  fall ff
+=======  ===  =======  =======  =======  =======  =======  =======
+inv_2    A    4.707    4.706    4.601    4.597    4.794    4.772
+nand3_1  A    2.492    2.495    2.443    2.444    2.532    2.533
+nand3_1  B    2.581    2.556    2.533    2.502    2.615    2.597
+nand3_1  C    2.460    2.436    2.413    2.380    2.489    2.475
+nor2_4   A    9.378    9.359    9.152    9.149    9.536    9.517
+nor2_4   B    9.527    9.529    9.320    9.327    9.672    9.678
+xnor2_1  A    4.481    4.429    4.392    4.328    4.543    4.500
+xnor2_1  B    4.457    4.481    4.396    4.406    4.494    4.532
+=======  ===  =======  =======  =======  =======  =======  =======
+
+Cost of each deck, with the model load of each corner timed past the cache:
+
+model load at tt: 4.84 s wall, 4.84 s CPU
+model load at ss: 6.21 s wall, 6.21 s CPU
+model load at ff: 5.16 s wall, 5.16 s CPU
+
+==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
+Deck                Transients  Wall s  CPU s  Wall/tr s  CPU/tr s  7x7 table s  7x7 ratio  Deck ratio
+==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
+nldm-tt-inv_2-r0    89          8.64    8.63   0.0426     0.0426    6.93         3.32       2.28
+nldm-tt-inv_2-r1    76          6.40    6.40   0.0205     0.0204    5.84         5.83       4.12
+nldm-tt-inv_2-r2    23          5.47    5.47   0.0272     0.0272    6.17         4.64       8.74
+nldm-tt-nand3_1-r0  267         13.84   13.84  0.0337     0.0337    6.49         3.93       1.54
+nldm-tt-nand3_1-r1  19          6.14    6.14   0.0683     0.0682    8.19         2.45       4.73
+nldm-tt-nor2_4-r0   178         25.49   25.49  0.1160     0.1160    10.52        1.85       1.23
+nldm-tt-nor2_4-r1   76          12.64   12.64  0.1026     0.1026    9.87         1.96       1.62
+nldm-tt-nor2_4-r2   46          10.05   10.04  0.1131     0.1131    10.38        1.87       1.93
+nldm-tt-xnor2_1-r0  356         38.61   36.80  0.0949     0.0898    9.24         2.10       1.15
+nldm-tt-xnor2_1-r1  19          6.08    6.08   0.0650     0.0650    8.02         2.52       4.92
+nldm-ss-inv_2-r0    89          16.14   8.61   0.1116     0.0270    7.53         5.70       3.59
+nldm-ss-inv_2-r1    95          7.43    7.43   0.0129     0.0129    6.84         10.84      6.08
+nldm-ss-inv_2-r2    130         8.13    8.13   0.0148     0.0148    6.93         9.57       4.23
+nldm-ss-nand3_1-r0  267         14.44   14.43  0.0308     0.0308    7.72         5.11       1.75
+nldm-ss-nand3_1-r1  76          8.15    8.15   0.0255     0.0255    7.46         5.96       4.20
+nldm-ss-nor2_4-r0   178         28.34   28.32  0.1243     0.1243    12.29        2.02       1.28
+nldm-ss-nor2_4-r1   152         23.34   23.33  0.1127     0.1127    11.73        2.12       1.36
+nldm-ss-nor2_4-r2   94          14.76   14.75  0.0909     0.0909    10.66        2.39       1.73
+nldm-ss-nor2_4-r3   58          10.81   10.81  0.0793     0.0793    10.09        2.60       2.35
+nldm-ss-xnor2_1-r0  356         29.77   27.92  0.0662     0.0610    9.20         3.08       1.29
+nldm-ss-xnor2_1-r1  76          9.99    9.99   0.0497     0.0498    8.64         3.55       2.64
+nldm-ff-inv_2-r0    89          9.84    9.78   0.0526     0.0518    7.70         3.03       2.12
+nldm-ff-inv_2-r1    95          7.94    7.87   0.0292     0.0285    6.56         4.70       2.91
+nldm-ff-inv_2-r2    50          6.10    6.06   0.0186     0.0180    6.05         6.85       6.73
+nldm-ff-nand3_1-r0  267         16.64   16.39  0.0430     0.0421    7.22         3.51       1.46
+nldm-ff-nand3_1-r1  114         9.75    9.64   0.0402     0.0393    7.09         3.68       2.15
+nldm-ff-nor2_4-r0   178         32.80   27.24  0.1553     0.1240    11.24        1.85       1.23
+nldm-ff-nor2_4-r1   152         22.17   21.93  0.1119     0.1103    10.57        1.96       1.31
+nldm-ff-nor2_4-r2   143         24.05   23.82  0.1320     0.1305    11.56        1.81       1.28
+nldm-ff-xnor2_1-r0  356         33.04   32.56  0.0783     0.0770    8.94         2.37       1.19
+nldm-ff-xnor2_1-r1  114         12.32   12.19  0.0627     0.0616    8.18         2.71       1.73
+nldm-ff-xnor2_1-r2  42          7.80    7.74   0.0628     0.0615    8.17         2.71       3.00
+==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
+
+A 7x7 table in a deck of its own would take 1.8 (nor2_4) to 10.8 (inv_2 at ss) times its transient time, against the goal of 1.2, because one model load of about 5 s outweighs 49 transients of 0.01 to 0.13 s. The decks as run come closer, because the first round's deck carries every arc of the cell: 1.15 to 1.29 for xnor2_1 and nor2_4, 1.46 to 1.75 for nand3_1 and 2.1 to 3.6 for inv_2. Only xnor2_1's first-round decks at tt and ff (1.15 and 1.19) meet the goal. The CI run at commit 80deab6 took 22 min 33 s on two cores, against 16 min 23 s before the tables, so the tables add about 6 min, within the plan's budget.

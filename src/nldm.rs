@@ -714,4 +714,49 @@ mod tests {
         assert!(row.starts_with(&format!("{key}  ratio 1.250; cell_fall centre error 6.25 ps against a bound of 5.00 ps")), "{row}");
         assert!(miss_row(&result_with(1.0), &result_with(1.0).groups[0]).is_none());
     }
+
+    // One inv_2 group on a 3x3 grid whose delays bend along the slews, every point and centre simulated
+    fn bent_work(cell: &Cell) -> Work<'_> {
+        let grid = Grid { slews: Axis::new(vec![1.0, 2.0, 4.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0, 3.0]).unwrap() };
+        let mut simulated = Points::new();
+        for (s, c) in grid.points().into_iter().chain(grid.centres()) {
+            simulated.insert(key(s, c), ([s * s * 10.0 * PS + c * PS, 50.0 * PS, 20.0 * PS, 20.0 * PS], 0));
+        }
+        let group = GroupResult { group: groups(cell).remove(0), grid, rounds: 0, tables: None, checks: Vec::new() };
+        let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let result = CellResult { cell: cell.clone(), corner, groups: vec![group], points: vec![simulated], capacitance: Vec::new(), decks: Vec::new(), error: None };
+        let netlist = Netlist::new("sky130_fd_sc_hd__inv_2", ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends", Path::new("inv_2.spice")).unwrap();
+        let models = Models::Include { file: PathBuf::from("models.spice") };
+        Work { result, netlist, models, windows: Vec::new(), requests: Vec::new(), settings_cell: cell }
+    }
+
+    #[test]
+    fn rounds_and_values_stop_refinement_and_the_miss_is_listed() {
+        let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS };
+
+        // Before the last round both slew intervals miss and are split, and the new rows and centres are asked for
+        let mut work = bent_work(&cell);
+        advance(&mut work, 2, 3, 12, bound).unwrap();
+        let group = &work.result.groups[0];
+        assert_eq!((group.grid.slews.len(), group.grid.loads.len(), group.rounds), (5, 3, 3));
+        assert!(group.tables.is_none());
+        assert_eq!(work.requests.len(), 2 * 3 + 4 * 2);
+
+        // After the third round nothing more is asked, the tables stand and the miss is listed
+        let mut work = bent_work(&cell);
+        advance(&mut work, 3, 3, 12, bound).unwrap();
+        assert!(work.requests.is_empty());
+        let group = &work.result.groups[0];
+        assert!(group.tables.is_some() && !group.passes());
+        let row = miss_row(&work.result, group).unwrap();
+        println!("{row}");
+        assert!(row.starts_with("helva-nldm:inv_2/A/negative_unate/tt  ratio "), "{row}");
+
+        // So it is with both axes at the value limit
+        let mut work = bent_work(&cell);
+        advance(&mut work, 0, 3, 3, bound).unwrap();
+        assert!(work.requests.is_empty() && work.result.groups[0].tables.is_some());
+        assert!(miss_row(&work.result, &work.result.groups[0]).is_some());
+    }
 }
