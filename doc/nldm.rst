@@ -26,7 +26,7 @@ Each point is one transient with both input edges. The input rises at 50 ps and 
 
 The window and the largest time step follow each point's expected output slews. Before its points, each arc runs four learning transients at the corners of its grid (smallest and largest slew, smallest and largest load) with 20 ns levels and a 20 ps step. Each point expects the rising and falling output slews that bilinear interpolation of these four gives. Each level then lasts the full input ramp, six times the slower expected slew and 100 ps, and the largest step is the faster expected slew over 20. After the transient the deck checks that the output lies within 2% of the supply from the right rail at the end of each level. A point that has not settled fails its cell and corner with the deck and the point named, and no value is written for it. A measure that fails or is missing fails the deck in the same way. Later rounds take the learned slews of the first round as numbers and run no learning transients.
 
-``inv_2_tables_under_a_finer_step`` in ``tests/nldm.rs`` runs inv_2's 49 grid points and 36 centres at tt with 20 and with 80 steps per expected slew. In a run of ``cargo test --release --test nldm --test capacitance -- --nocapture`` at commit 7f4a268, the largest change of any value was 1.605 ps at 559.8 ps (cell_fall at 0.0531 ns and 0.331 pF), 0.29% and 0.57 of the 0.5% that the test allows. The second simulations below, of table points and of pin capacitance, were run in the same command.
+``inv_2_tables_under_a_finer_step`` in ``tests/nldm.rs`` runs inv_2's 49 grid points and 36 cell centres at tt with 20 and with 80 steps per expected slew. In a run of ``cargo test --release --test nldm --test capacitance -- --nocapture`` at commit 7f4a268, the largest change of any value was 1.605 ps at 559.8 ps (cell_fall at 0.0531 ns and 0.331 pF), 0.29% and 0.57 of the 0.5% that the test allows. The second simulations below, of table points and of pin capacitance, were run in the same command.
 
 Two points are compared with a second simulation, from decks written by hand in ``tests/cases/nldm/`` with a fixed 0.5 ps step, 3 ns levels and their own measures:
 
@@ -49,11 +49,13 @@ Each group starts from the index values of the same cell in the kit's Liberty fi
 Refinement
 ----------
 
-After a round, the centre of every grid cell (the midpoint of its slew interval and of its load interval) has been simulated as well. Each of the four tables is interpolated there bilinearly and compared with the simulated value. The bound is the larger of 5% of the simulated value and 2 ps, the specification's limits for a point that a table never saw. Where a centre misses, the cell is split on one axis by a new index value at the middle of its interval. The axis is the one whose curvature predicts the larger interpolation error over the cell, h²/8 times the second derivative, taken from the second divided differences of the rows and columns that bound it. The four tables of a group share its grid, so a value added for one is simulated for all four and for every side state of the group.
+After a round, every point between the grid's points has been simulated as well: the centre of each grid cell, and the middle of each interval on each index line. Each of the four tables is interpolated there bilinearly and compared with the simulated value. The bound is the larger of 5% of the simulated value and 2 ps, the specification's limits for a point that a table never saw. A miss in the middle of an interval on an index line is split at that interval. A miss at a cell's centre is split on one axis, the one whose curvature predicts the larger interpolation error over the cell, h²/8 times the second derivative, taken from the second divided differences of the rows and columns that bound it. The four tables of a group share its grid, so a value added for one is simulated for all four and for every side state of the group.
 
-The misses are served in order of their ratio to the bound, and no axis takes more than 12 values. The next round's deck holds only the new grid points and the new centres, so earlier rounds stay in the cache. Refinement stops after three rounds, when every centre is within the bound, or when no value can be added. A group that still misses is written out all the same, and the run names the key under which it must be listed in ``signoff/pending``, with its worst centre::
+The plan checked the centres alone. A review of the first build simulated the middle of every interval on every index line as well and found five groups that missed there while every centre passed, all on the lightest load or the slowest slew (nand3_1 B at ss, rise_transition, 1.045 times the bound at 0.1515 ns and 0.5 fF, and mux2i_1 A0 at tt, 1.024). The error at a centre is the mean of the errors along the two rows that bound it, and where a bend fades across the cell, the row where it is strong misses while the centre passes. Checking the index lines as well adds 84 points to a 7x7 grid and about 30% to the CPU time of the tables.
 
-   helva-nldm:inv_2/A/negative_unate/ss  ratio 1.492; cell_fall centre error 4.66 ps against a bound of 3.12 ps ...
+The misses are served in order of their ratio to the bound, and no axis takes more than 12 values. The next round's deck holds only the points that are new to the grid or between its points, so earlier rounds stay in the cache. A midpoint of an earlier round often becomes a grid point of the next. Refinement stops after three rounds, when every point between is within the bound, or when no value can be added. A group that still misses is written out all the same, and the run names the key under which it must be listed in ``signoff/pending``, with its worst point::
+
+   helva-nldm:inv_2/A/negative_unate/ss  ratio 1.002; cell_fall centre error 83.40 ps against a bound of 83.24 ps ...
 
 The Liberty writer leaves such a group out. The command compares its misses with the pending list and exits non-zero when a miss is not listed, when a listed group now passes, or when a listed ratio is more than 1% off the measured one.
 
@@ -86,11 +88,13 @@ Record           Contents
 ``point``        a simulated value of one side state (``side`` names it) at one slew and load (ns), with
                  the round of the deck that simulated it
 ``table``        a value of a group's table as written, the greatest over its side states, at a grid point
-``centre``       a group's value at a centre, its interpolation from the table and their ratio to the bound
+``centre``       a group's value at the centre of a grid cell, its interpolation from the table and their
+                 ratio to the bound
+``midpoint``     the same in the middle of an interval on an index line
 ``capacitance``  rise_capacitance, fall_capacitance and capacitance of a pin (pF)
 ===============  ========================================================================================
 
-The run ends with a summary (grid size, rounds, worst centre ratio and verdict of every group) and a cost table. The cost table gives each deck that ngspice ran, its transients (the table points and the learning runs), its wall and CPU seconds, and its seconds per transient with the model load taken off. The model load is timed by a deck of its own per corner that loads the models and the cell and runs one operating point, past the cache. The 7x7 column is the CPU time of a 7x7 table in a deck of its own (the model load and 49 points), over its 49 points' transient time, against the goal of 1.2. The last column gives the same ratio for the deck as it ran.
+The run ends with a summary (grid size, rounds, worst ratio between grid points and verdict of every group) and a cost table. The cost table gives each deck that ngspice ran, its transients (the table points and the learning runs), its wall and CPU seconds, and its seconds per transient with the model load taken off. The model load is timed by a deck of its own per corner that loads the models and the cell and runs one operating point, past the cache. The 7x7 column is the CPU time of a 7x7 table in a deck of its own (the model load and 49 points), over its 49 points' transient time, against the goal of 1.2. The last column gives the same ratio for the deck as it ran.
 
 Results
 -------

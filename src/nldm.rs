@@ -19,7 +19,7 @@ use crate::liberty::Thresholds;
 use crate::liberty::index::{GroupIndex, read_index};
 use capacitance::PinCapacitance;
 use deck::{Request, Windows};
-use grid::{Axis, Bound, CentreCheck, Grid, TABLES, Table};
+use grid::{Axis, Bound, Check, Grid, Place, TABLES, Table};
 
 /// Voltage source that drives input `pin` of the cell under test.
 pub fn source_name(pin: &str) -> String {
@@ -86,7 +86,7 @@ pub fn greatest(arcs: &[&Points], slew: f64, load: f64) -> Result<[f64; 4]> {
     Ok(result)
 }
 
-/// One timing group's grid, tables and centre checks at one corner.
+/// One timing group's grid, tables and checks between grid points at one corner.
 #[derive(Clone, Debug)]
 pub struct GroupResult {
     pub group: Group,
@@ -94,11 +94,11 @@ pub struct GroupResult {
     /// Refinement rounds that added values to this grid
     pub rounds: usize,
     pub tables: Option<[Table; 4]>,
-    pub checks: Vec<CentreCheck>,
+    pub checks: Vec<Check>,
 }
 
 impl GroupResult {
-    pub fn worst(&self) -> Option<&CentreCheck> {
+    pub fn worst(&self) -> Option<&Check> {
         grid::worst(&self.checks)
     }
 
@@ -164,9 +164,10 @@ pub fn start_grids(cell: &Cell, index: &[GroupIndex], source: &str) -> Result<Ve
     Ok(grids)
 }
 
-/// Points of a group's grid and centres that an arc has not simulated yet.
+/// Points of a group's grid, and points between them, that an arc has not simulated yet.
 fn missing(grid: &Grid, points: &Points, arc: usize) -> Vec<Request> {
-    grid.points().into_iter().chain(grid.centres()).filter(|&(s, c)| !points.contains_key(&key(s, c))).map(|(slew, load)| Request { arc, slew, load }).collect()
+    let between = grid.between().into_iter().map(|place: Place| (place.slew, place.load));
+    grid.points().into_iter().chain(between).filter(|&(s, c)| !points.contains_key(&key(s, c))).map(|(slew, load)| Request { arc, slew, load }).collect()
 }
 
 /// The four tables of a group as written: the greatest over its side states at every grid point.
@@ -309,14 +310,14 @@ fn take(item: &mut Work, deck: &Deck, measures: &crate::engine::Measures, round:
     Ok(())
 }
 
-// Check every group's centres and ask for the next round's points where a group misses
+// Check every group between its grid points and ask for the next round's points where a group misses
 fn advance(item: &mut Work, round: usize, rounds: usize, max_values: usize, bound: Bound) -> Result<()> {
     let points = &item.result.points;
     let mut requests = Vec::new();
     for group in &mut item.result.groups {
         let tables = group_tables(&group.group, &group.grid, points)?;
         let arcs: Vec<&Points> = group.group.arcs.iter().map(|&a| &points[a]).collect();
-        group.checks = grid::check_centres(&tables, bound, |s, c| greatest(&arcs, s, c))?;
+        group.checks = grid::check_between(&tables, bound, |s, c| greatest(&arcs, s, c))?;
         let misses = group.checks.iter().any(|c| c.ratio > 1.0);
         if misses && round < rounds {
             if let Some(refined) = grid::refine(&group.grid, &tables, &group.checks, round + 1, max_values) {
@@ -349,7 +350,8 @@ fn side(cell: &Cell, arc: usize) -> String {
 }
 
 /// A cell's tables at one corner as CSV: index values with their rounds, every side state's points,
-/// the tables as written, the centres and the pin capacitances (times in ns, loads in pF).
+/// the tables as written, the points between grid points and the pin capacitances (times in ns, loads
+/// in pF).
 pub fn csv(result: &CellResult) -> Result<String> {
     if let Some(err) = &result.error {
         bail!("{} at {} has no tables: {err:#}", result.cell.name, result.corner.name);
@@ -381,7 +383,8 @@ pub fn csv(result: &CellResult) -> Result<String> {
             }
         }
         for check in &group.checks {
-            let _ = writeln!(text, "centre,{pin},{sense},,{},{:.10},{:.10},{:.7},{:.7},{:.4},", TABLES[check.table], ns(check.slew), pf(check.load), ns(check.simulated), ns(check.interpolated), check.ratio);
+            let place = &check.place;
+            let _ = writeln!(text, "{},{pin},{sense},,{},{:.10},{:.10},{:.7},{:.7},{:.4},", place.kind(), TABLES[check.table], ns(place.slew), pf(place.load), ns(check.simulated), ns(check.interpolated), check.ratio);
         }
     }
     for pin in &result.capacitance {
@@ -392,13 +395,21 @@ pub fn csv(result: &CellResult) -> Result<String> {
     Ok(text)
 }
 
-/// Write `build/nldm/CORNER/CELL.csv` for every cell that gave tables.
+/// Write `build/nldm/CORNER/CELL.csv` for every cell that gave tables, and remove an earlier run's
+/// file of a cell that failed, so that no stale table stands in for it.
 pub fn write(build: &Path, results: &[CellResult]) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
-    for result in results.iter().filter(|r| r.error.is_none()) {
+    for result in results {
         let folder = build.join("nldm").join(&result.corner.name);
-        std::fs::create_dir_all(&folder).with_context(|| format!("can't create {}", folder.display()))?;
         let path = folder.join(format!("{}.csv", result.cell.name));
+        if result.error.is_some() {
+            if path.exists() {
+                std::fs::remove_file(&path).with_context(|| format!("can't remove the stale {}", path.display()))?;
+                eprintln!("removed {}, because its tables failed", path.display());
+            }
+            continue;
+        }
+        std::fs::create_dir_all(&folder).with_context(|| format!("can't create {}", folder.display()))?;
         write_whole(&path, &csv(result)?, &std::process::id().to_string())?;
         written.push(path);
     }
@@ -412,21 +423,22 @@ pub fn miss_row(result: &CellResult, group: &GroupResult) -> Option<String> {
         return None;
     }
     Some(format!(
-        "{}  ratio {:.3}; {} centre error {:.2} ps against a bound of {:.2} ps at {:.4} ns and {:.5} pF, grid {}x{} after {} rounds",
+        "{}  ratio {:.3}; {} {} error {:.2} ps against a bound of {:.2} ps at {:.4} ns and {:.5} pF, grid {}x{} after {} rounds",
         group.key(&result.cell.name, &result.corner.name),
         worst.ratio,
         TABLES[worst.table],
+        worst.place.kind(),
         worst.error().abs() * 1e12,
         worst.bound * 1e12,
-        ns(worst.slew),
-        pf(worst.load),
+        ns(worst.place.slew),
+        pf(worst.place.load),
         group.grid.slews.len(),
         group.grid.loads.len(),
         group.rounds
     ))
 }
 
-/// One line per group: grid size, rounds, worst centre and verdict.
+/// One line per group: grid size, rounds, worst point between grid points and verdict.
 pub fn summary(results: &[CellResult]) -> String {
     let mut text = format!("{:<6} {:<9} {:<20} {:>6} {:>6} {:>8}  {:<16} verdict\n", "corner", "cell", "group", "grid", "rounds", "worst", "table");
     for result in results {
@@ -683,11 +695,12 @@ mod tests {
         }
     }
 
-    // A cell result whose one group has its worst centre at `ratio`
+    // A cell result whose one group has its worst check, at a centre, at `ratio`
     fn result_with(ratio: f64) -> CellResult {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
         let grid = Grid { slews: Axis::new(vec![1.0, 2.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0]).unwrap() };
-        let check = CentreCheck { table: 1, slew_interval: 0, load_interval: 0, slew: 1.5, load: 1.5, simulated: 100.0 * PS, interpolated: 100.0 * PS + ratio * 5.0 * PS, bound: 5.0 * PS, ratio };
+        let place = Place { slew_interval: Some(0), load_interval: Some(0), slew: 1.5, load: 1.5 };
+        let check = Check { table: 1, place, simulated: 100.0 * PS, interpolated: 100.0 * PS + ratio * 5.0 * PS, bound: 5.0 * PS, ratio };
         let group = GroupResult { group: groups(&cell).remove(0), grid, rounds: 3, tables: None, checks: vec![check] };
         let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
         CellResult { cell, corner, groups: vec![group], points: vec![Points::new()], capacitance: Vec::new(), decks: Vec::new(), error: None }
@@ -715,11 +728,11 @@ mod tests {
         assert!(miss_row(&result_with(1.0), &result_with(1.0).groups[0]).is_none());
     }
 
-    // One inv_2 group on a 3x3 grid whose delays bend along the slews, every point and centre simulated
+    // One inv_2 group on a 3x3 grid whose delays bend along the slews, every point simulated
     fn bent_work(cell: &Cell) -> Work<'_> {
         let grid = Grid { slews: Axis::new(vec![1.0, 2.0, 4.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0, 3.0]).unwrap() };
         let mut simulated = Points::new();
-        for (s, c) in grid.points().into_iter().chain(grid.centres()) {
+        for (s, c) in grid.points().into_iter().chain(grid.between().into_iter().map(|p| (p.slew, p.load))) {
             simulated.insert(key(s, c), ([s * s * 10.0 * PS + c * PS, 50.0 * PS, 20.0 * PS, 20.0 * PS], 0));
         }
         let group = GroupResult { group: groups(cell).remove(0), grid, rounds: 0, tables: None, checks: Vec::new() };
@@ -735,13 +748,14 @@ mod tests {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
         let bound = Bound { pct: 5.0, seconds: 2.0 * PS };
 
-        // Before the last round both slew intervals miss and are split, and the new rows and centres are asked for
+        // Before the last round both slew intervals miss and are split. The old midpoints become the new
+        // rows and the old centres the new rows' midpoints, so only 8 centres and 12 midpoints are new.
         let mut work = bent_work(&cell);
         advance(&mut work, 2, 3, 12, bound).unwrap();
         let group = &work.result.groups[0];
         assert_eq!((group.grid.slews.len(), group.grid.loads.len(), group.rounds), (5, 3, 3));
         assert!(group.tables.is_none());
-        assert_eq!(work.requests.len(), 2 * 3 + 4 * 2);
+        assert_eq!(work.requests.len(), 4 * 2 + 4 * 3);
 
         // After the third round nothing more is asked, the tables stand and the miss is listed
         let mut work = bent_work(&cell);

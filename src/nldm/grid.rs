@@ -79,6 +79,45 @@ impl Grid {
         let loads = self.loads.centres();
         self.slews.centres().into_iter().flat_map(|s| loads.iter().map(move |&c| (s, c))).collect()
     }
+
+    /// Every point between the grid's points that refinement checks: the centre of each grid cell and
+    /// the middle of each interval on each index line.
+    pub fn between(&self) -> Vec<Place> {
+        let (slews, loads) = (&self.slews.values, &self.loads.values);
+        let mut places = Vec::new();
+        for i in 0..slews.len() {
+            for j in 0..loads.len() {
+                let (slew_middle, load_middle) = (i + 1 < slews.len(), j + 1 < loads.len());
+                if slew_middle && load_middle {
+                    places.push(Place { slew_interval: Some(i), load_interval: Some(j), slew: midpoint(slews[i], slews[i + 1]), load: midpoint(loads[j], loads[j + 1]) });
+                }
+                if load_middle {
+                    places.push(Place { slew_interval: None, load_interval: Some(j), slew: slews[i], load: midpoint(loads[j], loads[j + 1]) });
+                }
+                if slew_middle {
+                    places.push(Place { slew_interval: Some(i), load_interval: None, slew: midpoint(slews[i], slews[i + 1]), load: loads[j] });
+                }
+            }
+        }
+        places
+    }
+}
+
+/// A point between grid points: the intervals that it lies inside (none on an index line) and its
+/// place.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Place {
+    pub slew_interval: Option<usize>,
+    pub load_interval: Option<usize>,
+    pub slew: f64,
+    pub load: f64,
+}
+
+impl Place {
+    /// `centre` for the centre of a grid cell, `midpoint` for the middle of an interval on an index line.
+    pub fn kind(&self) -> &'static str {
+        if self.slew_interval.is_some() && self.load_interval.is_some() { "centre" } else { "midpoint" }
+    }
 }
 
 /// One table over input slew (first index) and load (second index).
@@ -136,51 +175,43 @@ impl Bound {
     }
 }
 
-/// One table at the centre of one grid cell.
+/// One table at one point between grid points.
 #[derive(Clone, Debug, PartialEq)]
-pub struct CentreCheck {
+pub struct Check {
     pub table: usize,
-    pub slew_interval: usize,
-    pub load_interval: usize,
-    pub slew: f64,
-    pub load: f64,
+    pub place: Place,
     pub simulated: f64,
     pub interpolated: f64,
     pub bound: f64,
     pub ratio: f64,
 }
 
-impl CentreCheck {
+impl Check {
     pub fn error(&self) -> f64 {
         self.interpolated - self.simulated
     }
 }
 
-/// Compare every centre of the grid with the interpolation of the four tables. `centre` gives the
-/// simulated values at a centre.
-pub fn check_centres(tables: &[Table; 4], bound: Bound, centre: impl Fn(f64, f64) -> Result<[f64; 4]>) -> Result<Vec<CentreCheck>> {
-    let slews = &tables[0].slews;
-    let loads = &tables[0].loads;
+/// Compare the four tables' interpolation with the simulated values at every point between grid
+/// points. `simulated` gives the values at a point.
+pub fn check_between(tables: &[Table; 4], bound: Bound, simulated: impl Fn(f64, f64) -> Result<[f64; 4]>) -> Result<Vec<Check>> {
+    let grid = Grid { slews: Axis::new(tables[0].slews.clone())?, loads: Axis::new(tables[0].loads.clone())? };
     let mut checks = Vec::new();
-    for i in 0..slews.len() - 1 {
-        for j in 0..loads.len() - 1 {
-            let slew = midpoint(slews[i], slews[i + 1]);
-            let load = midpoint(loads[j], loads[j + 1]);
-            let simulated = centre(slew, load)?;
-            for (table, values) in tables.iter().enumerate() {
-                let interpolated = values.interpolate(slew, load)?;
-                let limit = bound.at(simulated[table]);
-                let ratio = (interpolated - simulated[table]).abs() / limit;
-                checks.push(CentreCheck { table, slew_interval: i, load_interval: j, slew, load, simulated: simulated[table], interpolated, bound: limit, ratio });
-            }
+    for place in grid.between() {
+        let values = simulated(place.slew, place.load)?;
+        for (table, values_table) in tables.iter().enumerate() {
+            let interpolated = values_table.interpolate(place.slew, place.load)?;
+            let limit = bound.at(values[table]);
+            let ratio = (interpolated - values[table]).abs() / limit;
+            checks.push(Check { table, place, simulated: values[table], interpolated, bound: limit, ratio });
         }
     }
     Ok(checks)
 }
 
 /// The check with the greatest ratio.
-pub fn worst(checks: &[CentreCheck]) -> Option<&CentreCheck> {
-    checks.iter().fold(None, |worst: Option<&CentreCheck>, check| match worst {
+pub fn worst(checks: &[Check]) -> Option<&Check> {
+    checks.iter().fold(None, |worst: Option<&Check>, check| match worst {
         Some(w) if w.ratio >= check.ratio => Some(w),
         _ => Some(check),
     })
@@ -226,24 +257,31 @@ pub fn split_axis(table: &Table, i: usize, j: usize, slews_full: bool, loads_ful
     }
 }
 
-/// The grid of the next round: a midpoint for every missed cell, on the axis that `split_axis`
-/// picks, and no axis past `max_values`. The misses with the greatest ratios are served first. None
-/// where nothing can be added.
-pub fn refine(grid: &Grid, tables: &[Table; 4], checks: &[CentreCheck], round: usize, max_values: usize) -> Option<Grid> {
-    let mut misses: Vec<&CentreCheck> = checks.iter().filter(|c| c.ratio > 1.0).collect();
+/// The grid of the next round: a midpoint for every miss. A miss at a cell's centre is split on the
+/// axis that `split_axis` picks, and a miss on an index line on the axis along that line. No axis
+/// takes more than `max_values`, and the misses with the greatest ratios are served first. None where
+/// nothing can be added.
+pub fn refine(grid: &Grid, tables: &[Table; 4], checks: &[Check], round: usize, max_values: usize) -> Option<Grid> {
+    let mut misses: Vec<&Check> = checks.iter().filter(|c| c.ratio > 1.0).collect();
     misses.sort_by(|a, b| b.ratio.total_cmp(&a.ratio));
     let mut slew_splits: Vec<usize> = Vec::new();
     let mut load_splits: Vec<usize> = Vec::new();
     for miss in misses {
-        let (i, j) = (miss.slew_interval, miss.load_interval);
-        if slew_splits.contains(&i) || load_splits.contains(&j) {
+        let (slew_interval, load_interval) = (miss.place.slew_interval, miss.place.load_interval);
+        if slew_interval.is_some_and(|i| slew_splits.contains(&i)) || load_interval.is_some_and(|j| load_splits.contains(&j)) {
             continue;
         }
         let slews_full = grid.slews.len() + slew_splits.len() >= max_values;
         let loads_full = grid.loads.len() + load_splits.len() >= max_values;
-        match split_axis(&tables[miss.table], i, j, slews_full, loads_full) {
-            Some(Split::Slew) => slew_splits.push(i),
-            Some(Split::Load) => load_splits.push(j),
+        let split = match (slew_interval, load_interval) {
+            (Some(i), Some(j)) => split_axis(&tables[miss.table], i, j, slews_full, loads_full),
+            (Some(_), None) => (!slews_full).then_some(Split::Slew),
+            (None, Some(_)) => (!loads_full).then_some(Split::Load),
+            (None, None) => None,
+        };
+        match split {
+            Some(Split::Slew) => slew_splits.push(slew_interval.unwrap()),
+            Some(Split::Load) => load_splits.push(load_interval.unwrap()),
             None => {}
         }
     }
@@ -316,17 +354,73 @@ mod tests {
         assert!((bound.at(-100.0 * PS) - 5.0 * PS).abs() < 1e-18);
     }
 
-    // Four tables equal to `table`, with the centres simulated as `centre`
-    fn checks_of(table: &Table, centre: impl Fn(f64, f64) -> f64) -> Vec<CentreCheck> {
+    // Four tables equal to `table`, with the points between simulated as `simulated`
+    fn checks_of(table: &Table, simulated: impl Fn(f64, f64) -> f64) -> Vec<Check> {
         let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
-        check_centres(&tables, Bound { pct: 5.0, seconds: 2.0 * PS }, |s, c| Ok([centre(s, c); 4])).unwrap()
+        check_between(&tables, Bound { pct: 5.0, seconds: 2.0 * PS }, |s, c| Ok([simulated(s, c); 4])).unwrap()
     }
 
-    // A 3x3 table of 100 ps at every point, whose centres are simulated at 100 ps plus `extra` in cell (1, 1)
-    fn flat_with_bump(extra: f64) -> (Table, Vec<CentreCheck>) {
+    // A 3x3 table of 100 ps at every point, simulated at 100 ps plus `extra` at the centre of cell (1, 1)
+    fn flat_with_bump(extra: f64) -> (Table, Vec<Check>) {
         let table = Table::new(vec![1.0, 2.0, 3.0], vec![1.0, 2.0, 3.0], vec![vec![100.0 * PS; 3]; 3]).unwrap();
-        let checks = checks_of(&table, |s, c| if s > 2.0 && c > 2.0 { (100.0 + extra) * PS } else { 100.0 * PS });
+        let checks = checks_of(&table, |s, c| if s == 2.5 && c == 2.5 { (100.0 + extra) * PS } else { 100.0 * PS });
         (table, checks)
+    }
+
+    #[test]
+    fn points_between_are_centres_and_index_line_midpoints() {
+        let grid = Grid { slews: Axis::new(vec![1.0, 2.0, 4.0]).unwrap(), loads: Axis::new(vec![1.0, 3.0]).unwrap() };
+        let places = grid.between();
+
+        // Two centres, three midpoints on the slew lines and two on each of the two load lines
+        assert_eq!(places.iter().filter(|p| p.kind() == "centre").count(), 2);
+        assert_eq!(places.iter().filter(|p| p.slew_interval.is_none()).count(), 3);
+        assert_eq!(places.iter().filter(|p| p.load_interval.is_none()).count(), 4);
+        assert!(places.contains(&Place { slew_interval: Some(1), load_interval: Some(0), slew: 3.0, load: 2.0 }));
+        assert!(places.contains(&Place { slew_interval: None, load_interval: Some(0), slew: 4.0, load: 2.0 }));
+        assert!(places.contains(&Place { slew_interval: Some(0), load_interval: None, slew: 1.5, load: 3.0 }));
+    }
+
+    #[test]
+    fn midpoint_miss_splits_along_its_line() {
+        // Simulated 10% high at the middle of the lightest load's first slew interval only
+        let table = Table::new(vec![1.0, 2.0, 3.0], vec![1.0, 2.0, 3.0], vec![vec![100.0 * PS; 3]; 3]).unwrap();
+        let checks = checks_of(&table, |s, c| if s == 1.5 && c == 1.0 { 110.0 * PS } else { 100.0 * PS });
+        let worst = worst(&checks).unwrap();
+        assert_eq!(worst.place.kind(), "midpoint");
+        let grid = Grid { slews: Axis::new(table.slews.clone()).unwrap(), loads: Axis::new(table.loads.clone()).unwrap() };
+        let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
+        let refined = refine(&grid, &tables, &checks, 1, 12).unwrap();
+        assert_eq!(refined.slews.values, vec![1.0, 1.5, 2.0, 3.0]);
+        assert_eq!(refined.loads.values, vec![1.0, 2.0, 3.0]);
+
+        // Its axis full, nothing is added
+        assert_eq!(refine(&grid, &tables, &checks, 1, 3), None);
+    }
+
+    #[test]
+    fn greater_miss_takes_the_last_free_value_in_both_orders() {
+        let table = Table::new(vec![1.0, 2.0, 3.0], vec![1.0, 2.0], vec![vec![100.0 * PS; 2]; 3]).unwrap();
+        let grid = Grid { slews: Axis::new(table.slews.clone()).unwrap(), loads: Axis::new(table.loads.clone()).unwrap() };
+        let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
+        let miss = |i: usize, ratio: f64| Check {
+            table: 0,
+            place: Place { slew_interval: Some(i), load_interval: None, slew: 1.5 + i as f64, load: 1.0 },
+            simulated: 100.0 * PS,
+            interpolated: 100.0 * PS + ratio * 5.0 * PS,
+            bound: 5.0 * PS,
+            ratio,
+        };
+
+        // One free slew value: the interval of the greater miss is split, whichever comes first
+        for checks in [vec![miss(0, 1.5), miss(1, 2.0)], vec![miss(1, 2.0), miss(0, 1.5)]] {
+            let refined = refine(&grid, &tables, &checks, 1, 4).unwrap();
+            assert_eq!(refined.slews.values, vec![1.0, 2.0, 2.5, 3.0]);
+        }
+        for checks in [vec![miss(0, 2.5), miss(1, 2.0)], vec![miss(1, 2.0), miss(0, 2.5)]] {
+            let refined = refine(&grid, &tables, &checks, 1, 4).unwrap();
+            assert_eq!(refined.slews.values, vec![1.0, 1.5, 2.0, 3.0]);
+        }
     }
 
     #[test]
@@ -350,7 +444,8 @@ mod tests {
 
     #[test]
     fn worst_centre_in_both_orders() {
-        let check = |ratio: f64| CentreCheck { table: 0, slew_interval: 0, load_interval: 0, slew: 1.0, load: 1.0, simulated: 0.0, interpolated: 0.0, bound: 1.0, ratio };
+        let place = Place { slew_interval: Some(0), load_interval: Some(0), slew: 1.0, load: 1.0 };
+        let check = |ratio: f64| Check { table: 0, place, simulated: 0.0, interpolated: 0.0, bound: 1.0, ratio };
         assert_eq!(worst(&[check(0.5), check(1.5)]).unwrap().ratio, 1.5);
         assert_eq!(worst(&[check(1.5), check(0.5)]).unwrap().ratio, 1.5);
         assert!(worst(&[]).is_none());
