@@ -409,3 +409,45 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
      - high
      - Not built yet (Liberty and the reference check). A corner that misses is left out whole by one rule.
      - pending (``helva-todo:liberty`` rows)
+
+Review of the NLDM tables as built
+----------------------------------
+
+The table stage at commit 80deab6 was reviewed by one reviewer who had no part in it, with a rerun of ``helva nldm`` from an empty cache (which gave every table file again bit for bit), a run of a21oi_2 and mux2i_1 through the same code, and 6070 extra points in the middle of every interval on every index line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - N1
+     - Refinement judged only the centres of grid cells. Five groups missed in the middle of an interval on an index line while every centre passed, among them nand3_1 B at ss (rise_transition, 1.045 times the bound at 0.1515 ns and 0.5 fF) and mux2i_1 A0 at tt (cell_fall, 1.024).
+     - high
+     - Refinement checks the middle of every interval on every index line as well, and a miss there splits that interval. The CPU time of the tables grows by about 30%.
+     - ``points_between_are_centres_and_index_line_midpoints`` and ``midpoint_miss_splits_along_its_line`` in ``src/nldm/grid.rs``; the results in ``doc/nldm.rst``
+   * - N2
+     - A lattice of 4x4 points regular in the logarithm of the index values passes every table, worst 0.844, the listed inv_2 A at ss included (0.690), because it never reaches the light-load and slow-input corner where the tables bend.
+     - high
+     - Not built yet (unseen-point gate). Its lattice must reach the first and last interval of each axis, as the plan says, and judge only the groups that are written.
+     - pending ``helva-todo:unseen-points``
+   * - N3
+     - The charge over a full settled swing is the same up as down, so rise and fall capacitance agree within 1.2% on every pin and an exchange of the two passes the 2% cross-check. The charge over the input ramp alone gives 9.52 fF and 8.12 fF on nor2_4 B at tt, 17% apart, where the kit's file has 9.29 fF and 8.09 fF.
+     - medium
+     - The full swing is kept, as the plan defines the quantity, and the resistor step checks the same quantity. The exchanged-edge case stays in the test and is listed while it passes.
+     - ``nor2_4_b_against_a_step_through_the_resistor`` in ``tests/capacitance.rs``; pending ``helva-capacitance:nor2_4/B/exchanged_edges``
+   * - N4
+     - A cell whose deck fails keeps the table file of an earlier run, so a stale table can stand in for it.
+     - low
+     - The file of a failed cell is removed, and the run exits non-zero. A failed point or pin capacitance still fails the whole cell at that corner, because a cell without either can't be written as Liberty.
+     - ``failed_cell_leaves_no_stale_table`` in ``src/nldm.rs``
+   * - N5
+     - Serving the misses in the opposite order of their ratio passed every test.
+     - low
+     - A test gives one free index value to two misses of unequal ratio, in both orders.
+     - ``greater_miss_takes_the_last_free_value_in_both_orders`` in ``src/nldm/grid.rs``
+
+The review found the time step, the greatest over side states (which can take a transition from another side state than the slowest delay), the negative delays and the pin capacitances of the flow against a standalone deck sound. The miss of inv_2 A at ss in that build (1.492 at 4.19 ns and 2.66 fF) was found genuine, because splitting the other axis at its worst cell leaves 1.93. With the index-line checks the values go elsewhere, that region passes, and inv_2 A at ss misses at 1.002 at 4.60 ns and 0.137 pF.

@@ -99,26 +99,26 @@ The run ends with a summary (grid size, rounds, worst ratio between grid points 
 Results
 -------
 
-The tables below come from ``helva nldm`` for the four cells at tt, ss and ff at commit 7f4a268, run from an empty cache on two cores (``taskset -c 0,1 ... --jobs 2``), and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files and its printed cost table. Its 31 decks ran 4320 transients in 289 s of wall time and 469 s of CPU time. Every table file is byte for byte the one that the CI run at commit 80deab6 wrote (``make lib`` inside ``.ci/run`` on two cores).
+The tables below come from ``helva nldm`` for the four cells at tt, ss and ff at commit c02558b, run from an empty cache on two cores (``taskset -c 0,1 ... --jobs 2``), and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files and its printed cost table. Its 30 decks ran 7612 transients in 412 s of wall time and 723 s of CPU time.
 
-Grid size after refinement (slews x loads), the last round that added a value, and the worst centre ratio with its table:
+Grid size after refinement (slews x loads), the last round that added a value, and the worst ratio between grid points with its table:
 
 =======  ==========  ========  ===============  =========  =====================  =========  ===============
 Cell     Group       grid tt   worst tt         grid ss    worst ss               grid ff    worst ff
 =======  ==========  ========  ===============  =========  =====================  =========  ===============
-inv_2    A negative  9x10 (2)  0.983 cell_fall  12x12 (2)  1.492 cell_fall miss   9x12 (2)   0.986 cell_fall
+inv_2    A negative  9x10 (1)  0.983 cell_fall  12x12 (3)  1.002 cell_fall miss   9x12 (2)   0.986 cell_fall
 nand3_1  A negative  8x7 (1)   0.820 cell_fall  9x7 (1)    0.916 rise_transition  9x8 (1)    0.943 cell_fall
-nand3_1  B negative  7x7 (0)   0.955 cell_fall  8x7 (1)    0.990 rise_transition  9x7 (1)    0.854 cell_fall
-nand3_1  C negative  7x7 (0)   0.957 cell_fall  8x7 (1)    0.898 cell_fall        8x7 (1)    0.990 cell_fall
-nor2_4   A negative  8x8 (1)   0.964 cell_fall  10x9 (2)   0.982 cell_fall        11x10 (2)  0.973 cell_fall
-nor2_4   B negative  9x9 (2)   0.981 cell_fall  12x11 (3)  0.900 cell_fall        9x12 (2)   0.899 cell_fall
-xnor2_1  A negative  7x7 (0)   0.965 cell_fall  8x7 (1)    0.925 cell_fall        9x7 (1)    0.821 cell_fall
-xnor2_1  A positive  7x7 (0)   0.666 cell_rise  7x7 (0)    0.998 cell_rise        8x7 (1)    0.608 cell_rise
+nand3_1  B negative  7x7 (0)   0.955 cell_fall  9x7 (1)    0.967 cell_fall        9x7 (1)    0.854 cell_fall
+nand3_1  C negative  7x7 (0)   0.962 cell_fall  8x7 (1)    0.951 rise_transition  8x7 (1)    0.990 cell_fall
+nor2_4   A negative  8x8 (1)   0.964 cell_fall  10x9 (2)   0.982 cell_fall        10x10 (2)  0.974 cell_fall
+nor2_4   B negative  9x9 (1)   0.981 cell_fall  11x11 (2)  0.952 cell_fall        9x12 (2)   0.899 cell_fall
+xnor2_1  A negative  7x7 (0)   0.977 cell_fall  8x7 (1)    0.929 cell_fall        9x7 (1)    0.821 cell_fall
+xnor2_1  A positive  7x7 (0)   0.666 cell_rise  7x7 (0)    0.998 cell_rise        8x7 (1)    0.611 cell_rise
 xnor2_1  B negative  8x7 (1)   0.769 cell_fall  9x7 (1)    0.799 cell_fall        10x8 (2)   0.943 cell_fall
-xnor2_1  B positive  7x7 (0)   0.659 cell_rise  8x7 (1)    0.739 cell_rise        8x7 (1)    0.591 cell_rise
+xnor2_1  B positive  7x7 (0)   0.659 cell_rise  8x7 (1)    0.743 cell_rise        8x7 (1)    0.591 cell_rise
 =======  ==========  ========  ===============  =========  =====================  =========  ===============
 
-29 of the 30 groups meet the bound. inv_2 A at ss misses at 1.492 (cell_fall, 4.66 ps off at 4.19 ns and 2.66 fF against 3.12 ps), with both axes at 12 values after two rounds. It stands in ``signoff/pending`` as ``helva-nldm:inv_2/A/negative_unate/ss``. At slow inputs and light loads cell_fall changes sign and bends along both axes, where the inputs of 1.77 to 5 ns at ss stretch the region that tt and ff keep below 1.5 ns. The worst centre lies in cell_fall in 22 of the 30 groups, in cell_rise in the six positive unate groups, and in rise_transition in two (nand3_1 A and B at ss).
+29 of the 30 groups meet the bound at every centre and every midpoint. inv_2 A at ss misses at 1.002 (cell_fall, 83.40 ps off at 4.60 ns and 0.137 pF against 83.24 ps), with both axes at 12 values after three rounds. It stands in ``signoff/pending`` as ``helva-nldm:inv_2/A/negative_unate/ss``. Its inputs of 1.77 to 5 ns stretch the region where the falling delay bends along both axes, which tt and ff keep below 1.5 ns. The worst point lies in cell_fall in 22 of the 30 groups, in cell_rise in the six positive unate groups, and in rise_transition in two (nand3_1 A and C at ss).
 
 Pin capacitance (fF), rise and fall, from the same run (the smallest index load on the output):
 
@@ -137,45 +137,43 @@ xnor2_1  B    4.457    4.481    4.396    4.406    4.494    4.532
 
 Cost of each deck, with the model load of each corner timed past the cache:
 
-model load at tt: 4.84 s wall, 4.84 s CPU
-model load at ss: 6.21 s wall, 6.21 s CPU
-model load at ff: 5.16 s wall, 5.16 s CPU
+model load at tt: 4.96 s wall, 4.96 s CPU
+model load at ss: 4.15 s wall, 4.14 s CPU
+model load at ff: 4.30 s wall, 4.30 s CPU
 
 ==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
 Deck                Transients  Wall s  CPU s  Wall/tr s  CPU/tr s  7x7 table s  7x7 ratio  Deck ratio
 ==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
-nldm-tt-inv_2-r0    89          8.64    8.63   0.0426     0.0426    6.93         3.32       2.28
-nldm-tt-inv_2-r1    76          6.40    6.40   0.0205     0.0204    5.84         5.83       4.12
-nldm-tt-inv_2-r2    23          5.47    5.47   0.0272     0.0272    6.17         4.64       8.74
-nldm-tt-nand3_1-r0  267         13.84   13.84  0.0337     0.0337    6.49         3.93       1.54
-nldm-tt-nand3_1-r1  19          6.14    6.14   0.0683     0.0682    8.19         2.45       4.73
-nldm-tt-nor2_4-r0   178         25.49   25.49  0.1160     0.1160    10.52        1.85       1.23
-nldm-tt-nor2_4-r1   76          12.64   12.64  0.1026     0.1026    9.87         1.96       1.62
-nldm-tt-nor2_4-r2   46          10.05   10.04  0.1131     0.1131    10.38        1.87       1.93
-nldm-tt-xnor2_1-r0  356         38.61   36.80  0.0949     0.0898    9.24         2.10       1.15
-nldm-tt-xnor2_1-r1  19          6.08    6.08   0.0650     0.0650    8.02         2.52       4.92
-nldm-ss-inv_2-r0    89          16.14   8.61   0.1116     0.0270    7.53         5.70       3.59
-nldm-ss-inv_2-r1    95          7.43    7.43   0.0129     0.0129    6.84         10.84      6.08
-nldm-ss-inv_2-r2    130         8.13    8.13   0.0148     0.0148    6.93         9.57       4.23
-nldm-ss-nand3_1-r0  267         14.44   14.43  0.0308     0.0308    7.72         5.11       1.75
-nldm-ss-nand3_1-r1  76          8.15    8.15   0.0255     0.0255    7.46         5.96       4.20
-nldm-ss-nor2_4-r0   178         28.34   28.32  0.1243     0.1243    12.29        2.02       1.28
-nldm-ss-nor2_4-r1   152         23.34   23.33  0.1127     0.1127    11.73        2.12       1.36
-nldm-ss-nor2_4-r2   94          14.76   14.75  0.0909     0.0909    10.66        2.39       1.73
-nldm-ss-nor2_4-r3   58          10.81   10.81  0.0793     0.0793    10.09        2.60       2.35
-nldm-ss-xnor2_1-r0  356         29.77   27.92  0.0662     0.0610    9.20         3.08       1.29
-nldm-ss-xnor2_1-r1  76          9.99    9.99   0.0497     0.0498    8.64         3.55       2.64
-nldm-ff-inv_2-r0    89          9.84    9.78   0.0526     0.0518    7.70         3.03       2.12
-nldm-ff-inv_2-r1    95          7.94    7.87   0.0292     0.0285    6.56         4.70       2.91
-nldm-ff-inv_2-r2    50          6.10    6.06   0.0186     0.0180    6.05         6.85       6.73
-nldm-ff-nand3_1-r0  267         16.64   16.39  0.0430     0.0421    7.22         3.51       1.46
-nldm-ff-nand3_1-r1  114         9.75    9.64   0.0402     0.0393    7.09         3.68       2.15
-nldm-ff-nor2_4-r0   178         32.80   27.24  0.1553     0.1240    11.24        1.85       1.23
-nldm-ff-nor2_4-r1   152         22.17   21.93  0.1119     0.1103    10.57        1.96       1.31
-nldm-ff-nor2_4-r2   143         24.05   23.82  0.1320     0.1305    11.56        1.81       1.28
-nldm-ff-xnor2_1-r0  356         33.04   32.56  0.0783     0.0770    8.94         2.37       1.19
-nldm-ff-xnor2_1-r1  114         12.32   12.19  0.0627     0.0616    8.18         2.71       1.73
-nldm-ff-xnor2_1-r2  42          7.80    7.74   0.0628     0.0615    8.17         2.71       3.00
+nldm-tt-inv_2-r0    173         11.41   11.40  0.0373     0.0373    6.78         3.72       1.77
+nldm-tt-inv_2-r1    154         9.28    9.28   0.0281     0.0281    6.33         4.60       2.15
+nldm-tt-nand3_1-r0  519         32.02   30.36  0.0521     0.0489    7.36         3.07       1.20
+nldm-tt-nand3_1-r1  26          5.47    5.46   0.0195     0.0195    5.91         6.18       10.77
+nldm-tt-nor2_4-r0   346         48.07   48.07  0.1246     0.1246    11.06        1.81       1.11
+nldm-tt-nor2_4-r1   176         23.66   23.65  0.1062     0.1062    10.16        1.95       1.27
+nldm-tt-xnor2_1-r0  692         60.84   60.83  0.0807     0.0807    8.91         2.25       1.09
+nldm-tt-xnor2_1-r1  26          6.33    6.33   0.0528     0.0528    7.54         2.92       4.61
+nldm-ss-inv_2-r0    173         9.22    9.22   0.0293     0.0293    5.58         3.88       1.82
+nldm-ss-inv_2-r1    192         10.14   10.14  0.0312     0.0312    5.67         3.71       1.69
+nldm-ss-inv_2-r2    122         8.29    8.29   0.0339     0.0339    5.81         3.49       2.00
+nldm-ss-inv_2-r3    46          6.17    6.17   0.0439     0.0440    6.30         2.92       3.05
+nldm-ss-nand3_1-r0  519         26.18   26.18  0.0424     0.0425    6.22         2.99       1.19
+nldm-ss-nand3_1-r1  130         9.08    9.08   0.0379     0.0380    6.00         3.23       1.84
+nldm-ss-nor2_4-r0   346         53.47   51.38  0.1425     0.1365    10.83        1.62       1.09
+nldm-ss-nor2_4-r1   304         40.32   40.31  0.1190     0.1190    9.97         1.71       1.11
+nldm-ss-nor2_4-r2   122         18.92   18.92  0.1211     0.1211    10.08        1.70       1.28
+nldm-ss-xnor2_1-r0  692         62.08   62.06  0.0837     0.0837    8.25         2.01       1.07
+nldm-ss-xnor2_1-r1  104         11.99   11.98  0.0753     0.0754    7.84         2.12       1.53
+nldm-ff-inv_2-r0    173         9.75    9.64   0.0315     0.0309    5.81         3.84       1.80
+nldm-ff-inv_2-r1    154         11.57   11.47  0.0472     0.0465    6.58         2.88       1.60
+nldm-ff-inv_2-r2    68          7.54    7.49   0.0477     0.0469    6.60         2.87       2.35
+nldm-ff-nand3_1-r0  519         27.12   26.74  0.0440     0.0432    6.42         3.03       1.19
+nldm-ff-nand3_1-r1  164         10.41   10.28  0.0373     0.0365    6.09         3.40       1.72
+nldm-ff-nor2_4-r0   346         51.90   51.33  0.1376     0.1359    10.96        1.65       1.09
+nldm-ff-nor2_4-r1   274         37.95   37.53  0.1228     0.1213    10.24        1.72       1.13
+nldm-ff-nor2_4-r2   140         24.40   24.17  0.1436     0.1420    11.25        1.62       1.22
+nldm-ff-xnor2_1-r0  692         71.13   70.28  0.0966     0.0953    8.97         1.92       1.07
+nldm-ff-xnor2_1-r1  190         19.04   18.83  0.0776     0.0765    8.04         2.15       1.30
+nldm-ff-xnor2_1-r2  30          6.59    6.55   0.0762     0.0751    7.98         2.17       2.91
 ==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
 
-A 7x7 table in a deck of its own would take 1.8 (nor2_4) to 10.8 (inv_2 at ss) times its transient time, against the goal of 1.2, because one model load of about 5 s outweighs 49 transients of 0.01 to 0.13 s. The decks as run come closer, because the first round's deck carries every arc of the cell: 1.15 to 1.29 for xnor2_1 and nor2_4, 1.46 to 1.75 for nand3_1 and 2.1 to 3.6 for inv_2. Only xnor2_1's first-round decks at tt and ff (1.15 and 1.19) meet the goal. The CI run at commit 80deab6 took 22 min 33 s on two cores, against 16 min 23 s before the tables, so the tables add about 6 min, within the plan's budget.
+A 7x7 table in a deck of its own would take 1.6 to 6.2 times its transient time, against the goal of 1.2, because one model load of about 5 s outweighs 49 transients of 0.02 to 0.14 s. The decks as run come closer, because the first round's deck carries every arc of the cell and every point between the grid's points: 1.07 to 1.20 for xnor2_1, nor2_4 and nand3_1, and 1.77 to 1.82 for inv_2. The goal stands in ``signoff/pending`` as ``helva-cost:nldm/7x7-table``.

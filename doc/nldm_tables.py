@@ -39,7 +39,7 @@ def grid_table(rows):
                 slews = [r for r in mine if r["record"] == "slew_index"]
                 loads = [r for r in mine if r["record"] == "load_index"]
                 rounds = max(int(r["round"]) for r in slews + loads)
-                worst = max((r for r in mine if r["record"] == "centre"), key=lambda r: float(r["ratio"]))
+                worst = max((r for r in mine if r["record"] in ("centre", "midpoint")), key=lambda r: float(r["ratio"]))
                 mark = " miss" if float(worst["ratio"]) > 1.0 else ""
                 line += [f"{len(slews)}x{len(loads)} ({rounds})", f"{float(worst['ratio']):.3f} {worst['table']}{mark}"]
             lines.append(line)

@@ -773,4 +773,20 @@ mod tests {
         assert!(work.requests.is_empty() && work.result.groups[0].tables.is_some());
         assert!(miss_row(&work.result, &work.result.groups[0]).is_some());
     }
+
+    #[test]
+    fn failed_cell_leaves_no_stale_table() {
+        let build = std::env::temp_dir().join(format!("helva-nldm-write-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        let stale = build.join("nldm/tt/inv_2.csv");
+        std::fs::create_dir_all(stale.parent().unwrap()).unwrap();
+        std::fs::write(&stale, "record\n").unwrap();
+
+        // The failed cell's earlier file goes, and nothing is written for it
+        let mut failed = result_with(0.5);
+        failed.error = Some(anyhow!("deck nldm-tt-inv_2-r0 failed"));
+        assert!(write(&build, &[failed]).unwrap().is_empty());
+        assert!(!stale.exists());
+        let _ = std::fs::remove_dir_all(&build);
+    }
 }
