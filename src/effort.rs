@@ -263,10 +263,7 @@ impl Listed {
 /// Every effort row of a pending list.
 pub fn listed_misses(pending: &str) -> Result<Vec<Listed>> {
     let mut rows = Vec::new();
-    for line in pending.lines() {
-        let mut words = line.split_whitespace();
-        let Some(key) = words.next() else { continue };
-        let Some(rest) = key.strip_prefix("helva-effort:") else { continue };
+    for (key, rest, ratio) in crate::pending::ratio_rows(pending, "helva-effort:")? {
         let parts: Vec<&str> = rest.split('/').collect();
         let [cell, label, edge, corner] = parts.as_slice() else {
             bail!("pending row {key} is not helva-effort:CELL/ARC/rise|fall/CORNER");
@@ -274,10 +271,6 @@ pub fn listed_misses(pending: &str) -> Result<Vec<Listed>> {
         if cell.is_empty() || label.is_empty() || corner.is_empty() || !["rise", "fall"].contains(edge) {
             bail!("pending row {key} is not helva-effort:CELL/ARC/rise|fall/CORNER");
         }
-        let ratio = match (words.next(), words.next().map(|w| w.trim_end_matches(';').parse::<f64>())) {
-            (Some("ratio"), Some(Ok(ratio))) if ratio.is_finite() => ratio,
-            _ => bail!("pending row {key} must give its measured figure first, as 'ratio 1.27;'"),
-        };
         rows.push(Listed { cell: cell.to_string(), label: label.to_string(), edge: edge.to_string(), corner: corner.to_string(), ratio });
     }
     Ok(rows)

@@ -298,7 +298,7 @@ fn nldm_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Ve
             failed += 1;
         }
     }
-    let loads = nldm::time_loads(&results, &setup, engine);
+    let loads = nldm::time_loads(&root, &results, &setup, engine);
     eprintln!();
     eprint!("{}", nldm::cost_summary(&results, &loads));
     eprintln!();

@@ -141,13 +141,12 @@ pub struct Setup<'a> {
 }
 
 // The state of one cell at one corner between rounds
-struct Work<'a> {
+struct Work {
     result: CellResult,
     netlist: Netlist,
     models: Models,
     windows: Vec<Windows>,
     requests: Vec<Request>,
-    settings_cell: &'a Cell,
 }
 
 /// The grid of every group of a cell from the kit's index values at that corner.
@@ -229,7 +228,7 @@ pub fn run(root: &Path, setup: &Setup, corners: &[Corner], cells: &[&Cell], engi
                 group_results.push(GroupResult { group, grid, rounds: 0, tables: None, checks: Vec::new() });
             }
             let result = CellResult { cell: (*cell).clone(), corner: corner.clone(), groups: group_results, points, capacitance: Vec::new(), decks: Vec::new(), error: None };
-            work.push(Work { result, netlist: netlist.clone(), models: models.clone(), windows, requests, settings_cell: cell });
+            work.push(Work { result, netlist: netlist.clone(), models: models.clone(), windows, requests });
         }
     }
 
@@ -245,12 +244,12 @@ pub fn run(root: &Path, setup: &Setup, corners: &[Corner], cells: &[&Cell], engi
             let item = &work[k];
             let extra = if round == 0 {
                 let smallest = item.result.groups.iter().map(|g| g.grid.loads.values[0]).fold(f64::INFINITY, f64::min);
-                Some(capacitance::runs(item.settings_cell, &item.result.corner, &settings.capacitance, smallest)?)
+                Some(capacitance::runs(&item.result.cell, &item.result.corner, &settings.capacitance, smallest)?)
             } else {
                 None
             };
             let plan = deck::Plan {
-                cell: item.settings_cell,
+                cell: &item.result.cell,
                 corner: &item.result.corner,
                 netlist: &item.netlist,
                 models: &item.models,
@@ -475,18 +474,11 @@ pub struct Listed {
 /// The `helva-nldm:` rows of a pending list, each of which must give its ratio first.
 pub fn listed_misses(pending: &str) -> Result<Vec<Listed>> {
     let mut rows = Vec::new();
-    for line in pending.lines() {
-        let mut words = line.split_whitespace();
-        let Some(key) = words.next() else { continue };
-        let Some(rest) = key.strip_prefix("helva-nldm:") else { continue };
+    for (key, rest, ratio) in crate::pending::ratio_rows(pending, "helva-nldm:")? {
         let parts: Vec<&str> = rest.split('/').collect();
         if parts.len() != 4 || parts.iter().any(|p| p.is_empty()) || !["negative_unate", "positive_unate"].contains(&parts[2]) {
             bail!("pending row {key} is not helva-nldm:CELL/PIN/SENSE/CORNER");
         }
-        let ratio = match (words.next(), words.next().map(|w| w.trim_end_matches(';').parse::<f64>())) {
-            (Some("ratio"), Some(Ok(ratio))) if ratio.is_finite() => ratio,
-            _ => bail!("pending row {key} must give its measured figure first, as 'ratio 1.27;'"),
-        };
         rows.push(Listed { key: key.to_string(), ratio });
     }
     Ok(rows)
@@ -515,10 +507,12 @@ pub fn compare_listed(results: &[CellResult], listed: &[Listed]) -> Vec<String> 
 }
 
 /// Time a deck that only loads one corner's models and the cell, for the cost table.
-pub fn load_deck(cell: &Cell, netlist: &Netlist, corner: &Corner, models: &Models) -> Result<Deck> {
-    let template_text = "HELVA model load at corner {corner}\n{models}\n.temp {temp}\n{netlist}\nvdd vdd 0 {vdd}\n.control\nop\nlet done = 1\n.endc\n.end\n";
+pub fn load_deck(root: &Path, cell: &Cell, netlist: &Netlist, corner: &Corner, models: &Models) -> Result<Deck> {
+    let template_path = root.join("decks/nldm_load.sp");
+    let template_text = std::fs::read_to_string(&template_path).with_context(|| format!("deck template {} is missing", template_path.display()))?;
     let values: BTreeMap<String, String> = [
         ("corner", corner.name.clone()),
+        ("fingerprint", models.fingerprint()?),
         ("models", models.deck_lines()),
         ("temp", format!("{}", corner.temp)),
         ("netlist", netlist.text.clone()),
@@ -527,12 +521,12 @@ pub fn load_deck(cell: &Cell, netlist: &Netlist, corner: &Corner, models: &Model
     .into_iter()
     .map(|(k, v)| (k.to_string(), v))
     .collect();
-    let text = template::render("model load", template_text, &values)?;
+    let text = template::render("decks/nldm_load.sp", &template_text, &values)?;
     Deck::new(&format!("nldm-load-{}-{}", corner.name, cell.name), &text, vec!["done".into()])
 }
 
 /// The model load of each corner, timed past the cache, where some deck of that corner ran.
-pub fn time_loads(results: &[CellResult], setup: &Setup, engine: &Engine) -> Vec<(String, Result<Cost>)> {
+pub fn time_loads(root: &Path, results: &[CellResult], setup: &Setup, engine: &Engine) -> Vec<(String, Result<Cost>)> {
     let mut wanted: Vec<&CellResult> = Vec::new();
     for result in results {
         if result.decks.iter().any(|d| d.cost.is_some()) && !wanted.iter().any(|w| w.corner.name == result.corner.name) {
@@ -545,7 +539,7 @@ pub fn time_loads(results: &[CellResult], setup: &Setup, engine: &Engine) -> Vec
             let cost = (|| {
                 let netlist = read_netlist(&setup.folder, setup.kit, &result.cell.name)?;
                 let models = setup.kit.corner_models(&result.corner)?;
-                engine.time(&load_deck(&result.cell, &netlist, &result.corner, &models)?)
+                engine.time(&load_deck(root, &result.cell, &netlist, &result.corner, &models)?)
             })();
             (result.corner.name.clone(), cost)
         })
@@ -729,7 +723,7 @@ mod tests {
     }
 
     // One inv_2 group on a 3x3 grid whose delays bend along the slews, every point simulated
-    fn bent_work(cell: &Cell) -> Work<'_> {
+    fn bent_work(cell: &Cell) -> Work {
         let grid = Grid { slews: Axis::new(vec![1.0, 2.0, 4.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0, 3.0]).unwrap() };
         let mut simulated = Points::new();
         for (s, c) in grid.points().into_iter().chain(grid.between().into_iter().map(|p| (p.slew, p.load))) {
@@ -740,7 +734,7 @@ mod tests {
         let result = CellResult { cell: cell.clone(), corner, groups: vec![group], points: vec![simulated], capacitance: Vec::new(), decks: Vec::new(), error: None };
         let netlist = Netlist::new("sky130_fd_sc_hd__inv_2", ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends", Path::new("inv_2.spice")).unwrap();
         let models = Models::Include { file: PathBuf::from("models.spice") };
-        Work { result, netlist, models, windows: Vec::new(), requests: Vec::new(), settings_cell: cell }
+        Work { result, netlist, models, windows: Vec::new(), requests: Vec::new() }
     }
 
     #[test]

@@ -203,7 +203,6 @@ impl Plan<'_> {
         let vdd = self.corner.vdd;
         let near = settings.settled_share * vdd;
         let mut text = String::new();
-        let mut learned: Vec<Option<Learned>> = self.windows.iter().map(|w| if let Windows::Known(l) = w { Some(*l) } else { None }).collect();
 
         for (arc_index, arc) in self.cell.arcs.iter().enumerate() {
             let requests: Vec<(usize, &Request)> = self.requests.iter().enumerate().filter(|(_, r)| r.arc == arc_index).collect();
@@ -223,7 +222,6 @@ impl Plan<'_> {
                     text.push_str(&self.slew_measures("sr", "sf"));
                     text.push_str(&Self::keep(&[(learn_measure(arc_index, corner, true), "sr".into()), (learn_measure(arc_index, corner, false), "sf".into())]));
                 }
-                learned[arc_index] = None;
             }
 
             for (index, request) in requests {
@@ -231,12 +229,12 @@ impl Plan<'_> {
                 let _ = writeln!(text, "* point {index}: slew {:e} load {:e}", request.slew, request.load);
 
                 // Window and step from the expected output slews
-                match (&learned[arc_index], &self.windows[arc_index]) {
-                    (Some(known), _) => {
+                match &self.windows[arc_index] {
+                    Windows::Known(known) => {
                         let (expect_rise, expect_fall) = known.expect(request.slew, request.load);
                         let _ = writeln!(text, "let expect_rise = {expect_rise:e}\nlet expect_fall = {expect_fall:e}");
                     }
-                    (None, Windows::Learn { slews, loads }) => {
+                    Windows::Learn { slews, loads } => {
                         let share = |x: f64, range: [f64; 2]| ((x - range[0]) / (range[1] - range[0])).clamp(0.0, 1.0);
                         let (u, v) = (share(request.slew, *slews), share(request.load, *loads));
                         let weights = [(1.0 - u) * (1.0 - v), (1.0 - u) * v, u * (1.0 - v), u * v];
@@ -245,7 +243,6 @@ impl Plan<'_> {
                             let _ = writeln!(text, "let expect_{} = {}", if rising { "rise" } else { "fall" }, terms.join("+"));
                         }
                     }
-                    (None, Windows::Known(_)) => unreachable!(),
                 }
                 let _ = writeln!(
                     text,
