@@ -94,7 +94,7 @@ Record           Contents
 ``capacitance``  rise_capacitance, fall_capacitance and capacitance of a pin (pF)
 ===============  ========================================================================================
 
-The run ends with a summary (grid size, rounds, worst ratio between grid points and verdict of every group) and a cost table. The cost table gives each deck that ngspice ran, its transients (the table points and the learning runs), its wall and CPU seconds, and its seconds per transient with the model load taken off. The model load is timed by a deck of its own per corner that loads the models and the cell and runs one operating point, past the cache. CPU seconds are the user and system time that ``wait4`` reports for each ngspice process, which ``tests/cost.rs`` compares with the process's own account of its children. The 7x7 column is the CPU time of a 7x7 table in a deck of its own (the model load and 49 points), over its 49 points' transient time, against the goal of 1.2. The last column gives the same ratio for the deck as it ran.
+The run ends with a summary (grid size, rounds, worst ratio between grid points and verdict of every group) and a cost table. The cost table gives each deck that ngspice ran, its transients (the table points and the learning runs), its wall and CPU seconds, and its seconds per transient with the model load taken off. The model load is timed by a deck of its own per corner (``decks/nldm_load.sp``) that loads the models and the cell and runs one operating point, past the cache. CPU seconds are the user and system time that ``wait4`` reports for each ngspice process, which ``tests/cost.rs`` compares with the process's own account of its children. The 7x7 column is the CPU time of a 7x7 table in a deck of its own (the model load and 49 points), over its 49 points' transient time, against the goal of 1.2. The last column gives the same ratio for the deck as it ran.
 
 Results
 -------
