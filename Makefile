@@ -5,7 +5,7 @@ HELVA := target/release/helva
 CORNERS := tt ss ff
 LIB_CELLS := inv_2 nand3_1 nor2_4 xnor2_1
 
-.PHONY: all build probe acm extract effort tau nldm lib test clean
+.PHONY: all build probe acm extract effort tau nldm liberty lib corner-study test clean
 
 all: probe acm extract effort tau lib
 
@@ -32,7 +32,19 @@ tau: extract
 nldm: extract
 	$(HELVA) nldm $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(LIB_CELLS))
 
+# Liberty of the corners that sign-off is given ([liberty] corners in kit/sky130hd.toml), from the tables
+# in build/nldm: build/lib/CORNER/cells/CELL.lib, joined into build/lib/CORNER/helva_CORNER.lib
+liberty: build
+	$(HELVA) lib $(addprefix --cell ,$(LIB_CELLS))
+
 lib: nldm
+	$(MAKE) liberty
+
+# Liberty of each corner left out for its kit median, under build/report/CORNER/, judged by sign-off's
+# liberty and reference checks in a second configuration. Not run by CI: it fails on its median.
+corner-study: lib
+	$(HELVA) lib --left-out --out build/report $(addprefix --cell ,$(LIB_CELLS))
+	signoff run signoff/corner_study.toml --only liberty,reference
 
 # The effort benches of sign-off simulate the checked extraction, and the tables are measured afresh
 test: lib

@@ -75,6 +75,19 @@ pub struct Library {
     /// Cell models, with the UDPs they use in `primitives`.
     pub verilog: PathBuf,
     pub primitives: PathBuf,
+    /// Abstracts, whose SIZE gives each cell's area
+    pub lef: PathBuf,
+}
+
+/// Which corners get a Liberty file, and what every file shares.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LibertySettings {
+    /// Corners whose library the flow writes: those that sign-off is given
+    pub corners: Vec<String>,
+    /// The kit's Liberty file whose thresholds and default_max_transition every file carries, under PDK_ROOT
+    pub header: PathBuf,
+    pub pg_pins: Vec<crate::liberty::write::PgPin>,
 }
 
 /// How an output follows an input, in Liberty's words.
@@ -333,6 +346,7 @@ pub struct Kit {
     pub effort: EffortSettings,
     pub tau: TauSettings,
     pub nldm: NldmSettings,
+    pub liberty: LibertySettings,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
 }

@@ -5,6 +5,7 @@ pub mod effort;
 pub mod engine;
 pub mod extract;
 pub mod kit;
+pub mod lef;
 pub mod liberty;
 pub mod nldm;
 pub mod pending;

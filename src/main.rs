@@ -105,6 +105,28 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Write each cell's Liberty file from its tables in build/nldm, and join each corner's files into
+    /// one library
+    Lib {
+        /// Corner to write; the kit's [liberty] corners, those that sign-off is given, when none is given
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Cell to write; every cell of the kit when none is given
+        #[arg(long)]
+        cell: Vec<String>,
+        /// Write the kit's corners that sign-off is given no library at, for the corner study
+        #[arg(long, conflicts_with = "corner", requires = "out")]
+        left_out: bool,
+        /// Folder that gets CORNER/cells/CELL.lib and CORNER/helva_CORNER.lib (default: BUILD/lib)
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// Pending list whose helva-nldm rows name the groups left out
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
     /// Run plain decks through the engine and print their measures
     Run {
         /// Decks to run; each must have a .control section
@@ -139,8 +161,78 @@ fn run(cli: Cli) -> Result<i32> {
         },
         Command::Tau { kit } => tau_command(&engine, &kit),
         Command::Nldm { corner, cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, &pending),
+        Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
+}
+
+fn lib_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, left_out: bool, out: Option<PathBuf>, pending: &std::path::Path) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    let signed = corners.is_empty() && out.is_none();
+    let corners = if left_out {
+        kit.corners.iter().map(|c| c.name.clone()).filter(|name| !kit.liberty.corners.contains(name)).collect()
+    } else if corners.is_empty() {
+        kit.liberty.corners.clone()
+    } else {
+        corners
+    };
+    if corners.is_empty() {
+        bail!("there is no corner to write");
+    }
+    let corners = corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()?;
+    let cells = if cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
+    let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
+    let listed = liberty::flow::listed_groups(&listed_text)?;
+    let sources = liberty::flow::Sources::load(&kit)?;
+    let out = out.unwrap_or_else(|| engine.build.join("lib"));
+
+    // The library flow writes only the signed corners, so it removes any other corner's library
+    if signed {
+        for corner in &kit.corners {
+            let folder = out.join(&corner.name);
+            if !kit.liberty.corners.contains(&corner.name) && folder.exists() {
+                std::fs::remove_dir_all(&folder).with_context(|| format!("can't remove {}", folder.display()))?;
+                eprintln!("removed {}, because sign-off is given no library at {}", folder.display(), corner.name);
+            }
+        }
+    }
+    let mut failed = 0;
+    for corner in &corners {
+        let tables = engine.build.join("nldm").join(&corner.name);
+        match liberty::flow::write_corner(&kit, &sources, corner, &cells, &tables, &out, &listed) {
+            Ok(output) => {
+                for path in output.cells.iter().chain([&output.joined]) {
+                    eprintln!("wrote {}", path.display());
+                }
+                let unread: Vec<String> = output.cells.iter().chain([&output.joined]).filter_map(|path| liberty::sta::read_quietly(path).err()).map(|err| format!("{err:#}")).collect();
+                if !unread.is_empty() {
+                    for err in &unread {
+                        eprintln!("helva: {err}");
+                    }
+                    failed += 1;
+                    let folder = out.join(&corner.name);
+                    std::fs::remove_dir_all(&folder).with_context(|| format!("can't remove {}", folder.display()))?;
+                    eprintln!("removed {}, because OpenSTA did not read it cleanly", folder.display());
+                    continue;
+                }
+                eprintln!("OpenSTA read the {} files of {} with no message", output.cells.len() + 1, corner.name);
+                for key in &output.left_out {
+                    eprintln!("left out {key}, which signoff/pending lists");
+                }
+            }
+            Err(err) => {
+                eprintln!("helva: {err:#}");
+                failed += 1;
+                let folder = out.join(&corner.name);
+                if folder.exists() {
+                    std::fs::remove_dir_all(&folder).with_context(|| format!("can't remove the stale {}", folder.display()))?;
+                    eprintln!("removed {}, so that no stale library stands in for it", folder.display());
+                }
+            }
+        }
+    }
+    Ok(if failed == 0 { 0 } else { 1 })
 }
 
 fn acm_command(engine: &Engine, name: &str) -> Result<i32> {

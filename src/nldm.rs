@@ -3,6 +3,7 @@
 pub mod capacitance;
 pub mod deck;
 pub mod grid;
+pub mod tables;
 
 use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;

@@ -445,6 +445,20 @@ impl Module {
         Ok(u8::from(nets[output]))
     }
 
+    /// The Liberty `function` of one output, from the truth table over the inputs in port order.
+    pub fn function(&self, output: &str) -> Result<String> {
+        let count = self.inputs.len();
+        if count == 0 || count > crate::liberty::function::MOST_INPUTS {
+            bail!("module {} has {count} inputs; a function is written for 1 to {}", self.name, crate::liberty::function::MOST_INPUTS);
+        }
+        let mut ones = Vec::with_capacity(1 << count);
+        for vector in 0..1u32 << count {
+            let levels: BTreeMap<String, u8> = self.inputs.iter().enumerate().map(|(k, name)| (name.clone(), u8::from(vector & (1 << (count - 1 - k)) != 0))).collect();
+            ones.push(self.level(&levels, output)? == 1);
+        }
+        crate::liberty::function::function(&self.inputs, &ones)
+    }
+
     /// Check a cell's arcs against this function. Every arc must switch the output with the sense it
     /// names, and every side state that lets an input switch the output must have its arc.
     pub fn check_arcs(&self, cell: &Cell) -> Result<()> {

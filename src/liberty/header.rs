@@ -70,51 +70,13 @@ pub fn read_thresholds(path: &Path) -> Result<Thresholds> {
 /// once and lie strictly between 0 and 100, and each lower slew threshold must be below its
 /// upper one.
 pub fn parse_thresholds(text: &str, source: &str) -> Result<Thresholds> {
-    let line = |rest: &str| text[..text.len() - rest.len()].matches('\n').count() + 1;
-
-    // Open the library group
-    let Ok((mut rest, _)) = library_head(text) else {
-        bail!("{source} is not a Liberty library (it has no library group)");
-    };
-
-    // Collect the thresholds with their lines
     let mut found: [Option<(f64, usize)>; 8] = [None; 8];
-    loop {
-        rest = skip_blank(rest);
-        if rest.is_empty() || rest.starts_with('}') {
-            break;
-        }
-        let at = line(rest);
-        let (after_name, name) =
-            identifier(rest).map_err(|_| anyhow!("{source} line {at}: expected an attribute or a group in the library header"))?;
-        let after_name = after_name.trim_start_matches([' ', '\t']);
-
-        // Take a simple attribute
-        if let Some(after_colon) = after_name.strip_prefix(':') {
-            let (after_value, value) = simple_value(after_colon).map_err(|_| anyhow!("{source} line {at}: {name} has no value"))?;
-            let (after_value, _) = terminator(after_value).map_err(|_| anyhow!("{source} line {at}: {name} has no semicolon"))?;
-            if let Some(index) = NAMES.iter().position(|known| *known == name) {
-                if let Some((_, first)) = found[index] {
-                    bail!("{source} gives {name} twice in its library header (lines {first} and {at})");
-                }
-                found[index] = Some((percent(name, value).with_context(|| format!("{source} line {at}"))?, at));
+    for (name, value, at) in simple_attributes(text, source)? {
+        if let Some(index) = NAMES.iter().position(|known| *known == name) {
+            if let Some((_, first)) = found[index] {
+                bail!("{source} gives {name} twice in its library header (lines {first} and {at})");
             }
-            rest = after_value;
-            continue;
-        }
-
-        // Skip other attributes and groups up to the first cell
-        let (after_arguments, _) =
-            arguments(after_name).map_err(|_| anyhow!("{source} line {at}: {name} is neither an attribute nor a group"))?;
-        let after_arguments = skip_blank(after_arguments);
-        if after_arguments.starts_with('{') {
-            if name == "cell" {
-                break;
-            }
-            let (after_body, _) = body(after_arguments).map_err(|_| anyhow!("{source} line {at}: group {name} is not closed"))?;
-            rest = after_body;
-        } else {
-            rest = after_arguments.strip_prefix(';').unwrap_or(after_arguments);
+            found[index] = Some((percent(name, value).with_context(|| format!("{source} line {at}"))?, at));
         }
     }
 
@@ -146,6 +108,73 @@ pub fn parse_thresholds(text: &str, source: &str) -> Result<Thresholds> {
         slew_upper_rise,
         slew_upper_fall,
     })
+}
+
+/// The simple attributes of the library group up to its first cell, with their lines. Nested groups
+/// and complex attributes are skipped.
+pub fn simple_attributes<'a>(text: &'a str, source: &str) -> Result<Vec<(&'a str, &'a str, usize)>> {
+    let line = |rest: &str| text[..text.len() - rest.len()].matches('\n').count() + 1;
+
+    // Open the library group
+    let Ok((mut rest, _)) = library_head(text) else {
+        bail!("{source} is not a Liberty library (it has no library group)");
+    };
+    let mut attributes = Vec::new();
+    loop {
+        rest = skip_blank(rest);
+        if rest.is_empty() || rest.starts_with('}') {
+            break;
+        }
+        let at = line(rest);
+        let (after_name, name) =
+            identifier(rest).map_err(|_| anyhow!("{source} line {at}: expected an attribute or a group in the library header"))?;
+        let after_name = after_name.trim_start_matches([' ', '\t']);
+
+        // Take a simple attribute
+        if let Some(after_colon) = after_name.strip_prefix(':') {
+            let (after_value, value) = simple_value(after_colon).map_err(|_| anyhow!("{source} line {at}: {name} has no value"))?;
+            let (after_value, _) = terminator(after_value).map_err(|_| anyhow!("{source} line {at}: {name} has no semicolon"))?;
+            attributes.push((name, value, at));
+            rest = after_value;
+            continue;
+        }
+
+        // Skip other attributes and groups up to the first cell
+        let (after_arguments, _) =
+            arguments(after_name).map_err(|_| anyhow!("{source} line {at}: {name} is neither an attribute nor a group"))?;
+        let after_arguments = skip_blank(after_arguments);
+        if after_arguments.starts_with('{') {
+            if name == "cell" {
+                break;
+            }
+            let (after_body, _) = body(after_arguments).map_err(|_| anyhow!("{source} line {at}: group {name} is not closed"))?;
+            rest = after_body;
+        } else {
+            rest = after_arguments.strip_prefix(';').unwrap_or(after_arguments);
+        }
+    }
+    Ok(attributes)
+}
+
+/// A positive number given once as a simple attribute of a library header, such as
+/// `default_max_transition`.
+pub fn library_number(text: &str, source: &str, name: &str) -> Result<f64> {
+    let found: Vec<(&str, &str, usize)> = simple_attributes(text, source)?.into_iter().filter(|(n, _, _)| *n == name).collect();
+    match found.as_slice() {
+        [] => bail!("{source} has no {name} in its library header"),
+        [(_, value, at)] => match value.trim_matches('"').parse::<f64>() {
+            Ok(number) if number.is_finite() && number > 0.0 => Ok(number),
+            _ => bail!("{source} line {at}: {name} is {value}, not a positive number"),
+        },
+        [(_, _, first), (_, _, second), ..] => bail!("{source} gives {name} twice in its library header (lines {first} and {second})"),
+    }
+}
+
+/// Read a library header's positive number `name` (the header ends at the first cell group).
+pub fn read_library_number(path: &Path, name: &str) -> Result<f64> {
+    let file = File::open(path).with_context(|| format!("can't open Liberty file {}", path.display()))?;
+    let header = read_header(BufReader::new(file)).with_context(|| format!("can't read Liberty file {}", path.display()))?;
+    library_number(&header, &path.display().to_string(), name)
 }
 
 // Turn a threshold value into a percentage
@@ -293,6 +322,18 @@ library (\"nokit_tt\") {
             thresholds.slew_upper_fall,
         ];
         assert_eq!(values, [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0]);
+    }
+
+    #[test]
+    fn library_numbers_are_read_once() {
+        assert_eq!(library_number(HEADER, "nokit.lib", "input_threshold_pct_rise").unwrap(), 50.0);
+        assert!(library_number(HEADER, "nokit.lib", "default_max_transition").unwrap_err().to_string().contains("has no default_max_transition"));
+        let twice = changed("    nokit_vendor_flag : true;\n", "    nokit_vendor_flag : true;\n    input_threshold_pct_rise : 40;\n");
+        assert!(library_number(&twice, "nokit.lib", "input_threshold_pct_rise").unwrap_err().to_string().contains("twice"));
+        assert!(library_number(HEADER, "nokit.lib", "nokit_vendor_flag").unwrap_err().to_string().contains("not a positive number"));
+        let root = std::env::var_os("PDK_ROOT").filter(|root| !root.is_empty()).map_or(PathBuf::from("/opt/pdk"), PathBuf::from);
+        let path = root.join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        assert_eq!(read_library_number(&path, "default_max_transition").unwrap(), 1.5);
     }
 
     #[test]

@@ -1,0 +1,246 @@
+// Reader of the tables that `helva nldm` writes to build/nldm/CORNER/CELL.csv
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use super::grid::{TABLES, Table, check_index};
+use crate::kit::Sense;
+use crate::table::Table as Csv;
+
+/// The written tables of one timing group, in ns and pF as the CSV holds them.
+#[derive(Clone, Debug)]
+pub struct GroupTables {
+    pub pin: String,
+    pub sense: Sense,
+    /// cell_rise, cell_fall, rise_transition and fall_transition, on the group's grid
+    pub tables: [Table; 4],
+    /// Worst ratio of error to bound between grid points, over centres and index-line midpoints
+    pub worst: f64,
+    /// Side states that the group covers, as the CSV names them (`B=0`)
+    pub sides: Vec<String>,
+}
+
+impl GroupTables {
+    /// `A/negative_unate`
+    pub fn label(&self) -> String {
+        format!("{}/{}", self.pin, self.sense.liberty())
+    }
+}
+
+/// One input pin's capacitances in pF.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+    pub mean: f64,
+}
+
+/// A cell's tables at one corner.
+#[derive(Clone, Debug)]
+pub struct CellTables {
+    pub groups: Vec<GroupTables>,
+    pub capacitance: Vec<PinCapacitance>,
+}
+
+/// Read one cell's CSV.
+pub fn read(path: &Path) -> Result<CellTables> {
+    parse(&Csv::read(path)?)
+}
+
+fn sense(text: &str, at: &str) -> Result<Sense> {
+    match text {
+        "negative_unate" => Ok(Sense::Negative),
+        "positive_unate" => Ok(Sense::Positive),
+        _ => bail!("{at}: sense {text:?} is neither negative_unate nor positive_unate"),
+    }
+}
+
+#[derive(Default)]
+struct Building {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    values: [BTreeMap<(u64, u64), f64>; 4],
+    worst: Option<f64>,
+    sides: Vec<String>,
+}
+
+/// Parse a cell's CSV. Every group needs its two indices, all four tables with one value at each
+/// grid point and nothing else, and at least one check between grid points; every pin named needs
+/// all three capacitances. An unknown record, table or sense fails.
+pub fn parse(csv: &Csv) -> Result<CellTables> {
+    let origin = &csv.origin;
+    let mut groups: Vec<((String, Sense), Building)> = Vec::new();
+    let mut capacitance: BTreeMap<String, [Option<f64>; 3]> = BTreeMap::new();
+    for row in csv.rows() {
+        let at = format!("{origin} line {}", row.line());
+        let record = row.text("record")?;
+        let pin = row.text("pin")?.to_string();
+        if pin.is_empty() {
+            bail!("{at}: {record} names no pin");
+        }
+        if record == "capacitance" {
+            let slot = match row.text("table")? {
+                "rise_capacitance" => 0,
+                "fall_capacitance" => 1,
+                "capacitance" => 2,
+                other => bail!("{at}: unknown capacitance {other:?}"),
+            };
+            let value = row.number("value")?;
+            if value <= 0.0 {
+                bail!("{at}: capacitance of pin {pin} is {value} pF, not positive");
+            }
+            let entry = capacitance.entry(pin.clone()).or_default();
+            if entry[slot].replace(value).is_some() {
+                bail!("{at}: pin {pin} gives its {} twice", row.text("table")?);
+            }
+            continue;
+        }
+        let key = (pin, sense(row.text("sense")?, &at)?);
+        let index = match groups.iter().position(|(k, _)| *k == key) {
+            Some(index) => index,
+            None => {
+                groups.push((key, Building::default()));
+                groups.len() - 1
+            }
+        };
+        let group = &mut groups[index].1;
+        match record {
+            "slew_index" => group.slews.push(row.number("value")?),
+            "load_index" => group.loads.push(row.number("value")?),
+            "point" => {
+                let side = row.text("side")?.to_string();
+                if !group.sides.contains(&side) {
+                    group.sides.push(side);
+                }
+            }
+            "table" => {
+                let name = row.text("table")?;
+                let slot = TABLES.iter().position(|t| *t == name).with_context(|| format!("{at}: unknown table {name:?}"))?;
+                let place = (row.number("slew_ns")?.to_bits(), row.number("load_pf")?.to_bits());
+                if group.values[slot].insert(place, row.number("value")?).is_some() {
+                    bail!("{at}: {name} gives the point at {} ns and {} pF twice", row.text("slew_ns")?, row.text("load_pf")?);
+                }
+            }
+            "centre" | "midpoint" => {
+                let ratio = row.number("ratio")?;
+                if ratio < 0.0 {
+                    bail!("{at}: ratio {ratio} is negative");
+                }
+                group.worst = Some(group.worst.map_or(ratio, |w: f64| w.max(ratio)));
+            }
+            other => bail!("{at}: unknown record {other:?}"),
+        }
+    }
+
+    let mut result = Vec::new();
+    for ((pin, sense), building) in groups {
+        let label = format!("{pin}/{}", sense.liberty());
+        check_index(&building.slews, &format!("{origin}: slew index of {label}"))?;
+        check_index(&building.loads, &format!("{origin}: load index of {label}"))?;
+        let worst = building.worst.with_context(|| format!("{origin}: group {label} has no check between grid points"))?;
+        let mut tables = Vec::new();
+        for (name, values) in TABLES.iter().zip(&building.values) {
+            if values.len() != building.slews.len() * building.loads.len() {
+                bail!("{origin}: {name} of {label} has {} values on a {}x{} grid", values.len(), building.slews.len(), building.loads.len());
+            }
+            let mut rows = Vec::new();
+            for slew in &building.slews {
+                let mut row = Vec::new();
+                for load in &building.loads {
+                    let value = values.get(&(slew.to_bits(), load.to_bits())).with_context(|| format!("{origin}: {name} of {label} has no value at {slew} ns and {load} pF"))?;
+                    row.push(*value);
+                }
+                rows.push(row);
+            }
+            tables.push(Table::new(building.slews.clone(), building.loads.clone(), rows).with_context(|| format!("{origin}: {name} of {label}"))?);
+        }
+        let tables: [Table; 4] = tables.try_into().expect("four tables");
+        result.push(GroupTables { pin, sense, tables, worst, sides: building.sides });
+    }
+    if result.is_empty() {
+        bail!("{origin} holds no timing group");
+    }
+    let mut pins = Vec::new();
+    for (pin, [rise, fall, mean]) in capacitance {
+        match (rise, fall, mean) {
+            (Some(rise), Some(fall), Some(mean)) => pins.push(PinCapacitance { pin, rise, fall, mean }),
+            _ => bail!("{origin}: pin {pin} lacks one of rise_capacitance, fall_capacitance and capacitance"),
+        }
+    }
+    Ok(CellTables { groups: result, capacitance: pins })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const HEADER: &str = "record,pin,sense,side,table,slew_ns,load_pf,value,interpolated,ratio,round\n";
+
+    fn text() -> String {
+        let mut text = String::from(HEADER);
+        for s in ["0.01", "0.1"] {
+            text += &format!("slew_index,A,negative_unate,,,,,{s},,,0\n");
+        }
+        for c in ["0.001", "0.01"] {
+            text += &format!("load_index,A,negative_unate,,,,,{c},,,0\n");
+        }
+        text += "point,A,negative_unate,B=0,cell_rise,0.01,0.001,0.05,,,0\n";
+        for (k, table) in TABLES.iter().enumerate() {
+            for (i, s) in ["0.01", "0.1"].iter().enumerate() {
+                for (j, c) in ["0.001", "0.01"].iter().enumerate() {
+                    text += &format!("table,A,negative_unate,,{table},{s},{c},{:.4},,,\n", 0.01 * (k + 1) as f64 + 0.1 * i as f64 + 0.2 * j as f64);
+                }
+            }
+        }
+        text += "centre,A,negative_unate,,cell_fall,0.05,0.005,0.3,0.31,0.62,\n";
+        text += "midpoint,A,negative_unate,,cell_rise,0.01,0.005,0.2,0.2,0.91,\n";
+        for (name, value) in [("rise_capacitance", "0.002"), ("fall_capacitance", "0.0022"), ("capacitance", "0.0021")] {
+            text += &format!("capacitance,A,,,{name},,,{value},,,\n");
+        }
+        text
+    }
+
+    fn parsed(text: &str) -> Result<CellTables> {
+        parse(&Csv::parse(text, "t.csv")?)
+    }
+
+    #[test]
+    fn reads_tables_checks_and_capacitance() {
+        let cell = parsed(&text()).unwrap();
+        let group = &cell.groups[0];
+        assert_eq!(group.label(), "A/negative_unate");
+        assert_eq!(group.worst, 0.91);
+        assert_eq!(group.sides, vec!["B=0".to_string()]);
+        assert_eq!(group.tables[1].values, vec![vec![0.02, 0.22], vec![0.12, 0.32]]);
+        assert_eq!(group.tables[3].loads, vec![0.001, 0.01]);
+        assert_eq!(cell.capacitance, vec![PinCapacitance { pin: "A".into(), rise: 0.002, fall: 0.0022, mean: 0.0021 }]);
+    }
+
+    #[test]
+    fn worst_ratio_is_the_greatest_in_either_order() {
+        let swapped = text().replace(",0.62,", ",0.95,");
+        assert_eq!(parsed(&swapped).unwrap().groups[0].worst, 0.95);
+    }
+
+    #[test]
+    fn incomplete_or_garbled_tables_fail() {
+        let whole = text();
+        let cases = [
+            whole.replace("table,A,negative_unate,,fall_transition,0.1,0.01,", "table,A,negative_unate,,fall_transition,0.2,0.01,"),
+            whole.replacen("table,A,negative_unate,,cell_rise,0.01,0.001,0.0100,,,\n", "", 1),
+            whole.replace("cell_fall,0.01,0.001,0.0200", "cell_fall,0.01,0.001,x"),
+            whole.replace("load_index,A,negative_unate,,,,,0.01,,,0\n", "load_index,A,negative_unate,,,,,0.0001,,,0\n"),
+            whole.replace("centre,", "corner,"),
+            whole.replace("negative_unate,,cell_rise,0.01,0.005", "negative,,cell_rise,0.01,0.005"),
+            whole.replace("capacitance,A,,,capacitance,,,0.0021,,,\n", ""),
+            whole.replace("midpoint,A,negative_unate,,cell_rise,0.01,0.005,0.2,0.2,0.91,\n", "").replace("centre,A,negative_unate,,cell_fall,0.05,0.005,0.3,0.31,0.62,\n", ""),
+            whole.replace("cell_fall,0.01,0.001,0.0200,,,", "cell_fall,0.01,0.001,0.0200,,"),
+            HEADER.to_string(),
+        ];
+        for (k, case) in cases.iter().enumerate() {
+            assert!(parsed(case).is_err(), "case {k} was read");
+        }
+    }
+}

@@ -1,0 +1,333 @@
+// Liberty writer: files that OpenSTA reads, limits inside the tables, values equal to the CSV, senses
+// that follow the function, and clear errors that write nothing
+
+use helva::kit::{Kit, Sense};
+use helva::liberty::flow::{self, Sources};
+use helva::liberty::sta::read_quietly;
+use helva::liberty::write::{self, CellView, Header};
+use helva::liberty::read_index;
+use helva::nldm::tables::{self, GroupTables};
+use std::path::{Path, PathBuf};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn kit() -> Kit {
+    Kit::load(&root(), "sky130hd").unwrap()
+}
+
+// A fresh folder for one test's files
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("helva-liberty-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+// The tables folder of a corner, which `make lib` fills before the tests run
+fn tables_folder(corner: &str) -> PathBuf {
+    root().join("build/nldm").join(corner)
+}
+
+#[test]
+fn every_written_file_reads_in_opensta_with_no_message() {
+    let kit = kit();
+    let lib = root().join("build/lib");
+    for corner in &kit.liberty.corners {
+        let cells: Vec<PathBuf> = std::fs::read_dir(lib.join(corner).join("cells"))
+            .unwrap_or_else(|e| panic!("no per-cell files at {corner} (run make lib): {e}"))
+            .map(|entry| entry.unwrap().path())
+            .filter(|path| path.extension().is_some_and(|e| e == "lib"))
+            .collect();
+        assert!(!cells.is_empty(), "build/lib/{corner}/cells holds no Liberty file");
+        for path in cells.iter().chain([&lib.join(corner).join(format!("helva_{corner}.lib"))]) {
+            read_quietly(path).unwrap_or_else(|e| panic!("{e:#}"));
+        }
+    }
+    // No library of a corner that sign-off is not given stays behind
+    for corner in &kit.corners {
+        if !kit.liberty.corners.contains(&corner.name) {
+            assert!(!lib.join(&corner.name).exists(), "build/lib/{} is written, but sign-off is given no library there", corner.name);
+        }
+    }
+}
+
+#[test]
+fn opensta_messages_cut_files_and_missing_files_fail() {
+    let folder = scratch("sta");
+    let kit = kit();
+    let sources = Sources::load(&kit).unwrap();
+    let cell = kit.cell("inv_2").unwrap();
+    let output = flow::write_corner(&kit, &sources, kit.corner("tt").unwrap(), &[cell], &tables_folder("tt"), &folder, &[]).unwrap();
+    let text = std::fs::read_to_string(&output.cells[0]).unwrap();
+    read_quietly(&output.cells[0]).unwrap();
+
+    let warned = folder.join("warned.lib");
+    std::fs::write(&warned, text.replacen("related_pin : \"A\";", "related_pin : \"Z\";", 1)).unwrap();
+    let err = format!("{:#}", read_quietly(&warned).unwrap_err());
+    assert!(err.contains("message lines") && err.contains("Z"), "{err}");
+
+    let cut = folder.join("cut.lib");
+    std::fs::write(&cut, &text[..text.len() / 2]).unwrap();
+    assert!(read_quietly(&cut).is_err());
+
+    assert!(format!("{:#}", read_quietly(&folder.join("gone.lib")).unwrap_err()).contains("missing"));
+}
+
+// The first number of the first row of a table in a cell group's text
+fn first_value(text: &str, table: &str) -> f64 {
+    let start = text.find(&format!("{table} (\"")).unwrap();
+    let values = start + text[start..].find("values (\"").unwrap() + "values (\"".len();
+    text[values..].split([',', '"']).next().unwrap().trim().parse().unwrap()
+}
+
+// A simple attribute's number in the output pin
+fn output_number(text: &str, name: &str) -> f64 {
+    let output = text.find("pin (\"Y\")").unwrap();
+    let at = output + text[output..].find(&format!("{name} : ")).unwrap() + name.len() + 3;
+    text[at..].split(';').next().unwrap().parse().unwrap()
+}
+
+#[test]
+fn ss_inv_2_keeps_its_limits_inside_the_tables_and_its_values_equal_to_the_csv() {
+    // Written whether or not ss is signed, and whether or not its group is listed
+    let kit = kit();
+    let sources = Sources::load(&kit).unwrap();
+    let corner = kit.corner("ss").unwrap();
+    let csv = tables_folder("ss").join("inv_2.csv");
+    let tables = tables::read(&csv).unwrap_or_else(|e| panic!("{e:#} (run make lib)"));
+    let group = &tables.groups[0];
+    let header = Header {
+        name: "helva_test_ss".into(),
+        corner: corner.clone(),
+        thresholds: sources.thresholds,
+        max_transition: sources.max_transition,
+        pg_pins: kit.liberty.pg_pins.clone(),
+        sizes: vec![(group.tables[0].slews.len(), group.tables[0].loads.len())],
+        source: csv.display().to_string(),
+    };
+    let view = CellView {
+        name: "sky130_fd_sc_hd__inv_2".into(),
+        area: 3.7536,
+        inputs: vec!["A".into()],
+        output: "Y".into(),
+        function: "(!A)".into(),
+        groups: vec![group],
+        capacitance: &tables.capacitance,
+    };
+    let text = write::library(&write::header(&header), &[write::cell_group(&header, &view).unwrap()]);
+    let path = scratch("ss").join("inv_2.lib");
+    std::fs::write(&path, &text).unwrap();
+    read_quietly(&path).unwrap_or_else(|e| panic!("{e:#}"));
+
+    // max_transition and max_capacitance lie inside the index range
+    let (slews, loads) = (&group.tables[0].slews, &group.tables[0].loads);
+    let max_transition = output_number(&text, "max_transition");
+    let max_capacitance = output_number(&text, "max_capacitance");
+    assert!(max_transition >= slews[0] && max_transition <= *slews.last().unwrap(), "max_transition {max_transition} outside {slews:?}");
+    assert!(max_capacitance >= loads[0] && max_capacitance <= *loads.last().unwrap(), "max_capacitance {max_capacitance} outside {loads:?}");
+    // The slowest output slew of an input no slower than max_transition reaches max_transition there,
+    // unless the last load is reached first
+    let allowed: Vec<f64> = slews.iter().copied().filter(|&s| s <= max_transition).chain([max_transition]).collect();
+    let slowest = |load: f64| group.tables[2..].iter().flat_map(|t| allowed.iter().map(move |&s| t.interpolate(s, load).unwrap())).fold(f64::MIN, f64::max);
+    let reached = slowest(max_capacitance);
+    assert!(max_capacitance == *loads.last().unwrap() || (reached - max_transition).abs() < 1e-6, "slowest slew {reached} ns at max_capacitance");
+
+    // Index values and a table value read back equal the CSV's
+    let index = read_index(&path, "sky130_fd_sc_hd__inv_2").unwrap();
+    for (read, csv) in index[0].slews.iter().zip(slews) {
+        assert!((read / (csv * 1e-9) - 1.0).abs() < 1e-12, "slew {read} s against {csv} ns");
+    }
+    for (read, csv) in index[0].loads.iter().zip(loads) {
+        assert!((read / (csv * 1e-12) - 1.0).abs() < 1e-12, "load {read} F against {csv} pF");
+    }
+    assert_eq!(index[0].slews.len(), slews.len());
+    assert_eq!(index[0].loads.len(), loads.len());
+    assert_eq!(first_value(&text, "cell_fall"), group.tables[1].values[0][0]);
+    assert_eq!(first_value(&text, "rise_transition"), group.tables[2].values[0][0]);
+}
+
+fn group(pin: &str, sense: Sense, side: &str) -> GroupTables {
+    let xnor = tables::read(&tables_folder("tt").join("xnor2_1.csv")).unwrap();
+    let mut group = xnor.groups[0].clone();
+    group.pin = pin.into();
+    group.sense = sense;
+    group.sides = vec![side.into()];
+    group
+}
+
+#[test]
+fn xnor2_1_groups_carry_the_senses_of_their_side_states() {
+    let kit = kit();
+    let sources = Sources::load(&kit).unwrap();
+    let module = sources.verilog.module("xnor2_1").unwrap();
+    let level = |levels: &_| module.level(levels, "Y");
+    write::check_sense(&group("A", Sense::Negative, "B=0"), level).unwrap();
+    write::check_sense(&group("A", Sense::Positive, "B=1"), level).unwrap();
+    // Senses exchanged, or each measured in the other side state
+    assert!(write::check_sense(&group("A", Sense::Positive, "B=0"), level).is_err());
+    assert!(write::check_sense(&group("A", Sense::Negative, "B=1"), level).is_err());
+    assert!(write::check_sense(&group("A", Sense::Negative, "B=2"), level).is_err());
+    assert!(write::check_sense(&group("A", Sense::Negative, "B"), level).is_err());
+
+    // The flow refuses a CSV whose two groups of A have their senses exchanged
+    let csv = std::fs::read_to_string(tables_folder("tt").join("xnor2_1.csv")).unwrap();
+    let swapped = csv.replace(",A,negative_unate,", ",A,SWAP,").replace(",A,positive_unate,", ",A,negative_unate,").replace(",A,SWAP,", ",A,positive_unate,");
+    let folder = scratch("swap");
+    std::fs::write(folder.join("xnor2_1.csv"), swapped).unwrap();
+    let out = folder.join("out");
+    let err = flow::write_corner(&kit, &sources, kit.corner("tt").unwrap(), &[kit.cell("xnor2_1").unwrap()], &folder, &out, &[]).unwrap_err();
+    assert!(format!("{err:#}").contains("where the function makes A"), "{err:#}");
+    assert!(!out.exists());
+}
+
+#[test]
+fn missing_size_or_verilog_fails_clearly_and_writes_nothing() {
+    let kit = kit();
+    let corner = kit.corner("tt").unwrap();
+    let folder = scratch("missing");
+    let out = folder.join("out");
+
+    // A LEF whose inv_2 has no SIZE
+    let mut sources = Sources::load(&kit).unwrap();
+    let start = sources.lef_text.find("MACRO sky130_fd_sc_hd__inv_2\n").unwrap();
+    let size = start + sources.lef_text[start..].find("  SIZE ").unwrap();
+    let end = size + sources.lef_text[size..].find('\n').unwrap() + 1;
+    sources.lef_text.replace_range(size..end, "");
+    let cells = [kit.cell("nand3_1").unwrap(), kit.cell("inv_2").unwrap()];
+    let err = format!("{:#}", flow::write_corner(&kit, &sources, corner, &cells, &tables_folder("tt"), &out, &[]).unwrap_err());
+    assert!(err.contains("macro sky130_fd_sc_hd__inv_2 has no SIZE"), "{err}");
+    assert!(!out.exists());
+
+    // A cell that the kit's Verilog lacks
+    let sources = Sources::load(&kit).unwrap();
+    let tables = folder.join("tables");
+    std::fs::create_dir_all(&tables).unwrap();
+    std::fs::copy(tables_folder("tt").join("inv_2.csv"), tables.join("inv_2.csv")).unwrap();
+    std::fs::copy(tables_folder("tt").join("inv_2.csv"), tables.join("inv_9.csv")).unwrap();
+    let mut ghost = kit.cell("inv_2").unwrap().clone();
+    ghost.name = "inv_9".into();
+    let err = format!("{:#}", flow::write_corner(&kit, &sources, corner, &[kit.cell("inv_2").unwrap(), &ghost], &tables, &out, &[]).unwrap_err());
+    assert!(err.contains("unknown cell inv_9"), "{err}");
+    assert!(!out.exists());
+}
+
+#[test]
+fn listed_groups_are_left_out_and_unlisted_misses_fail() {
+    let kit = kit();
+    let sources = Sources::load(&kit).unwrap();
+    let corner = kit.corner("ss").unwrap();
+    let folder = scratch("listed");
+    let cells = [kit.cell("inv_2").unwrap(), kit.cell("nand3_1").unwrap()];
+    let inv = tables::read(&tables_folder("ss").join("inv_2.csv")).unwrap();
+    let key = "helva-nldm:inv_2/A/negative_unate/ss".to_string();
+    if inv.groups[0].worst > 1.0 {
+        // Listed: inv_2 has no group left and is left out whole
+        let output = flow::write_corner(&kit, &sources, corner, &cells, &tables_folder("ss"), &folder, std::slice::from_ref(&key)).unwrap();
+        assert_eq!(output.left_out, vec![key]);
+        assert_eq!(output.cells.len(), 1);
+        assert!(!std::fs::read_to_string(&output.joined).unwrap().contains("inv_2"));
+        // Not listed: refused
+        let err = format!("{:#}", flow::write_corner(&kit, &sources, corner, &cells, &tables_folder("ss"), &folder.join("x"), &[]).unwrap_err());
+        assert!(err.contains("is not listed"), "{err}");
+    } else {
+        // A passing group that is listed is a stale row
+        let err = format!("{:#}", flow::write_corner(&kit, &sources, corner, &cells, &tables_folder("ss"), &folder, &[key]).unwrap_err());
+        assert!(err.contains("but passes"), "{err}");
+    }
+}
+
+#[test]
+fn joined_library_takes_one_header_and_every_cell() {
+    let kit = kit();
+    let sources = Sources::load(&kit).unwrap();
+    let cells: Vec<_> = ["inv_2", "nand3_1"].iter().map(|c| kit.cell(c).unwrap()).collect();
+    let folder = scratch("join");
+    let output = flow::write_corner(&kit, &sources, kit.corner("tt").unwrap(), &cells, &tables_folder("tt"), &folder, &[]).unwrap();
+    let joined = std::fs::read_to_string(&output.joined).unwrap();
+    assert_eq!(joined.matches("library (\"").count(), 1);
+    assert_eq!(joined.matches("    cell (\"").count(), 2);
+    read_quietly(&output.joined).unwrap();
+    let files: Vec<(String, String)> = output.cells.iter().map(|p| (p.display().to_string(), std::fs::read_to_string(p).unwrap())).collect();
+    assert_eq!(write::join(&files).unwrap(), joined);
+
+    // Another header, the same cell twice and a file that is not a one-cell library are refused
+    let mut other = files.clone();
+    other[1].1 = other[1].1.replacen("nom_voltage : 1.8000", "nom_voltage : 1.6000", 1);
+    assert!(write::join(&other).unwrap_err().to_string().contains("another header"));
+    let twice = vec![files[0].clone(), files[0].clone()];
+    assert!(write::join(&twice).unwrap_err().to_string().contains("same cell"));
+    let cut = vec![(files[0].0.clone(), files[0].1[..files[0].1.len() - 4].to_string())];
+    assert!(write::join(&cut).is_err());
+    assert!(write::join(&[]).is_err());
+}
+
+#[test]
+fn area_and_function_come_from_the_kit() {
+    let kit = kit();
+    let sources = Sources::load(&kit).unwrap();
+    let text = std::fs::read_to_string(Path::new(&root()).join("build/lib/tt/cells/xnor2_1.lib")).unwrap_or_else(|e| panic!("{e} (run make lib)"));
+    assert!(text.contains("area : 8.758400;"), "xnor2_1 is 3.22 by 2.72 um in the kit's LEF");
+    assert!(text.contains("function : \"(!A&!B) | (A&B)\";"));
+    assert_eq!(sources.verilog.module("nand3_1").unwrap().function("Y").unwrap(), "(!A) | (!B) | (!C)");
+    assert_eq!(sources.verilog.module("mux2i_1").unwrap().function("Y").unwrap(), "(!A0&!S) | (!A1&S)");
+    assert_eq!(sources.verilog.module("a21oi_2").unwrap().function("Y").unwrap(), "(!A1&!B1) | (!A2&!B1)");
+}
+
+// The corners that sign-off is given a lib at, from a configuration's [[corner]] tables
+fn signed_corners(config: &str) -> Vec<String> {
+    let value: toml::Value = toml::from_str(config).unwrap();
+    let corners = value.get("corner").and_then(|c| c.as_array()).cloned().unwrap_or_default();
+    corners.iter().filter(|c| c.get("lib").is_some()).map(|c| c["name"].as_str().unwrap().to_string()).collect()
+}
+
+// The corners that a pending list leaves out, each with its kit median in percent
+fn left_out_corners(pending: &str) -> Vec<(String, f64)> {
+    let mut rows = Vec::new();
+    for line in pending.lines() {
+        let Some(key) = line.split_whitespace().next() else { continue };
+        let Some(corner) = key.strip_prefix("helva:liberty:").and_then(|rest| rest.strip_suffix("/present")) else { continue };
+        if corner.contains('/') {
+            continue;
+        }
+        let median = line.split("kit median of ").nth(1).and_then(|rest| rest.split('%').next()).and_then(|n| n.parse().ok());
+        rows.push((corner.to_string(), median.unwrap_or(f64::NAN)));
+    }
+    rows
+}
+
+/// Sign-off has no item for a corner without a lib, so this stands in for it: the flow's corners are
+/// sign-off's, and every other corner is listed with a kit median past the specification's 10%.
+#[test]
+fn left_out_corners_are_listed_with_their_median() {
+    let kit = kit();
+    let config = std::fs::read_to_string(root().join("signoff/helva.toml")).unwrap();
+    let mut signed = signed_corners(&config);
+    signed.sort();
+    let mut flow_corners = kit.liberty.corners.clone();
+    flow_corners.sort();
+    assert_eq!(signed, flow_corners, "signoff/helva.toml gives a lib at other corners than kit/sky130hd.toml [liberty] corners");
+    let listed = left_out_corners(&std::fs::read_to_string(root().join("signoff/pending")).unwrap());
+    for corner in &kit.corners {
+        let row = listed.iter().find(|(name, _)| *name == corner.name);
+        match (kit.liberty.corners.contains(&corner.name), row) {
+            (true, None) | (false, Some(_)) => {}
+            (true, Some(_)) => panic!("{} is signed but listed as left out", corner.name),
+            (false, None) => panic!("{} is left out but has no helva:liberty:{}/present row", corner.name, corner.name),
+        }
+        if let Some((_, median)) = row {
+            assert!(*median > 10.0, "the row of {} gives no kit median past 10% ({median})", corner.name);
+        }
+    }
+}
+
+#[test]
+fn corner_rows_are_read_as_written() {
+    let pending = "helva:liberty:ss/present  tool: x; kit median of 12.03% (at most 10)\nhelva:liberty:sky130_fd_sc_hd__a21oi_2/tt/present  not built yet\nhelva:liberty:ff/present  no figure\n";
+    let rows = left_out_corners(pending);
+    assert_eq!(rows[0], ("ss".to_string(), 12.03));
+    assert_eq!(rows.len(), 2);
+    assert!(rows[1].1.is_nan());
+    assert_eq!(signed_corners("[[corner]]\nname = \"tt\"\nlib = [\"a.lib\"]\n[[corner]]\nname = \"ss\"\n"), vec!["tt".to_string()]);
+}

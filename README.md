@@ -1,6 +1,6 @@
 # HELVA
 
-HELVA is a Rust kit for checking sky130_fd_sc_hd timing against transistor-level ngspice runs and for tracing each disagreement back to device threshold voltage. It extracts Vth, the slope factor n and the specific current IS of the kit's devices by the gm/ID methods of the reference papers. It extracts six cells from the kit's layout with Magic, fits a logical-effort model to every arc of them, and reports how much of the change of the process time constant tau between corners the devices' Vth and specific current explain. It measures NLDM tables of the cells directly in ngspice. Later stages write them as Liberty and time paths with OpenSTA, the effort model and ngspice.
+HELVA is a Rust kit for checking sky130_fd_sc_hd timing against transistor-level ngspice runs and for tracing each disagreement back to device threshold voltage. It extracts Vth, the slope factor n and the specific current IS of the kit's devices by the gm/ID methods of the reference papers. It extracts six cells from the kit's layout with Magic, fits a logical-effort model to every arc of them, and reports how much of the change of the process time constant tau between corners the devices' Vth and specific current explain. It measures NLDM tables of the cells directly in ngspice and writes them as Liberty, which sign-off judges against fresh ngspice runs and the kit's own tables. Later stages time paths with OpenSTA, the effort model and ngspice.
 
 Every figure comes from HELVA's own ngspice runs. Decks are rendered from the templates in `decks/`, run by ngspice in batch mode, and read back only through their measures. Results are cached under `build/cache/`, keyed by the SHA-256 of the deck text, which carries a fingerprint of every model file that the deck loads.
 
@@ -13,18 +13,22 @@ Every figure comes from HELVA's own ngspice runs. Decks are rendered from the te
 | sky130A in `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
 | `signoff` | the project's sign-off |
 | Magic 8.3 and netgen 1.5 | extracting the cells from the kit's layout, and checking each written netlist against the kit's schematic |
-| OpenSTA, Yosys | Liberty reading and path timing, once those stages land |
+| OpenSTA 3.1 (`sta`) | reading every Liberty file that HELVA writes, which must give no message; path timing once that stage lands |
+| Yosys | mapping a design onto the library, once that stage lands |
 
 HELVA uses the crates clap, nalgebra, nom, rayon, sha2, serde, serde_json, toml, anyhow, indicatif, lambert_w and libc (for the CPU time of each ngspice run), all served by crates.io.
 
 ## Commands
 
 ```
-make          # build HELVA, run the threshold probe at tt, ss and ff, run the ACM solver, extract the six cells, fit the effort model, explain tau, and measure the NLDM tables
-make test     # extract the six cells, measure the NLDM tables, cargo test, then signoff run signoff/helva.toml
+make               # build HELVA, run the threshold probe at tt, ss and ff, run the ACM solver, extract the six cells, fit the effort model, explain tau, measure the NLDM tables and write the Liberty
+make lib           # measure the NLDM tables at tt, ss and ff and write the Liberty of the signed corners
+make liberty       # write the Liberty again from the tables in build/nldm
+make corner-study  # write the Liberty of each corner left out and run sign-off's liberty and reference checks on it (not CI)
+make test          # extract the six cells, make lib, cargo test, then signoff run signoff/helva.toml
 ```
 
-`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make effort` runs `helva effort` at the three corners, which sweeps every arc of the six extracted cells over fanouts 1 to 6 and 8, fits logical effort g, parasitic delay p and tau, and writes `build/effort/CORNER.csv` with the error of each fit at the fanouts that it left out. `make tau` runs `helva tau`, which predicts the ratio of tau at ss and ff to tau at tt from the probe's Vth, n and IS of nfet_01v8 and pfet_01v8_hvt at minimum length and from their on-current, and writes `build/tau/tau.csv` with the measured ratio and the error of each prediction. `make lib` runs `helva nldm` at the three corners for inv_2, nand3_1, nor2_4 and xnor2_1, which measures the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group and the pin capacitances, refines each grid where interpolation misses between its points, and writes `build/nldm/CORNER/CELL.csv`. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
+`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make effort` runs `helva effort` at the three corners, which sweeps every arc of the six extracted cells over fanouts 1 to 6 and 8, fits logical effort g, parasitic delay p and tau, and writes `build/effort/CORNER.csv` with the error of each fit at the fanouts that it left out. `make tau` runs `helva tau`, which predicts the ratio of tau at ss and ff to tau at tt from the probe's Vth, n and IS of nfet_01v8 and pfet_01v8_hvt at minimum length and from their on-current, and writes `build/tau/tau.csv` with the measured ratio and the error of each prediction. `make lib` runs `helva nldm` at the three corners for inv_2, nand3_1, nor2_4 and xnor2_1, which measures the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group and the pin capacitances, refines each grid where interpolation misses between its points, and writes `build/nldm/CORNER/CELL.csv`. It then runs `make liberty`, that is `helva lib`, which writes each cell as a complete one-cell library, `build/lib/CORNER/cells/CELL.lib`, and joins them under one header into `build/lib/CORNER/helva_CORNER.lib`, for the corners that sign-off is given (`[liberty] corners` in `kit/sky130hd.toml`, now tt alone). OpenSTA must read every file with no message. A timing group listed in `signoff/pending` as a refinement miss is left out. `make corner-study` writes the corners left out, ss and ff, under `build/report/CORNER/` and runs sign-off's liberty and reference checks on them with `signoff/corner_study.toml`; that run fails on its kit median, which is what it measures, so CI does not run it. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
 
 ## Sign-off
 
