@@ -22,9 +22,11 @@ Decks
 
 One deck holds one cell at one corner and one round of refinement (``nldm-CORNER-CELL-rROUND``). It carries the points of every arc of the cell, because each deck pays a model load of 5 to 6 s. Every input pin of the cell has a voltage source of its own (``vpin_A`` on net ``in_A``), the output drives a plain capacitor (``cload``), and the ``.control`` block sets both for each point with ``alter``. The side inputs of an arc are held at their levels by sources whose two pulse levels are equal.
 
-Each point is one transient with both input edges. The input rises at 50 ps and falls half a window later, as a straight ramp whose 20% to 80% time is the slew index value. Delay runs from 50% of the input to 50% of the output, and slew from 20% to 80% of the output, the thresholds of the kit's tt header, which ``src/liberty/header.rs`` reads. A negative unate arc gives cell_fall on the rising input and cell_rise on the falling one, and a positive unate arc the other way round. Negative delays are true values and are kept. At slow inputs and light loads the output of inv_2 crosses 50% before its input does, and its cell_fall is -30.1 ps at 1.5 ns and 1.48 fF at tt.
+Each point is two transients, one for each input edge, and each starts from the operating point with the input at its starting level. The input switches at 50 ps as a straight ramp whose 20% to 80% time is the slew index value. Delay runs from 50% of the input to 50% of the output, and slew from 20% to 80% of the output, the thresholds of the kit's tt header, which ``src/liberty/header.rs`` reads. A negative unate arc gives cell_fall on the rising input and cell_rise on the falling one, and a positive unate arc the other way round. Negative delays are true values and are kept. At slow inputs and light loads the output of inv_2 crosses 50% before its input does, and its cell_fall is -30.1 ps at 1.5 ns and 1.48 fF at tt.
 
-The window and the largest time step follow each point's expected output slews. Before its points, each arc runs four learning transients at the corners of its grid (smallest and largest slew, smallest and largest load) with 20 ns levels and a 20 ps step. Each point expects the rising and falling output slews that bilinear interpolation of these four gives. Each level then lasts the full input ramp, six times the slower expected slew and 100 ps, and the largest step is the faster expected slew over 20. After the transient the deck checks that the output lies within 2% of the supply from the right rail at the end of each level. A point that has not settled fails its cell and corner with the deck and the point named, and no value is written for it. A measure that fails or is missing fails the deck in the same way. Later rounds take the learned slews of the first round as numbers and run no learning transients.
+The first build timed both edges in one transient, the second edge half a window after the first. Sign-off's arcs check reruns each edge from the operating point, and at nor2_4 A at tt (0.0531 ns, 0.5 fF) it found cell_rise 74.57 ps where the table gave 70.92 ps (-4.9%, against 5%). The pull-up of nor2_4 holds a node between the pfets of A and B, which keeps charge from the earlier edge: by hand, the rising output takes 74.58 ps from the operating point, 70.79 ps 300 ps after a rising input edge and 72.25 ps 3 ns after it. A Liberty table is read as a single edge from a settled state, so each edge now has its own transient, and ``nor2_4_a_from_its_operating_point_against_a_hand_deck`` in ``tests/nldm.rs`` holds that point within 1% of a hand deck that starts from the operating point.
+
+The window and the largest time step follow each point's expected output slews. Before its points, each arc runs learning transients at the four corners of its grid (smallest and largest slew, smallest and largest load), one for each edge, with 20 ns levels and a 20 ps step. Each point expects the rising and falling output slews that bilinear interpolation of these four gives. Each transient then lasts 50 ps, the full input ramp, six times the slower expected slew and 100 ps, and the largest step is the faster expected slew over 20. After each transient the deck checks that the output lies within 2% of the supply from the right rail at its end. A point that has not settled fails its cell and corner with the deck and the point named, and no value is written for it. A measure that fails or is missing fails the deck in the same way. Later rounds take the learned slews of the first round as numbers and run no learning transients.
 
 ``inv_2_tables_under_a_finer_step`` in ``tests/nldm.rs`` runs inv_2's 49 grid points and 36 cell centres at tt with 20 and with 80 steps per expected slew. In a run of ``cargo test --release --test nldm --test capacitance -- --nocapture`` at commit 7f4a268, the largest change of any value was 1.605 ps at 559.8 ps (cell_fall at 0.0531 ns and 0.331 pF), 0.29% and 0.57 of the 0.5% that the test allows. The second simulations below, of table points and of pin capacitance, were run in the same command.
 

@@ -21,7 +21,7 @@ const PF: f64 = 1e-12;
 const SLEW_LOWER: f64 = 0.2;
 const SLEW_UPPER: f64 = 0.8;
 
-/// A hand deck's input rises at `HAND_START`, and each of its levels lasts `HAND_LEVEL` after its ramp (s).
+/// A hand deck's input switches at `HAND_START`, and its level lasts `HAND_LEVEL` after the ramp (s).
 const HAND_START: f64 = 100e-12;
 const HAND_LEVEL: f64 = 3e-9;
 
@@ -112,13 +112,12 @@ fn hand_deck(kit: &Kit, file: &str, cell: &str, slew: f64, load: f64) -> Deck {
     let path = root().join(format!("tests/cases/nldm/{file}.sp"));
     let text = std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{}: {err}", path.display()));
     let ramp = slew / (SLEW_UPPER - SLEW_LOWER);
-    let stop = HAND_START + 2.0 * (ramp + HAND_LEVEL);
+    let stop = HAND_START + ramp + HAND_LEVEL;
     let values: BTreeMap<String, String> = [
         ("models", kit.corner_models(kit.corner("tt").unwrap()).unwrap().deck_lines()),
         ("netlist", netlist(kit, cell).text),
         ("start", format!("{HAND_START:e}")),
         ("ramp", format!("{ramp:e}")),
-        ("level", format!("{HAND_LEVEL:e}")),
         ("load", format!("{load:e}")),
         ("stop", format!("{stop:e}")),
     ]
@@ -213,6 +212,23 @@ fn inv_2_off_the_index_against_a_hand_deck() {
         file: "inv_2_tt",
         slew: 0.2 * NS,
         load: 0.02 * PF,
+    });
+}
+
+/// The point where the deck that timed both edges in one transient gave 70.92 ps and sign-off's
+/// rerun from the operating point 74.57 ps (-4.9%): the rising output of nor2_4 A with B low, whose
+/// pull-up keeps charge on the node between its pfets from an earlier edge.
+#[test]
+fn nor2_4_a_from_its_operating_point_against_a_hand_deck() {
+    second_simulation(&Case {
+        cell: "nor2_4",
+        pin: "A",
+        side: Some(("B", 0)),
+        sense: Sense::Negative,
+        ports: &["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        file: "nor2_4_b0_tt",
+        slew: 0.0531329 * NS,
+        load: 0.0005 * PF,
     });
 }
 

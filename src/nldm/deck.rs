@@ -171,31 +171,29 @@ impl Plan<'_> {
         text
     }
 
-    // One transient with both input edges: rising at `start`, falling `half` later
-    fn edges(&self, arc: &Arc, slew: f64, load: f64) -> String {
+    // One transient from the operating point with the input at its starting level and one input edge
+    // at `start`, `half` long. Each edge starts from a settled state, so no internal node keeps the
+    // charge of an earlier edge.
+    fn edge(&self, arc: &Arc, slew: f64, input_rising: bool) -> String {
         let vdd = self.corner.vdd;
         let (rise, fall) = self.ramps(slew);
         let start = self.settings.start;
+        let (from, to, ramp) = if input_rising { (0.0, vdd, rise) } else { (vdd, 0.0, fall) };
         let mut text = String::new();
-        let _ = writeln!(text, "alter {LOAD} = {load:e}");
-        let _ = writeln!(text, "let flip = {start:e}+half\nlet stop = flip+half\nlet width = half-{rise:e}");
-        let _ = writeln!(text, "alter @{}[pulse] = [ 0 {vdd} {start:e} {rise:e} {fall:e} $&width 1 ]", source_name(&arc.pin));
+        let _ = writeln!(text, "let stop = {start:e}+half");
+        let _ = writeln!(text, "alter @{}[pulse] = [ {from} {to} {start:e} {ramp:e} {ramp:e} 1 2 ]", source_name(&arc.pin));
         let _ = writeln!(text, "save v({}) v({OUTPUT_NET})", input_net(&arc.pin));
         text.push_str("tran $&tmax $&stop 0 $&tmax\n");
         text
     }
 
-    // Slew measures of both output edges
-    fn slew_measures(&self, rise_name: &str, fall_name: &str) -> String {
+    // Slew measure of one output edge
+    fn slew_measure(&self, name: &str, rising: bool) -> String {
         let vdd = self.corner.vdd;
-        let mut text = String::new();
-        for (name, rising) in [(rise_name, true), (fall_name, false)] {
-            let (lower, upper) = self.thresholds.slew_levels(rising);
-            let (first, second) = if rising { (lower, upper) } else { (upper, lower) };
-            let edge = if rising { "rise" } else { "fall" };
-            let _ = writeln!(text, "meas tran {name} trig v({OUTPUT_NET}) val={:.6} {edge}=1 targ v({OUTPUT_NET}) val={:.6} {edge}=1", first * vdd, second * vdd);
-        }
-        text
+        let (lower, upper) = self.thresholds.slew_levels(rising);
+        let (first, second) = if rising { (lower, upper) } else { (upper, lower) };
+        let edge = if rising { "rise" } else { "fall" };
+        format!("meas tran {name} trig v({OUTPUT_NET}) val={:.6} {edge}=1 targ v({OUTPUT_NET}) val={:.6} {edge}=1\n", first * vdd, second * vdd)
     }
 
     fn runs(&self, inputs: &[String]) -> Result<String> {
@@ -213,14 +211,17 @@ impl Plan<'_> {
             let _ = writeln!(text, "* {} {}", self.cell.arc_label(arc), arc.sense.liberty());
             text.push_str(&self.set_inputs(arc, inputs)?);
 
-            // Learn the output slews at the grid's corners with long levels
+            // Learn the output slews at the grid's corners with long levels, one transient per edge
             if let Windows::Learn { slews, loads } = &self.windows[arc_index] {
                 for (corner, (a, b)) in [(0, 0), (0, 1), (1, 0), (1, 1)].into_iter().enumerate() {
                     let (rise, fall) = self.ramps(slews[a]);
-                    let _ = writeln!(text, "let half = {:e}\nlet tmax = {:e}", rise.max(fall) + settings.learn_level, settings.learn_step);
-                    text.push_str(&self.edges(arc, slews[a], loads[b]));
-                    text.push_str(&self.slew_measures("sr", "sf"));
-                    text.push_str(&Self::keep(&[(learn_measure(arc_index, corner, true), "sr".into()), (learn_measure(arc_index, corner, false), "sf".into())]));
+                    let _ = writeln!(text, "let half = {:e}\nlet tmax = {:e}\nalter {LOAD} = {:e}", rise.max(fall) + settings.learn_level, settings.learn_step, loads[b]);
+                    for input_rising in [true, false] {
+                        let output_rising = input_rising != inverting;
+                        text.push_str(&self.edge(arc, slews[a], input_rising));
+                        text.push_str(&self.slew_measure("s", output_rising));
+                        text.push_str(&Self::keep(&[(learn_measure(arc_index, corner, output_rising), "s".into())]));
+                    }
                 }
             }
 
@@ -255,36 +256,34 @@ impl Plan<'_> {
                     settings.settle_extra,
                     settings.steps_per_slew
                 );
-                text.push_str(&self.edges(arc, request.slew, request.load));
+                let _ = writeln!(text, "alter {LOAD} = {:e}", request.load);
 
-                // Delays of both edges, 50% to 50%: the rising input comes first
+                // Each input edge from its own operating point: delay 50% to 50%, slew 20% to 80%, and the
+                // output settled on the right rail at the end
                 for input_rising in [true, false] {
                     let output_rising = input_rising != inverting;
                     let (input_share, output_share) = self.thresholds.delay_levels(input_rising, output_rising);
+                    text.push_str(&self.edge(arc, request.slew, input_rising));
                     let _ = writeln!(
                         text,
-                        "meas tran d{} trig v({}) val={:.6} {}=1 targ v({OUTPUT_NET}) val={:.6} {}=1",
-                        if output_rising { "r" } else { "f" },
+                        "meas tran d trig v({}) val={:.6} {}=1 targ v({OUTPUT_NET}) val={:.6} {}=1",
                         input_net(&arc.pin),
                         input_share * vdd,
                         if input_rising { "rise" } else { "fall" },
                         output_share * vdd,
                         if output_rising { "rise" } else { "fall" }
                     );
+                    text.push_str(&self.slew_measure("s", output_rising));
+                    let after = if output_rising { vdd } else { 0.0 };
+                    let _ = writeln!(text, "let last = stop-tmax\nmeas tran level find v({OUTPUT_NET}) at=$&last\nlet okflag = abs(level-{after}) lt {near:.6}");
+                    let (delay, slew, flag) = if output_rising { ("cr", "rt", "okr") } else { ("cf", "ft", "okf") };
+                    text.push_str(&Self::keep(&[
+                        (point_measure(index, delay), "d".into()),
+                        (point_measure(index, slew), "s".into()),
+                        (point_measure(index, flag), "okflag".into()),
+                    ]));
                 }
-                text.push_str(&self.slew_measures("sr", "sf"));
-                let _ = writeln!(text, "let last = stop-tmax\nmeas tran level1 find v({OUTPUT_NET}) at=$&flip\nmeas tran level2 find v({OUTPUT_NET}) at=$&last");
-
-                // Settled on the right rail at the end of each level
-                let (after_rise, after_fall) = if inverting { (0.0, vdd) } else { (vdd, 0.0) };
-                let _ = writeln!(text, "let okflag = (abs(level1-{after_rise}) lt {near:.6})*(abs(level2-{after_fall}) lt {near:.6})");
-                text.push_str(&Self::keep(&[
-                    (point_measure(index, "cr"), "dr".into()),
-                    (point_measure(index, "cf"), "df".into()),
-                    (point_measure(index, "rt"), "sr".into()),
-                    (point_measure(index, "ft"), "sf".into()),
-                    (point_measure(index, "ok"), "okflag".into()),
-                ]));
+                let _ = writeln!(text, "let {} = {}*{}", point_measure(index, "ok"), point_measure(index, "okr"), point_measure(index, "okf"));
             }
         }
 

@@ -1,4 +1,4 @@
-inv_2 A at tt through a plain input ramp, both edges in one transient
+inv_2 A at tt through a plain input ramp, each edge from its operating point
 {models}
 .temp 25
 
@@ -7,20 +7,30 @@ inv_2 A at tt through a plain input ramp, both edges in one transient
 
 * Supply, input ramp, cell and load
 vdd vdd 0 1.8
-va a 0 pulse(0 1.8 {start} {ramp} {ramp} {level} 1)
+va a 0 pulse(0 1.8 {start} {ramp} {ramp} 1 2)
 xinv a 0 0 vdd vdd y sky130_fd_sc_hd__inv_2
 cload y 0 {load}
 
-* Fixed 0.5 ps step
-.tran 0.5p {stop} 0 0.5p
-
-* Delays 50% to 50% and slews 20% to 80% of 1.8 V. Measure them in the control section, because
-* ngspice prints the result of a .meas line but keeps no vector of it there.
+* Each input edge in a transient of its own, from the operating point with the input at its starting
+* level, with a fixed 0.5 ps step. Delays 50% to 50% and slews 20% to 80% of 1.8 V, measured in the
+* control section and kept in the const plot, because each run makes a plot of its own.
 .control
-run
+tran 0.5p {stop} 0 0.5p
 meas tran cell_fall trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
-meas tran cell_rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
 meas tran fall_transition trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
+set run = $curplot
+setplot const
+let cell_fall = {$run}.cell_fall
+let fall_transition = {$run}.fall_transition
+destroy all
+alter @va[pulse] = [ 1.8 0 {start} {ramp} {ramp} 1 2 ]
+tran 0.5p {stop} 0 0.5p
+meas tran cell_rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
 meas tran rise_transition trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
+set run = $curplot
+setplot const
+let cell_rise = {$run}.cell_rise
+let rise_transition = {$run}.rise_transition
+destroy all
 .endc
 .end
