@@ -58,13 +58,13 @@ First review
    * - 9
      - The kit median is near the gate at ss and ff.
      - medium
-     - Not built yet (Liberty).
-     - pending
+     - A corner that misses is left out whole, never trimmed cell by cell and never given ``unlike_kit``. Sign-off's reference check gives 4.13% at tt over the four cells; the corner study gives 11.71% at ss and 13.79% at ff, so only tt is written (``doc/nldm.rst``, "Liberty results").
+     - sign-off's reference item at tt in CI; ``make corner-study``; ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs``; ``helva:liberty:ss/present`` and ``ff/present``
    * - 10
      - On xnor2_1 A to Y with B=1 the kit's rise and fall transitions agree within 5% at ss, so a swap there could pass.
      - medium
-     - Not built yet (Liberty writer).
-     - pending
+     - The rise and fall fault is planted in the writer on xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt, and must fail sign-off's arcs item of that group's rising delay at tt.
+     - ``tests/faults/xnor2_1_rise_fall_swapped.patch``, a ``[[fault]]`` of ``signoff/helva.toml``
    * - 11
      - A spec row is judged across the three corners, so it cannot show a one-corner fault.
      - medium
@@ -78,8 +78,8 @@ First review
    * - 13
      - The RC netlist misses the kit median at every corner, and the C-only netlist still misses at ff.
      - high
-     - The capacitance-only netlist is written as ``CELL.spice`` for every later stage, and the RC netlist is kept for the resistance study. The medians are not measured yet (Liberty).
-     - ``doc/extraction.rst``; pending for the medians
+     - The capacitance-only netlist is written as ``CELL.spice`` for every later stage, and the RC netlist is kept for the resistance study. With it the four cells give kit medians of 4.13% at tt, 11.71% at ss and 13.79% at ff, so ss and ff are left out (finding 9).
+     - ``doc/extraction.rst``; sign-off's reference item at tt; ``make corner-study``
 
 Second review
 -------------
@@ -101,8 +101,8 @@ Second review
    * - S2
      - The plan's inv_2 trial misses the 10% kit median at ff (16.1% C only), and no way out is planned.
      - high
-     - Not built yet. The pending row for the ff median says that all six cells must be measured at ff and the cause found before the tables are built.
-     - pending ``helva-todo:kit-median:ff``
+     - ff is left out of the library whole and listed with its median, 13.79% over the four cells in the corner study, with its signed medians: HELVA's ff is slower than the kit's, cell_rise by 13.8% and rise_transition by 18.5%. Tracing that to the devices belongs to the findings report, which is not built.
+     - ``make corner-study``; ``helva:liberty:ff/present``; pending ``helva-todo:report:findings``
    * - S3
      - The tau explanation needs Vth, n and IS of pfet_01v8_hvt min at ff, which the plan's probe would not print.
      - high
@@ -382,8 +382,8 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - 14
      - Every corner was to start from the kit's tt index values, so the ss tables would stop at 1.5 ns and 0.331 pF (inv_2) while the kit's run to 5 ns and 0.705 pF, and a max_transition past the last slew index would make OpenSTA extrapolate.
      - high
-     - Each corner's grid starts from the kit's index values of that corner, read by ``src/liberty/index.rs``. max_transition and max_capacitance belong to the Liberty writer, which is not built yet.
-     - ``reads_kit_inv_2`` and ``reads_kit_xnor2_1`` in ``src/liberty/index.rs``, which read the tt and ss files; the ss grids of ``helva nldm`` (``doc/nldm.rst``); pending for the writer (``helva-todo:liberty`` rows)
+     - Each corner's grid starts from the kit's index values of that corner, read by ``src/liberty/index.rs``. The writer puts the kit header's default_max_transition (1.5 ns) on every pin, and max_capacitance where the slowest output transition over inputs up to 1.5 ns reaches 1.5 ns, never past the last load index.
+     - ``reads_kit_inv_2`` and ``reads_kit_xnor2_1`` in ``src/liberty/index.rs``; ``ss_inv_2_keeps_its_limits_inside_the_tables_and_its_values_equal_to_the_csv`` in ``tests/liberty.rs``; the ``max_capacitance`` unit tests in ``src/liberty/write.rs``; sign-off's arcs and reference items at tt
    * - 15
      - Refinement rounds were not in the budget, each deck paying a model load of 4.6 to 6.8 s, and the CI sample of three cells could not time six-cell paths.
      - high
@@ -392,8 +392,8 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - 16
      - OpenSTA 3.1 crashes on a bare cell group, so per-cell files joined by make would each fail a read.
      - high
-     - Not built yet (Liberty writer).
-     - pending (``helva-todo:liberty`` rows)
+     - Each per-cell file is a complete one-cell library with the corner's header, and the join takes that header once. ``helva lib`` reads every file with OpenSTA and fails on any message; sign-off reads the joined library, and can't be given the per-cell files beside it.
+     - ``every_written_file_reads_in_opensta_with_no_message`` and ``opensta_messages_cut_files_and_missing_files_fail`` in ``tests/liberty.rs``; sign-off's liberty check at tt
    * - 17
      - A pin capacitance cross-check by a resistor's 50% time within 15% can't catch exchanged rise and fall capacitances.
      - high
@@ -402,13 +402,13 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - 18
      - The ff library was to be written on every run while sign-off gets no ff ``lib``, so a warning in it would pass CI.
      - high
-     - The ff tables are measured and kept as CSV in every run. Writing Liberty only for signed corners and the ff study belong to the Liberty issue.
-     - ``build/nldm/ff`` of every ``make lib``; pending for the rest (``helva-todo:liberty`` rows)
+     - The ff tables are measured and kept as CSV in every run. The flow writes Liberty only for ``[liberty] corners`` (tt), which are the corners that ``signoff/helva.toml`` gives a lib, and removes any other corner's library. ``make corner-study`` writes ss and ff under ``build/report/`` and measures their medians with a second configuration, outside CI.
+     - ``build/nldm/ff`` of every ``make lib``; ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs``; ``signoff/corner_study.toml``
    * - C1
      - A six-cell study put the kit median at 13.1% at ss and 15.8% at ff with the combined models, so ss is expected to miss as well.
      - high
-     - Not built yet (Liberty and the reference check). A corner that misses is left out whole by one rule.
-     - pending (``helva-todo:liberty`` rows)
+     - A corner that misses is left out whole by one rule. HELVA's own medians for the four cells are 4.13% at tt, 11.71% at ss and 13.79% at ff, so ss misses as the study expected.
+     - sign-off's reference item at tt; ``make corner-study``; ``helva:liberty:ss/present`` and ``ff/present``
 
 Review of the NLDM tables as built
 ----------------------------------

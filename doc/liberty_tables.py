@@ -3,10 +3,13 @@
 
 It prints what sign-off measured: for each cell, its delay and slew items with the largest difference
 between the table and ngspice, and its capacitance items as sign-off printed them, then the kit median
-of each corner that the run had a lib at. It judges nothing: the verdict of every item is sign-off's.
+of each corner that the run had a lib at, and the signed median of each table kind from the run's
+models/reference.CORNER.csv. It judges nothing: the verdict of every item is sign-off's.
 """
+import csv
 import json
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -55,19 +58,42 @@ def capacitance_table(items):
     return table(["Cell", "Pin", "Liberty fF", "ngspice fF (sign-off)", "Item"], rows)
 
 
+def signed_table(folder):
+    # Signed median of HELVA's table over the kit's, per corner and table kind
+    rows = []
+    for path in sorted(Path(folder).glob("models/reference.*.csv")):
+        corner = path.name.split(".")[1]
+        with open(path) as handle:
+            entries = list(csv.DictReader(handle))
+        if not entries:
+            sys.exit(f"{path} holds no entry")
+        line = [corner, str(len(entries))]
+        for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]:
+            errors = [float(e["own_ps"]) / float(e["kit_ps"]) - 1.0 for e in entries if e["table"] == kind]
+            line.append(f"{100.0 * statistics.median(errors):+.1f}%")
+        rows.append(line)
+    return table(["Corner", "Entries", "cell_rise", "cell_fall", "rise_transition", "fall_transition"], rows)
+
+
 def main(report):
     data = json.loads(Path(report).read_text())
-    items = data["checks"]["arcs"]["items"]
-    print(arcs_table([i for i in items if "table_ps" in i]))
-    print()
-    print(capacitance_table(items))
+    checks = data["checks"]
+    if "arcs" in checks:
+        items = checks["arcs"]["items"]
+        print(arcs_table([i for i in items if "table_ps" in i]))
+        print()
+        print(capacitance_table(items))
+        print()
+    print(signed_table(Path(report).parent))
     print()
     for name, value in sorted(data["figures"].items()):
         if name.startswith("kit_median_error_"):
             print(f"{name} = {value:.3f}")
+    for item in checks.get("reference", {}).get("items", []):
+        print(f"reference {item['name']}: {item['status']}, {item['text']}")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: doc/liberty_tables.py build/signoff/helva/report.json")
+        sys.exit("usage: doc/liberty_tables.py build/signoff/NAME/report.json")
     main(sys.argv[1])

@@ -72,12 +72,80 @@ Each edge of nor2_4 B is compared with a second simulation of the same quantity 
 
 Rise and fall agree within 1.2% on every pin of the four cells (0.022% on nor2_4 B), because a settled full swing moves the same charge onto the pin as off it. The kit's files give rise and fall that differ by up to 14.9% (nor2_4 B at tt, 9.29 fF and 8.09 fF), which points to a charge taken over a shorter window. In the review of the tables, the charge of the same run taken over the input ramp alone gave 9.52 fF and 8.12 fF on nor2_4 B at tt. Exchanged rise and fall capacitances therefore pass the 2% cross-check. That case stays in ``tests/capacitance.rs`` and is listed in ``signoff/pending`` as ``helva-capacitance:nor2_4/B/exchanged_edges`` while it passes.
 
+Liberty
+-------
+
+``helva lib`` (``make liberty``, which ``make lib`` runs after the tables) writes the tables of ``build/nldm/CORNER/`` as Liberty for the corners that sign-off is given, ``[liberty] corners`` in ``kit/sky130hd.toml``. Each cell becomes a complete one-cell library, ``build/lib/CORNER/cells/CELL.lib``, because OpenSTA 3.1 crashes on a bare cell group. The command then joins the files of a corner under their one header into ``build/lib/CORNER/helva_CORNER.lib``, which ``signoff/helva.toml`` names as the corner's ``lib``. The files of a corner share one header, and the join refuses files whose headers differ or that hold the same cell twice. The corner's folder is emptied first, and when the flow writes the signed corners it removes the folder of any other corner, so no stale library stays behind. OpenSTA then reads every file, and any message it prints fails the command and removes the corner's folder. ``every_written_file_reads_in_opensta_with_no_message`` in ``tests/liberty.rs`` reads them again, because sign-off can't be given the per-cell files beside the joined library (it stops on a cell that stands twice in a corner).
+
+A library holds:
+
+- the header: the kit tt header's units (1 ns, 1 V, 1 mA, 1 kohm, 1 nW, 1 pF) and its delay and slew thresholds, ``default_max_transition`` from the kit's header (1.5 ns), the corner's ``operating_conditions`` named as the kit names them (``tt_025C_1v80``), a ``voltage_map`` for VPWR, VGND, VPB and VNB, and one ``lu_table_template`` for each grid size that the corner's tables use (``del_1_9_10``: input_net_transition by total_output_net_capacitance);
+- per cell: ``area`` from the SIZE of the cell's macro in the kit's LEF; the pg_pins with their ``pg_type``, ``voltage_name`` and bias pins; each input with its direction, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` and related supply pins;
+- the output with its ``function``, ``max_transition``, ``max_capacitance`` and one ``timing()`` group per related pin and sense, with ``timing_type : combinational`` and no ``when``. Each table carries its own index values and its values as the CSV holds them (10 and 7 decimals).
+
+The function comes from the kit's Verilog model: ``src/verilog.rs`` evaluates the cell over every input vector, and Quine-McCluskey gives the shortest sum of products (``(!A&!B) | (A&B)`` for xnor2_1). ``max_transition`` is 1.5 ns on every pin, which lies inside the slew index of every corner. ``max_capacitance`` is the load at which the slowest output transition, over inputs up to 1.5 ns, reaches 1.5 ns, found on the transition tables as they are interpolated, and never past the last load index.
+
+Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, or a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending`` fails with the file named, and nothing is written. A listed group is left out of the library; a cell with no group left is left out whole, as inv_2 is at ss.
+
+ss and ff are left out whole, because their kit median misses the specification's 10%. ``make corner-study`` writes them under ``build/report/CORNER/`` (``helva lib --left-out --out build/report``) and runs sign-off's liberty and reference checks on them with ``signoff/corner_study.toml``. That run fails on its median, which is what it measures, so CI never runs it. Sign-off 1.6c notes a corner without a lib and fails nothing there, so it refuses the ``helva:liberty:CORNER/present`` rows that its own help asks for. They stand in ``signoff/pending`` as tool rows with the study's medians, and ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs`` stands in for the missing item: the flow's corners must be sign-off's, and every other corner must have its row with a median past 10%.
+
+Liberty results
+~~~~~~~~~~~~~~~
+
+The figures below are sign-off's, from ``signoff run signoff/helva.toml --only arcs,reference,liberty,logic`` at commit c842017 in the project, written by ``doc/liberty_tables.py`` from its ``build/signoff/helva/report.json``. OpenSTA and Yosys read the tt library, and the liberty check passes for the four cells (a21oi_2 and mux2i_1 are not built and stand in ``signoff/pending``); logic passes for all four, and arcs passes 94 of 94 items.
+
+Largest difference between the table and sign-off's ngspice rerun over each cell's delay and slew items at tt (grid points, points between, and the bends that sign-off picks; the bound is 5% or 2 ps):
+
+=======  =====  ========  =============================  ===============================
+Cell     Table  Passed    Largest difference in %        Largest difference in ps
+=======  =====  ========  =============================  ===============================
+inv_2    delay  7 of 7    -0.93% (A-Y/rise/between)      -0.72 ps (A-Y/rise/between)
+inv_2    slew   7 of 7    +2.67% (A-Y/rise/between)      -2.33 ps (A-Y/fall/bend2)
+nand3_1  delay  12 of 12  -4.69% (C-Y/fall/between)      -10.23 ps (C-Y/fall/between)
+nand3_1  slew   12 of 12  -1.88% (B-Y/fall/between)      -2.96 ps (B-Y/fall/between)
+nor2_4   delay  8 of 8    -3.38% (A-Y/fall/between)      -2.26 ps (A-Y/fall/between)
+nor2_4   slew   8 of 8    -2.57% (A-Y/fall/between)      +3.84 ps (B-Y/rise/between)
+xnor2_1  delay  16 of 16  -3.67% (B-Y~neg/fall/between)  -6.95 ps (B-Y~neg/rise/between)
+xnor2_1  slew   16 of 16  -1.80% (B-Y~neg/fall/between)  -1.43 ps (B-Y~pos/rise)
+=======  =====  ========  =============================  ===============================
+
+Pin capacitance, which sign-off compares within a factor of 1.35 against the charge over a swing in its own runs:
+
+=======  ===  ==========  =====================  ====
+Cell     Pin  Liberty fF  ngspice fF (sign-off)  Item
+=======  ===  ==========  =====================  ====
+inv_2    A    4.706       4.698 to 4.7           pass
+nand3_1  A    2.494       1.771 to 2.495         pass
+nand3_1  B    2.568       1.958 to 2.58          pass
+nand3_1  C    2.448       2.183 to 2.461         pass
+nor2_4   A    9.368       8.176 to 9.449         pass
+nor2_4   B    9.528       6.061 to 9.531         pass
+xnor2_1  A    4.455       4.436 to 4.497         pass
+xnor2_1  B    4.469       4.461 to 4.468         pass
+=======  ===  ==========  =====================  ====
+
+Kit median, the median error of delays and slews against the kit's tables of the same corner, from sign-off's reference check, with the signed median of each table kind from its ``models/reference.CORNER.csv``:
+
+=======  ==================  ========  =========  =========  ===============  ===============  ===================================
+Corner   Kit median          Entries   cell_rise  cell_fall  rise_transition  fall_transition  Run
+=======  ==================  ========  =========  =========  ===============  ===============  ===================================
+tt       4.13%, signed       2368      +2.3%      +0.2%      +2.9%            +1.4%            sign-off at c842017, as above
+ss       11.71%, left out    2468      -7.0%      -20.3%     -6.9%            -15.8%           ``make corner-study`` at c842017
+ff       13.79%, left out    3048      +13.8%     +12.1%     +18.5%           +2.9%            ``make corner-study`` at c842017
+=======  ==================  ========  =========  =========  ===============  ===============  ===================================
+
+The ss median covers nand3_1, nor2_4 and xnor2_1, because inv_2 A misses between its grid points at ss and is left out. HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. The corner study of the first build, which timed both edges in one transient (83c5029), gave 12.03% at ss and 13.78% at ff.
+
+A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Sign-off writes the library again with ``make liberty`` and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` must fail: at 83c5029 the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%).
+
 Running it
 ----------
 
 .. code-block:: sh
 
-   make lib                                                  # the four cells at tt, ss and ff
+   make lib                                                  # the four cells at tt, ss and ff, and the tt Liberty
+   make liberty                                              # the Liberty again from build/nldm
+   make corner-study                                         # ss and ff Liberty and their kit medians (fails on them)
    target/release/helva nldm --corner ss --cell inv_2        # one cell at one corner
 
 ``make test`` runs ``make lib`` before ``cargo test`` and sign-off, so CI measures the tables afresh. ``--jobs N`` sets the number of decks that run at once, and each round runs the decks of every cell and corner together. The command writes one file per cell and corner, ``build/nldm/CORNER/CELL.csv``, with a header line and these records:
@@ -101,7 +169,7 @@ The run ends with a summary (grid size, rounds, worst ratio between grid points 
 Results
 -------
 
-The tables below come from ``helva nldm`` for the four cells at tt, ss and ff at commit c02558b, run from an empty cache on two cores (``taskset -c 0,1 ... --jobs 2``), and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files and its printed cost table. Its 30 decks ran 7612 transients in 412 s of wall time and 723 s of CPU time.
+The tables below come from ``helva nldm`` for the four cells at tt, ss and ff at commit c842017, whose decks time each input edge in a transient of its own, run with no deck of that kind in the cache on six cores (``taskset -c 2-7 ... --jobs 6``), and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files and its printed cost table. Its 30 decks ran in 3 min 33 s of wall time and 13 min 17 s of CPU time. The grid sizes and the misses are those of the first build, which timed both edges in one transient (c02558b, two cores, 412 s wall and 723 s CPU); two worst ratios moved in the third decimal. The pin capacitances come from runs that the change left alone.
 
 Grid size after refinement (slews x loads), the last round that added a value, and the worst ratio between grid points with its table:
 
@@ -109,13 +177,13 @@ Grid size after refinement (slews x loads), the last round that added a value, a
 Cell     Group       grid tt   worst tt         grid ss    worst ss               grid ff    worst ff
 =======  ==========  ========  ===============  =========  =====================  =========  ===============
 inv_2    A negative  9x10 (1)  0.983 cell_fall  12x12 (3)  1.002 cell_fall miss   9x12 (2)   0.986 cell_fall
-nand3_1  A negative  8x7 (1)   0.820 cell_fall  9x7 (1)    0.916 rise_transition  9x8 (1)    0.943 cell_fall
+nand3_1  A negative  8x7 (1)   0.820 cell_fall  9x7 (1)    0.921 rise_transition  9x8 (1)    0.943 cell_fall
 nand3_1  B negative  7x7 (0)   0.955 cell_fall  9x7 (1)    0.967 cell_fall        9x7 (1)    0.854 cell_fall
 nand3_1  C negative  7x7 (0)   0.962 cell_fall  8x7 (1)    0.951 rise_transition  8x7 (1)    0.990 cell_fall
 nor2_4   A negative  8x8 (1)   0.964 cell_fall  10x9 (2)   0.982 cell_fall        10x10 (2)  0.974 cell_fall
 nor2_4   B negative  9x9 (1)   0.981 cell_fall  11x11 (2)  0.952 cell_fall        9x12 (2)   0.899 cell_fall
 xnor2_1  A negative  7x7 (0)   0.977 cell_fall  8x7 (1)    0.929 cell_fall        9x7 (1)    0.821 cell_fall
-xnor2_1  A positive  7x7 (0)   0.666 cell_rise  7x7 (0)    0.998 cell_rise        8x7 (1)    0.611 cell_rise
+xnor2_1  A positive  7x7 (0)   0.667 cell_rise  7x7 (0)    0.998 cell_rise        8x7 (1)    0.611 cell_rise
 xnor2_1  B negative  8x7 (1)   0.769 cell_fall  9x7 (1)    0.799 cell_fall        10x8 (2)   0.943 cell_fall
 xnor2_1  B positive  7x7 (0)   0.659 cell_rise  8x7 (1)    0.743 cell_rise        8x7 (1)    0.591 cell_rise
 =======  ==========  ========  ===============  =========  =====================  =========  ===============
@@ -139,43 +207,43 @@ xnor2_1  B    4.457    4.481    4.396    4.406    4.494    4.532
 
 Cost of each deck, with the model load of each corner timed past the cache:
 
-model load at tt: 4.96 s wall, 4.96 s CPU
-model load at ss: 4.15 s wall, 4.14 s CPU
-model load at ff: 4.30 s wall, 4.30 s CPU
+model load at tt: 4.82 s wall, 4.82 s CPU
+model load at ss: 4.21 s wall, 4.21 s CPU
+model load at ff: 4.88 s wall, 4.88 s CPU
 
 ==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
 Deck                Transients  Wall s  CPU s  Wall/tr s  CPU/tr s  7x7 table s  7x7 ratio  Deck ratio
 ==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
-nldm-tt-inv_2-r0    173         11.41   11.40  0.0373     0.0373    6.78         3.72       1.77
-nldm-tt-inv_2-r1    154         9.28    9.28   0.0281     0.0281    6.33         4.60       2.15
-nldm-tt-nand3_1-r0  519         32.02   30.36  0.0521     0.0489    7.36         3.07       1.20
-nldm-tt-nand3_1-r1  26          5.47    5.46   0.0195     0.0195    5.91         6.18       10.77
-nldm-tt-nor2_4-r0   346         48.07   48.07  0.1246     0.1246    11.06        1.81       1.11
-nldm-tt-nor2_4-r1   176         23.66   23.65  0.1062     0.1062    10.16        1.95       1.27
-nldm-tt-xnor2_1-r0  692         60.84   60.83  0.0807     0.0807    8.91         2.25       1.09
-nldm-tt-xnor2_1-r1  26          6.33    6.33   0.0528     0.0528    7.54         2.92       4.61
-nldm-ss-inv_2-r0    173         9.22    9.22   0.0293     0.0293    5.58         3.88       1.82
-nldm-ss-inv_2-r1    192         10.14   10.14  0.0312     0.0312    5.67         3.71       1.69
-nldm-ss-inv_2-r2    122         8.29    8.29   0.0339     0.0339    5.81         3.49       2.00
-nldm-ss-inv_2-r3    46          6.17    6.17   0.0439     0.0440    6.30         2.92       3.05
-nldm-ss-nand3_1-r0  519         26.18   26.18  0.0424     0.0425    6.22         2.99       1.19
-nldm-ss-nand3_1-r1  130         9.08    9.08   0.0379     0.0380    6.00         3.23       1.84
-nldm-ss-nor2_4-r0   346         53.47   51.38  0.1425     0.1365    10.83        1.62       1.09
-nldm-ss-nor2_4-r1   304         40.32   40.31  0.1190     0.1190    9.97         1.71       1.11
-nldm-ss-nor2_4-r2   122         18.92   18.92  0.1211     0.1211    10.08        1.70       1.28
-nldm-ss-xnor2_1-r0  692         62.08   62.06  0.0837     0.0837    8.25         2.01       1.07
-nldm-ss-xnor2_1-r1  104         11.99   11.98  0.0753     0.0754    7.84         2.12       1.53
-nldm-ff-inv_2-r0    173         9.75    9.64   0.0315     0.0309    5.81         3.84       1.80
-nldm-ff-inv_2-r1    154         11.57   11.47  0.0472     0.0465    6.58         2.88       1.60
-nldm-ff-inv_2-r2    68          7.54    7.49   0.0477     0.0469    6.60         2.87       2.35
-nldm-ff-nand3_1-r0  519         27.12   26.74  0.0440     0.0432    6.42         3.03       1.19
-nldm-ff-nand3_1-r1  164         10.41   10.28  0.0373     0.0365    6.09         3.40       1.72
-nldm-ff-nor2_4-r0   346         51.90   51.33  0.1376     0.1359    10.96        1.65       1.09
-nldm-ff-nor2_4-r1   274         37.95   37.53  0.1228     0.1213    10.24        1.72       1.13
-nldm-ff-nor2_4-r2   140         24.40   24.17  0.1436     0.1420    11.25        1.62       1.22
-nldm-ff-xnor2_1-r0  692         71.13   70.28  0.0966     0.0953    8.97         1.92       1.07
-nldm-ff-xnor2_1-r1  190         19.04   18.83  0.0776     0.0765    8.04         2.15       1.30
-nldm-ff-xnor2_1-r2  30          6.59    6.55   0.0762     0.0751    7.98         2.17       2.91
+nldm-tt-inv_2-r0    173         12.39   12.30  0.0438     0.0433    6.94         3.27       1.64
+nldm-tt-inv_2-r1    154         10.27   10.25  0.0353     0.0353    6.55         3.79       1.89
+nldm-tt-nand3_1-r0  519         31.12   31.05  0.0507     0.0505    7.30         2.95       1.18
+nldm-tt-nand3_1-r1  26          5.79    5.78   0.0370     0.0370    6.64         3.66       6.01
+nldm-tt-nor2_4-r0   346         51.49   51.43  0.1349     0.1347    11.42        1.73       1.10
+nldm-tt-nor2_4-r1   176         23.36   23.32  0.1053     0.1051    9.97         1.94       1.26
+nldm-tt-xnor2_1-r0  692         75.77   75.59  0.1025     0.1023    9.83         1.96       1.07
+nldm-tt-xnor2_1-r1  26          6.09    6.08   0.0487     0.0485    7.20         3.03       4.83
+nldm-ss-inv_2-r0    173         9.48    9.46   0.0305     0.0304    5.69         3.83       1.80
+nldm-ss-inv_2-r1    192         9.88    9.88   0.0295     0.0295    5.65         3.91       1.74
+nldm-ss-inv_2-r2    122         8.23    8.18   0.0330     0.0326    5.80         3.64       2.06
+nldm-ss-inv_2-r3    46          6.82    6.82   0.0569     0.0569    6.99         2.51       2.61
+nldm-ss-nand3_1-r0  519         34.58   34.49  0.0585     0.0584    7.07         2.47       1.14
+nldm-ss-nand3_1-r1  130         8.57    8.57   0.0335     0.0335    5.85         3.56       1.96
+nldm-ss-nor2_4-r0   346         49.55   49.41  0.1310     0.1306    10.61        1.66       1.09
+nldm-ss-nor2_4-r1   304         39.15   39.14  0.1149     0.1149    9.84         1.75       1.12
+nldm-ss-nor2_4-r2   122         17.13   17.11  0.1059     0.1058    9.39         1.81       1.33
+nldm-ss-xnor2_1-r0  692         75.60   75.47  0.1032     0.1030    9.25         1.83       1.06
+nldm-ss-xnor2_1-r1  104         11.47   11.47  0.0699     0.0698    7.63         2.23       1.58
+nldm-ff-inv_2-r0    173         11.11   10.84  0.0360     0.0345    6.57         3.89       1.82
+nldm-ff-inv_2-r1    154         9.92    9.76   0.0327     0.0317    6.43         4.14       2.00
+nldm-ff-inv_2-r2    68          7.02    6.93   0.0315     0.0301    6.36         4.31       3.38
+nldm-ff-nand3_1-r0  519         35.96   35.03  0.0599     0.0581    7.73         2.71       1.16
+nldm-ff-nand3_1-r1  164         10.23   9.99   0.0326     0.0312    6.41         4.20       1.95
+nldm-ff-nor2_4-r0   346         58.07   56.93  0.1537     0.1504    12.25        1.66       1.09
+nldm-ff-nor2_4-r1   274         38.41   37.59  0.1224     0.1194    10.73        1.83       1.15
+nldm-ff-nor2_4-r2   140         21.68   21.23  0.1200     0.1168    10.60        1.85       1.30
+nldm-ff-xnor2_1-r0  692         78.27   76.76  0.1061     0.1039    9.97         1.96       1.07
+nldm-ff-xnor2_1-r1  190         21.41   21.01  0.0870     0.0849    9.04         2.17       1.30
+nldm-ff-xnor2_1-r2  30          7.56    7.50   0.0892     0.0874    9.16         2.14       2.86
 ==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
 
 A 7x7 table in a deck of its own would take 1.6 to 6.2 times its transient time, against the goal of 1.2, because one model load of about 5 s outweighs 49 transients of 0.02 to 0.14 s. The decks as run come closer, because the first round's deck carries every arc of the cell and every point between the grid's points: 1.07 to 1.20 for xnor2_1, nor2_4 and nand3_1, and 1.77 to 1.82 for inv_2. The goal stands in ``signoff/pending`` as ``helva-cost:nldm/7x7-table``.
