@@ -41,10 +41,12 @@ lib: nldm
 	$(MAKE) liberty
 
 # Liberty of each corner left out for its kit median, under build/report/CORNER/, judged by sign-off's
-# liberty and reference checks in a second configuration. Not run by CI: it fails on its median.
+# liberty and reference checks in a second configuration, then compares the medians that signoff/pending
+# quotes with the study's. Not run by CI: it fails on its median.
 corner-study: lib
 	$(HELVA) lib --left-out --out build/report $(addprefix --cell ,$(LIB_CELLS))
-	signoff run signoff/corner_study.toml --only liberty,reference
+	signoff run signoff/corner_study.toml --only liberty,reference; status=$$?; \
+	$(HELVA) study --report build/signoff/helva-study/report.json && exit $$status
 
 # The effort benches of sign-off simulate the checked extraction, and the tables are measured afresh
 test: lib

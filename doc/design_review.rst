@@ -451,3 +451,40 @@ The table stage at commit 80deab6 was reviewed by one reviewer who had no part i
      - ``greater_miss_takes_the_last_free_value_in_both_orders`` in ``src/nldm/grid.rs``
 
 The review found the time step, the greatest over side states (which can take a transition from another side state than the slowest delay), the negative delays and the pin capacitances of the flow against a standalone deck sound. The miss of inv_2 A at ss in that build (1.492 at 4.19 ns and 2.66 fF) was found genuine, because splitting the other axis at its worst cell leaves 1.93. With the index-line checks the values go elsewhere, that region passes, and inv_2 A at ss misses at 1.002 at 4.60 ns and 0.137 pF.
+
+Review of the Liberty stage as built
+------------------------------------
+
+The Liberty writer, the corner study, the rise and fall fault and the change of the table decks to one transient per input edge were reviewed at commits c842017 and 684270b by one reviewer who had no part in them, in a copy of the project. The review reran every grid point of nand3_1, nor2_4 and xnor2_1 at the three corners the way sign-off's decks do (a ramp from the operating point, gear integration, sign-off's tolerances): the worst disagreement with the tables was 0.16 of the bound at tt over 2008 grid points, 0.17 over 4988 points between them, 0.29 at ss (nor2_4 B fall_transition at 5 ns and 533 fF, -1.46%) and 0.12 at ff. A rerun of nor2_4 and nand3_1 at tt from an empty cache gave the same table files byte for byte. It recomputed max_capacitance for 11 cells and corners and found every one equal to the written value, and timed a path through nor2_4 A in OpenSTA at the bilinear value of the CSV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - L1
+     - A table value raised by 10% in a CSV (xnor2_1 A cell_rise at 0.2823 ns and 13.43 fF, 399.75 to 439.75 ps) was written into the Liberty with no message, and sign-off's sampled points passed. ff's nor2_4 file copied into the tt folder was written under the tt header.
+     - medium
+     - The reader holds every table value to the greatest of its side states' points at that place, and every interpolated value between grid points to the interpolation of the table (within 0.2 fs). The writer holds each group's first grid to the kit's index values of the cell and corner, so a file of another cell or corner is refused.
+     - ``incomplete_or_garbled_tables_fail`` in ``src/nldm/tables.rs``; ``a_table_file_of_another_corner_or_with_a_changed_value_is_refused`` in ``tests/liberty.rs``
+   * - L2
+     - The medians that the ss and ff rows quote were checked by nothing: at c842017 the ss row still gave 12.03%, where the study measured 11.713%, and the test only asked for a figure past 10%.
+     - low
+     - ``helva study``, the last step of ``make corner-study``, compares each corner row's median with the study's report within 1% and names a median that no row quotes. Each row names the study's commit.
+     - the ``compare_study`` tests in ``src/liberty/flow.rs``; the corner study at c842017
+   * - L3
+     - A per-cell file carried the templates of every cell written in the same run, so two cells written apart had different headers and could not be joined.
+     - low
+     - Each file carries the templates of its own tables, and the join takes the shared header once with every template that a file uses, refusing a template of one name given two ways.
+     - ``cells_written_apart_join_as_cells_written_together`` in ``tests/liberty.rs``
+   * - L4
+     - After the change to one transient per edge, the cost table still counted one transient per point, and a deck that took less CPU than the timed model load printed a ratio of inf and -67.94.
+     - low
+     - The table counts points (each a transient per input edge, learning runs included) and prints n/a where a deck took no more CPU than the model load.
+     - ``cost_table_gives_no_ratio_for_a_deck_no_dearer_than_the_model_load`` in ``src/nldm.rs``
+
+The review found the units, thresholds, supplies, related pins, functions, senses, template sizes and index order of the written files sound, and showed that no sample point of the xnor2_1 A group with B = 0 lets the rise and fall fault pass: at every grid point the two edges differ by at least 10.2 times the bound in delay and 6.0 times in slew. It found findings 10, 16 and 18 covered, finding 9 covered but for tracing the medians to the devices (the findings report), and finding 14 covered for the index values, max_transition and max_capacitance, with the ss and ff tables judged against ngspice only by refinement until the unseen-point gate is built.

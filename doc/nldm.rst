@@ -75,24 +75,24 @@ Rise and fall agree within 1.2% on every pin of the four cells (0.022% on nor2_4
 Liberty
 -------
 
-``helva lib`` (``make liberty``, which ``make lib`` runs after the tables) writes the tables of ``build/nldm/CORNER/`` as Liberty for the corners that sign-off is given, ``[liberty] corners`` in ``kit/sky130hd.toml``. Each cell becomes a complete one-cell library, ``build/lib/CORNER/cells/CELL.lib``, because OpenSTA 3.1 crashes on a bare cell group. The command then joins the files of a corner under their one header into ``build/lib/CORNER/helva_CORNER.lib``, which ``signoff/helva.toml`` names as the corner's ``lib``. The files of a corner share one header, and the join refuses files whose headers differ or that hold the same cell twice. The corner's folder is emptied first, and when the flow writes the signed corners it removes the folder of any other corner, so no stale library stays behind. OpenSTA then reads every file, and any message it prints fails the command and removes the corner's folder. ``every_written_file_reads_in_opensta_with_no_message`` in ``tests/liberty.rs`` reads them again, because sign-off can't be given the per-cell files beside the joined library (it stops on a cell that stands twice in a corner).
+``helva lib`` (``make liberty``, which ``make lib`` runs after the tables) writes the tables of ``build/nldm/CORNER/`` as Liberty for the corners that sign-off is given, ``[liberty] corners`` in ``kit/sky130hd.toml``. Each cell becomes a complete one-cell library, ``build/lib/CORNER/cells/CELL.lib``, because OpenSTA 3.1 crashes on a bare cell group. The command then joins the files of a corner under their one header into ``build/lib/CORNER/helva_CORNER.lib``, which ``signoff/helva.toml`` names as the corner's ``lib``. Each file carries the templates of its own tables. The join takes the header that the files share once, with every template that one of them uses, and refuses files whose shared headers differ, a template of one name given two ways, and a cell that stands twice. The corner's folder is emptied first, and when the flow writes the signed corners it removes the folder of any other corner, so no stale library stays behind. OpenSTA then reads every file, and any message it prints fails the command and removes the corner's folder. ``every_written_file_reads_in_opensta_with_no_message`` in ``tests/liberty.rs`` reads them again, because sign-off can't be given the per-cell files beside the joined library (it stops on a cell that stands twice in a corner).
 
 A library holds:
 
-- the header: the kit tt header's units (1 ns, 1 V, 1 mA, 1 kohm, 1 nW, 1 pF) and its delay and slew thresholds, ``default_max_transition`` from the kit's header (1.5 ns), the corner's ``operating_conditions`` named as the kit names them (``tt_025C_1v80``), a ``voltage_map`` for VPWR, VGND, VPB and VNB, and one ``lu_table_template`` for each grid size that the corner's tables use (``del_1_9_10``: input_net_transition by total_output_net_capacitance);
+- the header: the kit tt header's units (1 ns, 1 V, 1 mA, 1 kohm, 1 nW, 1 pF) and its delay and slew thresholds, ``default_max_transition`` from the kit's header (1.5 ns), the corner's ``operating_conditions`` named as the kit names them (``tt_025C_1v80``), a ``voltage_map`` for VPWR, VGND, VPB and VNB, and one ``lu_table_template`` for each grid size of the tables (``del_1_9_10``: input_net_transition by total_output_net_capacitance);
 - per cell: ``area`` from the SIZE of the cell's macro in the kit's LEF; the pg_pins with their ``pg_type``, ``voltage_name`` and bias pins; each input with its direction, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` and related supply pins;
 - the output with its ``function``, ``max_transition``, ``max_capacitance`` and one ``timing()`` group per related pin and sense, with ``timing_type : combinational`` and no ``when``. Each table carries its own index values and its values as the CSV holds them (10 and 7 decimals).
 
 The function comes from the kit's Verilog model: ``src/verilog.rs`` evaluates the cell over every input vector, and Quine-McCluskey gives the shortest sum of products (``(!A&!B) | (A&B)`` for xnor2_1). ``max_transition`` is 1.5 ns on every pin, which lies inside the slew index of every corner. ``max_capacitance`` is the load at which the slowest output transition, over inputs up to 1.5 ns, reaches 1.5 ns, found on the transition tables as they are interpolated, and never past the last load index.
 
-Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, or a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending`` fails with the file named, and nothing is written. A listed group is left out of the library; a cell with no group left is left out whole, as inv_2 is at ss.
+Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). The CSV must hold together: every table value must be the greatest of its side states' points at that place, every interpolated value between grid points must be the interpolation of the table, and each group's first grid must be the kit's index values of that cell and corner, so a file of another cell or corner is refused. A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, or a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending`` fails with the file named, and nothing is written. A listed group is left out of the library; a cell with no group left is left out whole, as inv_2 is at ss.
 
-ss and ff are left out whole, because their kit median misses the specification's 10%. ``make corner-study`` writes them under ``build/report/CORNER/`` (``helva lib --left-out --out build/report``) and runs sign-off's liberty and reference checks on them with ``signoff/corner_study.toml``. That run fails on its median, which is what it measures, so CI never runs it. Sign-off 1.6c notes a corner without a lib and fails nothing there, so it refuses the ``helva:liberty:CORNER/present`` rows that its own help asks for. They stand in ``signoff/pending`` as tool rows with the study's medians, and ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs`` stands in for the missing item: the flow's corners must be sign-off's, and every other corner must have its row with a median past 10%.
+ss and ff are left out whole, because their kit median misses the specification's 10%. ``make corner-study`` writes them under ``build/report/CORNER/`` (``helva lib --left-out --out build/report``) and runs sign-off's liberty and reference checks on them with ``signoff/corner_study.toml``. That run fails on its median, which is what it measures, so CI never runs it. Sign-off 1.6c notes a corner without a lib and fails nothing there, so it refuses the ``helva:liberty:CORNER/present`` rows that its own help asks for. They stand in ``signoff/pending`` as tool rows with the study's medians, and two checks stand in for the missing item. ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs`` holds the flow's corners to sign-off's, and asks every other corner for its row with a median past 10%. ``helva study``, the last step of ``make corner-study``, holds each row's median within 1% of the study's report, and names a median that no row quotes.
 
 Liberty results
 ~~~~~~~~~~~~~~~
 
-The figures below are sign-off's, from ``signoff run signoff/helva.toml --only arcs,reference,liberty,logic`` at commit c842017 in the project, written by ``doc/liberty_tables.py`` from its ``build/signoff/helva/report.json``. OpenSTA and Yosys read the tt library, and the liberty check passes for the four cells (a21oi_2 and mux2i_1 are not built and stand in ``signoff/pending``); logic passes for all four, and arcs passes 94 of 94 items.
+The figures below are sign-off's, from its whole run in CI at commit 684270b (a fresh clone on two cores), written by ``doc/liberty_tables.py`` from that run's ``build/signoff/helva/report.json``. ``signoff run signoff/helva.toml --only arcs,reference,liberty,logic`` at c842017 in the project gave the same figures. OpenSTA and Yosys read the tt library, and the liberty check passes for the four cells (a21oi_2 and mux2i_1 are not built and stand in ``signoff/pending``); logic passes for all four, and arcs passes 94 of 94 items.
 
 Largest difference between the table and sign-off's ngspice rerun over each cell's delay and slew items at tt (grid points, points between, and the bends that sign-off picks; the bound is 5% or 2 ps):
 
@@ -129,14 +129,14 @@ Kit median, the median error of delays and slews against the kit's tables of the
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
 Corner   Kit median          Entries   cell_rise  cell_fall  rise_transition  fall_transition  Run
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
-tt       4.13%, signed       2368      +2.3%      +0.2%      +2.9%            +1.4%            sign-off at c842017, as above
+tt       4.13%, signed       2368      +2.3%      +0.2%      +2.9%            +1.4%            sign-off in CI at 684270b
 ss       11.71%, left out    2468      -7.0%      -20.3%     -6.9%            -15.8%           ``make corner-study`` at c842017
 ff       13.79%, left out    3048      +13.8%     +12.1%     +18.5%           +2.9%            ``make corner-study`` at c842017
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
 
 The ss median covers nand3_1, nor2_4 and xnor2_1, because inv_2 A misses between its grid points at ss and is left out. HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. The corner study of the first build, which timed both edges in one transient (83c5029), gave 12.03% at ss and 13.78% at ff.
 
-A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Sign-off writes the library again with ``make liberty`` and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` must fail: at 83c5029 the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%).
+A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Sign-off writes the library again with ``make liberty`` and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` must fail. In CI at 684270b it did: the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%, with 28.5 ps allowed).
 
 Running it
 ----------
@@ -164,12 +164,12 @@ Record           Contents
 ``capacitance``  rise_capacitance, fall_capacitance and capacitance of a pin (pF)
 ===============  ========================================================================================
 
-The run ends with a summary (grid size, rounds, worst ratio between grid points and verdict of every group) and a cost table. The cost table gives each deck that ngspice ran, its transients (the table points and the learning runs), its wall and CPU seconds, and its seconds per transient with the model load taken off. The model load is timed by a deck of its own per corner (``decks/nldm_load.sp``) that loads the models and the cell and runs one operating point, past the cache. CPU seconds are the user and system time that ``wait4`` reports for each ngspice process, which ``tests/cost.rs`` compares with the process's own account of its children. The 7x7 column is the CPU time of a 7x7 table in a deck of its own (the model load and 49 points), over its 49 points' transient time, against the goal of 1.2. The last column gives the same ratio for the deck as it ran.
+The run ends with a summary (grid size, rounds, worst ratio between grid points and verdict of every group) and a cost table. The cost table gives each deck that ngspice ran, its points (the table points and the learning runs, each a transient per input edge), its wall and CPU seconds, and its seconds per point with the model load taken off. The model load is timed by a deck of its own per corner (``decks/nldm_load.sp``) that loads the models and the cell and runs one operating point, past the cache. CPU seconds are the user and system time that ``wait4`` reports for each ngspice process, which ``tests/cost.rs`` compares with the process's own account of its children. The 7x7 column is the CPU time of a 7x7 table in a deck of its own (the model load and 49 points), over the CPU time of its 49 points, against the goal of 1.2. The last column gives the same ratio for the deck as it ran.
 
 Results
 -------
 
-The tables below come from ``helva nldm`` for the four cells at tt, ss and ff at commit c842017, whose decks time each input edge in a transient of its own, run with no deck of that kind in the cache on six cores (``taskset -c 2-7 ... --jobs 6``), and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files and its printed cost table. Its 30 decks ran in 3 min 33 s of wall time and 13 min 17 s of CPU time. The grid sizes and the misses are those of the first build, which timed both edges in one transient (c02558b, two cores, 412 s wall and 723 s CPU); two worst ratios moved in the third decimal. The pin capacitances come from runs that the change left alone.
+The tables below come from the ``make lib`` of CI at commit 684270b (a fresh clone with an empty cache, on two cores), whose decks time each input edge in a transient of its own, and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files and its printed cost table. A run of ``helva nldm`` at c842017 on six cores (``taskset -c 2-7 ... --jobs 6``), with no such deck in the cache, gave the same table files byte for byte in 3 min 33 s of wall time and 13 min 17 s of CPU time. The grid sizes and the misses are those of the first build, which timed both edges in one transient (c02558b, two cores, 412 s wall and 723 s CPU); two worst ratios moved in the third decimal. The pin capacitances come from runs that the change left alone.
 
 Grid size after refinement (slews x loads), the last round that added a value, and the worst ratio between grid points with its table:
 
@@ -207,43 +207,43 @@ xnor2_1  B    4.457    4.481    4.396    4.406    4.494    4.532
 
 Cost of each deck, with the model load of each corner timed past the cache:
 
-model load at tt: 4.82 s wall, 4.82 s CPU
-model load at ss: 4.21 s wall, 4.21 s CPU
-model load at ff: 4.88 s wall, 4.88 s CPU
+model load at tt: 4.18 s wall, 4.18 s CPU
+model load at ss: 3.71 s wall, 3.71 s CPU
+model load at ff: 3.55 s wall, 3.55 s CPU
 
-==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
-Deck                Transients  Wall s  CPU s  Wall/tr s  CPU/tr s  7x7 table s  7x7 ratio  Deck ratio
-==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
-nldm-tt-inv_2-r0    173         12.39   12.30  0.0438     0.0433    6.94         3.27       1.64
-nldm-tt-inv_2-r1    154         10.27   10.25  0.0353     0.0353    6.55         3.79       1.89
-nldm-tt-nand3_1-r0  519         31.12   31.05  0.0507     0.0505    7.30         2.95       1.18
-nldm-tt-nand3_1-r1  26          5.79    5.78   0.0370     0.0370    6.64         3.66       6.01
-nldm-tt-nor2_4-r0   346         51.49   51.43  0.1349     0.1347    11.42        1.73       1.10
-nldm-tt-nor2_4-r1   176         23.36   23.32  0.1053     0.1051    9.97         1.94       1.26
-nldm-tt-xnor2_1-r0  692         75.77   75.59  0.1025     0.1023    9.83         1.96       1.07
-nldm-tt-xnor2_1-r1  26          6.09    6.08   0.0487     0.0485    7.20         3.03       4.83
-nldm-ss-inv_2-r0    173         9.48    9.46   0.0305     0.0304    5.69         3.83       1.80
-nldm-ss-inv_2-r1    192         9.88    9.88   0.0295     0.0295    5.65         3.91       1.74
-nldm-ss-inv_2-r2    122         8.23    8.18   0.0330     0.0326    5.80         3.64       2.06
-nldm-ss-inv_2-r3    46          6.82    6.82   0.0569     0.0569    6.99         2.51       2.61
-nldm-ss-nand3_1-r0  519         34.58   34.49  0.0585     0.0584    7.07         2.47       1.14
-nldm-ss-nand3_1-r1  130         8.57    8.57   0.0335     0.0335    5.85         3.56       1.96
-nldm-ss-nor2_4-r0   346         49.55   49.41  0.1310     0.1306    10.61        1.66       1.09
-nldm-ss-nor2_4-r1   304         39.15   39.14  0.1149     0.1149    9.84         1.75       1.12
-nldm-ss-nor2_4-r2   122         17.13   17.11  0.1059     0.1058    9.39         1.81       1.33
-nldm-ss-xnor2_1-r0  692         75.60   75.47  0.1032     0.1030    9.25         1.83       1.06
-nldm-ss-xnor2_1-r1  104         11.47   11.47  0.0699     0.0698    7.63         2.23       1.58
-nldm-ff-inv_2-r0    173         11.11   10.84  0.0360     0.0345    6.57         3.89       1.82
-nldm-ff-inv_2-r1    154         9.92    9.76   0.0327     0.0317    6.43         4.14       2.00
-nldm-ff-inv_2-r2    68          7.02    6.93   0.0315     0.0301    6.36         4.31       3.38
-nldm-ff-nand3_1-r0  519         35.96   35.03  0.0599     0.0581    7.73         2.71       1.16
-nldm-ff-nand3_1-r1  164         10.23   9.99   0.0326     0.0312    6.41         4.20       1.95
-nldm-ff-nor2_4-r0   346         58.07   56.93  0.1537     0.1504    12.25        1.66       1.09
-nldm-ff-nor2_4-r1   274         38.41   37.59  0.1224     0.1194    10.73        1.83       1.15
-nldm-ff-nor2_4-r2   140         21.68   21.23  0.1200     0.1168    10.60        1.85       1.30
-nldm-ff-xnor2_1-r0  692         78.27   76.76  0.1061     0.1039    9.97         1.96       1.07
-nldm-ff-xnor2_1-r1  190         21.41   21.01  0.0870     0.0849    9.04         2.17       1.30
-nldm-ff-xnor2_1-r2  30          7.56    7.50   0.0892     0.0874    9.16         2.14       2.86
-==================  ==========  ======  =====  =========  ========  ===========  =========  ==========
+==================  ======  ======  =====  =========  ========  ===========  =========  ==========
+Deck                Points  Wall s  CPU s  Wall/pt s  CPU/pt s  7x7 table s  7x7 ratio  Deck ratio
+==================  ======  ======  =====  =========  ========  ===========  =========  ==========
+nldm-tt-inv_2-r0    173     8.56    8.56   0.0253     0.0253    5.42         4.36       1.95
+nldm-tt-inv_2-r1    154     8.75    8.75   0.0297     0.0297    5.63         3.87       1.91
+nldm-tt-nand3_1-r0  519     29.29   29.28  0.0484     0.0484    6.55         2.76       1.17
+nldm-tt-nand3_1-r1  26      4.75    4.75   0.0219     0.0220    5.25         4.88       8.31
+nldm-tt-nor2_4-r0   346     43.33   43.32  0.1132     0.1131    9.72         1.75       1.11
+nldm-tt-nor2_4-r1   176     20.45   20.45  0.0925     0.0925    8.71         1.92       1.26
+nldm-tt-xnor2_1-r0  692     69.50   69.49  0.0944     0.0944    8.80         1.90       1.06
+nldm-tt-xnor2_1-r1  26      5.62    5.61   0.0554     0.0552    6.88         2.54       3.91
+nldm-ss-inv_2-r0    173     9.44    9.44   0.0332     0.0332    5.33         3.28       1.65
+nldm-ss-inv_2-r1    192     9.59    9.58   0.0306     0.0306    5.21         3.47       1.63
+nldm-ss-inv_2-r2    122     8.39    8.38   0.0384     0.0384    5.59         2.97       1.79
+nldm-ss-inv_2-r3    46      5.09    5.08   0.0300     0.0300    5.17         3.52       3.69
+nldm-ss-nand3_1-r0  519     31.35   31.34  0.0533     0.0532    6.32         2.42       1.13
+nldm-ss-nand3_1-r1  130     7.16    7.16   0.0265     0.0265    5.01         3.85       2.07
+nldm-ss-nor2_4-r0   346     42.08   42.07  0.1109     0.1109    9.14         1.68       1.10
+nldm-ss-nor2_4-r1   304     35.01   35.01  0.1030     0.1030    8.75         1.73       1.12
+nldm-ss-nor2_4-r2   122     15.14   15.13  0.0937     0.0937    8.30         1.81       1.32
+nldm-ss-xnor2_1-r0  692     66.96   66.95  0.0914     0.0914    8.18         1.83       1.06
+nldm-ss-xnor2_1-r1  104     10.14   10.14  0.0618     0.0619    6.74         2.22       1.58
+nldm-ff-inv_2-r0    173     10.78   10.60  0.0418     0.0408    5.55         2.78       1.50
+nldm-ff-inv_2-r1    154     8.45    8.30   0.0318     0.0308    5.06         3.35       1.75
+nldm-ff-inv_2-r2    68      5.71    5.66   0.0318     0.0310    5.07         3.34       2.68
+nldm-ff-nand3_1-r0  519     32.73   32.02  0.0562     0.0549    6.24         2.32       1.12
+nldm-ff-nand3_1-r1  164     9.53    9.35   0.0365     0.0354    5.28         3.05       1.61
+nldm-ff-nor2_4-r0   346     50.37   49.37  0.1353     0.1324    10.04        1.55       1.08
+nldm-ff-nor2_4-r1   274     34.15   33.50  0.1117     0.1093    8.90         1.66       1.12
+nldm-ff-nor2_4-r2   140     18.16   17.84  0.1044     0.1021    8.55         1.71       1.25
+nldm-ff-xnor2_1-r0  692     75.86   74.37  0.1045     0.1024    8.56         1.71       1.05
+nldm-ff-xnor2_1-r1  190     17.87   17.54  0.0754     0.0736    7.16         1.98       1.25
+nldm-ff-xnor2_1-r2  30      6.21    6.14   0.0886     0.0865    7.79         1.84       2.37
+==================  ======  ======  =====  =========  ========  ===========  =========  ==========
 
-A 7x7 table in a deck of its own would take 1.6 to 6.2 times its transient time, against the goal of 1.2, because one model load of about 5 s outweighs 49 transients of 0.02 to 0.14 s. The decks as run come closer, because the first round's deck carries every arc of the cell and every point between the grid's points: 1.07 to 1.20 for xnor2_1, nor2_4 and nand3_1, and 1.77 to 1.82 for inv_2. The goal stands in ``signoff/pending`` as ``helva-cost:nldm/7x7-table``.
+A 7x7 table in a deck of its own would take 1.55 to 4.88 times the CPU time of its points, against the goal of 1.2, because one model load of 3.6 to 4.2 s outweighs 49 points of 0.022 to 0.13 s. The decks as run come closer, because the first round's deck carries every arc of the cell and every point between the grid's points: 1.05 to 1.17 for xnor2_1, nor2_4 and nand3_1, and 1.50 to 1.95 for inv_2. The goal stands in ``signoff/pending`` as ``helva-cost:nldm/7x7-table``.

@@ -79,7 +79,7 @@ def cost_table(log):
             loads.append(text.strip())
     if not lines:
         sys.exit(f"{log} holds no cost table")
-    header = ["Deck", "Transients", "Wall s", "CPU s", "Wall/tr s", "CPU/tr s", "7x7 table s", "7x7 ratio", "Deck ratio"]
+    header = ["Deck", "Points", "Wall s", "CPU s", "Wall/pt s", "CPU/pt s", "7x7 table s", "7x7 ratio", "Deck ratio"]
     return "\n".join(loads) + "\n\n" + table(header, lines)
 
 

@@ -127,6 +127,15 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Compare the corner rows of the pending list with the kit medians of a corner study's sign-off report
+    Study {
+        /// report.json of `signoff run signoff/corner_study.toml`
+        #[arg(long, default_value = "build/signoff/helva-study/report.json")]
+        report: PathBuf,
+        /// Pending list whose helva:liberty:CORNER/present rows quote the medians
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
     /// Run plain decks through the engine and print their measures
     Run {
         /// Decks to run; each must have a .control section
@@ -162,6 +171,7 @@ fn run(cli: Cli) -> Result<i32> {
         Command::Tau { kit } => tau_command(&engine, &kit),
         Command::Nldm { corner, cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, &pending),
         Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
+        Command::Study { report, pending } => study_command(&report, &pending),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
 }
@@ -233,6 +243,23 @@ fn lib_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec
         }
     }
     Ok(if failed == 0 { 0 } else { 1 })
+}
+
+fn study_command(report: &std::path::Path, pending: &std::path::Path) -> Result<i32> {
+    let pending_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
+    let report_text = std::fs::read_to_string(report).with_context(|| format!("corner study report {} can't be read (run make corner-study)", report.display()))?;
+    let lines = liberty::flow::compare_study(&pending_text, &report_text, &report.display().to_string())?;
+    for (corner, median) in liberty::flow::left_out_rows(&pending_text)? {
+        eprintln!("helva:liberty:{corner}/present quotes a kit median of {median}%");
+    }
+    if lines.is_empty() {
+        eprintln!("every corner row quotes the study's median within {}%", liberty::flow::MEDIAN_SLACK * 100.0);
+        return Ok(0);
+    }
+    for line in &lines {
+        eprintln!("helva: {line}");
+    }
+    Ok(1)
 }
 
 fn acm_command(engine: &Engine, name: &str) -> Result<i32> {

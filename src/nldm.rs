@@ -118,8 +118,8 @@ impl GroupResult {
 pub struct DeckCost {
     pub name: String,
     pub round: usize,
-    /// Table points and learning runs, a transient each
-    pub transients: usize,
+    /// Table points and learning runs, each a transient per input edge
+    pub points: usize,
     pub cost: Option<Cost>,
 }
 
@@ -268,8 +268,8 @@ pub fn run(root: &Path, setup: &Setup, corners: &[Corner], cells: &[&Cell], engi
         // Take each deck's points and check each group
         for ((&k, deck), outcome) in active.iter().zip(&decks).zip(outcomes) {
             let item = &mut work[k];
-            let transients = item.requests.len() + item.windows.iter().filter(|w| matches!(w, Windows::Learn { .. })).count() * 4;
-            item.result.decks.push(DeckCost { name: deck.name.clone(), round, transients, cost: outcome.as_ref().ok().and_then(|(_, cost)| *cost) });
+            let points = item.requests.len() + item.windows.iter().filter(|w| matches!(w, Windows::Learn { .. })).count() * 4;
+            item.result.decks.push(DeckCost { name: deck.name.clone(), round, points, cost: outcome.as_ref().ok().and_then(|(_, cost)| *cost) });
             let taken = outcome.and_then(|(measures, _)| take(item, deck, &measures, round));
             if let Err(err) = taken {
                 item.result.error = Some(err);
@@ -562,7 +562,7 @@ pub fn cost_summary(results: &[CellResult], loads: &[(String, Result<Cost>)]) ->
             }
         }
     }
-    let _ = writeln!(text, "{:<26} {:>10} {:>8} {:>8} {:>10} {:>10} {:>11} {:>9} {:>10}", "deck", "transients", "wall s", "CPU s", "wall/tr s", "CPU/tr s", "7x7 table s", "7x7 ratio", "deck ratio");
+    let _ = writeln!(text, "{:<26} {:>10} {:>8} {:>8} {:>10} {:>10} {:>11} {:>9} {:>10}", "deck", "points", "wall s", "CPU s", "wall/pt s", "CPU/pt s", "7x7 table s", "7x7 ratio", "deck ratio");
     let mut cached = 0;
     for result in results {
         let load = loads.iter().find(|(c, _)| *c == result.corner.name).and_then(|(_, l)| l.as_ref().ok());
@@ -571,23 +571,25 @@ pub fn cost_summary(results: &[CellResult], loads: &[(String, Result<Cost>)]) ->
                 cached += 1;
                 continue;
             };
-            let transients = deck.transients.max(1) as f64;
-            let wall_point = (cost.wall - load.wall).max(0.0) / transients;
-            let cpu_point = (cost.cpu - load.cpu).max(0.0) / transients;
+            let points = deck.points.max(1) as f64;
+            let wall_point = (cost.wall - load.wall).max(0.0) / points;
+            let cpu_point = (cost.cpu - load.cpu).max(0.0) / points;
             let table = load.cpu + 49.0 * cpu_point;
-            let deck_ratio = cost.cpu / (cost.cpu - load.cpu);
+
+            // A deck that took no more CPU than the timed model load has no point cost to divide by
+            let ratio = |value: f64, over: f64| if over > 0.0 { format!("{:.2}", value / over) } else { "n/a".to_string() };
             let _ = writeln!(
                 text,
-                "{:<26} {:>10} {:>8.2} {:>8.2} {:>10.4} {:>10.4} {:>11.2} {:>9.2} {:>10.2}",
+                "{:<26} {:>10} {:>8.2} {:>8.2} {:>10.4} {:>10.4} {:>11.2} {:>9} {:>10}",
                 deck.name,
-                deck.transients,
+                deck.points,
                 cost.wall,
                 cost.cpu,
                 wall_point,
                 cpu_point,
                 table,
-                table / (49.0 * cpu_point),
-                deck_ratio
+                ratio(table, 49.0 * cpu_point),
+                ratio(cost.cpu, cost.cpu - load.cpu)
             );
         }
     }
@@ -699,6 +701,21 @@ mod tests {
         let group = GroupResult { group: groups(&cell).remove(0), grid, rounds: 3, tables: None, checks: vec![check] };
         let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
         CellResult { cell, corner, groups: vec![group], points: vec![Points::new()], capacitance: Vec::new(), decks: Vec::new(), error: None }
+    }
+
+    #[test]
+    fn cost_table_gives_no_ratio_for_a_deck_no_dearer_than_the_model_load() {
+        let mut result = result_with(0.5);
+        let deck = |name: &str, cpu: f64| DeckCost { name: name.into(), round: 0, points: 49, cost: Some(Cost { wall: cpu, cpu }) };
+        // 5 s of load and 49 points of 0.1 s: a 7x7 table of 9.9 s against 4.9 s of points
+        result.decks = vec![deck("nldm-tt-inv_2-r0", 9.9), deck("nldm-tt-inv_2-r1", 4.9)];
+        let loads = vec![("tt".to_string(), Ok(Cost { wall: 5.0, cpu: 5.0 }))];
+        let text = cost_summary(&[result], &loads);
+        let first = text.lines().find(|l| l.starts_with("nldm-tt-inv_2-r0")).unwrap();
+        assert_eq!(first.matches("2.02").count(), 2, "{first}");
+        let second = text.lines().find(|l| l.starts_with("nldm-tt-inv_2-r1")).unwrap();
+        assert_eq!(second.matches("n/a").count(), 2, "{second}");
+        assert!(!second.contains("inf"), "{second}");
     }
 
     #[test]

@@ -264,6 +264,56 @@ fn joined_library_takes_one_header_and_every_cell() {
 }
 
 #[test]
+fn a_table_file_of_another_corner_or_with_a_changed_value_is_refused() {
+    let kit = kit();
+    let sources = Sources::load(&kit).unwrap();
+    let cell = kit.cell("nor2_4").unwrap();
+    let folder = scratch("foreign");
+    let tables = folder.join("tables");
+    std::fs::create_dir_all(&tables).unwrap();
+
+    // ff's nor2_4 in the tt folder
+    std::fs::copy(tables_folder("ff").join("nor2_4.csv"), tables.join("nor2_4.csv")).unwrap();
+    let err = format!("{:#}", flow::write_corner(&kit, &sources, kit.corner("tt").unwrap(), &[cell], &tables, &folder.join("out"), &[]).unwrap_err());
+    assert!(err.contains("belongs to another cell or corner"), "{err}");
+
+    // One table value 10% off the point that it was taken from
+    let text = std::fs::read_to_string(tables_folder("tt").join("nor2_4.csv")).unwrap();
+    let line = text.lines().find(|l| l.starts_with("table,A,negative_unate,,cell_rise,0.2823110000,")).unwrap();
+    let value: f64 = line.split(',').nth(7).unwrap().parse().unwrap();
+    let changed = line.replace(&format!(",{},", line.split(',').nth(7).unwrap()), &format!(",{:.7},", value * 1.1));
+    std::fs::write(tables.join("nor2_4.csv"), text.replace(line, &changed)).unwrap();
+    let err = format!("{:#}", flow::write_corner(&kit, &sources, kit.corner("tt").unwrap(), &[cell], &tables, &folder.join("out"), &[]).unwrap_err());
+    assert!(err.contains("but the greatest of its side states' points there is"), "{err}");
+    assert!(!folder.join("out").exists());
+}
+
+#[test]
+fn cells_written_apart_join_as_cells_written_together() {
+    let kit = kit();
+    let sources = Sources::load(&kit).unwrap();
+    let corner = kit.corner("tt").unwrap();
+    let cells: Vec<_> = ["inv_2", "nand3_1", "xnor2_1"].iter().map(|c| kit.cell(c).unwrap()).collect();
+    let folder = scratch("apart");
+    let together = flow::write_corner(&kit, &sources, corner, &cells, &tables_folder("tt"), &folder.join("together"), &[]).unwrap();
+    let mut apart = Vec::new();
+    for cell in &cells {
+        let output = flow::write_corner(&kit, &sources, corner, &[cell], &tables_folder("tt"), &folder.join(&cell.name), &[]).unwrap();
+        let path = &output.cells[0];
+        assert_eq!(std::fs::read_to_string(path).unwrap(), std::fs::read_to_string(together.cells.iter().find(|p| p.file_name() == path.file_name()).unwrap()).unwrap());
+        apart.push((path.display().to_string(), std::fs::read_to_string(path).unwrap()));
+    }
+    assert_eq!(write::join(&apart).unwrap(), std::fs::read_to_string(&together.joined).unwrap());
+
+    // nand3_1 and xnor2_1 share the 7x7 template, which must then be the same in both
+    let template = "    lu_table_template (\"del_1_7_7\") {\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"1, 2, 3, 4, 5, 6, 7\");";
+    assert!(apart[1].1.contains(template) && apart[2].1.contains(template), "nand3_1 and xnor2_1 no longer share del_1_7_7 at tt");
+    let mut clash = apart.clone();
+    clash[2].1 = clash[2].1.replacen(template, &template.replace("6, 7\")", "6, 9\")"), 1);
+    assert!(write::join(&clash).unwrap_err().to_string().contains("give template del_1_7_7 differently"));
+}
+
+#[test]
 fn area_and_function_come_from_the_kit() {
     let kit = kit();
     let sources = Sources::load(&kit).unwrap();
@@ -282,21 +332,6 @@ fn signed_corners(config: &str) -> Vec<String> {
     corners.iter().filter(|c| c.get("lib").is_some()).map(|c| c["name"].as_str().unwrap().to_string()).collect()
 }
 
-// The corners that a pending list leaves out, each with its kit median in percent
-fn left_out_corners(pending: &str) -> Vec<(String, f64)> {
-    let mut rows = Vec::new();
-    for line in pending.lines() {
-        let Some(key) = line.split_whitespace().next() else { continue };
-        let Some(corner) = key.strip_prefix("helva:liberty:").and_then(|rest| rest.strip_suffix("/present")) else { continue };
-        if corner.contains('/') {
-            continue;
-        }
-        let median = line.split("kit median of ").nth(1).and_then(|rest| rest.split('%').next()).and_then(|n| n.parse().ok());
-        rows.push((corner.to_string(), median.unwrap_or(f64::NAN)));
-    }
-    rows
-}
-
 /// Sign-off has no item for a corner without a lib, so this stands in for it: the flow's corners are
 /// sign-off's, and every other corner is listed with a kit median past the specification's 10%.
 #[test]
@@ -308,7 +343,7 @@ fn left_out_corners_are_listed_with_their_median() {
     let mut flow_corners = kit.liberty.corners.clone();
     flow_corners.sort();
     assert_eq!(signed, flow_corners, "signoff/helva.toml gives a lib at other corners than kit/sky130hd.toml [liberty] corners");
-    let listed = left_out_corners(&std::fs::read_to_string(root().join("signoff/pending")).unwrap());
+    let listed = flow::left_out_rows(&std::fs::read_to_string(root().join("signoff/pending")).unwrap()).unwrap();
     for corner in &kit.corners {
         let row = listed.iter().find(|(name, _)| *name == corner.name);
         match (kit.liberty.corners.contains(&corner.name), row) {
@@ -323,11 +358,6 @@ fn left_out_corners_are_listed_with_their_median() {
 }
 
 #[test]
-fn corner_rows_are_read_as_written() {
-    let pending = "helva:liberty:ss/present  tool: x; kit median of 12.03% (at most 10)\nhelva:liberty:sky130_fd_sc_hd__a21oi_2/tt/present  not built yet\nhelva:liberty:ff/present  no figure\n";
-    let rows = left_out_corners(pending);
-    assert_eq!(rows[0], ("ss".to_string(), 12.03));
-    assert_eq!(rows.len(), 2);
-    assert!(rows[1].1.is_nan());
+fn signed_corners_are_those_with_a_lib() {
     assert_eq!(signed_corners("[[corner]]\nname = \"tt\"\nlib = [\"a.lib\"]\n[[corner]]\nname = \"ss\"\n"), vec!["tt".to_string()]);
 }

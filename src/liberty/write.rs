@@ -66,7 +66,7 @@ pub struct Header {
     /// default_max_transition of the kit's header, written on every pin (ns)
     pub max_transition: f64,
     pub pg_pins: Vec<PgPin>,
-    /// Grid sizes (slews, loads) of every table that the corner's cells use
+    /// Grid sizes (slews, loads) of the tables that the file's cells use
     pub sizes: Vec<(usize, usize)>,
     /// Where the tables came from, for the first line
     pub source: String,
@@ -302,19 +302,53 @@ pub fn split(text: &str, source: &str) -> Result<(String, String)> {
     Ok((text[..start].to_string(), format!("{}    }}\n", &body[start..])))
 }
 
-/// Join per-cell files of one corner: their header once, every cell group in the order given. Every
-/// header must be the same.
+const TEMPLATE_START: &str = "    lu_table_template (\"";
+
+// Split a header into what every file of a corner shares and its templates, each with its grid size
+fn header_parts(head: &str, source: &str) -> Result<(String, Vec<((usize, usize), String)>)> {
+    let Some(first) = head.find(TEMPLATE_START) else {
+        return Ok((head.to_string(), Vec::new()));
+    };
+    let starts: Vec<usize> = head[first..].match_indices(TEMPLATE_START).map(|(at, _)| first + at).collect();
+    let mut templates = Vec::new();
+    for (k, &start) in starts.iter().enumerate() {
+        let block = &head[start..starts.get(k + 1).copied().unwrap_or(head.len())];
+        let name = block[TEMPLATE_START.len()..].split('"').next().unwrap_or("");
+        let size = name
+            .strip_prefix("del_1_")
+            .and_then(|rest| rest.split_once('_'))
+            .and_then(|(slews, loads)| Some((slews.parse().ok()?, loads.parse().ok()?)))
+            .with_context(|| format!("{source}: template {name:?} is not named del_1_SLEWS_LOADS"))?;
+        templates.push((size, block.to_string()));
+    }
+    Ok((head[..first].to_string(), templates))
+}
+
+/// Join per-cell files of one corner: the header that they share once, with every template that one
+/// of them uses, and every cell group in the order given. A template of one name must be the same in
+/// every file.
 pub fn join(files: &[(String, String)]) -> Result<String> {
     let Some((first_source, _)) = files.first() else { bail!("there is no per-cell file to join") };
-    let mut header: Option<String> = None;
+    let mut base: Option<String> = None;
+    let mut templates: BTreeMap<(usize, usize), (String, String)> = BTreeMap::new();
     let mut cells = Vec::new();
     let mut names = BTreeMap::new();
     for (source, text) in files {
         let (head, cell) = split(text, source)?;
-        match &header {
-            None => header = Some(head),
-            Some(known) if *known != head => bail!("{source} has another header than {first_source}, so they can't be joined"),
+        let (shared, own) = header_parts(&head, source)?;
+        match &base {
+            None => base = Some(shared),
+            Some(known) if *known != shared => bail!("{source} has another header than {first_source}, so they can't be joined"),
             _ => {}
+        }
+        for (size, block) in own {
+            match templates.get(&size) {
+                Some((earlier, known)) if *known != block => bail!("{source} and {earlier} give template {} differently", template_name(size)),
+                Some(_) => {}
+                None => {
+                    templates.insert(size, (source.clone(), block));
+                }
+            }
         }
         let name = cell.lines().next().unwrap_or("").to_string();
         if let Some(earlier) = names.insert(name.clone(), source.clone()) {
@@ -322,7 +356,11 @@ pub fn join(files: &[(String, String)]) -> Result<String> {
         }
         cells.push(cell);
     }
-    Ok(library(&header.unwrap(), &cells))
+    let mut header = base.unwrap();
+    for (_, block) in templates.values() {
+        header.push_str(block);
+    }
+    Ok(library(&header, &cells))
 }
 
 /// Which timing groups of a cell go into the library: every group that passes between its grid
@@ -392,7 +430,7 @@ mod tests {
     // A group whose rise_transition is `rise` and whose fall_transition is `fall`
     fn group(rise: [[f64; 3]; 3], fall: [[f64; 3]; 3]) -> GroupTables {
         let delay = table([[0.01, 0.02, 0.03], [0.04, 0.05, 0.06], [0.07, 0.08, 0.09]]);
-        GroupTables { pin: "A".into(), sense: Sense::Negative, tables: [delay.clone(), delay, table(rise), table(fall)], worst: 0.5, sides: vec!["B=0".into()] }
+        GroupTables { pin: "A".into(), sense: Sense::Negative, tables: [delay.clone(), delay, table(rise), table(fall)], worst: 0.5, sides: vec!["B=0".into()], first_slews: SLEWS.to_vec(), first_loads: LOADS.to_vec() }
     }
 
     const RISE: [[f64; 3]; 3] = [[0.2, 0.6, 1.0], [0.4, 0.9, 1.3], [0.8, 1.4, 2.2]];

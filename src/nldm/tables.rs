@@ -19,6 +19,9 @@ pub struct GroupTables {
     pub worst: f64,
     /// Side states that the group covers, as the CSV names them (`B=0`)
     pub sides: Vec<String>,
+    /// Index values that the grid started from, before refinement added any (ns and pF)
+    pub first_slews: Vec<f64>,
+    pub first_loads: Vec<f64>,
 }
 
 impl GroupTables {
@@ -59,11 +62,24 @@ fn sense(text: &str, at: &str) -> Result<Sense> {
 
 #[derive(Default)]
 struct Building {
-    slews: Vec<f64>,
-    loads: Vec<f64>,
+    slews: Vec<(f64, usize)>,
+    loads: Vec<(f64, usize)>,
     values: [BTreeMap<(u64, u64), f64>; 4],
+    /// Every side state's simulated values, by table, side and place
+    points: [BTreeMap<(String, u64, u64), f64>; 4],
+    /// Points between grid points: table, place, line and the interpolated value
+    between: Vec<(usize, f64, f64, usize, f64)>,
     worst: Option<f64>,
     sides: Vec<String>,
+}
+
+/// Largest difference between an interpolated value that the CSV gives and the interpolation of its
+/// table, which both carry 7 decimals of a nanosecond (ns).
+const INTERPOLATION_SLACK: f64 = 2e-7;
+
+fn round(row: &crate::table::Row, at: &str) -> Result<usize> {
+    let text = row.text("round")?;
+    text.trim().parse().with_context(|| format!("{at}: round {text:?} is not a whole number"))
 }
 
 /// Parse a cell's CSV. Every group needs its two indices, all four tables with one value at each
@@ -107,10 +123,16 @@ pub fn parse(csv: &Csv) -> Result<CellTables> {
         };
         let group = &mut groups[index].1;
         match record {
-            "slew_index" => group.slews.push(row.number("value")?),
-            "load_index" => group.loads.push(row.number("value")?),
+            "slew_index" => group.slews.push((row.number("value")?, round(&row, &at)?)),
+            "load_index" => group.loads.push((row.number("value")?, round(&row, &at)?)),
             "point" => {
                 let side = row.text("side")?.to_string();
+                let name = row.text("table")?;
+                let slot = TABLES.iter().position(|t| *t == name).with_context(|| format!("{at}: unknown table {name:?}"))?;
+                let place = (side.clone(), row.number("slew_ns")?.to_bits(), row.number("load_pf")?.to_bits());
+                if group.points[slot].insert(place, row.number("value")?).is_some() {
+                    bail!("{at}: side {side} gives its {name} at {} ns and {} pF twice", row.text("slew_ns")?, row.text("load_pf")?);
+                }
                 if !group.sides.contains(&side) {
                     group.sides.push(side);
                 }
@@ -128,6 +150,9 @@ pub fn parse(csv: &Csv) -> Result<CellTables> {
                 if ratio < 0.0 {
                     bail!("{at}: ratio {ratio} is negative");
                 }
+                let name = row.text("table")?;
+                let slot = TABLES.iter().position(|t| *t == name).with_context(|| format!("{at}: unknown table {name:?}"))?;
+                group.between.push((slot, row.number("slew_ns")?, row.number("load_pf")?, row.line(), row.number("interpolated")?));
                 group.worst = Some(group.worst.map_or(ratio, |w: f64| w.max(ratio)));
             }
             other => bail!("{at}: unknown record {other:?}"),
@@ -137,27 +162,48 @@ pub fn parse(csv: &Csv) -> Result<CellTables> {
     let mut result = Vec::new();
     for ((pin, sense), building) in groups {
         let label = format!("{pin}/{}", sense.liberty());
-        check_index(&building.slews, &format!("{origin}: slew index of {label}"))?;
-        check_index(&building.loads, &format!("{origin}: load index of {label}"))?;
+        let slews: Vec<f64> = building.slews.iter().map(|v| v.0).collect();
+        let loads: Vec<f64> = building.loads.iter().map(|v| v.0).collect();
+        check_index(&slews, &format!("{origin}: slew index of {label}"))?;
+        check_index(&loads, &format!("{origin}: load index of {label}"))?;
         let worst = building.worst.with_context(|| format!("{origin}: group {label} has no check between grid points"))?;
         let mut tables = Vec::new();
-        for (name, values) in TABLES.iter().zip(&building.values) {
-            if values.len() != building.slews.len() * building.loads.len() {
-                bail!("{origin}: {name} of {label} has {} values on a {}x{} grid", values.len(), building.slews.len(), building.loads.len());
+        for (slot, (name, values)) in TABLES.iter().zip(&building.values).enumerate() {
+            if values.len() != slews.len() * loads.len() {
+                bail!("{origin}: {name} of {label} has {} values on a {}x{} grid", values.len(), slews.len(), loads.len());
             }
             let mut rows = Vec::new();
-            for slew in &building.slews {
+            for slew in &slews {
                 let mut row = Vec::new();
-                for load in &building.loads {
-                    let value = values.get(&(slew.to_bits(), load.to_bits())).with_context(|| format!("{origin}: {name} of {label} has no value at {slew} ns and {load} pF"))?;
-                    row.push(*value);
+                for load in &loads {
+                    let value = *values.get(&(slew.to_bits(), load.to_bits())).with_context(|| format!("{origin}: {name} of {label} has no value at {slew} ns and {load} pF"))?;
+
+                    // The table holds the greatest over the side states, point by point
+                    let mut greatest = f64::NEG_INFINITY;
+                    for side in &building.sides {
+                        let point = building.points[slot].get(&(side.clone(), slew.to_bits(), load.to_bits()));
+                        greatest = greatest.max(*point.with_context(|| format!("{origin}: {label} with {side} has no {name} point at {slew} ns and {load} pF"))?);
+                    }
+                    if value != greatest {
+                        bail!("{origin}: {name} of {label} is {value} at {slew} ns and {load} pF, but the greatest of its side states' points there is {greatest}");
+                    }
+                    row.push(value);
                 }
                 rows.push(row);
             }
-            tables.push(Table::new(building.slews.clone(), building.loads.clone(), rows).with_context(|| format!("{origin}: {name} of {label}"))?);
+            tables.push(Table::new(slews.clone(), loads.clone(), rows).with_context(|| format!("{origin}: {name} of {label}"))?);
         }
         let tables: [Table; 4] = tables.try_into().expect("four tables");
-        result.push(GroupTables { pin, sense, tables, worst, sides: building.sides });
+
+        // Every point between grid points was judged against this table
+        for &(slot, slew, load, line, interpolated) in &building.between {
+            let value = tables[slot].interpolate(slew, load).with_context(|| format!("{origin} line {line}"))?;
+            if (value - interpolated).abs() > INTERPOLATION_SLACK {
+                bail!("{origin} line {line}: {} of {label} interpolates to {value:.7} ns at {slew} ns and {load} pF, but the line gives {interpolated}", TABLES[slot]);
+            }
+        }
+        let first = |axis: &[(f64, usize)]| axis.iter().filter(|v| v.1 == 0).map(|v| v.0).collect();
+        result.push(GroupTables { pin, sense, tables, worst, sides: building.sides, first_slews: first(&building.slews), first_loads: first(&building.loads) });
     }
     if result.is_empty() {
         bail!("{origin} holds no timing group");
@@ -178,24 +224,34 @@ mod tests {
 
     const HEADER: &str = "record,pin,sense,side,table,slew_ns,load_pf,value,interpolated,ratio,round\n";
 
+    // Two side states on a 2x2 grid: B=0 gives the table, B=1 a little less
     fn text() -> String {
         let mut text = String::from(HEADER);
         for s in ["0.01", "0.1"] {
             text += &format!("slew_index,A,negative_unate,,,,,{s},,,0\n");
         }
-        for c in ["0.001", "0.01"] {
-            text += &format!("load_index,A,negative_unate,,,,,{c},,,0\n");
-        }
-        text += "point,A,negative_unate,B=0,cell_rise,0.01,0.001,0.05,,,0\n";
-        for (k, table) in TABLES.iter().enumerate() {
-            for (i, s) in ["0.01", "0.1"].iter().enumerate() {
-                for (j, c) in ["0.001", "0.01"].iter().enumerate() {
-                    text += &format!("table,A,negative_unate,,{table},{s},{c},{:.4},,,\n", 0.01 * (k + 1) as f64 + 0.1 * i as f64 + 0.2 * j as f64);
+        text += "load_index,A,negative_unate,,,,,0.001,,,0\n";
+        text += "load_index,A,negative_unate,,,,,0.01,,,1\n";
+        let value = |k: usize, i: usize, j: usize| 0.01 * (k + 1) as f64 + 0.1 * i as f64 + 0.2 * j as f64;
+        for (side, less) in [("B=0", 0.0), ("B=1", 0.001)] {
+            for (k, table) in TABLES.iter().enumerate() {
+                for (i, s) in ["0.01", "0.1"].iter().enumerate() {
+                    for (j, c) in ["0.001", "0.01"].iter().enumerate() {
+                        text += &format!("point,A,negative_unate,{side},{table},{s},{c},{:.4},,,0\n", value(k, i, j) - less);
+                    }
                 }
             }
         }
-        text += "centre,A,negative_unate,,cell_fall,0.05,0.005,0.3,0.31,0.62,\n";
-        text += "midpoint,A,negative_unate,,cell_rise,0.01,0.005,0.2,0.2,0.91,\n";
+        for (k, table) in TABLES.iter().enumerate() {
+            for (i, s) in ["0.01", "0.1"].iter().enumerate() {
+                for (j, c) in ["0.001", "0.01"].iter().enumerate() {
+                    text += &format!("table,A,negative_unate,,{table},{s},{c},{:.4},,,\n", value(k, i, j));
+                }
+            }
+        }
+        // cell_fall at the centre interpolates to 0.17 ns, cell_rise on the first slew line to 0.11 ns
+        text += "centre,A,negative_unate,,cell_fall,0.055,0.0055,0.18,0.1700000,0.62,\n";
+        text += "midpoint,A,negative_unate,,cell_rise,0.01,0.0055,0.11,0.1100000,0.91,\n";
         for (name, value) in [("rise_capacitance", "0.002"), ("fall_capacitance", "0.0022"), ("capacitance", "0.0021")] {
             text += &format!("capacitance,A,,,{name},,,{value},,,\n");
         }
@@ -212,7 +268,8 @@ mod tests {
         let group = &cell.groups[0];
         assert_eq!(group.label(), "A/negative_unate");
         assert_eq!(group.worst, 0.91);
-        assert_eq!(group.sides, vec!["B=0".to_string()]);
+        assert_eq!(group.sides, vec!["B=0".to_string(), "B=1".to_string()]);
+        assert_eq!((group.first_slews.clone(), group.first_loads.clone()), (vec![0.01, 0.1], vec![0.001]));
         assert_eq!(group.tables[1].values, vec![vec![0.02, 0.22], vec![0.12, 0.32]]);
         assert_eq!(group.tables[3].loads, vec![0.001, 0.01]);
         assert_eq!(cell.capacitance, vec![PinCapacitance { pin: "A".into(), rise: 0.002, fall: 0.0022, mean: 0.0021 }]);
@@ -230,17 +287,26 @@ mod tests {
         let cases = [
             whole.replace("table,A,negative_unate,,fall_transition,0.1,0.01,", "table,A,negative_unate,,fall_transition,0.2,0.01,"),
             whole.replacen("table,A,negative_unate,,cell_rise,0.01,0.001,0.0100,,,\n", "", 1),
-            whole.replace("cell_fall,0.01,0.001,0.0200", "cell_fall,0.01,0.001,x"),
-            whole.replace("load_index,A,negative_unate,,,,,0.01,,,0\n", "load_index,A,negative_unate,,,,,0.0001,,,0\n"),
+            whole.replace("table,A,negative_unate,,cell_fall,0.01,0.001,0.0200", "table,A,negative_unate,,cell_fall,0.01,0.001,x"),
+            whole.replace("load_index,A,negative_unate,,,,,0.01,,,1\n", "load_index,A,negative_unate,,,,,0.0001,,,1\n"),
             whole.replace("centre,", "corner,"),
-            whole.replace("negative_unate,,cell_rise,0.01,0.005", "negative,,cell_rise,0.01,0.005"),
+            whole.replace("negative_unate,,cell_rise,0.01,0.0055", "negative,,cell_rise,0.01,0.0055"),
             whole.replace("capacitance,A,,,capacitance,,,0.0021,,,\n", ""),
-            whole.replace("midpoint,A,negative_unate,,cell_rise,0.01,0.005,0.2,0.2,0.91,\n", "").replace("centre,A,negative_unate,,cell_fall,0.05,0.005,0.3,0.31,0.62,\n", ""),
-            whole.replace("cell_fall,0.01,0.001,0.0200,,,", "cell_fall,0.01,0.001,0.0200,,"),
+            whole.replace("midpoint,A,negative_unate,,cell_rise,0.01,0.0055,0.11,0.1100000,0.91,\n", "").replace("centre,A,negative_unate,,cell_fall,0.055,0.0055,0.18,0.1700000,0.62,\n", ""),
+            whole.replace("table,A,negative_unate,,cell_fall,0.01,0.001,0.0200,,,", "table,A,negative_unate,,cell_fall,0.01,0.001,0.0200,,"),
+            // A table value that is not the greatest of its side states, either way
+            whole.replace("table,A,negative_unate,,cell_fall,0.1,0.01,0.3200", "table,A,negative_unate,,cell_fall,0.1,0.01,0.3520"),
+            whole.replace("table,A,negative_unate,,cell_fall,0.1,0.01,0.3200", "table,A,negative_unate,,cell_fall,0.1,0.01,0.3190"),
+            // A side state without one point
+            whole.replacen("point,A,negative_unate,B=1,rise_transition,0.1,0.001,", "point,A,negative_unate,B=1,rise_transition,0.1,0.0011,", 1),
+            // An interpolated value that the table does not give
+            whole.replace("0.18,0.1700000,0.62", "0.18,0.1710000,0.62"),
+            whole.replace("slew_index,A,negative_unate,,,,,0.1,,,0", "slew_index,A,negative_unate,,,,,0.1,,,first"),
             HEADER.to_string(),
         ];
         for (k, case) in cases.iter().enumerate() {
-            assert!(parsed(case).is_err(), "case {k} was read");
+            let err = parsed(case).err().unwrap_or_else(|| panic!("case {k} was read"));
+            println!("case {k}: {err:#}");
         }
     }
 }

@@ -28,7 +28,7 @@ make corner-study  # write the Liberty of each corner left out and run sign-off'
 make test          # extract the six cells, make lib, cargo test, then signoff run signoff/helva.toml
 ```
 
-`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make effort` runs `helva effort` at the three corners, which sweeps every arc of the six extracted cells over fanouts 1 to 6 and 8, fits logical effort g, parasitic delay p and tau, and writes `build/effort/CORNER.csv` with the error of each fit at the fanouts that it left out. `make tau` runs `helva tau`, which predicts the ratio of tau at ss and ff to tau at tt from the probe's Vth, n and IS of nfet_01v8 and pfet_01v8_hvt at minimum length and from their on-current, and writes `build/tau/tau.csv` with the measured ratio and the error of each prediction. `make lib` runs `helva nldm` at the three corners for inv_2, nand3_1, nor2_4 and xnor2_1, which measures the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group and the pin capacitances, refines each grid where interpolation misses between its points, and writes `build/nldm/CORNER/CELL.csv`. It then runs `make liberty`, that is `helva lib`, which writes each cell as a complete one-cell library, `build/lib/CORNER/cells/CELL.lib`, and joins them under one header into `build/lib/CORNER/helva_CORNER.lib`, for the corners that sign-off is given (`[liberty] corners` in `kit/sky130hd.toml`, now tt alone). OpenSTA must read every file with no message. A timing group listed in `signoff/pending` as a refinement miss is left out. `make corner-study` writes the corners left out, ss and ff, under `build/report/CORNER/` and runs sign-off's liberty and reference checks on them with `signoff/corner_study.toml`; that run fails on its kit median, which is what it measures, so CI does not run it. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
+`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make effort` runs `helva effort` at the three corners, which sweeps every arc of the six extracted cells over fanouts 1 to 6 and 8, fits logical effort g, parasitic delay p and tau, and writes `build/effort/CORNER.csv` with the error of each fit at the fanouts that it left out. `make tau` runs `helva tau`, which predicts the ratio of tau at ss and ff to tau at tt from the probe's Vth, n and IS of nfet_01v8 and pfet_01v8_hvt at minimum length and from their on-current, and writes `build/tau/tau.csv` with the measured ratio and the error of each prediction. `make lib` runs `helva nldm` at the three corners for inv_2, nand3_1, nor2_4 and xnor2_1, which measures the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group and the pin capacitances, refines each grid where interpolation misses between its points, and writes `build/nldm/CORNER/CELL.csv`. It then runs `make liberty`, that is `helva lib`, which writes each cell as a complete one-cell library, `build/lib/CORNER/cells/CELL.lib`, and joins them under one header into `build/lib/CORNER/helva_CORNER.lib`, for the corners that sign-off is given (`[liberty] corners` in `kit/sky130hd.toml`, now tt alone). OpenSTA must read every file with no message. A timing group listed in `signoff/pending` as a refinement miss is left out. `make corner-study` writes the corners left out, ss and ff, under `build/report/CORNER/`, runs sign-off's liberty and reference checks on them with `signoff/corner_study.toml`, and then `helva study` holds the medians that `signoff/pending` quotes for them within 1% of that run's; sign-off fails on the kit median, which is what the study measures, so CI does not run it. `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
 
 ## Sign-off
 
