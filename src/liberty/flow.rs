@@ -46,6 +46,8 @@ struct Prepared {
     function: String,
     tables: CellTables,
     written: Vec<usize>,
+    /// Pending keys of the groups left out
+    left_out: Vec<String>,
 }
 
 /// What one corner's writing gave.
@@ -97,9 +99,8 @@ fn prepare(kit: &Kit, sources: &Sources, cell: &Cell, corner: &Corner, tables_fo
             bail!("{}: the first grid of {} is not the kit's index of {} at {} ({}), so the file belongs to another cell or corner", path.display(), group.label(), cell.name, corner.name, liberty.display());
         }
     }
-    let (written, _) = write::written_groups(&cell.name, &corner.name, &tables, listed)?;
-    let written = written.iter().map(|w| tables.groups.iter().position(|g| std::ptr::eq(g, *w)).unwrap()).collect();
-    Ok(Prepared { cell: cell.clone(), full_name, area, inputs: module.inputs.clone(), function, tables, written })
+    let (written, left_out) = write::written_groups(&cell.name, &corner.name, &tables, listed)?;
+    Ok(Prepared { cell: cell.clone(), full_name, area, inputs: module.inputs.clone(), function, tables, written, left_out })
 }
 
 /// Write every cell's file of one corner under `out/CORNER/cells/` and join them into
@@ -111,11 +112,7 @@ pub fn write_corner(kit: &Kit, sources: &Sources, corner: &Corner, cells: &[&Cel
     for cell in cells {
         prepared.push(prepare(kit, sources, cell, corner, tables_folder, listed).with_context(|| format!("Liberty of {} at {}", cell.name, corner.name))?);
     }
-    let mut left_out = Vec::new();
-    for item in &prepared {
-        let (_, keys) = write::written_groups(&item.cell.name, &corner.name, &item.tables, listed)?;
-        left_out.extend(keys);
-    }
+    let left_out: Vec<String> = prepared.iter().flat_map(|item| item.left_out.iter().cloned()).collect();
     prepared.retain(|item| !item.written.is_empty());
     if prepared.is_empty() {
         bail!("no cell has a timing group to write at {}", corner.name);

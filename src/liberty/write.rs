@@ -366,14 +366,14 @@ pub fn join(files: &[(String, String)]) -> Result<String> {
 /// Which timing groups of a cell go into the library: every group that passes between its grid
 /// points, and none that misses. A miss must be listed in the pending list (`helva-nldm:` keys), and a
 /// listed group must miss.
-pub fn written_groups<'a>(cell: &str, corner: &str, tables: &'a CellTables, listed: &[String]) -> Result<(Vec<&'a GroupTables>, Vec<String>)> {
+pub fn written_groups(cell: &str, corner: &str, tables: &CellTables, listed: &[String]) -> Result<(Vec<usize>, Vec<String>)> {
     let mut written = Vec::new();
     let mut left_out = Vec::new();
-    for group in &tables.groups {
+    for (index, group) in tables.groups.iter().enumerate() {
         let key = format!("helva-nldm:{cell}/{}/{corner}", group.label());
         let is_listed = listed.contains(&key);
         match (group.worst > 1.0, is_listed) {
-            (false, false) => written.push(group),
+            (false, false) => written.push(index),
             (true, true) => left_out.push(key),
             (true, false) => bail!("{key} misses between grid points (ratio {:.3}) and is not listed in signoff/pending", group.worst),
             (false, true) => bail!("{key} is listed in signoff/pending but passes (ratio {:.3})", group.worst),
@@ -502,12 +502,12 @@ mod tests {
         let key = "helva-nldm:inv_2/A/negative_unate/tt".to_string();
         let at = with_worst(1.0);
         let (written, left) = written_groups("inv_2", "tt", &at, &[]).unwrap();
-        assert_eq!((written.len(), left.len()), (1, 0));
+        assert_eq!((written, left.len()), (vec![0], 0));
         assert!(written_groups("inv_2", "tt", &at, std::slice::from_ref(&key)).unwrap_err().to_string().contains("but passes"));
         let past = with_worst(1.0001);
         assert!(written_groups("inv_2", "tt", &past, &[]).unwrap_err().to_string().contains("not listed"));
         let (written, left) = written_groups("inv_2", "tt", &past, std::slice::from_ref(&key)).unwrap();
-        assert_eq!((written.len(), left), (0, vec![key]));
+        assert_eq!((written, left), (vec![], vec![key]));
         // A row of another corner does not list this one
         assert!(written_groups("inv_2", "tt", &past, &["helva-nldm:inv_2/A/negative_unate/ss".into()]).is_err());
     }
