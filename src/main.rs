@@ -127,6 +127,19 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Map a design onto the joined library of every signed corner with Yosys, and prove the netlist
+    /// equal to the design
+    Map {
+        /// Library to map onto instead of the signed corners'
+        #[arg(long)]
+        lib: Vec<PathBuf>,
+        /// Design to map, whose top module is named as the file
+        #[arg(long, default_value = "tests/cases/map/alu4.v")]
+        design: PathBuf,
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
     /// Compare the corner rows of the pending list with the kit medians of a corner study's sign-off report
     Study {
         /// report.json of `signoff run signoff/corner_study.toml`
@@ -171,6 +184,7 @@ fn run(cli: Cli) -> Result<i32> {
         Command::Tau { kit } => tau_command(&engine, &kit),
         Command::Nldm { corner, cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, &pending),
         Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
+        Command::Map { lib, design, kit } => map_command(&engine, &kit, lib, &design),
         Command::Study { report, pending } => study_command(&report, &pending),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
@@ -242,6 +256,46 @@ fn lib_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec
             }
         }
     }
+    Ok(if failed == 0 { 0 } else { 1 })
+}
+
+fn map_command(engine: &Engine, kit_name: &str, libraries: Vec<PathBuf>, design: &std::path::Path) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+
+    // Name each library by its corner, or by its file for one given
+    let libraries: Vec<(String, PathBuf)> = if libraries.is_empty() {
+        kit.liberty.corners.iter().map(|corner| (corner.clone(), engine.build.join("lib").join(corner).join(format!("helva_{corner}.lib")))).collect()
+    } else {
+        libraries.into_iter().map(|path| (liberty::map::label(&path), path)).collect()
+    };
+    if libraries.is_empty() {
+        bail!("there is no library to map onto");
+    }
+    for (index, (label, path)) in libraries.iter().enumerate() {
+        if libraries[..index].iter().any(|(other, _)| other == label) {
+            bail!("two libraries would print their figures as {label}, {} among them", path.display());
+        }
+    }
+
+    let mapper = liberty::map::Mapper::new(&root, &kit)?;
+    let prefix = format!("{}__", kit.library.name);
+    let mut failed = 0;
+    for (label, path) in &libraries {
+        match mapper.map(path, design) {
+            Ok(mapping) => {
+                for (name, value) in mapping.figures(label, &prefix) {
+                    println!("{name} = {value}");
+                }
+                eprintln!("mapped {} onto {} in {:.1} s: {} cells, {} signals proven equal under the library's functions and under the kit's models", design.display(), path.display(), mapping.seconds, mapping.total, mapping.proven);
+            }
+            Err(err) => {
+                eprintln!("helva: {err:#}");
+                failed += 1;
+            }
+        }
+    }
+    println!("failures = {failed}");
     Ok(if failed == 0 { 0 } else { 1 })
 }
 

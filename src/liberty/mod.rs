@@ -4,6 +4,7 @@ pub mod flow;
 pub mod function;
 pub mod header;
 pub mod index;
+pub mod map;
 pub mod sta;
 pub mod write;
 
