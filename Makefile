@@ -3,9 +3,23 @@
 CARGO ?= cargo
 HELVA := target/release/helva
 CORNERS := tt ss ff
-LIB_CELLS := inv_2 nand3_1 nor2_4 xnor2_1
 
-.PHONY: all build probe acm extract effort tau nldm liberty lib corner-study test clean
+# Cells of the library: the six, or the CI sample that make test measures (SAMPLE=ci), which
+# signoff/cells.ci.toml lists for sign-off's sample=ci variant. The sample keeps nor2_4, because ABC
+# maps only onto a library with a two-input NAND or NOR.
+SAMPLE ?= full
+CELLS_full := inv_2 nand3_1 nor2_4 a21oi_2 mux2i_1 xnor2_1
+CELLS_ci := inv_2 nand3_1 nor2_4 xnor2_1
+LIB_CELLS := $(CELLS_$(SAMPLE))
+ifeq ($(LIB_CELLS),)
+$(error SAMPLE is $(SAMPLE); it must be full or ci)
+endif
+
+# Sign-off's printed report fails the recipe through the pipe into tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all build probe acm extract effort tau nldm liberty lib corner-study test signoff clean
 
 all: probe acm extract effort tau lib
 
@@ -40,18 +54,31 @@ liberty: build
 lib: nldm
 	$(MAKE) liberty
 
-# Liberty of each corner left out for its kit median, under build/report/CORNER/, judged by sign-off's
-# liberty and reference checks in a second configuration, then compares the medians that signoff/pending
-# quotes with the study's. Not run by CI: it fails on its median.
+# Liberty of each corner left out for its kit median, under build/report/CORNER/, with alu4 mapped onto
+# it, judged by sign-off's liberty and reference checks in a second configuration, then compares the
+# medians that signoff/pending quotes with the study's. A failed mapping fails the target after the
+# medians. Not run by CI: it fails on its median.
 corner-study: lib
 	$(HELVA) lib --left-out --out build/report $(addprefix --cell ,$(LIB_CELLS))
+	$(HELVA) map --lib build/report/ss/helva_ss.lib --lib build/report/ff/helva_ff.lib; mapped=$$?; \
 	signoff run signoff/corner_study.toml --only liberty,reference; status=$$?; \
-	$(HELVA) study --report build/signoff/helva-study/report.json && exit $$status
+	$(HELVA) study --report build/signoff/helva-study/report.json && exit $$((status || mapped))
 
-# The effort benches of sign-off simulate the checked extraction, and the tables are measured afresh
-test: lib
+# CI: the sample's tables and Liberty measured afresh, the tests, and sign-off's sample variant, whose
+# effort benches simulate the checked extraction
+test: build
+	$(MAKE) lib SAMPLE=ci
 	$(CARGO) test --release --locked
-	signoff run signoff/helva.toml
+	signoff run signoff/helva.toml -D sample=ci
+
+# The six cells: tables and Liberty, the tests, and sign-off's whole run, whose printed report is kept
+# as doc/results/signoff.txt under a first line that names the commit
+signoff: lib
+	$(CARGO) test --release --locked
+	mkdir -p build/signoff
+	signoff run signoff/helva.toml | tee build/signoff/full.txt; status=$$?; \
+	{ echo "Printed by signoff run signoff/helva.toml in make signoff at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(nproc) cores"; \
+	cat build/signoff/full.txt; } > doc/results/signoff.txt; exit $$status
 
 clean:
 	rm -rf build

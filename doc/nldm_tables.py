@@ -8,7 +8,8 @@ from pathlib import Path
 from probe_tables import table
 
 CORNERS = ["tt", "ss", "ff"]
-CELLS = ["inv_2", "nand3_1", "nor2_4", "xnor2_1"]
+CELLS = ["inv_2", "nand3_1", "nor2_4", "a21oi_2", "mux2i_1", "xnor2_1"]
+TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
 
 def read(build):
@@ -49,6 +50,31 @@ def grid_table(rows):
     return table(header, lines)
 
 
+def side_state_table(rows):
+    # For each group of several side states, at each corner and table: how many grid points take the
+    # written value from each side state (a tie counts for every state that holds the value)
+    lines = []
+    for cell in CELLS:
+        for pin, sense in groups(rows[("tt", cell)]):
+            sides = list(dict.fromkeys(r["side"] for r in rows[("tt", cell)] if r["record"] == "point" and r["pin"] == pin and r["sense"] == sense))
+            if len(sides) < 2:
+                continue
+            for corner in CORNERS:
+                mine = [r for r in rows[(corner, cell)] if r["pin"] == pin and r["sense"] == sense]
+                points = {(r["side"], r["table"], r["slew_ns"], r["load_pf"]): r["value"] for r in mine if r["record"] == "point"}
+                line = [cell, f"{pin} {sense.replace('_unate', '')}", corner]
+                for name in TABLES:
+                    written = [r for r in mine if r["record"] == "table" and r["table"] == name]
+                    counts = []
+                    for side in sides:
+                        taken = sum(1 for r in written if points.get((side, name, r["slew_ns"], r["load_pf"])) == r["value"])
+                        counts.append(str(taken))
+                    line.append(f"{' / '.join(counts)} of {len(written)}")
+                line.append(", ".join(sides))
+                lines.append(line)
+    return table(["Cell", "Group", "Corner"] + TABLES + ["Side states, in order"], lines)
+
+
 def capacitance_table(rows):
     # Rise, fall and mean capacitance of every pin (fF)
     lines = []
@@ -86,6 +112,8 @@ def cost_table(log):
 def main(build, log):
     rows = read(build)
     print(grid_table(rows))
+    print()
+    print(side_state_table(rows))
     print()
     print(capacitance_table(rows))
     print()

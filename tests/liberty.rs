@@ -361,3 +361,37 @@ fn left_out_corners_are_listed_with_their_median() {
 fn signed_corners_are_those_with_a_lib() {
     assert_eq!(signed_corners("[[corner]]\nname = \"tt\"\nlib = [\"a.lib\"]\n[[corner]]\nname = \"ss\"\n"), vec!["tt".to_string()]);
 }
+
+// The words after `NAME :=` on the Makefile line that sets it
+fn make_list(makefile: &str, name: &str) -> Vec<String> {
+    let prefix = format!("{name} :=");
+    let line = makefile.lines().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("the Makefile sets no {name}"));
+    line[prefix.len()..].split_whitespace().map(str::to_string).collect()
+}
+
+// The cells of a sign-off file's [library], without the library's prefix
+fn signoff_cells(kit: &Kit, path: &str) -> Vec<String> {
+    let value: toml::Value = toml::from_str(&std::fs::read_to_string(root().join(path)).unwrap()).unwrap();
+    let cells = value["library"]["cells"].as_array().unwrap_or_else(|| panic!("{path} has no [library] cells"));
+    let prefix = format!("{}__", kit.library.name);
+    cells.iter().map(|c| c.as_str().unwrap().strip_prefix(&prefix).unwrap_or_else(|| panic!("{path}: {c} is not a {prefix} cell")).to_string()).collect()
+}
+
+/// make test measures the sample and make signoff the six cells, so each cell list of the Makefile must
+/// be the one that its sign-off variant judges, and the six must be the kit's cells.
+#[test]
+fn sample_cells_agree_between_make_and_signoff() {
+    let kit = kit();
+    let makefile = std::fs::read_to_string(root().join("Makefile")).unwrap();
+    for (variant, path) in [("full", "signoff/cells.full.toml"), ("ci", "signoff/cells.ci.toml")] {
+        let made = make_list(&makefile, &format!("CELLS_{variant}"));
+        println!("{variant}: make {made:?}");
+        assert_eq!(made, signoff_cells(&kit, path), "CELLS_{variant} of the Makefile against {path}");
+    }
+    let kit_cells: Vec<String> = kit.cells.iter().map(|c| c.name.clone()).collect();
+    let mut six = make_list(&makefile, "CELLS_full");
+    let mut ordered = kit_cells.clone();
+    six.sort();
+    ordered.sort();
+    assert_eq!(six, ordered, "CELLS_full of the Makefile against the cells of kit/sky130hd.toml");
+}

@@ -9,7 +9,7 @@ use helva::kit::{Cell, Kit, NldmSettings, Sense, pdk_root};
 use helva::liberty::{self, Thresholds, read_index};
 use helva::nldm::deck::{self, Plan, Request, Windows};
 use helva::nldm::grid::{Grid, TABLES};
-use helva::nldm::{Group, start_grids};
+use helva::nldm::{Group, Points, greatest, start_grids};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
@@ -80,6 +80,11 @@ fn windows(cell: &Cell, grids: &[(Group, Grid)]) -> Vec<Windows> {
 
 // HELVA's deck of one arc's points at tt
 fn helva_deck(kit: &Kit, cell: &Cell, arc: usize, points: &[(f64, f64)], settings: &NldmSettings) -> Deck {
+    helva_deck_of(kit, cell, points.iter().map(|&(slew, load)| Request { arc, slew, load }).collect(), settings)
+}
+
+// HELVA's deck of any arcs' points at tt, in the order given
+fn helva_deck_of(kit: &Kit, cell: &Cell, requests: Vec<Request>, settings: &NldmSettings) -> Deck {
     let corner = kit.corner("tt").unwrap();
     let plan = Plan {
         cell,
@@ -90,7 +95,7 @@ fn helva_deck(kit: &Kit, cell: &Cell, arc: usize, points: &[(f64, f64)], setting
         settings,
         round: 0,
         windows: windows(cell, &grids(kit, cell)),
-        requests: points.iter().map(|&(slew, load)| Request { arc, slew, load }).collect(),
+        requests,
         extra: None,
     };
     plan.deck(&root()).unwrap()
@@ -107,8 +112,9 @@ fn helva_values(deck: &Deck, measures: &Measures, points: &[(f64, f64)]) -> Vec<
     values
 }
 
-// A hand deck from tests/cases/nldm with its ramp computed from the slew and the 20% and 80% levels
-fn hand_deck(kit: &Kit, file: &str, cell: &str, slew: f64, load: f64) -> Deck {
+// A hand deck from tests/cases/nldm with its ramp computed from the slew and the 20% and 80% levels,
+// and any further placeholders of its own
+fn hand_deck(kit: &Kit, file: &str, cell: &str, slew: f64, load: f64, extra: &[(&str, String)]) -> Deck {
     let path = root().join(format!("tests/cases/nldm/{file}.sp"));
     let text = std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{}: {err}", path.display()));
     let ramp = slew / (SLEW_UPPER - SLEW_LOWER);
@@ -122,10 +128,12 @@ fn hand_deck(kit: &Kit, file: &str, cell: &str, slew: f64, load: f64) -> Deck {
         ("stop", format!("{stop:e}")),
     ]
     .into_iter()
+    .chain(extra.iter().cloned())
     .map(|(k, v)| (k.to_string(), v))
     .collect();
+    let suffix: String = extra.iter().map(|(k, v)| format!("-{k}-{}", v.replace('.', "v"))).collect();
     let measures = TABLES.iter().map(|t| t.to_string()).collect();
-    Deck::new(&format!("nldm-hand-{}", file.replace('_', "-")), &template::render(file, &text, &values).unwrap(), measures).unwrap()
+    Deck::new(&format!("nldm-hand-{}{suffix}", file.replace('_', "-")), &template::render(file, &text, &values).unwrap(), measures).unwrap()
 }
 
 /// Percent by which HELVA's value lies off the hand deck's. More than 1% fails.
@@ -171,7 +179,7 @@ fn second_simulation(case: &Case) {
     // Both decks at once
     println!("{label} at tt, {} ns and {} pF: HELVA's deck and {}.sp", case.slew / NS, case.load / PF, case.file);
     let points = [(case.slew, case.load)];
-    let decks = [helva_deck(&kit, cell, arc, &points, &kit.nldm), hand_deck(&kit, case.file, case.cell, case.slew, case.load)];
+    let decks = [helva_deck(&kit, cell, arc, &points, &kit.nldm), hand_deck(&kit, case.file, case.cell, case.slew, case.load, &[])];
     let mut outcomes = engine.run(&decks).into_iter().zip(&decks).map(|(outcome, deck)| outcome.unwrap_or_else(|err| panic!("deck {}: {err:#}", deck.name)));
     let helva = helva_values(&decks[0], &outcomes.next().unwrap(), &points)[0];
     let hand_measures = outcomes.next().unwrap();
@@ -244,6 +252,65 @@ fn xnor2_1_a_with_b_high_against_a_hand_deck() {
         slew: 0.05 * NS,
         load: 0.005 * PF,
     });
+}
+
+/// a21oi_2 B1 covers three side states (A1 A2 at 00, 01 and 10), and its written tables hold the
+/// slowest of them at every point. The rising output sets them furthest apart, because with A1 and A2
+/// low both of their pfets conduct in series with B1's, and with one of them high only the other does.
+#[test]
+fn a21oi_2_b1_slowest_side_state_against_hand_decks() {
+    let kit = kit();
+    let engine = engine();
+    let cell = kit.cell("a21oi_2").unwrap();
+    let arcs: Vec<usize> = (0..cell.arcs.len()).filter(|&a| cell.arcs[a].pin == "B1").collect();
+    assert_eq!(arcs.len(), 3, "a21oi_2 B1 has three side states in kit/sky130hd.toml");
+    assert_eq!(netlist(&kit, "a21oi_2").ports, ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"], "the instance line of tests/cases/nldm/a21oi_2_b1_tt.sp follows this port order");
+    let (slew, load) = (0.05 * NS, 0.01 * PF);
+    let volts = |level: u8| format!("{}", if level == 1 { 1.8 } else { 0.0 });
+
+    // HELVA's deck with the three side states, and a hand deck for each
+    println!("a21oi_2 B1 at tt, {} ns and {} pF: HELVA's deck of three side states and three hand decks", slew / NS, load / PF);
+    let requests = arcs.iter().map(|&arc| Request { arc, slew, load }).collect();
+    let mut decks = vec![helva_deck_of(&kit, cell, requests, &kit.nldm)];
+    for &arc in &arcs {
+        let side = &cell.arcs[arc].side;
+        decks.push(hand_deck(&kit, "a21oi_2_b1_tt", "a21oi_2", slew, load, &[("a1", volts(side["A1"])), ("a2", volts(side["A2"]))]));
+    }
+    let measures: Vec<Measures> = engine.run(&decks).into_iter().zip(&decks).map(|(outcome, deck)| outcome.unwrap_or_else(|err| panic!("deck {}: {err:#}", deck.name))).collect();
+    let points = vec![(slew, load); arcs.len()];
+    let helva = helva_values(&decks[0], &measures[0], &points);
+    let hand: Vec<[f64; 4]> = measures[1..].iter().map(|m| TABLES.map(|t| m[t])).collect();
+
+    // The table as written: the greatest over the side states, by the flow's own rule
+    let simulated: Vec<Points> = helva.iter().map(|values| Points::from([((slew.to_bits(), load.to_bits()), (*values, 0))])).collect();
+    let written = greatest(&simulated.iter().collect::<Vec<_>>(), slew, load).unwrap();
+
+    for (table, name) in TABLES.iter().enumerate() {
+        let label = |k: usize| cell.arc_label(&cell.arcs[arcs[k]]);
+        let slowest = |values: &[[f64; 4]]| (0..arcs.len()).max_by(|&a, &b| values[a][table].total_cmp(&values[b][table])).unwrap();
+        let fastest = (0..arcs.len()).min_by(|&a, &b| helva[a][table].total_cmp(&helva[b][table])).unwrap();
+        let (by_hand, by_helva) = (slowest(&hand), slowest(&helva));
+        for k in 0..arcs.len() {
+            println!("a21oi_2 {:<14} {name:<16} HELVA {:>9.4} ps, hand {:>9.4} ps", label(k), helva[k][table] / PS, hand[k][table] / PS);
+        }
+
+        // The slowest state by hand is the one that the written value comes from, within 1%
+        assert_eq!(by_helva, by_hand, "{name}: HELVA's slowest side state is {}, the hand decks' {}", label(by_helva), label(by_hand));
+        match agree(name, written[table], hand[by_hand][table]) {
+            Ok(off) => println!("a21oi_2 B1 {name:<16} written {:>9.4} ps against {} by hand, {off:+.3}%", written[table] / PS, label(by_hand)),
+            Err(err) => panic!("a21oi_2 B1: {err}"),
+        }
+
+        // The fastest state in its place fails wherever the states lie more than 2% apart
+        let spread = (helva[by_helva][table] / helva[fastest][table] - 1.0).abs() * 100.0;
+        println!("a21oi_2 B1 {name:<16} side states {spread:.2}% apart");
+        if spread > 2.0 {
+            let err = agree(&format!("{name} of {} in place of the slowest", label(fastest)), helva[fastest][table], hand[by_hand][table]).unwrap_err();
+            println!("a21oi_2 B1 fails as it should: {err}");
+        } else {
+            assert_ne!(*name, "cell_rise", "the point must set the side states of cell_rise apart");
+        }
+    }
 }
 
 /// Bound on a table value's change under a finer step, which is 0.5% of the finer value but never less
