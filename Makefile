@@ -4,22 +4,23 @@ CARGO ?= cargo
 HELVA := target/release/helva
 CORNERS := tt ss ff
 
-# Cells of the library: the six, or the CI sample that make test measures (SAMPLE=ci), which
-# signoff/cells.ci.toml lists for sign-off's sample=ci variant. The sample keeps nor2_4, because ABC
-# maps only onto a library with a two-input NAND or NOR.
+# Cells whose tables are measured at every corner, and cells measured at the signed corners alone
+# ([liberty] corners in kit/sky130hd.toml). CI's sample (SAMPLE=ci) measures a21oi_2 and mux2i_1 at
+# the signed corners alone, so the signed library still holds all six cells; make lib measures all six
+# everywhere, for the corner study.
 SAMPLE ?= full
 CELLS_full := inv_2 nand3_1 nor2_4 a21oi_2 mux2i_1 xnor2_1
+SIGNED_CELLS_full :=
 CELLS_ci := inv_2 nand3_1 nor2_4 xnor2_1
-LIB_CELLS := $(CELLS_$(SAMPLE))
-ifeq ($(LIB_CELLS),)
+SIGNED_CELLS_ci := a21oi_2 mux2i_1
+TABLE_CELLS := $(CELLS_$(SAMPLE))
+SIGNED_CELLS := $(SIGNED_CELLS_$(SAMPLE))
+LIB_CELLS := $(CELLS_full)
+ifeq ($(TABLE_CELLS),)
 $(error SAMPLE is $(SAMPLE); it must be full or ci)
 endif
 
-# Sign-off's printed report fails the recipe through the pipe into tee
-SHELL := /bin/bash
-.SHELLFLAGS := -o pipefail -c
-
-.PHONY: all build probe acm extract effort tau nldm liberty lib corner-study test signoff clean
+.PHONY: all build probe acm extract effort tau nldm liberty lib corner-study test clean
 
 all: probe acm extract effort tau lib
 
@@ -44,7 +45,7 @@ tau: extract
 
 # Tables of the library's cells at every corner, whether or not the corner is signed
 nldm: extract
-	$(HELVA) nldm $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(LIB_CELLS))
+	$(HELVA) nldm $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(TABLE_CELLS)) $(addprefix --signed-cell ,$(SIGNED_CELLS))
 
 # Liberty of the corners that sign-off is given ([liberty] corners in kit/sky130hd.toml), from the tables
 # in build/nldm: build/lib/CORNER/cells/CELL.lib, joined into build/lib/CORNER/helva_CORNER.lib
@@ -64,21 +65,12 @@ corner-study: lib
 	signoff run signoff/corner_study.toml --only liberty,reference; status=$$?; \
 	$(HELVA) study --report build/signoff/helva-study/report.json && exit $$((status || mapped))
 
-# CI: the sample's tables and Liberty measured afresh, the tests, and sign-off's sample variant, whose
-# effort benches simulate the checked extraction
+# CI: the sample's tables and the signed Liberty measured afresh, the tests and the whole sign-off,
+# whose effort benches simulate the checked extraction
 test: build
 	$(MAKE) lib SAMPLE=ci
 	$(CARGO) test --release --locked
-	signoff run signoff/helva.toml -D sample=ci
-
-# The six cells: tables and Liberty, the tests, and sign-off's whole run, whose printed report is kept
-# as doc/results/signoff.txt under a first line that names the commit
-signoff: lib
-	$(CARGO) test --release --locked
-	mkdir -p build/signoff
-	signoff run signoff/helva.toml | tee build/signoff/full.txt; status=$$?; \
-	{ echo "Printed by signoff run signoff/helva.toml in make signoff at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(nproc) cores"; \
-	cat build/signoff/full.txt; } > doc/results/signoff.txt; exit $$status
+	signoff run signoff/helva.toml
 
 clean:
 	rm -rf build

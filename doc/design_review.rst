@@ -383,22 +383,22 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
      - Every corner was to start from the kit's tt index values, so the ss tables would stop at 1.5 ns and 0.331 pF (inv_2) while the kit's run to 5 ns and 0.705 pF, and a max_transition past the last slew index would make OpenSTA extrapolate.
      - high
      - Each corner's grid starts from the kit's index values of that corner, read by ``src/liberty/index.rs``. The writer puts the kit header's default_max_transition (1.5 ns) on every pin, and max_capacitance where the slowest output transition over inputs up to 1.5 ns reaches 1.5 ns, never past the last load index.
-     - ``reads_kit_inv_2`` and ``reads_kit_xnor2_1`` in ``src/liberty/index.rs``; ``ss_inv_2_keeps_its_limits_inside_the_tables_and_its_values_equal_to_the_csv`` in ``tests/liberty.rs``; the ``max_capacitance`` unit tests in ``src/liberty/write.rs``; sign-off's arcs and reference items at tt
+     - ``reads_kit_inv_2`` and ``reads_kit_xnor2_1`` in ``src/liberty/index.rs``; ``ss_inv_2_keeps_its_limits_inside_the_tables_and_its_values_equal_to_the_csv`` in ``tests/liberty.rs``; the ``max_capacitance`` unit tests in ``src/liberty/write.rs``; sign-off's arcs and reference items at tt, for the six cells
    * - 15
      - Refinement rounds were not in the budget, each deck paying a model load of 4.6 to 6.8 s, and the CI sample of three cells could not time six-cell paths.
      - high
-     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. The path cases are not built yet.
-     - the timed CI run of this issue's closing note; pending for the paths (``helva-todo:paths`` rows)
+     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. With a21oi_2 and mux2i_1, whose first-round decks carry 865 and 1038 points, a CI run on two cores passed 25 minutes while it was still measuring the tables. CI therefore measures a21oi_2 and mux2i_1 at the signed corner alone (``make lib SAMPLE=ci``), so that sign-off still judges a library of all six cells, and ``make lib`` measures them at ss and ff for the corner study. The plan's sample of inv_2, nand3_1 and xnor2_1 could not serve, because ABC maps only onto a library with a two-input NAND or NOR, and it would leave CI without a group of several side states. The path cases are not built yet.
+     - the timed CI runs of the closing notes of issues 14 to 16; ``every_sample_measures_every_cell_at_the_signed_corners`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; pending for the paths (``helva-todo:paths`` rows)
    * - 16
      - OpenSTA 3.1 crashes on a bare cell group, so per-cell files joined by make would each fail a read.
      - high
      - Each per-cell file is a complete one-cell library with the corner's header, and the join takes that header once. ``helva lib`` reads every file with OpenSTA and fails on any message; sign-off reads the joined library, and can't be given the per-cell files beside it.
-     - ``every_written_file_reads_in_opensta_with_no_message`` and ``opensta_messages_cut_files_and_missing_files_fail`` in ``tests/liberty.rs``; sign-off's liberty check at tt
+     - ``every_written_file_reads_in_opensta_with_no_message`` and ``opensta_messages_cut_files_and_missing_files_fail`` in ``tests/liberty.rs``; sign-off's liberty check at tt, on the six cells; ``helva map``, whose Yosys reads each joined library
    * - 17
      - A pin capacitance cross-check by a resistor's 50% time within 15% can't catch exchanged rise and fall capacitances.
      - high
      - Each edge of nor2_4 B is compared with a second simulation of the same quantity, a step through 10 kohm with the resistor's current integrated, within 2%. They agree within 0.05%. The charge over a full settled swing is the same up as down, so rise and fall of nor2_4 B differ by 0.022% and an exchange still passes. That case is listed.
-     - ``nor2_4_b_against_a_step_through_the_resistor`` in ``tests/capacitance.rs``; pending ``helva-capacitance:nor2_4/B/exchanged_edges``
+     - ``nor2_4_b_against_a_step_through_the_resistor`` in ``tests/capacitance.rs``; pending ``helva-capacitance:nor2_4/B/exchanged_edges``; sign-off's capacitance items at tt, which pass for every pin of the six cells
    * - 18
      - The ff library was to be written on every run while sign-off gets no ff ``lib``, so a warning in it would pass CI.
      - high

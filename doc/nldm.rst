@@ -3,19 +3,42 @@ NLDM tables
 
 ``helva nldm`` measures the delay and slew tables of every timing group of a cell, and its pin capacitances, directly in ngspice. A timing group is one related pin and one timing sense, as in the kit's own Liberty files. It covers one or more arcs (side states), and its four tables are cell_rise, cell_fall, rise_transition and fall_transition over input_net_transition (the first index) and total_output_net_capacitance (the second). Every point comes from a transient of HELVA's checked capacitance-only extraction of the cell (``build/extracted/CELL.spice``, read through its ``CELL.checked`` stamp), with the combined model library loaded once per deck. The tables are kept as CSV under ``build/nldm/CORNER/`` at every corner, whether or not a corner is later written as Liberty.
 
-The four cells whose groups each hold one side state are measured here:
+The six cells and their timing groups are:
 
 ==========  ======================================================================
-Cell        Timing groups
+Cell        Timing groups and their side states
 ==========  ======================================================================
 inv_2       A negative_unate
 nand3_1     A, B and C negative_unate, the other two inputs at 1
 nor2_4      A and B negative_unate, the other input at 0
+a21oi_2     A1 negative_unate with A2 = 1 and B1 = 0, A2 with A1 = 1 and B1 = 0,
+            and B1 negative_unate with A1 A2 at 00, 01 and 10
+mux2i_1     A0 negative_unate with S = 0 and A1 at 0 or 1, A1 with S = 1 and A0
+            at 0 or 1, and S negative_unate with A0 = 0 and A1 = 1 and
+            positive_unate with A0 = 1 and A1 = 0
 xnor2_1     A and B negative_unate with the other input at 0, and positive_unate
             with it at 1
 ==========  ======================================================================
 
-The code takes a group's tables as the greatest value over its side states, point by point and table by table, so a21oi_2 and mux2i_1, whose groups combine several side states, run through the same path.
+Side states
+-----------
+
+A timing group has no ``when``, as in the kit's files, so a tool reads one delay for every side state that the group covers. Sign-off requires that delay to be the slowest side state's. Each value of a group's four tables is therefore the greatest over its side states, taken at each point and in each table on its own, because a side state can be the slowest in one table, or in one region of a table, and not in another. Refinement judges the table as written: at each point between grid points, the greatest over the side states is compared with the interpolation of the written table. A value added to a group's grid is simulated for every side state. Each side state's own values stay in ``build/nldm/CORNER/CELL.csv`` as ``point`` records.
+
+The side states of a21oi_2 B1 and of mux2i_1 A0 and A1 do not cross at any grid point of the measured tables. The table under "Results" counts, for each grid point, which side state gives the written value. mux2i_1 A0 takes its cell_rise and fall_transition from A1 = 1 and its cell_fall and rise_transition from A1 = 0, at every point and corner, so the rule per table matters there. ``greatest_is_taken_point_by_point_and_table_by_table`` and ``group_tables_hold_the_greatest`` in ``src/nldm.rs`` cover two side states that cross inside a table, in both orders.
+
+``a21oi_2_b1_slowest_side_state_against_hand_decks`` in ``tests/nldm.rs`` runs HELVA's deck for the three side states of a21oi_2 B1 at 0.05 ns and 0.01 pF at tt, takes the greatest by the flow's own function, and compares it with a hand deck (``tests/cases/nldm/a21oi_2_b1_tt.sp``) in each side state:
+
+================  ===============  ==========  ==========  ==========  ====================
+Table             Slowest state    helva (ps)  hand (ps)   difference  fastest state (ps)
+================  ===============  ==========  ==========  ==========  ====================
+cell_rise         A1 = 1, A2 = 0   149.6929    149.7180    -0.017%     101.8782 (A1 A2 00)
+cell_fall         A1 = 1, A2 = 0   44.2887     44.2897     -0.002%     43.9028 (A1 A2 00)
+rise_transition   A1 = 1, A2 = 0   156.1633    156.1676    -0.003%     101.9855 (A1 A2 00)
+fall_transition   A1 = 1, A2 = 0   34.0986     34.0662     +0.095%     29.4650 (A1 A2 01)
+================  ===============  ==========  ==========  ==========  ====================
+
+The hand decks find the same slowest state as HELVA in every table, and the written value lies within the test's 1% of it. Wherever the side states lie more than 2% apart (every table but cell_fall at this point), the fastest state's value in place of the slowest fails the comparison. With A1 and A2 low, both of their pfets conduct in series with B1's, and with one of them high only the other does, which is why the rising output sets the states furthest apart. The figures come from ``cargo test --release --test nldm a21oi_2 -- --nocapture`` on the working tree of issue 16 at 7b900e7.
 
 Decks
 -----

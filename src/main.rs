@@ -98,6 +98,9 @@ enum Command {
         /// Cell to run; every cell of the kit when none is given
         #[arg(long)]
         cell: Vec<String>,
+        /// Cell to run at the signed corners alone ([liberty] corners of the kit) among those chosen
+        #[arg(long)]
+        signed_cell: Vec<String>,
         /// Pending list whose helva-nldm rows the misses are compared with
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
@@ -182,7 +185,7 @@ fn run(cli: Cli) -> Result<i32> {
             None => effort_command(&engine, &kit, corner, cell),
         },
         Command::Tau { kit } => tau_command(&engine, &kit),
-        Command::Nldm { corner, cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, &pending),
+        Command::Nldm { corner, cell, signed_cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, signed_cell, &pending),
         Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
         Command::Map { lib, design, kit } => map_command(&engine, &kit, lib, &design),
         Command::Study { report, pending } => study_command(&report, &pending),
@@ -447,18 +450,20 @@ fn header_corner(corners: &[String]) -> Result<String> {
     }
 }
 
-fn nldm_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, pending: &std::path::Path) -> Result<i32> {
+fn nldm_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, signed_cells: Vec<String>, pending: &std::path::Path) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
     let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
     let corners = if corners.is_empty() { kit.corners.clone() } else { corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()? };
-    let cells = if cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
+    let signed_cells = signed_cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()?;
+    let cells: Vec<&helva::kit::Cell> = if cells.is_empty() && signed_cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
+    let plan = nldm::corner_plan(&corners, &cells, &signed_cells, &kit.liberty.corners)?;
     let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
     let listed = nldm::listed_misses(&listed_text)?;
 
     // Measure and refine
     let setup = nldm::Setup { kit: &kit, thresholds: &thresholds, folder: engine.build.join("extracted") };
-    let results = nldm::run(&root, &setup, &corners, &cells, engine)?;
+    let results = nldm::run(&root, &setup, &plan, engine)?;
     for path in nldm::write(&engine.build, &results)? {
         eprintln!("wrote {}", path.display());
     }

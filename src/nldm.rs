@@ -191,25 +191,52 @@ pub fn group_tables(group: &Group, grid: &Grid, points: &[Points]) -> Result<[Ta
     Ok([make(a)?, make(b)?, make(c)?, make(d)?])
 }
 
-/// Measure, refine and check the tables of every cell at every corner. A cell whose deck fails keeps
-/// its error and leaves the others.
-pub fn run(root: &Path, setup: &Setup, corners: &[Corner], cells: &[&Cell], engine: &Engine) -> Result<Vec<CellResult>> {
+/// Each corner's cells: every one of `cells`, and every one of `signed_cells` at a corner named in
+/// `signed`. A cell given twice, or a plan with nothing to run, fails.
+pub fn corner_plan<'a>(corners: &[Corner], cells: &[&'a Cell], signed_cells: &[&'a Cell], signed: &[String]) -> Result<Vec<(Corner, Vec<&'a Cell>)>> {
+    let mut names: Vec<&str> = cells.iter().chain(signed_cells).map(|c| c.name.as_str()).collect();
+    names.sort();
+    if let Some(pair) = names.windows(2).find(|pair| pair[0] == pair[1]) {
+        bail!("{} is given twice among the cells to run", pair[0]);
+    }
+    let plan: Vec<(Corner, Vec<&Cell>)> = corners
+        .iter()
+        .map(|corner| {
+            let at_signed = signed.contains(&corner.name);
+            let chosen = cells.iter().chain(signed_cells.iter().filter(|_| at_signed)).copied().collect();
+            (corner.clone(), chosen)
+        })
+        .filter(|(_, chosen): &(Corner, Vec<&Cell>)| !chosen.is_empty())
+        .collect();
+    if plan.is_empty() {
+        bail!("no cell is to run at the corners chosen");
+    }
+    Ok(plan)
+}
+
+/// Measure, refine and check the tables of each corner's cells. A cell whose deck fails keeps its
+/// error and leaves the others.
+pub fn run(root: &Path, setup: &Setup, plan: &[(Corner, Vec<&Cell>)], engine: &Engine) -> Result<Vec<CellResult>> {
     let kit = setup.kit;
     let settings = &kit.nldm;
     settings.check()?;
     let bound = Bound { pct: settings.error_pct, seconds: settings.error_ps * 1e-12 };
 
     // Read the netlists while no extraction rewrites them
+    let mut names: Vec<&str> = plan.iter().flat_map(|(_, cells)| cells.iter().map(|c| c.name.as_str())).collect();
+    names.sort();
+    names.dedup();
     let hold = hold_shared(&setup.folder)?;
-    let netlists = cells.iter().map(|cell| read_netlist(&setup.folder, kit, &cell.name)).collect::<Result<Vec<_>>>()?;
+    let netlists: BTreeMap<&str, Netlist> = names.iter().map(|&name| Ok((name, read_netlist(&setup.folder, kit, name)?))).collect::<Result<_>>()?;
     drop(hold);
 
     // Start every cell and corner from the kit's index values
     let mut work: Vec<Work> = Vec::new();
-    for corner in corners {
+    for (corner, cells) in plan {
         let liberty = settings.liberty_of(&corner.name)?;
         let models = kit.corner_models(corner)?;
-        for (cell, netlist) in cells.iter().zip(&netlists) {
+        for cell in cells {
+            let netlist = &netlists[cell.name.as_str()];
             cell.check_arcs(&netlist.inputs(&cell.output))?;
             let full_name = format!("{}__{}", kit.library.name, cell.name);
             let index = read_index(&liberty, &full_name)?;
@@ -668,9 +695,35 @@ mod tests {
         let grid = Grid { slews: Axis::new(vec![1.0, 2.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0]).unwrap() };
         let value = |s: f64, c: f64, shift: f64| [s + c + shift, s * c, 1.0 + shift, 2.0];
         let make = |shift: f64| points(&[1.0, 2.0].iter().flat_map(|&s| [1.0, 2.0].map(|c| ((s, c), value(s, c, if s > 1.5 { shift } else { -shift })))).collect::<Vec<_>>());
-        let tables = group_tables(&group, &grid, &[make(1.0), make(-1.0)]).unwrap();
-        assert_eq!(tables[0].values, vec![vec![3.0, 4.0], vec![4.0, 5.0]]);
-        assert_eq!(tables[2].values, vec![vec![2.0, 2.0], vec![2.0, 2.0]]);
+
+        // The two states cross between the slew rows, and either order of the arcs gives the same tables
+        for points in [[make(1.0), make(-1.0)], [make(-1.0), make(1.0)]] {
+            let tables = group_tables(&group, &grid, &points).unwrap();
+            assert_eq!(tables[0].values, vec![vec![3.0, 4.0], vec![4.0, 5.0]]);
+            assert_eq!(tables[2].values, vec![vec![2.0, 2.0], vec![2.0, 2.0]]);
+        }
+    }
+
+    #[test]
+    fn signed_cells_run_at_the_signed_corners_alone() {
+        let corner = |name: &str| Corner { name: name.into(), section: name.into(), vdd: 1.8, temp: 25.0 };
+        let corners = [corner("tt"), corner("ss"), corner("ff")];
+        let cell = |name: &str| Cell { name: name.into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
+        let (inv, mux) = (cell("inv_2"), cell("mux2i_1"));
+        let signed = vec!["tt".to_string()];
+        let names = |plan: &[(Corner, Vec<&Cell>)]| plan.iter().map(|(c, cells)| format!("{}:{}", c.name, cells.iter().map(|x| x.name.as_str()).collect::<Vec<_>>().join("+"))).collect::<Vec<_>>();
+
+        let plan = corner_plan(&corners, &[&inv], &[&mux], &signed).unwrap();
+        assert_eq!(names(&plan), ["tt:inv_2+mux2i_1", "ss:inv_2", "ff:inv_2"]);
+
+        // A signed cell alone drops the corners where it does not run
+        let plan = corner_plan(&corners, &[], &[&mux], &signed).unwrap();
+        assert_eq!(names(&plan), ["tt:mux2i_1"]);
+        assert!(corner_plan(&corners[1..], &[], &[&mux], &signed).is_err());
+
+        // A cell given twice, or nothing to run, fails
+        assert!(corner_plan(&corners, &[&mux], &[&mux], &signed).is_err());
+        assert!(corner_plan(&corners, &[], &[], &signed).is_err());
     }
 
     #[test]

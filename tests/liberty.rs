@@ -366,32 +366,33 @@ fn signed_corners_are_those_with_a_lib() {
 fn make_list(makefile: &str, name: &str) -> Vec<String> {
     let prefix = format!("{name} :=");
     let line = makefile.lines().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("the Makefile sets no {name}"));
-    line[prefix.len()..].split_whitespace().map(str::to_string).collect()
+    let mut words: Vec<String> = line[prefix.len()..].split_whitespace().map(str::to_string).collect();
+    words.sort();
+    words
 }
 
-// The cells of a sign-off file's [library], without the library's prefix
-fn signoff_cells(kit: &Kit, path: &str) -> Vec<String> {
-    let value: toml::Value = toml::from_str(&std::fs::read_to_string(root().join(path)).unwrap()).unwrap();
-    let cells = value["library"]["cells"].as_array().unwrap_or_else(|| panic!("{path} has no [library] cells"));
-    let prefix = format!("{}__", kit.library.name);
-    cells.iter().map(|c| c.as_str().unwrap().strip_prefix(&prefix).unwrap_or_else(|| panic!("{path}: {c} is not a {prefix} cell")).to_string()).collect()
-}
-
-/// make test measures the sample and make signoff the six cells, so each cell list of the Makefile must
-/// be the one that its sign-off variant judges, and the six must be the kit's cells.
+/// CI's sample measures some cells at the signed corners alone, so every sample must still give the
+/// signed library every cell of the kit, which is what signoff/helva.toml judges.
 #[test]
-fn sample_cells_agree_between_make_and_signoff() {
+fn every_sample_measures_every_cell_at_the_signed_corners() {
     let kit = kit();
     let makefile = std::fs::read_to_string(root().join("Makefile")).unwrap();
-    for (variant, path) in [("full", "signoff/cells.full.toml"), ("ci", "signoff/cells.ci.toml")] {
-        let made = make_list(&makefile, &format!("CELLS_{variant}"));
-        println!("{variant}: make {made:?}");
-        assert_eq!(made, signoff_cells(&kit, path), "CELLS_{variant} of the Makefile against {path}");
+    let mut cells: Vec<String> = kit.cells.iter().map(|c| c.name.clone()).collect();
+    cells.sort();
+    for sample in ["full", "ci"] {
+        let everywhere = make_list(&makefile, &format!("CELLS_{sample}"));
+        let signed = make_list(&makefile, &format!("SIGNED_CELLS_{sample}"));
+        println!("{sample}: {everywhere:?} at every corner, {signed:?} at the signed corners");
+        let mut both: Vec<String> = everywhere.iter().chain(&signed).cloned().collect();
+        both.sort();
+        assert_eq!(both, cells, "SAMPLE={sample} measures other cells at the signed corners than kit/sky130hd.toml holds");
+        assert!(everywhere.iter().all(|c| !signed.contains(c)), "SAMPLE={sample} names a cell twice");
     }
-    let kit_cells: Vec<String> = kit.cells.iter().map(|c| c.name.clone()).collect();
-    let mut six = make_list(&makefile, "CELLS_full");
-    let mut ordered = kit_cells.clone();
-    six.sort();
-    ordered.sort();
-    assert_eq!(six, ordered, "CELLS_full of the Makefile against the cells of kit/sky130hd.toml");
+    assert_eq!(make_list(&makefile, "CELLS_full"), cells, "make lib must measure every cell at every corner");
+
+    let config: toml::Value = toml::from_str(&std::fs::read_to_string(root().join("signoff/helva.toml")).unwrap()).unwrap();
+    let prefix = format!("{}__", kit.library.name);
+    let mut judged: Vec<String> = config["library"]["cells"].as_array().unwrap().iter().map(|c| c.as_str().unwrap().trim_start_matches(&prefix).to_string()).collect();
+    judged.sort();
+    assert_eq!(judged, cells, "signoff/helva.toml [library] cells against kit/sky130hd.toml");
 }
