@@ -15,7 +15,7 @@ use crate::effort::chain::Netlist;
 use crate::effort::read_netlist;
 use crate::engine::{Cost, Deck, Engine, Models, template, write_whole};
 use crate::extract::hold_shared;
-use crate::kit::{Cell, Corner, Kit, Sense};
+use crate::kit::{Cell, Corner, Kit, NldmSettings, Sense};
 use crate::liberty::Thresholds;
 use crate::liberty::index::{GroupIndex, read_index};
 use capacitance::PinCapacitance;
@@ -191,6 +191,11 @@ pub fn group_tables(group: &Group, grid: &Grid, points: &[Points]) -> Result<[Ta
     Ok([make(a)?, make(b)?, make(c)?, make(d)?])
 }
 
+/// The between-point bound of the kit's settings: a share of the simulated value or a fixed time.
+pub fn bound(settings: &NldmSettings) -> Bound {
+    Bound { pct: settings.error_pct, seconds: settings.error_ps * 1e-12 }
+}
+
 /// Each corner's cells: every one of `cells`, and every one of `signed_cells` at a corner named in
 /// `signed`. A cell given twice, or a plan with nothing to run, fails.
 pub fn corner_plan<'a>(corners: &[Corner], cells: &[&'a Cell], signed_cells: &[&'a Cell], signed: &[String]) -> Result<Vec<(Corner, Vec<&'a Cell>)>> {
@@ -220,7 +225,7 @@ pub fn run(root: &Path, setup: &Setup, plan: &[(Corner, Vec<&Cell>)], engine: &E
     let kit = setup.kit;
     let settings = &kit.nldm;
     settings.check()?;
-    let bound = Bound { pct: settings.error_pct, seconds: settings.error_ps * 1e-12 };
+    let bound = bound(settings);
 
     // Read the netlists while no extraction rewrites them
     let mut names: Vec<&str> = plan.iter().flat_map(|(_, cells)| cells.iter().map(|c| c.name.as_str())).collect();

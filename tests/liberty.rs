@@ -96,7 +96,7 @@ fn ss_inv_2_keeps_its_limits_inside_the_tables_and_its_values_equal_to_the_csv()
     let sources = Sources::load(&kit).unwrap();
     let corner = kit.corner("ss").unwrap();
     let csv = tables_folder("ss").join("inv_2.csv");
-    let tables = tables::read(&csv).unwrap_or_else(|e| panic!("{e:#} (run make lib)"));
+    let tables = tables::read(&csv, helva::nldm::bound(&kit.nldm)).unwrap_or_else(|e| panic!("{e:#} (run make lib)"));
     let group = &tables.groups[0];
     let header = Header {
         name: "helva_test_ss".into(),
@@ -149,7 +149,7 @@ fn ss_inv_2_keeps_its_limits_inside_the_tables_and_its_values_equal_to_the_csv()
 }
 
 fn group(pin: &str, sense: Sense, side: &str) -> GroupTables {
-    let xnor = tables::read(&tables_folder("tt").join("xnor2_1.csv")).unwrap();
+    let xnor = tables::read(&tables_folder("tt").join("xnor2_1.csv"), helva::nldm::bound(&kit().nldm)).unwrap();
     let mut group = xnor.groups[0].clone();
     group.pin = pin.into();
     group.sense = sense;
@@ -220,7 +220,7 @@ fn listed_groups_are_left_out_and_unlisted_misses_fail() {
     let corner = kit.corner("ss").unwrap();
     let folder = scratch("listed");
     let cells = [kit.cell("inv_2").unwrap(), kit.cell("nand3_1").unwrap()];
-    let inv = tables::read(&tables_folder("ss").join("inv_2.csv")).unwrap();
+    let inv = tables::read(&tables_folder("ss").join("inv_2.csv"), helva::nldm::bound(&kit.nldm)).unwrap();
     let key = "helva-nldm:inv_2/A/negative_unate/ss".to_string();
     if inv.groups[0].worst > 1.0 {
         // Listed: inv_2 has no group left and is left out whole

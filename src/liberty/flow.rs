@@ -72,7 +72,7 @@ fn prepare(kit: &Kit, sources: &Sources, cell: &Cell, corner: &Corner, tables_fo
     if !path.is_file() {
         bail!("{} has no tables at {}: {} is missing (run helva nldm first)", cell.name, corner.name, path.display());
     }
-    let tables = tables::read(&path)?;
+    let tables = tables::read(&path, crate::nldm::bound(&kit.nldm))?;
     let module = sources.verilog.module(&cell.name)?;
     module.check_arcs(cell)?;
     let function = module.function(&cell.output).with_context(|| format!("function of {} output {}", cell.name, cell.output))?;

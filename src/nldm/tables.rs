@@ -4,7 +4,7 @@ use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use super::grid::{TABLES, Table, check_index};
+use super::grid::{Bound, TABLES, Table, check_index};
 use crate::kit::Sense;
 use crate::table::Table as Csv;
 
@@ -47,9 +47,9 @@ pub struct CellTables {
     pub capacitance: Vec<PinCapacitance>,
 }
 
-/// Read one cell's CSV.
-pub fn read(path: &Path) -> Result<CellTables> {
-    parse(&Csv::read(path)?)
+/// Read one cell's CSV, whose ratios between grid points were taken against `bound`.
+pub fn read(path: &Path, bound: Bound) -> Result<CellTables> {
+    parse(&Csv::read(path)?, bound)
 }
 
 fn sense(text: &str, at: &str) -> Result<Sense> {
@@ -60,6 +60,16 @@ fn sense(text: &str, at: &str) -> Result<Sense> {
     }
 }
 
+struct Between {
+    table: usize,
+    slew: f64,
+    load: f64,
+    line: usize,
+    value: f64,
+    interpolated: f64,
+    ratio: f64,
+}
+
 #[derive(Default)]
 struct Building {
     slews: Vec<(f64, usize)>,
@@ -67,8 +77,8 @@ struct Building {
     values: [BTreeMap<(u64, u64), f64>; 4],
     /// Every side state's simulated values, by table, side and place
     points: [BTreeMap<(String, u64, u64), f64>; 4],
-    /// Points between grid points: table, place, line and the interpolated value
-    between: Vec<(usize, f64, f64, usize, f64)>,
+    /// Points between grid points: table, place, line, the value, the interpolated value and the ratio
+    between: Vec<Between>,
     worst: Option<f64>,
     sides: Vec<String>,
 }
@@ -77,15 +87,20 @@ struct Building {
 /// table, which both carry 7 decimals of a nanosecond (ns).
 const INTERPOLATION_SLACK: f64 = 2e-7;
 
+/// Largest difference between a ratio that the CSV gives and the ratio of its value and interpolated
+/// value to the bound, which the rounding of the three to 7 and 4 decimals allows.
+const RATIO_SLACK: f64 = 5e-4;
+
 fn round(row: &crate::table::Row, at: &str) -> Result<usize> {
     let text = row.text("round")?;
     text.trim().parse().with_context(|| format!("{at}: round {text:?} is not a whole number"))
 }
 
 /// Parse a cell's CSV. Every group needs its two indices, all four tables with one value at each
-/// grid point and nothing else, and at least one check between grid points; every pin named needs
-/// all three capacitances. An unknown record, table or sense fails.
-pub fn parse(csv: &Csv) -> Result<CellTables> {
+/// grid point and nothing else, and at least one check between grid points, whose value must be the
+/// greatest of its side states' points there and whose ratio must be its error over `bound`; every pin
+/// named needs all three capacitances. An unknown record, table or sense fails.
+pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
     let origin = &csv.origin;
     let mut groups: Vec<((String, Sense), Building)> = Vec::new();
     let mut capacitance: BTreeMap<String, [Option<f64>; 3]> = BTreeMap::new();
@@ -152,7 +167,15 @@ pub fn parse(csv: &Csv) -> Result<CellTables> {
                 }
                 let name = row.text("table")?;
                 let slot = TABLES.iter().position(|t| *t == name).with_context(|| format!("{at}: unknown table {name:?}"))?;
-                group.between.push((slot, row.number("slew_ns")?, row.number("load_pf")?, row.line(), row.number("interpolated")?));
+                group.between.push(Between {
+                    table: slot,
+                    slew: row.number("slew_ns")?,
+                    load: row.number("load_pf")?,
+                    line: row.line(),
+                    value: row.number("value")?,
+                    interpolated: row.number("interpolated")?,
+                    ratio,
+                });
                 group.worst = Some(group.worst.map_or(ratio, |w: f64| w.max(ratio)));
             }
             other => bail!("{at}: unknown record {other:?}"),
@@ -195,11 +218,24 @@ pub fn parse(csv: &Csv) -> Result<CellTables> {
         }
         let tables: [Table; 4] = tables.try_into().expect("four tables");
 
-        // Every point between grid points was judged against this table
-        for &(slot, slew, load, line, interpolated) in &building.between {
-            let value = tables[slot].interpolate(slew, load).with_context(|| format!("{origin} line {line}"))?;
-            if (value - interpolated).abs() > INTERPOLATION_SLACK {
-                bail!("{origin} line {line}: {} of {label} interpolates to {value:.7} ns at {slew} ns and {load} pF, but the line gives {interpolated}", TABLES[slot]);
+        // Every point between grid points was judged against this table, with the slowest side state
+        for check in &building.between {
+            let (name, line, slew, load) = (TABLES[check.table], check.line, check.slew, check.load);
+            let interpolated = tables[check.table].interpolate(slew, load).with_context(|| format!("{origin} line {line}"))?;
+            if (interpolated - check.interpolated).abs() > INTERPOLATION_SLACK {
+                bail!("{origin} line {line}: {name} of {label} interpolates to {interpolated:.7} ns at {slew} ns and {load} pF, but the line gives {}", check.interpolated);
+            }
+            let mut greatest = f64::NEG_INFINITY;
+            for side in &building.sides {
+                let point = building.points[check.table].get(&(side.clone(), slew.to_bits(), load.to_bits()));
+                greatest = greatest.max(*point.with_context(|| format!("{origin} line {line}: {label} with {side} has no {name} point at {slew} ns and {load} pF"))?);
+            }
+            if check.value != greatest {
+                bail!("{origin} line {line}: {name} of {label} is judged at {} ns at {slew} ns and {load} pF, but the greatest of its side states' points there is {greatest}", check.value);
+            }
+            let ratio = (check.interpolated - check.value).abs() * 1e-9 / bound.at(check.value * 1e-9);
+            if (ratio - check.ratio).abs() > RATIO_SLACK {
+                bail!("{origin} line {line}: {name} of {label} gives a ratio of {}, but its error over the bound is {ratio:.4}", check.ratio);
             }
         }
         let first = |axis: &[(f64, usize)]| axis.iter().filter(|v| v.1 == 0).map(|v| v.0).collect();
@@ -224,8 +260,17 @@ mod tests {
 
     const HEADER: &str = "record,pin,sense,side,table,slew_ns,load_pf,value,interpolated,ratio,round\n";
 
-    // Two side states on a 2x2 grid: B=0 gives the table, B=1 a little less
-    fn text() -> String {
+    const BOUND: Bound = Bound { pct: 5.0, seconds: 2e-12 };
+
+    // A ratio as the flow writes it, from values in ns
+    fn ratio(value: f64, interpolated: f64) -> f64 {
+        (interpolated - value).abs() * 1e-9 / BOUND.at(value * 1e-9)
+    }
+
+    // Two side states on a 2x2 grid: B=0 gives the table, B=1 a little less. cell_fall is simulated at
+    // `centre` ns in the middle of the grid, where the table interpolates to 0.17 ns, and cell_rise at
+    // `midpoint` ns in the middle of the first slew line, where it interpolates to 0.11 ns.
+    fn text_with(centre: f64, midpoint: f64) -> String {
         let mut text = String::from(HEADER);
         for s in ["0.01", "0.1"] {
             text += &format!("slew_index,A,negative_unate,,,,,{s},,,0\n");
@@ -241,6 +286,8 @@ mod tests {
                     }
                 }
             }
+            text += &format!("point,A,negative_unate,{side},cell_fall,0.055,0.0055,{:.4},,,0\n", centre - less);
+            text += &format!("point,A,negative_unate,{side},cell_rise,0.01,0.0055,{:.4},,,0\n", midpoint - less);
         }
         for (k, table) in TABLES.iter().enumerate() {
             for (i, s) in ["0.01", "0.1"].iter().enumerate() {
@@ -249,17 +296,21 @@ mod tests {
                 }
             }
         }
-        // cell_fall at the centre interpolates to 0.17 ns, cell_rise on the first slew line to 0.11 ns
-        text += "centre,A,negative_unate,,cell_fall,0.055,0.0055,0.18,0.1700000,0.62,\n";
-        text += "midpoint,A,negative_unate,,cell_rise,0.01,0.0055,0.11,0.1100000,0.91,\n";
+        text += &format!("centre,A,negative_unate,,cell_fall,0.055,0.0055,{centre:.4},0.1700000,{:.4},\n", ratio(centre, 0.17));
+        text += &format!("midpoint,A,negative_unate,,cell_rise,0.01,0.0055,{midpoint:.4},0.1100000,{:.4},\n", ratio(midpoint, 0.11));
         for (name, value) in [("rise_capacitance", "0.002"), ("fall_capacitance", "0.0022"), ("capacitance", "0.0021")] {
             text += &format!("capacitance,A,,,{name},,,{value},,,\n");
         }
         text
     }
 
+    // The centre at 0.5714 of the bound and the midpoint at 0.8696
+    fn text() -> String {
+        text_with(0.175, 0.115)
+    }
+
     fn parsed(text: &str) -> Result<CellTables> {
-        parse(&Csv::parse(text, "t.csv")?)
+        parse(&Csv::parse(text, "t.csv")?, BOUND)
     }
 
     #[test]
@@ -267,7 +318,7 @@ mod tests {
         let cell = parsed(&text()).unwrap();
         let group = &cell.groups[0];
         assert_eq!(group.label(), "A/negative_unate");
-        assert_eq!(group.worst, 0.91);
+        assert_eq!(group.worst, 0.8696);
         assert_eq!(group.sides, vec!["B=0".to_string(), "B=1".to_string()]);
         assert_eq!((group.first_slews.clone(), group.first_loads.clone()), (vec![0.01, 0.1], vec![0.001]));
         assert_eq!(group.tables[1].values, vec![vec![0.02, 0.22], vec![0.12, 0.32]]);
@@ -276,9 +327,17 @@ mod tests {
     }
 
     #[test]
+    fn ratio_just_inside_and_just_past_its_slack() {
+        // The centre's ratio is 0.571429 by its values: 0.5718 is 0.00037 off, 0.5720 is 0.00057 off
+        parsed(&text().replace(",0.5714,", ",0.5718,")).unwrap();
+        assert!(parsed(&text().replace(",0.5714,", ",0.5720,")).is_err());
+        assert!(parsed(&text().replace(",0.5714,", ",0.5708,")).is_err());
+    }
+
+    #[test]
     fn worst_ratio_is_the_greatest_in_either_order() {
-        let swapped = text().replace(",0.62,", ",0.95,");
-        assert_eq!(parsed(&swapped).unwrap().groups[0].worst, 0.95);
+        // The centre, which comes first, now misses at 0.02 / 0.0095 of the bound
+        assert_eq!(parsed(&text_with(0.19, 0.115)).unwrap().groups[0].worst, 2.1053);
     }
 
     #[test]
@@ -292,7 +351,7 @@ mod tests {
             whole.replace("centre,", "corner,"),
             whole.replace("negative_unate,,cell_rise,0.01,0.0055", "negative,,cell_rise,0.01,0.0055"),
             whole.replace("capacitance,A,,,capacitance,,,0.0021,,,\n", ""),
-            whole.replace("midpoint,A,negative_unate,,cell_rise,0.01,0.0055,0.11,0.1100000,0.91,\n", "").replace("centre,A,negative_unate,,cell_fall,0.055,0.0055,0.18,0.1700000,0.62,\n", ""),
+            whole.replace("midpoint,A,negative_unate,,cell_rise,0.01,0.0055,0.1150,0.1100000,0.8696,\n", "").replace("centre,A,negative_unate,,cell_fall,0.055,0.0055,0.1750,0.1700000,0.5714,\n", ""),
             whole.replace("table,A,negative_unate,,cell_fall,0.01,0.001,0.0200,,,", "table,A,negative_unate,,cell_fall,0.01,0.001,0.0200,,"),
             // A table value that is not the greatest of its side states, either way
             whole.replace("table,A,negative_unate,,cell_fall,0.1,0.01,0.3200", "table,A,negative_unate,,cell_fall,0.1,0.01,0.3520"),
@@ -300,7 +359,12 @@ mod tests {
             // A side state without one point
             whole.replacen("point,A,negative_unate,B=1,rise_transition,0.1,0.001,", "point,A,negative_unate,B=1,rise_transition,0.1,0.0011,", 1),
             // An interpolated value that the table does not give
-            whole.replace("0.18,0.1700000,0.62", "0.18,0.1710000,0.62"),
+            whole.replace("0.1750,0.1700000,0.5714", "0.1750,0.1710000,0.5714"),
+            // A point between judged with the faster side state, with its ratio worked out from it
+            whole.replace("0.1750,0.1700000,0.5714", &format!("0.1740,0.1700000,{:.4}", ratio(0.174, 0.17))),
+            // A ratio understated, or a side state without its point between
+            whole.replace("0.1750,0.1700000,0.5714", "0.1750,0.1700000,0.4000"),
+            whole.replace("point,A,negative_unate,B=1,cell_rise,0.01,0.0055,", "point,A,negative_unate,B=1,cell_rise,0.01,0.0056,"),
             whole.replace("slew_index,A,negative_unate,,,,,0.1,,,0", "slew_index,A,negative_unate,,,,,0.1,,,first"),
             HEADER.to_string(),
         ];
