@@ -58,7 +58,7 @@ First review
    * - 9
      - The kit median is near the gate at ss and ff.
      - medium
-     - A corner that misses is left out whole, never trimmed cell by cell and never given ``unlike_kit``. Sign-off's reference check gives 4.13% at tt over the four cells; the corner study gives 11.71% at ss and 13.79% at ff, so only tt is written (``doc/nldm.rst``, "Liberty results").
+     - A corner that misses is left out whole, never trimmed cell by cell and never given ``unlike_kit``. Sign-off's reference check gives 4.58% at tt over the six cells; the corner study gives 12.61% at ss and 14.96% at ff, so only tt is written (``doc/nldm.rst``, "Liberty results").
      - sign-off's reference item at tt in CI; ``make corner-study``; ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs``; ``helva:liberty:ss/present`` and ``ff/present``
    * - 10
      - On xnor2_1 A to Y with B=1 the kit's rise and fall transitions agree within 5% at ss, so a swap there could pass.
@@ -78,7 +78,7 @@ First review
    * - 13
      - The RC netlist misses the kit median at every corner, and the C-only netlist still misses at ff.
      - high
-     - The capacitance-only netlist is written as ``CELL.spice`` for every later stage, and the RC netlist is kept for the resistance study. With it the four cells give kit medians of 4.13% at tt, 11.71% at ss and 13.79% at ff, so ss and ff are left out (finding 9).
+     - The capacitance-only netlist is written as ``CELL.spice`` for every later stage, and the RC netlist is kept for the resistance study. With it the six cells give kit medians of 4.58% at tt, 12.61% at ss and 14.96% at ff, so ss and ff are left out (finding 9).
      - ``doc/extraction.rst``; sign-off's reference item at tt; ``make corner-study``
 
 Second review
@@ -101,7 +101,7 @@ Second review
    * - S2
      - The plan's inv_2 trial misses the 10% kit median at ff (16.1% C only), and no way out is planned.
      - high
-     - ff is left out of the library whole and listed with its median, 13.79% over the four cells in the corner study, with its signed medians: HELVA's ff is slower than the kit's, cell_rise by 13.8% and rise_transition by 18.5%. Tracing that to the devices belongs to the findings report, which is not built.
+     - ff is left out of the library whole and listed with its median, 14.96% over the six cells in the corner study, with its signed medians: HELVA's ff is slower than the kit's, cell_rise by 16.1% and rise_transition by 19.0%. Tracing that to the devices belongs to the findings report, which is not built.
      - ``make corner-study``; ``helva:liberty:ff/present``; pending ``helva-todo:report:findings``
    * - S3
      - The tau explanation needs Vth, n and IS of pfet_01v8_hvt min at ff, which the plan's probe would not print.
@@ -407,7 +407,7 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - C1
      - A six-cell study put the kit median at 13.1% at ss and 15.8% at ff with the combined models, so ss is expected to miss as well.
      - high
-     - A corner that misses is left out whole by one rule. HELVA's own medians for the four cells are 4.13% at tt, 11.71% at ss and 13.79% at ff, so ss misses as the study expected.
+     - A corner that misses is left out whole by one rule. HELVA's own medians for the six cells are 4.58% at tt, 12.61% at ss and 14.96% at ff (4.13%, 11.71% and 13.79% for the first four), so ss misses as the study expected.
      - sign-off's reference item at tt; ``make corner-study``; ``helva:liberty:ss/present`` and ``ff/present``
 
 Review of the NLDM tables as built
@@ -488,3 +488,40 @@ The Liberty writer, the corner study, the rise and fall fault and the change of 
      - ``cost_table_gives_no_ratio_for_a_deck_no_dearer_than_the_model_load`` in ``src/nldm.rs``
 
 The review found the units, thresholds, supplies, related pins, functions, senses, template sizes and index order of the written files sound, and showed that no sample point of the xnor2_1 A group with B = 0 lets the rise and fall fault pass: at every grid point the two edges differ by at least 10.2 times the bound in delay and 6.0 times in slew. It found findings 10, 16 and 18 covered, finding 9 covered but for tracing the medians to the devices (the findings report), and finding 14 covered for the index values, max_transition and max_capacitance, with the ss and ff tables judged against ngspice only by refinement until the unseen-point gate is built.
+
+Review of the side states and mapping as built
+----------------------------------------------
+
+The groups of several side states, the mapping check and the CI sample of the tables were reviewed at commit 0a74f50 by one reviewer who had no part in them, in a copy of the project. At that commit CI measured four cells in a sign-off variant of its own. The review read every table file of the six cells at the three corners and the tt library, ran the a21oi_2 hand-deck test, and mapped alu4 onto libraries with wrong functions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - M1
+     - The CI sample of inv_2, nand3_1, nor2_4 and xnor2_1 holds no group of several side states, so sign-off's rule that a group without ``when`` holds the slowest state was never judged in CI, and the effort benches of a21oi_2 and mux2i_1, which CI ran before, left it.
+     - medium
+     - CI measures a21oi_2 and mux2i_1 at the signed corner alone (``helva nldm --signed-cell``), so the signed library holds all six cells and sign-off runs one configuration, with every effort bench, in CI.
+     - ``every_sample_measures_every_cell_at_the_signed_corners`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; sign-off's arcs items of a21oi_2 and mux2i_1 in CI
+   * - M2
+     - The header line of the six-cell report that ``make signoff`` wrote tested the tree for changes after the shell had emptied the committed report, so a clean tree read as changed.
+     - low
+     - The target went with the sign-off variants (M1).
+     - none needed
+   * - M3
+     - The corner rows of ``signoff/pending`` named no run.
+     - low
+     - Each names ``make corner-study`` at 0a74f50, whose medians ``helva study`` holds them to.
+     - ``helva study`` in ``make corner-study``
+   * - M4
+     - The table reader held a value between grid points to nothing: a centre of a21oi_2 B1 judged with the fastest side state, its ratio worked out from it, was read, and the writer would have trusted its verdict.
+     - low
+     - Each value between grid points must be the greatest of its side states' points there, and its ratio its error over the bound within 0.0005.
+     - ``incomplete_or_garbled_tables_fail`` and ``ratio_just_inside_and_just_past_its_slack`` in ``src/nldm/tables.rs``
+
+The review found every written table of the six cells at the three corners equal to the greatest over its side states at every point, and the tt library equal to the table files. No side state of a21oi_2 B1 or mux2i_1 A0 and A1 is the slowest in one region of a table and not in another at a grid point, so that case stands on the unit tests alone. mux2i_1 A0 and A1 take their delays and transitions from different side states, which sign-off's arcs check accepts. The mapping check refused libraries in which mux2i_1, xnor2_1, nor2_4 or a21oi_2 had a wrong function that ABC used, and passed one in which a cell that ABC left unused was wrong, as ``doc/mapping.rst`` states. The rise and fall fault was caught with six cells in the library.

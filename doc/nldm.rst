@@ -93,7 +93,7 @@ rise_capacitance and fall_capacitance of each input are the charge that the inpu
 
 Each edge of nor2_4 B is compared with a second simulation of the same quantity in ``tests/capacitance.rs``: a step through 10 kohm into the pin, the resistor's current integrated until the input settles. At tt the charge gives 9.5274 fF rising and 9.5295 fF falling, and the resistor 9.5321 fF and 9.5316 fF, within 0.05%. The check allows 2%, and a factor of 2 fails it.
 
-Rise and fall agree within 1.2% on every pin of the four cells (0.022% on nor2_4 B), because a settled full swing moves the same charge onto the pin as off it. The kit's files give rise and fall that differ by up to 14.9% (nor2_4 B at tt, 9.29 fF and 8.09 fF), which points to a charge taken over a shorter window. In the review of the tables, the charge of the same run taken over the input ramp alone gave 9.52 fF and 8.12 fF on nor2_4 B at tt. Exchanged rise and fall capacitances therefore pass the 2% cross-check. That case stays in ``tests/capacitance.rs`` and is listed in ``signoff/pending`` as ``helva-capacitance:nor2_4/B/exchanged_edges`` while it passes.
+Rise and fall agree within 1.2% on every pin of the six cells (0.022% on nor2_4 B), because a settled full swing moves the same charge onto the pin as off it. The kit's files give rise and fall that differ by up to 14.9% (nor2_4 B at tt, 9.29 fF and 8.09 fF), which points to a charge taken over a shorter window. In the review of the tables, the charge of the same run taken over the input ramp alone gave 9.52 fF and 8.12 fF on nor2_4 B at tt. Exchanged rise and fall capacitances therefore pass the 2% cross-check. That case stays in ``tests/capacitance.rs`` and is listed in ``signoff/pending`` as ``helva-capacitance:nor2_4/B/exchanged_edges`` while it passes.
 
 Liberty
 -------
@@ -115,7 +115,7 @@ ss and ff are left out whole, because their kit median misses the specification'
 Liberty results
 ~~~~~~~~~~~~~~~
 
-The figures below are sign-off's, from its whole run in CI at commit 684270b (a fresh clone on two cores), written by ``doc/liberty_tables.py`` from that run's ``build/signoff/helva/report.json``. ``signoff run signoff/helva.toml --only arcs,reference,liberty,logic`` at c842017 in the project gave the same figures. OpenSTA and Yosys read the tt library, and the liberty check passes for the four cells (a21oi_2 and mux2i_1 are not built and stand in ``signoff/pending``); logic passes for all four, and arcs passes 94 of 94 items.
+The figures below are sign-off's, from its whole run of ``signoff/helva.toml`` in a fresh clone at commit 0a74f50 (four cores, with the six cells in the tt library), written by ``doc/liberty_tables.py`` from that run's ``report.json``. OpenSTA and Yosys read the tt library, and the liberty check passes for the six cells (22 of 22 items), logic for all six and arcs for 156 of 156 items. The arcs items of a21oi_2 B1 and mux2i_1 A0 and A1 are taken against the slowest side state of each, as a group without ``when`` must be.
 
 Largest difference between the table and sign-off's ngspice rerun over each cell's delay and slew items at tt (grid points, points between, and the bends that sign-off picks; the bound is 5% or 2 ps):
 
@@ -128,6 +128,10 @@ nand3_1  delay  12 of 12  -4.69% (C-Y/fall/between)      -10.23 ps (C-Y/fall/bet
 nand3_1  slew   12 of 12  -1.88% (B-Y/fall/between)      -2.96 ps (B-Y/fall/between)
 nor2_4   delay  8 of 8    -3.38% (A-Y/fall/between)      -2.26 ps (A-Y/fall/between)
 nor2_4   slew   8 of 8    -2.57% (A-Y/fall/between)      +3.84 ps (B-Y/rise/between)
+a21oi_2  delay  12 of 12  -3.37% (A2-Y/fall/between)     -8.99 ps (B1-Y/rise/between)
+a21oi_2  slew   12 of 12  -2.03% (A1-Y/fall/between)     -5.79 ps (B1-Y/rise/between)
+mux2i_1  delay  16 of 16  -2.05% (A0-Y/fall/between)     -5.76 ps (A0-Y/fall/between)
+mux2i_1  slew   16 of 16  +1.33% (A1-Y/fall/between)     -3.88 ps (A0-Y/fall/between)
 xnor2_1  delay  16 of 16  -3.67% (B-Y~neg/fall/between)  -6.95 ps (B-Y~neg/rise/between)
 xnor2_1  slew   16 of 16  -1.80% (B-Y~neg/fall/between)  -1.43 ps (B-Y~pos/rise)
 =======  =====  ========  =============================  ===============================
@@ -143,6 +147,12 @@ nand3_1  B    2.568       1.958 to 2.58          pass
 nand3_1  C    2.448       2.183 to 2.461         pass
 nor2_4   A    9.368       8.176 to 9.449         pass
 nor2_4   B    9.528       6.061 to 9.531         pass
+a21oi_2  A1   4.655       3.475 to 4.684         pass
+a21oi_2  A2   5.02        4.497 to 5.054         pass
+a21oi_2  B1   4.818       3.143 to 4.821         pass
+mux2i_1  A0   2.442       1.725 to 2.441         pass
+mux2i_1  A1   2.675       1.729 to 2.693         pass
+mux2i_1  S    4.94        4.758 to 4.768         pass
 xnor2_1  A    4.455       4.436 to 4.497         pass
 xnor2_1  B    4.469       4.461 to 4.468         pass
 =======  ===  ==========  =====================  ====
@@ -152,12 +162,12 @@ Kit median, the median error of delays and slews against the kit's tables of the
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
 Corner   Kit median          Entries   cell_rise  cell_fall  rise_transition  fall_transition  Run
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
-tt       4.13%, signed       2368      +2.3%      +0.2%      +2.9%            +1.4%            sign-off in CI at 684270b
-ss       11.71%, left out    2468      -7.0%      -20.3%     -6.9%            -15.8%           ``make corner-study`` at c842017
-ff       13.79%, left out    3048      +13.8%     +12.1%     +18.5%           +2.9%            ``make corner-study`` at c842017
+tt       4.58%, signed       3916      +2.2%      +0.6%      +3.0%            +2.1%            sign-off at 0a74f50, as above
+ss       12.61%, left out    4300      -6.6%      -20.9%     -7.1%            -14.3%           ``make corner-study`` at 0a74f50
+ff       14.96%, left out    5016      +16.1%     +13.7%     +19.0%           +2.7%            ``make corner-study`` at 0a74f50
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
 
-The ss median covers nand3_1, nor2_4 and xnor2_1, because inv_2 A misses between its grid points at ss and is left out. HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. The corner study of the first build, which timed both edges in one transient (83c5029), gave 12.03% at ss and 13.78% at ff.
+Each corner is judged whole, over every cell in it. The ss median covers nand3_1, nor2_4, a21oi_2, mux2i_1 and xnor2_1, because inv_2 A misses between its grid points at ss and is left out. HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. Over the four cells of the first library, the same checks gave 4.13% at tt (CI at 684270b), 11.71% at ss and 13.79% at ff (``make corner-study`` at c842017). A study before the first tables put the six cells at 4.8%, 13.1% and 15.8%. The furthest cell is nand3_1 at tt (9.5%) and at ff (22.6%), and nor2_4 at ss (16.1%).
 
 A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Sign-off writes the library again with ``make liberty`` and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` must fail. In CI at 684270b it did: the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%, with 28.5 ps allowed).
 
@@ -166,12 +176,13 @@ Running it
 
 .. code-block:: sh
 
-   make lib                                                  # the four cells at tt, ss and ff, and the tt Liberty
+   make lib                                                  # the six cells at tt, ss and ff, and the tt Liberty
+   make lib SAMPLE=ci                                        # CI's sample: a21oi_2 and mux2i_1 at tt alone
    make liberty                                              # the Liberty again from build/nldm
    make corner-study                                         # ss and ff Liberty and their kit medians (fails on them)
    target/release/helva nldm --corner ss --cell inv_2        # one cell at one corner
 
-``make test`` runs ``make lib`` before ``cargo test`` and sign-off, so CI measures the tables afresh. ``--jobs N`` sets the number of decks that run at once, and each round runs the decks of every cell and corner together. The command writes one file per cell and corner, ``build/nldm/CORNER/CELL.csv``, with a header line and these records:
+``make test`` runs ``make lib SAMPLE=ci`` before ``cargo test`` and sign-off, so CI measures the tables afresh. ``--signed-cell CELL`` runs a cell at the signed corners alone (``[liberty] corners``). ``--jobs N`` sets the number of decks that run at once, and each round runs the decks of every cell and corner together. The command writes one file per cell and corner, ``build/nldm/CORNER/CELL.csv``, with a header line and these records:
 
 ===============  ========================================================================================
 Record           Contents
@@ -192,26 +203,49 @@ The run ends with a summary (grid size, rounds, worst ratio between grid points 
 Results
 -------
 
-The tables below come from the ``make lib`` of CI at commit 684270b (a fresh clone with an empty cache, on two cores), whose decks time each input edge in a transient of its own, and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files and its printed cost table. A run of ``helva nldm`` at c842017 on six cores (``taskset -c 2-7 ... --jobs 6``), with no such deck in the cache, gave the same table files byte for byte in 3 min 33 s of wall time and 13 min 17 s of CPU time. The grid sizes and the misses are those of the first build, which timed both edges in one transient (c02558b, two cores, 412 s wall and 723 s CPU); two worst ratios moved in the third decimal. The pin capacitances come from runs that the change left alone.
+The tables below come from the ``make lib`` of a fresh clone at commit 0a74f50 (an empty cache, on four cores with two CI runs beside it), and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files. The four cells of the first tables give the same grid sizes and worst ratios as the ``make lib`` of CI at 684270b. Table values of two builds agree only to their 7th digit, because Magic writes a cell's parasitic capacitors in another order on each fresh extraction and ngspice rounds its sums accordingly (mux2i_1 A0 cell_fall at tt, 0.01 ns and 2.58 fF, gave 41.8596 and 41.8597 ps). Two runs of ``helva nldm`` on the same extraction gave the same files byte for byte. The order is listed in ``signoff/pending`` as ``helva-todo:extract:stable-order``.
 
 Grid size after refinement (slews x loads), the last round that added a value, and the worst ratio between grid points with its table:
 
-=======  ==========  ========  ===============  =========  =====================  =========  ===============
-Cell     Group       grid tt   worst tt         grid ss    worst ss               grid ff    worst ff
-=======  ==========  ========  ===============  =========  =====================  =========  ===============
-inv_2    A negative  9x10 (1)  0.983 cell_fall  12x12 (3)  1.002 cell_fall miss   9x12 (2)   0.986 cell_fall
-nand3_1  A negative  8x7 (1)   0.820 cell_fall  9x7 (1)    0.921 rise_transition  9x8 (1)    0.943 cell_fall
-nand3_1  B negative  7x7 (0)   0.955 cell_fall  9x7 (1)    0.967 cell_fall        9x7 (1)    0.854 cell_fall
-nand3_1  C negative  7x7 (0)   0.962 cell_fall  8x7 (1)    0.951 rise_transition  8x7 (1)    0.990 cell_fall
-nor2_4   A negative  8x8 (1)   0.964 cell_fall  10x9 (2)   0.982 cell_fall        10x10 (2)  0.974 cell_fall
-nor2_4   B negative  9x9 (1)   0.981 cell_fall  11x11 (2)  0.952 cell_fall        9x12 (2)   0.899 cell_fall
-xnor2_1  A negative  7x7 (0)   0.977 cell_fall  8x7 (1)    0.929 cell_fall        9x7 (1)    0.821 cell_fall
-xnor2_1  A positive  7x7 (0)   0.667 cell_rise  7x7 (0)    0.998 cell_rise        8x7 (1)    0.611 cell_rise
-xnor2_1  B negative  8x7 (1)   0.769 cell_fall  9x7 (1)    0.799 cell_fall        10x8 (2)   0.943 cell_fall
-xnor2_1  B positive  7x7 (0)   0.659 cell_rise  8x7 (1)    0.743 cell_rise        8x7 (1)    0.591 cell_rise
-=======  ==========  ========  ===============  =========  =====================  =========  ===============
+=======  ===========  ========  ===============  =========  =====================  =========  ===============
+Cell     Group        grid tt   worst tt         grid ss    worst ss               grid ff    worst ff
+=======  ===========  ========  ===============  =========  =====================  =========  ===============
+inv_2    A negative   9x10 (1)  0.983 cell_fall  12x12 (3)  1.002 cell_fall miss   9x12 (2)   0.986 cell_fall
+nand3_1  A negative   8x7 (1)   0.820 cell_fall  9x7 (1)    0.921 rise_transition  9x8 (1)    0.943 cell_fall
+nand3_1  B negative   7x7 (0)   0.955 cell_fall  9x7 (1)    0.967 cell_fall        9x7 (1)    0.854 cell_fall
+nand3_1  C negative   7x7 (0)   0.962 cell_fall  8x7 (1)    0.951 rise_transition  8x7 (1)    0.990 cell_fall
+nor2_4   A negative   8x8 (1)   0.964 cell_fall  10x9 (2)   0.982 cell_fall        10x10 (2)  0.974 cell_fall
+nor2_4   B negative   9x9 (1)   0.981 cell_fall  11x11 (2)  0.952 cell_fall        9x12 (2)   0.899 cell_fall
+a21oi_2  A1 negative  8x7 (1)   0.848 cell_fall  9x7 (1)    0.884 cell_fall        9x8 (2)    0.908 cell_fall
+a21oi_2  A2 negative  8x7 (1)   0.735 cell_fall  8x7 (1)    0.971 cell_fall        9x8 (2)    0.873 cell_fall
+a21oi_2  B1 negative  9x8 (2)   0.917 cell_fall  12x9 (2)   0.950 cell_fall        10x11 (2)  0.930 cell_fall
+mux2i_1  A0 negative  8x7 (1)   0.782 cell_fall  9x7 (1)    0.866 cell_fall        9x7 (1)    0.942 cell_fall
+mux2i_1  A1 negative  7x7 (0)   0.933 cell_fall  9x7 (1)    0.834 cell_fall        9x7 (1)    0.788 cell_fall
+mux2i_1  S negative   7x7 (0)   0.950 cell_fall  8x7 (1)    0.920 cell_fall        9x7 (1)    0.746 cell_fall
+mux2i_1  S positive   7x7 (0)   0.483 cell_rise  7x7 (0)    0.891 cell_rise        7x7 (0)    0.722 cell_rise
+xnor2_1  A negative   7x7 (0)   0.977 cell_fall  8x7 (1)    0.929 cell_fall        9x7 (1)    0.821 cell_fall
+xnor2_1  A positive   7x7 (0)   0.667 cell_rise  7x7 (0)    0.998 cell_rise        8x7 (1)    0.611 cell_rise
+xnor2_1  B negative   8x7 (1)   0.769 cell_fall  9x7 (1)    0.799 cell_fall        10x8 (2)   0.943 cell_fall
+xnor2_1  B positive   7x7 (0)   0.659 cell_rise  8x7 (1)    0.743 cell_rise        8x7 (1)    0.591 cell_rise
+=======  ===========  ========  ===============  =========  =====================  =========  ===============
 
-29 of the 30 groups meet the bound at every centre and every midpoint. inv_2 A at ss misses at 1.002 (cell_fall, 83.40 ps off at 4.60 ns and 0.137 pF against 83.24 ps), with both axes at 12 values after three rounds. It stands in ``signoff/pending`` as ``helva-nldm:inv_2/A/negative_unate/ss``. Its inputs of 1.77 to 5 ns stretch the region where the falling delay bends along both axes, which tt and ff keep below 1.5 ns. The worst point lies in cell_fall in 22 of the 30 groups, in cell_rise in the six positive unate groups, and in rise_transition in two (nand3_1 A and C at ss).
+50 of the 51 groups (17 at each corner) meet the bound at every centre and every midpoint. inv_2 A at ss misses at 1.002 (cell_fall, 83.40 ps off at 4.60 ns and 0.137 pF against 83.24 ps), with both axes at 12 values after three rounds. It stands in ``signoff/pending`` as ``helva-nldm:inv_2/A/negative_unate/ss``. Its inputs of 1.77 to 5 ns stretch the region where the falling delay bends along both axes, which tt and ff keep below 1.5 ns. The worst point lies in cell_fall in 40 of the 51 groups, in cell_rise in the nine positive unate groups, and in rise_transition in two (nand3_1 A and C at ss). The groups of several side states all pass at every corner, a21oi_2 B1 at worst (0.950 at ss) after two rounds.
+
+For each group of several side states, the grid points whose written value each side state gives, table by table:
+
+=======  ===========  ======  ==================  ==================  ==================  ==================  ===============================
+Cell     Group        Corner  cell_rise           cell_fall           rise_transition     fall_transition     Side states, in order
+=======  ===========  ======  ==================  ==================  ==================  ==================  ===============================
+a21oi_2  B1 negative  tt      0 / 0 / 72 of 72    0 / 0 / 72 of 72    0 / 0 / 72 of 72    0 / 0 / 72 of 72    A1=0 A2=0, A1=0 A2=1, A1=1 A2=0
+a21oi_2  B1 negative  ss      0 / 0 / 108 of 108  0 / 0 / 108 of 108  0 / 0 / 108 of 108  0 / 0 / 108 of 108  A1=0 A2=0, A1=0 A2=1, A1=1 A2=0
+a21oi_2  B1 negative  ff      0 / 0 / 110 of 110  0 / 0 / 110 of 110  0 / 0 / 110 of 110  0 / 0 / 110 of 110  A1=0 A2=0, A1=0 A2=1, A1=1 A2=0
+mux2i_1  A0 negative  tt      0 / 56 of 56        56 / 0 of 56        56 / 0 of 56        0 / 56 of 56        A1=0 S=0, A1=1 S=0
+mux2i_1  A0 negative  ss      0 / 63 of 63        63 / 0 of 63        63 / 0 of 63        0 / 63 of 63        A1=0 S=0, A1=1 S=0
+mux2i_1  A0 negative  ff      0 / 63 of 63        63 / 0 of 63        63 / 0 of 63        0 / 63 of 63        A1=0 S=0, A1=1 S=0
+mux2i_1  A1 negative  tt      0 / 49 of 49        49 / 0 of 49        49 / 0 of 49        0 / 49 of 49        A0=0 S=1, A0=1 S=1
+mux2i_1  A1 negative  ss      0 / 63 of 63        63 / 0 of 63        63 / 0 of 63        0 / 63 of 63        A0=0 S=1, A0=1 S=1
+mux2i_1  A1 negative  ff      0 / 63 of 63        63 / 0 of 63        63 / 0 of 63        0 / 63 of 63        A0=0 S=1, A0=1 S=1
+=======  ===========  ======  ==================  ==================  ==================  ==================  ===============================
 
 Pin capacitance (fF), rise and fall, from the same run (the smallest index load on the output):
 
@@ -224,11 +258,17 @@ nand3_1  B    2.581    2.556    2.533    2.502    2.615    2.597
 nand3_1  C    2.460    2.436    2.413    2.380    2.489    2.475
 nor2_4   A    9.378    9.359    9.152    9.149    9.536    9.517
 nor2_4   B    9.527    9.529    9.320    9.327    9.672    9.678
+a21oi_2  A1   4.658    4.651    4.544    4.546    4.729    4.729
+a21oi_2  A2   5.046    4.994    4.942    4.880    5.114    5.078
+a21oi_2  B1   4.816    4.820    4.715    4.718    4.889    4.894
+mux2i_1  A0   2.441    2.442    2.390    2.391    2.485    2.481
+mux2i_1  A1   2.674    2.677    2.623    2.624    2.718    2.717
+mux2i_1  S    4.954    4.927    4.854    4.819    5.025    5.006
 xnor2_1  A    4.481    4.429    4.392    4.328    4.543    4.500
 xnor2_1  B    4.457    4.481    4.396    4.406    4.494    4.532
 =======  ===  =======  =======  =======  =======  =======  =======
 
-Cost of each deck, with the model load of each corner timed past the cache:
+Cost of each deck of the four cells in the ``make lib`` of CI at 684270b (two cores), with the model load of each corner timed past the cache:
 
 model load at tt: 4.18 s wall, 4.18 s CPU
 model load at ss: 3.71 s wall, 3.71 s CPU
@@ -270,3 +310,5 @@ nldm-ff-xnor2_1-r2  30      6.21    6.14   0.0886     0.0865    7.79         1.8
 ==================  ======  ======  =====  =========  ========  ===========  =========  ==========
 
 A 7x7 table in a deck of its own would take 1.55 to 4.88 times the CPU time of its points, against the goal of 1.2, because one model load of 3.6 to 4.2 s outweighs 49 points of 0.022 to 0.13 s. The decks as run come closer, because the first round's deck carries every arc of the cell and every point between the grid's points: 1.05 to 1.17 for xnor2_1, nor2_4 and nand3_1, and 1.50 to 1.95 for inv_2. The goal stands in ``signoff/pending`` as ``helva-cost:nldm/7x7-table``.
+
+a21oi_2 and mux2i_1 cost more than the four cells together. In the ``make lib`` at 0a74f50 above, their decks took 1211 and 1071 s of CPU time against 1485 s for the four cells, because their first rounds carry 865 and 1038 points (five and six arcs of 173 points). Their first-round decks came to 1.02 to 1.03 times the CPU time of their points, and a 7x7 table of theirs in a deck of its own, by the points' cost in each of their decks, to 1.38 to 2.82 times. The six cells at three corners took a CI run on two cores past 25 minutes while it was still measuring the tables (a trial on 7b900e7 with the six cells in ``make lib`` had finished 16 of its 18 first-round decks after 25 min 15 s), so CI measures a21oi_2 and mux2i_1 at tt alone (``make lib SAMPLE=ci``, which passes them to ``helva nldm --signed-cell``). The signed library that sign-off judges then still holds all six cells, and ``make lib`` measures the six at every corner for the corner study.
