@@ -6,8 +6,8 @@ CORNERS := tt ss ff
 
 # Cells whose tables are measured at every corner, and cells measured at the signed corners alone
 # ([liberty] corners in kit/sky130hd.toml). CI's sample (SAMPLE=ci) measures a21oi_2 and mux2i_1 at
-# the signed corners alone, so the signed library still holds all six cells; make lib measures all six
-# everywhere, for the corner study.
+# the signed corners alone, so the signed library still holds all six cells, and sign-off's sample=ci
+# variant leaves out their effort benches; make signoff runs the six everywhere.
 SAMPLE ?= full
 CELLS_full := inv_2 nand3_1 nor2_4 a21oi_2 mux2i_1 xnor2_1
 SIGNED_CELLS_full :=
@@ -15,12 +15,12 @@ CELLS_ci := inv_2 nand3_1 nor2_4 xnor2_1
 SIGNED_CELLS_ci := a21oi_2 mux2i_1
 TABLE_CELLS := $(CELLS_$(SAMPLE))
 SIGNED_CELLS := $(SIGNED_CELLS_$(SAMPLE))
-LIB_CELLS := $(CELLS_full)
+LIB_CELLS := $(TABLE_CELLS) $(SIGNED_CELLS)
 ifeq ($(TABLE_CELLS),)
 $(error SAMPLE is $(SAMPLE); it must be full or ci)
 endif
 
-.PHONY: all build probe acm extract effort tau nldm liberty lib corner-study test clean
+.PHONY: all build probe acm extract effort tau nldm liberty lib corner-study test signoff clean
 
 all: probe acm extract effort tau lib
 
@@ -65,12 +65,25 @@ corner-study: lib
 	signoff run signoff/corner_study.toml --only liberty,reference; status=$$?; \
 	$(HELVA) study --report build/signoff/helva-study/report.json && exit $$((status || mapped))
 
-# CI: the sample's tables and the signed Liberty measured afresh, the tests and the whole sign-off,
+# CI: the sample's tables and its Liberty measured afresh, the tests, and sign-off's sample variant,
 # whose effort benches simulate the checked extraction
 test: build
 	$(MAKE) lib SAMPLE=ci
 	$(CARGO) test --release --locked
-	signoff run signoff/helva.toml
+	signoff run signoff/helva.toml -D sample=ci
+
+# The six cells: tables and Liberty, the tests, and sign-off's whole run, whose printed report is kept
+# as doc/results/signoff.txt under a line that names the commit, read before the report is rewritten
+signoff: lib
+	$(CARGO) test --release --locked
+	mkdir -p build/signoff
+	commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	signoff run signoff/helva.toml | tee build/signoff/full.txt; status=$${PIPESTATUS[0]}; \
+	{ echo "Printed by signoff run signoff/helva.toml in make signoff at commit $$commit, $$(nproc) cores"; \
+	cat build/signoff/full.txt; } > doc/results/signoff.txt; exit $$status
+
+# Sign-off's report goes through tee for the doc copy, and the recipe needs bash for it
+signoff: SHELL := /bin/bash
 
 clean:
 	rm -rf build

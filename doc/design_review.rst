@@ -387,7 +387,7 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - 15
      - Refinement rounds were not in the budget, each deck paying a model load of 4.6 to 6.8 s, and the CI sample of three cells could not time six-cell paths.
      - high
-     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. With a21oi_2 and mux2i_1, whose first-round decks carry 865 and 1038 points, a CI run on two cores passed 25 minutes while it was still measuring the tables. CI therefore measures a21oi_2 and mux2i_1 at the signed corner alone (``make lib SAMPLE=ci``), so that sign-off still judges a library of all six cells, and ``make lib`` measures them at ss and ff for the corner study. The plan's sample of inv_2, nand3_1 and xnor2_1 could not serve, because ABC maps only onto a library with a two-input NAND or NOR, and it would leave CI without a group of several side states. The path cases are not built yet.
+     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. With a21oi_2 and mux2i_1, whose first-round decks carry 865 and 1038 points, a CI run on two cores passed 25 minutes while it was still measuring the tables, and a run with both cells at tt and every effort bench took 53 min 30 s on the slower kind of machine. CI therefore runs a sample (``make lib SAMPLE=ci``, ``-D sample=ci``): inv_2, nand3_1, nor2_4 and xnor2_1 at every corner, a21oi_2 and mux2i_1 at the signed corner alone, so that sign-off judges the signed library whole, and every effort bench but those of a21oi_2 and mux2i_1. ``make signoff`` runs the six cells everywhere and keeps its report in ``doc/results/signoff.txt``. The plan's sample of inv_2, nand3_1 and xnor2_1 could not serve, because ABC maps only onto a library with a two-input NAND or NOR, and it would leave CI without a group of several side states (M1). The path cases are not built yet.
      - the timed CI runs of the closing notes of issues 14 to 16; ``every_sample_measures_every_cell_at_the_signed_corners`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; pending for the paths (``helva-todo:paths`` rows)
    * - 16
      - OpenSTA 3.1 crashes on a bare cell group, so per-cell files joined by make would each fail a read.
@@ -506,13 +506,13 @@ The groups of several side states, the mapping check and the CI sample of the ta
    * - M1
      - The CI sample of inv_2, nand3_1, nor2_4 and xnor2_1 holds no group of several side states, so sign-off's rule that a group without ``when`` holds the slowest state was never judged in CI, and the effort benches of a21oi_2 and mux2i_1, which CI ran before, left it.
      - medium
-     - CI measures a21oi_2 and mux2i_1 at the signed corner alone (``helva nldm --signed-cell``), so the signed library holds all six cells and sign-off runs one configuration, with every effort bench, in CI.
-     - ``every_sample_measures_every_cell_at_the_signed_corners`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; sign-off's arcs items of a21oi_2 and mux2i_1 in CI
+     - CI measures a21oi_2 and mux2i_1 at the signed corner alone (``helva nldm --signed-cell``), so sign-off's liberty, logic, arcs and reference checks judge all six cells, and the kit median the whole signed library, in CI. A run with their effort benches as well took 53 min 30 s on two cores of the slower kind of machine, too close to the 60 minutes, so those two benches stay in ``make signoff``, whose report is committed.
+     - ``every_sample_measures_every_cell_at_the_signed_corners`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; sign-off's arcs items of a21oi_2 and mux2i_1 in CI; ``doc/results/signoff.txt``
    * - M2
-     - The header line of the six-cell report that ``make signoff`` wrote tested the tree for changes after the shell had emptied the committed report, so a clean tree read as changed.
+     - The header line of the six-cell report that ``make signoff`` writes tested the tree for changes after the shell had emptied the committed report, so a clean tree read as changed.
      - low
-     - The target went with the sign-off variants (M1).
-     - none needed
+     - The line is worked out before sign-off runs and the report is written.
+     - ``make signoff`` on a clean tree
    * - M3
      - The corner rows of ``signoff/pending`` named no run.
      - low

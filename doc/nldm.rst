@@ -115,7 +115,7 @@ ss and ff are left out whole, because their kit median misses the specification'
 Liberty results
 ~~~~~~~~~~~~~~~
 
-The figures below are sign-off's, from its whole run of ``signoff/helva.toml`` in a fresh clone at commit 0a74f50 (four cores, with the six cells in the tt library), written by ``doc/liberty_tables.py`` from that run's ``report.json``. OpenSTA and Yosys read the tt library, and the liberty check passes for the six cells (22 of 22 items), logic for all six and arcs for 156 of 156 items. The arcs items of a21oi_2 B1 and mux2i_1 A0 and A1 are taken against the slowest side state of each, as a group without ``when`` must be.
+The figures below are sign-off's, from its whole run of ``signoff/helva.toml`` in ``make signoff`` in a fresh clone at commit 0a74f50 (four cores, with the six cells in the tt library), written by ``doc/liberty_tables.py`` from that run's ``report.json``. OpenSTA and Yosys read the tt library, and the liberty check passes for the six cells (22 of 22 items), logic for all six and arcs for 156 of 156 items. The arcs items of a21oi_2 B1 and mux2i_1 A0 and A1 are taken against the slowest side state of each, as a group without ``when`` must be.
 
 Largest difference between the table and sign-off's ngspice rerun over each cell's delay and slew items at tt (grid points, points between, and the bends that sign-off picks; the bound is 5% or 2 ps):
 
@@ -182,7 +182,7 @@ Running it
    make corner-study                                         # ss and ff Liberty and their kit medians (fails on them)
    target/release/helva nldm --corner ss --cell inv_2        # one cell at one corner
 
-``make test`` runs ``make lib SAMPLE=ci`` before ``cargo test`` and sign-off, so CI measures the tables afresh. ``--signed-cell CELL`` runs a cell at the signed corners alone (``[liberty] corners``). ``--jobs N`` sets the number of decks that run at once, and each round runs the decks of every cell and corner together. The command writes one file per cell and corner, ``build/nldm/CORNER/CELL.csv``, with a header line and these records:
+``make test`` runs ``make lib SAMPLE=ci`` before ``cargo test`` and sign-off's sample variant, so CI measures the sample's tables afresh, and ``make signoff`` runs ``make lib`` before the whole sign-off. ``--signed-cell CELL`` runs a cell at the signed corners alone (``[liberty] corners``). ``--jobs N`` sets the number of decks that run at once, and each round runs the decks of every cell and corner together. The command writes one file per cell and corner, ``build/nldm/CORNER/CELL.csv``, with a header line and these records:
 
 ===============  ========================================================================================
 Record           Contents
@@ -311,4 +311,4 @@ nldm-ff-xnor2_1-r2  30      6.21    6.14   0.0886     0.0865    7.79         1.8
 
 A 7x7 table in a deck of its own would take 1.55 to 4.88 times the CPU time of its points, against the goal of 1.2, because one model load of 3.6 to 4.2 s outweighs 49 points of 0.022 to 0.13 s. The decks as run come closer, because the first round's deck carries every arc of the cell and every point between the grid's points: 1.05 to 1.17 for xnor2_1, nor2_4 and nand3_1, and 1.50 to 1.95 for inv_2. The goal stands in ``signoff/pending`` as ``helva-cost:nldm/7x7-table``.
 
-a21oi_2 and mux2i_1 cost more than the four cells together. In the ``make lib`` at 0a74f50 above, their decks took 1211 and 1071 s of CPU time against 1485 s for the four cells, because their first rounds carry 865 and 1038 points (five and six arcs of 173 points). Their first-round decks came to 1.02 to 1.03 times the CPU time of their points, and a 7x7 table of theirs in a deck of its own, by the points' cost in each of their decks, to 1.38 to 2.82 times. The six cells at three corners took a CI run on two cores past 25 minutes while it was still measuring the tables (a trial on 7b900e7 with the six cells in ``make lib`` had finished 16 of its 18 first-round decks after 25 min 15 s), so CI measures a21oi_2 and mux2i_1 at tt alone (``make lib SAMPLE=ci``, which passes them to ``helva nldm --signed-cell``). The signed library that sign-off judges then still holds all six cells, and ``make lib`` measures the six at every corner for the corner study.
+a21oi_2 and mux2i_1 cost more than the four cells together. In the ``make lib`` at 0a74f50 above, their decks took 1211 and 1071 s of CPU time against 1485 s for the four cells, because their first rounds carry 865 and 1038 points (five and six arcs of 173 points). Their first-round decks came to 1.02 to 1.03 times the CPU time of their points, and a 7x7 table of theirs in a deck of its own, by the points' cost in each of their decks, to 1.38 to 2.82 times. The six cells at three corners took a CI run on two cores past 25 minutes while it was still measuring the tables (a trial on 7b900e7 with the six cells in ``make lib`` had finished 16 of its 18 first-round decks after 25 min 15 s). CI therefore measures inv_2, nand3_1, nor2_4 and xnor2_1 at every corner and a21oi_2 and mux2i_1 at tt alone (``make lib SAMPLE=ci``, which passes them to ``helva nldm --signed-cell``), so the signed library still holds all six cells, and ``make signoff`` measures the six cells at every corner before sign-off's whole configuration. With the effort benches of a21oi_2 and mux2i_1 in it as well, a CI run at 2abb003 took 53 min 30 s on two cores, so sign-off's sample variant leaves those two benches to ``make signoff``.

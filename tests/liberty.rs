@@ -372,7 +372,7 @@ fn make_list(makefile: &str, name: &str) -> Vec<String> {
 }
 
 /// CI's sample measures some cells at the signed corners alone, so every sample must still give the
-/// signed library every cell of the kit, which is what signoff/helva.toml judges.
+/// signed library every cell of the kit, which is what signoff/helva.toml judges in either variant.
 #[test]
 fn every_sample_measures_every_cell_at_the_signed_corners() {
     let kit = kit();
@@ -383,10 +383,10 @@ fn every_sample_measures_every_cell_at_the_signed_corners() {
         let everywhere = make_list(&makefile, &format!("CELLS_{sample}"));
         let signed = make_list(&makefile, &format!("SIGNED_CELLS_{sample}"));
         println!("{sample}: {everywhere:?} at every corner, {signed:?} at the signed corners");
+        assert!(everywhere.iter().all(|c| !signed.contains(c)), "SAMPLE={sample} names a cell twice");
         let mut both: Vec<String> = everywhere.iter().chain(&signed).cloned().collect();
         both.sort();
         assert_eq!(both, cells, "SAMPLE={sample} measures other cells at the signed corners than kit/sky130hd.toml holds");
-        assert!(everywhere.iter().all(|c| !signed.contains(c)), "SAMPLE={sample} names a cell twice");
     }
     assert_eq!(make_list(&makefile, "CELLS_full"), cells, "make lib must measure every cell at every corner");
 
