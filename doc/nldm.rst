@@ -115,7 +115,7 @@ ss and ff are left out whole, because their kit median misses the specification'
 Liberty results
 ~~~~~~~~~~~~~~~
 
-The figures below are sign-off's, from its whole run of ``signoff/helva.toml`` in ``make signoff`` in a fresh clone at commit 0a74f50 (four cores, with the six cells in the tt library), written by ``doc/liberty_tables.py`` from that run's ``report.json``. OpenSTA and Yosys read the tt library, and the liberty check passes for the six cells (22 of 22 items), logic for all six and arcs for 156 of 156 items. The arcs items of a21oi_2 B1 and mux2i_1 A0 and A1 are taken against the slowest side state of each, as a group without ``when`` must be.
+The figures below are sign-off's, from its whole run of ``signoff/helva.toml`` in ``make signoff`` in a fresh clone at commit 0a74f50 (four cores, with the six cells in the tt library), written by ``doc/liberty_tables.py`` from that run's ``report.json``. ``make signoff`` at c9cebb8, whose printed report is ``doc/results/signoff.txt``, gave the same figures. OpenSTA and Yosys read the tt library, and the liberty check passes for the six cells (22 of 22 items), logic for all six and arcs for 156 of 156 items. The arcs items of a21oi_2 B1 and mux2i_1 A0 and A1 are taken against the slowest side state of each, as a group without ``when`` must be.
 
 Largest difference between the table and sign-off's ngspice rerun over each cell's delay and slew items at tt (grid points, points between, and the bends that sign-off picks; the bound is 5% or 2 ps):
 
