@@ -61,7 +61,7 @@ lib: nldm
 # medians. Not run by CI: it fails on its median.
 corner-study: lib
 	$(HELVA) lib --left-out --out build/report $(addprefix --cell ,$(LIB_CELLS))
-	$(HELVA) map --lib build/report/ss/helva_ss.lib --lib build/report/ff/helva_ff.lib; mapped=$$?; \
+	$(HELVA) map --left-out --out build/report; mapped=$$?; \
 	signoff run signoff/corner_study.toml --only liberty,reference; status=$$?; \
 	$(HELVA) study --report build/signoff/helva-study/report.json && exit $$((status || mapped))
 

@@ -55,7 +55,7 @@ A library cut in half makes Yosys stop in ``read_liberty`` with ``ERROR: Assert 
 Running it
 ----------
 
-``target/release/helva map`` maps ``tests/cases/map/alu4.v`` onto ``build/lib/CORNER/helva_CORNER.lib`` for every corner in ``[liberty] corners`` of ``kit/sky130hd.toml``, which ``make lib`` writes. ``--lib PATH`` maps onto the given libraries instead and may be repeated, and ``--design PATH`` maps another design. The command prints its figures on stdout as ``name = value`` lines. Progress and errors go to stderr.
+``target/release/helva map`` maps ``tests/cases/map/alu4.v`` onto ``build/lib/CORNER/helva_CORNER.lib`` for every corner in ``[liberty] corners`` of ``kit/sky130hd.toml``, which ``make lib`` writes. ``--left-out --out FOLDER`` maps onto the libraries of the corners that sign-off is given none at, as ``helva lib --left-out --out FOLDER`` writes them. ``--lib PATH`` maps onto the given libraries instead and may be repeated, and ``--design PATH`` maps another design. The command prints its figures on stdout as ``name = value`` lines. Progress and errors go to stderr.
 
 ==================  =====================================================================
 Figure              Meaning
@@ -65,7 +65,7 @@ Figure              Meaning
 ``failures``        libraries that failed, printed last
 ==================  =====================================================================
 
-LABEL is the corner, or for ``--lib`` the file's name without ``helva_`` (``ss`` for ``build/report/ss/helva_ss.lib``). A library that fails prints no counts, and the command exits with 1 when any library fails. Sign-off runs the command as its ``map`` bench, whose row ``map_failures`` allows no failure. The bench runs once for all corners, because each library carries its own corner. ``make corner-study`` maps the libraries of the corners left out, ss and ff, as well.
+LABEL is the corner, or for ``--lib`` the file's name without ``helva_`` (``ss`` for ``build/report/ss/helva_ss.lib``). A library that fails prints no counts, and the command exits with 1 when any library fails. Sign-off runs the command as its ``map`` bench, whose row ``map_failures`` allows no failure. The bench runs once for all corners, because each library carries its own corner. ``make corner-study`` maps the libraries of the corners left out, ss and ff, as well (``helva map --left-out --out build/report``).
 
 ``cargo test --release --test map`` maps alu4 onto the tt library and refuses a copy of it whose nand3_1 function has lost its inversion (``(A&B&C)``), the register, the library cut in half, a missing library, design and Yosys, and a run with no time allowed. The unit tests in ``src/liberty/map.rs`` read short log excerpts: a clean log, a warning, unproven signals, each missing section, and cells outside the library.
 

@@ -134,8 +134,15 @@ enum Command {
     /// equal to the design
     Map {
         /// Library to map onto instead of the signed corners'
-        #[arg(long)]
+        #[arg(long, conflicts_with = "left_out")]
         lib: Vec<PathBuf>,
+        /// Map onto the libraries of the corners that sign-off is given none at, as helva lib --left-out
+        /// writes them
+        #[arg(long, requires = "out")]
+        left_out: bool,
+        /// Folder that holds CORNER/helva_CORNER.lib (default: BUILD/lib)
+        #[arg(long)]
+        out: Option<PathBuf>,
         /// Design to map, whose top module is named as the file
         #[arg(long, default_value = "tests/cases/map/alu4.v")]
         design: PathBuf,
@@ -187,7 +194,7 @@ fn run(cli: Cli) -> Result<i32> {
         Command::Tau { kit } => tau_command(&engine, &kit),
         Command::Nldm { corner, cell, signed_cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, signed_cell, &pending),
         Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
-        Command::Map { lib, design, kit } => map_command(&engine, &kit, lib, &design),
+        Command::Map { lib, left_out, out, design, kit } => map_command(&engine, &kit, lib, left_out, out, &design),
         Command::Study { report, pending } => study_command(&report, &pending),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
@@ -262,13 +269,15 @@ fn lib_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec
     Ok(if failed == 0 { 0 } else { 1 })
 }
 
-fn map_command(engine: &Engine, kit_name: &str, libraries: Vec<PathBuf>, design: &std::path::Path) -> Result<i32> {
+fn map_command(engine: &Engine, kit_name: &str, libraries: Vec<PathBuf>, left_out: bool, out: Option<PathBuf>, design: &std::path::Path) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
 
-    // Name each library by its corner, or by its file for one given
+    // Name each library by its corner, the signed ones or those left out, or by its file for one given
+    let out = out.unwrap_or_else(|| engine.build.join("lib"));
+    let corners: Vec<String> = kit.corners.iter().map(|c| c.name.clone()).filter(|name| kit.liberty.corners.contains(name) != left_out).collect();
     let libraries: Vec<(String, PathBuf)> = if libraries.is_empty() {
-        kit.liberty.corners.iter().map(|corner| (corner.clone(), engine.build.join("lib").join(corner).join(format!("helva_{corner}.lib")))).collect()
+        corners.iter().map(|corner| (corner.clone(), out.join(corner).join(format!("helva_{corner}.lib")))).collect()
     } else {
         libraries.into_iter().map(|path| (liberty::map::label(&path), path)).collect()
     };

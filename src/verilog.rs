@@ -445,8 +445,9 @@ impl Module {
         Ok(u8::from(nets[output]))
     }
 
-    /// The Liberty `function` of one output, from the truth table over the inputs in port order.
-    pub fn function(&self, output: &str) -> Result<String> {
+    /// The level of one output for every input vector, the vector read with the first input in port
+    /// order as its most significant bit.
+    pub fn truth_table(&self, output: &str) -> Result<Vec<bool>> {
         let count = self.inputs.len();
         if count == 0 || count > crate::liberty::function::MOST_INPUTS {
             bail!("module {} has {count} inputs; a function is written for 1 to {}", self.name, crate::liberty::function::MOST_INPUTS);
@@ -456,7 +457,12 @@ impl Module {
             let levels: BTreeMap<String, u8> = self.inputs.iter().enumerate().map(|(k, name)| (name.clone(), u8::from(vector & (1 << (count - 1 - k)) != 0))).collect();
             ones.push(self.level(&levels, output)? == 1);
         }
-        crate::liberty::function::function(&self.inputs, &ones)
+        Ok(ones)
+    }
+
+    /// The Liberty `function` of one output, from the truth table over the inputs in port order.
+    pub fn function(&self, output: &str) -> Result<String> {
+        crate::liberty::function::function(&self.inputs, &self.truth_table(output)?)
     }
 
     /// Check a cell's arcs against this function. Every arc must switch the output with the sense it

@@ -148,17 +148,10 @@ impl Mapper {
             let module = self.verilog.module(short)?;
             let [output] = module.outputs.as_slice() else { bail!("kit model {name} has {} outputs; the mapping check takes one", module.outputs.len()) };
             let inputs = &module.inputs;
-            if inputs.is_empty() || inputs.len() > super::function::MOST_INPUTS {
-                bail!("kit model {name} has {} inputs; the mapping check takes 1 to {}", inputs.len(), super::function::MOST_INPUTS);
-            }
+            let count = inputs.len();
 
             // Most significant bit first, so bit m is the output for the inputs' levels read as m
-            let count = inputs.len();
-            let mut truth = String::new();
-            for row in (0..1usize << count).rev() {
-                let levels: BTreeMap<String, u8> = inputs.iter().enumerate().map(|(k, pin)| (pin.clone(), ((row >> (count - 1 - k)) & 1) as u8)).collect();
-                truth.push(if module.level(&levels, output)? == 1 { '1' } else { '0' });
-            }
+            let truth: String = module.truth_table(output)?.iter().rev().map(|&one| if one { '1' } else { '0' }).collect();
             let pins = inputs.join(", ");
             text.push_str(&format!(
                 "\nmodule {name} ({pins}, {output});\n    input {pins};\n    output {output};\n    wire [{}:0] truth = {}'b{truth};\n    assign {output} = truth[{{{pins}}}];\nendmodule\n",

@@ -83,6 +83,18 @@ struct Building {
     sides: Vec<String>,
 }
 
+impl Building {
+    // The greatest of every side state's point of one table at one place (ns)
+    fn greatest(&self, table: usize, slew: f64, load: f64, label: &str) -> Result<f64> {
+        let mut greatest = f64::NEG_INFINITY;
+        for side in &self.sides {
+            let point = self.points[table].get(&(side.clone(), slew.to_bits(), load.to_bits()));
+            greatest = greatest.max(*point.with_context(|| format!("{label} with {side} has no {} point at {slew} ns and {load} pF", TABLES[table]))?);
+        }
+        Ok(greatest)
+    }
+}
+
 /// Largest difference between an interpolated value that the CSV gives and the interpolation of its
 /// table, which both carry 7 decimals of a nanosecond (ns).
 const INTERPOLATION_SLACK: f64 = 2e-7;
@@ -202,11 +214,7 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
                     let value = *values.get(&(slew.to_bits(), load.to_bits())).with_context(|| format!("{origin}: {name} of {label} has no value at {slew} ns and {load} pF"))?;
 
                     // The table holds the greatest over the side states, point by point
-                    let mut greatest = f64::NEG_INFINITY;
-                    for side in &building.sides {
-                        let point = building.points[slot].get(&(side.clone(), slew.to_bits(), load.to_bits()));
-                        greatest = greatest.max(*point.with_context(|| format!("{origin}: {label} with {side} has no {name} point at {slew} ns and {load} pF"))?);
-                    }
+                    let greatest = building.greatest(slot, *slew, *load, &label).with_context(|| origin.clone())?;
                     if value != greatest {
                         bail!("{origin}: {name} of {label} is {value} at {slew} ns and {load} pF, but the greatest of its side states' points there is {greatest}");
                     }
@@ -225,11 +233,7 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
             if (interpolated - check.interpolated).abs() > INTERPOLATION_SLACK {
                 bail!("{origin} line {line}: {name} of {label} interpolates to {interpolated:.7} ns at {slew} ns and {load} pF, but the line gives {}", check.interpolated);
             }
-            let mut greatest = f64::NEG_INFINITY;
-            for side in &building.sides {
-                let point = building.points[check.table].get(&(side.clone(), slew.to_bits(), load.to_bits()));
-                greatest = greatest.max(*point.with_context(|| format!("{origin} line {line}: {label} with {side} has no {name} point at {slew} ns and {load} pF"))?);
-            }
+            let greatest = building.greatest(check.table, slew, load, &label).with_context(|| format!("{origin} line {line}"))?;
             if check.value != greatest {
                 bail!("{origin} line {line}: {name} of {label} is judged at {} ns at {slew} ns and {load} pF, but the greatest of its side states' points there is {greatest}", check.value);
             }
