@@ -20,7 +20,7 @@ ifeq ($(TABLE_CELLS),)
 $(error SAMPLE is $(SAMPLE); it must be full or ci)
 endif
 
-.PHONY: all build probe acm extract effort tau nldm liberty lib corner-study test signoff clean
+.PHONY: all build probe acm extract effort tau nldm liberty lib unseen corner-study test signoff clean
 
 all: probe acm extract effort tau lib
 
@@ -55,6 +55,11 @@ liberty: build
 lib: nldm
 	$(MAKE) liberty
 
+# The unseen-point gate at every corner, from the tables that make lib wrote: the worst lattice error
+# over its bound per corner, with its point
+unseen: build
+	$(HELVA) unseen $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(TABLE_CELLS)) $(addprefix --signed-cell ,$(SIGNED_CELLS))
+
 # Liberty of each corner left out for its kit median, under build/report/CORNER/, with alu4 mapped onto
 # it, judged by sign-off's liberty and reference checks in a second configuration, then compares the
 # medians that signoff/pending quotes with the study's. A failed mapping fails the target after the
@@ -66,11 +71,13 @@ corner-study: lib
 	$(HELVA) study --report build/signoff/helva-study/report.json && exit $$((status || mapped))
 
 # CI: the sample's tables and its Liberty measured afresh, the tests, and sign-off's sample variant,
-# whose effort benches simulate the checked extraction
+# whose effort benches simulate the checked extraction; the unseen-point gate's worst points are printed
+# after sign-off, whatever its verdict
 test: build
 	$(MAKE) lib SAMPLE=ci
 	$(CARGO) test --release --locked
-	signoff run signoff/helva.toml -D sample=ci
+	signoff run signoff/helva.toml -D sample=ci; status=$$?; \
+	$(MAKE) --no-print-directory unseen SAMPLE=ci || status=1; exit $$status
 
 # The six cells: tables and Liberty, the tests, and sign-off's whole run, whose printed report is kept
 # as doc/results/signoff.txt under a line that names the commit, read before the report is rewritten

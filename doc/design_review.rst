@@ -68,8 +68,8 @@ First review
    * - 11
      - A spec row is judged across the three corners, so it cannot show a one-corner fault.
      - medium
-     - Not built yet (unseen-point and path gates).
-     - pending
+     - The unseen-point gate has a spec row per corner (``unseen_tt``, ``unseen_ss``, ``unseen_ff``), each restricted to its corner, and its one-corner fault reads the ss tables 1.2% high, which must fail ``unseen_ss`` alone. Its twins just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests. The path gate is not built yet.
+     - ``tests/faults/unseen_ss_past.patch``, a ``[[fault]]`` of ``signoff/helva.toml``; ``twins_just_inside_pass_and_one_corner_just_past_fails_alone`` in ``src/nldm/unseen.rs``; pending ``helva-todo:paths:gate`` for the path gate
    * - 12
      - With the window at 100 times the off-end current, pfet_01v8 min and two more pfets peak at the window's edge, and failing the deck would void every device.
      - high
@@ -432,8 +432,8 @@ The table stage at commit 80deab6 was reviewed by one reviewer who had no part i
    * - N2
      - A lattice of 4x4 points regular in the logarithm of the index values passes every table, worst 0.844, the listed inv_2 A at ss included (0.690), because it never reaches the light-load and slow-input corner where the tables bend.
      - high
-     - Not built yet (unseen-point gate). Its lattice must reach the first and last interval of each axis, as the plan says, and judge only the groups that are written.
-     - pending ``helva-todo:unseen-points``
+     - The lattice follows the final grid and runs from the logarithmic centre of the first interval to that of the last on each axis, so it reaches both ends, and the gate judges only the groups that are written. It finds two groups past the bound that refinement passed, xnor2_1 A positive at ss (1.028, the slowest slews and lightest loads) and inv_2 A at ff (1.076, the slowest slews and heaviest loads), which are left out and listed.
+     - ``lattice_lies_off_the_index_in_the_first_and_last_interval`` in ``src/nldm/grid.rs``; sign-off's ``unseen`` items; ``helva-unseen:xnor2_1/A/positive_unate/ss`` and ``helva-unseen:inv_2/A/negative_unate/ff``
    * - N3
      - The charge over a full settled swing is the same up as down, so rise and fall capacitance agree within 1.2% on every pin and an exchange of the two passes the 2% cross-check. The charge over the input ramp alone gives 9.52 fF and 8.12 fF on nor2_4 B at tt, 17% apart, where the kit's file has 9.29 fF and 8.09 fF.
      - medium

@@ -86,6 +86,29 @@ The Liberty writer leaves such a group out. The command compares its misses with
 
 Bilinear interpolation lives in ``src/nldm/grid.rs`` (``Table::interpolate``), which the Liberty stage and the unseen-point gate use as well. A point outside the table's index fails.
 
+Unseen points
+-------------
+
+Refinement judges a table at the same places that tell it where to add values, so its checks can't show what the table gives elsewhere. The unseen-point gate simulates every group again at a fixed lattice that refinement never looks at, and holds each table to the same bound there, 5% or 2 ps.
+
+The lattice of a grid has 4 values on each axis, 16 points in all. On each axis the values are evenly spaced in the logarithm from the logarithmic centre of the first interval to that of the last, so the first and the last interval each hold one, and each value is kept to 7 significant digits. The lattice follows the final grid, after refinement, and is the same on every run, because nothing random goes into it. On the kit's tt slew index (0.01 to 1.5 ns), before refinement adds a value, it is 0.01518, 0.06107, 0.2456 and 0.9880 ns. A lattice value that would fall on an index value fails, which ``lattice_on_an_index_value_fails`` in ``src/nldm/grid.rs`` shows with an index built for it.
+
+``helva nldm`` asks for a group's lattice as soon as its grid is final, in the next deck of the cell, so most lattice points ride in a deck that refines another group, and the last lattice of a cell can take one round past refinement's three. A lattice point is simulated like a grid point, a transient per input edge from the operating point in every side state of the group, and the group's value there is the greatest over its side states. The CSV keeps these values as ``point`` records and the comparison as ``lattice`` records.
+
+The gate, ``helva unseen``, reads ``build/nldm/CORNER/CELL.csv`` of every cell that the sample measures at that corner. The reader checks each file as it does for the Liberty writer, and also requires every lattice value to be the greatest of its side states' points and the lattice to be exactly that of the written grid. The gate then interpolates each table again at each lattice point and prints the worst error over its bound as ``worst``. It judges ss and ff in the same way although their Liberty is left out for the kit median, because their tables are HELVA's model of those corners against ngspice. ``written_tables_hold_exactly_the_values_of_the_csv`` in ``tests/liberty.rs`` shows that every per-cell Liberty file of a signed corner holds exactly the index and table values of its CSV, so the gate judges what the Liberty says.
+
+A group that passes between its grid points and misses at its lattice is left out of the Liberty in the same way as a refinement miss, and ``helva nldm`` names its key with the worst lattice point::
+
+   helva-unseen:inv_2/A/negative_unate/ff  ratio 1.076; cell_fall lattice error 34.71 ps against a bound of 32.25 ps ...
+
+The gate leaves out every group that ``signoff/pending`` lists under ``helva-nldm`` or ``helva-unseen``, and fails when such a group passes after all. A corner with no group left, a missing or garbled file, and a lattice point outside its table fail the command too.
+
+Sign-off runs the gate as the ``unseen`` bench at each corner. Three spec rows, ``unseen_tt``, ``unseen_ss`` and ``unseen_ff``, each restricted to its own corner, hold its figure to at most 1, so a fault at one corner fails that corner's item alone. ``make test`` prints the worst point of each corner after sign-off, which is where CI shows it, and ``make unseen`` prints it for the six cells after ``make lib``.
+
+The lattice values are a figure that sign-off never simulates. ``xnor2_1_lattice_point_at_ss_against_a_hand_deck`` in ``tests/nldm.rs`` simulates the worst lattice point of xnor2_1 A with B high at ss (2.979 ns and 0.803 fF) again with a hand deck, ``tests/cases/nldm/xnor2_1_b1_ss.sp``. The four table values agree within 0.13%, while cell_rise in place of cell_fall is 50% off, and the hand deck confirms the table's miss there (1.029 of the bound against 1.028 in the CSV).
+
+The one-corner case is the planted fault ``tests/faults/unseen_ss_past.patch``, under which the gate reads every ss table 1.2% high and the tt and ff tables as written. It puts ss's worst lattice error just past the bound (1.049, at nor2_4 B fall_transition, from 0.978), and sign-off's ``unseen_ss`` item must then fail. Twins of the gate just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests in ``src/nldm/unseen.rs``.
+
 Pin capacitance
 ---------------
 
@@ -108,7 +131,7 @@ A library holds:
 
 The function comes from the kit's Verilog model: ``src/verilog.rs`` evaluates the cell over every input vector, and Quine-McCluskey gives the shortest sum of products (``(!A&!B) | (A&B)`` for xnor2_1). ``max_transition`` is 1.5 ns on every pin, which lies inside the slew index of every corner. ``max_capacitance`` is the load at which the slowest output transition, over inputs up to 1.5 ns, reaches 1.5 ns, found on the transition tables as they are interpolated, and never past the last load index.
 
-Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). The CSV must hold together: every table value must be the greatest of its side states' points at that place, every interpolated value between grid points must be the interpolation of the table, and each group's first grid must be the kit's index values of that cell and corner, so a file of another cell or corner is refused. A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, or a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending`` fails with the file named, and nothing is written. A listed group is left out of the library; a cell with no group left is left out whole, as inv_2 is at ss.
+Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). The CSV must hold together: every table value must be the greatest of its side states' points at that place, every interpolated value between grid points must be the interpolation of the table, and each group's first grid must be the kit's index values of that cell and corner, so a file of another cell or corner is refused. A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending``, or one that misses only at its lattice without a ``helva-unseen`` row, fails with the file named, and nothing is written. A listed group is left out of the library; a cell with no group left is left out whole, as inv_2 is at ss and at ff.
 
 ss and ff are left out whole, because their kit median misses the specification's 10%. ``make corner-study`` writes them under ``build/report/CORNER/`` (``helva lib --left-out --out build/report``) and runs sign-off's liberty and reference checks on them with ``signoff/corner_study.toml``. That run fails on its median, which is what it measures, so CI never runs it. Sign-off 1.6c notes a corner without a lib and fails nothing there, so it refuses the ``helva:liberty:CORNER/present`` rows that its own help asks for. They stand in ``signoff/pending`` as tool rows with the study's medians, and two checks stand in for the missing item. ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs`` holds the flow's corners to sign-off's, and asks every other corner for its row with a median past 10%. ``helva study``, the last step of ``make corner-study``, holds each row's median within 1% of the study's report, and names a median that no row quotes.
 
@@ -195,10 +218,11 @@ Record           Contents
 ``centre``       a group's value at the centre of a grid cell, its interpolation from the table and their
                  ratio to the bound
 ``midpoint``     the same in the middle of an interval on an index line
+``lattice``      the same at a point of the unseen-point lattice
 ``capacitance``  rise_capacitance, fall_capacitance and capacitance of a pin (pF)
 ===============  ========================================================================================
 
-The run ends with a summary (grid size, rounds, worst ratio between grid points and verdict of every group) and a cost table. The cost table gives each deck that ngspice ran, its points (the table points and the learning runs, each a transient per input edge), its wall and CPU seconds, and its seconds per point with the model load taken off. The model load is timed by a deck of its own per corner (``decks/nldm_load.sp``) that loads the models and the cell and runs one operating point, past the cache. CPU seconds are the user and system time that ``wait4`` reports for each ngspice process, which ``tests/cost.rs`` compares with the process's own account of its children. The 7x7 column is the CPU time of a 7x7 table in a deck of its own (the model load and 49 points), over the CPU time of its 49 points, against the goal of 1.2. The last column gives the same ratio for the deck as it ran.
+The run ends with a summary (grid size, rounds, worst ratio between grid points, worst ratio at the lattice and verdict of every group) and a cost table. The cost table gives each deck that ngspice ran, its points (the table points and the learning runs, each a transient per input edge), its wall and CPU seconds, and its seconds per point with the model load taken off. The model load is timed by a deck of its own per corner (``decks/nldm_load.sp``) that loads the models and the cell and runs one operating point, past the cache. CPU seconds are the user and system time that ``wait4`` reports for each ngspice process, which ``tests/cost.rs`` compares with the process's own account of its children. The 7x7 column is the CPU time of a 7x7 table in a deck of its own (the model load and 49 points), over the CPU time of its 49 points, against the goal of 1.2. The last column gives the same ratio for the deck as it ran.
 
 Results
 -------

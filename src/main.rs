@@ -108,6 +108,25 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Judge each corner's tables in build/nldm against ngspice at the unseen-point lattice, and print
+    /// the worst error over its bound
+    Unseen {
+        /// Corner to judge; SIGNOFF_CORNER in a sign-off bench, or else every corner of the kit
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Cell to judge; every cell of the kit when none is given
+        #[arg(long)]
+        cell: Vec<String>,
+        /// Cell to judge at the signed corners alone, as helva nldm measures it
+        #[arg(long)]
+        signed_cell: Vec<String>,
+        /// Pending list whose helva-nldm and helva-unseen rows name the groups left out
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
     /// Write each cell's Liberty file from its tables in build/nldm, and join each corner's files into
     /// one library
     Lib {
@@ -193,6 +212,7 @@ fn run(cli: Cli) -> Result<i32> {
         },
         Command::Tau { kit } => tau_command(&engine, &kit),
         Command::Nldm { corner, cell, signed_cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, signed_cell, &pending),
+        Command::Unseen { corner, cell, signed_cell, pending, kit } => unseen_command(&engine, &kit, corner, cell, signed_cell, &pending),
         Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
         Command::Map { lib, left_out, out, design, kit } => map_command(&engine, &kit, lib, left_out, out, &design),
         Command::Study { report, pending } => study_command(&report, &pending),
@@ -492,7 +512,7 @@ fn nldm_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Ve
     eprint!("{}", nldm::summary(&results));
     for result in &results {
         for group in &result.groups {
-            if let Some(row) = nldm::miss_row(result, group) {
+            for row in [nldm::miss_row(result, group), nldm::lattice_miss_row(result, group)].into_iter().flatten() {
                 eprintln!("{row}");
             }
         }
@@ -500,6 +520,43 @@ fn nldm_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Ve
     for line in nldm::compare_listed(&results, &listed) {
         eprintln!("helva: {line}");
         failed += 1;
+    }
+    Ok(if failed == 0 { 0 } else { 1 })
+}
+
+fn unseen_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, signed_cells: Vec<String>, pending: &std::path::Path) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    let corners = match (corners.is_empty(), std::env::var("SIGNOFF_CORNER")) {
+        (true, Ok(corner)) => vec![corner],
+        (true, Err(_)) => kit.corners.iter().map(|c| c.name.clone()).collect(),
+        (false, _) => corners,
+    };
+    let corners = corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()?;
+    let signed_cells = signed_cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()?;
+    let cells: Vec<&helva::kit::Cell> = if cells.is_empty() && signed_cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
+    let plan = nldm::corner_plan(&corners, &cells, &signed_cells, &kit.liberty.corners)?;
+    let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
+    let listed = nldm::listed_misses(&listed_text)?;
+
+    // One verdict per corner; the figures go to stdout for sign-off, the worst point to stderr
+    let bound = nldm::bound(&kit.nldm);
+    let mut failed = 0;
+    for (corner, chosen) in &plan {
+        let names: Vec<&str> = chosen.iter().map(|c| c.name.as_str()).collect();
+        let folder = engine.build.join("nldm").join(&corner.name);
+        match nldm::unseen::judge_corner(&corner.name, &names, &folder, bound, &listed) {
+            Ok(verdict) => {
+                if plan.len() == 1 {
+                    print!("{}", nldm::unseen::figures(&verdict));
+                }
+                eprint!("{}", nldm::unseen::report(&verdict));
+            }
+            Err(err) => {
+                eprintln!("helva: unseen points at {} can't be judged: {err:#}", corner.name);
+                failed += 1;
+            }
+        }
     }
     Ok(if failed == 0 { 0 } else { 1 })
 }

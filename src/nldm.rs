@@ -4,6 +4,7 @@ pub mod capacitance;
 pub mod deck;
 pub mod grid;
 pub mod tables;
+pub mod unseen;
 
 use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
@@ -96,6 +97,8 @@ pub struct GroupResult {
     pub rounds: usize,
     pub tables: Option<[Table; 4]>,
     pub checks: Vec<Check>,
+    /// The written tables against direct runs at the unseen-point lattice of the final grid
+    pub lattice: Vec<Check>,
 }
 
 impl GroupResult {
@@ -107,9 +110,20 @@ impl GroupResult {
         self.tables.is_some() && self.worst().is_some_and(|w| w.ratio <= 1.0)
     }
 
+    /// The lattice check with the greatest ratio.
+    pub fn lattice_worst(&self) -> Option<&Check> {
+        grid::worst(&self.lattice)
+    }
+
     /// The pending key of a miss, such as `helva-nldm:xnor2_1/A/negative_unate/ss`.
     pub fn key(&self, cell: &str, corner: &str) -> String {
         format!("helva-nldm:{cell}/{}/{}/{corner}", self.group.pin, self.group.sense.liberty())
+    }
+
+    /// The pending key of a group that passes between its grid points and misses at the lattice, such
+    /// as `helva-unseen:inv_2/A/negative_unate/ff`.
+    pub fn lattice_key(&self, cell: &str, corner: &str) -> String {
+        format!("helva-unseen:{cell}/{}/{}/{corner}", self.group.pin, self.group.sense.liberty())
     }
 }
 
@@ -258,14 +272,15 @@ pub fn run(root: &Path, setup: &Setup, plan: &[(Corner, Vec<&Cell>)], engine: &E
                     };
                     requests.extend(missing(&grid, &points[arc], arc));
                 }
-                group_results.push(GroupResult { group, grid, rounds: 0, tables: None, checks: Vec::new() });
+                group_results.push(GroupResult { group, grid, rounds: 0, tables: None, checks: Vec::new(), lattice: Vec::new() });
             }
             let result = CellResult { cell: (*cell).clone(), corner: corner.clone(), groups: group_results, points, capacitance: Vec::new(), decks: Vec::new(), error: None };
             work.push(Work { result, netlist: netlist.clone(), models: models.clone(), windows, requests });
         }
     }
 
-    for round in 0..=settings.rounds {
+    // Refinement's rounds and one more for the lattice of the grids that the last round finished
+    for round in 0..=settings.rounds + 1 {
         // Decks of every cell with new points
         let active: Vec<usize> = (0..work.len()).filter(|&k| work[k].result.error.is_none() && !work[k].requests.is_empty()).collect();
         if active.is_empty() {
@@ -312,6 +327,16 @@ pub fn run(root: &Path, setup: &Setup, plan: &[(Corner, Vec<&Cell>)], engine: &E
             }
         }
     }
+
+    // Every group ends with its tables judged at the lattice
+    for item in &mut work {
+        let result = &mut item.result;
+        if result.error.is_none() {
+            if let Some(group) = result.groups.iter().find(|g| g.tables.is_none() || g.lattice.is_empty()) {
+                result.error = Some(anyhow!("{} at {}: group {} has no tables judged at the lattice after the last round", result.cell.name, result.corner.name, group.group.label()));
+            }
+        }
+    }
     Ok(work.into_iter().map(|w| w.result).collect())
 }
 
@@ -342,7 +367,8 @@ fn take(item: &mut Work, deck: &Deck, measures: &crate::engine::Measures, round:
     Ok(())
 }
 
-// Check every group between its grid points and ask for the next round's points where a group misses
+// Check every group between its grid points and ask for the next round's points where a group misses,
+// or for the lattice where its grid is final
 fn advance(item: &mut Work, round: usize, rounds: usize, max_values: usize, bound: Bound) -> Result<()> {
     let points = &item.result.points;
     let mut requests = Vec::new();
@@ -361,6 +387,17 @@ fn advance(item: &mut Work, round: usize, rounds: usize, max_values: usize, boun
                 }
                 continue;
             }
+        }
+
+        // Ask for the lattice of a finished grid, and judge the tables there once it is simulated
+        let lattice = group.grid.lattice()?;
+        let before = requests.len();
+        for &arc in &group.group.arcs {
+            let new = lattice.iter().filter(|p| !points[arc].contains_key(&key(p.slew, p.load)));
+            requests.extend(new.map(|p| Request { arc, slew: p.slew, load: p.load }));
+        }
+        if requests.len() == before {
+            group.lattice = grid::check_places(&tables, bound, &lattice, |s, c| greatest(&arcs, s, c))?;
         }
         group.tables = Some(tables);
     }
@@ -418,6 +455,10 @@ pub fn csv(result: &CellResult) -> Result<String> {
             let place = &check.place;
             let _ = writeln!(text, "{},{pin},{sense},,{},{:.10},{:.10},{:.7},{:.7},{:.4},", place.kind(), TABLES[check.table], ns(place.slew), pf(place.load), ns(check.simulated), ns(check.interpolated), check.ratio);
         }
+        for check in &group.lattice {
+            let place = &check.place;
+            let _ = writeln!(text, "lattice,{pin},{sense},,{},{:.10},{:.10},{:.7},{:.7},{:.4},", TABLES[check.table], ns(place.slew), pf(place.load), ns(check.simulated), ns(check.interpolated), check.ratio);
+        }
     }
     for pin in &result.capacitance {
         for (name, value) in [("rise_capacitance", pin.rise), ("fall_capacitance", pin.fall), ("capacitance", pin.mean())] {
@@ -448,6 +489,27 @@ pub fn write(build: &Path, results: &[CellResult]) -> Result<Vec<PathBuf>> {
     Ok(written)
 }
 
+/// A group's listed miss at the lattice, where it passes between its grid points: its key and its
+/// measured figure.
+pub fn lattice_miss_row(result: &CellResult, group: &GroupResult) -> Option<String> {
+    let worst = group.lattice_worst()?;
+    if worst.ratio <= 1.0 || group.worst().is_some_and(|w| w.ratio > 1.0) {
+        return None;
+    }
+    Some(format!(
+        "{}  ratio {:.3}; {} lattice error {:.2} ps against a bound of {:.2} ps at {:.4} ns and {:.5} pF, grid {}x{}",
+        group.lattice_key(&result.cell.name, &result.corner.name),
+        worst.ratio,
+        TABLES[worst.table],
+        worst.error().abs() * 1e12,
+        worst.bound * 1e12,
+        ns(worst.place.slew),
+        pf(worst.place.load),
+        group.grid.slews.len(),
+        group.grid.loads.len()
+    ))
+}
+
 /// A table's listed miss: its key and its measured figure.
 pub fn miss_row(result: &CellResult, group: &GroupResult) -> Option<String> {
     let worst = group.worst()?;
@@ -472,7 +534,7 @@ pub fn miss_row(result: &CellResult, group: &GroupResult) -> Option<String> {
 
 /// One line per group: grid size, rounds, worst point between grid points and verdict.
 pub fn summary(results: &[CellResult]) -> String {
-    let mut text = format!("{:<6} {:<9} {:<20} {:>6} {:>6} {:>8}  {:<16} verdict\n", "corner", "cell", "group", "grid", "rounds", "worst", "table");
+    let mut text = format!("{:<6} {:<9} {:<20} {:>6} {:>6} {:>8}  {:<16} {:>8}  {:<16} verdict\n", "corner", "cell", "group", "grid", "rounds", "worst", "table", "lattice", "table");
     for result in results {
         if let Some(err) = &result.error {
             let _ = writeln!(text, "{:<6} {:<9} did not run: {}", result.corner.name, result.cell.name, format!("{err:#}").lines().next().unwrap_or(""));
@@ -480,17 +542,26 @@ pub fn summary(results: &[CellResult]) -> String {
         }
         for group in &result.groups {
             let Some(worst) = group.worst() else { continue };
-            let verdict = if group.passes() { "pass".to_string() } else { format!("miss, list {}", group.key(&result.cell.name, &result.corner.name)) };
+            let lattice = group.lattice_worst();
+            let verdict = if !group.passes() {
+                format!("miss, list {}", group.key(&result.cell.name, &result.corner.name))
+            } else if lattice.is_some_and(|l| l.ratio > 1.0) {
+                format!("lattice miss, list {}", group.lattice_key(&result.cell.name, &result.corner.name))
+            } else {
+                "pass".to_string()
+            };
             let _ = writeln!(
                 text,
-                "{:<6} {:<9} {:<20} {:>6} {:>6} {:>8.3}  {:<16} {verdict}",
+                "{:<6} {:<9} {:<20} {:>6} {:>6} {:>8.3}  {:<16} {:>8}  {:<16} {verdict}",
                 result.corner.name,
                 result.cell.name,
                 group.group.label(),
                 format!("{}x{}", group.grid.slews.len(), group.grid.loads.len()),
                 group.rounds,
                 worst.ratio,
-                TABLES[worst.table]
+                TABLES[worst.table],
+                lattice.map_or("-".to_string(), |l| format!("{:.3}", l.ratio)),
+                lattice.map_or("-", |l| TABLES[l.table])
             );
         }
     }
@@ -504,15 +575,18 @@ pub struct Listed {
     pub ratio: f64,
 }
 
-/// The `helva-nldm:` rows of a pending list, each of which must give its ratio first.
+/// The `helva-nldm:` and `helva-unseen:` rows of a pending list, each of which must give its ratio
+/// first.
 pub fn listed_misses(pending: &str) -> Result<Vec<Listed>> {
     let mut rows = Vec::new();
-    for (key, rest, ratio) in crate::pending::ratio_rows(pending, "helva-nldm:")? {
-        let parts: Vec<&str> = rest.split('/').collect();
-        if parts.len() != 4 || parts.iter().any(|p| p.is_empty()) || !["negative_unate", "positive_unate"].contains(&parts[2]) {
-            bail!("pending row {key} is not helva-nldm:CELL/PIN/SENSE/CORNER");
+    for prefix in ["helva-nldm:", "helva-unseen:"] {
+        for (key, rest, ratio) in crate::pending::ratio_rows(pending, prefix)? {
+            let parts: Vec<&str> = rest.split('/').collect();
+            if parts.len() != 4 || parts.iter().any(|p| p.is_empty()) || !["negative_unate", "positive_unate"].contains(&parts[2]) {
+                bail!("pending row {key} is not {prefix}CELL/PIN/SENSE/CORNER");
+            }
+            rows.push(Listed { key: key.to_string(), ratio });
         }
-        rows.push(Listed { key: key.to_string(), ratio });
     }
     Ok(rows)
 }
@@ -523,16 +597,21 @@ pub fn compare_listed(results: &[CellResult], listed: &[Listed]) -> Vec<String> 
     let mut lines = Vec::new();
     for result in results.iter().filter(|r| r.error.is_none()) {
         for group in &result.groups {
-            let key = group.key(&result.cell.name, &result.corner.name);
+            let (cell, corner) = (&result.cell.name, &result.corner.name);
             let Some(worst) = group.worst() else { continue };
-            let row = listed.iter().find(|row| row.key == key);
-            match (row, worst.ratio > 1.0) {
-                (None, true) => lines.push(format!("{key} misses (ratio {:.3}) and is not listed in signoff/pending", worst.ratio)),
-                (Some(_), false) => lines.push(format!("{key} is listed in signoff/pending but passes (ratio {:.3})", worst.ratio)),
-                (Some(row), true) if (row.ratio / worst.ratio - 1.0).abs() > 0.01 => {
-                    lines.push(format!("{key} is listed with ratio {} but measures {:.3}", row.ratio, worst.ratio))
+
+            // A group that misses between its grid points is listed for that, and its lattice is not judged
+            let between_miss = worst.ratio > 1.0;
+            let lattice = group.lattice_worst().map(|w| w.ratio).filter(|_| !between_miss);
+            for (key, ratio) in [(group.key(cell, corner), Some(worst.ratio)), (group.lattice_key(cell, corner), lattice)] {
+                let row = listed.iter().find(|row| row.key == key);
+                match (row, ratio) {
+                    (Some(_), None) => lines.push(format!("{key} is listed in signoff/pending, but the group misses between its grid points and is listed as {}", group.key(cell, corner))),
+                    (None, Some(ratio)) if ratio > 1.0 => lines.push(format!("{key} misses (ratio {ratio:.3}) and is not listed in signoff/pending")),
+                    (Some(_), Some(ratio)) if ratio <= 1.0 => lines.push(format!("{key} is listed in signoff/pending but passes (ratio {ratio:.3})")),
+                    (Some(row), Some(ratio)) if (row.ratio / ratio - 1.0).abs() > 0.01 => lines.push(format!("{key} is listed with ratio {} but measures {ratio:.3}", row.ratio)),
+                    _ => {}
                 }
-                _ => {}
             }
         }
     }
@@ -756,7 +835,7 @@ mod tests {
         let grid = Grid { slews: Axis::new(vec![1.0, 2.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0]).unwrap() };
         let place = Place { slew_interval: Some(0), load_interval: Some(0), slew: 1.5, load: 1.5 };
         let check = Check { table: 1, place, simulated: 100.0 * PS, interpolated: 100.0 * PS + ratio * 5.0 * PS, bound: 5.0 * PS, ratio };
-        let group = GroupResult { group: groups(&cell).remove(0), grid, rounds: 3, tables: None, checks: vec![check] };
+        let group = GroupResult { group: groups(&cell).remove(0), grid, rounds: 3, tables: None, checks: vec![check], lattice: Vec::new() };
         let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
         CellResult { cell, corner, groups: vec![group], points: vec![Points::new()], capacitance: Vec::new(), decks: Vec::new(), error: None }
     }
@@ -805,7 +884,7 @@ mod tests {
         for (s, c) in grid.points().into_iter().chain(grid.between().into_iter().map(|p| (p.slew, p.load))) {
             simulated.insert(key(s, c), ([s * s * 10.0 * PS + c * PS, 50.0 * PS, 20.0 * PS, 20.0 * PS], 0));
         }
-        let group = GroupResult { group: groups(cell).remove(0), grid, rounds: 0, tables: None, checks: Vec::new() };
+        let group = GroupResult { group: groups(cell).remove(0), grid, rounds: 0, tables: None, checks: Vec::new(), lattice: Vec::new() };
         let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
         let result = CellResult { cell: cell.clone(), corner, groups: vec![group], points: vec![simulated], capacitance: Vec::new(), decks: Vec::new(), error: None };
         let netlist = Netlist::new("sky130_fd_sc_hd__inv_2", ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends", Path::new("inv_2.spice")).unwrap();
@@ -827,21 +906,63 @@ mod tests {
         assert!(group.tables.is_none());
         assert_eq!(work.requests.len(), 4 * 2 + 4 * 3);
 
-        // After the third round nothing more is asked, the tables stand and the miss is listed
+        // After the third round only the lattice is asked, the tables stand and the miss is listed
         let mut work = bent_work(&cell);
         advance(&mut work, 3, 3, 12, bound).unwrap();
-        assert!(work.requests.is_empty());
+        assert_eq!(work.requests.len(), 16);
+        assert!(work.requests.iter().all(|r| !work.result.groups[0].grid.slews.values.contains(&r.slew) && !work.result.groups[0].grid.loads.values.contains(&r.load)));
         let group = &work.result.groups[0];
-        assert!(group.tables.is_some() && !group.passes());
+        assert!(group.tables.is_some() && !group.passes() && group.lattice.is_empty());
         let row = miss_row(&work.result, group).unwrap();
         println!("{row}");
         assert!(row.starts_with("helva-nldm:inv_2/A/negative_unate/tt  ratio "), "{row}");
 
+        // Once the lattice is simulated nothing more is asked, and the tables are judged there
+        let requests = std::mem::take(&mut work.requests);
+        for request in &requests {
+            let (s, c) = (request.slew, request.load);
+            work.result.points[0].insert(key(s, c), ([s * s * 10.0 * PS + c * PS, 50.0 * PS, 20.0 * PS, 20.0 * PS], 4));
+        }
+        advance(&mut work, 4, 3, 12, bound).unwrap();
+        assert!(work.requests.is_empty());
+        assert_eq!(work.result.groups[0].lattice.len(), 16 * 4);
+
         // So it is with both axes at the value limit
         let mut work = bent_work(&cell);
         advance(&mut work, 0, 3, 3, bound).unwrap();
-        assert!(work.requests.is_empty() && work.result.groups[0].tables.is_some());
+        assert_eq!(work.requests.len(), 16);
+        assert!(work.result.groups[0].tables.is_some());
         assert!(miss_row(&work.result, &work.result.groups[0]).is_some());
+    }
+
+    #[test]
+    fn lattice_misses_are_listed_apart_from_misses_between_grid_points() {
+        let mut result = result_with(0.9);
+        let lattice = |ratio: f64| Check { ratio, ..result_with(ratio).groups[0].checks[0].clone() };
+        let key = "helva-unseen:inv_2/A/negative_unate/tt";
+        let listed = |ratio: f64| vec![Listed { key: key.into(), ratio }];
+
+        // Just past the bound at the lattice, the group must be listed under helva-unseen with its ratio
+        result.groups[0].lattice = vec![lattice(0.3), lattice(1.004)];
+        let row = lattice_miss_row(&result, &result.groups[0]).unwrap();
+        assert!(row.starts_with(&format!("{key}  ratio 1.004; cell_fall lattice error")), "{row}");
+        assert_eq!(compare_listed(std::slice::from_ref(&result), &[]).len(), 1);
+        assert!(compare_listed(std::slice::from_ref(&result), &listed(1.004)).is_empty());
+        assert_eq!(compare_listed(std::slice::from_ref(&result), &listed(1.05)).len(), 1);
+
+        // At the bound it passes, and a row for it is stale
+        result.groups[0].lattice = vec![lattice(1.0), lattice(0.3)];
+        assert!(lattice_miss_row(&result, &result.groups[0]).is_none());
+        assert!(compare_listed(std::slice::from_ref(&result), &listed(1.004))[0].contains("passes"));
+
+        // A group that misses between grid points is listed for that alone
+        let mut both = result_with(1.2);
+        both.groups[0].lattice = vec![lattice(1.5)];
+        assert!(lattice_miss_row(&both, &both.groups[0]).is_none());
+        let nldm = Listed { key: "helva-nldm:inv_2/A/negative_unate/tt".into(), ratio: 1.2 };
+        assert!(compare_listed(std::slice::from_ref(&both), std::slice::from_ref(&nldm)).is_empty());
+        let lines = compare_listed(std::slice::from_ref(&both), &[nldm, listed(1.5)[0].clone()]);
+        assert!(lines.len() == 1 && lines[0].contains("misses between its grid points"), "{lines:?}");
     }
 
     #[test]

@@ -364,19 +364,25 @@ pub fn join(files: &[(String, String)]) -> Result<String> {
 }
 
 /// Which timing groups of a cell go into the library: every group that passes between its grid
-/// points, and none that misses. A miss must be listed in the pending list (`helva-nldm:` keys), and a
-/// listed group must miss.
+/// points and at its lattice, and none that misses. A miss between grid points must be listed in the
+/// pending list under `helva-nldm:`, a group that passes there and misses at the lattice under
+/// `helva-unseen:`, and a listed group must miss as listed.
 pub fn written_groups(cell: &str, corner: &str, tables: &CellTables, listed: &[String]) -> Result<(Vec<usize>, Vec<String>)> {
     let mut written = Vec::new();
     let mut left_out = Vec::new();
     for (index, group) in tables.groups.iter().enumerate() {
-        let key = format!("helva-nldm:{cell}/{}/{corner}", group.label());
-        let is_listed = listed.contains(&key);
-        match (group.worst > 1.0, is_listed) {
-            (false, false) => written.push(index),
-            (true, true) => left_out.push(key),
-            (true, false) => bail!("{key} misses between grid points (ratio {:.3}) and is not listed in signoff/pending", group.worst),
-            (false, true) => bail!("{key} is listed in signoff/pending but passes (ratio {:.3})", group.worst),
+        let between = format!("helva-nldm:{cell}/{}/{corner}", group.label());
+        let lattice = format!("helva-unseen:{cell}/{}/{corner}", group.label());
+        let (between_miss, lattice_miss) = (group.worst > 1.0, group.lattice_worst() > 1.0);
+        match (between_miss, listed.contains(&between), lattice_miss, listed.contains(&lattice)) {
+            (false, false, false, false) => written.push(index),
+            (true, true, _, false) => left_out.push(between),
+            (false, false, true, true) => left_out.push(lattice),
+            (true, false, _, _) => bail!("{between} misses between grid points (ratio {:.3}) and is not listed in signoff/pending", group.worst),
+            (false, true, _, _) => bail!("{between} is listed in signoff/pending but passes (ratio {:.3})", group.worst),
+            (true, true, _, true) => bail!("{lattice} is listed in signoff/pending, but the group misses between grid points and is listed as {between}"),
+            (false, false, true, false) => bail!("{lattice} misses at the lattice (ratio {:.3}) and is not listed in signoff/pending", group.lattice_worst()),
+            (false, false, false, true) => bail!("{lattice} is listed in signoff/pending but passes (ratio {:.3})", group.lattice_worst()),
         }
     }
     Ok((written, left_out))
@@ -419,6 +425,7 @@ pub fn check_sense(group: &GroupTables, level: impl Fn(&BTreeMap<String, u8>) ->
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::nldm::tables::LatticePoint;
 
     const SLEWS: [f64; 3] = [0.1, 1.0, 2.0];
     const LOADS: [f64; 3] = [0.01, 0.05, 0.1];
@@ -430,7 +437,7 @@ mod tests {
     // A group whose rise_transition is `rise` and whose fall_transition is `fall`
     fn group(rise: [[f64; 3]; 3], fall: [[f64; 3]; 3]) -> GroupTables {
         let delay = table([[0.01, 0.02, 0.03], [0.04, 0.05, 0.06], [0.07, 0.08, 0.09]]);
-        GroupTables { pin: "A".into(), sense: Sense::Negative, tables: [delay.clone(), delay, table(rise), table(fall)], worst: 0.5, sides: vec!["B=0".into()], first_slews: SLEWS.to_vec(), first_loads: LOADS.to_vec() }
+        GroupTables { pin: "A".into(), sense: Sense::Negative, tables: [delay.clone(), delay, table(rise), table(fall)], worst: 0.5, lattice: vec![], sides: vec!["B=0".into()], first_slews: SLEWS.to_vec(), first_loads: LOADS.to_vec() }
     }
 
     const RISE: [[f64; 3]; 3] = [[0.2, 0.6, 1.0], [0.4, 0.9, 1.3], [0.8, 1.4, 2.2]];
@@ -510,5 +517,25 @@ mod tests {
         assert_eq!((written, left), (vec![], vec![key]));
         // A row of another corner does not list this one
         assert!(written_groups("inv_2", "tt", &past, &["helva-nldm:inv_2/A/negative_unate/ss".into()]).is_err());
+    }
+
+    #[test]
+    fn lattice_misses_just_past_the_bound_must_be_listed_apart() {
+        let point = |ratio: f64| LatticePoint { table: 1, slew: 0.05, load: 0.02, value: 0.1, interpolated: 0.1, ratio };
+        let with = |worst: f64, lattice: f64| CellTables { groups: vec![GroupTables { worst, lattice: vec![point(0.2), point(lattice)], ..group(RISE, SMALL) }], capacitance: vec![] };
+        let (between, unseen) = ("helva-nldm:inv_2/A/negative_unate/ff".to_string(), "helva-unseen:inv_2/A/negative_unate/ff".to_string());
+
+        // At the bound the group is written, and a row that lists it is stale
+        assert_eq!(written_groups("inv_2", "ff", &with(0.9, 1.0), &[]).unwrap().0, vec![0]);
+        assert!(written_groups("inv_2", "ff", &with(0.9, 1.0), std::slice::from_ref(&unseen)).unwrap_err().to_string().contains("but passes"));
+
+        // Just past it the group must be listed under helva-unseen, and then it is left out
+        assert!(written_groups("inv_2", "ff", &with(0.9, 1.0001), &[]).unwrap_err().to_string().contains("misses at the lattice"));
+        assert!(written_groups("inv_2", "ff", &with(0.9, 1.0001), std::slice::from_ref(&between)).is_err());
+        assert_eq!(written_groups("inv_2", "ff", &with(0.9, 1.0001), std::slice::from_ref(&unseen)).unwrap(), (vec![], vec![unseen.clone()]));
+
+        // A group that misses between grid points is listed for that alone, whatever its lattice gives
+        assert_eq!(written_groups("inv_2", "ff", &with(1.2, 1.5), std::slice::from_ref(&between)).unwrap(), (vec![], vec![between.clone()]));
+        assert!(written_groups("inv_2", "ff", &with(1.2, 1.5), &[between, unseen]).unwrap_err().to_string().contains("listed as helva-nldm"));
     }
 }

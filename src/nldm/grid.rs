@@ -49,6 +49,39 @@ pub fn midpoint(low: f64, high: f64) -> f64 {
     if rounded > low && rounded < high { rounded } else { middle }
 }
 
+/// Values per axis of the unseen-point lattice.
+pub const LATTICE_STEPS: usize = 4;
+
+/// The unseen-point lattice along one index: `LATTICE_STEPS` values evenly spaced in the logarithm,
+/// from the logarithmic centre of the first interval to that of the last, so that the first and the
+/// last interval each hold one. An index of two values spreads them over its one interval. Each value
+/// is kept to 7 significant digits, so that the value written is the value simulated, and one that
+/// falls on an index value or outside its interval fails.
+pub fn lattice_axis(values: &[f64]) -> Result<Vec<f64>> {
+    check_index(values, "index")?;
+    let logs: Vec<f64> = values.iter().map(|v| v.ln()).collect();
+    let last = logs.len() - 1;
+    let (from, to) = if last == 1 {
+        let span = logs[1] - logs[0];
+        (logs[0] + span / 8.0, logs[1] - span / 8.0)
+    } else {
+        (0.5 * (logs[0] + logs[1]), 0.5 * (logs[last - 1] + logs[last]))
+    };
+    let mut lattice = Vec::new();
+    for step in 0..LATTICE_STEPS {
+        let exact = (from + (to - from) * step as f64 / (LATTICE_STEPS - 1) as f64).exp();
+        let value: f64 = format!("{exact:.6e}").parse()?;
+        if values.iter().any(|v| *v == value) || !(value > values[0] && value < values[last]) {
+            bail!("lattice value {value:e} of index {values:?} lies on an index value or outside the index");
+        }
+        lattice.push(value);
+    }
+    if !(lattice[0] < values[1] && lattice[LATTICE_STEPS - 1] > values[last - 1]) {
+        bail!("the lattice {lattice:?} of index {values:?} misses its first or last interval");
+    }
+    Ok(lattice)
+}
+
 /// Refuse an index that is empty, not finite, not positive or not strictly increasing.
 pub fn check_index(values: &[f64], name: &str) -> Result<()> {
     if values.len() < 2 {
@@ -73,6 +106,19 @@ pub struct Grid {
 impl Grid {
     pub fn points(&self) -> Vec<(f64, f64)> {
         self.slews.values.iter().flat_map(|&s| self.loads.values.iter().map(move |&c| (s, c))).collect()
+    }
+
+    /// The unseen-point lattice: every pair of the two axes' lattice values, slews first.
+    pub fn lattice(&self) -> Result<Vec<Place>> {
+        let loads = lattice_axis(&self.loads.values)?;
+        let mut places = Vec::new();
+        for slew in lattice_axis(&self.slews.values)? {
+            for &load in &loads {
+                let inside = |index: &[f64], x: f64| index.windows(2).position(|w| x > w[0] && x < w[1]);
+                places.push(Place { slew_interval: inside(&self.slews.values, slew), load_interval: inside(&self.loads.values, load), slew, load });
+            }
+        }
+        Ok(places)
     }
 
     pub fn centres(&self) -> Vec<(f64, f64)> {
@@ -196,8 +242,19 @@ impl Check {
 /// points. `simulated` gives the values at a point.
 pub fn check_between(tables: &[Table; 4], bound: Bound, simulated: impl Fn(f64, f64) -> Result<[f64; 4]>) -> Result<Vec<Check>> {
     let grid = Grid { slews: Axis::new(tables[0].slews.clone())?, loads: Axis::new(tables[0].loads.clone())? };
+    check_places(tables, bound, &grid.between(), simulated)
+}
+
+/// Compare the four tables' interpolation with the simulated values at the unseen-point lattice.
+pub fn check_lattice(tables: &[Table; 4], bound: Bound, simulated: impl Fn(f64, f64) -> Result<[f64; 4]>) -> Result<Vec<Check>> {
+    let grid = Grid { slews: Axis::new(tables[0].slews.clone())?, loads: Axis::new(tables[0].loads.clone())? };
+    check_places(tables, bound, &grid.lattice()?, simulated)
+}
+
+/// Compare the four tables' interpolation with the simulated values at the given places.
+pub fn check_places(tables: &[Table; 4], bound: Bound, places: &[Place], simulated: impl Fn(f64, f64) -> Result<[f64; 4]>) -> Result<Vec<Check>> {
     let mut checks = Vec::new();
-    for place in grid.between() {
+    for &place in places {
         let values = simulated(place.slew, place.load)?;
         for (table, values_table) in tables.iter().enumerate() {
             let interpolated = values_table.interpolate(place.slew, place.load)?;
@@ -493,6 +550,51 @@ mod tests {
 
         // A grid at the limit on both axes takes nothing more
         assert_eq!(refine(&grid, &tables, &checks, 2, 4), None);
+    }
+
+    #[test]
+    fn lattice_lies_off_the_index_in_the_first_and_last_interval() {
+        println!("the lattice of the kit's 7-value slew index and of a refined 9-value load index");
+        let slews = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5];
+        let loads = [0.0005, 0.00125, 0.00195, 0.0034, 0.0088, 0.023, 0.061, 0.11, 0.16];
+        for index in [&slews[..], &loads[..]] {
+            let lattice = lattice_axis(index).unwrap();
+            assert_eq!(lattice.len(), LATTICE_STEPS);
+            assert!(lattice[0] > index[0] && lattice[0] < index[1], "{lattice:?}");
+            assert!(lattice[3] > index[index.len() - 2] && lattice[3] < index[index.len() - 1], "{lattice:?}");
+            assert!(lattice.iter().all(|x| !index.contains(x)));
+
+            // Regular steps in the logarithm, to the 7 digits kept
+            let steps: Vec<f64> = lattice.windows(2).map(|w| (w[1] / w[0]).ln()).collect();
+            assert!(steps.iter().all(|s| (s / steps[0] - 1.0).abs() < 1e-5), "{steps:?}");
+            assert!(lattice.iter().all(|x| format!("{x:.6e}").parse::<f64>().unwrap() == *x));
+        }
+
+        // The log-centres of the first and last intervals end the lattice
+        let lattice = lattice_axis(&slews).unwrap();
+        assert!((lattice[0] / (0.01f64 * 0.0230506).sqrt() - 1.0).abs() < 1e-6);
+        assert!((lattice[3] / (0.650743f64 * 1.5).sqrt() - 1.0).abs() < 1e-6);
+
+        // Two values spread the lattice over their one interval
+        let two = lattice_axis(&[1.0, 256.0]).unwrap();
+        assert_eq!(two, vec![2.0, 8.0, 32.0, 128.0]);
+
+        // A grid's lattice is every pair, each place inside a grid cell
+        let grid = Grid { slews: Axis::new(slews.to_vec()).unwrap(), loads: Axis::new(loads.to_vec()).unwrap() };
+        let places = grid.lattice().unwrap();
+        assert_eq!(places.len(), 16);
+        assert!(places.iter().all(|p| p.slew_interval.is_some() && p.load_interval.is_some()));
+        assert_eq!((places[0].slew_interval, places[15].slew_interval, places[15].load_interval), (Some(0), Some(5), Some(7)));
+    }
+
+    #[test]
+    fn lattice_on_an_index_value_fails() {
+        // In decades 0, 1, 1.5 and 2.5 the second lattice value falls on the second index value, 10
+        let index = [1.0, 10.0, 10f64.powf(1.5), 10f64.powf(2.5)];
+        let err = lattice_axis(&index).unwrap_err().to_string();
+        assert!(err.contains("lies on an index value"), "{err}");
+        assert!(lattice_axis(&[1.0]).is_err());
+        assert!(lattice_axis(&[2.0, 1.0]).is_err());
     }
 
     #[test]

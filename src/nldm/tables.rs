@@ -4,7 +4,7 @@ use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use super::grid::{Bound, TABLES, Table, check_index};
+use super::grid::{Axis, Bound, Grid, TABLES, Table, check_index};
 use crate::kit::Sense;
 use crate::table::Table as Csv;
 
@@ -17,6 +17,8 @@ pub struct GroupTables {
     pub tables: [Table; 4],
     /// Worst ratio of error to bound between grid points, over centres and index-line midpoints
     pub worst: f64,
+    /// Every table at every point of the unseen-point lattice of the grid
+    pub lattice: Vec<LatticePoint>,
     /// Side states that the group covers, as the CSV names them (`B=0`)
     pub sides: Vec<String>,
     /// Index values that the grid started from, before refinement added any (ns and pF)
@@ -29,6 +31,23 @@ impl GroupTables {
     pub fn label(&self) -> String {
         format!("{}/{}", self.pin, self.sense.liberty())
     }
+
+    /// The greatest ratio that the CSV gives at the lattice.
+    pub fn lattice_worst(&self) -> f64 {
+        self.lattice.iter().map(|p| p.ratio).fold(0.0, f64::max)
+    }
+}
+
+/// One table at one lattice point (ns and pF): the greatest of the side states' direct values there,
+/// and the interpolation and ratio that the CSV gives.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatticePoint {
+    pub table: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub value: f64,
+    pub interpolated: f64,
+    pub ratio: f64,
 }
 
 /// One input pin's capacitances in pF.
@@ -79,6 +98,8 @@ struct Building {
     points: [BTreeMap<(String, u64, u64), f64>; 4],
     /// Points between grid points: table, place, line, the value, the interpolated value and the ratio
     between: Vec<Between>,
+    /// Points of the lattice, in the same form
+    lattice: Vec<Between>,
     worst: Option<f64>,
     sides: Vec<String>,
 }
@@ -103,15 +124,20 @@ const INTERPOLATION_SLACK: f64 = 2e-7;
 /// value to the bound, which the rounding of the three to 7 and 4 decimals allows.
 const RATIO_SLACK: f64 = 5e-4;
 
+fn list_or_none(items: &[String]) -> String {
+    if items.is_empty() { "none".to_string() } else { items.join(", ") }
+}
+
 fn round(row: &crate::table::Row, at: &str) -> Result<usize> {
     let text = row.text("round")?;
     text.trim().parse().with_context(|| format!("{at}: round {text:?} is not a whole number"))
 }
 
 /// Parse a cell's CSV. Every group needs its two indices, all four tables with one value at each
-/// grid point and nothing else, and at least one check between grid points, whose value must be the
-/// greatest of its side states' points there and whose ratio must be its error over `bound`; every pin
-/// named needs all three capacitances. An unknown record, table or sense fails.
+/// grid point and nothing else, at least one check between grid points and all four tables at each
+/// point of its grid's lattice and nowhere else. The value of each check must be the greatest of its
+/// side states' points there, and its ratio its error over `bound`. Every pin named needs all three
+/// capacitances. An unknown record, table or sense fails.
 pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
     let origin = &csv.origin;
     let mut groups: Vec<((String, Sense), Building)> = Vec::new();
@@ -172,14 +198,15 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
                     bail!("{at}: {name} gives the point at {} ns and {} pF twice", row.text("slew_ns")?, row.text("load_pf")?);
                 }
             }
-            "centre" | "midpoint" => {
+            "centre" | "midpoint" | "lattice" => {
                 let ratio = row.number("ratio")?;
                 if ratio < 0.0 {
                     bail!("{at}: ratio {ratio} is negative");
                 }
                 let name = row.text("table")?;
                 let slot = TABLES.iter().position(|t| *t == name).with_context(|| format!("{at}: unknown table {name:?}"))?;
-                group.between.push(Between {
+                let list = if record == "lattice" { &mut group.lattice } else { &mut group.between };
+                list.push(Between {
                     table: slot,
                     slew: row.number("slew_ns")?,
                     load: row.number("load_pf")?,
@@ -188,7 +215,9 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
                     interpolated: row.number("interpolated")?,
                     ratio,
                 });
-                group.worst = Some(group.worst.map_or(ratio, |w: f64| w.max(ratio)));
+                if record != "lattice" {
+                    group.worst = Some(group.worst.map_or(ratio, |w: f64| w.max(ratio)));
+                }
             }
             other => bail!("{at}: unknown record {other:?}"),
         }
@@ -226,8 +255,23 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
         }
         let tables: [Table; 4] = tables.try_into().expect("four tables");
 
-        // Every point between grid points was judged against this table, with the slowest side state
-        for check in &building.between {
+        // The lattice of the written grid, each place with all four tables once
+        let grid = Grid { slews: Axis::new(slews.clone())?, loads: Axis::new(loads.clone())? };
+        let places = grid.lattice().with_context(|| format!("{origin}: lattice of {label}"))?;
+        let mut expected: Vec<(usize, u64, u64)> = places.iter().flat_map(|p| (0..4).map(move |t| (t, p.slew.to_bits(), p.load.to_bits()))).collect();
+        let mut found: Vec<(usize, u64, u64)> = building.lattice.iter().map(|c| (c.table, c.slew.to_bits(), c.load.to_bits())).collect();
+        expected.sort();
+        found.sort();
+        if found != expected {
+            let place = |c: &Between| (c.table, c.slew.to_bits(), c.load.to_bits());
+            let strays: Vec<String> = building.lattice.iter().filter(|c| !expected.contains(&place(c))).map(|c| format!("line {}", c.line)).collect();
+            let repeated: Vec<String> = building.lattice.iter().enumerate().filter(|(k, c)| building.lattice[..*k].iter().any(|d| place(d) == place(c))).map(|(_, c)| format!("line {}", c.line)).collect();
+            bail!("{origin}: {label} gives {} lattice values where its grid's lattice has {} (off the lattice: {}; repeated: {})", found.len(), expected.len(), list_or_none(&strays), list_or_none(&repeated));
+        }
+
+        // Every point between grid points and of the lattice was judged against this table, with the
+        // slowest side state
+        for check in building.between.iter().chain(&building.lattice) {
             let (name, line, slew, load) = (TABLES[check.table], check.line, check.slew, check.load);
             let interpolated = tables[check.table].interpolate(slew, load).with_context(|| format!("{origin} line {line}"))?;
             if (interpolated - check.interpolated).abs() > INTERPOLATION_SLACK {
@@ -243,7 +287,8 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
             }
         }
         let first = |axis: &[(f64, usize)]| axis.iter().filter(|v| v.1 == 0).map(|v| v.0).collect();
-        result.push(GroupTables { pin, sense, tables, worst, sides: building.sides, first_slews: first(&building.slews), first_loads: first(&building.loads) });
+        let lattice = building.lattice.iter().map(|c| LatticePoint { table: c.table, slew: c.slew, load: c.load, value: c.value, interpolated: c.interpolated, ratio: c.ratio }).collect();
+        result.push(GroupTables { pin, sense, tables, worst, lattice, sides: building.sides, first_slews: first(&building.slews), first_loads: first(&building.loads) });
     }
     if result.is_empty() {
         bail!("{origin} holds no timing group");
@@ -300,6 +345,18 @@ mod tests {
                 }
             }
         }
+        // The lattice, where the table is exact
+        let grid = Grid { slews: Axis::new(vec![0.01, 0.1]).unwrap(), loads: Axis::new(vec![0.001, 0.01]).unwrap() };
+        for place in grid.lattice().unwrap() {
+            let (u, v) = ((place.slew - 0.01) / 0.09, (place.load - 0.001) / 0.009);
+            for (k, table) in TABLES.iter().enumerate() {
+                let exact = 0.01 * (k + 1) as f64 + 0.1 * u + 0.2 * v;
+                for (side, less) in [("B=0", 0.0), ("B=1", 0.001)] {
+                    text += &format!("point,A,negative_unate,{side},{table},{:.10},{:.10},{:.7},,,4\n", place.slew, place.load, exact - less);
+                }
+                text += &format!("lattice,A,negative_unate,,{table},{:.10},{:.10},{exact:.7},{exact:.7},0.0000,\n", place.slew, place.load);
+            }
+        }
         text += &format!("centre,A,negative_unate,,cell_fall,0.055,0.0055,{centre:.4},0.1700000,{:.4},\n", ratio(centre, 0.17));
         text += &format!("midpoint,A,negative_unate,,cell_rise,0.01,0.0055,{midpoint:.4},0.1100000,{:.4},\n", ratio(midpoint, 0.11));
         for (name, value) in [("rise_capacitance", "0.002"), ("fall_capacitance", "0.0022"), ("capacitance", "0.0021")] {
@@ -344,6 +401,19 @@ mod tests {
         assert_eq!(parsed(&text_with(0.19, 0.115)).unwrap().groups[0].worst, 2.1053);
     }
 
+    // The first lattice row of a CSV, with its newline
+    fn lattice_row(text: &str) -> String {
+        format!("{}\n", text.lines().find(|l| l.starts_with("lattice,")).unwrap())
+    }
+
+    // The first lattice row judged with the faster side state's value, 0.001 ns less
+    fn faster_lattice_row(text: &str) -> String {
+        let row = lattice_row(text);
+        let mut fields: Vec<String> = row.trim_end().split(',').map(str::to_string).collect();
+        fields[7] = format!("{:.7}", fields[7].parse::<f64>().unwrap() - 0.001);
+        format!("{}\n", fields.join(","))
+    }
+
     #[test]
     fn incomplete_or_garbled_tables_fail() {
         let whole = text();
@@ -370,6 +440,10 @@ mod tests {
             whole.replace("0.1750,0.1700000,0.5714", "0.1750,0.1700000,0.4000"),
             whole.replace("point,A,negative_unate,B=1,cell_rise,0.01,0.0055,", "point,A,negative_unate,B=1,cell_rise,0.01,0.0056,"),
             whole.replace("slew_index,A,negative_unate,,,,,0.1,,,0", "slew_index,A,negative_unate,,,,,0.1,,,first"),
+            // A lattice value that is not the greatest of its side states, a lattice row dropped or repeated
+            whole.replacen(&lattice_row(&whole), &faster_lattice_row(&whole), 1),
+            whole.replacen(&lattice_row(&whole), "", 1),
+            whole.replacen(&lattice_row(&whole), &format!("{0}{0}", lattice_row(&whole)), 1),
             HEADER.to_string(),
         ];
         for (k, case) in cases.iter().enumerate() {
