@@ -58,7 +58,7 @@ First review
    * - 9
      - The kit median is near the gate at ss and ff.
      - medium
-     - A corner that misses is left out whole, never trimmed cell by cell and never given ``unlike_kit``. Sign-off's reference check gives 4.58% at tt over the six cells; the corner study gives 12.61% at ss and 14.96% at ff, so only tt is written (``doc/nldm.rst``, "Liberty results").
+     - A corner that misses is left out whole, never trimmed cell by cell and never given ``unlike_kit``. Sign-off's reference check gives 4.58% at tt over the six cells; the corner study gives 12.63% at ss and 14.71% at ff (at 0be3321, with the groups that miss at the unseen-point lattice left out), so only tt is written (``doc/nldm.rst``, "Liberty results").
      - sign-off's reference item at tt in CI; ``make corner-study``; ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs``; ``helva:liberty:ss/present`` and ``ff/present``
    * - 10
      - On xnor2_1 A to Y with B=1 the kit's rise and fall transitions agree within 5% at ss, so a swap there could pass.
@@ -68,7 +68,7 @@ First review
    * - 11
      - A spec row is judged across the three corners, so it cannot show a one-corner fault.
      - medium
-     - The unseen-point gate has a spec row per corner (``unseen_tt``, ``unseen_ss``, ``unseen_ff``), each restricted to its corner, and its one-corner fault reads the ss tables 1.2% high, which must fail ``unseen_ss`` alone. Its twins just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests. The path gate is not built yet.
+     - The unseen-point gate has a spec row per corner (``unseen_tt``, ``unseen_ss``, ``unseen_ff``), each restricted to its corner, and its one-corner fault reads the ss tables 1.3% high, which must fail ``unseen_ss`` alone. Its twins just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests. The path gate is not built yet.
      - ``tests/faults/unseen_ss_past.patch``, a ``[[fault]]`` of ``signoff/helva.toml``; ``twins_just_inside_pass_and_one_corner_just_past_fails_alone`` in ``src/nldm/unseen.rs``; pending ``helva-todo:paths:gate`` for the path gate
    * - 12
      - With the window at 100 times the off-end current, pfet_01v8 min and two more pfets peak at the window's edge, and failing the deck would void every device.
@@ -101,7 +101,7 @@ Second review
    * - S2
      - The plan's inv_2 trial misses the 10% kit median at ff (16.1% C only), and no way out is planned.
      - high
-     - ff is left out of the library whole and listed with its median, 14.96% over the six cells in the corner study, with its signed medians: HELVA's ff is slower than the kit's, cell_rise by 16.1% and rise_transition by 19.0%. Tracing that to the devices belongs to the findings report, which is not built.
+     - ff is left out of the library whole and listed with its median, 14.71% in the corner study at 0be3321 (the six cells but inv_2, which misses at its lattice there), with its signed medians: HELVA's ff is slower than the kit's, cell_rise by 15.5% and rise_transition by 18.2%. Tracing that to the devices belongs to the findings report, which is not built.
      - ``make corner-study``; ``helva:liberty:ff/present``; pending ``helva-todo:report:findings``
    * - S3
      - The tau explanation needs Vth, n and IS of pfet_01v8_hvt min at ff, which the plan's probe would not print.
@@ -387,7 +387,7 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - 15
      - Refinement rounds were not in the budget, each deck paying a model load of 4.6 to 6.8 s, and the CI sample of three cells could not time six-cell paths.
      - high
-     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. With a21oi_2 and mux2i_1, whose first-round decks carry 865 and 1038 points, a CI run on two cores passed 25 minutes while it was still measuring the tables, and a run with both cells at tt and every effort bench took 53 min 30 s on the slower kind of machine. CI therefore runs a sample (``make lib SAMPLE=ci``, ``-D sample=ci``): inv_2, nand3_1, nor2_4 and xnor2_1 at every corner, a21oi_2 and mux2i_1 at the signed corner alone, so that sign-off judges the signed library whole, and every effort bench but those of a21oi_2 and mux2i_1. ``make signoff`` runs the six cells everywhere and keeps its report in ``doc/results/signoff.txt``. The plan's sample of inv_2, nand3_1 and xnor2_1 could not serve, because ABC maps only onto a library with a two-input NAND or NOR, and it would leave CI without a group of several side states (M1). The path cases are not built yet.
+     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. With a21oi_2 and mux2i_1, whose first-round decks carry 865 and 1038 points, a CI run on two cores passed 25 minutes while it was still measuring the tables, and a run with both cells at tt and every effort bench took 53 min 30 s on the slower kind of machine. CI therefore runs a sample (``make lib SAMPLE=ci``, ``-D sample=ci``). With the unseen-point gate, the sample of inv_2, nand3_1, nor2_4 and xnor2_1 at every corner took a CI run to 46 min 38 s on two cores at 0be3321, so CI now measures the plan's three cells, inv_2, nand3_1 and xnor2_1, at every corner, with their effort benches alone. nor2_4, a21oi_2 and mux2i_1 are measured at the signed corner alone, so that sign-off judges the signed library whole, because ABC maps only onto a library with a two-input NAND or NOR and the plan's three alone would leave CI without a group of several side states (M1). ``make signoff`` runs the six cells everywhere and keeps its report in ``doc/results/signoff.txt``. The path cases are not built yet.
      - the timed CI runs of the closing notes of issues 14 to 16; ``every_sample_measures_every_cell_at_the_signed_corners`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; pending for the paths (``helva-todo:paths`` rows)
    * - 16
      - OpenSTA 3.1 crashes on a bare cell group, so per-cell files joined by make would each fail a read.
@@ -407,7 +407,7 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - C1
      - A six-cell study put the kit median at 13.1% at ss and 15.8% at ff with the combined models, so ss is expected to miss as well.
      - high
-     - A corner that misses is left out whole by one rule. HELVA's own medians for the six cells are 4.58% at tt, 12.61% at ss and 14.96% at ff (4.13%, 11.71% and 13.79% for the first four), so ss misses as the study expected.
+     - A corner that misses is left out whole by one rule. HELVA's own medians for the six cells were 4.58% at tt, 12.61% at ss and 14.96% at ff (4.13%, 11.71% and 13.79% for the first four), so ss misses as the study expected. With the groups that miss at the unseen-point lattice left out, ss and ff give 12.63% and 14.71% (``make corner-study`` at 0be3321).
      - sign-off's reference item at tt; ``make corner-study``; ``helva:liberty:ss/present`` and ``ff/present``
 
 Review of the NLDM tables as built
@@ -516,7 +516,7 @@ The groups of several side states, the mapping check and the CI sample of the ta
    * - M3
      - The corner rows of ``signoff/pending`` named no run.
      - low
-     - Each names ``make corner-study`` at 0a74f50, whose medians ``helva study`` holds them to.
+     - Each names the ``make corner-study`` run whose medians it quotes (0be3321 now), and ``helva study`` holds them to that run's.
      - ``helva study`` in ``make corner-study``
    * - M4
      - The table reader held a value between grid points to nothing: a centre of a21oi_2 B1 judged with the fastest side state, its ratio worked out from it, was read, and the writer would have trusted its verdict.

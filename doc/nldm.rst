@@ -107,7 +107,7 @@ Sign-off runs the gate as the ``unseen`` bench at each corner. Three spec rows, 
 
 The lattice values are a figure that sign-off never simulates. ``xnor2_1_lattice_point_at_ss_against_a_hand_deck`` in ``tests/nldm.rs`` simulates the worst lattice point of xnor2_1 A with B high at ss (2.979 ns and 0.803 fF) again with a hand deck, ``tests/cases/nldm/xnor2_1_b1_ss.sp``. The four table values agree within 0.13%, while cell_rise in place of cell_fall is 50% off, and the hand deck confirms the table's miss there (1.029 of the bound against 1.028 in the CSV).
 
-The one-corner case is the planted fault ``tests/faults/unseen_ss_past.patch``, under which the gate reads every ss table 1.2% high and the tt and ff tables as written. It puts ss's worst lattice error just past the bound (1.049, at nor2_4 B fall_transition, from 0.978), and sign-off's ``unseen_ss`` item must then fail. Twins of the gate just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests in ``src/nldm/unseen.rs``.
+The one-corner case is the planted fault ``tests/faults/unseen_ss_past.patch``, under which the gate reads every ss table 1.3% high and the tt and ff tables as written. It puts ss's worst lattice error just past the bound, at 1.069 over the six cells (nor2_4 B fall_transition, from 0.978) and at 1.027 over the cells that CI measures at ss (nand3_1 A rise_transition, from 0.757), and sign-off's ``unseen_ss`` item must then fail. Twins of the gate just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests in ``src/nldm/unseen.rs``.
 
 Pin capacitance
 ---------------
@@ -132,6 +132,8 @@ A library holds:
 The function comes from the kit's Verilog model: ``src/verilog.rs`` evaluates the cell over every input vector, and Quine-McCluskey gives the shortest sum of products (``(!A&!B) | (A&B)`` for xnor2_1). ``max_transition`` is 1.5 ns on every pin, which lies inside the slew index of every corner. ``max_capacitance`` is the load at which the slowest output transition, over inputs up to 1.5 ns, reaches 1.5 ns, found on the transition tables as they are interpolated, and never past the last load index.
 
 Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). The CSV must hold together: every table value must be the greatest of its side states' points at that place, every interpolated value between grid points must be the interpolation of the table, and each group's first grid must be the kit's index values of that cell and corner, so a file of another cell or corner is refused. A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending``, or one that misses only at its lattice without a ``helva-unseen`` row, fails with the file named, and nothing is written. A listed group is left out of the library; a cell with no group left is left out whole, as inv_2 is at ss and at ff.
+
+``lib/samples/inv_2_tt.lib`` is a committed copy of inv_2's file at tt, as ``helva lib`` writes it and as its first line says. Sign-off's ``rebuilt`` check compares it with ``build/lib/tt/cells/inv_2.lib`` on every run and allows figures to differ by 1% or 0.5 ps, which covers the 7th-digit spread between fresh extractions. After a change that moves inv_2's tt tables, copy the new file over it.
 
 ss and ff are left out whole, because their kit median misses the specification's 10%. ``make corner-study`` writes them under ``build/report/CORNER/`` (``helva lib --left-out --out build/report``) and runs sign-off's liberty and reference checks on them with ``signoff/corner_study.toml``. That run fails on its median, which is what it measures, so CI never runs it. Sign-off 1.6c notes a corner without a lib and fails nothing there, so it refuses the ``helva:liberty:CORNER/present`` rows that its own help asks for. They stand in ``signoff/pending`` as tool rows with the study's medians, and two checks stand in for the missing item. ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs`` holds the flow's corners to sign-off's, and asks every other corner for its row with a median past 10%. ``helva study``, the last step of ``make corner-study``, holds each row's median within 1% of the study's report, and names a median that no row quotes.
 
@@ -186,11 +188,11 @@ Kit median, the median error of delays and slews against the kit's tables of the
 Corner   Kit median          Entries   cell_rise  cell_fall  rise_transition  fall_transition  Run
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
 tt       4.58%, signed       3916      +2.2%      +0.6%      +3.0%            +2.1%            sign-off at 0a74f50, as above
-ss       12.61%, left out    4300      -6.6%      -20.9%     -7.1%            -14.3%           ``make corner-study`` at 0a74f50
-ff       14.96%, left out    5016      +16.1%     +13.7%     +19.0%           +2.7%            ``make corner-study`` at 0a74f50
+ss       12.63%, left out    4104      -6.2%      -21.5%     -7.5%            -14.0%           ``make corner-study`` at 0be3321
+ff       14.71%, left out    4584      +15.5%     +14.6%     +18.2%           +3.1%            ``make corner-study`` at 0be3321
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
 
-Each corner is judged whole, over every cell in it. The ss median covers nand3_1, nor2_4, a21oi_2, mux2i_1 and xnor2_1, because inv_2 A misses between its grid points at ss and is left out. HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. Over the four cells of the first library, the same checks gave 4.13% at tt (CI at 684270b), 11.71% at ss and 13.79% at ff (``make corner-study`` at c842017). A study before the first tables put the six cells at 4.8%, 13.1% and 15.8%. The furthest cell is nand3_1 at tt (9.5%) and at ff (22.6%), and nor2_4 at ss (16.1%).
+Each corner is judged whole, over every cell in it. The ss median covers nand3_1, nor2_4, a21oi_2, mux2i_1 and xnor2_1, because inv_2 A misses between its grid points at ss and is left out, and it leaves out xnor2_1 A positive_unate as well, which misses at its lattice. The ff median leaves out inv_2, which misses at its lattice at ff. Before the unseen-point gate left these two groups out, the study gave 12.61% at ss over 4300 entries and 14.96% at ff over 5016 (``make corner-study`` at 0a74f50). HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. Over the four cells of the first library, the same checks gave 4.13% at tt (CI at 684270b), 11.71% at ss and 13.79% at ff (``make corner-study`` at c842017). A study before the first tables put the six cells at 4.8%, 13.1% and 15.8%. The furthest cell is nand3_1 at tt (9.5%) and at ff (22.6%), and nor2_4 at ss (16.1%).
 
 A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Sign-off writes the library again with ``make liberty`` and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` must fail. In CI at 684270b it did: the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%, with 28.5 ps allowed).
 
@@ -200,7 +202,7 @@ Running it
 .. code-block:: sh
 
    make lib                                                  # the six cells at tt, ss and ff, and the tt Liberty
-   make lib SAMPLE=ci                                        # CI's sample: a21oi_2 and mux2i_1 at tt alone
+   make lib SAMPLE=ci                                        # CI's sample: nor2_4, a21oi_2 and mux2i_1 at tt alone
    make liberty                                              # the Liberty again from build/nldm
    make corner-study                                         # ss and ff Liberty and their kit medians (fails on them)
    target/release/helva nldm --corner ss --cell inv_2        # one cell at one corner

@@ -50,6 +50,23 @@ def grid_table(rows):
     return table(header, lines)
 
 
+def lattice_table(rows):
+    # The worst lattice point per group and corner, with its place
+    lines = []
+    for cell in CELLS:
+        for pin, sense in groups(rows[("tt", cell)]):
+            line = [cell, f"{pin} {sense.replace('_unate', '')}"]
+            for corner in CORNERS:
+                mine = [r for r in rows[(corner, cell)] if r["pin"] == pin and r["sense"] == sense and r["record"] == "lattice"]
+                if not mine:
+                    sys.exit(f"{cell} {pin} {sense} at {corner} has no lattice record")
+                worst = max(mine, key=lambda r: float(r["ratio"]))
+                mark = " miss" if float(worst["ratio"]) > 1.0 else ""
+                line.append(f"{float(worst['ratio']):.3f} {worst['table']}{mark}")
+            lines.append(line)
+    return table(["Cell", "Group"] + [f"lattice {corner}" for corner in CORNERS], lines)
+
+
 def side_state_table(rows):
     # For each group of several side states, at each corner and table: how many grid points take the
     # written value from each side state (a tie counts for every state that holds the value)
@@ -112,6 +129,8 @@ def cost_table(log):
 def main(build, log):
     rows = read(build)
     print(grid_table(rows))
+    print()
+    print(lattice_table(rows))
     print()
     print(side_state_table(rows))
     print()

@@ -1,7 +1,7 @@
 // helva command line
 
 use anyhow::{Context, Result, bail};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
 use helva::acm;
@@ -25,6 +25,20 @@ struct Cli {
     jobs: Option<usize>,
     #[command(subcommand)]
     command: Command,
+}
+
+/// The cells of a table run and the corners where each runs.
+#[derive(Args)]
+struct Cells {
+    /// Corner to take; every corner of the kit when none is given
+    #[arg(long)]
+    corner: Vec<String>,
+    /// Cell to take at every corner chosen; every cell of the kit when no cell is given
+    #[arg(long)]
+    cell: Vec<String>,
+    /// Cell to take at the signed corners alone ([liberty] corners of the kit) among those chosen
+    #[arg(long)]
+    signed_cell: Vec<String>,
 }
 
 #[derive(Subcommand)]
@@ -92,16 +106,9 @@ enum Command {
     /// Measure the NLDM delay and slew tables and the pin capacitances of cells, refining each grid
     /// where interpolation misses between its points
     Nldm {
-        /// Corner to run; every corner of the kit when none is given
-        #[arg(long)]
-        corner: Vec<String>,
-        /// Cell to run; every cell of the kit when none is given
-        #[arg(long)]
-        cell: Vec<String>,
-        /// Cell to run at the signed corners alone ([liberty] corners of the kit) among those chosen
-        #[arg(long)]
-        signed_cell: Vec<String>,
-        /// Pending list whose helva-nldm rows the misses are compared with
+        #[command(flatten)]
+        cells: Cells,
+        /// Pending list whose helva-nldm and helva-unseen rows the misses are compared with
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
         /// Kit description under kit/
@@ -109,17 +116,10 @@ enum Command {
         kit: String,
     },
     /// Judge each corner's tables in build/nldm against ngspice at the unseen-point lattice, and print
-    /// the worst error over its bound
+    /// the worst error over its bound. A sign-off bench with no --corner judges SIGNOFF_CORNER.
     Unseen {
-        /// Corner to judge; SIGNOFF_CORNER in a sign-off bench, or else every corner of the kit
-        #[arg(long)]
-        corner: Vec<String>,
-        /// Cell to judge; every cell of the kit when none is given
-        #[arg(long)]
-        cell: Vec<String>,
-        /// Cell to judge at the signed corners alone, as helva nldm measures it
-        #[arg(long)]
-        signed_cell: Vec<String>,
+        #[command(flatten)]
+        cells: Cells,
         /// Pending list whose helva-nldm and helva-unseen rows name the groups left out
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
@@ -211,8 +211,13 @@ fn run(cli: Cli) -> Result<i32> {
             None => effort_command(&engine, &kit, corner, cell),
         },
         Command::Tau { kit } => tau_command(&engine, &kit),
-        Command::Nldm { corner, cell, signed_cell, pending, kit } => nldm_command(&engine, &kit, corner, cell, signed_cell, &pending),
-        Command::Unseen { corner, cell, signed_cell, pending, kit } => unseen_command(&engine, &kit, corner, cell, signed_cell, &pending),
+        Command::Nldm { cells, pending, kit } => nldm_command(&engine, &kit, cells, &pending),
+        Command::Unseen { mut cells, pending, kit } => {
+            if let (true, Ok(corner)) = (cells.corner.is_empty(), std::env::var("SIGNOFF_CORNER")) {
+                cells.corner.push(corner);
+            }
+            unseen_command(&engine, &kit, cells, &pending)
+        }
         Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
         Command::Map { lib, left_out, out, design, kit } => map_command(&engine, &kit, lib, left_out, out, &design),
         Command::Study { report, pending } => study_command(&report, &pending),
@@ -479,14 +484,19 @@ fn header_corner(corners: &[String]) -> Result<String> {
     }
 }
 
-fn nldm_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, signed_cells: Vec<String>, pending: &std::path::Path) -> Result<i32> {
+// Each chosen corner with the cells that run there
+fn cell_plan<'a>(kit: &'a Kit, choice: &Cells) -> Result<Vec<(helva::kit::Corner, Vec<&'a helva::kit::Cell>)>> {
+    let corners = if choice.corner.is_empty() { kit.corners.clone() } else { choice.corner.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()? };
+    let signed_cells = choice.signed_cell.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()?;
+    let cells: Vec<&helva::kit::Cell> = if choice.cell.is_empty() && signed_cells.is_empty() { kit.cells.iter().collect() } else { choice.cell.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
+    nldm::corner_plan(&corners, &cells, &signed_cells, &kit.liberty.corners)
+}
+
+fn nldm_command(engine: &Engine, kit_name: &str, choice: Cells, pending: &std::path::Path) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
     let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
-    let corners = if corners.is_empty() { kit.corners.clone() } else { corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()? };
-    let signed_cells = signed_cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()?;
-    let cells: Vec<&helva::kit::Cell> = if cells.is_empty() && signed_cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
-    let plan = nldm::corner_plan(&corners, &cells, &signed_cells, &kit.liberty.corners)?;
+    let plan = cell_plan(&kit, &choice)?;
     let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
     let listed = nldm::listed_misses(&listed_text)?;
 
@@ -524,18 +534,10 @@ fn nldm_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Ve
     Ok(if failed == 0 { 0 } else { 1 })
 }
 
-fn unseen_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>, signed_cells: Vec<String>, pending: &std::path::Path) -> Result<i32> {
+fn unseen_command(engine: &Engine, kit_name: &str, choice: Cells, pending: &std::path::Path) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
-    let corners = match (corners.is_empty(), std::env::var("SIGNOFF_CORNER")) {
-        (true, Ok(corner)) => vec![corner],
-        (true, Err(_)) => kit.corners.iter().map(|c| c.name.clone()).collect(),
-        (false, _) => corners,
-    };
-    let corners = corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()?;
-    let signed_cells = signed_cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()?;
-    let cells: Vec<&helva::kit::Cell> = if cells.is_empty() && signed_cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
-    let plan = nldm::corner_plan(&corners, &cells, &signed_cells, &kit.liberty.corners)?;
+    let plan = cell_plan(&kit, &choice)?;
     let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
     let listed = nldm::listed_misses(&listed_text)?;
 

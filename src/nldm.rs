@@ -496,18 +496,7 @@ pub fn lattice_miss_row(result: &CellResult, group: &GroupResult) -> Option<Stri
     if worst.ratio <= 1.0 || group.worst().is_some_and(|w| w.ratio > 1.0) {
         return None;
     }
-    Some(format!(
-        "{}  ratio {:.3}; {} lattice error {:.2} ps against a bound of {:.2} ps at {:.4} ns and {:.5} pF, grid {}x{}",
-        group.lattice_key(&result.cell.name, &result.corner.name),
-        worst.ratio,
-        TABLES[worst.table],
-        worst.error().abs() * 1e12,
-        worst.bound * 1e12,
-        ns(worst.place.slew),
-        pf(worst.place.load),
-        group.grid.slews.len(),
-        group.grid.loads.len()
-    ))
+    Some(row_text(&group.lattice_key(&result.cell.name, &result.corner.name), worst, "lattice", &group.grid, ""))
 }
 
 /// A table's listed miss: its key and its measured figure.
@@ -516,23 +505,27 @@ pub fn miss_row(result: &CellResult, group: &GroupResult) -> Option<String> {
     if worst.ratio <= 1.0 {
         return None;
     }
-    Some(format!(
-        "{}  ratio {:.3}; {} {} error {:.2} ps against a bound of {:.2} ps at {:.4} ns and {:.5} pF, grid {}x{} after {} rounds",
-        group.key(&result.cell.name, &result.corner.name),
+    let rounds = format!(" after {} rounds", group.rounds);
+    Some(row_text(&group.key(&result.cell.name, &result.corner.name), worst, worst.place.kind(), &group.grid, &rounds))
+}
+
+// A pending row: the key, the ratio, and where the worst check lies on which grid
+fn row_text(key: &str, worst: &Check, place: &str, grid: &Grid, tail: &str) -> String {
+    format!(
+        "{key}  ratio {:.3}; {} {place} error {:.2} ps against a bound of {:.2} ps at {:.4} ns and {:.5} pF, grid {}x{}{tail}",
         worst.ratio,
         TABLES[worst.table],
-        worst.place.kind(),
         worst.error().abs() * 1e12,
         worst.bound * 1e12,
         ns(worst.place.slew),
         pf(worst.place.load),
-        group.grid.slews.len(),
-        group.grid.loads.len(),
-        group.rounds
-    ))
+        grid.slews.len(),
+        grid.loads.len()
+    )
 }
 
-/// One line per group: grid size, rounds, worst point between grid points and verdict.
+/// One line per group: grid size, rounds, worst point between grid points and at the lattice, and
+/// verdict.
 pub fn summary(results: &[CellResult]) -> String {
     let mut text = format!("{:<6} {:<9} {:<20} {:>6} {:>6} {:>8}  {:<16} {:>8}  {:<16} verdict\n", "corner", "cell", "group", "grid", "rounds", "worst", "table", "lattice", "table");
     for result in results {

@@ -267,22 +267,22 @@ fn joined_library_takes_one_header_and_every_cell() {
 fn a_table_file_of_another_corner_or_with_a_changed_value_is_refused() {
     let kit = kit();
     let sources = Sources::load(&kit).unwrap();
-    let cell = kit.cell("nor2_4").unwrap();
+    let cell = kit.cell("nand3_1").unwrap();
     let folder = scratch("foreign");
     let tables = folder.join("tables");
     std::fs::create_dir_all(&tables).unwrap();
 
-    // ff's nor2_4 in the tt folder
-    std::fs::copy(tables_folder("ff").join("nor2_4.csv"), tables.join("nor2_4.csv")).unwrap();
+    // ff's nand3_1 in the tt folder
+    std::fs::copy(tables_folder("ff").join("nand3_1.csv"), tables.join("nand3_1.csv")).unwrap();
     let err = format!("{:#}", flow::write_corner(&kit, &sources, kit.corner("tt").unwrap(), &[cell], &tables, &folder.join("out"), &[]).unwrap_err());
     assert!(err.contains("belongs to another cell or corner"), "{err}");
 
     // One table value 10% off the point that it was taken from
-    let text = std::fs::read_to_string(tables_folder("tt").join("nor2_4.csv")).unwrap();
+    let text = std::fs::read_to_string(tables_folder("tt").join("nand3_1.csv")).unwrap();
     let line = text.lines().find(|l| l.starts_with("table,A,negative_unate,,cell_rise,0.2823110000,")).unwrap();
     let value: f64 = line.split(',').nth(7).unwrap().parse().unwrap();
     let changed = line.replace(&format!(",{},", line.split(',').nth(7).unwrap()), &format!(",{:.7},", value * 1.1));
-    std::fs::write(tables.join("nor2_4.csv"), text.replace(line, &changed)).unwrap();
+    std::fs::write(tables.join("nand3_1.csv"), text.replace(line, &changed)).unwrap();
     let err = format!("{:#}", flow::write_corner(&kit, &sources, kit.corner("tt").unwrap(), &[cell], &tables, &folder.join("out"), &[]).unwrap_err());
     assert!(err.contains("but the greatest of its side states' points there is"), "{err}");
     assert!(!folder.join("out").exists());

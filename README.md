@@ -36,4 +36,4 @@ make signoff       # the six cells: make lib, cargo test, signoff run signoff/he
 
 `signoff run signoff/helva.toml` is the project's sign-off, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met or not built yet, which CI prints. `.ci/run` installs what it uses and calls `make test`.
 
-The configuration has two variants, chosen by its `sample` variable. The default, `full`, judges the six cells with every effort bench, and `make signoff` runs it after measuring the six cells at every corner, and keeps its printed report in `doc/results/signoff.txt` under a line that names the commit. CI runs `make test`, whose sample (`SAMPLE=ci` in the Makefile, `-D sample=ci` for sign-off) measures inv_2, nand3_1, nor2_4 and xnor2_1 at every corner and a21oi_2 and mux2i_1 at the signed corner alone (`helva nldm --signed-cell`), and leaves out the effort benches of a21oi_2 and mux2i_1 (`signoff/sample.full.toml`). Each variant's file also gives the unseen-point bench the cells that its sample measures at each corner. The signed library that sign-off judges thus holds the six cells in CI too. The six cells at three corners took a CI run on two cores past 25 minutes while it was still measuring tables, and a CI run with the six at tt and every effort bench took 53 min 30 s on two cores of the slower kind of machine.
+The configuration has two variants, chosen by its `sample` variable. The default, `full`, judges the six cells with every effort bench, and `make signoff` runs it after measuring the six cells at every corner, and keeps its printed report in `doc/results/signoff.txt` under a line that names the commit. CI runs `make test`, whose sample (`SAMPLE=ci` in the Makefile, `-D sample=ci` for sign-off) measures inv_2, nand3_1 and xnor2_1 at every corner and nor2_4, a21oi_2 and mux2i_1 at the signed corner alone (`helva nldm --signed-cell`), and leaves out the effort benches of nor2_4, a21oi_2 and mux2i_1 (`signoff/sample.full.toml`). Each variant's file also gives the unseen-point bench the cells that its sample measures at each corner. The signed library that sign-off judges thus holds the six cells in CI too. The six cells at three corners took a CI run on two cores past 25 minutes while it was still measuring tables, and a CI run with the six at tt and every effort bench took 53 min 30 s on two cores of the slower kind of machine.
