@@ -107,6 +107,42 @@ Sign-off runs the gate as the ``unseen`` bench at each corner. Three spec rows, 
 
 The lattice values are a figure that sign-off never simulates. ``xnor2_1_lattice_point_at_ss_against_a_hand_deck`` in ``tests/nldm.rs`` simulates the worst lattice point of xnor2_1 A with B high at ss (2.979 ns and 0.803 fF) again with a hand deck, ``tests/cases/nldm/xnor2_1_b1_ss.sp``. The four table values agree within 0.13%, while cell_rise in place of cell_fall is 50% off, and the hand deck confirms the table's miss there (1.029 of the bound against 1.028 in the CSV).
 
+In ``make signoff`` at 229da69, in a fresh clone with an empty cache on six cores, the gate judged the six cells at each corner as follows. The figures come from the ``unseen`` bench of that sign-off run, on the tables of its own ``make lib``:
+
+======  =====  =========================================================  ===================  ====================  ==========================================
+Corner  Worst  Point                                                      Table, ngspice (ps)  Values judged         Left out
+======  =====  =========================================================  ===================  ====================  ==========================================
+tt      0.969  xnor2_1 A negative_unate cell_fall, 0.9880 ns, 0.75 fF    113.12, 118.88       1088 of 17 groups     none
+ss      0.978  nor2_4 B negative_unate cell_fall, 4.5791 ns, 298.3 fF    1659.53, 1744.83     960 of 15 groups      inv_2 A, xnor2_1 A positive_unate
+ff      0.963  a21oi_2 B1 negative_unate cell_fall, 1.2701 ns, 107.3 fF  349.18, 366.85       1024 of 16 groups     inv_2 A
+======  =====  =========================================================  ===================  ====================  ==========================================
+
+Over CI's sample, which measures inv_2, nand3_1 and xnor2_1 at ss and ff, the same tables give 0.757 at ss (nand3_1 A rise_transition) and 0.737 at ff (nand3_1 C cell_fall). The worst lattice point of each group and corner, written by ``doc/nldm_tables.py`` from the same run's ``build/nldm``:
+
+=======  ===========  =====================  =====================  ====================
+Cell     Group        lattice tt             lattice ss             lattice ff
+=======  ===========  =====================  =====================  ====================
+inv_2    A negative   0.884 cell_fall        0.964 cell_fall        1.076 cell_fall miss
+nand3_1  A negative   0.457 rise_transition  0.757 rise_transition  0.689 cell_fall
+nand3_1  B negative   0.865 cell_fall        0.694 rise_transition  0.613 cell_fall
+nand3_1  C negative   0.958 cell_fall        0.687 rise_transition  0.738 cell_fall
+nor2_4   A negative   0.829 cell_fall        0.662 cell_fall        0.625 cell_fall
+nor2_4   B negative   0.911 cell_fall        0.978 cell_fall        0.564 cell_fall
+a21oi_2  A1 negative  0.625 cell_fall        0.788 cell_fall        0.811 cell_fall
+a21oi_2  A2 negative  0.518 cell_fall        0.609 cell_fall        0.765 cell_fall
+a21oi_2  B1 negative  0.738 cell_fall        0.798 cell_fall        0.963 cell_fall
+mux2i_1  A0 negative  0.514 cell_fall        0.660 cell_fall        0.849 cell_fall
+mux2i_1  A1 negative  0.921 cell_fall        0.650 cell_fall        0.695 cell_fall
+mux2i_1  S negative   0.944 cell_fall        0.486 cell_fall        0.620 cell_fall
+mux2i_1  S positive   0.473 cell_rise        0.884 cell_rise        0.649 cell_rise
+xnor2_1  A negative   0.969 cell_fall        0.488 cell_fall        0.717 cell_fall
+xnor2_1  A positive   0.674 cell_rise        1.028 cell_rise miss   0.266 cell_rise
+xnor2_1  B negative   0.436 cell_fall        0.517 rise_transition  0.682 cell_fall
+xnor2_1  B positive   0.665 cell_rise        0.213 cell_rise        0.270 cell_rise
+=======  ===========  =====================  =====================  ====================
+
+The worst point lies in cell_fall in 37 of the 51 groups, in cell_rise in 9 and in rise_transition in 5. Two groups pass between their grid points and miss at the lattice, and are left out and listed. xnor2_1 A positive_unate misses at ss (1.028, cell_rise at 2.979 ns and 0.80 fF) in the last slew interval, 1.77 to 5 ns, of a 7x7 grid that refinement never split, because its centres and midpoints passed at 0.998 at worst. inv_2 A misses at ff (1.076, cell_fall at 1.270 ns and 246.9 fF) in the last interval of both axes, where the load axis already holds its 12 values. A draw of random off-grid points had found a point past the bound in the same interval (1.1887 ns and 270.3 fF), and the mend of refinement that takes it up is left to the review repairs. ``helva nldm`` asks for the lattice in the decks of later rounds, so a cell whose groups all pass in the first round pays one more deck. With the gate, a CI run on two cores of the sample that then measured four cells at every corner went from 41 min 37 s (d3a159b) to 46 min 38 s (0be3321), the hand-deck test and the planted fault included.
+
 The one-corner case is the planted fault ``tests/faults/unseen_ss_past.patch``, under which the gate reads every ss table 1.3% high and the tt and ff tables as written. It puts ss's worst lattice error just past the bound, at 1.069 over the six cells (nor2_4 B fall_transition, from 0.978) and at 1.027 over the cells that CI measures at ss (nand3_1 A rise_transition, from 0.757), and sign-off's ``unseen_ss`` item must then fail. Twins of the gate just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests in ``src/nldm/unseen.rs``.
 
 Pin capacitance
@@ -140,7 +176,7 @@ ss and ff are left out whole, because their kit median misses the specification'
 Liberty results
 ~~~~~~~~~~~~~~~
 
-The figures below are sign-off's, from its whole run of ``signoff/helva.toml`` in ``make signoff`` in a fresh clone at commit 0a74f50 (four cores, with the six cells in the tt library), written by ``doc/liberty_tables.py`` from that run's ``report.json``. ``make signoff`` at c9cebb8, whose printed report is ``doc/results/signoff.txt``, gave the same figures. OpenSTA and Yosys read the tt library, and the liberty check passes for the six cells (22 of 22 items), logic for all six and arcs for 156 of 156 items. The arcs items of a21oi_2 B1 and mux2i_1 A0 and A1 are taken against the slowest side state of each, as a group without ``when`` must be.
+The figures below are sign-off's, from its whole run of ``signoff/helva.toml`` in ``make signoff`` in a fresh clone at commit 0a74f50 (four cores, with the six cells in the tt library), written by ``doc/liberty_tables.py`` from that run's ``report.json``. ``make signoff`` at c9cebb8 and again at 229da69, whose printed report is now ``doc/results/signoff.txt``, gave the same figures. OpenSTA and Yosys read the tt library, and the liberty check passes for the six cells (22 of 22 items), logic for all six and arcs for 156 of 156 items. The arcs items of a21oi_2 B1 and mux2i_1 A0 and A1 are taken against the slowest side state of each, as a group without ``when`` must be.
 
 Largest difference between the table and sign-off's ngspice rerun over each cell's delay and slew items at tt (grid points, points between, and the bends that sign-off picks; the bound is 5% or 2 ps):
 
