@@ -111,9 +111,10 @@ pub fn judge_corner(corner: &str, cells: &[&str], folder: &Path, bound: Bound, l
     Ok(CornerVerdict { corner: corner.to_string(), worst, points: points.len(), groups, left_out })
 }
 
-/// The figures that sign-off reads, one `name = number` line each.
+/// The figures that sign-off reads, one `name = number` line each. The ratio is printed whole, so
+/// that rounding never brings a miss down to the bound.
 pub fn figures(verdict: &CornerVerdict) -> String {
-    format!("worst = {:.4}\nvalues = {}\ngroups = {}\n", verdict.worst.ratio, verdict.points, verdict.groups)
+    format!("worst = {}\nvalues = {}\ngroups = {}\n", verdict.worst.ratio, verdict.points, verdict.groups)
 }
 
 /// One line per corner: the worst point, its values and what was left out.
@@ -224,6 +225,18 @@ mod tests {
             let _ = std::fs::remove_dir_all(root);
         }
         let _ = std::fs::remove_dir_all(inside);
+    }
+
+    #[test]
+    fn a_ratio_just_past_the_bound_is_printed_past_it() {
+        let root = corners("printed", [0.5; 3]);
+        let mut verdict = judge_corner("tt", &["inv_2"], &root.join("tt"), BOUND, &[]).unwrap();
+        verdict.worst.ratio = 1.00004;
+        let text = figures(&verdict);
+        let printed: f64 = text.lines().next().unwrap().strip_prefix("worst = ").unwrap().parse().unwrap();
+        assert!(printed > 1.0, "{text}");
+        assert_eq!(text.lines().nth(1), Some("values = 64"));
+        let _ = std::fs::remove_dir_all(root);
     }
 
     #[test]
