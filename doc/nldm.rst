@@ -109,13 +109,13 @@ The lattice values are a figure that sign-off never simulates. ``xnor2_1_lattice
 
 In ``make signoff`` at 229da69, in a fresh clone with an empty cache on six cores, the gate judged the six cells at each corner as follows. The figures come from the ``unseen`` bench of that sign-off run, on the tables of its own ``make lib``:
 
-======  =====  =========================================================  ===================  ====================  ==========================================
-Corner  Worst  Point                                                      Table, ngspice (ps)  Values judged         Left out
-======  =====  =========================================================  ===================  ====================  ==========================================
-tt      0.969  xnor2_1 A negative_unate cell_fall, 0.9880 ns, 0.75 fF    113.12, 118.88       1088 of 17 groups     none
-ss      0.978  nor2_4 B negative_unate cell_fall, 4.5791 ns, 298.3 fF    1659.53, 1744.83     960 of 15 groups      inv_2 A, xnor2_1 A positive_unate
-ff      0.963  a21oi_2 B1 negative_unate cell_fall, 1.2701 ns, 107.3 fF  349.18, 366.85       1024 of 16 groups     inv_2 A
-======  =====  =========================================================  ===================  ====================  ==========================================
+======  =====  ========================================================  ===================  =================  =================================
+Corner  Worst  Point                                                     Table, ngspice (ps)  Values judged      Left out
+======  =====  ========================================================  ===================  =================  =================================
+tt      0.969  xnor2_1 A negative_unate cell_fall, 0.9880 ns, 0.75 fF    113.12, 118.88       1088 of 17 groups  none
+ss      0.978  nor2_4 B negative_unate cell_fall, 4.5791 ns, 298.3 fF    1659.53, 1744.83     960 of 15 groups   inv_2 A, xnor2_1 A positive_unate
+ff      0.963  a21oi_2 B1 negative_unate cell_fall, 1.2701 ns, 107.3 fF  349.18, 366.85       1024 of 16 groups  inv_2 A
+======  =====  ========================================================  ===================  =================  =================================
 
 Over CI's sample, which measures inv_2, nand3_1 and xnor2_1 at ss and ff, the same tables give 0.757 at ss (nand3_1 A rise_transition) and 0.737 at ff (nand3_1 C cell_fall). The worst lattice point of each group and corner, written by ``doc/nldm_tables.py`` from the same run's ``build/nldm``:
 
