@@ -27,7 +27,7 @@ struct Cli {
     command: Command,
 }
 
-/// The cells of a table run and the corners where each runs.
+/// The cells of a table run, the corners where each runs, and the pending list of its misses.
 #[derive(Args)]
 struct Cells {
     /// Corner to take; every corner of the kit when none is given
@@ -39,6 +39,20 @@ struct Cells {
     /// Cell to take at the signed corners alone ([liberty] corners of the kit) among those chosen
     #[arg(long)]
     signed_cell: Vec<String>,
+    /// Pending list whose helva-nldm and helva-unseen rows name the misses, which are left out
+    #[arg(long, default_value = "signoff/pending")]
+    pending: PathBuf,
+    /// Kit description under kit/
+    #[arg(long, default_value = "sky130hd")]
+    kit: String,
+}
+
+impl Cells {
+    // The helva-nldm and helva-unseen rows of the pending list
+    fn listed(&self) -> Result<Vec<nldm::Listed>> {
+        let text = std::fs::read_to_string(&self.pending).with_context(|| format!("pending list {} can't be read", self.pending.display()))?;
+        nldm::listed_misses(&text)
+    }
 }
 
 #[derive(Subcommand)]
@@ -108,24 +122,12 @@ enum Command {
     Nldm {
         #[command(flatten)]
         cells: Cells,
-        /// Pending list whose helva-nldm and helva-unseen rows the misses are compared with
-        #[arg(long, default_value = "signoff/pending")]
-        pending: PathBuf,
-        /// Kit description under kit/
-        #[arg(long, default_value = "sky130hd")]
-        kit: String,
     },
     /// Judge each corner's tables in build/nldm against ngspice at the unseen-point lattice, and print
     /// the worst error over its bound. A sign-off bench with no --corner judges SIGNOFF_CORNER.
     Unseen {
         #[command(flatten)]
         cells: Cells,
-        /// Pending list whose helva-nldm and helva-unseen rows name the groups left out
-        #[arg(long, default_value = "signoff/pending")]
-        pending: PathBuf,
-        /// Kit description under kit/
-        #[arg(long, default_value = "sky130hd")]
-        kit: String,
     },
     /// Write each cell's Liberty file from its tables in build/nldm, and join each corner's files into
     /// one library
@@ -211,12 +213,12 @@ fn run(cli: Cli) -> Result<i32> {
             None => effort_command(&engine, &kit, corner, cell),
         },
         Command::Tau { kit } => tau_command(&engine, &kit),
-        Command::Nldm { cells, pending, kit } => nldm_command(&engine, &kit, cells, &pending),
-        Command::Unseen { mut cells, pending, kit } => {
+        Command::Nldm { cells } => nldm_command(&engine, &cells),
+        Command::Unseen { mut cells } => {
             if let (true, Ok(corner)) = (cells.corner.is_empty(), std::env::var("SIGNOFF_CORNER")) {
                 cells.corner.push(corner);
             }
-            unseen_command(&engine, &kit, cells, &pending)
+            unseen_command(&engine, &cells)
         }
         Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
         Command::Map { lib, left_out, out, design, kit } => map_command(&engine, &kit, lib, left_out, out, &design),
@@ -492,13 +494,12 @@ fn cell_plan<'a>(kit: &'a Kit, choice: &Cells) -> Result<Vec<(helva::kit::Corner
     nldm::corner_plan(&corners, &cells, &signed_cells, &kit.liberty.corners)
 }
 
-fn nldm_command(engine: &Engine, kit_name: &str, choice: Cells, pending: &std::path::Path) -> Result<i32> {
+fn nldm_command(engine: &Engine, choice: &Cells) -> Result<i32> {
     let root = std::env::current_dir()?;
-    let kit = Kit::load(&root, kit_name)?;
+    let kit = Kit::load(&root, &choice.kit)?;
     let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
-    let plan = cell_plan(&kit, &choice)?;
-    let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
-    let listed = nldm::listed_misses(&listed_text)?;
+    let plan = cell_plan(&kit, choice)?;
+    let listed = choice.listed()?;
 
     // Measure and refine
     let setup = nldm::Setup { kit: &kit, thresholds: &thresholds, folder: engine.build.join("extracted") };
@@ -534,12 +535,11 @@ fn nldm_command(engine: &Engine, kit_name: &str, choice: Cells, pending: &std::p
     Ok(if failed == 0 { 0 } else { 1 })
 }
 
-fn unseen_command(engine: &Engine, kit_name: &str, choice: Cells, pending: &std::path::Path) -> Result<i32> {
+fn unseen_command(engine: &Engine, choice: &Cells) -> Result<i32> {
     let root = std::env::current_dir()?;
-    let kit = Kit::load(&root, kit_name)?;
-    let plan = cell_plan(&kit, &choice)?;
-    let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
-    let listed = nldm::listed_misses(&listed_text)?;
+    let kit = Kit::load(&root, &choice.kit)?;
+    let plan = cell_plan(&kit, choice)?;
+    let listed = choice.listed()?;
 
     // One verdict per corner; the figures go to stdout for sign-off, the worst point to stderr
     let bound = nldm::bound(&kit.nldm);

@@ -371,18 +371,9 @@ pub fn written_groups(cell: &str, corner: &str, tables: &CellTables, listed: &[S
     let mut written = Vec::new();
     let mut left_out = Vec::new();
     for (index, group) in tables.groups.iter().enumerate() {
-        let between = format!("helva-nldm:{cell}/{}/{corner}", group.label());
-        let lattice = format!("helva-unseen:{cell}/{}/{corner}", group.label());
-        let (between_miss, lattice_miss) = (group.worst > 1.0, group.lattice_worst() > 1.0);
-        match (between_miss, listed.contains(&between), lattice_miss, listed.contains(&lattice)) {
-            (false, false, false, false) => written.push(index),
-            (true, true, _, false) => left_out.push(between),
-            (false, false, true, true) => left_out.push(lattice),
-            (true, false, _, _) => bail!("{between} misses between grid points (ratio {:.3}) and is not listed in signoff/pending", group.worst),
-            (false, true, _, _) => bail!("{between} is listed in signoff/pending but passes (ratio {:.3})", group.worst),
-            (true, true, _, true) => bail!("{lattice} is listed in signoff/pending, but the group misses between grid points and is listed as {between}"),
-            (false, false, true, false) => bail!("{lattice} misses at the lattice (ratio {:.3}) and is not listed in signoff/pending", group.lattice_worst()),
-            (false, false, false, true) => bail!("{lattice} is listed in signoff/pending but passes (ratio {:.3})", group.lattice_worst()),
+        match group.left_out(cell, corner, listed)? {
+            None => written.push(index),
+            Some(key) => left_out.push(key),
         }
     }
     Ok((written, left_out))

@@ -245,12 +245,6 @@ pub fn check_between(tables: &[Table; 4], bound: Bound, simulated: impl Fn(f64, 
     check_places(tables, bound, &grid.between(), simulated)
 }
 
-/// Compare the four tables' interpolation with the simulated values at the unseen-point lattice.
-pub fn check_lattice(tables: &[Table; 4], bound: Bound, simulated: impl Fn(f64, f64) -> Result<[f64; 4]>) -> Result<Vec<Check>> {
-    let grid = Grid { slews: Axis::new(tables[0].slews.clone())?, loads: Axis::new(tables[0].loads.clone())? };
-    check_places(tables, bound, &grid.lattice()?, simulated)
-}
-
 /// Compare the four tables' interpolation with the simulated values at the given places.
 pub fn check_places(tables: &[Table; 4], bound: Bound, places: &[Place], simulated: impl Fn(f64, f64) -> Result<[f64; 4]>) -> Result<Vec<Check>> {
     let mut checks = Vec::new();

@@ -36,6 +36,25 @@ impl GroupTables {
     pub fn lattice_worst(&self) -> f64 {
         self.lattice.iter().map(|p| p.ratio).fold(0.0, f64::max)
     }
+
+    /// The pending key under which the library leaves this group out, or None where it is written. A
+    /// miss between grid points must be listed under `helva-nldm:`, a group that passes there and misses
+    /// at the lattice under `helva-unseen:`, and a listed group must miss as listed.
+    pub fn left_out(&self, cell: &str, corner: &str, listed: &[String]) -> Result<Option<String>> {
+        let between = format!("helva-nldm:{cell}/{}/{corner}", self.label());
+        let lattice = format!("helva-unseen:{cell}/{}/{corner}", self.label());
+        let (between_miss, lattice_miss) = (self.worst > 1.0, self.lattice_worst() > 1.0);
+        match (between_miss, listed.contains(&between), lattice_miss, listed.contains(&lattice)) {
+            (false, false, false, false) => Ok(None),
+            (true, true, _, false) => Ok(Some(between)),
+            (false, false, true, true) => Ok(Some(lattice)),
+            (true, false, _, _) => bail!("{between} misses between grid points (ratio {:.3}) and is not listed in signoff/pending", self.worst),
+            (false, true, _, _) => bail!("{between} is listed in signoff/pending but passes (ratio {:.3})", self.worst),
+            (true, true, _, true) => bail!("{lattice} is listed in signoff/pending, but the group misses between grid points and is listed as {between}"),
+            (false, false, true, false) => bail!("{lattice} misses at the lattice (ratio {:.3}) and is not listed in signoff/pending", self.lattice_worst()),
+            (false, false, false, true) => bail!("{lattice} is listed in signoff/pending but passes (ratio {:.3})", self.lattice_worst()),
+        }
+    }
 }
 
 /// One table at one lattice point (ns and pF): the greatest of the side states' direct values there,

@@ -5,7 +5,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::Listed;
-use super::grid::{Bound, TABLES};
+use super::grid::{self, Bound, Place, TABLES};
 use super::tables::{self, CellTables};
 
 /// One table at one lattice point, judged from the tables as read (ns and pF).
@@ -42,19 +42,33 @@ pub struct CornerVerdict {
     pub left_out: Vec<String>,
 }
 
-/// Judge one group's tables at its lattice, interpolating them afresh.
+/// Judge one group's tables at its lattice, interpolating them afresh with refinement's own check.
 pub fn judge_group(cell: &str, group: &tables::GroupTables, bound: Bound) -> Result<Vec<Judged>> {
     if group.lattice.is_empty() {
         bail!("{cell} {} has no lattice points", group.label());
     }
-    let mut judged = Vec::new();
+
+    // The CSV holds ns, so the fixed part of the bound is taken in ns as well
+    let bound = Bound { pct: bound.pct, seconds: bound.seconds * 1e9 };
+    let mut places: Vec<Place> = Vec::new();
     for point in &group.lattice {
-        let interpolated = group.tables[point.table].interpolate(point.slew, point.load).with_context(|| format!("{cell} {} {}", group.label(), TABLES[point.table]))?;
-        let limit = bound.at(point.value * 1e-9) * 1e9;
-        let ratio = (interpolated - point.value).abs() / limit;
-        judged.push(Judged { cell: cell.to_string(), group: group.label(), table: point.table, slew: point.slew, load: point.load, value: point.value, interpolated, bound: limit, ratio });
+        if !places.iter().any(|p| p.slew == point.slew && p.load == point.load) {
+            places.push(Place { slew_interval: None, load_interval: None, slew: point.slew, load: point.load });
+        }
     }
-    Ok(judged)
+    let values = |slew: f64, load: f64| -> Result<[f64; 4]> {
+        let mut values = [0.0; 4];
+        for (table, slot) in values.iter_mut().enumerate() {
+            let point = group.lattice.iter().find(|p| p.table == table && p.slew == slew && p.load == load);
+            *slot = point.with_context(|| format!("{cell} {} has no {} lattice value at {slew} ns and {load} pF", group.label(), TABLES[table]))?.value;
+        }
+        Ok(values)
+    };
+    let checks = grid::check_places(&group.tables, bound, &places, values).with_context(|| format!("{cell} {}", group.label()))?;
+    Ok(checks
+        .into_iter()
+        .map(|c| Judged { cell: cell.to_string(), group: group.label(), table: c.table, slew: c.place.slew, load: c.place.load, value: c.simulated, interpolated: c.interpolated, bound: c.bound, ratio: c.ratio })
+        .collect())
 }
 
 /// The point with the greatest ratio; the first of equals.
@@ -67,8 +81,9 @@ pub fn worst(points: &[Judged]) -> Option<&Judged> {
 
 /// Judge the tables of `cells` at one corner, each read from `folder/CELL.csv`. A group that the
 /// pending list leaves out of the library (`helva-nldm:` or `helva-unseen:`) is not judged, and the
-/// ratios of its CSV must miss as listed. A missing or unreadable file, or a corner with no table left,
-/// fails.
+/// ratios of its CSV must miss as listed. A group that misses unlisted is judged, so that its figure
+/// fails the corner's item, where the Liberty writer refuses it. A missing or unreadable file, or a
+/// corner with no table left, fails.
 pub fn judge_corner(corner: &str, cells: &[&str], folder: &Path, bound: Bound, listed: &[Listed]) -> Result<CornerVerdict> {
     if cells.is_empty() {
         bail!("no cell is given to judge at {corner}");
@@ -312,7 +327,8 @@ mod tests {
         // A lattice point outside the table, as read, can't be interpolated
         let read = tables::parse(&crate::table::Table::parse(&whole, "inv_2.csv").unwrap(), BOUND).unwrap();
         let mut group = read.groups[0].clone();
-        group.lattice[3].slew = 1.01;
+        let moved = (group.lattice[3].slew, group.lattice[3].load);
+        group.lattice.iter_mut().filter(|p| (p.slew, p.load) == moved).for_each(|p| p.slew = 1.01);
         let err = judge_group("inv_2", &group, BOUND).unwrap_err();
         assert!(format!("{err:#}").contains("outside"), "{err:#}");
         let _ = std::fs::remove_dir_all(root);
