@@ -382,8 +382,8 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - 14
      - Every corner was to start from the kit's tt index values, so the ss tables would stop at 1.5 ns and 0.331 pF (inv_2) while the kit's run to 5 ns and 0.705 pF, and a max_transition past the last slew index would make OpenSTA extrapolate.
      - high
-     - Each corner's grid starts from the kit's index values of that corner, read by ``src/liberty/index.rs``. The writer puts the kit header's default_max_transition (1.5 ns) on every pin, and max_capacitance where the slowest output transition over inputs up to 1.5 ns reaches 1.5 ns, never past the last load index.
-     - ``reads_kit_inv_2`` and ``reads_kit_xnor2_1`` in ``src/liberty/index.rs``; ``ss_inv_2_keeps_its_limits_inside_the_tables_and_its_values_equal_to_the_csv`` in ``tests/liberty.rs``; the ``max_capacitance`` unit tests in ``src/liberty/write.rs``; sign-off's arcs and reference items at tt, for the six cells
+     - Each corner's grid starts from the kit's index values of that corner, read by ``src/kit/index.rs``. The writer puts the kit header's default_max_transition (1.5 ns) on every pin, and max_capacitance where the slowest output transition over inputs up to 1.5 ns reaches 1.5 ns, never past the last load index.
+     - ``reads_kit_inv_2`` and ``reads_kit_xnor2_1`` in ``src/kit/index.rs``; ``ss_inv_2_keeps_its_limits_inside_the_tables_and_its_values_equal_to_the_csv`` in ``tests/liberty.rs``; the ``max_capacitance`` unit tests in ``src/liberty/write.rs``; sign-off's arcs and reference items at tt, for the six cells
    * - 15
      - Refinement rounds were not in the budget, each deck paying a model load of 4.6 to 6.8 s, and the CI sample of three cells could not time six-cell paths.
      - high

@@ -36,7 +36,7 @@ The loads are real subcircuit copies, never one copy with a multiplier. In ngspi
 
 Copies 2 to 8 on the output of each stage hang on 1 Gohm resistors. The control block switches the first h of them in (1 ohm) with ``alter`` before each fanout's transient, so the model library is loaded once per deck for all seven fanouts. A copy that is switched out stays at its DC level, because 1 Gohm against a few fF is microseconds.
 
-Delay is timed from the measured stage's input to its output, and slew on its output, at the delay and slew thresholds of the kit's tt Liberty header (``sky130_fd_sc_hd__tt_025C_1v80.lib``): 50% for both input and output, and 20% to 80% for slew, on both edges. ``src/liberty/header.rs`` reads only these eight attributes and stops at the first cell. A missing or garbled one is an error that names it. The same levels serve all three corners.
+Delay is timed from the measured stage's input to its output, and slew on its output, at the delay and slew thresholds of the kit's tt Liberty header (``sky130_fd_sc_hd__tt_025C_1v80.lib``): 50% for both input and output, and 20% to 80% for slew, on both edges. ``src/kit/header.rs`` reads only these eight attributes and stops at the first cell. A missing or garbled one is an error that names it. The same levels serve all three corners.
 
 Both output edges come from one transient. The ramp rises, is held, then falls and is held again. The measured stage's input slew on both edges is kept as well (``CORNER.points.csv``).
 

@@ -32,7 +32,7 @@ The script
 4. ``abc -liberty LIB -script "+strash;map"`` and ``opt_clean``, then ``stat -liberty LIB``, which prints the cell counts. The netlist is stashed as ``gate``.
 5. Two proofs, each in a fresh design that holds copies of ``gold`` and ``gate``. The first defines the cells with ``read_liberty`` without ``-lib``, which builds each cell from its ``function``. The second reads the kit's models of the same cells. Then ``flatten gate``, ``equiv_make gold gate equiv``, ``hierarchy -top equiv``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``.
 
-Each section is preceded by a ``log`` line (``helva-map: mapped``, ``helva-map: proof liberty``, ``helva-map: proof kit``, ``helva-map: done``) by which HELVA finds it. The kit's models are truth tables that HELVA writes for the library's cells, named and pinned as in the library, from the kit's Verilog as ``src/verilog.rs`` evaluates it, UDPs included (mux2i_1's model is a UDP, which Yosys can't read). HELVA writes them into a temporary folder, runs Yosys there with ``TMPDIR=/tmp`` and removes the folder afterwards. ABC hangs where ``TERM`` is unset and ``TMPDIR`` is long, which is why the short path is set.
+Each section is preceded by a ``log`` line (``helva-map: mapped``, ``helva-map: proof liberty``, ``helva-map: proof kit``, ``helva-map: done``) by which HELVA finds it. The kit's models are truth tables that HELVA writes for the library's cells, named and pinned as in the library, from the kit's Verilog as ``src/kit/verilog.rs`` evaluates it, UDPs included (mux2i_1's model is a UDP, which Yosys can't read). HELVA writes them into a temporary folder, runs Yosys there with ``TMPDIR=/tmp`` and removes the folder afterwards. ABC hangs where ``TERM`` is unset and ``TMPDIR`` is long, which is why the short path is set.
 
 The ABC script is ``+strash;map`` because the default script of Yosys 0.69 for a Liberty library ends in ABC's ``&nf`` mapper, which crashes on a library without a buffer cell. Yosys then stops with ``ERROR: ABC failed with status B``. HELVA's libraries hold no buffer. ``map`` is ABC's older mapper, which reads the library all the same and warns that it finds no buffer (``genlib library reader cannot detect the buffer gate``). It needs an inverter and a two-input NAND, NOR, AND or OR among the cells. Of the six cells, inv_2 is the only inverter and nor2_4 the only such gate. A library of inv_2, nand3_1 and xnor2_1 alone stops ABC with ``Could not match both phases of AIG node``, and the check fails with ABC's reasons quoted. A library without an inverter is mapped wrongly, as the ss result below shows.
 

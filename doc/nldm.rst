@@ -45,7 +45,7 @@ Decks
 
 One deck holds one cell at one corner and one round of refinement (``nldm-CORNER-CELL-rROUND``). It carries the points of every arc of the cell, because each deck pays a model load of 5 to 6 s. Every input pin of the cell has a voltage source of its own (``vpin_A`` on net ``in_A``), the output drives a plain capacitor (``cload``), and the ``.control`` block sets both for each point with ``alter``. The side inputs of an arc are held at their levels by sources whose two pulse levels are equal.
 
-Each point is two transients, one for each input edge, and each starts from the operating point with the input at its starting level. The input switches at 50 ps as a straight ramp whose 20% to 80% time is the slew index value. Delay runs from 50% of the input to 50% of the output, and slew from 20% to 80% of the output, the thresholds of the kit's tt header, which ``src/liberty/header.rs`` reads. A negative unate arc gives cell_fall on the rising input and cell_rise on the falling one, and a positive unate arc the other way round. Negative delays are true values and are kept. At slow inputs and light loads the output of inv_2 crosses 50% before its input does, and its cell_fall is -30.1 ps at 1.5 ns and 1.48 fF at tt.
+Each point is two transients, one for each input edge, and each starts from the operating point with the input at its starting level. The input switches at 50 ps as a straight ramp whose 20% to 80% time is the slew index value. Delay runs from 50% of the input to 50% of the output, and slew from 20% to 80% of the output, the thresholds of the kit's tt header, which ``src/kit/header.rs`` reads. A negative unate arc gives cell_fall on the rising input and cell_rise on the falling one, and a positive unate arc the other way round. Negative delays are true values and are kept. At slow inputs and light loads the output of inv_2 crosses 50% before its input does, and its cell_fall is -30.1 ps at 1.5 ns and 1.48 fF at tt.
 
 The first build timed both edges in one transient, the second edge half a window after the first. Sign-off's arcs check reruns each edge from the operating point, and at nor2_4 A at tt (0.0531 ns, 0.5 fF) it found cell_rise 74.57 ps where the table gave 70.92 ps (-4.9%, against 5%). The pull-up of nor2_4 holds a node between the pfets of A and B, which keeps charge from the earlier edge: by hand, the rising output takes 74.58 ps from the operating point, 70.79 ps 300 ps after a rising input edge and 72.25 ps 3 ns after it. A Liberty table is read as a single edge from a settled state, so each edge now has its own transient, and ``nor2_4_a_from_its_operating_point_against_a_hand_deck`` in ``tests/nldm.rs`` holds that point within 1% of a hand deck that starts from the operating point.
 
@@ -69,7 +69,7 @@ The test allows 1%, and it shows that exchanged edges (73.4% and 6.0% apart on t
 Grid
 ----
 
-Each group starts from the index values of the same cell in the kit's Liberty file of the same corner, which ``[nldm] liberty`` in ``kit/sky130hd.toml`` names: seven slews from 0.01 ns to 1.5 ns at tt and ff and to 5 ns at ss, and seven loads that differ per cell and corner (inv_2 to 0.331 pF at tt, 0.705 pF at ss and 0.434 pF at ff). ``src/liberty/index.rs`` reads only the units, the table templates and the index values of the cell's timing groups. It never reads a table's values. A cell, group, index or unit that it can't read fails with the file and the cell named.
+Each group starts from the index values of the same cell in the kit's Liberty file of the same corner, which ``[nldm] liberty`` in ``kit/sky130hd.toml`` names: seven slews from 0.01 ns to 1.5 ns at tt and ff and to 5 ns at ss, and seven loads that differ per cell and corner (inv_2 to 0.331 pF at tt, 0.705 pF at ss and 0.434 pF at ff). ``src/kit/index.rs`` reads only the units, the table templates and the index values of the cell's timing groups. It never reads a table's values. A cell, group, index or unit that it can't read fails with the file and the cell named.
 
 Refinement
 ----------
@@ -165,7 +165,7 @@ A library holds:
 - per cell: ``area`` from the SIZE of the cell's macro in the kit's LEF; the pg_pins with their ``pg_type``, ``voltage_name`` and bias pins; each input with its direction, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` and related supply pins;
 - the output with its ``function``, ``max_transition``, ``max_capacitance`` and one ``timing()`` group per related pin and sense, with ``timing_type : combinational`` and no ``when``. Each table carries its own index values and its values as the CSV holds them (10 and 7 decimals).
 
-The function comes from the kit's Verilog model: ``src/verilog.rs`` evaluates the cell over every input vector, and Quine-McCluskey gives the shortest sum of products (``(!A&!B) | (A&B)`` for xnor2_1). ``max_transition`` is 1.5 ns on every pin, which lies inside the slew index of every corner. ``max_capacitance`` is the load at which the slowest output transition, over inputs up to 1.5 ns, reaches 1.5 ns, found on the transition tables as they are interpolated, and never past the last load index.
+The function comes from the kit's Verilog model: ``src/kit/verilog.rs`` evaluates the cell over every input vector, and Quine-McCluskey gives the shortest sum of products (``(!A&!B) | (A&B)`` for xnor2_1). ``max_transition`` is 1.5 ns on every pin, which lies inside the slew index of every corner. ``max_capacitance`` is the load at which the slowest output transition, over inputs up to 1.5 ns, reaches 1.5 ns, found on the transition tables as they are interpolated, and never past the last load index.
 
 Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). The CSV must hold together: every table value must be the greatest of its side states' points at that place, every interpolated value between grid points must be the interpolation of the table, and each group's first grid must be the kit's index values of that cell and corner, so a file of another cell or corner is refused. A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending``, or one that misses only at its lattice without a ``helva-unseen`` row, fails with the file named, and nothing is written. A listed group is left out of the library; a cell with no group left is left out whole, as inv_2 is at ss and at ff.
 

@@ -10,18 +10,10 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 use crate::engine::{Deck, Engine, Models, write_whole};
-use crate::extract::{Kind, checked_netlist, hold_shared};
-use crate::kit::{Arc, Cell, Corner, Kit};
-use crate::liberty::Thresholds;
-use chain::{Chain, Netlist, Point};
+use crate::extract::{Kind, hold_shared, read_netlist};
+use crate::kit::{Arc, Cell, Corner, EDGES, Kit, Thresholds, edge_name};
+use chain::{Chain, Point};
 use fit::{Bound, Line, Playback};
-
-/// Output edges, rising first.
-pub const EDGES: [bool; 2] = [true, false];
-
-pub fn edge_name(rising: bool) -> &'static str {
-    if rising { "rise" } else { "fall" }
-}
 
 /// One output edge of one arc: the fitted line and its playback at the held-out fanouts.
 #[derive(Clone, Debug)]
@@ -152,13 +144,6 @@ pub fn signoff_folder(file: &Path, cell: &str, kit: &Kit) -> Result<PathBuf> {
         _ => bail!("sign-off netlist {} includes {wanted} more than once", file.display()),
     };
     Ok(path.parent().unwrap_or(Path::new(".")).to_path_buf())
-}
-
-/// Read a cell's checked capacitance-only netlist.
-pub fn read_netlist(folder: &Path, kit: &Kit, cell: &str) -> Result<Netlist> {
-    let path = checked_netlist(folder, cell, Kind::C)?;
-    let text = std::fs::read_to_string(&path).with_context(|| format!("{} can't be read", path.display()))?;
-    Netlist::new(&format!("{}__{cell}", kit.library.name), &text, &path)
 }
 
 /// Every deck of one corner: inv_2 first, for tau, then each arc of the other cells.

@@ -1,5 +1,6 @@
 // Cell extraction with Magic, checked by netgen
 
+pub mod cell;
 pub mod netgen;
 pub mod netlist;
 
@@ -13,6 +14,8 @@ use std::time::Instant;
 use crate::engine::{Engine, fingerprint, write_whole};
 use crate::kit::{Kit, Library};
 use netlist::{Counts, Subckt};
+
+pub use cell::{Netlist, read_netlist};
 
 /// The two netlists written for every cell.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

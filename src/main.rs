@@ -8,7 +8,7 @@ use helva::acm;
 use helva::effort::{self, Plan, tau};
 use helva::engine::{Deck, Engine, Models};
 use helva::extract::{self, Extractor};
-use helva::kit::{Kit, pdk_root};
+use helva::kit::{Kit, pdk_root, read_thresholds};
 use helva::liberty;
 use helva::nldm;
 use helva::threshold::figures::Outcome;
@@ -407,7 +407,7 @@ fn extract_command(engine: &Engine, kit_name: &str, mut cells: Vec<String>, chec
 fn effort_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec<String>) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
-    let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
+    let thresholds = read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
     let corners = if corners.is_empty() { kit.corners.clone() } else { corners.iter().map(|name| kit.corner(name).cloned()).collect::<Result<Vec<_>>>()? };
     let cells = if cells.is_empty() { kit.cells.iter().collect() } else { cells.iter().map(|name| kit.cell(name)).collect::<Result<Vec<_>>>()? };
     let folder = engine.build.join("effort");
@@ -452,7 +452,7 @@ fn effort_bench(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Ve
     let [cell_name] = cells.as_slice() else { bail!("--header serves exactly one --cell") };
     let cell = kit.cell(cell_name)?;
     probe::check_header(header, corner)?;
-    let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
+    let thresholds = read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
     let listed_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
     let listed = effort::listed_misses(&listed_text)?;
     effort::check_listed(&kit, &listed)?;
@@ -497,7 +497,7 @@ fn cell_plan<'a>(kit: &'a Kit, choice: &Cells) -> Result<Vec<(helva::kit::Corner
 fn nldm_command(engine: &Engine, choice: &Cells) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, &choice.kit)?;
-    let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
+    let thresholds = read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
     let plan = cell_plan(&kit, choice)?;
     let listed = choice.listed()?;
 
@@ -566,7 +566,7 @@ fn unseen_command(engine: &Engine, choice: &Cells) -> Result<i32> {
 fn tau_command(engine: &Engine, kit_name: &str) -> Result<i32> {
     let root = std::env::current_dir()?;
     let kit = Kit::load(&root, kit_name)?;
-    let thresholds = liberty::read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
+    let thresholds = read_thresholds(&pdk_root()?.join(&kit.effort.thresholds))?;
     let report = tau::run(&root, &kit, &thresholds, engine)?;
     for (name, value) in report.figures() {
         println!("{name} = {value:.6e}");

@@ -12,13 +12,9 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use crate::effort::chain::Netlist;
-use crate::effort::read_netlist;
 use crate::engine::{Cost, Deck, Engine, Models, template, write_whole};
-use crate::extract::hold_shared;
-use crate::kit::{Cell, Corner, Kit, NldmSettings, Sense};
-use crate::liberty::Thresholds;
-use crate::liberty::index::{GroupIndex, read_index};
+use crate::extract::{Netlist, hold_shared, read_netlist};
+use crate::kit::{Cell, Corner, GroupIndex, Kit, NldmSettings, Sense, Thresholds, read_index};
 use capacitance::PinCapacitance;
 use deck::{Request, Windows};
 use grid::{Axis, Bound, Check, Grid, Place, TABLES, Table};

@@ -1,9 +1,7 @@
 // Pin capacitance on extracted cells
 
-use helva::effort::chain::Netlist;
-use helva::effort::read_netlist;
 use helva::engine::{Cost, Deck, Engine, Measures};
-use helva::extract::hold_shared;
+use helva::extract::{Netlist, hold_shared, read_netlist};
 use helva::kit::Kit;
 use helva::nldm::capacitance::{self, LARGEST, PinCapacitance, SMALLEST};
 use std::path::PathBuf;

@@ -3,9 +3,8 @@
 use helva::effort::chain::{self, Chain, Point};
 use helva::effort::{self, CornerResult, Plan};
 use helva::engine::{Deck, Engine, template};
-use helva::extract::Extractor;
-use helva::kit::{Kit, pdk_root};
-use helva::liberty;
+use helva::extract::{self, Extractor};
+use helva::kit::{self, Kit, pdk_root};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::sync::OnceLock;
@@ -42,7 +41,7 @@ fn tt() -> &'static CornerResult {
         let kit = kit();
         let engine = engine();
         let corner = kit.corner("tt").unwrap();
-        let thresholds = liberty::read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap();
+        let thresholds = kit::read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap();
         let models = kit.corner_models(corner).unwrap();
         let plan = Plan { kit: &kit, corner, thresholds: &thresholds, models: &models, folder: engine.build.join("extracted"), cells: vec![kit.cell("nand3_1").unwrap()] };
         println!("sweeping inv_2 and nand3_1 at tt");
@@ -86,7 +85,7 @@ fn hand_calculation_of_nand3_1_a_at_tt() {
     for rising in [true, false] {
         let fitted = result.tau.iter().find(|t| t.rising == rising).unwrap();
         let (slope, intercept) = normal_equations(inverter, rising);
-        println!("tau {}: hand {:.3} ps, fit {:.3} ps; p_inv hand {:.4}, fit {:.4}", effort::edge_name(rising), slope / PS, fitted.tau / PS, intercept / slope, fitted.p_inv);
+        println!("tau {}: hand {:.3} ps, fit {:.3} ps; p_inv hand {:.4}, fit {:.4}", kit::edge_name(rising), slope / PS, fitted.tau / PS, intercept / slope, fitted.p_inv);
         assert!(relative(slope, fitted.tau) < 0.001);
         assert!(relative(intercept / slope, fitted.p_inv) < 0.001);
     }
@@ -130,9 +129,9 @@ fn four_real_copies_against_one_copy_with_m4() {
     let engine = engine();
     let corner = kit.corner("tt").unwrap();
     let cell = kit.cell("inv_2").unwrap();
-    let thresholds = liberty::read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap();
+    let thresholds = kit::read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap();
     let models = kit.corner_models(corner).unwrap();
-    let netlist = effort::read_netlist(&engine.build.join("extracted"), &kit, "inv_2").unwrap();
+    let netlist = extract::read_netlist(&engine.build.join("extracted"), &kit, "inv_2").unwrap();
     let mut settings = kit.effort.clone();
     settings.fanouts = vec![1, 4];
     let chain = Chain { cell, arc: &cell.arcs[0], corner, settings: &settings, thresholds: &thresholds, models: &models, stage: &netlist, shaper: &netlist };
@@ -157,7 +156,7 @@ fn four_real_copies_against_one_copy_with_m4() {
     let four = &chain::points(results[0].as_ref().unwrap(), &settings.fanouts).unwrap()[1];
     let one = &chain::points(results[1].as_ref().unwrap(), &settings.fanouts).unwrap()[0];
     for rising in [true, false] {
-        println!("{}: four copies {:.2} ps, one copy with m=4 {:.2} ps", effort::edge_name(rising), four.delay(rising) / PS, one.delay(rising) / PS);
+        println!("{}: four copies {:.2} ps, one copy with m=4 {:.2} ps", kit::edge_name(rising), four.delay(rising) / PS, one.delay(rising) / PS);
         assert!(one.delay(rising) < 0.9 * four.delay(rising));
     }
 }
@@ -167,7 +166,7 @@ fn second_simulation_of_one_point() {
     let kit = kit();
     let engine = engine();
     let result = tt();
-    let netlist = effort::read_netlist(&engine.build.join("extracted"), &kit, "inv_2").unwrap();
+    let netlist = extract::read_netlist(&engine.build.join("extracted"), &kit, "inv_2").unwrap();
     let models = kit.corner_models(kit.corner("tt").unwrap()).unwrap();
 
     // A plain deck at fanout 2, written by hand, against the chain's point

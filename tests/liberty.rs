@@ -1,11 +1,10 @@
 // Liberty writer: files that OpenSTA reads, limits inside the tables, values equal to the CSV, senses
 // that follow the function, and clear errors that write nothing
 
-use helva::kit::{Kit, Sense};
+use helva::kit::{Kit, Sense, read_index};
 use helva::liberty::flow::{self, Sources};
 use helva::liberty::sta::read_quietly;
 use helva::liberty::write::{self, CellView, Header};
-use helva::liberty::read_index;
 use helva::nldm::tables::{self, GroupTables};
 use std::path::{Path, PathBuf};
 

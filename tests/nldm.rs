@@ -1,12 +1,9 @@
 // NLDM table points against a second simulation
 
 use anyhow::{Result, bail};
-use helva::effort::chain::Netlist;
-use helva::effort::read_netlist;
 use helva::engine::{Deck, Engine, Measures, template};
-use helva::extract::hold_shared;
-use helva::kit::{Cell, Kit, NldmSettings, Sense, pdk_root};
-use helva::liberty::{self, Thresholds, read_index};
+use helva::extract::{Netlist, hold_shared, read_netlist};
+use helva::kit::{Cell, Kit, NldmSettings, Sense, Thresholds, pdk_root, read_index, read_thresholds};
 use helva::nldm::deck::{self, Plan, Request, Windows};
 use helva::nldm::grid::{Grid, TABLES};
 use helva::nldm::tables;
@@ -55,7 +52,7 @@ fn netlist(kit: &Kit, cell: &str) -> Netlist {
 }
 
 fn thresholds(kit: &Kit) -> Thresholds {
-    liberty::read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap()
+    read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap()
 }
 
 // The grid of every group of a cell from the kit's tt index values

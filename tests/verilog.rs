@@ -1,7 +1,7 @@
 // Arc senses against the kit's Verilog
 
 use helva::kit::{Cell, Kit, Sense};
-use helva::verilog::{Module, Verilog};
+use helva::kit::verilog::{Module, Verilog};
 use std::path::PathBuf;
 
 fn kit() -> Kit {

@@ -5,11 +5,10 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use super::{EDGES, Plan, chain, edge_name};
+use super::{Plan, chain};
 use crate::acm;
 use crate::engine::{Deck, Engine, Measures, template, write_whole};
-use crate::kit::{Corner, Kit, Polarity, thermal_voltage};
-use crate::liberty::Thresholds;
+use crate::kit::{Corner, EDGES, Kit, Polarity, Thresholds, edge_name, thermal_voltage};
 use crate::table::Table;
 use crate::threshold::{levels, probe};
 

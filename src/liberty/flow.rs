@@ -6,17 +6,16 @@ use std::path::{Path, PathBuf};
 
 use super::write::{self, CellView, Header};
 use crate::engine::write_whole;
-use crate::kit::{Cell, Corner, Kit, pdk_root};
-use crate::lef;
+use crate::kit::verilog::Verilog;
+use crate::kit::{Cell, Corner, Kit, lef, pdk_root};
 use crate::nldm::tables::{self, CellTables};
-use crate::verilog::Verilog;
 
 /// What the kit gives every corner's files.
 pub struct Sources {
     pub verilog: Verilog,
     pub lef_text: String,
     pub lef_name: String,
-    pub thresholds: super::Thresholds,
+    pub thresholds: crate::kit::Thresholds,
     pub max_transition: f64,
 }
 
@@ -31,8 +30,8 @@ impl Sources {
             verilog: Verilog::load(kit)?,
             lef_text,
             lef_name: lef_path.display().to_string(),
-            thresholds: super::read_thresholds(&header)?,
-            max_transition: super::read_library_number(&header, "default_max_transition")?,
+            thresholds: crate::kit::read_thresholds(&header)?,
+            max_transition: crate::kit::read_library_number(&header, "default_max_transition")?,
         })
     }
 }
@@ -91,10 +90,10 @@ fn prepare(kit: &Kit, sources: &Sources, cell: &Cell, corner: &Corner, tables_fo
     // The grids started from the kit's index values of this cell and corner, so a file of another
     // cell or corner is refused
     let liberty = kit.nldm.liberty_of(&corner.name)?;
-    let index = super::read_index(&liberty, &full_name)?;
+    let index = crate::kit::read_index(&liberty, &full_name)?;
     for group in &tables.groups {
         let kit_group = index.iter().find(|g| g.related_pin == group.pin && g.sense == group.sense).with_context(|| format!("{} has no {} group of {full_name}", liberty.display(), group.label()))?;
-        let same = |ours: &[f64], theirs: &[f64], scale: f64| ours.len() == theirs.len() && ours.iter().zip(theirs).all(|(a, b)| (a * scale / b - 1.0).abs() <= super::index::INDEX_TOLERANCE);
+        let same = |ours: &[f64], theirs: &[f64], scale: f64| ours.len() == theirs.len() && ours.iter().zip(theirs).all(|(a, b)| (a * scale / b - 1.0).abs() <= crate::kit::index::INDEX_TOLERANCE);
         if !same(&group.first_slews, &kit_group.slews, 1e-9) || !same(&group.first_loads, &kit_group.loads, 1e-12) {
             bail!("{}: the first grid of {} is not the kit's index of {} at {} ({}), so the file belongs to another cell or corner", path.display(), group.label(), cell.name, corner.name, liberty.display());
         }

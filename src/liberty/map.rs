@@ -10,7 +10,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::{Duration, Instant};
 
 use crate::kit::Kit;
-use crate::verilog::Verilog;
+use crate::kit::verilog::Verilog;
 
 /// The Yosys binary.
 pub const YOSYS: &str = "yosys";

@@ -4,57 +4,13 @@ use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 
-use super::Thresholds;
-use crate::kit::{Corner, Sense};
+use crate::kit::{Corner, PgPin, PgType, Sense, Thresholds};
 use crate::nldm::grid::{TABLES, Table};
 use crate::nldm::tables::{CellTables, GroupTables, PinCapacitance};
 
 /// Units that the writer's numbers are in: the tables' ns and pF.
 pub const TIME_UNIT: &str = "1ns";
 pub const CAPACITIVE_LOAD_UNIT: &str = "pf";
-
-/// Kinds of supply pin, in Liberty's words.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Deserialize)]
-pub enum PgType {
-    #[serde(rename = "primary_power")]
-    PrimaryPower,
-    #[serde(rename = "primary_ground")]
-    PrimaryGround,
-    #[serde(rename = "nwell")]
-    Nwell,
-    #[serde(rename = "pwell")]
-    Pwell,
-}
-
-impl PgType {
-    pub fn liberty(self) -> &'static str {
-        match self {
-            PgType::PrimaryPower => "primary_power",
-            PgType::PrimaryGround => "primary_ground",
-            PgType::Nwell => "nwell",
-            PgType::Pwell => "pwell",
-        }
-    }
-
-    /// The supply's voltage at a corner: the corner's VDD for power and nwell, 0 for ground and pwell.
-    pub fn voltage(self, vdd: f64) -> f64 {
-        match self {
-            PgType::PrimaryPower | PgType::Nwell => vdd,
-            PgType::PrimaryGround | PgType::Pwell => 0.0,
-        }
-    }
-}
-
-/// A supply pin of every cell.
-#[derive(Clone, Debug, PartialEq, serde::Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct PgPin {
-    pub name: String,
-    pub pg_type: PgType,
-    /// The bulk pin of a primary supply
-    #[serde(default)]
-    pub bias: Option<String>,
-}
 
 /// What every file of one corner shares.
 #[derive(Clone, Debug)]

@@ -6,10 +6,9 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::{LOAD, OUTPUT_NET, input_net, source_name};
-use crate::effort::chain::Netlist;
-use crate::effort::{EDGES, edge_name};
 use crate::engine::{Deck, Measures, Models, template};
-use crate::kit::{CapacitanceSettings, Cell, Corner, Kit};
+use crate::extract::Netlist;
+use crate::kit::{CapacitanceSettings, Cell, Corner, EDGES, Kit, edge_name};
 
 /// Bounds of a plausible input capacitance (F). The cross-check's window and time step follow them.
 pub const SMALLEST: f64 = 0.5e-15;

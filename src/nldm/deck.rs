@@ -5,10 +5,9 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::effort::chain::Netlist;
 use crate::engine::{Deck, Measures, Models, template};
-use crate::kit::{Arc, Cell, Corner, NldmSettings};
-use crate::liberty::Thresholds;
+use crate::extract::Netlist;
+use crate::kit::{Arc, Cell, Corner, NldmSettings, Thresholds};
 use super::{LOAD, OUTPUT_NET, input_net, source_name};
 
 /// One table point of one arc: input slew (20% to 80%, s) and load (F).

@@ -449,8 +449,8 @@ impl Module {
     /// order as its most significant bit.
     pub fn truth_table(&self, output: &str) -> Result<Vec<bool>> {
         let count = self.inputs.len();
-        if count == 0 || count > crate::liberty::function::MOST_INPUTS {
-            bail!("module {} has {count} inputs; a function is written for 1 to {}", self.name, crate::liberty::function::MOST_INPUTS);
+        if count == 0 || count > crate::kit::function::MOST_INPUTS {
+            bail!("module {} has {count} inputs; a function is written for 1 to {}", self.name, crate::kit::function::MOST_INPUTS);
         }
         let mut ones = Vec::with_capacity(1 << count);
         for vector in 0..1u32 << count {
@@ -462,7 +462,7 @@ impl Module {
 
     /// The Liberty `function` of one output, from the truth table over the inputs in port order.
     pub fn function(&self, output: &str) -> Result<String> {
-        crate::liberty::function::function(&self.inputs, &self.truth_table(output)?)
+        crate::kit::function::function(&self.inputs, &self.truth_table(output)?)
     }
 
     /// Check a cell's arcs against this function. Every arc must switch the output with the sense it

@@ -1,4 +1,14 @@
-// Process kit description
+// Process kit description, and readers of the kit's own files: its Liberty header and index values,
+// LEF and Verilog models
+
+pub mod function;
+pub mod header;
+pub mod index;
+pub mod lef;
+pub mod verilog;
+
+pub use header::{Thresholds, library_number, parse_thresholds, read_library_number, read_thresholds};
+pub use index::{GroupIndex, parse_index, read_index};
 
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
@@ -87,7 +97,57 @@ pub struct LibertySettings {
     pub corners: Vec<String>,
     /// The kit's Liberty file whose thresholds and default_max_transition every file carries, under PDK_ROOT
     pub header: PathBuf,
-    pub pg_pins: Vec<crate::liberty::write::PgPin>,
+    pub pg_pins: Vec<PgPin>,
+}
+
+/// Kinds of supply pin, in Liberty's words.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
+pub enum PgType {
+    #[serde(rename = "primary_power")]
+    PrimaryPower,
+    #[serde(rename = "primary_ground")]
+    PrimaryGround,
+    #[serde(rename = "nwell")]
+    Nwell,
+    #[serde(rename = "pwell")]
+    Pwell,
+}
+
+impl PgType {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            PgType::PrimaryPower => "primary_power",
+            PgType::PrimaryGround => "primary_ground",
+            PgType::Nwell => "nwell",
+            PgType::Pwell => "pwell",
+        }
+    }
+
+    /// The supply's voltage at a corner: the corner's VDD for power and nwell, 0 for ground and pwell.
+    pub fn voltage(self, vdd: f64) -> f64 {
+        match self {
+            PgType::PrimaryPower | PgType::Nwell => vdd,
+            PgType::PrimaryGround | PgType::Pwell => 0.0,
+        }
+    }
+}
+
+/// A supply pin of every cell.
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PgPin {
+    pub name: String,
+    pub pg_type: PgType,
+    /// The bulk pin of a primary supply
+    #[serde(default)]
+    pub bias: Option<String>,
+}
+
+/// Output edges, rising first.
+pub const EDGES: [bool; 2] = [true, false];
+
+pub fn edge_name(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
 }
 
 /// How an output follows an input, in Liberty's words.
