@@ -8,7 +8,7 @@ HELVA effort chain: {cell} {arc} at corner {corner}
 
 * Supply and ideal ramp
 vdd vdd 0 {vdd}
-vin in 0 pulse(0 {vdd} {start} {ramp} {ramp} {first_level} 1)
+vin in 0 pulse(0 {vdd} {start} {ramp} {ramp} 1 2)
 
 * Shaping inverter, driving stage and measured stage
 {stages}

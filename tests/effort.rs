@@ -19,15 +19,15 @@ fn kit() -> Kit {
     Kit::load(&root(), "sky130hd").unwrap()
 }
 
-// A build folder of the tests' own with inv_2 and nand3_1 extracted and checked
+// A build folder of the tests' own with inv_2, nand3_1 and nor2_4 extracted and checked
 fn engine() -> &'static Engine {
     static ENGINE: OnceLock<Engine> = OnceLock::new();
     ENGINE.get_or_init(|| {
         let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("effort-tests");
         let engine = Engine::new(&build, Some(2));
-        println!("extracting inv_2 and nand3_1 into {}", build.display());
+        println!("extracting inv_2, nand3_1 and nor2_4 into {}", build.display());
         let kit = kit();
-        let reports = Extractor::new(&engine, &root(), &kit).unwrap().run(&["inv_2".into(), "nand3_1".into()], true).unwrap();
+        let reports = Extractor::new(&engine, &root(), &kit).unwrap().run(&["inv_2".into(), "nand3_1".into(), "nor2_4".into()], true).unwrap();
         for report in reports {
             assert!(report.unwrap().passed());
         }
@@ -182,6 +182,66 @@ fn second_simulation_of_one_point() {
         assert!((plain[name] - chain.delay(rising)).abs() < 0.3 * PS);
     }
     assert!((plain["rise"] - chain.delay(false)).abs() > 5.0 * PS, "the edges must differ enough to show a swap");
+}
+
+// A plain chain at fanout 4 under tests/cases/effort, with the models, the shaping inverter and the cell
+fn plain_chain(kit: &Kit, file: &str, cell: &str) -> Deck {
+    let folder = engine().build.join("extracted");
+    let path = root().join(format!("tests/cases/effort/{file}.sp"));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{}: {err}", path.display()));
+    let values: BTreeMap<String, String> = [
+        ("models", kit.corner_models(kit.corner("tt").unwrap()).unwrap().deck_lines()),
+        ("inverter", extract::read_netlist(&folder, kit, "inv_2").unwrap().text),
+        ("cell", extract::read_netlist(&folder, kit, cell).unwrap().text),
+    ]
+    .into_iter()
+    .map(|(k, v)| (k.to_string(), v))
+    .collect();
+    Deck::new(&format!("plain-{}", file.replace('_', "-")), &template::render(file, &text, &values).unwrap(), vec!["rest".into(), "preceded".into()]).unwrap()
+}
+
+#[test]
+fn each_edge_is_timed_from_rest_against_plain_chains() {
+    let kit = kit();
+    let engine = engine();
+    let corner = kit.corner("tt").unwrap();
+    let thresholds = kit::read_thresholds(&pdk_root().unwrap().join(&kit.effort.thresholds)).unwrap();
+    let models = kit.corner_models(corner).unwrap();
+    let folder = engine.build.join("extracted");
+
+    // nor2_4 A to Y with B = 0 at fanout 4 alone, by the chain's own deck
+    let nor = kit.cell("nor2_4").unwrap();
+    let arc = nor.arcs.iter().find(|a| a.pin == "A").unwrap();
+    let stage = extract::read_netlist(&folder, &kit, "nor2_4").unwrap();
+    let shaper = extract::read_netlist(&folder, &kit, "inv_2").unwrap();
+    let mut settings = kit.effort.clone();
+    settings.fanouts = vec![4];
+    let chain = Chain { cell: nor, arc, corner, settings: &settings, thresholds: &thresholds, models: &models, stage: &stage, shaper: &shaper };
+    println!("running nor2_4 A at fanout 4 and two plain chains at tt");
+    let mut results = engine.run(&[chain.deck(&root()).unwrap(), plain_chain(&kit, "nor2_4_a_fanout_4", "nor2_4"), plain_chain(&kit, "nand3_1_c_fanout_4", "nand3_1")]).into_iter();
+    let nor_point = chain::points(&results.next().unwrap().unwrap(), &settings.fanouts).unwrap()[0];
+    let nor_plain = results.next().unwrap().unwrap();
+    let nand_plain = results.next().unwrap().unwrap();
+
+    // The chain's edge agrees within 1% with the plain chain's edge from rest: nor2_4 A rising and
+    // nand3_1 C falling (from the tt sweep), both on stacked devices
+    let nand_point = *points(tt(), "nand3_1", "C").iter().find(|p| p.fanout == 4).unwrap();
+    for (what, chain_value, plain) in [("nor2_4 A rise", nor_point.delay(true), &nor_plain), ("nand3_1 C fall", nand_point.delay(false), &nand_plain)] {
+        let (rest, preceded) = (plain["rest"], plain["preceded"]);
+        println!(
+            "{what} at h=4: chain {:.3} ps, plain chain from rest {:.3} ps ({:+.3}%), after the opposite edge {:.3} ps ({:+.3}%)",
+            chain_value / PS,
+            rest / PS,
+            100.0 * (chain_value / rest - 1.0),
+            preceded / PS,
+            100.0 * (preceded / rest - 1.0)
+        );
+        assert!(relative(chain_value, rest) < 0.01, "{what}");
+    }
+
+    // Timed after the opposite edge, as the chain did before, nand3_1 C falls more than 1% early, so
+    // this comparison tells the two apart
+    assert!(relative(nand_plain["preceded"], nand_plain["rest"]) > 0.01);
 }
 
 #[test]

@@ -7,7 +7,7 @@ use std::path::Path;
 
 use crate::engine::{Deck, Measures, Models, template};
 use crate::extract::Netlist;
-use crate::kit::{Arc, Cell, Corner, EffortSettings, edge_name};
+use crate::kit::{Arc, Cell, Corner, EDGES, EffortSettings, edge_name};
 use crate::kit::Thresholds;
 
 /// Load switch resistances (ohm).
@@ -122,7 +122,6 @@ impl Chain<'_> {
             ("vdd", format!("{}", self.corner.vdd)),
             ("start", format!("{:e}", settings.start)),
             ("ramp", format!("{:e}", settings.ramp)),
-            ("first_level", format!("{:e}", settings.first_level)),
             ("stages", stages.join("\n")),
             ("loads", loads.join("\n")),
             ("runs", self.runs()),
@@ -134,68 +133,93 @@ impl Chain<'_> {
         Deck::new(&self.deck_name(), &text, measure_names(&settings.fanouts))
     }
 
-    // Measures of one transient: delays and slews of the measured stage, its input slews, and the
-    // nets at the end of each level
-    fn measures(&self, suffix: &str) -> String {
+    // The edges of the measured stage's input (b) and output (c) in the transient whose ideal input
+    // rises or falls: the shaper inverts, and each stage of the cell inverts where the arc does
+    fn edges(&self, input_rising: bool) -> (bool, bool) {
+        let inverting = self.arc.sense.inverting();
+        let cell_stages = self.settings.lead_stages + 1;
+        let b_rising = !input_rising != (inverting && cell_stages % 2 == 1);
+        (b_rising, b_rising != inverting)
+    }
+
+    // Measures of one transient, which switches one edge down the chain: the measured stage's delay and
+    // output slew of that edge, its input slew, and, where `settle` is set, the nets at the end of the
+    // level, named with `tag`
+    fn measures(&self, suffix: &str, input_rising: bool, settle: Option<&str>) -> String {
         let vdd = self.corner.vdd;
         let level = |share: f64| format!("{:.6}", share * vdd);
-        let inverting = self.arc.sense.inverting();
+        let letter = |rising: bool| if rising { "r" } else { "f" };
+        let (b_rising, c_rising) = self.edges(input_rising);
         let mut text = String::new();
-        for output_rising in [true, false] {
-            let input_rising = output_rising != inverting;
-            let (input_share, output_share) = self.thresholds.delay_levels(input_rising, output_rising);
+        let (input_share, output_share) = self.thresholds.delay_levels(b_rising, c_rising);
+        let _ = writeln!(
+            text,
+            "meas tran d{}_{suffix} trig v(b) val={} {}=1 targ v(c) val={} {}=1",
+            letter(c_rising),
+            level(input_share),
+            edge_name(b_rising),
+            level(output_share),
+            edge_name(c_rising)
+        );
+        for (net, prefix, rising) in [("c", "sl", c_rising), ("b", "si", b_rising)] {
+            let (lower, upper) = self.thresholds.slew_levels(rising);
+            let (first, second) = if rising { (lower, upper) } else { (upper, lower) };
             let _ = writeln!(
                 text,
-                "meas tran d{}_{suffix} trig v(b) val={} {}=1 targ v(c) val={} {}=1",
-                if output_rising { "r" } else { "f" },
-                level(input_share),
-                edge_name(input_rising),
-                level(output_share),
-                edge_name(output_rising)
+                "meas tran {prefix}{}_{suffix} trig v({net}) val={} {edge}=1 targ v({net}) val={} {edge}=1",
+                letter(rising),
+                level(first),
+                level(second),
+                edge = edge_name(rising)
             );
         }
-        for (net, prefix) in [("c", "sl"), ("b", "si")] {
-            for rising in [true, false] {
-                let (lower, upper) = self.thresholds.slew_levels(rising);
-                let (first, second) = if rising { (lower, upper) } else { (upper, lower) };
-                let _ = writeln!(
-                    text,
-                    "meas tran {prefix}{}_{suffix} trig v({net}) val={} {edge}=1 targ v({net}) val={} {edge}=1",
-                    if rising { "r" } else { "f" },
-                    level(first),
-                    level(second),
-                    edge = edge_name(rising)
-                );
+        if let Some(tag) = settle {
+            for net in ["b", "c"] {
+                let _ = writeln!(text, "meas tran {net}end{tag}_{suffix} find v({net}) at=$&last");
             }
-        }
-        for net in ["b", "c"] {
-            let _ = writeln!(text, "meas tran {net}mid_{suffix} find v({net}) at=$&flip");
-            let _ = writeln!(text, "meas tran {net}end_{suffix} find v({net}) at=$&last");
         }
         text
     }
 
-    // The control block: a first run at fanout 1 with long levels to learn the slews, then one run
-    // per fanout whose levels follow the slowest slew expected there and whose largest step follows
-    // the fastest
+    // One transient from the operating point with the ideal input at its starting level, its measures,
+    // and the measures kept in the const plot, because each transient makes a plot of its own
+    fn transient(&self, suffix: &str, input_rising: bool, tran: &str, settle: Option<&str>) -> String {
+        let vdd = self.corner.vdd;
+        let settings = self.settings;
+        let (from, to) = if input_rising { (0.0, vdd) } else { (vdd, 0.0) };
+        let mut text = format!("alter @vin[pulse] = [ {from} {to} {:e} {:e} {:e} 1 2 ]\n{tran}\n", settings.start, settings.ramp, settings.ramp);
+        let measures = self.measures(suffix, input_rising, settle);
+        text.push_str(&measures);
+        text.push_str("set run = $curplot\nsetplot const\n");
+        for line in measures.lines() {
+            let name = line.split_whitespace().nth(2).unwrap();
+            let _ = writeln!(text, "let {name} = {{$run}}.{name}");
+        }
+        text.push_str("destroy all\n");
+        text
+    }
+
+    // The control block: a first pair of transients at fanout 1 with long levels to learn the slews,
+    // then a pair per fanout whose level follows the slowest slew expected there and whose largest
+    // step follows the fastest. Each output edge is timed in a transient of its own from the operating
+    // point, as a Liberty table and a path stage mean it, and never after an earlier edge, which on
+    // stacked cells leaves charge on the inner nodes.
     fn runs(&self) -> String {
         let settings = self.settings;
         let vdd = self.corner.vdd;
         let near = format!("{:.6}", settings.settled_share * vdd);
         let mut text = String::new();
 
-        // First run
-        let first_stop = settings.start + 2.0 * (settings.ramp + settings.first_level);
-        let first_flip = settings.start + settings.ramp + settings.first_level;
-        let _ = writeln!(text, "* First run at fanout 1\nlet flip = {first_flip:e}\nlet last = {:e}", first_flip + settings.first_level);
-        let _ = writeln!(text, "tran {step:e} {first_stop:e} 0 {step:e}", step = settings.first_step);
-        text.push_str(&self.measures("first"));
-        text.push_str("setplot const\n");
-        text.push_str(&slew_bounds("tran1", "first"));
+        // First pair
+        let first_stop = settings.start + settings.ramp + settings.first_level;
+        let _ = writeln!(text, "* First runs at fanout 1");
+        for input_rising in EDGES {
+            text.push_str(&self.transient("first", input_rising, &format!("tran {step:e} {first_stop:e} 0 {step:e}", step = settings.first_step), None));
+        }
+        text.push_str(&slew_bounds("first"));
 
         let mut previous = 1;
-        for (index, &fanout) in settings.fanouts.iter().enumerate() {
-            let plot = format!("tran{}", index + 2);
+        for &fanout in &settings.fanouts {
             let suffix = format!("h{fanout}");
             let _ = writeln!(text, "\n* Fanout {fanout}");
             for copy in 2..=*settings.fanouts.last().unwrap() {
@@ -209,47 +233,40 @@ impl Chain<'_> {
                 "let expect = expect*{fanout}/{previous}\n\
                  let fastest = fastest*{fanout}/{previous}\n\
                  let half = {}*expect+{:e}\n\
-                 let flip = {:e}+half\n\
-                 let last = flip+half\n\
+                 let last = {:e}+half\n\
                  let stop = last+{:e}\n\
-                 let tmax = fastest/{}\n\
-                 alter @vin[pulse] = [ 0 {vdd} {:e} {:e} {:e} $&half 1 ]\n\
-                 tran $&tmax $&stop 0 $&tmax",
+                 let tmax = fastest/{}",
                 settings.settle_slews,
                 settings.settle_extra,
                 settings.start + settings.ramp,
-                settings.ramp,
+                settings.settle_extra,
                 settings.steps_per_slew,
-                settings.start,
-                settings.ramp,
-                settings.ramp,
             );
-            text.push_str(&self.measures(&suffix));
-            text.push_str("setplot const\n");
-            for name in &MEASURES[..6] {
-                let _ = writeln!(text, "let {name}_{suffix} = {plot}.{name}_{suffix}");
+            for input_rising in EDGES {
+                let tag = if input_rising { "r" } else { "f" };
+                text.push_str(&self.transient(&suffix, input_rising, "tran $&tmax $&stop 0 $&tmax", Some(tag)));
             }
 
-            // Settled: every net within `near` of a rail at the end of both levels
-            let settled: Vec<String> = ["bmid", "bend", "cmid", "cend"]
+            // Settled: both nets within `near` of a rail at the end of each transient
+            let settled: Vec<String> = ["bendr", "cendr", "bendf", "cendf"]
                 .iter()
-                .map(|net| format!("((abs({plot}.{net}_{suffix}) lt {near})+(abs({plot}.{net}_{suffix}-{vdd}) lt {near}))"))
+                .map(|net| format!("((abs({net}_{suffix}) lt {near})+(abs({net}_{suffix}-{vdd}) lt {near}))"))
                 .collect();
             let _ = writeln!(text, "let ok_{suffix} = {}", settled.join("*"));
-            text.push_str(&slew_bounds("const", &suffix));
+            text.push_str(&slew_bounds(&suffix));
             previous = fanout;
         }
         text.trim_end().to_string()
     }
 }
 
-// The largest and the smallest of the four slews of a run, as the next run's expected slew, which
-// sets its window, and its fastest, which sets its step
-fn slew_bounds(plot: &str, suffix: &str) -> String {
-    let mut text = format!("let expect = {plot}.slr_{suffix}\nlet fastest = {plot}.slr_{suffix}\n");
+// The largest and the smallest of the four slews of a pair of runs, kept in the const plot, as the
+// next pair's expected slew, which sets its level, and its fastest, which sets its step
+fn slew_bounds(suffix: &str) -> String {
+    let mut text = format!("let expect = slr_{suffix}\nlet fastest = slr_{suffix}\n");
     for name in ["slf", "sir", "sif"] {
-        let _ = writeln!(text, "if {plot}.{name}_{suffix} gt expect\nlet expect = {plot}.{name}_{suffix}\nend");
-        let _ = writeln!(text, "if {plot}.{name}_{suffix} lt fastest\nlet fastest = {plot}.{name}_{suffix}\nend");
+        let _ = writeln!(text, "if {name}_{suffix} gt expect\nlet expect = {name}_{suffix}\nend");
+        let _ = writeln!(text, "if {name}_{suffix} lt fastest\nlet fastest = {name}_{suffix}\nend");
     }
     text
 }
@@ -369,6 +386,19 @@ mod tests {
         assert!(fanout3.starts_with("alter rload2 = 1e0\nalter rdload2 = 1e0\nalter rlload1_2 = 1e0\nalter rload3 = 1e0\nalter rdload3 = 1e0\nalter rlload1_3 = 1e0\nalter rload4 = 1e9\n"), "{fanout3}");
         assert!(!deck.text.contains(" m="));
         assert_eq!(deck.measures.len(), 7 * kit.effort.fanouts.len());
+
+        // Each output edge in a transient of its own from the operating point: the ideal input holds
+        // its new level past the end of the run, the rising output follows the rising ideal input
+        // (through the shaper, a lead stage and the driving stage), and the settle flag needs both
+        // nets at a rail at the end of both transients
+        let rising_run = fanout3.split("alter @vin[pulse] = [ 0 1.8 5e-11 2e-11 2e-11 1 2 ]\ntran $&tmax $&stop 0 $&tmax\n").nth(1).unwrap();
+        assert!(rising_run.starts_with("meas tran dr_h3 "), "{rising_run}");
+        let falling_run = rising_run.split("alter @vin[pulse] = [ 1.8 0 5e-11 2e-11 2e-11 1 2 ]\ntran $&tmax $&stop 0 $&tmax\n").nth(1).unwrap();
+        assert!(falling_run.starts_with("meas tran df_h3 "), "{falling_run}");
+        assert!(!falling_run.split("* Fanout").next().unwrap().contains("meas tran dr_h3"));
+        assert_eq!(deck.text.matches("\ntran ").count(), 2 + 2 * kit.effort.fanouts.len());
+        assert_eq!(deck.text.matches("alter @vin[pulse]").count(), 2 + 2 * kit.effort.fanouts.len());
+        assert!(deck.text.contains("let ok_h3 = ((abs(bendr_h3) lt 0.036000)+(abs(bendr_h3-1.8) lt 0.036000))*((abs(cendr_h3) lt 0.036000)+(abs(cendr_h3-1.8) lt 0.036000))*((abs(bendf_h3) lt 0.036000)"));
 
         // A positive arc: both edges in the same sense
         let xnor = kit.cell("xnor2_1").unwrap();
