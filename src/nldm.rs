@@ -318,7 +318,7 @@ pub fn run(root: &Path, setup: &Setup, plan: &[(Corner, Vec<&Cell>)], engine: &E
                 item.result.error = Some(err);
                 continue;
             }
-            if let Err(err) = advance(item, round, settings.rounds, settings.max_values, bound) {
+            if let Err(err) = advance(item, round, settings, bound) {
                 item.result.error = Some(err.context(format!("deck {}", deck.name)));
             }
         }
@@ -364,17 +364,31 @@ fn take(item: &mut Work, deck: &Deck, measures: &crate::engine::Measures, round:
 }
 
 // Check every group between its grid points and ask for the next round's points where a group misses,
-// or for the lattice where its grid is final
-fn advance(item: &mut Work, round: usize, rounds: usize, max_values: usize, bound: Bound) -> Result<()> {
+// for the quarter points around a close pass, or for the lattice where its grid is final. A round
+// before the last splits the intervals of a miss; a group with follow-ups still to simulate waits a
+// round; the last round's misses stand, follow-ups included, and the group is judged at the lattice.
+fn advance(item: &mut Work, round: usize, settings: &NldmSettings, bound: Bound) -> Result<()> {
     let points = &item.result.points;
     let mut requests = Vec::new();
     for group in &mut item.result.groups {
         let tables = group_tables(&group.group, &group.grid, points)?;
         let arcs: Vec<&Points> = group.group.arcs.iter().map(|&a| &points[a]).collect();
-        group.checks = grid::check_between(&tables, bound, |s, c| greatest(&arcs, s, c))?;
+        let simulated = |place: &Place| group.group.arcs.iter().all(|&arc| points[arc].contains_key(&key(place.slew, place.load)));
+        let mut checks = grid::check_between(&tables, bound, |s, c| greatest(&arcs, s, c))?;
+        let follow_ups = group.grid.follow_ups(&checks, settings.follow_up);
+        let (done, waiting): (Vec<Place>, Vec<Place>) = follow_ups.into_iter().partition(|p| simulated(p));
+        checks.extend(grid::check_places(&tables, bound, &done, |s, c| greatest(&arcs, s, c))?);
+        group.checks = checks;
+        let waiting_requests = |requests: &mut Vec<Request>| {
+            for &arc in &group.group.arcs {
+                let new = waiting.iter().filter(|p| !points[arc].contains_key(&key(p.slew, p.load)));
+                requests.extend(new.map(|p| Request { arc, slew: p.slew, load: p.load }));
+            }
+        };
         let misses = group.checks.iter().any(|c| c.ratio > 1.0);
-        if misses && round < rounds {
-            if let Some(refined) = grid::refine(&group.grid, &tables, &group.checks, round + 1, max_values) {
+        if round < settings.rounds {
+            let refined = if misses { grid::refine(&group.grid, &tables, &group.checks, round + 1, settings.max_values) } else { None };
+            if let Some(refined) = refined {
                 group.grid = refined;
                 group.rounds = round + 1;
                 group.tables = None;
@@ -383,15 +397,22 @@ fn advance(item: &mut Work, round: usize, rounds: usize, max_values: usize, boun
                 }
                 continue;
             }
+            if !waiting.is_empty() {
+                waiting_requests(&mut requests);
+                group.tables = None;
+                continue;
+            }
         }
 
-        // Ask for the lattice of a finished grid, and judge the tables there once it is simulated
+        // Ask for the lattice of a finished grid, and for follow-ups still waiting, and judge the
+        // tables at the lattice once both are simulated
         let lattice = group.grid.lattice()?;
         let before = requests.len();
         for &arc in &group.group.arcs {
             let new = lattice.iter().filter(|p| !points[arc].contains_key(&key(p.slew, p.load)));
             requests.extend(new.map(|p| Request { arc, slew: p.slew, load: p.load }));
         }
+        waiting_requests(&mut requests);
         if requests.len() == before {
             group.lattice = grid::check_places(&tables, bound, &lattice, |s, c| greatest(&arcs, s, c))?;
         }
@@ -822,7 +843,7 @@ mod tests {
     fn result_with(ratio: f64) -> CellResult {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
         let grid = Grid { slews: Axis::new(vec![1.0, 2.0]).unwrap(), loads: Axis::new(vec![1.0, 2.0]).unwrap() };
-        let place = Place { slew_interval: Some(0), load_interval: Some(0), slew: 1.5, load: 1.5 };
+        let place = Place { slew_interval: Some(0), load_interval: Some(0), slew: 1.5, load: 1.5, quarter: false };
         let check = Check { table: 1, place, simulated: 100.0 * PS, interpolated: 100.0 * PS + ratio * 5.0 * PS, bound: 5.0 * PS, ratio };
         let group = GroupResult { group: groups(&cell).remove(0), grid, rounds: 3, tables: None, checks: vec![check], lattice: Vec::new() };
         let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
@@ -881,6 +902,12 @@ mod tests {
         Work { result, netlist, models, windows: Vec::new(), requests: Vec::new() }
     }
 
+    // The kit's table settings with the given rounds and value limit
+    fn settings(rounds: usize, max_values: usize) -> NldmSettings {
+        let kit = Kit::load(Path::new(env!("CARGO_MANIFEST_DIR")), "sky130hd").unwrap();
+        NldmSettings { rounds, max_values, ..kit.nldm }
+    }
+
     #[test]
     fn rounds_and_values_stop_refinement_and_the_miss_is_listed() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
@@ -889,7 +916,7 @@ mod tests {
         // Before the last round both slew intervals miss and are split. The old midpoints become the new
         // rows and the old centres the new rows' midpoints, so only 8 centres and 12 midpoints are new.
         let mut work = bent_work(&cell);
-        advance(&mut work, 2, 3, 12, bound).unwrap();
+        advance(&mut work, 2, &settings(3, 12), bound).unwrap();
         let group = &work.result.groups[0];
         assert_eq!((group.grid.slews.len(), group.grid.loads.len(), group.rounds), (5, 3, 3));
         assert!(group.tables.is_none());
@@ -897,7 +924,7 @@ mod tests {
 
         // After the third round only the lattice is asked, the tables stand and the miss is listed
         let mut work = bent_work(&cell);
-        advance(&mut work, 3, 3, 12, bound).unwrap();
+        advance(&mut work, 3, &settings(3, 12), bound).unwrap();
         assert_eq!(work.requests.len(), 16);
         assert!(work.requests.iter().all(|r| !work.result.groups[0].grid.slews.values.contains(&r.slew) && !work.result.groups[0].grid.loads.values.contains(&r.load)));
         let group = &work.result.groups[0];
@@ -912,16 +939,77 @@ mod tests {
             let (s, c) = (request.slew, request.load);
             work.result.points[0].insert(key(s, c), ([s * s * 10.0 * PS + c * PS, 50.0 * PS, 20.0 * PS, 20.0 * PS], 4));
         }
-        advance(&mut work, 4, 3, 12, bound).unwrap();
+        advance(&mut work, 4, &settings(3, 12), bound).unwrap();
         assert!(work.requests.is_empty());
         assert_eq!(work.result.groups[0].lattice.len(), 16 * 4);
 
         // So it is with both axes at the value limit
         let mut work = bent_work(&cell);
-        advance(&mut work, 0, 3, 3, bound).unwrap();
+        advance(&mut work, 0, &settings(3, 3), bound).unwrap();
         assert_eq!(work.requests.len(), 16);
         assert!(work.result.groups[0].tables.is_some());
         assert!(miss_row(&work.result, &work.result.groups[0]).is_some());
+    }
+
+    // A table that bends along the load at a quarter of its one load interval: 100 ps plus 10 ps per
+    // pF up to 2 pF, flat beyond, over slews 1 and 2 and loads 1 and 5. Between 1 and 5 pF the middle
+    // (3 pF) passes at 0.909 of the bound and the quarter point (2 pF) misses at 1.36.
+    fn kinked_work(cell: &Cell) -> Work {
+        let mut work = bent_work(cell);
+        let grid = Grid { slews: Axis::new(vec![1.0, 2.0]).unwrap(), loads: Axis::new(vec![1.0, 5.0]).unwrap() };
+        work.result.points[0] = Points::new();
+        for (s, c) in grid.points().into_iter().chain(grid.between().into_iter().map(|p| (p.slew, p.load))) {
+            work.result.points[0].insert(key(s, c), (kinked(c), 0));
+        }
+        work.result.groups[0].grid = grid;
+        work
+    }
+
+    fn kinked(load: f64) -> [f64; 4] {
+        [20.0 * PS, (100.0 + 10.0 * (load - 1.0).min(1.0)) * PS, 20.0 * PS, 20.0 * PS]
+    }
+
+    #[test]
+    fn close_pass_is_followed_up_and_a_miss_there_splits_its_interval() {
+        let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS };
+        let settings = settings(3, 12);
+
+        // Round 0 passes everywhere, the middles of the load interval at 0.909, so the group waits a
+        // round for the quarter points: eight around the centre and two on each slew line
+        let mut work = kinked_work(&cell);
+        advance(&mut work, 0, &settings, bound).unwrap();
+        let group = &work.result.groups[0];
+        assert!(group.worst().unwrap().ratio <= 1.0 && group.tables.is_none(), "{:?}", group.worst());
+        assert!((group.worst().unwrap().ratio - 10.0 / 11.0).abs() < 1e-9);
+        assert_eq!(work.requests.len(), 12);
+        assert_eq!(group.grid.loads.values, vec![1.0, 5.0]);
+
+        // Round 1 finds the miss at 2 pF and splits the load interval
+        let requests = std::mem::take(&mut work.requests);
+        for request in &requests {
+            work.result.points[0].insert(key(request.slew, request.load), (kinked(request.load), 1));
+        }
+        advance(&mut work, 1, &settings, bound).unwrap();
+        let group = &work.result.groups[0];
+        let worst = group.worst().unwrap();
+        assert_eq!((worst.place.kind(), worst.place.load), ("quarter", 2.0));
+        assert!((worst.ratio - 7.5 / 5.5).abs() < 1e-9, "{}", worst.ratio);
+        assert!(group.grid.loads.values.contains(&3.0) && group.rounds == 2, "{:?}", group.grid);
+        assert!(row_text("k", worst, worst.place.kind(), &group.grid, "").contains("cell_fall quarter error 7.50 ps against a bound of 5.50 ps"));
+
+        // In the last round the follow-ups are asked with the lattice, and their miss stands
+        let mut work = kinked_work(&cell);
+        advance(&mut work, 3, &settings, bound).unwrap();
+        assert_eq!(work.requests.len(), 16 + 12);
+        let requests = std::mem::take(&mut work.requests);
+        for request in &requests {
+            work.result.points[0].insert(key(request.slew, request.load), (kinked(request.load), 4));
+        }
+        advance(&mut work, 4, &settings, bound).unwrap();
+        let group = &work.result.groups[0];
+        assert!(work.requests.is_empty() && !group.passes() && group.lattice.len() == 16 * 4);
+        assert!(miss_row(&work.result, group).unwrap().contains("quarter error"));
     }
 
     #[test]

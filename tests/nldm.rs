@@ -468,9 +468,36 @@ fn xnor2_1_lattice_point_at_ss_against_a_hand_deck() {
         println!("xnor2_1 A B=1 fails as it should: {err}");
     }
 
-    // The table misses the hand deck's cell_rise there by more than the bound, as listed
+    // The hand deck gives the table's error there within 2% of the CSV's ratio, on the same side of the
+    // bound, a miss where the group is listed
     let table = group.tables[0].interpolate(worst.slew, worst.load).unwrap() * NS;
     let ratio = (table - hand[0]).abs() / helva::nldm::bound(&kit.nldm).at(hand[0]);
-    println!("xnor2_1 A B=1 cell_rise table {:.4} ps against {:.4} ps by hand: {ratio:.3} of the bound", table / PS, hand[0] / PS);
-    assert!(ratio > 1.0 && (ratio / worst.ratio - 1.0).abs() < 0.02, "the hand deck gives {ratio:.3} of the bound, the CSV {}", worst.ratio);
+    let listed = std::fs::read_to_string(root().join("signoff/pending")).unwrap().contains("helva-unseen:xnor2_1/A/positive_unate/ss ");
+    println!("xnor2_1 A B=1 cell_rise table {:.4} ps against {:.4} ps by hand: {ratio:.3} of the bound (listed: {listed})", table / PS, hand[0] / PS);
+    assert!((ratio > 1.0) == listed && (ratio / worst.ratio - 1.0).abs() < 0.02, "the hand deck gives {ratio:.3} of the bound, the CSV {}", worst.ratio);
+}
+
+// The point that a review's draw of off-grid points found past the bound, in the last interval of
+// both axes of inv_2's ff tables: cell_fall at 1.1887 ns and 0.2703 pF (ngspice 667.26 ps against the
+// table's 633.50 ps then). It stays in: where the group is written it must pass there against a hand
+// deck, and where signoff/pending lists the group it must miss as listed.
+#[test]
+fn review_point_of_inv_2_cell_fall_in_the_last_ff_interval() {
+    let kit = kit();
+    let engine = engine();
+    let csv = root().join("build/nldm/ff/inv_2.csv");
+    let tables = tables::read(&csv, helva::nldm::bound(&kit.nldm)).unwrap_or_else(|e| panic!("{e:#} (run make lib)"));
+    let group = &tables.groups[0];
+    let (slew, load) = (1.1887, 0.2703);
+    let (slews, loads) = (&group.tables[1].slews, &group.tables[1].loads);
+    println!("inv_2 A cell_fall at ff: grid {}x{}, last intervals {} to {} ns and {} to {} pF", slews.len(), loads.len(), slews[slews.len() - 2], slews[slews.len() - 1], loads[loads.len() - 2], loads[loads.len() - 1]);
+    let deck = hand_deck_at(&kit, "ff", "inv_2_ff", "inv_2", slew * NS, load * PF, &[]);
+    let measures = engine.run(std::slice::from_ref(&deck)).remove(0).unwrap_or_else(|err| panic!("deck {}: {err:#}", deck.name));
+    let table = group.tables[1].interpolate(slew, load).unwrap() * NS;
+    let ratio = (table - measures["cell_fall"]).abs() / helva::nldm::bound(&kit.nldm).at(measures["cell_fall"]);
+    let pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
+    let listed = ["helva-nldm", "helva-unseen"].iter().any(|kind| pending.contains(&format!("{kind}:inv_2/A/negative_unate/ff ")));
+    println!("table {:.3} ps, hand deck {:.3} ps, {:+.2}%: {ratio:.3} of the bound (listed: {listed})", table / PS, measures["cell_fall"] / PS, 100.0 * (table / measures["cell_fall"] - 1.0));
+    assert!(measures["cell_fall"] > 600.0 * PS && measures["cell_fall"] < 700.0 * PS, "the hand deck is off the review's 667 ps");
+    assert!(ratio <= 1.0 || listed, "the review's point misses at {ratio:.3} of the bound and inv_2 at ff is not listed");
 }

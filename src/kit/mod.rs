@@ -319,6 +319,9 @@ pub struct NldmSettings {
     /// Refinement rounds after the first grid, and the most index values an axis may hold
     pub rounds: usize,
     pub max_values: usize,
+    /// A check between grid points whose ratio to its bound lies above this share, and within it, is
+    /// followed up at the quarter points of its intervals
+    pub follow_up: f64,
     /// Start of the input ramp (s)
     pub start: f64,
     /// Each level of the learning runs lasts this long, and their largest step is `learn_step` (s)
@@ -362,6 +365,9 @@ impl NldmSettings {
         }
         if self.max_values < 2 {
             bail!("[nldm] max_values must be at least 2");
+        }
+        if !(self.follow_up > 0.0 && self.follow_up < 1.0) {
+            bail!("[nldm] follow_up must lie between 0 and 1, not {}", self.follow_up);
         }
         for (name, value) in [("start", self.start), ("learn_level", self.learn_level), ("learn_step", self.learn_step), ("settle_slews", self.settle_slews), ("steps_per_slew", self.steps_per_slew), ("settled_share", self.settled_share), ("capacitance.slew", self.capacitance.slew), ("capacitance.resistor", self.capacitance.resistor)] {
             if !(value > 0.0 && value.is_finite()) {

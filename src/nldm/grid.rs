@@ -115,7 +115,7 @@ impl Grid {
         for slew in lattice_axis(&self.slews.values)? {
             for &load in &loads {
                 let inside = |index: &[f64], x: f64| index.windows(2).position(|w| x > w[0] && x < w[1]);
-                places.push(Place { slew_interval: inside(&self.slews.values, slew), load_interval: inside(&self.loads.values, load), slew, load });
+                places.push(Place { slew_interval: inside(&self.slews.values, slew), load_interval: inside(&self.loads.values, load), slew, load, quarter: false });
             }
         }
         Ok(places)
@@ -135,13 +135,13 @@ impl Grid {
             for j in 0..loads.len() {
                 let (slew_middle, load_middle) = (i + 1 < slews.len(), j + 1 < loads.len());
                 if slew_middle && load_middle {
-                    places.push(Place { slew_interval: Some(i), load_interval: Some(j), slew: midpoint(slews[i], slews[i + 1]), load: midpoint(loads[j], loads[j + 1]) });
+                    places.push(Place { slew_interval: Some(i), load_interval: Some(j), slew: midpoint(slews[i], slews[i + 1]), load: midpoint(loads[j], loads[j + 1]), quarter: false });
                 }
                 if load_middle {
-                    places.push(Place { slew_interval: None, load_interval: Some(j), slew: slews[i], load: midpoint(loads[j], loads[j + 1]) });
+                    places.push(Place { slew_interval: None, load_interval: Some(j), slew: slews[i], load: midpoint(loads[j], loads[j + 1]), quarter: false });
                 }
                 if slew_middle {
-                    places.push(Place { slew_interval: Some(i), load_interval: None, slew: midpoint(slews[i], slews[i + 1]), load: loads[j] });
+                    places.push(Place { slew_interval: Some(i), load_interval: None, slew: midpoint(slews[i], slews[i + 1]), load: loads[j], quarter: false });
                 }
             }
         }
@@ -149,20 +149,70 @@ impl Grid {
     }
 }
 
-/// A point between grid points: the intervals that it lies inside (none on an index line) and its
-/// place.
+/// A point between grid points: the intervals that it lies inside (none on an index line), its place,
+/// and whether it follows up a close pass at a quarter point.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Place {
     pub slew_interval: Option<usize>,
     pub load_interval: Option<usize>,
     pub slew: f64,
     pub load: f64,
+    pub quarter: bool,
 }
 
 impl Place {
-    /// `centre` for the centre of a grid cell, `midpoint` for the middle of an interval on an index line.
+    /// `centre` for the centre of a grid cell, `midpoint` for the middle of an interval on an index
+    /// line, `quarter` for a follow-up at quarter points.
     pub fn kind(&self) -> &'static str {
-        if self.slew_interval.is_some() && self.load_interval.is_some() { "centre" } else { "midpoint" }
+        match (self.quarter, self.slew_interval.is_some() && self.load_interval.is_some()) {
+            (true, _) => "quarter",
+            (false, true) => "centre",
+            (false, false) => "midpoint",
+        }
+    }
+}
+
+/// The middles of an interval's two halves, each kept to 7 significant digits.
+pub fn quarters(low: f64, high: f64) -> [f64; 2] {
+    let middle = midpoint(low, high);
+    [midpoint(low, middle), midpoint(middle, high)]
+}
+
+impl Grid {
+    /// Where refinement looks again around a check that passes within `near` of its bound: the
+    /// relative error of a table that spans a wide ratio peaks off the middle of its interval (inv_2
+    /// cell_fall at ff passed at 0.985 at the centre of 0.1405 to 0.434 pF and missed at 1.075 three
+    /// eighths of the way in), so a close pass is followed up at the quarter points of the intervals
+    /// that it lies in. For a midpoint on an index line, the two quarter points of its interval on that
+    /// line; for a cell's centre, every pair of the quarter points and middles of its two intervals but
+    /// the centre itself. Each place keeps the intervals of the check that it follows, so that a miss
+    /// there splits them.
+    pub fn follow_ups(&self, checks: &[Check], near: f64) -> Vec<Place> {
+        let mut places: Vec<Place> = Vec::new();
+        for check in checks.iter().filter(|c| !c.place.quarter && c.ratio > near && c.ratio <= 1.0) {
+            let place = check.place;
+            // The place's own value where it lies on an index line, else its interval's quarter
+            // points and middle
+            let values = |interval: Option<usize>, at: f64, index: &[f64]| -> Vec<f64> {
+                match interval {
+                    None => vec![at],
+                    Some(i) => {
+                        let [first, third] = quarters(index[i], index[i + 1]);
+                        vec![first, at, third]
+                    }
+                }
+            };
+            for slew in values(place.slew_interval, place.slew, &self.slews.values) {
+                for load in values(place.load_interval, place.load, &self.loads.values) {
+                    let same = |a: f64, b: f64| a.to_bits() == b.to_bits();
+                    let seen = places.iter().any(|p| same(p.slew, slew) && same(p.load, load));
+                    if !seen && !(same(slew, place.slew) && same(load, place.load)) {
+                        places.push(Place { quarter: true, slew, load, ..place });
+                    }
+                }
+            }
+        }
+        places
     }
 }
 
@@ -427,9 +477,9 @@ mod tests {
         assert_eq!(places.iter().filter(|p| p.kind() == "centre").count(), 2);
         assert_eq!(places.iter().filter(|p| p.slew_interval.is_none()).count(), 3);
         assert_eq!(places.iter().filter(|p| p.load_interval.is_none()).count(), 4);
-        assert!(places.contains(&Place { slew_interval: Some(1), load_interval: Some(0), slew: 3.0, load: 2.0 }));
-        assert!(places.contains(&Place { slew_interval: None, load_interval: Some(0), slew: 4.0, load: 2.0 }));
-        assert!(places.contains(&Place { slew_interval: Some(0), load_interval: None, slew: 1.5, load: 3.0 }));
+        assert!(places.contains(&Place { slew_interval: Some(1), load_interval: Some(0), slew: 3.0, load: 2.0, quarter: false }));
+        assert!(places.contains(&Place { slew_interval: None, load_interval: Some(0), slew: 4.0, load: 2.0, quarter: false }));
+        assert!(places.contains(&Place { slew_interval: Some(0), load_interval: None, slew: 1.5, load: 3.0, quarter: false }));
     }
 
     #[test]
@@ -456,7 +506,7 @@ mod tests {
         let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
         let miss = |i: usize, ratio: f64| Check {
             table: 0,
-            place: Place { slew_interval: Some(i), load_interval: None, slew: 1.5 + i as f64, load: 1.0 },
+            place: Place { slew_interval: Some(i), load_interval: None, slew: 1.5 + i as f64, load: 1.0, quarter: false },
             simulated: 100.0 * PS,
             interpolated: 100.0 * PS + ratio * 5.0 * PS,
             bound: 5.0 * PS,
@@ -495,7 +545,7 @@ mod tests {
 
     #[test]
     fn worst_centre_in_both_orders() {
-        let place = Place { slew_interval: Some(0), load_interval: Some(0), slew: 1.0, load: 1.0 };
+        let place = Place { slew_interval: Some(0), load_interval: Some(0), slew: 1.0, load: 1.0, quarter: false };
         let check = |ratio: f64| Check { table: 0, place, simulated: 0.0, interpolated: 0.0, bound: 1.0, ratio };
         assert_eq!(worst(&[check(0.5), check(1.5)]).unwrap().ratio, 1.5);
         assert_eq!(worst(&[check(1.5), check(0.5)]).unwrap().ratio, 1.5);
@@ -544,6 +594,40 @@ mod tests {
 
         // A grid at the limit on both axes takes nothing more
         assert_eq!(refine(&grid, &tables, &checks, 2, 4), None);
+    }
+
+    #[test]
+    fn close_passes_alone_are_followed_up_at_quarter_points() {
+        let grid = Grid { slews: Axis::new(vec![1.0, 2.0, 4.0]).unwrap(), loads: Axis::new(vec![1.0, 5.0]).unwrap() };
+        let check = |place: Place, ratio: f64| Check { table: 1, place, simulated: 1.0, interpolated: 1.0, bound: 1.0, ratio };
+        let centre = Place { slew_interval: Some(1), load_interval: Some(0), slew: 3.0, load: 3.0, quarter: false };
+        let on_line = Place { slew_interval: None, load_interval: Some(0), slew: 2.0, load: 3.0, quarter: false };
+        assert_eq!(quarters(1.0, 5.0), [2.0, 4.0]);
+
+        // At the share it is not followed up, just past it it is, at the bound too, and past the bound
+        // it is a miss, which splits instead
+        for (ratio, followed) in [(0.75, false), (0.7501, true), (1.0, true), (1.0001, false)] {
+            let places = grid.follow_ups(&[check(centre, ratio)], 0.75);
+            assert_eq!(places.len(), if followed { 8 } else { 0 }, "ratio {ratio}");
+        }
+
+        // Around a centre: the quarter points and middles of both intervals but the centre, inside the
+        // same intervals; on an index line: the two quarter points along it
+        let places = grid.follow_ups(&[check(centre, 0.9), check(on_line, 0.9)], 0.75);
+        assert_eq!(places.len(), 10);
+        assert!(places.iter().all(|p| p.quarter && p.kind() == "quarter"));
+        for slew in [2.5, 3.0, 3.5] {
+            for load in [2.0, 3.0, 4.0] {
+                let found = places.iter().any(|p| p.slew == slew && p.load == load && p.slew_interval == Some(1) && p.load_interval == Some(0));
+                assert_eq!(found, (slew, load) != (3.0, 3.0), "{slew} {load}");
+            }
+        }
+        assert!(places.iter().any(|p| (p.slew, p.load, p.slew_interval) == (2.0, 2.0, None)));
+        assert!(places.iter().any(|p| (p.slew, p.load, p.slew_interval) == (2.0, 4.0, None)));
+
+        // A follow-up is never followed up again, and a place is asked once
+        let again = grid.follow_ups(&[check(places[0], 0.9), check(centre, 0.9), check(centre, 0.8)], 0.75);
+        assert_eq!(again.len(), 8);
     }
 
     #[test]

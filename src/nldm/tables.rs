@@ -217,7 +217,7 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
                     bail!("{at}: {name} gives the point at {} ns and {} pF twice", row.text("slew_ns")?, row.text("load_pf")?);
                 }
             }
-            "centre" | "midpoint" | "lattice" => {
+            "centre" | "midpoint" | "quarter" | "lattice" => {
                 let ratio = row.number("ratio")?;
                 if ratio < 0.0 {
                     bail!("{at}: ratio {ratio} is negative");

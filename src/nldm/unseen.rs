@@ -53,7 +53,7 @@ pub fn judge_group(cell: &str, group: &tables::GroupTables, bound: Bound) -> Res
     let mut places: Vec<Place> = Vec::new();
     for point in &group.lattice {
         if !places.iter().any(|p| p.slew == point.slew && p.load == point.load) {
-            places.push(Place { slew_interval: None, load_interval: None, slew: point.slew, load: point.load });
+            places.push(Place { slew_interval: None, load_interval: None, slew: point.slew, load: point.load, quarter: false });
         }
     }
     let values = |slew: f64, load: f64| -> Result<[f64; 4]> {
