@@ -49,9 +49,12 @@ nldm: extract
 	$(HELVA) nldm $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(TABLE_CELLS)) $(addprefix --signed-cell ,$(SIGNED_CELLS))
 
 # Liberty of the corners that sign-off is given ([liberty] corners in kit/sky130hd.toml), from the tables
-# in build/nldm: build/lib/CORNER/cells/CELL.lib, joined into build/lib/CORNER/helva_CORNER.lib
+# in build/nldm: build/lib/CORNER/cells/CELL.lib, joined into build/lib/CORNER/helva_CORNER.lib; and of
+# each corner left out for its kit median, from the same tables and for the path stage, under
+# build/paths/lib/CORNER/ (no simulation)
 liberty: build
 	$(HELVA) lib $(addprefix --cell ,$(LIB_CELLS))
+	$(HELVA) lib --left-out --out build/paths/lib $(addprefix --cell ,$(TABLE_CELLS))
 
 lib: nldm
 	$(MAKE) liberty

@@ -278,6 +278,18 @@ fn lib_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec
                     continue;
                 }
                 eprintln!("OpenSTA read the {} files of {} with no message", output.cells.len() + 1, corner.name);
+                let prefix = format!("{}__", kit.library.name);
+                match liberty::read::check_tables(&output.joined, &tables, &corner.name, &prefix, nldm::bound(&kit.nldm), &listed) {
+                    Ok(count) => eprintln!("{} holds the {count} tables of {} as they stand", output.joined.display(), tables.display()),
+                    Err(err) => {
+                        eprintln!("helva: {err:#}");
+                        failed += 1;
+                        let folder = out.join(&corner.name);
+                        std::fs::remove_dir_all(&folder).with_context(|| format!("can't remove {}", folder.display()))?;
+                        eprintln!("removed {}, because it does not read back as its tables", folder.display());
+                        continue;
+                    }
+                }
                 for key in &output.left_out {
                     eprintln!("left out {key}, which signoff/pending lists");
                 }

@@ -3,6 +3,7 @@
 
 use helva::kit::{Kit, Sense, read_index};
 use helva::liberty::flow::{self, Sources};
+use helva::liberty::read;
 use helva::liberty::sta::read_quietly;
 use helva::liberty::write::{self, CellView, Header};
 use helva::nldm::tables::{self, GroupTables};
@@ -453,5 +454,56 @@ fn written_tables_hold_exactly_the_values_of_the_csv() {
             assert_eq!(compared, 4 * blocks.len(), "{} holds a timing group that its CSV lacks", path.display());
             println!("{corner} {cell}: {} tables equal to the CSV", compared);
         }
+    }
+}
+
+// Design review finding 22: make lib writes the library of each corner left out for its kit median
+// under build/paths/lib/CORNER/, which OpenSTA reads with no message, and the reader that the path
+// stage uses refuses one whose tables are not those of build/nldm/CORNER/
+#[test]
+fn left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused() {
+    let kit = kit();
+    let listed = flow::listed_groups(&std::fs::read_to_string(root().join("signoff/pending")).unwrap()).unwrap();
+    let prefix = format!("{}__", kit.library.name);
+    let bound = helva::nldm::bound(&kit.nldm);
+    let left_out: Vec<&str> = kit.corners.iter().map(|c| c.name.as_str()).filter(|c| !kit.liberty.corners.iter().any(|s| s == c)).collect();
+    assert!(!left_out.is_empty());
+    for corner in left_out {
+        let library = root().join(format!("build/paths/lib/{corner}/helva_{corner}.lib"));
+        assert!(library.exists(), "{} is missing (run make lib)", library.display());
+        read_quietly(&library).unwrap();
+        let count = read::check_tables(&library, &tables_folder(corner), corner, &prefix, bound, &listed).unwrap();
+        println!("{corner}: {} holds {count} tables as build/nldm/{corner} gives them", library.display());
+        assert!(count >= 4);
+
+        // A copy with one value, one index value, or one timing group that is not the tables' own
+        let text = std::fs::read_to_string(&library).unwrap();
+        let folder = scratch(&format!("stale-{corner}"));
+        let stale = folder.join(format!("helva_{corner}.lib"));
+        let refused = |text: &str| -> String {
+            std::fs::write(&stale, text).unwrap();
+            format!("{:#}", read::check_tables(&stale, &tables_folder(corner), corner, &prefix, bound, &listed).unwrap_err())
+        };
+        let values_at = text.find("values (\"").unwrap() + "values (\"".len();
+        let first_value = &text[values_at..values_at + text[values_at..].find(',').unwrap()];
+        let changed = format!("{:.7}", first_value.parse::<f64>().unwrap() * 1.001);
+        let err = refused(&format!("{}{changed}{}", &text[..values_at], &text[values_at + first_value.len()..]));
+        println!("one value changed: {err}");
+        assert!(err.contains("cell_rise: at ") && err.contains("the library holds"), "{err}");
+        let first_timing = text.find("timing () {").unwrap();
+        let index_at = first_timing + text[first_timing..].find("index_2 (\"").unwrap() + "index_2 (\"".len();
+        let first_load = &text[index_at..index_at + text[index_at..].find(',').unwrap()];
+        let err = refused(&format!("{}{:.10}{}", &text[..index_at], first_load.parse::<f64>().unwrap() * 1.01, &text[index_at + first_load.len()..]));
+        assert!(err.contains("the index differs"), "{err}");
+        let timing = text.find("            timing () {").unwrap();
+        let end = timing + text[timing..].find("\n            }\n").unwrap() + "\n            }\n".len();
+        let err = refused(&format!("{}{}", &text[..timing], &text[end..]));
+        assert!(err.contains("lacks") && err.contains("does not leave out"), "{err}");
+
+        // Tables that are not there, and a library cut short
+        let err = format!("{:#}", read::check_tables(&library, &folder, corner, &prefix, bound, &listed).unwrap_err());
+        assert!(err.contains("has no tables to compare with"), "{err}");
+        let err = refused(&text[..text[..text.len() / 2].rfind('\n').unwrap() + 1]);
+        assert!(err.contains("ends inside a group"), "{err}");
     }
 }

@@ -2,5 +2,6 @@
 
 pub mod flow;
 pub mod map;
+pub mod read;
 pub mod sta;
 pub mod write;
