@@ -38,12 +38,21 @@ Copies 2 to 8 on the output of each stage hang on 1 Gohm resistors. The control 
 
 Delay is timed from the measured stage's input to its output, and slew on its output, at the delay and slew thresholds of the kit's tt Liberty header (``sky130_fd_sc_hd__tt_025C_1v80.lib``): 50% for both input and output, and 20% to 80% for slew, on both edges. ``src/kit/header.rs`` reads only these eight attributes and stops at the first cell. A missing or garbled one is an error that names it. The same levels serve all three corners.
 
-Both output edges come from one transient. The ramp rises, is held, then falls and is held again. The measured stage's input slew on both edges is kept as well (``CORNER.points.csv``).
+Each output edge comes from a transient of its own, which starts from the operating point with the ideal input at its starting level and switches it once. A Liberty table and a path stage both mean a single edge from a settled state, and an edge that follows an earlier one in the same transient finds charge left on the inner nodes of a stacked cell. Until commit 932ae89 both edges came from one transient, the second after the first had settled. That second edge was the falling output of every inverting arc and the rising output of the three that do not invert, whose stacks then started from what the first edge had left. ``tests/effort.rs`` times two arcs at tt and h = 4 against plain chains under ``tests/cases/effort/``, each of which switches the edge from rest in one chain and after the opposite edge in a second chain:
+
+=====================  ===========  =================  ===================
+Arc and output edge    HELVA chain  Plain chain, rest  Plain chain, after
+=====================  ===========  =================  ===================
+nor2_4 A, rising       226.10 ps    226.02 ps          222.54 ps (-1.5%)
+nand3_1 C, falling     144.71 ps    144.67 ps          141.65 ps (-2.1%)
+=====================  ===========  =================  ===================
+
+The nor2_4 figure comes from the chain's deck with fanout 4 alone, as the test runs it, and the full sweep gave 226.03 ps. The test requires the chain within 1% of the plain chain from rest, and the nand3_1 edge after the opposite one more than 1% away, so that it tells the two timings apart. The rising output of nor2_4 A came first in the one-transient chain and was already timed from rest there, and its g and p did not move. The measured stage's input slew on both edges is kept as well (``CORNER.points.csv``).
 
 Window and time step
 --------------------
 
-The expected slews of each fanout set its transient. A first run at fanout 1 with 4 ns levels and a 20 ps largest step measures both edges' slews at the measured stage's input and output. Each later fanout expects the slews of the run before it, scaled by the ratio of the fanouts. Each level then lasts 8 times the slowest expected slew plus 100 ps, and the largest time step is one twentieth of the fastest. After each transient the deck checks that both stages' outputs lie within 2% of the supply from a rail at the end of each level. A fanout that has not settled fails the arc with that reason, and is never given a value.
+The expected slews of each fanout set its two transients. A first pair at fanout 1 with a 4 ns level and a 20 ps largest step measures both edges' slews at the measured stage's input and output. Each later fanout expects the slews of the pair before it, scaled by the ratio of the fanouts. Each transient then lasts 8 times the slowest expected slew plus 100 ps after the input ramp, and the largest time step is one twentieth of the fastest. After each transient the deck checks that both stages' outputs lie within 2% of the supply from a rail at the end of the level. A fanout that has not settled in either transient fails the arc with that reason, and is never given a value.
 
 The step follows the fastest slew because a step set by the slowest leaves the fast edge with few points. In the review of this stage, one twentieth of the slowest slew moved nor2_4 B falling at ff by 0.5 ps against one hundredth of it. At ss and h = 8 the slews reach 1.17 ns (xnor2_1 A with B = 0, rising) and 1.35 ns (mux2i_1 S with A0 = 0 and A1 = 1, rising), so one fixed window would be either long for the fast arcs or short for these. The step was checked by halving it (``steps_per_slew = 40``) for inv_2, nor2_4 and a21oi_2 at ff, where the tightest cases are: no held-out ratio moved by more than 0.015, and inv_2 falling went from 0.962 to 0.965.
 
@@ -100,7 +109,7 @@ The bench fails, and so the row fails, when a listed edge meets the bound again 
 Results
 -------
 
-The tables below come from ``helva effort`` at commit 16c288e with an empty cache, run on six cores (``taskset -c 2-7 ... --jobs 6``), and were written by ``doc/effort_tables.py`` from its ``build/effort`` files. The 66 decks took 3 min 52 s of wall time and 19 min 22 s of CPU time. ``signoff run signoff/helva.toml`` at the same commit printed the same 126 held-out ratios and every g and p, within the table's rounding (5e-5). Its worst figures per cell and corner lie between 0.16 (inv_2, ss) and 0.96 (inv_2, ff).
+The tables below come from ``helva effort`` at commit 932ae89, the first with each edge in a transient of its own, run on five cores (``taskset -c 0-4 ... --jobs 5``) while other runs shared the machine, and were written by ``doc/effort_tables.py`` from its ``build/effort`` files. The 66 decks took 15 min 42 s of wall time.
 
 Tau and p_inv:
 
@@ -108,11 +117,11 @@ Tau and p_inv:
 Corner  Output edge  tau (ps)  p_inv
 ======  ===========  ========  ======
 tt      rise         25.8119   0.4832
-tt      fall         17.4915   0.5515
+tt      fall         17.4917   0.5516
 ss      rise         35.5858   0.5846
-ss      fall         27.6769   0.5395
+ss      fall         27.6772   0.5397
 ff      rise         24.0022   0.3383
-ff      fall         11.3424   0.7130
+ff      fall         11.3424   0.7131
 ======  ===========  ========  ======
 
 g, p and the worst error at fanouts 3, 5 and 8 (ps, with its ratio to the bound and its fanout); "miss" marks an edge left out of the effort table and listed:
@@ -121,50 +130,71 @@ g, p and the worst error at fanouts 3, 5 and 8 (ps, with its ratio to the bound 
 Cell     Arc           Edge  g tt    p tt    worst tt            g ss    p ss    worst ss            g ff    p ff    worst ff
 =======  ============  ====  ======  ======  ==================  ======  ======  ==================  ======  ======  ======================
 inv_2    A             rise  1.0000  0.4832  -3.16 (0.28, h=8)   1.0000  0.5846  -2.45 (0.16, h=8)   1.0000  0.3383  -5.59 (0.54, h=8)
-inv_2    A             fall  1.0000  0.5515  +1.44 (0.19, h=8)   1.0000  0.5395  +0.29 (0.06, h=3)   1.0000  0.7130  +4.53 (0.96, h=8)
+inv_2    A             fall  1.0000  0.5516  +1.44 (0.19, h=8)   1.0000  0.5397  +0.29 (0.06, h=3)   1.0000  0.7131  +4.54 (0.96, h=8)
 nand3_1  A             rise  1.3911  1.5982  -2.82 (0.17, h=8)   1.5509  1.9060  -3.85 (0.15, h=8)   1.1509  1.2609  -2.20 (0.17, h=8)
-nand3_1  A             fall  1.5857  2.0991  -2.07 (0.16, h=8)   1.6203  2.3457  -3.04 (0.14, h=8)   1.7285  2.0010  +0.87 (0.22, h=3)
+nand3_1  A             fall  1.5857  2.1001  -2.06 (0.16, h=8)   1.6202  2.3475  -3.00 (0.14, h=8)   1.7285  2.0018  +0.88 (0.22, h=3)
 nand3_1  B             rise  1.4052  2.0765  -3.56 (0.20, h=8)   1.5648  2.4078  -4.80 (0.18, h=8)   1.1725  1.6847  -2.90 (0.22, h=8)
-nand3_1  B             fall  1.5274  2.5807  -2.62 (0.20, h=8)   1.5655  2.8795  -3.88 (0.18, h=8)   1.6685  2.5307  -1.77 (0.19, h=8)
-nand3_1  C             rise  1.3574  2.3731  -2.70 (0.16, h=8)   1.4960  2.7042  -4.57 (0.17, h=8)   1.1146  2.0375  -2.97 (0.22, h=8)
-nand3_1  C             fall  1.3205  2.8265  -1.40 (0.12, h=8)   1.4030  3.1208  -0.24 (0.02, h=3)   1.4104  2.7301  +0.31 (0.08, h=3)
-nor2_4   A             rise  1.6799  2.0716  -3.08 (0.15, h=8)   1.6919  2.4137  -2.69 (0.09, h=8)   1.5696  1.6491  -9.64 (0.55, h=8)
-nor2_4   A             fall  1.3846  1.3715  +0.24 (0.05, h=3)   1.4530  1.3978  +1.39 (0.18, h=3)   1.3191  1.4696  +5.61 (0.86, h=8)
+nand3_1  B             fall  1.5294  2.6819  -2.51 (0.19, h=8)   1.5746  3.0137  -3.67 (0.17, h=8)   1.6657  2.6012  -1.69 (0.18, h=8)
+nand3_1  C             rise  1.3574  2.3731  -2.70 (0.16, h=8)   1.4960  2.7042  -4.57 (0.17, h=8)   1.1145  2.0376  -2.97 (0.22, h=8)
+nand3_1  C             fall  1.3119  3.0290  -1.21 (0.10, h=8)   1.4117  3.3748  -0.37 (0.04, h=3)   1.4167  2.8294  +0.63 (0.16, h=3)
+nor2_4   A             rise  1.6801  2.0714  -3.08 (0.15, h=8)   1.6916  2.4145  -2.75 (0.10, h=8)   1.5692  1.6498  -9.62 (0.55, h=8)
+nor2_4   A             fall  1.3849  1.3711  +0.26 (0.05, h=3)   1.4527  1.3975  +1.38 (0.17, h=3)   1.3224  1.4685  +5.60 (0.85, h=8)
 nor2_4   B             rise  1.8180  1.1254  -12.78 (0.61, h=8)  1.7746  1.4325  -6.61 (0.23, h=8)   1.8078  0.7095  +3.44 (0.48, h=3)
-nor2_4   B             fall  1.3747  1.0127  +7.80 (0.77, h=8)   1.5152  0.9746  +0.61 (0.08, h=3)   1.0630  1.3591  +7.16 (1.37, h=8) miss
-a21oi_2  A1            rise  1.7641  2.5147  -3.06 (0.14, h=8)   1.8450  2.9342  -2.14 (0.07, h=8)   1.5668  2.0069  -3.32 (0.19, h=8)
-a21oi_2  A1            fall  1.6781  1.9868  +0.68 (0.11, h=3)   1.7318  2.1455  +1.53 (0.15, h=3)   1.7185  1.9489  +0.31 (0.08, h=3)
-a21oi_2  A2            rise  1.9121  3.3719  -2.69 (0.11, h=8)   2.0013  3.8068  -3.83 (0.11, h=8)   1.6935  2.7756  -2.17 (0.11, h=8)
-a21oi_2  A2            fall  1.6230  2.2813  +0.53 (0.09, h=3)   1.6807  2.4639  -1.89 (0.09, h=8)   1.6768  2.3188  -0.12 (0.03, h=3)
-a21oi_2  B1.A1=0.A2=0  rise  1.3951  0.9116  -5.26 (0.33, h=8)   1.4000  1.1101  -4.29 (0.19, h=8)   1.3519  0.6294  -7.46 (0.53, h=8)
-a21oi_2  B1.A1=0.A2=0  fall  1.2247  0.8517  +2.37 (0.26, h=8)   1.2811  0.8621  +0.60 (0.09, h=3)   1.1146  1.0434  +5.79 (1.08, h=8) miss
+nor2_4   B             fall  1.3747  1.0129  +7.80 (0.77, h=8)   1.5152  0.9749  +0.61 (0.08, h=3)   1.0630  1.3592  +7.16 (1.37, h=8) miss
+a21oi_2  A1            rise  1.7640  2.5146  -3.08 (0.14, h=8)   1.8450  2.9342  -2.13 (0.07, h=8)   1.5669  2.0068  -3.31 (0.19, h=8)
+a21oi_2  A1            fall  1.6788  1.9874  +0.68 (0.11, h=3)   1.7321  2.1459  +1.52 (0.15, h=3)   1.7227  1.9492  +0.31 (0.08, h=3)
+a21oi_2  A2            rise  1.9120  3.3720  -2.71 (0.11, h=8)   2.0013  3.8068  -3.87 (0.11, h=8)   1.6934  2.7760  -2.20 (0.11, h=8)
+a21oi_2  A2            fall  1.6177  2.3685  +0.50 (0.08, h=3)   1.6949  2.5680  +0.32 (0.03, h=3)   1.6783  2.3557  -0.16 (0.04, h=3)
+a21oi_2  B1.A1=0.A2=0  rise  1.3951  0.9115  -5.26 (0.33, h=8)   1.4000  1.1101  -4.29 (0.19, h=8)   1.3519  0.6294  -7.46 (0.53, h=8)
+a21oi_2  B1.A1=0.A2=0  fall  1.2247  0.8520  +2.38 (0.26, h=8)   1.2811  0.8625  +0.59 (0.09, h=3)   1.1146  1.0436  +5.80 (1.08, h=8) miss
 a21oi_2  B1.A1=0.A2=1  rise  1.8391  1.0579  -10.85 (0.52, h=8)  1.8099  1.3434  -5.94 (0.21, h=8)   1.8025  0.6738  +3.02 (0.42, h=3)
-a21oi_2  B1.A1=0.A2=1  fall  1.3781  1.0062  +6.64 (0.65, h=8)   1.5105  0.9863  +1.05 (0.06, h=8)   1.1025  1.2988  +6.49 (1.20, h=8) miss
-a21oi_2  B1.A1=1.A2=0  rise  1.8407  2.1977  -8.69 (0.39, h=8)   1.8162  2.5446  -4.41 (0.14, h=8)   1.7012  1.8112  -0.68 (0.04, h=8)
-a21oi_2  B1.A1=1.A2=0  fall  1.3430  1.0960  +5.32 (0.53, h=8)   1.4819  1.0814  +0.79 (0.10, h=3)   1.2023  1.1123  +0.36 (0.09, h=5)
-mux2i_1  A0.A1=0.S=0   rise  1.9168  1.6873  +1.61 (0.17, h=3)   2.0050  2.0325  -5.38 (0.17, h=8)   1.6776  1.2894  -4.16 (0.23, h=8)
-mux2i_1  A0.A1=0.S=0   fall  1.7818  2.6531  -1.19 (0.08, h=8)   1.8560  2.9175  +1.06 (0.09, h=3)   1.8103  2.5382  +0.41 (0.09, h=3)
-mux2i_1  A0.A1=1.S=0   rise  1.9705  3.2574  -3.76 (0.15, h=8)   2.0531  3.7532  -3.27 (0.09, h=8)   1.7712  2.5116  +1.54 (0.17, h=3)
-mux2i_1  A0.A1=1.S=0   fall  1.6973  1.6477  +1.00 (0.17, h=3)   1.7900  1.8012  +1.69 (0.17, h=3)   1.6181  1.6935  +0.85 (0.10, h=8)
-mux2i_1  A1.A0=0.S=1   rise  2.0649  1.8669  -5.37 (0.22, h=8)   2.1572  2.2493  -7.59 (0.22, h=8)   1.8222  1.3973  -6.74 (0.35, h=8)
-mux2i_1  A1.A0=0.S=1   fall  2.0307  2.8832  +0.44 (0.06, h=3)   2.1147  3.1999  +1.08 (0.08, h=3)   2.0551  2.7526  +1.66 (0.15, h=8)
-mux2i_1  A1.A0=1.S=1   rise  2.1162  3.3205  -6.12 (0.23, h=8)   2.1978  3.8331  -4.16 (0.11, h=8)   1.9268  2.5350  +2.13 (0.22, h=3)
-mux2i_1  A1.A0=1.S=1   fall  1.8669  1.6084  +1.09 (0.17, h=3)   1.9751  1.7456  +2.16 (0.21, h=3)   1.7407  1.7290  -0.56 (0.14, h=3)
-mux2i_1  S.A0=0.A1=1   rise  3.8604  3.4259  -12.74 (0.28, h=8)  3.9538  4.0322  -11.79 (0.18, h=8)  3.5175  2.6902  -14.93 (0.40, h=8)
-mux2i_1  S.A0=0.A1=1   fall  3.2681  2.5502  +6.97 (0.28, h=8)   3.4740  2.6106  +1.21 (0.03, h=8)   3.1278  2.9448  +12.14 (0.80, h=8)
-mux2i_1  S.A0=1.A1=0   rise  3.2224  5.4850  +12.02 (0.30, h=8)  3.5509  6.1156  +18.45 (0.30, h=8)  2.6949  4.4053  +6.78 (0.22, h=8)
-mux2i_1  S.A0=1.A1=0   fall  2.1100  5.8050  +6.59 (0.34, h=8)   2.2236  5.9092  +11.66 (0.36, h=8)  2.1053  6.5516  +3.82 (0.29, h=8)
+a21oi_2  B1.A1=0.A2=1  fall  1.3781  1.0066  +6.65 (0.65, h=8)   1.5105  0.9869  +1.08 (0.06, h=8)   1.1025  1.2991  +6.49 (1.20, h=8) miss
+a21oi_2  B1.A1=1.A2=0  rise  1.8408  2.1976  -8.70 (0.39, h=8)   1.8162  2.5448  -4.41 (0.14, h=8)   1.7009  1.8118  -0.83 (0.04, h=8)
+a21oi_2  B1.A1=1.A2=0  fall  1.3394  1.1032  +5.02 (0.50, h=8)   1.4771  1.0913  +0.89 (0.12, h=3)   1.2078  1.1078  -1.08 (0.18, h=8)
+mux2i_1  A0.A1=0.S=0   rise  1.9166  1.6878  +1.60 (0.17, h=3)   2.0050  2.0329  -5.37 (0.17, h=8)   1.6775  1.2894  -4.16 (0.23, h=8)
+mux2i_1  A0.A1=0.S=0   fall  1.7883  2.7351  -0.82 (0.05, h=8)   1.8655  3.0292  +0.81 (0.07, h=3)   1.8149  2.6015  +0.34 (0.07, h=3)
+mux2i_1  A0.A1=1.S=0   rise  1.9706  3.2567  -3.75 (0.15, h=8)   2.0531  3.7531  -3.25 (0.09, h=8)   1.7719  2.5100  +1.55 (0.17, h=3)
+mux2i_1  A0.A1=1.S=0   fall  1.6894  1.6646  +1.09 (0.19, h=3)   1.7807  1.8230  +1.78 (0.18, h=3)   1.6135  1.7112  -0.32 (0.06, h=5)
+mux2i_1  A1.A0=0.S=1   rise  2.0652  1.8657  -5.35 (0.22, h=8)   2.1576  2.2486  -7.51 (0.21, h=8)   1.8222  1.3975  -6.74 (0.35, h=8)
+mux2i_1  A1.A0=0.S=1   fall  2.0492  2.9872  +0.18 (0.02, h=3)   2.1425  3.3416  +0.50 (0.04, h=3)   2.0645  2.8408  +1.91 (0.18, h=8)
+mux2i_1  A1.A0=1.S=1   rise  2.1158  3.3216  -6.06 (0.23, h=8)   2.1978  3.8333  -4.19 (0.11, h=8)   1.9263  2.5357  +2.10 (0.21, h=3)
+mux2i_1  A1.A0=1.S=1   fall  1.8603  1.6232  +1.22 (0.19, h=3)   1.9671  1.7639  +2.35 (0.22, h=3)   1.7418  1.7335  -0.41 (0.10, h=3)
+mux2i_1  S.A0=0.A1=1   rise  3.8604  3.4258  -12.74 (0.28, h=8)  3.9538  4.0322  -11.79 (0.18, h=8)  3.5176  2.6900  -14.92 (0.40, h=8)
+mux2i_1  S.A0=0.A1=1   fall  3.2466  2.7321  +7.37 (0.30, h=8)   3.4807  2.8135  +3.46 (0.08, h=8)   3.1251  3.0237  +10.93 (0.71, h=8)
+mux2i_1  S.A0=1.A1=0   rise  3.2260  5.5783  +12.05 (0.30, h=8)  3.5544  6.2450  +18.51 (0.30, h=8)  2.6975  4.4670  +6.73 (0.22, h=8)
+mux2i_1  S.A0=1.A1=0   fall  2.1099  5.8049  +6.59 (0.34, h=8)   2.2236  5.9091  +11.66 (0.36, h=8)  2.1053  6.5516  +3.82 (0.29, h=8)
 xnor2_1  A.B=0         rise  3.5103  3.5076  -2.90 (0.07, h=8)   3.6468  3.9736  -5.39 (0.09, h=8)   3.0806  2.9439  -1.16 (0.04, h=8)
-xnor2_1  A.B=0         fall  2.7732  2.7523  +0.50 (0.02, h=8)   2.9255  2.9095  +0.15 (0.01, h=3)   2.8574  2.7376  +0.26 (0.04, h=3)
-xnor2_1  A.B=1         rise  1.7040  3.3492  +7.92 (0.37, h=8)   1.7774  3.9472  +9.62 (0.30, h=8)   1.5634  2.5948  +7.63 (0.43, h=8)
-xnor2_1  A.B=1         fall  2.1310  5.7253  +7.25 (0.37, h=8)   2.2409  5.6233  +12.66 (0.40, h=8)  2.1182  6.8008  +4.30 (0.32, h=8)
+xnor2_1  A.B=0         fall  2.7609  2.9505  +0.51 (0.02, h=8)   2.9402  3.1644  +2.49 (0.07, h=8)   2.8509  2.8357  +0.33 (0.05, h=3)
+xnor2_1  A.B=1         rise  1.7163  3.3833  +8.04 (0.37, h=8)   1.7925  4.0020  +9.89 (0.31, h=8)   1.5726  2.6127  +7.69 (0.43, h=8)
+xnor2_1  A.B=1         fall  2.1310  5.7252  +7.25 (0.37, h=8)   2.2409  5.6233  +12.66 (0.40, h=8)  2.1181  6.8008  +4.30 (0.32, h=8)
 xnor2_1  B.A=0         rise  3.8054  2.7577  +2.02 (0.11, h=3)   3.9669  3.2050  -5.63 (0.09, h=8)   3.2997  2.2997  -5.39 (0.16, h=8)
-xnor2_1  B.A=0         fall  2.6935  2.1808  -0.49 (0.05, h=3)   2.8967  2.2795  +0.40 (0.03, h=3)   2.7063  2.1456  +4.13 (0.31, h=8)
-xnor2_1  B.A=1         rise  1.6318  3.4368  +8.38 (0.40, h=8)   1.7377  4.0480  +11.50 (0.37, h=8)  1.4718  2.6144  +6.75 (0.40, h=8)
-xnor2_1  B.A=1         fall  2.2479  5.7082  +6.80 (0.33, h=8)   2.3808  5.7295  +12.11 (0.36, h=8)  2.2189  6.5730  +3.74 (0.28, h=8)
+xnor2_1  B.A=0         fall  2.6660  2.4045  -0.83 (0.09, h=3)   2.8994  2.5276  +1.86 (0.05, h=8)   2.6772  2.2806  +3.77 (0.28, h=8)
+xnor2_1  B.A=1         rise  1.6268  3.4263  +8.27 (0.40, h=8)   1.7305  4.0364  +11.23 (0.36, h=8)  1.4689  2.6059  +6.74 (0.40, h=8)
+xnor2_1  B.A=1         fall  2.2479  5.7081  +6.80 (0.33, h=8)   2.3808  5.7295  +12.11 (0.36, h=8)  2.2189  6.5730  +3.74 (0.28, h=8)
 =======  ============  ====  ======  ======  ==================  ======  ======  ==================  ======  ======  ======================
 
-Three falling edges at ff miss the bound, all at h = 8, and are listed: nor2_4 B (7.16 ps against 5.24 ps) and a21oi_2 B1 with A1 = 0 (5.79 ps against 5.36 ps with A2 = 0, 6.49 ps against 5.41 ps with A2 = 1). Every other arc, edge and corner passes, the next closest being inv_2 falling at ff.
+Against the run of the one-transient chain, ``helva effort`` at commit 1cca97e on the same machine (which printed the same figures as the run at commit 16c288e that this guide gave before), 95 of the 126 rows moved at the table's rounding. ``doc/effort_tables.py build --before OLD_BUILD`` lists them all. The parasitic delay of the second edge grew by up to 10.9% (xnor2_1 B with A = 0, falling, ss), and the logical effort moved by at most 1.3%. tau moved by at most 0.0003 ps, because inv_2 has no stack. The twelve rows with the largest change of p:
+
+=======  ============  ====  ======  ========  =======  ========  =======  ==========  ============  ===========
+Cell     Arc           Edge  Corner  g before  g after  p before  p after  p change %  ratio before  ratio after
+=======  ============  ====  ======  ========  =======  ========  =======  ==========  ============  ===========
+xnor2_1  A.B=0         fall  ss      2.9255    2.9402   2.9095    3.1644   +8.76       0.009         0.068
+nand3_1  C             fall  ss      1.4030    1.4117   3.1208    3.3748   +8.14       0.024         0.035
+xnor2_1  B.A=0         fall  ss      2.8967    2.8994   2.2795    2.5276   +10.88      0.026         0.052
+xnor2_1  B.A=0         fall  tt      2.6935    2.6660   2.1808    2.4045   +10.26      0.054         0.091
+mux2i_1  S.A0=0.A1=1   fall  ss      3.4740    3.4807   2.6106    2.8135   +7.77       0.029         0.082
+nand3_1  C             fall  tt      1.3205    1.3119   2.8265    3.0290   +7.16       0.119         0.102
+xnor2_1  A.B=0         fall  tt      2.7732    2.7609   2.7523    2.9505   +7.20       0.023         0.023
+mux2i_1  S.A0=0.A1=1   fall  tt      3.2681    3.2466   2.5502    2.7321   +7.13       0.281         0.298
+mux2i_1  A1.A0=0.S=1   fall  ss      2.1147    2.1425   3.1999    3.3416   +4.43       0.082         0.037
+xnor2_1  B.A=0         fall  ff      2.7063    2.6772   2.1456    2.2806   +6.29       0.311         0.284
+nand3_1  B             fall  ss      1.5655    1.5746   2.8795    3.0137   +4.66       0.180         0.169
+mux2i_1  S.A0=1.A1=0   rise  ss      3.5509    3.5544   6.1156    6.2450   +2.12       0.305         0.304
+=======  ============  ====  ======  ========  =======  ========  =======  ==========  ============  ===========
+
+No listed miss passes and no new one appears. The three misses moved by at most 0.0005 of the bound, a21oi_2 B1 with A1 = A2 = 0 from 1.0812 to 1.0817.
+
+Three falling edges at ff miss the bound, all at h = 8, and are listed: nor2_4 B (7.16 ps against 5.24 ps) and a21oi_2 B1 with A1 = 0 (5.80 ps against 5.36 ps with A2 = 0, 6.49 ps against 5.41 ps with A2 = 1). Every other arc, edge and corner passes, the next closest being inv_2 falling at ff.
 
 That inv_2 case is the tightest one in the plan's trial, which gave 4.60 ps against 4.67 ps. Here, at ff, falling output, h = 8, the fit predicts 4.53 ps more than the direct run, against a bound of 4.71 ps (ratio 0.962). Falling delays at ff curve down at large fanouts because the driving stage's rise, which sets the measured stage's input slew, is about twice as slow as its fall there (tau 24.0 ps rising against 11.3 ps falling). Rising delays curve up, because each real copy loads more as the edge slows. Both curvatures grow with h, so fanout 8, past the fitted range, is where every one of the worst errors sits.
 

@@ -365,8 +365,9 @@ fn take(item: &mut Work, deck: &Deck, measures: &crate::engine::Measures, round:
 
 // Check every group between its grid points and ask for the next round's points where a group misses,
 // for the quarter points around a close pass, or for the lattice where its grid is final. A round
-// before the last splits the intervals of a miss; a group with follow-ups still to simulate waits a
-// round; the last round's misses stand, follow-ups included, and the group is judged at the lattice.
+// before the last splits the intervals of a miss and asks for the follow-ups with the new points; a
+// group with follow-ups alone still to simulate waits a round; the last round's misses stand, follow-ups
+// included, and the group is judged at the lattice.
 fn advance(item: &mut Work, round: usize, settings: &NldmSettings, bound: Bound) -> Result<()> {
     let points = &item.result.points;
     let mut requests = Vec::new();
@@ -389,12 +390,14 @@ fn advance(item: &mut Work, round: usize, settings: &NldmSettings, bound: Bound)
         if round < settings.rounds {
             let refined = if misses { grid::refine(&group.grid, &tables, &group.checks, round + 1, settings.max_values) } else { None };
             if let Some(refined) = refined {
+                // The follow-ups go in the same deck, because a cell that is not split keeps them
                 group.grid = refined;
                 group.rounds = round + 1;
                 group.tables = None;
                 for &arc in &group.group.arcs {
                     requests.extend(missing(&group.grid, &points[arc], arc));
                 }
+                waiting_requests(&mut requests);
                 continue;
             }
             if !waiting.is_empty() {

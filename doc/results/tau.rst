@@ -3,6 +3,8 @@ Tau explanation results
 
 These figures come from ``helva tau`` at commit 458a4fb, run from an empty cache on two cores (``taskset -c 2,3 ... --jobs 2``), which took 52 s. The tables were written by ``doc/tau_tables.py`` from its ``tau.csv``, and a second run from the cache of the earlier flow gave the same file. The CI run of commit f6892bc on two cores, whose code gives the same figures, wrote the same ``tau.csv`` from sign-off's ``tau`` bench, which printed ``ratio_vth_is_fall_ss`` = 1.699783, so the ``tau_fall_ss_hand`` row passed. The method and the hand calculation are in the tau explanation's guide.
 
+Once each output edge of the effort chain had a transient of its own (commit 932ae89), ``helva tau`` at that commit, from the cache of its own ``helva effort`` run, gave the same tables but for the measured falling ratio at ff, 0.6485 before and 0.6484 after, because inv_2's tau moved by at most 0.0003 ps (17.4915 to 17.4917 ps falling at tt, 27.6769 to 27.6772 ps at ss). The Vth and IS prediction comes from the probe alone and did not move, so the bench printed ``ratio_vth_is_fall_ss`` = 1.699783 again, and the hand calculation behind ``tau_fall_ss_hand`` gives 1.6998 again.
+
 Inputs
 ------
 
@@ -30,7 +32,7 @@ Edge  Corner  Measured  Vth and IS  Error     On-current  Error   Closer
 rise  ss      1.3787    0.8617      -136.5%   1.3948      +4.3%   current
 rise  ff      0.9299    1.6492      -1025.9%  0.9066      +33.2%  current
 fall  ss      1.5823    1.6998      +20.2%    1.5222      -10.3%  current
-fall  ff      0.6485    0.7089      -17.2%    0.7014      -15.1%  current
+fall  ff      0.6484    0.7089      -17.2%    0.7014      -15.1%  current
 ====  ======  ========  ==========  ========  ==========  ======  =======
 
 What the explanation accounts for

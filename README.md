@@ -22,7 +22,7 @@ HELVA uses the crates clap, nalgebra, nom, rayon, sha2, serde, serde_json, toml,
 
 ```
 make               # build HELVA, run the threshold probe at tt, ss and ff, run the ACM solver, extract the six cells, fit the effort model, explain tau, measure the NLDM tables and write the Liberty
-make lib           # measure the NLDM tables at tt, ss and ff and write the Liberty of the signed corners
+make lib           # measure the NLDM tables at tt, ss and ff, write the Liberty of the signed corners and, for the path stage, of the others
 make liberty       # write the Liberty again from the tables in build/nldm
 make unseen        # judge the tables of every corner at the unseen-point lattice and print each corner's worst point
 make corner-study  # write the Liberty of each corner left out, map alu4 onto it and run sign-off's liberty and reference checks on it (not CI)
@@ -30,7 +30,7 @@ make test          # CI: make lib SAMPLE=ci, cargo test, signoff run signoff/hel
 make signoff       # the six cells: make lib, cargo test, signoff run signoff/helva.toml, and its report in doc/results/signoff.txt
 ```
 
-`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make effort` runs `helva effort` at the three corners, which sweeps every arc of the six extracted cells over fanouts 1 to 6 and 8, fits logical effort g, parasitic delay p and tau, and writes `build/effort/CORNER.csv` with the error of each fit at the fanouts that it left out. `make tau` runs `helva tau`, which predicts the ratio of tau at ss and ff to tau at tt from the probe's Vth, n and IS of nfet_01v8 and pfet_01v8_hvt at minimum length and from their on-current, and writes `build/tau/tau.csv` with the measured ratio and the error of each prediction. `make lib` runs `helva nldm` at the three corners for the six cells, which measures the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group and the pin capacitances, refines each grid where interpolation misses between its points, and writes `build/nldm/CORNER/CELL.csv`. It then runs `make liberty`, that is `helva lib`, which writes each cell as a complete one-cell library, `build/lib/CORNER/cells/CELL.lib`, and joins them under one header into `build/lib/CORNER/helva_CORNER.lib`, for the corners that sign-off is given (`[liberty] corners` in `kit/sky130hd.toml`, now tt alone). OpenSTA must read every file with no message. A timing group that covers several side states holds the greatest value over them at every point. `helva nldm` also simulates every group at a fixed lattice of 16 points off its final grid, and `helva unseen` (`make unseen`) judges each corner's tables there against those direct runs, within 5% or 2 ps, whether or not the corner is written as Liberty; sign-off runs it as its `unseen` bench with a spec row per corner. A timing group listed in `signoff/pending` as a refinement miss (`helva-nldm`) or a lattice miss (`helva-unseen`) is left out. `lib/samples/inv_2_tt.lib` is a copy of inv_2's Liberty at tt as `helva lib` writes it, which sign-off's rebuilt check compares with the one just built. `make corner-study` writes the corners left out, ss and ff, under `build/report/CORNER/`, maps alu4 onto them, runs sign-off's liberty and reference checks on them with `signoff/corner_study.toml`, and then `helva study` holds the medians that `signoff/pending` quotes for them within 1% of that run's; sign-off fails on the kit median, which is what the study measures, so CI does not run it. `helva map` maps `tests/cases/map/alu4.v` onto the joined library of every signed corner with Yosys and ABC, and proves the netlist equal to the design with each cell taken as the library's function and as the kit's Verilog model (`doc/mapping.rst`). `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
+`make` writes `build/probe/CORNER.csv` and `build/acm/`, and prints each figure as `name = value`. `make extract` runs `helva extract --check`, which writes `build/extracted/CELL.spice` (capacitance only) and `CELL.rc.spice` for the six cells and compares each with the kit's schematic. `make effort` runs `helva effort` at the three corners, which sweeps every arc of the six extracted cells over fanouts 1 to 6 and 8, fits logical effort g, parasitic delay p and tau, and writes `build/effort/CORNER.csv` with the error of each fit at the fanouts that it left out. `make tau` runs `helva tau`, which predicts the ratio of tau at ss and ff to tau at tt from the probe's Vth, n and IS of nfet_01v8 and pfet_01v8_hvt at minimum length and from their on-current, and writes `build/tau/tau.csv` with the measured ratio and the error of each prediction. `make lib` runs `helva nldm` at the three corners for the six cells, which measures the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group and the pin capacitances, refines each grid where interpolation misses between its points, and writes `build/nldm/CORNER/CELL.csv`. It then runs `make liberty`, that is `helva lib`, which writes each cell as a complete one-cell library, `build/lib/CORNER/cells/CELL.lib`, and joins them under one header into `build/lib/CORNER/helva_CORNER.lib`, for the corners that sign-off is given (`[liberty] corners` in `kit/sky130hd.toml`, now tt alone). It writes the corners left out for their kit median, ss and ff, the same way under `build/paths/lib/CORNER/`, which the path stage reads. OpenSTA must read every file with no message, and every joined library must read back as the tables of `build/nldm/CORNER/` (`check_tables` in `src/liberty/read.rs`), which also refuses a library left from an earlier run. A timing group that covers several side states holds the greatest value over them at every point. `helva nldm` also simulates every group at a fixed lattice of 16 points off its final grid, and `helva unseen` (`make unseen`) judges each corner's tables there against those direct runs, within 5% or 2 ps, whether or not the corner is written as Liberty; sign-off runs it as its `unseen` bench with a spec row per corner. A timing group listed in `signoff/pending` as a refinement miss (`helva-nldm`) or a lattice miss (`helva-unseen`) is left out. `lib/samples/inv_2_tt.lib` is a copy of inv_2's Liberty at tt as `helva lib` writes it, which sign-off's rebuilt check compares with the one just built. `make corner-study` writes the corners left out, ss and ff, under `build/report/CORNER/`, maps alu4 onto them, runs sign-off's liberty and reference checks on them with `signoff/corner_study.toml`, and then `helva study` holds the medians that `signoff/pending` quotes for them within 1% of that run's; sign-off fails on the kit median, which is what the study measures, so CI does not run it. `helva map` maps `tests/cases/map/alu4.v` onto the joined library of every signed corner with Yosys and ABC, and proves the netlist equal to the design with each cell taken as the library's function and as the kit's Verilog model (`doc/mapping.rst`). `make acm` runs the ACM solver of the first reference paper alone, which holds the probe's criteria to an exact threshold and lists its differences from the paper's tables. You can run one corner with `target/release/helva probe --corner tt`, and `--jobs N` sets the number of parallel ngspice runs. The user guide in `doc/` describes the method and its results.
 
 ## Sign-off
 
