@@ -58,7 +58,7 @@ First review
    * - 9
      - The kit median is near the gate at ss and ff.
      - medium
-     - A corner that misses is left out whole, never trimmed cell by cell and never given ``unlike_kit``. Sign-off's reference check gives 4.58% at tt over the six cells; the corner study gives 12.63% at ss and 14.71% at ff (at 0be3321, with the groups that miss at the unseen-point lattice left out), so only tt is written (``doc/nldm.rst``, "Liberty results").
+     - A corner that misses is left out whole, never trimmed cell by cell and never given ``unlike_kit``. Sign-off's reference check gives 4.58% at tt over the six cells; the corner study gives 12.11% at ss and 15.01% at ff (at 10f4b0e, over the six cells), so only tt is written (``doc/nldm.rst``, "Liberty results").
      - sign-off's reference item at tt in CI; ``make corner-study``; ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs``; ``helva:liberty:ss/present`` and ``ff/present``
    * - 10
      - On xnor2_1 A to Y with B=1 the kit's rise and fall transitions agree within 5% at ss, so a swap there could pass.
@@ -101,7 +101,7 @@ Second review
    * - S2
      - The plan's inv_2 trial misses the 10% kit median at ff (16.1% C only), and no way out is planned.
      - high
-     - ff is left out of the library whole and listed with its median, 14.71% in the corner study at 0be3321 (the six cells but inv_2, which misses at its lattice there), with its signed medians: HELVA's ff is slower than the kit's, cell_rise by 15.5% and rise_transition by 18.2%. Tracing that to the devices belongs to the findings report, which is not built.
+     - ff is left out of the library whole and listed with its median, 15.01% in the corner study at 10f4b0e over the six cells, with its signed medians: HELVA's ff is slower than the kit's, cell_rise by 16.2% and rise_transition by 19.0%. Tracing that to the devices belongs to the findings report, which is not built.
      - ``make corner-study``; ``helva:liberty:ff/present``; pending ``helva-todo:report:findings``
    * - S3
      - The tau explanation needs Vth, n and IS of pfet_01v8_hvt min at ff, which the plan's probe would not print.
@@ -516,7 +516,7 @@ The groups of several side states, the mapping check and the CI sample of the ta
    * - M3
      - The corner rows of ``signoff/pending`` named no run.
      - low
-     - Each names the ``make corner-study`` run whose medians it quotes (0be3321 now), and ``helva study`` holds them to that run's.
+     - Each names the ``make corner-study`` run whose medians it quotes (10f4b0e now), and ``helva study`` holds them to that run's.
      - ``helva study`` in ``make corner-study``
    * - M4
      - The table reader held a value between grid points to nothing: a centre of a21oi_2 B1 judged with the fastest side state, its ratio worked out from it, was read, and the writer would have trusted its verdict.

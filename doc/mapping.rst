@@ -72,16 +72,17 @@ LABEL is the corner, or for ``--lib`` the file's name without ``helva_`` (``ss``
 Results
 -------
 
-The counts below are those that ``helva map`` printed in four runs. The tt row is sign-off's ``map`` bench in its whole run of ``signoff/helva.toml`` in a fresh clone at commit 0a74f50, on the six-cell tt library of that clone's ``make lib``. The ss and ff rows are ``make corner-study``, on the libraries that it writes under ``build/report/``, in the same clone for the ff row that maps and at commit 0be3321 for the two that fail. The four-cell row is sign-off's ``map`` bench in a CI run of 0a74f50, which then wrote a tt library of inv_2, nand3_1, nor2_4 and xnor2_1 alone.
+The counts below are those that ``helva map`` printed in four runs. The tt row is sign-off's ``map`` bench in its whole run of ``signoff/helva.toml`` in a fresh clone at commit 0a74f50, on the six-cell tt library of that clone's ``make lib``. The ss and ff rows are ``make corner-study``, on the libraries that it writes under ``build/report/``, at commit 10f4b0e, and the rows that fail are the same target at 0be3321. The four-cell row is sign-off's ``map`` bench in a CI run of 0a74f50, which then wrote a tt library of inv_2, nand3_1, nor2_4 and xnor2_1 alone.
 
 =============  =====  =====  =======  ======  =======  =======  =======  ============================
 Library        Cells  inv_2  nand3_1  nor2_4  a21oi_2  mux2i_1  xnor2_1  Outcome
 =============  =====  =====  =======  ======  =======  =======  =======  ============================
 tt             48     20     2        10      4        4        8        proven, 7 of 7 signals
-ff (study)     48     20     2        10      4        4        8        proven, 7 of 7 signals (0a74f50)
+ss (study)     48     20     2        10      4        4        8        proven, 7 of 7 signals
+ff (study)     48     20     2        10      4        4        8        proven, 7 of 7 signals
+ss (study)     fails                                                     0 of 7 signals proven (0be3321)
 ff (study)     fails                                                     0 of 7 signals proven (0be3321)
-ss (study)     fails                                                     0 of 7 signals proven
 tt, 4 cells    58     19     2        29      -        -        8        proven, 7 of 7 signals
 =============  =====  =====  =======  ======  =======  =======  =======  ============================
 
-Each mapping takes about 0.5 s, and the whole command about 0.6 s for one library. The ss library of the study holds no inv_2, whose only timing group misses between its grid points at ss and is left out as ``signoff/pending`` lists it. Since the unseen-point gate (0be3321), the ff library holds none either, because inv_2 A misses at its lattice at ff. Without an inverter, ABC warns ``genlib library reader cannot detect the invertor gate`` and still writes a netlist of 24 cells, which the proof under the library's own functions refutes on every output. The failures stand in ``signoff/pending`` as ``helva-map:ss/study`` and ``helva-map:ff/study`` until inv_2 is written at those corners, and ``make corner-study`` fails on them after it has measured the medians. CI maps only the signed tt library, whose six cells CI measures at tt.
+Each mapping takes about 0.5 s, and the whole command about 0.6 s for one library. At 0be3321 the ss and ff libraries of the study held no inv_2, which missed between its grid points at ss and at its lattice at ff and was left out. Without an inverter, ABC warns ``genlib library reader cannot detect the invertor gate`` and still writes a netlist of 24 cells, which the proof under the library's own functions refutes on every output. Since refinement follows up close passes, inv_2 is written at both corners and both map. CI maps only the signed tt library, whose six cells CI measures at tt.

@@ -228,11 +228,11 @@ Kit median, the median error of delays and slews against the kit's tables of the
 Corner   Kit median          Entries   cell_rise  cell_fall  rise_transition  fall_transition  Run
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
 tt       4.58%, signed       3916      +2.2%      +0.6%      +3.0%            +2.1%            sign-off at 0a74f50, as above
-ss       12.63%, left out    4104      -6.2%      -21.5%     -7.5%            -14.0%           ``make corner-study`` at 0be3321
-ff       14.71%, left out    4584      +15.5%     +14.6%     +18.2%           +3.1%            ``make corner-study`` at 0be3321
+ss       12.11%, left out    5028      -5.0%      -20.9%     -5.9%            -12.9%           ``make corner-study`` at 10f4b0e
+ff       15.01%, left out    5264      +16.2%     +14.2%     +19.0%           +2.7%            ``make corner-study`` at 10f4b0e
 =======  ==================  ========  =========  =========  ===============  ===============  ===================================
 
-Each corner is judged whole, over every cell in it. The ss median covers nand3_1, nor2_4, a21oi_2, mux2i_1 and xnor2_1, because inv_2 A misses between its grid points at ss and is left out, and it leaves out xnor2_1 A positive_unate as well, which misses at its lattice. The ff median leaves out inv_2, which misses at its lattice at ff. Before the unseen-point gate left these two groups out, the study gave 12.61% at ss over 4300 entries and 14.96% at ff over 5016 (``make corner-study`` at 0a74f50). HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. Over the four cells of the first library, the same checks gave 4.13% at tt (CI at 684270b), 11.71% at ss and 13.79% at ff (``make corner-study`` at c842017). A study before the first tables put the six cells at 4.8%, 13.1% and 15.8%. The furthest cell is nand3_1 at tt (9.5%) and at ff (22.6%), and nor2_4 at ss (16.1%).
+Each corner is judged whole, over every cell in it. Since refinement follows up close passes (10f4b0e), every group of the six cells passes at ss and ff, and both medians cover all six. With inv_2 left out at both corners and xnor2_1 A positive_unate at ss, the study gave 12.63% at ss over 4104 entries and 14.71% at ff over 4584 (``make corner-study`` at 0be3321), and before the unseen-point gate 12.61% over 4300 and 14.96% over 5016 (at 0a74f50). HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. Over the four cells of the first library, the same checks gave 4.13% at tt (CI at 684270b), 11.71% at ss and 13.79% at ff (``make corner-study`` at c842017). A study before the first tables put the six cells at 4.8%, 13.1% and 15.8%. The furthest cell is nand3_1 at tt (9.5%) and at ff (22.6%), and nor2_4 at ss (16.1%).
 
 A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Sign-off writes the library again with ``make liberty`` and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` must fail. In CI at 684270b it did: the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%, with 28.5 ps allowed).
 
