@@ -80,11 +80,11 @@ The plan checked the centres alone. A review of the first build simulated the mi
 
 A check that passes within 0.75 of its bound (``follow_up`` in ``[nldm]``) is looked at again in the next round, at the quarter points of the intervals that it lies in: for a cell's centre, the eight points of the quarters and middles of its two intervals other than the centre, and for the middle of an interval on an index line, the two quarter points along the line. A miss there splits the same intervals as a miss at the place that it follows. Where a table spans a wide ratio across an interval, its relative error peaks off the middle. A review's draw of off-grid points found inv_2 A cell_fall at ff 5.1% off at 1.1887 ns and 270.3 fF, in the last interval of both axes (1.075 to 1.5 ns, 140.5 to 434.0 fF), whose centre had passed at 0.985. A sweep of that cell by direct runs gave 1.037 at its quarter point on the load axis (1.288 ns and 213.9 fF) and 1.075 at three eighths, so the quarter points find it. ``close_passes_alone_are_followed_up_at_quarter_points`` in ``src/nldm/grid.rs`` and ``close_pass_is_followed_up_and_a_miss_there_splits_its_interval`` in ``src/nldm.rs`` cover the rule, and ``review_point_of_inv_2_cell_fall_in_the_last_ff_interval`` in ``tests/nldm.rs`` keeps the review's point against a hand deck at ff.
 
-The misses are served in order of their ratio to the bound, and no axis takes more than 16 values. The next round's deck holds only the points that are new to the grid, between its points or to be followed up, so earlier rounds stay in the cache. A midpoint of an earlier round often becomes a grid point of the next. A group whose only open checks are follow-ups waits a round for them, and a group that is split gets its follow-ups in the same deck as its new points. Refinement splits in rounds 1 to 5 and stops when every point between is within the bound or when no value can be added. Follow-ups still open after the last round are simulated with the lattice, and a miss there stands. A group that still misses is written out all the same, and the run names the key under which it must be listed in ``signoff/pending``, with its worst point::
+The misses are served in order of their ratio to the bound, and no axis takes more than 16 values. The next round's deck holds only the points that are new to the grid, between its points or to be followed up, so earlier rounds stay in the cache. A midpoint of an earlier round often becomes a grid point of the next. A group whose only open checks are follow-ups waits a round for them, and a group that is split gets its follow-ups in the same deck as its new points. Refinement splits in rounds 1 to 5 and stops when every point between is within the bound or when no value can be added. Follow-ups still open after the last round are simulated with the lattice, and a miss there stands. A group that still misses is written out all the same, and the run names the key under which it must be listed in ``signoff/pending``, with its worst point, as a run with three rounds did for a21oi_2 B1 at ss::
 
    helva-nldm:a21oi_2/B1/negative_unate/ss  ratio 1.031; cell_fall quarter error 10.47 ps against a bound of 10.16 ps ...
 
-The plan limited refinement to three rounds and 12 values an axis. With 12 values inv_2 A at ss stopped at 1.002 of the bound (cell_fall at 4.60 ns and 137 fF, both axes full), and with three rounds the follow-ups found five misses that no round was left to split. Both limits are the plan's, and the bound is unchanged.
+The plan limited refinement to three rounds and 12 values an axis. With 12 values inv_2 A at ss stopped at 1.002 of the bound (cell_fall at 4.60 ns and 137 fF, both axes full). With the follow-ups and three rounds, five groups missed at a quarter point that no round was left to split (a21oi_2 B1 at ss, and inv_2 A, nor2_4 B, a21oi_2 A1 and xnor2_1 B at ff, 1.016 to 1.038). With five rounds and 16 values every group of the six cells passes at every corner, inv_2 A with 12x13 values at ss and 9x13 at ff. Both limits are the plan's, and the bound is unchanged.
 
 The Liberty writer leaves such a group out. The command compares its misses with the pending list and exits non-zero when a miss is not listed, when a listed group now passes, or when a listed ratio is more than 1% off the measured one.
 
