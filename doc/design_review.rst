@@ -560,3 +560,48 @@ The plan's sections on path correlation and the findings report were reviewed be
      - medium
      - ``make lib`` writes the left-out corners' libraries on every run under ``build/paths/lib/CORNER/`` (no simulation), OpenSTA reads each with no message, and ``check_tables`` in ``src/liberty/read.rs`` refuses a library whose tables are not those of ``build/nldm/CORNER/``. ``helva lib`` applies it to every library that it writes. The report's refusal of a stale reference CSV is the report issue's.
      - ``left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused`` in ``tests/liberty.rs``; ``garbled_or_cut_short_files_fail_with_their_line`` in ``src/liberty/read.rs``; the report issue for the reference CSV
+
+Review of the review repairs as built
+-------------------------------------
+
+The layering move, the effort chain's single edges, the follow-ups of refinement and the left-out libraries were reviewed at commit 14f3019 by one reviewer who had no part in them, in a copy of the project, with one-line changes to the code and runs of ``helva nldm``, ``helva lib`` and the new tests on two cores. The review found the layering clean and the effort chain's edge bookkeeping, settle flag and expected slews sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - At 14f3019 ``signoff/pending`` still listed inv_2 at ss and ff and xnor2_1 A at ss, while five groups missed at a quarter point and were not listed, so ``make lib`` failed on the committed state.
+     - high
+     - The rows follow the run of the mended refinement (10f4b0e): every group of the six cells passes at every corner, and the three rows are gone.
+     - ``helva nldm``'s comparison with the pending list in every ``make lib``; the CI run
+   * - R2
+     - A group that missed anywhere was split and dropped its follow-ups, so close passes were followed up only in a round without a miss, and three rounds ran out (inv_2 A at ff stopped at 9x12 after two rounds, 1.038 at a quarter point).
+     - high
+     - A split group asks for its follow-ups in the same deck as its new points, each point once, and refinement may split in five rounds. inv_2 A at ff ends at 9x13 with a worst of 0.961 and a lattice worst of 0.428.
+     - ``close_pass_is_followed_up_and_a_miss_there_splits_its_interval`` in ``src/nldm.rs``
+   * - R3
+     - ``review_point_of_inv_2_cell_fall_in_the_last_ff_interval`` passed with the mend undone, because it accepted a miss wherever the group was listed.
+     - medium
+     - The test requires the point to miss exactly when ``signoff/pending`` lists the group. inv_2 at ff is not listed, so the point must pass (0.199 of the bound now, 1.015 before the mend).
+     - the same test
+   * - R4
+     - The nor2_4 half of the single-edge test passes with the old chain too, because the old chain switched nor2_4 A's rising output first, from rest.
+     - low
+     - The issue asked for that arc, and it stays. nand3_1 C falling, which the old chain switched second, tells the two chains apart (+0.03% from rest, -2.1% after the opposite edge), and both plain chains must show the difference.
+     - ``each_edge_is_timed_from_rest_against_plain_chains`` in ``tests/effort.rs``
+   * - R5
+     - The Liberty reader looped for ever on a backslash not directly followed by a line end, a Windows line end included.
+     - medium
+     - A continuation may end a Windows line, and any other backslash fails with its line.
+     - ``a_continuation_may_end_a_windows_line`` and ``garbled_or_cut_short_files_fail_with_their_line`` in ``src/liberty/read.rs``
+   * - R6
+     - ``check_tables`` accepted a changed pin capacitance or max_capacitance, a dropped cell, a group that the pending list leaves out, and a second cell_rise in a timing group.
+     - medium
+     - It compares each input's three capacitances and the output's max_capacitance with what the writer gives from the CSV, takes the list of cells written, and refuses a left-out group that is present and a table group that stands twice.
+     - ``left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused`` in ``tests/liberty.rs``

@@ -279,7 +279,8 @@ fn lib_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec
                 }
                 eprintln!("OpenSTA read the {} files of {} with no message", output.cells.len() + 1, corner.name);
                 let prefix = format!("{}__", kit.library.name);
-                match liberty::read::check_tables(&output.joined, &tables, &corner.name, &prefix, nldm::bound(&kit.nldm), &listed) {
+                let written: Vec<String> = output.cells.iter().filter_map(|path| Some(path.file_stem()?.to_str()?.to_string())).collect();
+                match liberty::read::check_tables(&output.joined, &tables, &corner.name, &prefix, nldm::bound(&kit.nldm), &listed, &written) {
                     Ok(count) => eprintln!("{} holds the {count} tables of {} as they stand", output.joined.display(), tables.display()),
                     Err(err) => {
                         eprintln!("helva: {err:#}");

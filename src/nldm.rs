@@ -382,8 +382,12 @@ fn advance(item: &mut Work, round: usize, settings: &NldmSettings, bound: Bound)
         group.checks = checks;
         let waiting_requests = |requests: &mut Vec<Request>| {
             for &arc in &group.group.arcs {
-                let new = waiting.iter().filter(|p| !points[arc].contains_key(&key(p.slew, p.load)));
-                requests.extend(new.map(|p| Request { arc, slew: p.slew, load: p.load }));
+                for place in &waiting {
+                    let asked = requests.iter().any(|r| r.arc == arc && key(r.slew, r.load) == key(place.slew, place.load));
+                    if !asked && !points[arc].contains_key(&key(place.slew, place.load)) {
+                        requests.push(Request { arc, slew: place.slew, load: place.load });
+                    }
+                }
             }
         };
         let misses = group.checks.iter().any(|c| c.ratio > 1.0);
@@ -1000,6 +1004,21 @@ mod tests {
         assert!((worst.ratio - 7.5 / 5.5).abs() < 1e-9, "{}", worst.ratio);
         assert!(group.grid.loads.values.contains(&3.0) && group.rounds == 2, "{:?}", group.grid);
         assert!(row_text("k", worst, worst.place.kind(), &group.grid, "").contains("cell_fall quarter error 7.50 ps against a bound of 5.50 ps"));
+
+        // A group that is split asks for its follow-ups with its new points, each point once: with
+        // cell_rise bent along the slew, the slew interval misses and is split in round 0
+        let mut work = kinked_work(&cell);
+        for (&(s, c), (values, _)) in work.result.points[0].iter_mut() {
+            let slew = f64::from_bits(s);
+            values[0] = 10.0 * slew * slew * PS + 0.0 * f64::from_bits(c);
+        }
+        advance(&mut work, 0, &settings, bound).unwrap();
+        let group = &work.result.groups[0];
+        assert_eq!(group.grid.slews.values, vec![1.0, 1.5, 2.0]);
+        let asked: Vec<(f64, f64)> = work.requests.iter().map(|r| (r.slew, r.load)).collect();
+        for place in [(1.25, 2.0), (1.75, 4.0), (1.0, 2.0), (2.0, 4.0), (1.25, 3.0), (1.25, 1.0)] {
+            assert_eq!(asked.iter().filter(|a| **a == place).count(), 1, "{place:?} in {asked:?}");
+        }
 
         // In the last round the follow-ups are asked with the lattice, and their miss stands
         let mut work = kinked_work(&cell);

@@ -237,11 +237,12 @@ fn each_edge_is_timed_from_rest_against_plain_chains() {
             100.0 * (preceded / rest - 1.0)
         );
         assert!(relative(chain_value, rest) < 0.01, "{what}");
-    }
 
-    // Timed after the opposite edge, as the chain did before, nand3_1 C falls more than 1% early, so
-    // this comparison tells the two apart
-    assert!(relative(nand_plain["preceded"], nand_plain["rest"]) > 0.01);
+        // Timed after the opposite edge, each is more than 1% early, so the comparison tells the two
+        // timings apart. The chain that timed both edges in one transient switched nand3_1 C's falling
+        // output second, and nor2_4 A's rising output first, from rest already.
+        assert!(relative(preceded, rest) > 0.01, "{what}");
+    }
 }
 
 #[test]

@@ -472,17 +472,19 @@ fn left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused() {
         let library = root().join(format!("build/paths/lib/{corner}/helva_{corner}.lib"));
         assert!(library.exists(), "{} is missing (run make lib)", library.display());
         read_quietly(&library).unwrap();
-        let count = read::check_tables(&library, &tables_folder(corner), corner, &prefix, bound, &listed).unwrap();
-        println!("{corner}: {} holds {count} tables as build/nldm/{corner} gives them", library.display());
+        let cells: Vec<String> = std::fs::read_dir(library.parent().unwrap().join("cells")).unwrap().map(|e| e.unwrap().path().file_stem().unwrap().to_str().unwrap().to_string()).collect();
+        let count = read::check_tables(&library, &tables_folder(corner), corner, &prefix, bound, &listed, &cells).unwrap();
+        println!("{corner}: {} holds {count} tables of {} cells as build/nldm/{corner} gives them", library.display(), cells.len());
         assert!(count >= 4);
 
-        // A copy with one value, one index value, or one timing group that is not the tables' own
+        // A copy with one value, one index value, a timing group, a pin capacitance, a max_capacitance or
+        // a cell that is not the tables' own, or a table twice
         let text = std::fs::read_to_string(&library).unwrap();
         let folder = scratch(&format!("stale-{corner}"));
         let stale = folder.join(format!("helva_{corner}.lib"));
         let refused = |text: &str| -> String {
             std::fs::write(&stale, text).unwrap();
-            format!("{:#}", read::check_tables(&stale, &tables_folder(corner), corner, &prefix, bound, &listed).unwrap_err())
+            format!("{:#}", read::check_tables(&stale, &tables_folder(corner), corner, &prefix, bound, &listed, &cells).unwrap_err())
         };
         let values_at = text.find("values (\"").unwrap() + "values (\"".len();
         let first_value = &text[values_at..values_at + text[values_at..].find(',').unwrap()];
@@ -499,9 +501,31 @@ fn left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused() {
         let end = timing + text[timing..].find("\n            }\n").unwrap() + "\n            }\n".len();
         let err = refused(&format!("{}{}", &text[..timing], &text[end..]));
         assert!(err.contains("lacks") && err.contains("does not leave out"), "{err}");
+        let capacitance = text.find("            capacitance : ").unwrap() + "            capacitance : ".len();
+        let err = refused(&format!("{}0.1{}", &text[..capacitance], &text[capacitance + text[capacitance..].find(';').unwrap()..]));
+        assert!(err.contains("has capacitance 0.1 and"), "{err}");
+        let limit = text.find("max_capacitance : ").unwrap() + "max_capacitance : ".len();
+        let err = refused(&format!("{}0.1{}", &text[..limit], &text[limit + text[limit..].find(';').unwrap()..]));
+        assert!(err.contains("has max_capacitance 0.1 and"), "{err}");
+        let cell_rise = text.find("                cell_rise (").unwrap();
+        let cell_rise_end = cell_rise + text[cell_rise..].find("                }\n").unwrap() + "                }\n".len();
+        let err = refused(&format!("{}{}{}", &text[..cell_rise_end], &text[cell_rise..cell_rise_end], &text[cell_rise_end..]));
+        assert!(err.contains("has a second cell_rise"), "{err}");
+        let first_cell = text.find("    cell (").unwrap();
+        let second_cell = first_cell + 1 + text[first_cell + 1..].find("    cell (").unwrap();
+        let err = refused(&format!("{}{}", &text[..first_cell], &text[second_cell..]));
+        assert!(err.contains("lacks cell"), "{err}");
+
+        // A group that the pending list leaves out, found in the library
+        let first_group = std::fs::read_to_string(tables_folder(corner).join(format!("{}.csv", cells[0]))).unwrap();
+        let group = tables::read(&tables_folder(corner).join(format!("{}.csv", cells[0])), bound).unwrap().groups.remove(0);
+        assert!(!first_group.is_empty());
+        let key = format!("helva-unseen:{}/{}/{corner}", cells[0], group.label());
+        let err = format!("{:#}", read::check_tables(&library, &tables_folder(corner), corner, &prefix, bound, &[key.clone()], &cells).unwrap_err());
+        assert!(err.contains("is listed in signoff/pending but passes") || err.contains("leaves it out"), "{err}");
 
         // Tables that are not there, and a library cut short
-        let err = format!("{:#}", read::check_tables(&library, &folder, corner, &prefix, bound, &listed).unwrap_err());
+        let err = format!("{:#}", read::check_tables(&library, &folder, corner, &prefix, bound, &listed, &cells).unwrap_err());
         assert!(err.contains("has no tables to compare with"), "{err}");
         let err = refused(&text[..text[..text.len() / 2].rfind('\n').unwrap() + 1]);
         assert!(err.contains("ends inside a group"), "{err}");

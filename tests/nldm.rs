@@ -499,5 +499,5 @@ fn review_point_of_inv_2_cell_fall_in_the_last_ff_interval() {
     let listed = ["helva-nldm", "helva-unseen"].iter().any(|kind| pending.contains(&format!("{kind}:inv_2/A/negative_unate/ff ")));
     println!("table {:.3} ps, hand deck {:.3} ps, {:+.2}%: {ratio:.3} of the bound (listed: {listed})", table / PS, measures["cell_fall"] / PS, 100.0 * (table / measures["cell_fall"] - 1.0));
     assert!(measures["cell_fall"] > 600.0 * PS && measures["cell_fall"] < 700.0 * PS, "the hand deck is off the review's 667 ps");
-    assert!(ratio <= 1.0 || listed, "the review's point misses at {ratio:.3} of the bound and inv_2 at ff is not listed");
+    assert!((ratio > 1.0) == listed, "the review's point lies at {ratio:.3} of the bound, and inv_2 at ff is listed: {listed}");
 }

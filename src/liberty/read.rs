@@ -51,9 +51,13 @@ fn tokens(text: &str) -> Result<Vec<(Token, usize)>> {
             at += 1;
         } else if c.is_whitespace() {
             at += 1;
-        } else if c == '\\' && chars.get(at + 1) == Some(&'\n') {
-            // A line continuation
-            at += 1;
+        } else if c == '\\' {
+            // A line continuation, with a Windows line end or without
+            match (chars.get(at + 1), chars.get(at + 2)) {
+                (Some('\n'), _) => at += 1,
+                (Some('\r'), Some('\n')) => at += 2,
+                _ => bail!("line {line}: a backslash that does not end its line"),
+            }
         } else if c == '/' && chars.get(at + 1) == Some(&'*') {
             let start = line;
             at += 2;
@@ -201,26 +205,45 @@ fn numbers(group: &Group, name: &str) -> Result<Vec<Vec<f64>>> {
 }
 
 /// Check that a library that `helva lib` wrote holds exactly the tables of `folder`
-/// (build/nldm/CORNER): every timing group of every cell equal, index and values, to its CSV, and every
-/// group of the CSV in the library unless the pending list's rows leave it out, as the writer does. A
-/// library from an earlier run, whose tables differ, fails with the first difference named. Returns
-/// the number of tables compared.
-pub fn check_tables(library: &Path, folder: &Path, corner: &str, prefix: &str, bound: Bound, listed: &[String]) -> Result<usize> {
+/// (build/nldm/CORNER): exactly the given cells, every timing group of every cell equal, index and
+/// values, to its CSV, every group of the CSV in the library unless the pending list's rows leave it
+/// out and none that they leave out, each input's three capacitances and the output's max_capacitance
+/// as the writer gives them from the CSV. A library from an earlier run, whose tables differ, fails
+/// with the first difference named. Returns the number of tables compared.
+pub fn check_tables(library: &Path, folder: &Path, corner: &str, prefix: &str, bound: Bound, listed: &[String], cells: &[String]) -> Result<usize> {
     let text = std::fs::read_to_string(library).with_context(|| format!("library {} can't be read", library.display()))?;
     let at = |line: usize| format!("{} line {line}", library.display());
     let parsed = parse(&text).with_context(|| format!("library {} can't be read", library.display()))?;
     let mut compared = 0;
-    let cells: Vec<&Group> = parsed.groups("cell").collect();
-    if cells.is_empty() {
-        bail!("library {} holds no cell", library.display());
-    }
-    for cell in cells {
+    let mut seen: Vec<String> = Vec::new();
+    for cell in parsed.groups("cell") {
         let full = cell.args.first().with_context(|| format!("{}: a cell has no name", at(cell.line)))?;
         let name = full.strip_prefix(prefix).with_context(|| format!("{}: cell {full} is not of the library {prefix}", at(cell.line)))?;
+        if !cells.iter().any(|c| c == name) {
+            bail!("{}: cell {name} is not one of the cells asked for ({})", at(cell.line), cells.join(", "));
+        }
+        if seen.iter().any(|c| c == name) {
+            bail!("{}: cell {name} stands twice", at(cell.line));
+        }
+        seen.push(name.to_string());
         let csv = folder.join(format!("{name}.csv"));
         let tables = tables::read(&csv, bound).with_context(|| format!("{}: cell {name} has no tables to compare with", at(cell.line)))?;
         let mut found = vec![false; tables.groups.len()];
         for pin in cell.groups("pin") {
+            let pin_name = pin.args.first().with_context(|| format!("{}: a pin of {name} has no name", at(pin.line)))?;
+
+            // Input capacitances as the writer prints them
+            if pin.simple("direction") == Some("input") {
+                let measured = tables.capacitance.iter().find(|c| &c.pin == pin_name).with_context(|| format!("{}: {name} input {pin_name} has no capacitance in {}", at(pin.line), csv.display()))?;
+                for (attribute, value) in [("capacitance", measured.mean), ("rise_capacitance", measured.rise), ("fall_capacitance", measured.fall)] {
+                    let expected = format!("{value:.8}");
+                    if pin.simple(attribute) != Some(expected.as_str()) {
+                        bail!("{}: {name} input {pin_name} has {attribute} {} and {} gives {expected}", at(pin.line), pin.simple(attribute).unwrap_or("missing"), csv.display());
+                    }
+                }
+            }
+
+            let mut written = Vec::new();
             for timing in pin.groups("timing") {
                 let (Some(related), Some(sense)) = (timing.simple("related_pin"), timing.simple("timing_sense")) else {
                     bail!("{}: a timing group of {name} has no related_pin or timing_sense", at(timing.line));
@@ -231,8 +254,16 @@ pub fn check_tables(library: &Path, folder: &Path, corner: &str, prefix: &str, b
                     bail!("{}: {name} {label} stands twice", at(timing.line));
                 }
                 let group = &tables.groups[index];
+                if let Some(key) = group.left_out(name, corner, listed)? {
+                    bail!("{}: {name} {label} is in the library, but signoff/pending leaves it out as {key}", at(timing.line));
+                }
+                written.push(group);
                 for (name_table, table) in TABLES.iter().zip(&group.tables) {
-                    let written = timing.groups(name_table).next().with_context(|| format!("{}: {name} {label} has no {name_table}", at(timing.line)))?;
+                    let mut copies = timing.groups(name_table);
+                    let written = copies.next().with_context(|| format!("{}: {name} {label} has no {name_table}", at(timing.line)))?;
+                    if let Some(again) = copies.next() {
+                        bail!("{}: {name} {label} has a second {name_table}", at(again.line));
+                    }
                     let where_ = || format!("{}: {name} {label} {name_table}", at(written.line));
                     let slews = numbers(written, "index_1").with_context(where_)?;
                     let loads = numbers(written, "index_2").with_context(where_)?;
@@ -254,12 +285,24 @@ pub fn check_tables(library: &Path, folder: &Path, corner: &str, prefix: &str, b
                     compared += 1;
                 }
             }
+
+            // The output's max_capacitance, worked out again from its written groups
+            if !written.is_empty() {
+                let limit: f64 = pin.simple("max_transition").with_context(|| format!("{}: {name} output {pin_name} has no max_transition", at(pin.line)))?.parse().with_context(|| format!("{}: {name} output {pin_name} has a garbled max_transition", at(pin.line)))?;
+                let expected = format!("{:.10}", super::write::max_capacitance(&written, limit)?);
+                if pin.simple("max_capacitance") != Some(expected.as_str()) {
+                    bail!("{}: {name} output {pin_name} has max_capacitance {} and its tables give {expected}", at(pin.line), pin.simple("max_capacitance").unwrap_or("missing"));
+                }
+            }
         }
         for (group, present) in tables.groups.iter().zip(found) {
             if !present && group.left_out(name, corner, listed)?.is_none() {
                 bail!("{}: cell {name} lacks {} of {}, which signoff/pending does not leave out", at(cell.line), group.label(), csv.display());
             }
         }
+    }
+    if let Some(missing) = cells.iter().find(|c| !seen.contains(c)) {
+        bail!("library {} lacks cell {missing}", library.display());
     }
     Ok(compared)
 }
@@ -284,6 +327,13 @@ mod tests {
     }
 
     #[test]
+    fn a_continuation_may_end_a_windows_line() {
+        let library = parse(&TEXT.replace("\\\n", "\\\r\n")).unwrap();
+        let timing = library.groups("cell").next().unwrap().groups("pin").next().unwrap().groups("timing").next().unwrap();
+        assert_eq!(numbers(timing, "values").unwrap(), vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
+    }
+
+    #[test]
     fn garbled_or_cut_short_files_fail_with_their_line() {
         for (text, message) in [
             (TEXT.replace("area : 3.75;", "area 3.75;"), "line 7"),
@@ -293,6 +343,7 @@ mod tests {
             (format!("{TEXT}/* trailing"), "line 17: a comment is not closed"),
             (TEXT.replace("\"1ns\"", "\"1ns"), "line 4: a quoted string is not closed"),
             (TEXT.replace("library", "libary"), "not a library group"),
+            (TEXT.replace("\"1, 2\", \\\n", "\"1, 2\", \\ \n"), "line 11: a backslash that does not end its line"),
         ] {
             let err = format!("{:#}", parse(&text).unwrap_err());
             assert!(err.contains(message), "{message}: {err}");
