@@ -258,52 +258,52 @@ fn lib_command(engine: &Engine, kit_name: &str, corners: Vec<String>, cells: Vec
             }
         }
     }
+    // Remove a corner's folder that failed, so that no stale library stands in for it
+    let discard = |corner: &str, errors: &[String], why: &str| -> Result<()> {
+        for err in errors {
+            eprintln!("helva: {err}");
+        }
+        let folder = out.join(corner);
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).with_context(|| format!("can't remove {}", folder.display()))?;
+            eprintln!("removed {}, {why}", folder.display());
+        }
+        Ok(())
+    };
+
     let mut failed = 0;
     for corner in &corners {
         let tables = engine.build.join("nldm").join(&corner.name);
-        match liberty::flow::write_corner(&kit, &sources, corner, &cells, &tables, &out, &listed) {
-            Ok(output) => {
-                for path in output.cells.iter().chain([&output.joined]) {
-                    eprintln!("wrote {}", path.display());
-                }
-                let unread: Vec<String> = output.cells.iter().chain([&output.joined]).filter_map(|path| liberty::sta::read_quietly(path).err()).map(|err| format!("{err:#}")).collect();
-                if !unread.is_empty() {
-                    for err in &unread {
-                        eprintln!("helva: {err}");
-                    }
-                    failed += 1;
-                    let folder = out.join(&corner.name);
-                    std::fs::remove_dir_all(&folder).with_context(|| format!("can't remove {}", folder.display()))?;
-                    eprintln!("removed {}, because OpenSTA did not read it cleanly", folder.display());
-                    continue;
-                }
-                eprintln!("OpenSTA read the {} files of {} with no message", output.cells.len() + 1, corner.name);
-                let prefix = format!("{}__", kit.library.name);
-                let written: Vec<String> = output.cells.iter().filter_map(|path| Some(path.file_stem()?.to_str()?.to_string())).collect();
-                match liberty::read::check_tables(&output.joined, &tables, &corner.name, &prefix, nldm::bound(&kit.nldm), &listed, &written) {
-                    Ok(count) => eprintln!("{} holds the {count} tables of {} as they stand", output.joined.display(), tables.display()),
-                    Err(err) => {
-                        eprintln!("helva: {err:#}");
-                        failed += 1;
-                        let folder = out.join(&corner.name);
-                        std::fs::remove_dir_all(&folder).with_context(|| format!("can't remove {}", folder.display()))?;
-                        eprintln!("removed {}, because it does not read back as its tables", folder.display());
-                        continue;
-                    }
-                }
-                for key in &output.left_out {
-                    eprintln!("left out {key}, which signoff/pending lists");
-                }
-            }
+        let output = match liberty::flow::write_corner(&kit, &sources, corner, &cells, &tables, &out, &listed) {
+            Ok(output) => output,
             Err(err) => {
-                eprintln!("helva: {err:#}");
                 failed += 1;
-                let folder = out.join(&corner.name);
-                if folder.exists() {
-                    std::fs::remove_dir_all(&folder).with_context(|| format!("can't remove the stale {}", folder.display()))?;
-                    eprintln!("removed {}, so that no stale library stands in for it", folder.display());
-                }
+                discard(&corner.name, &[format!("{err:#}")], "so that no stale library stands in for it")?;
+                continue;
             }
+        };
+        for path in output.cells.iter().chain([&output.joined]) {
+            eprintln!("wrote {}", path.display());
+        }
+        let unread: Vec<String> = output.cells.iter().chain([&output.joined]).filter_map(|path| liberty::sta::read_quietly(path).err()).map(|err| format!("{err:#}")).collect();
+        if !unread.is_empty() {
+            failed += 1;
+            discard(&corner.name, &unread, "because OpenSTA did not read it cleanly")?;
+            continue;
+        }
+        eprintln!("OpenSTA read the {} files of {} with no message", output.cells.len() + 1, corner.name);
+        let prefix = format!("{}__", kit.library.name);
+        let written: Vec<String> = output.cells.iter().filter_map(|path| Some(path.file_stem()?.to_str()?.to_string())).collect();
+        match liberty::read::check_tables(&output.joined, &tables, &corner.name, &prefix, nldm::bound(&kit.nldm), &listed, &written) {
+            Ok(count) => eprintln!("{} holds the {count} tables of {} as they stand", output.joined.display(), tables.display()),
+            Err(err) => {
+                failed += 1;
+                discard(&corner.name, &[format!("{err:#}")], "because it does not read back as its tables")?;
+                continue;
+            }
+        }
+        for key in &output.left_out {
+            eprintln!("left out {key}, which signoff/pending lists");
         }
     }
     Ok(if failed == 0 { 0 } else { 1 })
