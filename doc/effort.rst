@@ -192,7 +192,7 @@ nand3_1  B             fall  ss      1.5655    1.5746   2.8795    3.0137   +4.66
 mux2i_1  S.A0=1.A1=0   rise  ss      3.5509    3.5544   6.1156    6.2450   +2.12       0.305         0.304
 =======  ============  ====  ======  ========  =======  ========  =======  ==========  ============  ===========
 
-No listed miss passes and no new one appears. The three misses moved by at most 0.0005 of the bound, a21oi_2 B1 with A1 = A2 = 0 from 1.0812 to 1.0817.
+Sign-off's effort benches in ``make signoff`` at 16b88de printed the same worst ratio per cell as these tables, from 0.223 (nand3_1) to 0.962 (inv_2), with the listed misses left out. No listed miss passes and no new one appears. The three misses moved by at most 0.0005 of the bound, a21oi_2 B1 with A1 = A2 = 0 from 1.0812 to 1.0817.
 
 Three falling edges at ff miss the bound, all at h = 8, and are listed: nor2_4 B (7.16 ps against 5.24 ps) and a21oi_2 B1 with A1 = 0 (5.80 ps against 5.36 ps with A2 = 0, 6.49 ps against 5.41 ps with A2 = 1). Every other arc, edge and corner passes, the next closest being inv_2 falling at ff.
 

@@ -109,45 +109,45 @@ The gate leaves out every group that ``signoff/pending`` lists under ``helva-nld
 
 Sign-off runs the gate as the ``unseen`` bench at each corner. Three spec rows, ``unseen_tt``, ``unseen_ss`` and ``unseen_ff``, each restricted to its own corner, hold its figure to at most 1, so a fault at one corner fails that corner's item alone. ``make test`` prints the worst point of each corner after sign-off, which is where CI shows it, and ``make unseen`` prints it for the six cells after ``make lib``.
 
-The lattice values are a figure that sign-off never simulates. ``xnor2_1_lattice_point_at_ss_against_a_hand_deck`` in ``tests/nldm.rs`` simulates the worst lattice point of xnor2_1 A with B high at ss (2.979 ns and 0.803 fF) again with a hand deck, ``tests/cases/nldm/xnor2_1_b1_ss.sp``. The four table values agree within 0.13%, while cell_rise in place of cell_fall is 50% off, and the hand deck confirms the table's miss there (1.029 of the bound against 1.028 in the CSV).
+The lattice values are a figure that sign-off never simulates. ``xnor2_1_lattice_point_at_ss_against_a_hand_deck`` in ``tests/nldm.rs`` simulates the worst cell_rise lattice point of xnor2_1 A with B high at ss (4.115 ns and 3.89 fF) again with a hand deck, ``tests/cases/nldm/xnor2_1_b1_ss.sp``. The four table values agree within 0.13%, while cell_rise in place of cell_fall is 53% off, and the hand deck gives the table's error there as 0.201 of the bound, as the CSV does. The test requires a miss exactly where ``signoff/pending`` lists the group. Before refinement followed up close passes, this group missed at 1.028 in a last slew interval (1.77 to 5 ns) that was never split, and the hand deck confirmed it (1.029).
 
-In ``make signoff`` at 229da69, in a fresh clone with an empty cache on six cores, the gate judged the six cells at each corner as follows. The figures come from the ``unseen`` bench of that sign-off run, on the tables of its own ``make lib``:
+In ``make signoff`` at 16b88de, in a fresh clone on six cores, the gate judged the six cells at each corner as follows. The figures come from the ``unseen`` bench of that sign-off run, on the tables of the clone's own ``make lib``:
 
-======  =====  ========================================================  ===================  =================  =================================
+======  =====  ========================================================  ===================  =================  ========
 Corner  Worst  Point                                                     Table, ngspice (ps)  Values judged      Left out
-======  =====  ========================================================  ===================  =================  =================================
+======  =====  ========================================================  ===================  =================  ========
 tt      0.969  xnor2_1 A negative_unate cell_fall, 0.9880 ns, 0.75 fF    113.12, 118.88       1088 of 17 groups  none
-ss      0.978  nor2_4 B negative_unate cell_fall, 4.5791 ns, 298.3 fF    1659.53, 1744.83     960 of 15 groups   inv_2 A, xnor2_1 A positive_unate
-ff      0.963  a21oi_2 B1 negative_unate cell_fall, 1.2701 ns, 107.3 fF  349.18, 366.85       1024 of 16 groups  inv_2 A
-======  =====  ========================================================  ===================  =================  =================================
+ss      0.978  nor2_4 B negative_unate cell_fall, 4.5791 ns, 298.3 fF    1659.53, 1744.83     1088 of 17 groups  none
+ff      0.963  a21oi_2 B1 negative_unate cell_fall, 1.2701 ns, 107.3 fF  349.18, 366.85       1088 of 17 groups  none
+======  =====  ========================================================  ===================  =================  ========
 
-Over CI's sample, which measures inv_2, nand3_1 and xnor2_1 at ss and ff, the same tables give 0.757 at ss (nand3_1 A rise_transition) and 0.737 at ff (nand3_1 C cell_fall). The worst lattice point of each group and corner, written by ``doc/nldm_tables.py`` from the same run's ``build/nldm``:
+Over CI's sample, which measures inv_2, nand3_1 and xnor2_1 at ss and ff, the same tables give 0.964 at ss (inv_2 A cell_fall at 4.579 ns and 385.2 fF) and 0.717 at ff (xnor2_1 A cell_fall). The worst lattice point of each group and corner, written by ``doc/nldm_tables.py`` from the same run's ``build/nldm``:
 
-=======  ===========  =====================  =====================  ====================
+=======  ===========  =====================  =====================  ===============
 Cell     Group        lattice tt             lattice ss             lattice ff
-=======  ===========  =====================  =====================  ====================
-inv_2    A negative   0.884 cell_fall        0.964 cell_fall        1.076 cell_fall miss
+=======  ===========  =====================  =====================  ===============
+inv_2    A negative   0.884 cell_fall        0.964 cell_fall        0.428 cell_fall
 nand3_1  A negative   0.457 rise_transition  0.757 rise_transition  0.689 cell_fall
 nand3_1  B negative   0.865 cell_fall        0.694 rise_transition  0.613 cell_fall
-nand3_1  C negative   0.958 cell_fall        0.687 rise_transition  0.738 cell_fall
+nand3_1  C negative   0.958 cell_fall        0.687 rise_transition  0.520 cell_fall
 nor2_4   A negative   0.829 cell_fall        0.662 cell_fall        0.625 cell_fall
-nor2_4   B negative   0.911 cell_fall        0.978 cell_fall        0.564 cell_fall
+nor2_4   B negative   0.911 cell_fall        0.978 cell_fall        0.447 cell_fall
 a21oi_2  A1 negative  0.625 cell_fall        0.788 cell_fall        0.811 cell_fall
 a21oi_2  A2 negative  0.518 cell_fall        0.609 cell_fall        0.765 cell_fall
 a21oi_2  B1 negative  0.738 cell_fall        0.798 cell_fall        0.963 cell_fall
-mux2i_1  A0 negative  0.514 cell_fall        0.660 cell_fall        0.849 cell_fall
+mux2i_1  A0 negative  0.514 cell_fall        0.660 cell_fall        0.672 cell_fall
 mux2i_1  A1 negative  0.921 cell_fall        0.650 cell_fall        0.695 cell_fall
 mux2i_1  S negative   0.944 cell_fall        0.486 cell_fall        0.620 cell_fall
 mux2i_1  S positive   0.473 cell_rise        0.884 cell_rise        0.649 cell_rise
 xnor2_1  A negative   0.969 cell_fall        0.488 cell_fall        0.717 cell_fall
-xnor2_1  A positive   0.674 cell_rise        1.028 cell_rise miss   0.266 cell_rise
+xnor2_1  A positive   0.674 cell_rise        0.200 cell_rise        0.266 cell_rise
 xnor2_1  B negative   0.436 cell_fall        0.517 rise_transition  0.682 cell_fall
 xnor2_1  B positive   0.665 cell_rise        0.213 cell_rise        0.270 cell_rise
-=======  ===========  =====================  =====================  ====================
+=======  ===========  =====================  =====================  ===============
 
-The worst point lies in cell_fall in 37 of the 51 groups, in cell_rise in 9 and in rise_transition in 5. Two groups pass between their grid points and miss at the lattice, and are left out and listed. xnor2_1 A positive_unate misses at ss (1.028, cell_rise at 2.979 ns and 0.80 fF) in the last slew interval, 1.77 to 5 ns, of a 7x7 grid that refinement never split, because its centres and midpoints passed at 0.998 at worst. inv_2 A misses at ff (1.076, cell_fall at 1.270 ns and 246.9 fF) in the last interval of both axes, where the load axis already holds its 12 values. A draw of random off-grid points had found a point past the bound in the same interval (1.1887 ns and 270.3 fF), and the mend of refinement that takes it up is left to the review repairs. ``helva nldm`` asks for the lattice in the decks of later rounds, so a cell whose groups all pass in the first round pays one more deck. With the gate, a CI run on two cores of the sample that then measured four cells at every corner went from 41 min 37 s (d3a159b) to 46 min 38 s (0be3321), the hand-deck test and the planted fault included.
+Every group passes at every corner. In ``make signoff`` at 229da69, before refinement followed up close passes, two groups passed between their grid points and missed at the lattice, xnor2_1 A positive_unate at ss (1.028) and inv_2 A at ff (1.076, cell_fall at 1.270 ns and 246.9 fF, in the last interval of both axes with the load axis at its 12 values), and inv_2 A missed between its grid points at ss (1.002). All three were left out and listed. The follow-ups split those intervals: inv_2 A at ff now ends at 9x13 with 0.428 at its lattice, and xnor2_1 A positive_unate at ss at 8x7 with 0.200. ``helva nldm`` asks for the lattice in the decks of later rounds, so a cell whose groups all pass in the first round pays one more deck.
 
-The one-corner case is the planted fault ``tests/faults/unseen_ss_past.patch``, under which the gate reads every ss table 1.3% high and the tt and ff tables as written. It puts ss's worst lattice error just past the bound, at 1.069 over the six cells (nor2_4 B fall_transition, from 0.978) and at 1.027 over the cells that CI measures at ss (nand3_1 A rise_transition, from 0.757), and sign-off's ``unseen_ss`` item must then fail. Twins of the gate just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests in ``src/nldm/unseen.rs``.
+The one-corner case is the planted fault ``tests/faults/unseen_ss_past.patch``, under which the gate reads every ss table 1.3% high and the tt and ff tables as written. It puts ss's worst lattice error past the bound, at 1.128 (inv_2 A rise_transition at 4.579 ns and 385.2 fF) both over the six cells, from 0.978, in ``make signoff`` at 16b88de, and over the cells that CI measures at ss, from 0.964, in sign-off's faults check of ``-D sample=ci`` at the same commit, and sign-off's ``unseen_ss`` item must then fail. Twins of the gate just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests in ``src/nldm/unseen.rs``.
 
 Pin capacitance
 ---------------
@@ -269,33 +269,33 @@ The run ends with a summary (grid size, rounds, worst ratio between grid points,
 Results
 -------
 
-The tables below come from the ``make lib`` of a fresh clone at commit 0a74f50 (an empty cache, on four cores with two CI runs beside it), and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files. The four cells of the first tables give the same grid sizes and worst ratios as the ``make lib`` of CI at 684270b. Table values of two builds agree only to their 7th digit, because Magic writes a cell's parasitic capacitors in another order on each fresh extraction and ngspice rounds its sums accordingly (mux2i_1 A0 cell_fall at tt, 0.01 ns and 2.58 fF, gave 41.8596 and 41.8597 ps). Two runs of ``helva nldm`` on the same extraction gave the same files byte for byte. The order is listed in ``signoff/pending`` as ``helva-todo:extract:stable-order``.
+The tables below come from the ``make lib`` of a fresh clone at commit f38c929 (an empty cache, on six cores), the first with the follow-ups of close passes, five rounds and 16 values an axis, and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files. The ``make signoff`` at 16b88de in the same clone simulated rounds 1 to 5 again, because 57dbd03 asks for each point between grid points once and so changed those decks, and it wrote the same table files byte for byte. A ``make lib`` of the code of f38c929 on the working tree's own extraction gave the same grids and ratios. Table values of two builds agree only to their 7th digit, because Magic writes a cell's parasitic capacitors in another order on each fresh extraction and ngspice rounds its sums accordingly (mux2i_1 A0 cell_fall at tt, 0.01 ns and 2.58 fF, gave 41.8596 and 41.8597 ps). Two runs of ``helva nldm`` on the same extraction gave the same files byte for byte. The order is listed in ``signoff/pending`` as ``helva-todo:extract:stable-order``.
 
-Grid size after refinement (slews x loads), the last round that added a value, and the worst ratio between grid points with its table:
+Grid size after refinement (slews x loads), the last round that added a value, and the worst ratio between grid points (centres, midpoints and quarter points) with its table:
 
 =======  ===========  ========  ===============  =========  =====================  =========  ===============
 Cell     Group        grid tt   worst tt         grid ss    worst ss               grid ff    worst ff
 =======  ===========  ========  ===============  =========  =====================  =========  ===============
-inv_2    A negative   9x10 (1)  0.983 cell_fall  12x12 (3)  1.002 cell_fall miss   9x12 (2)   0.986 cell_fall
-nand3_1  A negative   8x7 (1)   0.820 cell_fall  9x7 (1)    0.921 rise_transition  9x8 (1)    0.943 cell_fall
-nand3_1  B negative   7x7 (0)   0.955 cell_fall  9x7 (1)    0.967 cell_fall        9x7 (1)    0.854 cell_fall
-nand3_1  C negative   7x7 (0)   0.962 cell_fall  8x7 (1)    0.951 rise_transition  8x7 (1)    0.990 cell_fall
-nor2_4   A negative   8x8 (1)   0.964 cell_fall  10x9 (2)   0.982 cell_fall        10x10 (2)  0.974 cell_fall
-nor2_4   B negative   9x9 (1)   0.981 cell_fall  11x11 (2)  0.952 cell_fall        9x12 (2)   0.899 cell_fall
-a21oi_2  A1 negative  8x7 (1)   0.848 cell_fall  9x7 (1)    0.884 cell_fall        9x8 (2)    0.908 cell_fall
-a21oi_2  A2 negative  8x7 (1)   0.735 cell_fall  8x7 (1)    0.971 cell_fall        9x8 (2)    0.873 cell_fall
-a21oi_2  B1 negative  9x8 (2)   0.917 cell_fall  12x9 (2)   0.950 cell_fall        10x11 (2)  0.930 cell_fall
-mux2i_1  A0 negative  8x7 (1)   0.782 cell_fall  9x7 (1)    0.866 cell_fall        9x7 (1)    0.942 cell_fall
-mux2i_1  A1 negative  7x7 (0)   0.933 cell_fall  9x7 (1)    0.834 cell_fall        9x7 (1)    0.788 cell_fall
-mux2i_1  S negative   7x7 (0)   0.950 cell_fall  8x7 (1)    0.920 cell_fall        9x7 (1)    0.746 cell_fall
+inv_2    A negative   9x11 (2)  0.948 cell_fall  12x13 (3)  0.982 rise_transition  9x13 (3)   0.961 cell_fall
+nand3_1  A negative   8x7 (1)   0.823 cell_fall  9x7 (1)    0.950 rise_transition  9x8 (1)    0.948 cell_fall
+nand3_1  B negative   7x7 (0)   0.965 cell_fall  10x7 (2)   0.832 rise_transition  9x7 (1)    0.887 cell_fall
+nand3_1  C negative   7x7 (0)   0.973 cell_fall  8x7 (1)    0.994 rise_transition  9x8 (3)    0.926 cell_fall
+nor2_4   A negative   8x8 (1)   0.964 cell_fall  10x9 (2)   0.985 cell_fall        10x10 (2)  0.974 cell_fall
+nor2_4   B negative   9x10 (2)  0.906 cell_fall  11x11 (2)  0.954 cell_fall        9x13 (3)   0.864 cell_fall
+a21oi_2  A1 negative  8x7 (1)   0.849 cell_fall  9x7 (1)    0.884 cell_fall        9x9 (3)    0.870 cell_fall
+a21oi_2  A2 negative  8x7 (1)   0.735 cell_fall  8x7 (1)    0.992 cell_fall        9x8 (2)    0.949 cell_fall
+a21oi_2  B1 negative  9x8 (2)   0.917 cell_fall  12x10 (2)  0.908 rise_transition  10x11 (2)  0.952 cell_fall
+mux2i_1  A0 negative  8x7 (1)   0.782 cell_fall  9x7 (1)    0.866 cell_fall        9x8 (3)    0.930 cell_fall
+mux2i_1  A1 negative  7x7 (0)   0.933 cell_fall  9x7 (1)    0.834 cell_fall        9x7 (1)    0.886 cell_fall
+mux2i_1  S negative   7x7 (0)   0.950 cell_fall  8x7 (1)    0.925 cell_fall        9x7 (1)    0.746 cell_fall
 mux2i_1  S positive   7x7 (0)   0.483 cell_rise  7x7 (0)    0.891 cell_rise        7x7 (0)    0.722 cell_rise
-xnor2_1  A negative   7x7 (0)   0.977 cell_fall  8x7 (1)    0.929 cell_fall        9x7 (1)    0.821 cell_fall
-xnor2_1  A positive   7x7 (0)   0.667 cell_rise  7x7 (0)    0.998 cell_rise        8x7 (1)    0.611 cell_rise
-xnor2_1  B negative   8x7 (1)   0.769 cell_fall  9x7 (1)    0.799 cell_fall        10x8 (2)   0.943 cell_fall
+xnor2_1  A negative   7x7 (0)   0.979 cell_fall  8x7 (1)    0.932 cell_fall        9x7 (1)    0.944 cell_fall
+xnor2_1  A positive   7x7 (0)   0.667 cell_rise  8x7 (2)    0.727 cell_rise        8x7 (1)    0.611 cell_rise
+xnor2_1  B negative   8x7 (1)   0.769 cell_fall  9x7 (1)    0.799 cell_fall        10x9 (3)   0.863 cell_fall
 xnor2_1  B positive   7x7 (0)   0.659 cell_rise  8x7 (1)    0.743 cell_rise        8x7 (1)    0.591 cell_rise
 =======  ===========  ========  ===============  =========  =====================  =========  ===============
 
-50 of the 51 groups (17 at each corner) meet the bound at every centre and every midpoint. inv_2 A at ss misses at 1.002 (cell_fall, 83.40 ps off at 4.60 ns and 0.137 pF against 83.24 ps), with both axes at 12 values after three rounds. It stands in ``signoff/pending`` as ``helva-nldm:inv_2/A/negative_unate/ss``. Its inputs of 1.77 to 5 ns stretch the region where the falling delay bends along both axes, which tt and ff keep below 1.5 ns. The worst point lies in cell_fall in 40 of the 51 groups, in cell_rise in the nine positive unate groups, and in rise_transition in two (nand3_1 A and C at ss). The groups of several side states all pass at every corner, a21oi_2 B1 at worst (0.950 at ss) after two rounds.
+All 51 groups (17 at each corner) meet the bound at every centre, midpoint and quarter point. The worst point lies in cell_fall in 37 of them, in cell_rise in the nine positive unate groups and in rise_transition in five. inv_2 A, which missed at ss with both axes at 12 values (1.002 at 4.60 ns and 137 fF) in the ``make lib`` of 0a74f50, takes 12x13 values there and 9x13 at ff. Refinement split in round 3 at most, so rounds 4 and 5 were never needed. The follow-ups added 15% to 27% to the records between grid points (2080 quarter-point records at tt against 9960 at centres and midpoints, 3464 against 12840 at ss, 2056 against 13476 at ff).
 
 For each group of several side states, the grid points whose written value each side state gives, table by table:
 
@@ -303,11 +303,11 @@ For each group of several side states, the grid points whose written value each 
 Cell     Group        Corner  cell_rise           cell_fall           rise_transition     fall_transition     Side states, in order
 =======  ===========  ======  ==================  ==================  ==================  ==================  ===============================
 a21oi_2  B1 negative  tt      0 / 0 / 72 of 72    0 / 0 / 72 of 72    0 / 0 / 72 of 72    0 / 0 / 72 of 72    A1=0 A2=0, A1=0 A2=1, A1=1 A2=0
-a21oi_2  B1 negative  ss      0 / 0 / 108 of 108  0 / 0 / 108 of 108  0 / 0 / 108 of 108  0 / 0 / 108 of 108  A1=0 A2=0, A1=0 A2=1, A1=1 A2=0
+a21oi_2  B1 negative  ss      0 / 0 / 120 of 120  0 / 0 / 120 of 120  0 / 0 / 120 of 120  0 / 0 / 120 of 120  A1=0 A2=0, A1=0 A2=1, A1=1 A2=0
 a21oi_2  B1 negative  ff      0 / 0 / 110 of 110  0 / 0 / 110 of 110  0 / 0 / 110 of 110  0 / 0 / 110 of 110  A1=0 A2=0, A1=0 A2=1, A1=1 A2=0
 mux2i_1  A0 negative  tt      0 / 56 of 56        56 / 0 of 56        56 / 0 of 56        0 / 56 of 56        A1=0 S=0, A1=1 S=0
 mux2i_1  A0 negative  ss      0 / 63 of 63        63 / 0 of 63        63 / 0 of 63        0 / 63 of 63        A1=0 S=0, A1=1 S=0
-mux2i_1  A0 negative  ff      0 / 63 of 63        63 / 0 of 63        63 / 0 of 63        0 / 63 of 63        A1=0 S=0, A1=1 S=0
+mux2i_1  A0 negative  ff      0 / 72 of 72        72 / 0 of 72        72 / 0 of 72        0 / 72 of 72        A1=0 S=0, A1=1 S=0
 mux2i_1  A1 negative  tt      0 / 49 of 49        49 / 0 of 49        49 / 0 of 49        0 / 49 of 49        A0=0 S=1, A0=1 S=1
 mux2i_1  A1 negative  ss      0 / 63 of 63        63 / 0 of 63        63 / 0 of 63        0 / 63 of 63        A0=0 S=1, A0=1 S=1
 mux2i_1  A1 negative  ff      0 / 63 of 63        63 / 0 of 63        63 / 0 of 63        0 / 63 of 63        A0=0 S=1, A0=1 S=1

@@ -30,7 +30,8 @@ def groups(rows):
 
 
 def grid_table(rows):
-    # Grid size, the last round that added a value, and the worst centre per group and corner
+    # Grid size, the last round that added a value, and the worst check between grid points (centres,
+    # midpoints and quarter points) per group and corner
     lines = []
     for cell in CELLS:
         for pin, sense in groups(rows[("tt", cell)]):
@@ -40,7 +41,7 @@ def grid_table(rows):
                 slews = [r for r in mine if r["record"] == "slew_index"]
                 loads = [r for r in mine if r["record"] == "load_index"]
                 rounds = max(int(r["round"]) for r in slews + loads)
-                worst = max((r for r in mine if r["record"] in ("centre", "midpoint")), key=lambda r: float(r["ratio"]))
+                worst = max((r for r in mine if r["record"] in ("centre", "midpoint", "quarter")), key=lambda r: float(r["ratio"]))
                 mark = " miss" if float(worst["ratio"]) > 1.0 else ""
                 line += [f"{len(slews)}x{len(loads)} ({rounds})", f"{float(worst['ratio']):.3f} {worst['table']}{mark}"]
             lines.append(line)

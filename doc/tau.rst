@@ -51,7 +51,7 @@ Ion = IS (qS^2 + 2 qS)                    3.38546e-4 A                1.77040e-4
 VDD / Ion                                 5316.85 ohm                 9037.49 ohm
 ========================================  ==========================  ==========================
 
-The predicted ratio is 9037.49 / 5316.85 = 1.6998. The ``tau_fall_ss_hand`` row of ``signoff/helva.toml`` holds the bench's ``ratio_vth_is_fall_ss`` within 1% of it, from 1.6828 to 1.7168. When the probe's figures of nfet_01v8 min change (a new model library, or a change to the probe), this calculation must be made again from the new table, and the row's bounds moved with it. It was made again when each output edge of the effort chain got a transient of its own (commit 932ae89): the prediction takes nothing from the effort model, the probe's table of that run holds the same figures, and the ratio is 1.6998 again, while the measured fall ratio at ss stays 1.5823.
+The predicted ratio is 9037.49 / 5316.85 = 1.6998. The ``tau_fall_ss_hand`` row of ``signoff/helva.toml`` holds the bench's ``ratio_vth_is_fall_ss`` within 1% of it, from 1.6828 to 1.7168. When the probe's figures of nfet_01v8 min change (a new model library, or a change to the probe), this calculation must be made again from the new table, and the row's bounds moved with it. It was made again when each output edge of the effort chain got a transient of its own (commit 932ae89): the prediction takes nothing from the effort model, the probe's table of that run holds the same figures, and the ratio is 1.6998 again, while the measured fall ratio at ss stays 1.5823. In ``make signoff`` at 16b88de the bench printed 1.699783, and under the ``tau_vth_swapped`` fault 1.50364, which fails the row.
 
 The row fails when the explanation takes the wrong device. With the nfet and pfet Vth exchanged, the fall ratio at ss takes pfet_01v8_hvt's Vth (735.9 mV at tt and 683.3 mV at ss) and comes out 1.5036, 11.5% below the hand value. The ``tau_vth_swapped`` fault plants exactly this exchange and must fail the row.
 
