@@ -63,7 +63,7 @@ First review
    * - 10
      - On xnor2_1 A to Y with B=1 the kit's rise and fall transitions agree within 5% at ss, so a swap there could pass.
      - medium
-     - The rise and fall fault is planted in the writer on xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt, and must fail sign-off's arcs item of that group's rising delay at tt.
+     - The rise and fall fault is planted in the writer on xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. It failed sign-off's arcs item of that group's rising delay at tt until ``helva lib`` began to read each library back against its tables, which now refuses it first (a command fault).
      - ``tests/faults/xnor2_1_rise_fall_swapped.patch``, a ``[[fault]]`` of ``signoff/helva.toml``
    * - 11
      - A spec row is judged across the three corners, so it cannot show a one-corner fault.

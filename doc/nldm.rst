@@ -234,7 +234,7 @@ ff       15.01%, left out    5264      +16.2%     +14.2%     +19.0%           +2
 
 Each corner is judged whole, over every cell in it. Since refinement follows up close passes (10f4b0e), every group of the six cells passes at ss and ff, and both medians cover all six. With inv_2 left out at both corners and xnor2_1 A positive_unate at ss, the study gave 12.63% at ss over 4104 entries and 14.71% at ff over 4584 (``make corner-study`` at 0be3321), and before the unseen-point gate 12.61% over 4300 and 14.96% over 5016 (at 0a74f50). HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. Over the four cells of the first library, the same checks gave 4.13% at tt (CI at 684270b), 11.71% at ss and 13.79% at ff (``make corner-study`` at c842017). A study before the first tables put the six cells at 4.8%, 13.1% and 15.8%. The furthest cell is nand3_1 at tt (9.5%) and at ff (22.6%), and nor2_4 at ss (16.1%).
 
-A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Sign-off writes the library again with ``make liberty`` and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` must fail. In CI at 684270b it did: the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%, with 28.5 ps allowed).
+A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Until 16b88de sign-off wrote the library again with ``make liberty``, and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` had to fail. In CI at 684270b it did: the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%, with 28.5 ps allowed). Since ``helva lib`` reads every library that it writes back against the tables, the swapped library never stands, so sign-off runs the fault as a command: ``helva lib`` with the patch built must fail and print ``does not read back as its tables``, as it did in the faults check of ``-D sample=ci`` on CI's build of 18e4cec.
 
 Running it
 ----------
