@@ -409,50 +409,24 @@ fn every_sample_measures_every_cell_at_the_signed_corners() {
     assert_eq!(judged, cells, "signoff/helva.toml [library] cells against kit/sky130hd.toml");
 }
 
-// Numbers of a Liberty attribute's quoted lists, such as index_1 ("1, 2") or values ("1, 2", "3, 4")
-fn quoted_numbers(block: &str, attribute: &str) -> Vec<Vec<f64>> {
-    let start = block.find(&format!("{attribute} (")).unwrap_or_else(|| panic!("no {attribute} in {block}")) + attribute.len() + 2;
-    let end = start + block[start..].find(");").unwrap();
-    block[start..end].split('"').skip(1).step_by(2).map(|row| row.split(',').map(|v| v.trim().parse().unwrap()).collect()).collect()
-}
-
 /// The unseen-point gate reads the tables in build/nldm, so every per-cell Liberty file of a signed
 /// corner must hold exactly the index and table values of its CSV, and every group of the CSV that it
-/// leaves out must be listed.
+/// leaves out must be listed. Each per-cell file is a whole library, which the path stage's reader
+/// reads back against its CSV.
 #[test]
 fn written_tables_hold_exactly_the_values_of_the_csv() {
     let kit = kit();
     let listed = flow::listed_groups(&std::fs::read_to_string(root().join("signoff/pending")).unwrap()).unwrap();
+    let prefix = format!("{}__", kit.library.name);
     for corner in &kit.liberty.corners {
         let folder = root().join("build/lib").join(corner).join("cells");
         let files: Vec<PathBuf> = std::fs::read_dir(&folder).unwrap_or_else(|e| panic!("{}: {e} (run make lib)", folder.display())).map(|e| e.unwrap().path()).collect();
         assert!(!files.is_empty());
         for path in files {
             let cell = path.file_stem().unwrap().to_str().unwrap().to_string();
-            let text = std::fs::read_to_string(&path).unwrap();
-            let csv = tables::read(&tables_folder(corner).join(format!("{cell}.csv")), helva::nldm::bound(&kit.nldm)).unwrap();
-            let blocks: Vec<&str> = text.split("timing () {").skip(1).collect();
-            let mut compared = 0;
-            for group in &csv.groups {
-                let pin = format!("related_pin : \"{}\";", group.pin);
-                let sense = format!("timing_sense : \"{}\";", group.sense.liberty());
-                let Some(block) = blocks.iter().find(|b| b.contains(&pin) && b.contains(&sense)) else {
-                    let keys = [format!("helva-nldm:{cell}/{}/{corner}", group.label()), format!("helva-unseen:{cell}/{}/{corner}", group.label())];
-                    assert!(keys.iter().any(|k| listed.contains(k)), "{} leaves out {} unlisted", path.display(), group.label());
-                    continue;
-                };
-                for (name, table) in helva::nldm::grid::TABLES.iter().zip(&group.tables) {
-                    let start = block.find(&format!("{name} (\"")).unwrap();
-                    let end = start + block[start..].find("}").unwrap();
-                    let written = &block[start..end];
-                    assert_eq!(quoted_numbers(written, "index_1"), vec![table.slews.clone()], "{cell} {} {name} slews at {corner}", group.label());
-                    assert_eq!(quoted_numbers(written, "index_2"), vec![table.loads.clone()], "{cell} {} {name} loads at {corner}", group.label());
-                    assert_eq!(quoted_numbers(written, "values"), table.values, "{cell} {} {name} values at {corner}", group.label());
-                    compared += 1;
-                }
-            }
-            assert_eq!(compared, 4 * blocks.len(), "{} holds a timing group that its CSV lacks", path.display());
-            println!("{corner} {cell}: {} tables equal to the CSV", compared);
+            let compared = read::check_tables(&path, &tables_folder(corner), corner, &prefix, helva::nldm::bound(&kit.nldm), &listed, std::slice::from_ref(&cell)).unwrap_or_else(|e| panic!("{e:#}"));
+            println!("{corner} {cell}: {compared} tables equal to the CSV");
+            assert!(compared >= 4);
         }
     }
 }

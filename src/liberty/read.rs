@@ -236,7 +236,7 @@ pub fn check_tables(library: &Path, folder: &Path, corner: &str, prefix: &str, b
             if pin.simple("direction") == Some("input") {
                 let measured = tables.capacitance.iter().find(|c| &c.pin == pin_name).with_context(|| format!("{}: {name} input {pin_name} has no capacitance in {}", at(pin.line), csv.display()))?;
                 for (attribute, value) in [("capacitance", measured.mean), ("rise_capacitance", measured.rise), ("fall_capacitance", measured.fall)] {
-                    let expected = format!("{value:.8}");
+                    let expected = super::write::capacitance_text(value);
                     if pin.simple(attribute) != Some(expected.as_str()) {
                         bail!("{}: {name} input {pin_name} has {attribute} {} and {} gives {expected}", at(pin.line), pin.simple(attribute).unwrap_or("missing"), csv.display());
                     }
@@ -289,7 +289,7 @@ pub fn check_tables(library: &Path, folder: &Path, corner: &str, prefix: &str, b
             // The output's max_capacitance, worked out again from its written groups
             if !written.is_empty() {
                 let limit: f64 = pin.simple("max_transition").with_context(|| format!("{}: {name} output {pin_name} has no max_transition", at(pin.line)))?.parse().with_context(|| format!("{}: {name} output {pin_name} has a garbled max_transition", at(pin.line)))?;
-                let expected = format!("{:.10}", super::write::max_capacitance(&written, limit)?);
+                let expected = super::write::limit_text(super::write::max_capacitance(&written, limit)?);
                 if pin.simple("max_capacitance") != Some(expected.as_str()) {
                     bail!("{}: {name} output {pin_name} has max_capacitance {} and its tables give {expected}", at(pin.line), pin.simple("max_capacitance").unwrap_or("missing"));
                 }

@@ -8,6 +8,16 @@ use crate::kit::{Corner, PgPin, PgType, Sense, Thresholds};
 use crate::nldm::grid::{TABLES, Table};
 use crate::nldm::tables::{CellTables, GroupTables, PinCapacitance};
 
+/// A pin capacitance as the writer prints it (pF).
+pub fn capacitance_text(value: f64) -> String {
+    format!("{value:.8}")
+}
+
+/// A max_transition or max_capacitance as the writer prints it (ns or pF).
+pub fn limit_text(value: f64) -> String {
+    format!("{value:.10}")
+}
+
 /// Units that the writer's numbers are in: the tables' ns and pF.
 pub const TIME_UNIT: &str = "1ns";
 pub const CAPACITIVE_LOAD_UNIT: &str = "pf";
@@ -75,7 +85,7 @@ pub fn header(header: &Header) -> String {
         let _ = writeln!(text, "    {name} : {value:.1};");
     }
     let _ = writeln!(text, "    slew_derate_from_library : 1.0;");
-    let _ = writeln!(text, "    default_max_transition : {:.10};", header.max_transition);
+    let _ = writeln!(text, "    default_max_transition : {};", limit_text(header.max_transition));
     let _ = writeln!(text, "    nom_process : 1.0;");
     let _ = writeln!(text, "    nom_voltage : {:.4};", corner.vdd);
     let _ = writeln!(text, "    nom_temperature : {:.2};", corner.temp);
@@ -193,10 +203,10 @@ pub fn cell_group(header: &Header, view: &CellView) -> Result<String> {
         let capacitance = view.capacitance.iter().find(|c| &c.pin == input).with_context(|| format!("{}: input {input} has no measured capacitance", view.name))?;
         let _ = writeln!(text, "        pin (\"{input}\") {{");
         let _ = writeln!(text, "            direction : \"input\";");
-        let _ = writeln!(text, "            capacitance : {:.8};", capacitance.mean);
-        let _ = writeln!(text, "            rise_capacitance : {:.8};", capacitance.rise);
-        let _ = writeln!(text, "            fall_capacitance : {:.8};", capacitance.fall);
-        let _ = writeln!(text, "            max_transition : {:.10};", header.max_transition);
+        let _ = writeln!(text, "            capacitance : {};", capacitance_text(capacitance.mean));
+        let _ = writeln!(text, "            rise_capacitance : {};", capacitance_text(capacitance.rise));
+        let _ = writeln!(text, "            fall_capacitance : {};", capacitance_text(capacitance.fall));
+        let _ = writeln!(text, "            max_transition : {};", limit_text(header.max_transition));
         let _ = writeln!(text, "            related_power_pin : \"{}\";", power.name);
         let _ = writeln!(text, "            related_ground_pin : \"{}\";", ground.name);
         let _ = writeln!(text, "        }}");
@@ -208,8 +218,8 @@ pub fn cell_group(header: &Header, view: &CellView) -> Result<String> {
     let _ = writeln!(text, "        pin (\"{}\") {{", view.output);
     let _ = writeln!(text, "            direction : \"output\";");
     let _ = writeln!(text, "            function : \"{}\";", view.function);
-    let _ = writeln!(text, "            max_transition : {:.10};", header.max_transition);
-    let _ = writeln!(text, "            max_capacitance : {max_capacitance:.10};");
+    let _ = writeln!(text, "            max_transition : {};", limit_text(header.max_transition));
+    let _ = writeln!(text, "            max_capacitance : {};", limit_text(max_capacitance));
     let _ = writeln!(text, "            related_power_pin : \"{}\";", power.name);
     let _ = writeln!(text, "            related_ground_pin : \"{}\";", ground.name);
     for group in &view.groups {
