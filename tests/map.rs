@@ -99,6 +99,16 @@ fn a_library_cut_in_half_fails() {
 }
 
 #[test]
+fn a_design_with_a_syntax_error_fails_with_yosys_own_error_line() {
+    println!("running helva map --design on a design with a syntax error");
+    let output = Command::new(env!("CARGO_BIN_EXE_helva")).arg("map").arg("--lib").arg(library()).arg("--design").arg(design("syntax_error.v")).current_dir(root()).output().unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("{stderr}");
+    assert_eq!(output.status.code(), Some(1));
+    assert!(stderr.contains("syntax_error.v:5: ERROR: syntax error"), "{stderr}");
+}
+
+#[test]
 fn a_missing_library_design_or_yosys_fails() {
     let folder = scratch("missing");
     println!("mapping with a missing library, design and Yosys");

@@ -216,7 +216,8 @@ fn run_limited(mut command: Command, limit: Duration) -> Result<(ExitStatus, Str
 /// unproven signal and a missing or garbled section fail.
 pub fn read_log(log: &str, library: &[String]) -> Result<Mapping> {
     let lines: Vec<&str> = log.lines().map(str::trim).collect();
-    let first_error = lines.iter().find(|line| line.starts_with("ERROR")).copied();
+    // Yosys puts a frontend's error after the file and line (`alu4.v:2: ERROR: syntax error`)
+    let first_error = lines.iter().find(|line| line.starts_with("ERROR") || line.contains(": ERROR:")).copied();
 
     // ABC's own reasons, which Yosys's error line leaves out
     let mut abc: Vec<&str> = Vec::new();
@@ -473,6 +474,9 @@ mod tests {
         let stopped = log.replace(&log[log.find("helva-map: mapped").unwrap()..], "ERROR: Parser error in line 612: syntax error\n");
         let err = format!("{:#}", read_log(&stopped, &library()).unwrap_err());
         assert!(err.contains("stopped before") && err.contains("line 612"), "{err}");
+        let syntax = log.replace(&log[log.find("helva-map: mapped").unwrap()..], "Parsing Verilog input from `/tmp/x/alu4.v' to AST representation.\n/tmp/x/alu4.v:2: ERROR: syntax error, unexpected ';'\n");
+        let err = format!("{:#}", read_log(&syntax, &library()).unwrap_err());
+        assert!(err.contains("stopped before") && err.contains("alu4.v:2: ERROR: syntax error, unexpected ';'"), "{err}");
         let unmapped = log.replace(
             &log[log.find("helva-map: mapped").unwrap()..],
             "ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.\nABC: Error: Mapping has failed.\nERROR: ABC script did not complete successfully\n",
