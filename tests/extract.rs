@@ -86,6 +86,27 @@ fn six_cells_pass_the_check_and_hit_the_cache() {
 }
 
 #[test]
+fn fresh_extractions_write_the_same_netlists() {
+    let builds = [scratch("fresh-first"), scratch("fresh-second")];
+
+    // Extract from two empty caches, because Magic lists capacitors in another order on each fresh run
+    for build in &builds {
+        println!("extracting six cells into {}", build.display());
+        assert!(all_pass(&check(build, &CELLS)));
+    }
+
+    // Compare the written netlists byte for byte
+    for cell in CELLS {
+        for kind in [Kind::C, Kind::Rc] {
+            let name = format!("{cell}{}", kind.suffix());
+            let texts = builds.each_ref().map(|build| std::fs::read(build.join("extracted").join(&name)).unwrap());
+            println!("{name}: {} and {} bytes", texts[0].len(), texts[1].len());
+            assert!(texts[0] == texts[1], "{name} differs between two fresh extractions");
+        }
+    }
+}
+
+#[test]
 fn changed_script_or_layout_extracts_again() {
     let kit = kit();
     let engine = Engine::new(&scratch("changed"), Some(2));

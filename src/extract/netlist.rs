@@ -1,6 +1,7 @@
 // Extracted netlists: reader, writer and resistor shorting
 
 use anyhow::{Context, Result, anyhow, bail};
+use std::cmp::Ordering;
 use std::collections::{BTreeMap, BTreeSet};
 
 /// Lowest and highest device width or length taken as microns.
@@ -45,6 +46,60 @@ impl Element {
             Element::Resistor { name, nodes, value, .. } | Element::Capacitor { name, nodes, value, .. } => format!("{name} {} {} {value}", nodes[0], nodes[1]),
         }
     }
+
+    // Place of the element's kind in a written netlist, devices first
+    fn rank(&self) -> usize {
+        match self {
+            Element::Device { .. } => 0,
+            Element::Resistor { .. } => 1,
+            Element::Capacitor { .. } => 2,
+        }
+    }
+
+    // Order of two elements in a written netlist, from everything but their names
+    fn order(&self, other: &Element) -> Ordering {
+        match (self, other) {
+            (Element::Device { nodes, model, params, .. }, Element::Device { nodes: other_nodes, model: other_model, params: other_params, .. }) => {
+                nodes.cmp(other_nodes).then_with(|| model.cmp(other_model)).then_with(|| params.cmp(other_params))
+            }
+            (Element::Resistor { nodes, value, ohms: number, .. }, Element::Resistor { nodes: other_nodes, value: other_value, ohms: other_number, .. })
+            | (Element::Capacitor { nodes, value, farads: number, .. }, Element::Capacitor { nodes: other_nodes, value: other_value, farads: other_number, .. }) => {
+                nodes.cmp(other_nodes).then_with(|| number.total_cmp(other_number)).then_with(|| value.cmp(other_value))
+            }
+            _ => self.rank().cmp(&other.rank()),
+        }
+    }
+
+    fn renamed(&self, name: String) -> Element {
+        let mut element = self.clone();
+        let (Element::Device { name: old, .. } | Element::Resistor { name: old, .. } | Element::Capacitor { name: old, .. }) = &mut element;
+        *old = name;
+        element
+    }
+}
+
+/// Name prefixes of devices, resistors and capacitors, in their written order.
+const PREFIXES: [char; 3] = ['X', 'R', 'C'];
+
+/// Elements as `write` gives them: devices, resistors and then capacitors, each sorted by nodes, then
+/// by model and parameters or by value, and numbered from 0 within its kind. Magic numbers elements in
+/// the order it lists them and lists capacitors in another order on each fresh extraction, so neither
+/// its order nor its names are kept.
+pub fn ordered(elements: &[Element]) -> Vec<Element> {
+    let mut sorted: Vec<&Element> = elements.iter().collect();
+    sorted.sort_by(|a, b| a.order(b));
+
+    // Number each kind afresh
+    let mut counts = [0; PREFIXES.len()];
+    sorted
+        .into_iter()
+        .map(|element| {
+            let rank = element.rank();
+            let name = format!("{}{}", PREFIXES[rank], counts[rank]);
+            counts[rank] += 1;
+            element.renamed(name)
+        })
+        .collect()
 }
 
 /// A flat `.subckt` as read from a file.
@@ -296,8 +351,8 @@ pub fn unmatched_devices(netlist: &Subckt, schematic: &Subckt) -> Result<Vec<Str
     Ok(missing)
 }
 
-/// Write a cell as the flow simulates it: one flat `.subckt` with the kit's port order and every device
-/// of the kit's primitive library sized in microns.
+/// Write a cell as the flow simulates it: one flat `.subckt` with the kit's port order, every device
+/// of the kit's primitive library sized in microns, and its elements in the order of `ordered`.
 pub fn write(raw: &Subckt, kit_ports: &[String], header: &[String]) -> Result<String> {
     let ports = order_ports(&raw.ports, kit_ports)?;
     validate(raw)?;
@@ -306,7 +361,7 @@ pub fn write(raw: &Subckt, kit_ports: &[String], header: &[String]) -> Result<St
         text.push_str(&format!("* {line}\n"));
     }
     text.push_str(&format!("\n.subckt {} {}\n", raw.name, ports.join(" ")));
-    for element in &raw.elements {
+    for element in ordered(&raw.elements) {
         text.push_str(&element.line());
         text.push('\n');
     }
@@ -548,6 +603,93 @@ mod tests {
         let text = ".subckt top A Y\nX0 A Y sub w=1 l=1\n.ends\n";
         let err = write(&read_subckt(text, "top").unwrap(), &names("A Y"), &[]).unwrap_err().to_string();
         assert!(err.contains("not flat"), "{err}");
+    }
+
+    // A cell whose elements Magic would have numbered in the order listed
+    fn listed(lines: &[&str]) -> Subckt {
+        let mut numbers: BTreeMap<&str, usize> = BTreeMap::new();
+        let mut text = String::from(".subckt cell A VGND VNB VPB VPWR Y\n");
+        for line in lines {
+            let (prefix, rest) = line.split_once(' ').unwrap();
+            let number = numbers.entry(prefix).or_default();
+            text.push_str(&format!("{prefix}{number} {rest}\n"));
+            *number += 1;
+        }
+        text.push_str(".ends\n");
+        read_subckt(&text, "cell").unwrap()
+    }
+
+    // The element lines of a written netlist
+    fn body(text: &str) -> Vec<&str> {
+        text.lines().filter(|l| !l.starts_with(['*', '.']) && !l.is_empty()).collect()
+    }
+
+    #[test]
+    fn writer_order_and_names_ignore_magics_listing() {
+        let kit = names("A VGND VNB VPB VPWR Y");
+        let lines = [
+            "C Y VGND 0.5f",
+            "X Y A.t0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+            "R Y.t0 Y 4.5",
+            "C A VNB 1f",
+            "X Y.t0 A.t1 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 as=0.08775 w=0.65 l=0.15",
+            "R Y Y.t0 11.2645",
+            "C Y VNB 0.14542f",
+            "X Y.t0 A.t1 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 as=0.169 w=0.65 l=0.15",
+            "R A A.t0 212.081",
+            "R Y Y.t0 6.1445",
+            "C A VGND 0.0686f",
+        ];
+        let forward = write(&listed(&lines), &kit, &["title".into()]).unwrap();
+        println!("{forward}");
+
+        println!("the same elements reversed, rotated and interleaved by kind");
+        let mut reversed = lines;
+        reversed.reverse();
+        let mut rotated = lines;
+        rotated.rotate_left(4);
+        let mut interleaved = lines;
+        interleaved.sort_by_key(|line| line.starts_with('C'));
+        for order in [reversed, rotated, interleaved] {
+            assert_eq!(write(&listed(&order), &kit, &["title".into()]).unwrap(), forward);
+        }
+
+        // Devices by nodes then parameters, resistors and capacitors by nodes then value
+        assert_eq!(
+            body(&forward),
+            [
+                "X0 Y A.t0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+                "X1 Y.t0 A.t1 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 as=0.169 w=0.65 l=0.15",
+                "X2 Y.t0 A.t1 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 as=0.08775 w=0.65 l=0.15",
+                "R0 A A.t0 212.081",
+                "R1 Y Y.t0 6.1445",
+                "R2 Y Y.t0 11.2645",
+                "R3 Y.t0 Y 4.5",
+                "C0 A VGND 0.0686f",
+                "C1 A VNB 1f",
+                "C2 Y VGND 0.5f",
+                "C3 Y VNB 0.14542f",
+            ]
+        );
+    }
+
+    #[test]
+    fn capacitors_apart_in_one_value_or_node_keep_one_order() {
+        let kit = names("A VGND VNB VPB VPWR Y");
+        let device = "X Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15";
+        let pairs = [
+            (["C Y VGND 0.5f", "C Y VGND 0.25f"], ["C0 Y VGND 0.25f", "C1 Y VGND 0.5f"]),
+            (["C Y VPWR 0.5f", "C Y VGND 0.5f"], ["C0 Y VGND 0.5f", "C1 Y VPWR 0.5f"]),
+            (["C VPWR Y 0.5f", "C Y VGND 0.5f"], ["C0 VPWR Y 0.5f", "C1 Y VGND 0.5f"]),
+            (["C Y VGND 500a", "C Y VGND 0.5f"], ["C0 Y VGND 0.5f", "C1 Y VGND 500a"]),
+        ];
+        for ([first, second], expected) in pairs {
+            println!("{first} and {second}, both ways");
+            let one = write(&listed(&[device, first, second]), &kit, &[]).unwrap();
+            let other = write(&listed(&[second, first, device]), &kit, &[]).unwrap();
+            assert_eq!(one, other);
+            assert_eq!(body(&one)[1..], expected);
+        }
     }
 
     fn shorted(body: &str) -> Result<Shorted> {
