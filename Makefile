@@ -5,15 +5,14 @@ HELVA := target/release/helva
 CORNERS := tt ss ff
 
 # Cells whose tables are measured at every corner, and cells measured at the signed corners alone
-# ([liberty] corners in kit/sky130hd.toml). CI's sample (SAMPLE=ci) measures inv_2, nand3_1 and
-# xnor2_1 at every corner and the other three at the signed corners alone, so the signed library still
-# holds all six cells, and sign-off's sample=ci variant leaves out the effort benches of the other
-# three; make signoff runs the six everywhere.
+# ([liberty] corners in kit/sky130hd.toml). CI's sample (SAMPLE=ci) measures inv_2 and nand3_1 at every
+# corner and xnor2_1, nor2_4 and a21oi_2 at the signed corners alone, so its signed library holds five
+# cells, and sign-off's sample=ci variant judges those five; make signoff runs the six everywhere.
 SAMPLE ?= full
 CELLS_full := inv_2 nand3_1 nor2_4 a21oi_2 mux2i_1 xnor2_1
 SIGNED_CELLS_full :=
-CELLS_ci := inv_2 nand3_1 xnor2_1
-SIGNED_CELLS_ci := nor2_4 a21oi_2 mux2i_1
+CELLS_ci := inv_2 nand3_1
+SIGNED_CELLS_ci := xnor2_1 nor2_4 a21oi_2
 TABLE_CELLS := $(CELLS_$(SAMPLE))
 SIGNED_CELLS := $(SIGNED_CELLS_$(SAMPLE))
 LIB_CELLS := $(TABLE_CELLS) $(SIGNED_CELLS)

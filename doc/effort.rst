@@ -96,7 +96,7 @@ g and p of an edge are left empty where inv_2's own fit of that edge misses the 
 Sign-off
 --------
 
-Sign-off runs one bench per cell, ``effort_CELL``, at each corner. It hands the bench its header and ``$SIGNOFF_NETLIST``, a file that includes HELVA's own ``build/extracted/CELL.spice``, which the ``[[cell]]`` entries of ``signoff/helva.toml`` name. The bench refuses a netlist that does not include a checked extraction of the cell. It copies the header's text into each deck, so the benches of one corner share cache entries for inv_2. It prints, for every arc and edge, ``holdout_ARC_EDGE`` with ``g_`` and ``p_`` (and ``tau_ps_EDGE`` and ``p_inv_EDGE`` for inv_2), and ``worst``, the largest figure over the edges that ``signoff/pending`` does not list. The row ``effort_holdout_CELL`` holds ``worst`` to at most 1 at each corner. CI fails when that row stands on the pending list.
+Sign-off runs one bench per cell, ``effort_CELL``, at each corner. It hands the bench its header and ``$SIGNOFF_NETLIST``, a file that includes HELVA's own ``build/extracted/CELL.spice``, which the ``[[cell]]`` entries of the sample files of ``signoff/helva.toml`` name. The bench refuses a netlist that does not include a checked extraction of the cell. It copies the header's text into each deck, so the benches of one corner share cache entries for inv_2. It prints, for every arc and edge, ``holdout_ARC_EDGE`` with ``g_`` and ``p_`` (and ``tau_ps_EDGE`` and ``p_inv_EDGE`` for inv_2), and ``worst``, the largest figure over the edges that ``signoff/pending`` does not list. The row ``effort_holdout_CELL`` holds ``worst`` to at most 1 at each corner. CI fails when that row stands on the pending list.
 
 A listed miss gives its measured ratio first::
 

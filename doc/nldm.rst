@@ -161,7 +161,7 @@ Rise and fall agree within 1.2% on every pin of the six cells (0.022% on nor2_4 
 Liberty
 -------
 
-``helva lib`` (``make liberty``, which ``make lib`` runs after the tables) writes the tables of ``build/nldm/CORNER/`` as Liberty for the corners that sign-off is given, ``[liberty] corners`` in ``kit/sky130hd.toml``. Each cell becomes a complete one-cell library, ``build/lib/CORNER/cells/CELL.lib``, because OpenSTA 3.1 crashes on a bare cell group. The command then joins the files of a corner under their one header into ``build/lib/CORNER/helva_CORNER.lib``, which ``signoff/helva.toml`` names as the corner's ``lib``. Each file carries the templates of its own tables. The join takes the header that the files share once, with every template that one of them uses, and refuses files whose shared headers differ, a template of one name given two ways, and a cell that stands twice. The corner's folder is emptied first, and when the flow writes the signed corners it removes the folder of any other corner, so no stale library stays behind. OpenSTA then reads every file, and any message it prints fails the command and removes the corner's folder. ``every_written_file_reads_in_opensta_with_no_message`` in ``tests/liberty.rs`` reads them again, because sign-off can't be given the per-cell files beside the joined library (it stops on a cell that stands twice in a corner).
+``helva lib`` (``make liberty``, which ``make lib`` runs after the tables) writes the tables of ``build/nldm/CORNER/`` as Liberty for the corners that sign-off is given, ``[liberty] corners`` in ``kit/sky130hd.toml``. Each cell becomes a complete one-cell library, ``build/lib/CORNER/cells/CELL.lib``, because OpenSTA 3.1 crashes on a bare cell group. The command then joins the files of a corner under their one header into ``build/lib/CORNER/helva_CORNER.lib``, which ``signoff/helva.toml`` names as the corner's ``lib``. Each file carries the templates of its own tables. The join takes the header that the files share once, with every template that one of them uses, and refuses files whose shared headers differ, a template of one name given two ways, and a cell that stands twice. The corner's folder is emptied first, and when the flow writes the signed corners it removes the folder of any other corner, so no stale library stays behind. OpenSTA then reads every file, and any message it prints fails the command and removes the corner's folder. With ``--left-out --out build/paths/lib`` (the second step of ``make liberty``) the command writes the corners left out for their kit median, ss and ff, in the same way under ``build/paths/lib/CORNER/`` for the path stage, with no simulation. ``check_tables`` in ``src/liberty/read.rs`` then reads every joined library back and refuses one that does not hold the tables of ``build/nldm/CORNER/``, a library left from an earlier run included. ``every_written_file_reads_in_opensta_with_no_message`` in ``tests/liberty.rs`` reads them again, because sign-off can't be given the per-cell files beside the joined library (it stops on a cell that stands twice in a corner).
 
 A library holds:
 
@@ -242,7 +242,7 @@ Running it
 .. code-block:: sh
 
    make lib                                                  # the six cells at tt, ss and ff, and the tt Liberty
-   make lib SAMPLE=ci                                        # CI's sample: nor2_4, a21oi_2 and mux2i_1 at tt alone
+   make lib SAMPLE=ci                                        # CI's sample: xnor2_1, nor2_4 and a21oi_2 at tt alone, no mux2i_1
    make liberty                                              # the Liberty again from build/nldm
    make corner-study                                         # ss and ff Liberty and their kit medians (fails on them)
    target/release/helva nldm --corner ss --cell inv_2        # one cell at one corner

@@ -371,42 +371,56 @@ fn make_list(makefile: &str, name: &str) -> Vec<String> {
     words
 }
 
-/// CI's sample measures some cells at the signed corners alone, so every sample must still give the
-/// signed library every cell of the kit, which is what signoff/helva.toml judges in either variant,
-/// and each variant's unseen-point bench must judge the cells where its sample measures them.
+// The sorted names after `flag` in a command
+fn flagged(command: &str, flag: &str) -> Vec<String> {
+    let words: Vec<&str> = command.split_whitespace().collect();
+    let mut names: Vec<String> = words.windows(2).filter(|w| w[0] == flag).map(|w| w[1].to_string()).collect();
+    names.sort();
+    names
+}
+
+/// CI's sample measures some cells at the signed corners alone and leaves mux2i_1 out, so each
+/// variant of signoff/helva.toml must judge exactly the library that its sample writes: its
+/// `[library]` cells and `[[cell]]` netlists, the unseen-point bench's cells where the sample measures
+/// them, and the cells that the rise and fall fault's command writes again.
 #[test]
-fn every_sample_measures_every_cell_at_the_signed_corners() {
+fn every_variant_judges_the_cells_that_its_sample_writes() {
     let kit = kit();
     let makefile = std::fs::read_to_string(root().join("Makefile")).unwrap();
+    let prefix = format!("{}__", kit.library.name);
     let mut cells: Vec<String> = kit.cells.iter().map(|c| c.name.clone()).collect();
     cells.sort();
+    let common: toml::Value = toml::from_str(&std::fs::read_to_string(root().join("signoff/helva.toml")).unwrap()).unwrap();
+    assert!(common.get("library").is_none() && common.get("cell").is_none(), "signoff/helva.toml names library cells, which each sample file names for its own library");
+    let effort_cells: Vec<String> = common["bench"].as_array().unwrap().iter().filter_map(|b| b.get("cell")).map(|c| c.as_str().unwrap().trim_start_matches(&prefix).to_string()).collect();
+    assert!(!effort_cells.is_empty(), "signoff/helva.toml has no effort bench");
     for sample in ["full", "ci"] {
         let everywhere = make_list(&makefile, &format!("CELLS_{sample}"));
         let signed = make_list(&makefile, &format!("SIGNED_CELLS_{sample}"));
         println!("{sample}: {everywhere:?} at every corner, {signed:?} at the signed corners");
         assert!(everywhere.iter().all(|c| !signed.contains(c)), "SAMPLE={sample} names a cell twice");
-        let mut both: Vec<String> = everywhere.iter().chain(&signed).cloned().collect();
-        both.sort();
-        assert_eq!(both, cells, "SAMPLE={sample} measures other cells at the signed corners than kit/sky130hd.toml holds");
+        let mut written: Vec<String> = everywhere.iter().chain(&signed).cloned().collect();
+        written.sort();
+        assert!(written.iter().all(|c| cells.contains(c)), "SAMPLE={sample} names a cell that kit/sky130hd.toml lacks");
 
-        // The unseen-point bench of the variant judges the cells that the sample measures, where it measures them
+        // The library, its netlists, the unseen-point bench and the fault's command
         let variant: toml::Value = toml::from_str(&std::fs::read_to_string(root().join(format!("signoff/sample.{sample}.toml"))).unwrap()).unwrap();
+        let short = |name: &toml::Value| name.as_str().unwrap().trim_start_matches(&prefix).to_string();
+        let mut library: Vec<String> = variant["library"]["cells"].as_array().unwrap().iter().map(short).collect();
+        library.sort();
+        assert_eq!(library, written, "signoff/sample.{sample}.toml [library] cells against the Makefile's sample");
+        let mut netlists: Vec<(String, String)> = variant["cell"].as_array().unwrap().iter().map(|c| (short(&c["name"]), c["netlist"].as_str().unwrap().to_string())).collect();
+        netlists.sort();
+        let expected: Vec<(String, String)> = written.iter().map(|c| (c.clone(), format!("build/extracted/{c}.spice"))).collect();
+        assert_eq!(netlists, expected, "signoff/sample.{sample}.toml [[cell]] netlists");
         let bench = variant["bench"].as_array().unwrap().iter().find(|b| b["name"].as_str() == Some("unseen")).unwrap_or_else(|| panic!("signoff/sample.{sample}.toml has no unseen bench"));
-        let words: Vec<&str> = bench["command"].as_str().unwrap().split_whitespace().collect();
-        let given = |flag: &str| {
-            let mut names: Vec<String> = words.windows(2).filter(|w| w[0] == flag).map(|w| w[1].to_string()).collect();
-            names.sort();
-            names
-        };
-        assert_eq!((given("--cell"), given("--signed-cell")), (everywhere, signed), "the unseen bench of sample {sample} against the Makefile");
+        let command = bench["command"].as_str().unwrap();
+        assert_eq!((flagged(command, "--cell"), flagged(command, "--signed-cell")), (everywhere.clone(), signed.clone()), "the unseen bench of sample {sample} against the Makefile");
+        let fault = variant["fault"].as_array().unwrap().iter().find(|f| f["name"].as_str() == Some("xnor2_1_rise_fall_swapped")).unwrap_or_else(|| panic!("signoff/sample.{sample}.toml has no rise and fall fault"));
+        assert_eq!(flagged(fault["command"].as_str().unwrap(), "--cell"), written, "the rise and fall fault's command of sample {sample}");
+        assert!(effort_cells.iter().all(|c| written.contains(c)), "sample {sample} lacks a cell of an effort bench of signoff/helva.toml ({effort_cells:?})");
     }
     assert_eq!(make_list(&makefile, "CELLS_full"), cells, "make lib must measure every cell at every corner");
-
-    let config: toml::Value = toml::from_str(&std::fs::read_to_string(root().join("signoff/helva.toml")).unwrap()).unwrap();
-    let prefix = format!("{}__", kit.library.name);
-    let mut judged: Vec<String> = config["library"]["cells"].as_array().unwrap().iter().map(|c| c.as_str().unwrap().trim_start_matches(&prefix).to_string()).collect();
-    judged.sort();
-    assert_eq!(judged, cells, "signoff/helva.toml [library] cells against kit/sky130hd.toml");
 }
 
 /// The unseen-point gate reads the tables in build/nldm, so every per-cell Liberty file of a signed

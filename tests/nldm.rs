@@ -436,31 +436,32 @@ fn inv_2_tables_under_a_finer_step() {
 }
 
 /// The unseen-point lattice's direct values are a figure that sign-off never simulates, so one lattice
-/// point is simulated again by hand: the worst one of xnor2_1 A with B high at ss, which the table
-/// misses and signoff/pending lists. Every table's value there must agree within 1%, exchanged edges
-/// must not, and the written table must miss the bound there as listed.
+/// point is simulated again by hand: the worst cell_rise one of xnor2_1 A with B high at tt, a corner
+/// where both samples measure xnor2_1. Every table's value there must agree within 1%, exchanged edges
+/// and a factor of 2 must not, and the written table must miss the bound there exactly where
+/// signoff/pending lists the group.
 #[test]
-fn xnor2_1_lattice_point_at_ss_against_a_hand_deck() {
+fn xnor2_1_lattice_point_at_tt_against_a_hand_deck() {
     let kit = kit();
     let engine = engine();
-    let csv = root().join("build/nldm/ss/xnor2_1.csv");
+    let csv = root().join("build/nldm/tt/xnor2_1.csv");
     let tables = tables::read(&csv, helva::nldm::bound(&kit.nldm)).unwrap_or_else(|e| panic!("{e:#} (run make lib)"));
     let group = tables.groups.iter().find(|g| g.pin == "A" && g.sense == Sense::Positive).unwrap();
     assert_eq!(group.sides, ["B=1"]);
-    assert_eq!(netlist(&kit, "xnor2_1").ports, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], "the instance line of tests/cases/nldm/xnor2_1_b1_ss.sp follows this port order");
+    assert_eq!(netlist(&kit, "xnor2_1").ports, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], "the instance line of tests/cases/nldm/xnor2_1_b1_tt.sp follows this port order");
 
     // The worst cell_rise lattice point, and the four tables' direct values there
     let worst = group.lattice.iter().filter(|p| p.table == 0).max_by(|a, b| a.ratio.total_cmp(&b.ratio)).unwrap();
     let at = |table: usize| group.lattice.iter().find(|p| p.table == table && p.slew == worst.slew && p.load == worst.load).unwrap().value * NS;
     let lattice: Vec<f64> = (0..4).map(at).collect();
-    println!("xnor2_1 A with B=1 at ss, lattice point {} ns and {} pF: the CSV's values and xnor2_1_b1_ss.sp", worst.slew, worst.load);
-    let deck = hand_deck_at(&kit, "ss", "xnor2_1_b1_ss", "xnor2_1", worst.slew * NS, worst.load * PF, &[]);
+    println!("xnor2_1 A with B=1 at tt, lattice point {} ns and {} pF: the CSV's values and xnor2_1_b1_tt.sp", worst.slew, worst.load);
+    let deck = hand_deck_at(&kit, "tt", "xnor2_1_b1_tt", "xnor2_1", worst.slew * NS, worst.load * PF, &[]);
     let measures = engine.run(std::slice::from_ref(&deck)).remove(0).unwrap_or_else(|err| panic!("deck {}: {err:#}", deck.name));
     let hand: Vec<f64> = TABLES.iter().map(|t| measures[*t]).collect();
     for (table, (value, by_hand)) in TABLES.iter().zip(lattice.iter().zip(&hand)) {
         match agree(table, *value, *by_hand) {
             Ok(off) => println!("xnor2_1 A B=1 {table:<16} lattice {:>9.4} ps, hand {:>9.4} ps, {off:+.3}%", value / PS, by_hand / PS),
-            Err(err) => panic!("xnor2_1 A B=1 at ss: {err}"),
+            Err(err) => panic!("xnor2_1 A B=1 at tt: {err}"),
         }
     }
     for (what, value, by_hand) in [("cell_rise against the hand cell_fall", lattice[0], hand[1]), ("twice cell_rise", 2.0 * lattice[0], hand[0])] {
@@ -472,7 +473,7 @@ fn xnor2_1_lattice_point_at_ss_against_a_hand_deck() {
     // bound, a miss where the group is listed
     let table = group.tables[0].interpolate(worst.slew, worst.load).unwrap() * NS;
     let ratio = (table - hand[0]).abs() / helva::nldm::bound(&kit.nldm).at(hand[0]);
-    let listed = std::fs::read_to_string(root().join("signoff/pending")).unwrap().contains("helva-unseen:xnor2_1/A/positive_unate/ss ");
+    let listed = std::fs::read_to_string(root().join("signoff/pending")).unwrap().contains("helva-unseen:xnor2_1/A/positive_unate/tt ");
     println!("xnor2_1 A B=1 cell_rise table {:.4} ps against {:.4} ps by hand: {ratio:.3} of the bound (listed: {listed})", table / PS, hand[0] / PS);
     assert!((ratio > 1.0) == listed && (ratio / worst.ratio - 1.0).abs() < 0.02, "the hand deck gives {ratio:.3} of the bound, the CSV {}", worst.ratio);
 }
