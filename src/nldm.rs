@@ -8,7 +8,7 @@ pub mod unseen;
 
 use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
@@ -201,9 +201,10 @@ pub fn group_tables(group: &Group, grid: &Grid, points: &[Points]) -> Result<[Ta
     Ok([make(a)?, make(b)?, make(c)?, make(d)?])
 }
 
-/// The between-point bound of the kit's settings: a share of the simulated value or a fixed time.
+/// The between-point bound of the kit's settings, a share of the simulated value or a fixed time, and
+/// the share of it above which a pass is followed up.
 pub fn bound(settings: &NldmSettings) -> Bound {
-    Bound { pct: settings.error_pct, seconds: settings.error_ps * 1e-12 }
+    Bound { pct: settings.error_pct, seconds: settings.error_ps * 1e-12, follow_up: settings.follow_up }
 }
 
 /// Each corner's cells: every one of `cells`, and every one of `signed_cells` at a corner named in
@@ -442,9 +443,9 @@ fn side(cell: &Cell, arc: usize) -> String {
     cell.arcs[arc].side.iter().map(|(pin, level)| format!("{pin}={level}")).collect::<Vec<_>>().join(" ")
 }
 
-/// A cell's tables at one corner as CSV: index values with their rounds, every side state's points,
-/// the tables as written, the points between grid points and the pin capacitances (times in ns, loads
-/// in pF).
+/// A cell's tables at one corner as CSV: index values with their rounds, every side state's points at
+/// the places that the tables, checks and lattice use, the tables as written, the points between grid
+/// points, the lattice and the pin capacitances (times in ns, loads in pF).
 pub fn csv(result: &CellResult) -> Result<String> {
     if let Some(err) = &result.error {
         bail!("{} at {} has no tables: {err:#}", result.cell.name, result.corner.name);
@@ -458,8 +459,12 @@ pub fn csv(result: &CellResult) -> Result<String> {
                 let _ = writeln!(text, "{record},{pin},{sense},,,,,{:.10},,,{round}", value * scale);
             }
         }
+
+        // Leave out the places of earlier grids that nothing of the final one uses
+        let mut used: BTreeSet<(u64, u64)> = group.grid.points().into_iter().map(|(slew, load)| key(slew, load)).collect();
+        used.extend(group.checks.iter().chain(&group.lattice).map(|check| key(check.place.slew, check.place.load)));
         for &arc in &group.group.arcs {
-            for (&(slew, load), (values, round)) in &result.points[arc] {
+            for (&(slew, load), (values, round)) in result.points[arc].iter().filter(|(place, _)| used.contains(place)) {
                 let (slew, load) = (f64::from_bits(slew), f64::from_bits(load));
                 for (table, value) in TABLES.iter().zip(values) {
                     let _ = writeln!(text, "point,{pin},{sense},{},{table},{:.10},{:.10},{:.7},,,{round}", side(cell, arc), ns(slew), pf(load), ns(*value));
@@ -918,7 +923,7 @@ mod tests {
     #[test]
     fn rounds_and_values_stop_refinement_and_the_miss_is_listed() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
 
         // Before the last round both slew intervals miss and are split. The old midpoints become the new
         // rows and the old centres the new rows' midpoints, so only 8 centres and 12 midpoints are new.
@@ -979,7 +984,7 @@ mod tests {
     #[test]
     fn close_pass_is_followed_up_and_a_miss_there_splits_its_interval() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
         let settings = settings(3, 12);
 
         // Round 0 passes everywhere, the middles of the load interval at 0.909, so the group waits a
@@ -1032,6 +1037,43 @@ mod tests {
         let group = &work.result.groups[0];
         assert!(work.requests.is_empty() && !group.passes() && group.lattice.len() == 16 * 4);
         assert!(miss_row(&work.result, group).unwrap().contains("quarter error"));
+    }
+
+    #[test]
+    fn written_tables_read_back_with_only_the_points_that_they_use() {
+        let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
+
+        // The kinked table through every round: follow-ups, a split, and the lattice of the last grid
+        let settings = settings(3, 12);
+        let mut work = kinked_work(&cell);
+        advance(&mut work, 0, &settings, bound).unwrap();
+        let mut round = 0;
+        while !work.requests.is_empty() {
+            round += 1;
+            for request in std::mem::take(&mut work.requests) {
+                work.result.points[0].insert(key(request.slew, request.load), (kinked(request.load), round));
+            }
+            advance(&mut work, round, &settings, bound).unwrap();
+        }
+        let group = &work.result.groups[0];
+        println!("{round} rounds, grid {}x{}, {} checks, {} of them at quarter places", group.grid.slews.len(), group.grid.loads.len(), group.checks.len(), group.checks.iter().filter(|c| c.place.quarter).count());
+        assert!(!group.lattice.is_empty() && group.checks.iter().any(|c| c.place.quarter), "{:?}", group.grid);
+
+        // A point of an earlier grid that the last one leaves unused stays out
+        let mut used: BTreeSet<(u64, u64)> = group.grid.points().into_iter().map(|(s, c)| key(s, c)).collect();
+        used.extend(group.checks.iter().chain(&group.lattice).map(|c| key(c.place.slew, c.place.load)));
+        assert!(!used.contains(&key(1.125, 3.0)));
+        work.result.points[0].insert(key(1.125, 3.0), (kinked(3.0), 0));
+        let text = csv(&work.result).unwrap();
+        assert_eq!(text.lines().filter(|l| l.starts_with("point,")).count(), 4 * used.len());
+
+        // The reader takes the file whole, and refuses it with one unused point put back
+        let read = tables::parse(&crate::table::Table::parse(&text, "inv_2.csv").unwrap(), bound).unwrap();
+        assert_eq!(read.groups[0].tables[1].loads, vec![1e12, 3e12, 5e12]);
+        let stale = text.replacen("\ntable,", &format!("\npoint,A,negative_unate,,cell_rise,{:.10},{:.10},0.0200000,,,0\ntable,", ns(1.125), pf(3.0)), 1);
+        let err = format!("{:#}", tables::parse(&crate::table::Table::parse(&stale, "inv_2.csv").unwrap(), bound).unwrap_err());
+        assert!(err.contains("where no table value, check or lattice record lies"), "{err}");
     }
 
     #[test]

@@ -188,9 +188,14 @@ impl Grid {
     /// the centre itself. Each place keeps the intervals of the check that it follows, so that a miss
     /// there splits them.
     pub fn follow_ups(&self, checks: &[Check], near: f64) -> Vec<Place> {
+        let close: Vec<Place> = checks.iter().filter(|c| !c.place.quarter && c.ratio > near && c.ratio <= 1.0).map(|c| c.place).collect();
+        self.quarter_places(&close)
+    }
+
+    /// The follow-up places around each of the given places between grid points, each place once.
+    pub fn quarter_places(&self, close: &[Place]) -> Vec<Place> {
         let mut places: Vec<Place> = Vec::new();
-        for check in checks.iter().filter(|c| !c.place.quarter && c.ratio > near && c.ratio <= 1.0) {
-            let place = check.place;
+        for &place in close {
             // The place's own value where it lies on an index line, else its interval's quarter
             // points and middle
             let values = |interval: Option<usize>, at: f64, index: &[f64]| -> Vec<f64> {
@@ -263,6 +268,8 @@ fn locate(index: &[f64], x: f64, name: &str) -> Result<(usize, f64)> {
 pub struct Bound {
     pub pct: f64,
     pub seconds: f64,
+    /// A check that passes above this share of its bound is followed up at quarter points
+    pub follow_up: f64,
 }
 
 impl Bound {
@@ -449,7 +456,7 @@ mod tests {
 
     #[test]
     fn bound_is_the_larger_of_share_and_time() {
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
         assert_eq!(bound.at(10.0 * PS), 2.0 * PS);
         assert!((bound.at(100.0 * PS) - 5.0 * PS).abs() < 1e-18);
         assert!((bound.at(-100.0 * PS) - 5.0 * PS).abs() < 1e-18);
@@ -458,7 +465,7 @@ mod tests {
     // Four tables equal to `table`, with the points between simulated as `simulated`
     fn checks_of(table: &Table, simulated: impl Fn(f64, f64) -> f64) -> Vec<Check> {
         let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
-        check_between(&tables, Bound { pct: 5.0, seconds: 2.0 * PS }, |s, c| Ok([simulated(s, c); 4])).unwrap()
+        check_between(&tables, Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 }, |s, c| Ok([simulated(s, c); 4])).unwrap()
     }
 
     // A 3x3 table of 100 ps at every point, simulated at 100 ps plus `extra` at the centre of cell (1, 1)

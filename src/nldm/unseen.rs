@@ -49,7 +49,7 @@ pub fn judge_group(cell: &str, group: &tables::GroupTables, bound: Bound) -> Res
     }
 
     // The CSV holds ns, so the fixed part of the bound is taken in ns as well
-    let bound = Bound { pct: bound.pct, seconds: bound.seconds * 1e9 };
+    let bound = Bound { seconds: bound.seconds * 1e9, ..bound };
     let mut places: Vec<Place> = Vec::new();
     for point in &group.lattice {
         if !places.iter().any(|p| p.slew == point.slew && p.load == point.load) {
@@ -158,7 +158,7 @@ mod tests {
     use super::*;
     use crate::nldm::grid::{Axis, Grid};
 
-    const BOUND: Bound = Bound { pct: 5.0, seconds: 2e-12 };
+    const BOUND: Bound = Bound { pct: 5.0, seconds: 2e-12, follow_up: 0.75 };
     const SLEWS: [&str; 3] = ["0.01", "0.1", "1"];
     const LOADS: [&str; 3] = ["0.001", "0.01", "0.1"];
 
@@ -191,8 +191,11 @@ mod tests {
                     text += &format!("table,A,negative_unate,,{name},{s},{c},{value:.7},,,\n");
                 }
             }
-            text += &format!("point,A,negative_unate,,{name},0.055,0.0055,{:.7},,,0\n", plane(table, 0.055, 0.0055));
-            text += &format!("centre,A,negative_unate,,{name},0.055,0.0055,{0:.7},{0:.7},0.0000,\n", plane(table, 0.055, 0.0055));
+            for place in grid.between() {
+                let (s, c, value) = (place.slew, place.load, plane(table, place.slew, place.load));
+                text += &format!("point,A,negative_unate,,{name},{s},{c},{value:.7},,,0\n");
+                text += &format!("{},A,negative_unate,,{name},{s},{c},{value:.7},{value:.7},0.0000,\n", place.kind());
+            }
             for &(s, c) in &lattice {
                 let interpolated = plane(table, s, c);
                 let value = interpolated / (1.0 + error * 0.05);
