@@ -373,58 +373,69 @@ fn advance(item: &mut Work, round: usize, settings: &NldmSettings, bound: Bound)
     let points = &item.result.points;
     let mut requests = Vec::new();
     for group in &mut item.result.groups {
-        let tables = group_tables(&group.group, &group.grid, points)?;
-        let arcs: Vec<&Points> = group.group.arcs.iter().map(|&a| &points[a]).collect();
-        let simulated = |place: &Place| group.group.arcs.iter().all(|&arc| points[arc].contains_key(&key(place.slew, place.load)));
-        let mut checks = grid::check_between(&tables, bound, |s, c| greatest(&arcs, s, c))?;
-        let follow_ups = group.grid.follow_ups(&checks, settings.follow_up);
-        let (done, waiting): (Vec<Place>, Vec<Place>) = follow_ups.into_iter().partition(|p| simulated(p));
-        checks.extend(grid::check_places(&tables, bound, &done, |s, c| greatest(&arcs, s, c))?);
-        group.checks = checks;
-        let waiting_requests = |requests: &mut Vec<Request>| {
-            for &arc in &group.group.arcs {
-                for place in &waiting {
-                    let asked = requests.iter().any(|r| r.arc == arc && key(r.slew, r.load) == key(place.slew, place.load));
-                    if !asked && !points[arc].contains_key(&key(place.slew, place.load)) {
-                        requests.push(Request { arc, slew: place.slew, load: place.load });
+        // A split whose points the follow-ups already simulated is judged at once, as a round of its
+        // own with no deck, so the group's round can run ahead of the cell's
+        let mut round = round.max(group.rounds);
+        loop {
+            let tables = group_tables(&group.group, &group.grid, points)?;
+            let arcs: Vec<&Points> = group.group.arcs.iter().map(|&a| &points[a]).collect();
+            let simulated = |place: &Place| group.group.arcs.iter().all(|&arc| points[arc].contains_key(&key(place.slew, place.load)));
+            let mut checks = grid::check_between(&tables, bound, |s, c| greatest(&arcs, s, c))?;
+            let follow_ups = group.grid.follow_ups(&checks, settings.follow_up);
+            let (done, waiting): (Vec<Place>, Vec<Place>) = follow_ups.into_iter().partition(|p| simulated(p));
+            checks.extend(grid::check_places(&tables, bound, &done, |s, c| greatest(&arcs, s, c))?);
+            group.checks = checks;
+            let waiting_requests = |requests: &mut Vec<Request>| {
+                for &arc in &group.group.arcs {
+                    for place in &waiting {
+                        let asked = requests.iter().any(|r| r.arc == arc && key(r.slew, r.load) == key(place.slew, place.load));
+                        if !asked && !points[arc].contains_key(&key(place.slew, place.load)) {
+                            requests.push(Request { arc, slew: place.slew, load: place.load });
+                        }
                     }
                 }
-            }
-        };
-        let misses = group.checks.iter().any(|c| c.ratio > 1.0);
-        if round < settings.rounds {
-            let refined = if misses { grid::refine(&group.grid, &tables, &group.checks, round + 1, settings.max_values) } else { None };
-            if let Some(refined) = refined {
-                // The follow-ups go in the same deck, because a cell that is not split keeps them
-                group.grid = refined;
-                group.rounds = round + 1;
-                group.tables = None;
-                for &arc in &group.group.arcs {
-                    requests.extend(missing(&group.grid, &points[arc], arc));
+            };
+            let misses = group.checks.iter().any(|c| c.ratio > 1.0);
+            if round < settings.rounds {
+                let refined = if misses { grid::refine(&group.grid, &tables, &group.checks, round + 1, settings.max_values) } else { None };
+                if let Some(refined) = refined {
+                    // The follow-ups go in the same deck, because a cell that is not split keeps them
+                    group.grid = refined;
+                    group.rounds = round + 1;
+                    group.tables = None;
+                    let before = requests.len();
+                    for &arc in &group.group.arcs {
+                        requests.extend(missing(&group.grid, &points[arc], arc));
+                    }
+                    waiting_requests(&mut requests);
+                    if requests.len() == before {
+                        round += 1;
+                        continue;
+                    }
+                    break;
                 }
-                waiting_requests(&mut requests);
-                continue;
+                if !waiting.is_empty() {
+                    waiting_requests(&mut requests);
+                    group.tables = None;
+                    break;
+                }
             }
-            if !waiting.is_empty() {
-                waiting_requests(&mut requests);
-                group.tables = None;
-                continue;
-            }
-        }
 
-        // Ask for the lattice of a finished grid, and for follow-ups still waiting, and judge the
-        // tables at the lattice once both are simulated
-        let lattice = group.grid.lattice()?;
-        let before = requests.len();
-        for &arc in &group.group.arcs {
-            let new = lattice.iter().filter(|p| !points[arc].contains_key(&key(p.slew, p.load)));
-            requests.extend(new.map(|p| Request { arc, slew: p.slew, load: p.load }));
+            // Ask for the lattice of a finished grid, and for follow-ups still waiting, and judge the
+            // tables at the lattice once both are simulated
+            let lattice = group.grid.lattice()?;
+            let before = requests.len();
+            for &arc in &group.group.arcs {
+                let new = lattice.iter().filter(|p| !points[arc].contains_key(&key(p.slew, p.load)));
+                requests.extend(new.map(|p| Request { arc, slew: p.slew, load: p.load }));
+            }
+            waiting_requests(&mut requests);
+            if requests.len() == before {
+                group.lattice = grid::check_places(&tables, bound, &lattice, |s, c| greatest(&arcs, s, c))?;
+            }
+            group.tables = Some(tables);
+            break;
         }
-        waiting_requests(&mut requests);
-        if requests.len() == before {
-            group.lattice = grid::check_places(&tables, bound, &lattice, |s, c| greatest(&arcs, s, c))?;
-        }
-        group.tables = Some(tables);
     }
     item.requests = requests;
     Ok(())
@@ -1037,6 +1048,40 @@ mod tests {
         let group = &work.result.groups[0];
         assert!(work.requests.is_empty() && !group.passes() && group.lattice.len() == 16 * 4);
         assert!(miss_row(&work.result, group).unwrap().contains("quarter error"));
+    }
+
+    #[test]
+    fn a_split_whose_points_are_all_simulated_is_judged_at_once() {
+        let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
+
+        // With the slew axis full at 3 values, every miss splits the load interval, and the follow-ups
+        // of round 0 hold every point of the grid that round 1 gives, so the split asks for nothing;
+        // the group must still go on to its lattice as the flow's rounds run
+        let settings = settings(3, 3);
+        let mut work = kinked_work(&cell);
+        let grid = Grid { slews: Axis::new(vec![1.0, 2.0, 4.0]).unwrap(), loads: Axis::new(vec![1.0, 5.0]).unwrap() };
+        work.result.points[0] = Points::new();
+        for (s, c) in grid.points().into_iter().chain(grid.between().into_iter().map(|p| (p.slew, p.load))) {
+            work.result.points[0].insert(key(s, c), (kinked(c), 0));
+        }
+        work.result.groups[0].grid = grid;
+        advance(&mut work, 0, &settings, bound).unwrap();
+        let mut round = 0;
+        while !work.requests.is_empty() {
+            round += 1;
+            let asked = work.requests.len();
+            for request in std::mem::take(&mut work.requests) {
+                work.result.points[0].insert(key(request.slew, request.load), (kinked(request.load), round));
+            }
+            advance(&mut work, round, &settings, bound).unwrap();
+            let group = &work.result.groups[0];
+            println!("round {round}: {asked} points, grid {:?} by {:?}, split in round {}, {} asked next", group.grid.slews.values, group.grid.loads.values, group.rounds, work.requests.len());
+        }
+        let group = &work.result.groups[0];
+        assert_eq!((group.grid.slews.values.clone(), group.grid.loads.values.clone()), (vec![1.0, 2.0, 4.0], vec![1.0, 3.0, 5.0]));
+        assert!(group.tables.is_some() && group.lattice.len() == 16 * 4, "round {round}: the group stopped with {} lattice checks", group.lattice.len());
+        assert!(group.rounds <= settings.rounds, "{}", group.rounds);
     }
 
     #[test]
