@@ -992,6 +992,24 @@ mod tests {
         [20.0 * PS, (100.0 + 10.0 * (load - 1.0).min(1.0)) * PS, 20.0 * PS, 20.0 * PS]
     }
 
+    // Run the kinked table's rounds as the flow does, a deck for each round that asks for points, and
+    // give the last round
+    fn kinked_rounds(work: &mut Work, settings: &NldmSettings, bound: Bound) -> usize {
+        advance(work, 0, settings, bound).unwrap();
+        let mut round = 0;
+        while !work.requests.is_empty() {
+            round += 1;
+            let asked = work.requests.len();
+            for request in std::mem::take(&mut work.requests) {
+                work.result.points[0].insert(key(request.slew, request.load), (kinked(request.load), round));
+            }
+            advance(work, round, settings, bound).unwrap();
+            let group = &work.result.groups[0];
+            println!("round {round}: {asked} points, grid {:?} by {:?}, split in round {}, {} asked next", group.grid.slews.values, group.grid.loads.values, group.rounds, work.requests.len());
+        }
+        round
+    }
+
     #[test]
     fn close_pass_is_followed_up_and_a_miss_there_splits_its_interval() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
@@ -1066,18 +1084,7 @@ mod tests {
             work.result.points[0].insert(key(s, c), (kinked(c), 0));
         }
         work.result.groups[0].grid = grid;
-        advance(&mut work, 0, &settings, bound).unwrap();
-        let mut round = 0;
-        while !work.requests.is_empty() {
-            round += 1;
-            let asked = work.requests.len();
-            for request in std::mem::take(&mut work.requests) {
-                work.result.points[0].insert(key(request.slew, request.load), (kinked(request.load), round));
-            }
-            advance(&mut work, round, &settings, bound).unwrap();
-            let group = &work.result.groups[0];
-            println!("round {round}: {asked} points, grid {:?} by {:?}, split in round {}, {} asked next", group.grid.slews.values, group.grid.loads.values, group.rounds, work.requests.len());
-        }
+        let round = kinked_rounds(&mut work, &settings, bound);
         let group = &work.result.groups[0];
         assert_eq!((group.grid.slews.values.clone(), group.grid.loads.values.clone()), (vec![1.0, 2.0, 4.0], vec![1.0, 3.0, 5.0]));
         assert!(group.tables.is_some() && group.lattice.len() == 16 * 4, "round {round}: the group stopped with {} lattice checks", group.lattice.len());
@@ -1092,15 +1099,7 @@ mod tests {
         // The kinked table through every round: follow-ups, a split, and the lattice of the last grid
         let settings = settings(3, 12);
         let mut work = kinked_work(&cell);
-        advance(&mut work, 0, &settings, bound).unwrap();
-        let mut round = 0;
-        while !work.requests.is_empty() {
-            round += 1;
-            for request in std::mem::take(&mut work.requests) {
-                work.result.points[0].insert(key(request.slew, request.load), (kinked(request.load), round));
-            }
-            advance(&mut work, round, &settings, bound).unwrap();
-        }
+        let round = kinked_rounds(&mut work, &settings, bound);
         let group = &work.result.groups[0];
         println!("{round} rounds, grid {}x{}, {} checks, {} of them at quarter places", group.grid.slews.len(), group.grid.loads.len(), group.checks.len(), group.checks.iter().filter(|c| c.place.quarter).count());
         assert!(!group.lattice.is_empty() && group.checks.iter().any(|c| c.place.quarter), "{:?}", group.grid);
