@@ -204,7 +204,7 @@ pub fn group_tables(group: &Group, grid: &Grid, points: &[Points]) -> Result<[Ta
 /// The between-point bound of the kit's settings, a share of the simulated value or a fixed time, and
 /// the share of it above which a pass is followed up.
 pub fn bound(settings: &NldmSettings) -> Bound {
-    Bound { pct: settings.error_pct, seconds: settings.error_ps * 1e-12, follow_up: settings.follow_up }
+    Bound { pct: settings.error_pct, seconds: settings.error_ps * 1e-12, follow_up: settings.follow_up, rounds: settings.rounds }
 }
 
 /// Each corner's cells: every one of `cells`, and every one of `signed_cells` at a corner named in
@@ -934,7 +934,7 @@ mod tests {
     #[test]
     fn rounds_and_values_stop_refinement_and_the_miss_is_listed() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
 
         // Before the last round both slew intervals miss and are split. The old midpoints become the new
         // rows and the old centres the new rows' midpoints, so only 8 centres and 12 midpoints are new.
@@ -1013,7 +1013,7 @@ mod tests {
     #[test]
     fn close_pass_is_followed_up_and_a_miss_there_splits_its_interval() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
         let settings = settings(3, 12);
 
         // Round 0 passes everywhere, the middles of the load interval at 0.909, so the group waits a
@@ -1071,7 +1071,7 @@ mod tests {
     #[test]
     fn a_split_whose_points_are_all_simulated_is_judged_at_once() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
 
         // With the slew axis full at 3 values, every miss splits the load interval, and the follow-ups
         // of round 0 hold every point of the grid that round 1 gives, so the split asks for nothing;
@@ -1094,7 +1094,7 @@ mod tests {
     #[test]
     fn written_tables_read_back_with_only_the_points_that_they_use() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
 
         // The kinked table through every round: follow-ups, a split, and the lattice of the last grid
         let settings = settings(3, 12);

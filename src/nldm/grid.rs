@@ -270,6 +270,8 @@ pub struct Bound {
     pub seconds: f64,
     /// A check that passes above this share of its bound is followed up at quarter points
     pub follow_up: f64,
+    /// The last round that may add an index value
+    pub rounds: usize,
 }
 
 impl Bound {
@@ -456,7 +458,7 @@ mod tests {
 
     #[test]
     fn bound_is_the_larger_of_share_and_time() {
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 };
+        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
         assert_eq!(bound.at(10.0 * PS), 2.0 * PS);
         assert!((bound.at(100.0 * PS) - 5.0 * PS).abs() < 1e-18);
         assert!((bound.at(-100.0 * PS) - 5.0 * PS).abs() < 1e-18);
@@ -465,7 +467,7 @@ mod tests {
     // Four tables equal to `table`, with the points between simulated as `simulated`
     fn checks_of(table: &Table, simulated: impl Fn(f64, f64) -> f64) -> Vec<Check> {
         let tables = [table.clone(), table.clone(), table.clone(), table.clone()];
-        check_between(&tables, Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75 }, |s, c| Ok([simulated(s, c); 4])).unwrap()
+        check_between(&tables, Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 }, |s, c| Ok([simulated(s, c); 4])).unwrap()
     }
 
     // A 3x3 table of 100 ps at every point, simulated at 100 ps plus `extra` at the centre of cell (1, 1)

@@ -395,6 +395,19 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
         let loads: Vec<f64> = building.loads.iter().map(|v| v.0).collect();
         check_index(&slews, &format!("{origin}: slew index of {label}"))?;
         check_index(&loads, &format!("{origin}: load index of {label}"))?;
+
+        // A value that refinement adds is the middle of an interval whose line an earlier round checked
+        for (axis, name, values) in [(0, "slew", &building.slews), (1, "load", &building.loads)] {
+            for &(value, round) in values.iter() {
+                if round > bound.rounds {
+                    bail!("{origin}: {label} gives its {name} index value {value} from round {round}, past the last round that may add one ({})", bound.rounds);
+                }
+                let on_line = |place: &SidePlace| if axis == 0 { place.1 } else { place.2 } == value.to_bits();
+                if round > 0 && !building.rounds.iter().any(|(place, (point_round, _))| on_line(place) && *point_round < round) {
+                    bail!("{origin}: {label} gives its {name} index value {value} from round {round}, but no point on its line comes from an earlier round");
+                }
+            }
+        }
         let worst = building.worst.with_context(|| format!("{origin}: group {label} has no check between grid points"))?;
 
         // The lattice of the written grid, each place with all four tables once
@@ -490,7 +503,7 @@ mod tests {
 
     const HEADER: &str = "record,pin,sense,side,table,slew_ns,load_pf,value,interpolated,ratio,round\n";
 
-    const BOUND: Bound = Bound { pct: 5.0, seconds: 2e-12, follow_up: 0.75 };
+    const BOUND: Bound = Bound { pct: 5.0, seconds: 2e-12, follow_up: 0.75, rounds: 5 };
 
     // A ratio as the flow writes it, from values in ns
     fn ratio(value: f64, interpolated: f64) -> f64 {
@@ -612,6 +625,26 @@ mod tests {
         parsed(&text().replace(",0.5714,", ",0.5718,")).unwrap();
         assert!(parsed(&text().replace(",0.5714,", ",0.5720,")).is_err());
         assert!(parsed(&text().replace(",0.5714,", ",0.5708,")).is_err());
+    }
+
+    #[test]
+    fn index_rounds_past_the_limit_or_before_their_line_fail() {
+        // The load 0.01 ns comes from round 1, and its grid points from round 0
+        let whole = text();
+        parsed(&whole.replace("load_index,A,negative_unate,,,,,0.01,,,1", "load_index,A,negative_unate,,,,,0.01,,,5")).unwrap();
+        let past = parsed(&whole.replace("load_index,A,negative_unate,,,,,0.01,,,1", "load_index,A,negative_unate,,,,,0.01,,,6")).unwrap_err();
+        assert!(format!("{past:#}").contains("past the last round that may add one (5)"), "{past:#}");
+
+        // Its grid points moved to round 1, the round that added the load
+        let late: String = whole
+            .lines()
+            .map(|line| {
+                let fields: Vec<&str> = line.split(',').collect();
+                if fields[0] == "point" && fields[6] == "0.01" { format!("{},1\n", fields[..10].join(",")) } else { format!("{line}\n") }
+            })
+            .collect();
+        let err = parsed(&late).unwrap_err();
+        assert!(format!("{err:#}").contains("no point on its line comes from an earlier round"), "{err:#}");
     }
 
     #[test]

@@ -158,7 +158,7 @@ mod tests {
     use super::*;
     use crate::nldm::grid::{Axis, Grid};
 
-    const BOUND: Bound = Bound { pct: 5.0, seconds: 2e-12, follow_up: 0.75 };
+    const BOUND: Bound = Bound { pct: 5.0, seconds: 2e-12, follow_up: 0.75, rounds: 5 };
     const SLEWS: [&str; 3] = ["0.01", "0.1", "1"];
     const LOADS: [&str; 3] = ["0.001", "0.01", "0.1"];
 
