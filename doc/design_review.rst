@@ -387,8 +387,8 @@ The plan's sections on tables, Liberty, the unseen-point gate, mapping and the b
    * - 15
      - Refinement rounds were not in the budget, each deck paying a model load of 4.6 to 6.8 s, and the CI sample of three cells could not time six-cell paths.
      - high
-     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. With a21oi_2 and mux2i_1, whose first-round decks carry 865 and 1038 points, a CI run on two cores passed 25 minutes while it was still measuring the tables, and a run with both cells at tt and every effort bench took 53 min 30 s on the slower kind of machine. CI therefore runs a sample (``make lib SAMPLE=ci``, ``-D sample=ci``). With the unseen-point gate, the sample of inv_2, nand3_1, nor2_4 and xnor2_1 at every corner took a CI run to 46 min 38 s on two cores at 0be3321, so CI now measures the plan's three cells, inv_2, nand3_1 and xnor2_1, at every corner, with their effort benches alone. nor2_4, a21oi_2 and mux2i_1 are measured at the signed corner alone, so that sign-off judges the signed library whole, because ABC maps only onto a library with a two-input NAND or NOR and the plan's three alone would leave CI without a group of several side states (M1). ``make signoff`` runs the six cells everywhere and keeps its report in ``doc/results/signoff.txt``. The path cases are not built yet.
-     - the timed CI runs of the closing notes of issues 14 to 16; ``every_sample_measures_every_cell_at_the_signed_corners`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; pending for the paths (``helva-todo:paths`` rows)
+     - Each deck holds one cell at one corner and one round with every arc of the cell, the first round included, and a later round holds only its new points. With a21oi_2 and mux2i_1, whose first-round decks carry 865 and 1038 points, a CI run on two cores passed 25 minutes while it was still measuring the tables, and a run with both cells at tt and every effort bench took 53 min 30 s on the slower kind of machine. CI therefore runs a sample (``make lib SAMPLE=ci``, ``-D sample=ci``). With the unseen-point gate, the sample of inv_2, nand3_1, nor2_4 and xnor2_1 at every corner took a CI run to 46 min 38 s on two cores at 0be3321, so CI now measures the plan's three cells, inv_2, nand3_1 and xnor2_1, at every corner, with their effort benches alone. nor2_4, a21oi_2 and mux2i_1 are measured at the signed corner alone, so that sign-off judges the signed library whole, because ABC maps only onto a library with a two-input NAND or NOR and the plan's three alone would leave CI without a group of several side states (M1). ``make signoff`` runs the six cells everywhere and keeps its report in ``doc/results/signoff.txt``. That sample took 47 min 32 s on two cores of the slower machine at 2b558c4, which left no room for the path stage, so CI's sample now holds inv_2 and nand3_1 at every corner and xnor2_1, nor2_4 and a21oi_2 at the signed corner alone, with the effort benches of inv_2, nand3_1 and xnor2_1 (finding 27). The path cases are not built yet.
+     - the timed CI runs of the closing notes of issues 14 to 16 and 30; ``every_variant_judges_the_cells_that_its_sample_writes`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; pending for the paths (``helva-todo:paths`` rows)
    * - 16
      - OpenSTA 3.1 crashes on a bare cell group, so per-cell files joined by make would each fail a read.
      - high
@@ -506,8 +506,8 @@ The groups of several side states, the mapping check and the CI sample of the ta
    * - M1
      - The CI sample of inv_2, nand3_1, nor2_4 and xnor2_1 holds no group of several side states, so sign-off's rule that a group without ``when`` holds the slowest state was never judged in CI, and the effort benches of a21oi_2 and mux2i_1, which CI ran before, left it.
      - medium
-     - CI measures a21oi_2 and mux2i_1 at the signed corner alone (``helva nldm --signed-cell``), so sign-off's liberty, logic, arcs and reference checks judge all six cells, and the kit median the whole signed library, in CI. A run with their effort benches as well took 53 min 30 s on two cores of the slower kind of machine, too close to the 60 minutes, so those two benches stay in ``make signoff``, whose report is committed.
-     - ``every_sample_measures_every_cell_at_the_signed_corners`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; sign-off's arcs items of a21oi_2 and mux2i_1 in CI; ``doc/results/signoff.txt``
+     - CI measures a21oi_2 and mux2i_1 at the signed corner alone (``helva nldm --signed-cell``), so sign-off's liberty, logic, arcs and reference checks judge all six cells, and the kit median the whole signed library, in CI. A run with their effort benches as well took 53 min 30 s on two cores of the slower kind of machine, too close to the 60 minutes, so those two benches stay in ``make signoff``, whose report is committed. Since the sample was cut for the path stage (finding 27), mux2i_1 is measured in ``make signoff`` alone, and a21oi_2 B1 is the group of several side states that CI judges.
+     - ``every_variant_judges_the_cells_that_its_sample_writes`` in ``tests/liberty.rs``; ``signed_cells_run_at_the_signed_corners_alone`` in ``src/nldm.rs``; sign-off's arcs items of a21oi_2 in CI and of mux2i_1 in ``make signoff``; ``doc/results/signoff.txt``
    * - M2
      - The header line of the six-cell report that ``make signoff`` writes tested the tree for changes after the shell had emptied the committed report, so a clean tree read as changed.
      - low
@@ -605,3 +605,63 @@ The layering move, the effort chain's single edges, the follow-ups of refinement
      - medium
      - It compares each input's three capacitances and the output's max_capacitance with what the writer gives from the CSV, takes the list of cells written, and refuses a left-out group that is present and a table group that stands twice.
      - ``left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused`` in ``tests/liberty.rs``
+
+Review of the hdll and temperature plan
+---------------------------------------
+
+The plan's sections on the hdll twins, the temperature corners, the sign-off configurations, the locked gates and the CI budget were reviewed before their issues, by one reviewer who saw the requirements, the plan, the locked limits, the kits and the project as it then stood. The rows below are those that the lock and sample change covers; the hdll and temperature issues add the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 26
+     - The budget rules were stated on the machine that ran a change, while machines of one kind differ by 2.4 to 2.7 times, so 25 minutes on the faster machine is 61 to 67 on the slower, and one plan figure was missing.
+     - high
+     - Every CI time is taken on two cores and scaled to the slower machine by the first-round xnor2_1 table deck at tt, which takes 150 to 170 s there and about 70 s on the faster. Each change that adds simulation gives its timed run.
+     - ``.ci/run`` on two cores with an empty HOME at 731ae11 (the sample before the cut): 56 min 8 s, with the xnor2_1 deck at 182.4 s, so 46 to 52 min scaled; at 7d4eb9b (the sample after it): 39 min 46 s, with the deck at 177.2 s, so 34 to 38 min scaled. Both ran beside other work on the machine's other cores.
+   * - 27
+     - Dropping mux2i_1 from CI's sample left ``[library] cells`` and ``[[cell]]``, common to both variants, naming a cell that CI's library lacks, so sign-off's liberty item for mux2i_1 would fail, and the rise and fall fault's command wrote the library of every cell from tables that CI no longer has.
+     - high
+     - The cell lists and the fault move into ``signoff/sample.full.toml`` and ``signoff/sample.ci.toml``, each naming the cells that its sample's library holds, and the fault's command writes those cells alone.
+     - ``every_variant_judges_the_cells_that_its_sample_writes`` in ``tests/liberty.rs``; sign-off of ``-D sample=ci`` in CI at 7d4eb9b (liberty 19 of 19, logic 5 of 5, arcs 115 of 115, faults 6 of 6) and of the six cells in ``make signoff`` at the same commit (``doc/results/signoff.txt``)
+
+Review of the lock and sample change as built
+---------------------------------------------
+
+The change that took the locked gates, cut CI's sample, ordered the extracted netlists and made the table reader strict was reviewed in the same way, by one reviewer who ran the unit tests, six extractions from empty caches, 3,200 simulated refinement flows in a scratch copy, and single changes to the table files of the change's own CI and ``make signoff`` runs. Row L4 was found while the reader was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - L1
+     - The reader took any whole number as an index value's round: a21oi_2's tt CSV with a load round of 2 changed to 99 was written as Liberty.
+     - low
+     - A round past ``[nldm] rounds`` fails, and so does a refined value whose line holds no point of an earlier round, where its middle was checked. Every table file of the change's CI and ``make signoff`` runs reads back.
+     - ``index_rounds_past_the_limit_or_before_their_line_fail`` in ``src/nldm/tables.rs``
+   * - L2
+     - The guide still described the old CI sample, in which the signed library held all six cells.
+     - low
+     - The cost paragraph of ``doc/nldm.rst`` gives the new sample.
+     - the guide
+   * - L3
+     - ``signoff/pending`` and the guide still listed the capacitor order as open after the writer had fixed it.
+     - low
+     - The row is removed, and the guide names the two fresh clones whose tables agree byte for byte.
+     - ``fresh_extractions_write_the_same_netlists`` in ``tests/extract.rs``; the CI and ``make signoff`` runs at 7d4eb9b
+   * - L4
+     - A split whose new grid the follow-ups of the round before had already simulated asked for no point, so the cell ran no further deck and failed with no lattice (a slew axis full at 3 values, every miss splitting the load interval).
+     - medium
+     - The group is judged on its new grid at once, as a round of its own with no deck, and its round may run ahead of its cell's without passing ``[nldm] rounds``.
+     - ``a_split_whose_points_are_all_simulated_is_judged_at_once`` in ``src/nldm.rs``

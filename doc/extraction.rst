@@ -14,7 +14,7 @@ File                   Contents                                                 
 ``summary.csv``        the figures below, one row per cell and netlist                         you
 =====================  ======================================================================  ==========================================================
 
-Each netlist is one flat ``.subckt`` named as the kit names the cell (``sky130_fd_sc_hd__nand3_1``), with its ports in the order of the kit's SPICE ``.subckt`` line. Device sizes are in microns (``w=0.65 l=0.15``), because the combined model library sets ``.option scale=1.0u``. The kit's own SPICE writes the same size as ``650000u``.
+Each netlist is one flat ``.subckt`` named as the kit names the cell (``sky130_fd_sc_hd__nand3_1``), with its ports in the order of the kit's SPICE ``.subckt`` line. Device sizes are in microns (``w=0.65 l=0.15``), because the combined model library sets ``.option scale=1.0u``. The kit's own SPICE writes the same size as ``650000u``. The writer lists the devices, then the resistors, then the capacitors, each sorted by their nodes and then by model and parameters or by value, and numbers each kind afresh (X0, R0, C0). Magic lists the capacitors of a cell in another order on each fresh extraction and names them in that order, so neither its order nor its names are kept, and two fresh extractions write the same netlists byte for byte. ``writer_order_and_names_ignore_magics_listing`` in ``src/extract/netlist.rs`` writes one netlist listed in four orders, and ``fresh_extractions_write_the_same_netlists`` in ``tests/extract.rs`` extracts the six cells twice from empty caches and compares the twelve files.
 
 The writer refuses a netlist that cannot be simulated as drawn:
 
@@ -76,7 +76,7 @@ Name                                 Meaning
 ``CELL_output_cap_ff_c``, ``_rc``    capacitance from the output net to every other net in fF, resistors shorted
 ===================================  ===========================================================================
 
-Sign-off runs ``helva extract --check`` as the ``extract`` bench, with no corner because nothing in extraction depends on one, and holds ``CELL_mismatches`` of each cell to at most 0. The planted fault ``nand3_1_length_doubled`` doubles the length of one nfet of nand3_1 in the writer. Each netlist then has 3 mismatches (the long device and its schematic twin, and netgen's property error), and nand3_1's row fails.
+Sign-off runs ``helva extract --check`` as the ``extract`` bench, with no corner because nothing in extraction depends on one, and holds ``CELL_mismatches`` of each cell to at most 0. The planted fault ``nand3_1_length_doubled`` doubles the length of the first nfet of nand3_1 that the writer gives. Each netlist then has 3 mismatches (the long device and its schematic twin, and netgen's property error), and nand3_1's row fails.
 
 The output-net capacitance was compared with a second simulation in ``tests/extract.rs``. An ngspice AC run at 1 MHz drives Y of inv_2 through the netlist's own capacitors and resistors, with every other port grounded and the devices left out, and gives 0.49256 fF (C) and 0.95196 fF (RC), equal to the printed figures.
 

@@ -86,6 +86,8 @@ The misses are served in order of their ratio to the bound, and no axis takes mo
 
 The plan limited refinement to three rounds and 12 values an axis. With 12 values inv_2 A at ss stopped at 1.002 of the bound (cell_fall at 4.60 ns and 137 fF, both axes full). With the follow-ups and three rounds, five groups missed at a quarter point that no round was left to split (a21oi_2 B1 at ss, and inv_2 A, nor2_4 B, a21oi_2 A1 and xnor2_1 B at ff, 1.016 to 1.038). With five rounds and 16 values every group of the six cells passes at every corner, inv_2 A with 12x13 values at ss and 9x13 at ff. Both limits are the plan's, and the bound is unchanged.
 
+A split can need no new point, when the follow-ups of the round before have already simulated every point of the new grid and every place between its points. The group is then judged on its new grid at once, as a round of its own with no deck, so a group's round can run ahead of its cell's. ``a_split_whose_points_are_all_simulated_is_judged_at_once`` in ``src/nldm.rs`` builds such a split, which stopped the cell with no lattice before this rule.
+
 The Liberty writer leaves such a group out. The command compares its misses with the pending list and exits non-zero when a miss is not listed, when a listed group now passes, or when a listed ratio is more than 1% off the measured one.
 
 Bilinear interpolation lives in ``src/nldm/grid.rs`` (``Table::interpolate``), which the Liberty stage and the unseen-point gate use as well. A point outside the table's index fails.
@@ -109,9 +111,9 @@ The gate leaves out every group that ``signoff/pending`` lists under ``helva-nld
 
 Sign-off runs the gate as the ``unseen`` bench at each corner. Three spec rows, ``unseen_tt``, ``unseen_ss`` and ``unseen_ff``, each restricted to its own corner, hold its figure to at most 1, so a fault at one corner fails that corner's item alone. ``make test`` prints the worst point of each corner after sign-off, which is where CI shows it, and ``make unseen`` prints it for the six cells after ``make lib``.
 
-The lattice values are a figure that sign-off never simulates. ``xnor2_1_lattice_point_at_ss_against_a_hand_deck`` in ``tests/nldm.rs`` simulates the worst cell_rise lattice point of xnor2_1 A with B high at ss (4.115 ns and 3.89 fF) again with a hand deck, ``tests/cases/nldm/xnor2_1_b1_ss.sp``. The four table values agree within 0.13%, while cell_rise in place of cell_fall is 53% off, and the hand deck gives the table's error there as 0.201 of the bound, as the CSV does. The test requires a miss exactly where ``signoff/pending`` lists the group. Before refinement followed up close passes, this group missed at 1.028 in a last slew interval (1.77 to 5 ns) that was never split, and the hand deck confirmed it (1.029).
+The lattice values are a figure that sign-off never simulates. ``xnor2_1_lattice_point_at_tt_against_a_hand_deck`` in ``tests/nldm.rs`` simulates the worst cell_rise lattice point of xnor2_1 A with B high at tt (0.9880 ns and 0.754 fF) again with a hand deck, ``tests/cases/nldm/xnor2_1_b1_tt.sp``. On the tables and netlists of CI's ``make test`` at 7d4eb9b the four table values agreed within 0.14%, while cell_rise in place of cell_fall was 52.9% off and twice cell_rise 100% off, and the hand deck gave the table's error there as 0.673 of the bound against the CSV's 0.674. The test requires a miss exactly where ``signoff/pending`` lists the group. It was taken at ss (4.115 ns and 3.89 fF, 0.201 of the bound) until CI's sample stopped measuring xnor2_1 at ss. Before refinement followed up close passes, that ss group missed at 1.028 in a last slew interval (1.77 to 5 ns) that was never split, and the ss hand deck confirmed it (1.029).
 
-In ``make signoff`` at 16b88de, in a fresh clone on six cores, the gate judged the six cells at each corner as follows. The figures come from the ``unseen`` bench of that sign-off run, on the tables of the clone's own ``make lib``:
+In ``make signoff`` at 7d4eb9b, in a fresh clone on six cores, the gate judged the six cells at each corner as follows. The figures come from the ``unseen`` bench of that sign-off run, on the tables of the clone's own ``make lib``, and are those of ``make signoff`` at 16b88de:
 
 ======  =====  ========================================================  ===================  =================  ========
 Corner  Worst  Point                                                     Table, ngspice (ps)  Values judged      Left out
@@ -121,7 +123,7 @@ ss      0.978  nor2_4 B negative_unate cell_fall, 4.5791 ns, 298.3 fF    1659.53
 ff      0.963  a21oi_2 B1 negative_unate cell_fall, 1.2701 ns, 107.3 fF  349.18, 366.85       1088 of 17 groups  none
 ======  =====  ========================================================  ===================  =================  ========
 
-Over CI's sample, which measures inv_2, nand3_1 and xnor2_1 at ss and ff, the same tables give 0.964 at ss (inv_2 A cell_fall at 4.579 ns and 385.2 fF) and 0.717 at ff (xnor2_1 A cell_fall). The worst lattice point of each group and corner, written by ``doc/nldm_tables.py`` from the same run's ``build/nldm``:
+CI's sample measures inv_2 and nand3_1 at every corner and xnor2_1, nor2_4 and a21oi_2 at tt. In its ``make test`` at 7d4eb9b the gate gave 0.969 at tt (the same point, over 832 values of 13 groups), 0.964 at ss (inv_2 A cell_fall at 4.579 ns and 385.2 fF, over 256 values of 4 groups) and 0.689 at ff (nand3_1 A cell_fall at 1.270 ns and 4.31 fF, over 256 values of 4 groups). The worst lattice point of each group and corner, written by ``doc/nldm_tables.py`` from the ``build/nldm`` of the six-cell run:
 
 =======  ===========  =====================  =====================  ===============
 Cell     Group        lattice tt             lattice ss             lattice ff
@@ -147,7 +149,7 @@ xnor2_1  B positive   0.665 cell_rise        0.213 cell_rise        0.270 cell_r
 
 Every group passes at every corner. In ``make signoff`` at 229da69, before refinement followed up close passes, two groups passed between their grid points and missed at the lattice, xnor2_1 A positive_unate at ss (1.028) and inv_2 A at ff (1.076, cell_fall at 1.270 ns and 246.9 fF, in the last interval of both axes with the load axis at its 12 values), and inv_2 A missed between its grid points at ss (1.002). All three were left out and listed. The follow-ups split those intervals: inv_2 A at ff now ends at 9x13 with 0.428 at its lattice, and xnor2_1 A positive_unate at ss at 8x7 with 0.200. ``helva nldm`` asks for the lattice in the decks of later rounds, so a cell whose groups all pass in the first round pays one more deck.
 
-The one-corner case is the planted fault ``tests/faults/unseen_ss_past.patch``, under which the gate reads every ss table 1.3% high and the tt and ff tables as written. It puts ss's worst lattice error past the bound, at 1.128 (inv_2 A rise_transition at 4.579 ns and 385.2 fF) both over the six cells, from 0.978, in ``make signoff`` at 16b88de, and over the cells that CI measures at ss, from 0.964, in sign-off's faults check of ``-D sample=ci`` at the same commit, and sign-off's ``unseen_ss`` item must then fail. Twins of the gate just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests in ``src/nldm/unseen.rs``.
+The one-corner case is the planted fault ``tests/faults/unseen_ss_past.patch``, under which the gate reads every ss table 1.3% high and the tt and ff tables as written. It puts ss's worst lattice error past the bound, at 1.128 (inv_2 A rise_transition at 4.579 ns and 385.2 fF), and sign-off's ``unseen_ss`` item must then fail. At 7d4eb9b it did so in the faults check of ``make signoff``, over the six cells, from 0.978, and in that of CI's ``make test``, over inv_2 and nand3_1, from 0.964 (1.127519 in both reports). Twins of the gate just inside the bound at every corner, and one corner just past it in each of the three places, are unit tests in ``src/nldm/unseen.rs``.
 
 Pin capacitance
 ---------------
@@ -171,9 +173,9 @@ A library holds:
 
 The function comes from the kit's Verilog model: ``src/kit/verilog.rs`` evaluates the cell over every input vector, and Quine-McCluskey gives the shortest sum of products (``(!A&!B) | (A&B)`` for xnor2_1). ``max_transition`` is 1.5 ns on every pin, which lies inside the slew index of every corner. ``max_capacitance`` is the load at which the slowest output transition, over inputs up to 1.5 ns, reaches 1.5 ns, found on the transition tables as they are interpolated, and never past the last load index.
 
-Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). The CSV must hold together: every table value must be the greatest of its side states' points at that place, every interpolated value between grid points must be the interpolation of the table, and each group's first grid must be the kit's index values of that cell and corner, so a file of another cell or corner is refused. A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending``, or one that misses only at its lattice without a ``helva-unseen`` row, fails with the file named, and nothing is written. A listed group is left out of the library; a cell with no group left is left out whole, as inv_2 is at ss and at ff.
+Before writing, the command checks each cell against the kit: its groups must be those of ``kit/sky130hd.toml``, and each group's side states must give its sense in the Verilog function (xnor2_1 A is negative unate with B = 0 and positive unate with B = 1; exchanged senses fail). The CSV must hold together: every table value must be the greatest of its side states' points at that place, each of the four tables must be checked once at every centre and index-line midpoint of the final grid and at every quarter place that a close pass asks for and nowhere else, no point may lie where nothing uses it, every interpolated value between grid points must be the interpolation of the table, and each group's first grid must be the kit's index values of that cell and corner, so a file of another cell or corner is refused. A cell missing from the Verilog, a macro without SIZE in the LEF, a missing or garbled CSV, a group that misses between its grid points without a ``helva-nldm`` row in ``signoff/pending``, or one that misses only at its lattice without a ``helva-unseen`` row, fails with the file named, and nothing is written. A listed group is left out of the library, and a cell with no group left is left out whole.
 
-``lib/samples/inv_2_tt.lib`` is a committed copy of inv_2's file at tt, as ``helva lib`` writes it and as its first line says. Sign-off's ``rebuilt`` check compares it with ``build/lib/tt/cells/inv_2.lib`` on every run and allows figures to differ by 1% or 0.5 ps, which covers the 7th-digit spread between fresh extractions. After a change that moves inv_2's tt tables, copy the new file over it.
+``lib/samples/inv_2_tt.lib`` is a committed copy of inv_2's file at tt, as ``helva lib`` writes it and as its first line says. Sign-off's ``rebuilt`` check compares it with ``build/lib/tt/cells/inv_2.lib`` on every run and allows figures to differ by 1% or 0.5 ps. After a change that moves inv_2's tt tables, copy the new file over it.
 
 ss and ff are left out whole, because their kit median misses the specification's 10%. ``make corner-study`` writes them under ``build/report/CORNER/`` (``helva lib --left-out --out build/report``) and runs sign-off's liberty and reference checks on them with ``signoff/corner_study.toml``. That run fails on its median, which is what it measures, so CI never runs it. Sign-off 1.6c notes a corner without a lib and fails nothing there, so it refuses the ``helva:liberty:CORNER/present`` rows that its own help asks for. They stand in ``signoff/pending`` as tool rows with the study's medians, and two checks stand in for the missing item. ``left_out_corners_are_listed_with_their_median`` in ``tests/liberty.rs`` holds the flow's corners to sign-off's, and asks every other corner for its row with a median past 10%. ``helva study``, the last step of ``make corner-study``, holds each row's median within 1% of the study's report, and names a median that no row quotes.
 
@@ -234,7 +236,7 @@ ff       15.01%, left out    5264      +16.2%     +14.2%     +19.0%           +2
 
 Each corner is judged whole, over every cell in it. Since refinement follows up close passes (10f4b0e), every group of the six cells passes at ss and ff, and both medians cover all six. With inv_2 left out at both corners and xnor2_1 A positive_unate at ss, the study gave 12.63% at ss over 4104 entries and 14.71% at ff over 4584 (``make corner-study`` at 0be3321), and before the unseen-point gate 12.61% over 4300 and 14.96% over 5016 (at 0a74f50). HELVA's ss is faster than the kit's ss tables, most in the falling output, and its ff slower, most in the rising output; the tables of both are measured with the combined models that the project loads at every corner. Over the four cells of the first library, the same checks gave 4.13% at tt (CI at 684270b), 11.71% at ss and 13.79% at ff (``make corner-study`` at c842017). A study before the first tables put the six cells at 4.8%, 13.1% and 15.8%. The furthest cell is nand3_1 at tt (9.5%) and at ff (22.6%), and nor2_4 at ss (16.1%).
 
-A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.0 to 4.5 times cell_fall at tt. Until 16b88de sign-off wrote the library again with ``make liberty``, and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` had to fail. In CI at 684270b it did: the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%, with 28.5 ps allowed). Since ``helva lib`` reads every library that it writes back against the tables, the swapped library never stands, so sign-off runs the fault as a command: ``helva lib`` with the patch built must fail and print ``does not read back as its tables``, as it did in the faults check of ``-D sample=ci`` on CI's build of 18e4cec.
+A planted fault, ``tests/faults/xnor2_1_rise_fall_swapped.patch``, exchanges cell_rise with cell_fall and rise_transition with fall_transition in the writer for xnor2_1 A with B = 0, where HELVA's cell_rise is 2.05 to 4.55 times cell_fall over the 49 grid points at tt (``make signoff`` at 7d4eb9b). Until 16b88de sign-off wrote the library again with ``make liberty``, and its arcs item ``sky130_fd_sc_hd__xnor2_1/tt/delay/A-Y~neg/rise`` had to fail. In CI at 684270b it did: the table gave 215.9 ps against 570.7 ps from ngspice (-62.2%, with 28.5 ps allowed). Since ``helva lib`` reads every library that it writes back against the tables, the swapped library never stands, so sign-off runs the fault as a command: ``helva lib`` with the patch built must fail and print ``does not read back as its tables``, as it did in the faults check of ``-D sample=ci`` on CI's build of 18e4cec.
 
 Running it
 ----------
@@ -255,11 +257,13 @@ Record           Contents
 ``slew_index``   an input slew index value of a group (ns) and the round that added it (0 for the kit's)
 ``load_index``   a load index value (pF) and its round
 ``point``        a simulated value of one side state (``side`` names it) at one slew and load (ns), with
-                 the round of the deck that simulated it
+                 the round of the deck that simulated it, at every place that a table value, check or
+                 lattice record of the group uses and nowhere else
 ``table``        a value of a group's table as written, the greatest over its side states, at a grid point
 ``centre``       a group's value at the centre of a grid cell, its interpolation from the table and their
                  ratio to the bound
 ``midpoint``     the same in the middle of an interval on an index line
+``quarter``      the same at a quarter place that a close pass asks for
 ``lattice``      the same at a point of the unseen-point lattice
 ``capacitance``  rise_capacitance, fall_capacitance and capacitance of a pin (pF)
 ===============  ========================================================================================
@@ -269,7 +273,7 @@ The run ends with a summary (grid size, rounds, worst ratio between grid points,
 Results
 -------
 
-The tables below come from the ``make lib`` of a fresh clone at commit f38c929 (an empty cache, on six cores), the first with the follow-ups of close passes, five rounds and 16 values an axis, and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files. The ``make signoff`` at 16b88de in the same clone simulated rounds 1 to 5 again, because 57dbd03 asks for each point between grid points once and so changed those decks, and it wrote the same table files byte for byte. A ``make lib`` of the code of f38c929 on the working tree's own extraction gave the same grids and ratios. Table values of two builds agree only to their 7th digit, because Magic writes a cell's parasitic capacitors in another order on each fresh extraction and ngspice rounds its sums accordingly (mux2i_1 A0 cell_fall at tt, 0.01 ns and 2.58 fF, gave 41.8596 and 41.8597 ps). Two runs of ``helva nldm`` on the same extraction gave the same files byte for byte. The order is listed in ``signoff/pending`` as ``helva-todo:extract:stable-order``.
+The tables below come from the ``make lib`` of a fresh clone at commit f38c929 (an empty cache, on six cores), the first with the follow-ups of close passes, five rounds and 16 values an axis, and were written by ``doc/nldm_tables.py`` from its ``build/nldm`` files. The ``make signoff`` at 16b88de in the same clone simulated rounds 1 to 5 again, because 57dbd03 asks for each point between grid points once and so changed those decks, and it wrote the same table files byte for byte. A ``make lib`` of the code of f38c929 on the working tree's own extraction gave the same grids and ratios. Magic lists a cell's parasitic capacitors in another order on each fresh extraction, and ngspice rounds its sums accordingly, so table values of two builds used to agree only to their 7th digit (mux2i_1 A0 cell_fall at tt, 0.01 ns and 2.58 fF, gave 41.8596 and 41.8597 ps). The extraction writer now lists every netlist's devices, resistors and capacitors in one order of its own (``doc/extraction.rst``). ``make signoff`` and CI's ``make test`` at 7d4eb9b, in two fresh clones with empty caches, wrote the same twelve netlists and the same nine table files of the cells and corners that both measure (inv_2 and nand3_1 at every corner, xnor2_1, nor2_4 and a21oi_2 at tt), byte for byte.
 
 Grid size after refinement (slews x loads), the last round that added a value, and the worst ratio between grid points (centres, midpoints and quarter points) with its table:
 
@@ -377,4 +381,4 @@ nldm-ff-xnor2_1-r2  30      6.21    6.14   0.0886     0.0865    7.79         1.8
 
 A 7x7 table in a deck of its own would take 1.55 to 4.88 times the CPU time of its points, against the goal of 1.2, because one model load of 3.6 to 4.2 s outweighs 49 points of 0.022 to 0.13 s. The decks as run come closer, because the first round's deck carries every arc of the cell and every point between the grid's points: 1.05 to 1.17 for xnor2_1, nor2_4 and nand3_1, and 1.50 to 1.95 for inv_2. The goal stands in ``signoff/pending`` as ``helva-cost:nldm/7x7-table``.
 
-a21oi_2 and mux2i_1 cost more than the four cells together. In the ``make lib`` at 0a74f50 above, their decks took 1211 and 1071 s of CPU time against 1485 s for the four cells, because their first rounds carry 865 and 1038 points (five and six arcs of 173 points). Their first-round decks came to 1.02 to 1.03 times the CPU time of their points, and a 7x7 table of theirs in a deck of its own, by the points' cost in each of their decks, to 1.38 to 2.82 times. The six cells at three corners took a CI run on two cores past 25 minutes while it was still measuring the tables (a trial on 7b900e7 with the six cells in ``make lib`` had finished 16 of its 18 first-round decks after 25 min 15 s). CI therefore measures inv_2, nand3_1, nor2_4 and xnor2_1 at every corner and a21oi_2 and mux2i_1 at tt alone (``make lib SAMPLE=ci``, which passes them to ``helva nldm --signed-cell``), so the signed library still holds all six cells, and ``make signoff`` measures the six cells at every corner before sign-off's whole configuration. With the effort benches of a21oi_2 and mux2i_1 in it as well, a CI run at 2abb003 took 53 min 30 s on two cores, so sign-off's sample variant leaves those two benches to ``make signoff``.
+a21oi_2 and mux2i_1 cost more than the four cells together. In the ``make lib`` at 0a74f50 above, their decks took 1211 and 1071 s of CPU time against 1485 s for the four cells, because their first rounds carry 865 and 1038 points (five and six arcs of 173 points). Their first-round decks came to 1.02 to 1.03 times the CPU time of their points, and a 7x7 table of theirs in a deck of its own, by the points' cost in each of their decks, to 1.38 to 2.82 times. The six cells at three corners took a CI run on two cores past 25 minutes while it was still measuring the tables (a trial on 7b900e7 with the six cells in ``make lib`` had finished 16 of its 18 first-round decks after 25 min 15 s). CI therefore measures a sample (``make lib SAMPLE=ci``), and ``make signoff`` measures the six cells at every corner before sign-off's whole configuration. With the effort benches of a21oi_2 and mux2i_1 in it as well, a CI run at 2abb003 took 53 min 30 s on two cores, so sign-off's sample variant leaves those benches to ``make signoff``. The sample now holds inv_2 and nand3_1 at every corner and xnor2_1, nor2_4 and a21oi_2 at tt alone (``helva nldm --signed-cell``), so CI's signed library holds five cells and mux2i_1 is measured by ``make signoff`` alone.
