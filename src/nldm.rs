@@ -934,7 +934,7 @@ mod tests {
     #[test]
     fn rounds_and_values_stop_refinement_and_the_miss_is_listed() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
+        let bound = bound(&settings(3, 12));
 
         // Before the last round both slew intervals miss and are split. The old midpoints become the new
         // rows and the old centres the new rows' midpoints, so only 8 centres and 12 midpoints are new.
@@ -1013,8 +1013,8 @@ mod tests {
     #[test]
     fn close_pass_is_followed_up_and_a_miss_there_splits_its_interval() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
         let settings = settings(3, 12);
+        let bound = bound(&settings);
 
         // Round 0 passes everywhere, the middles of the load interval at 0.909, so the group waits a
         // round for the quarter points: eight around the centre and two on each slew line
@@ -1071,12 +1071,12 @@ mod tests {
     #[test]
     fn a_split_whose_points_are_all_simulated_is_judged_at_once() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
 
         // With the slew axis full at 3 values, every miss splits the load interval, and the follow-ups
         // of round 0 hold every point of the grid that round 1 gives, so the split asks for nothing;
         // the group must still go on to its lattice as the flow's rounds run
         let settings = settings(3, 3);
+        let bound = bound(&settings);
         let mut work = kinked_work(&cell);
         let grid = Grid { slews: Axis::new(vec![1.0, 2.0, 4.0]).unwrap(), loads: Axis::new(vec![1.0, 5.0]).unwrap() };
         work.result.points[0] = Points::new();
@@ -1094,10 +1094,10 @@ mod tests {
     #[test]
     fn written_tables_read_back_with_only_the_points_that_they_use() {
         let cell = Cell { name: "inv_2".into(), output: "Y".into(), arcs: vec![arc("A", Sense::Negative, &[])] };
-        let bound = Bound { pct: 5.0, seconds: 2.0 * PS, follow_up: 0.75, rounds: 5 };
 
         // The kinked table through every round: follow-ups, a split, and the lattice of the last grid
         let settings = settings(3, 12);
+        let bound = bound(&settings);
         let mut work = kinked_work(&cell);
         let round = kinked_rounds(&mut work, &settings, bound);
         let group = &work.result.groups[0];

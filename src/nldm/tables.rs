@@ -402,7 +402,7 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
                 if round > bound.rounds {
                     bail!("{origin}: {label} gives its {name} index value {value} from round {round}, past the last round that may add one ({})", bound.rounds);
                 }
-                let on_line = |place: &SidePlace| if axis == 0 { place.1 } else { place.2 } == value.to_bits();
+                let on_line = |place: &SidePlace| (if axis == 0 { place.1 } else { place.2 }) == value.to_bits();
                 if round > 0 && !building.rounds.iter().any(|(place, (point_round, _))| on_line(place) && *point_round < round) {
                     bail!("{origin}: {label} gives its {name} index value {value} from round {round}, but no point on its line comes from an earlier round");
                 }
@@ -629,7 +629,7 @@ mod tests {
 
     #[test]
     fn index_rounds_past_the_limit_or_before_their_line_fail() {
-        // The load 0.01 ns comes from round 1, and its grid points from round 0
+        // The load 0.01 pF comes from round 1, and its grid points from round 0
         let whole = text();
         parsed(&whole.replace("load_index,A,negative_unate,,,,,0.01,,,1", "load_index,A,negative_unate,,,,,0.01,,,5")).unwrap();
         let past = parsed(&whole.replace("load_index,A,negative_unate,,,,,0.01,,,1", "load_index,A,negative_unate,,,,,0.01,,,6")).unwrap_err();
