@@ -11,6 +11,7 @@ use helva::extract::{self, Extractor};
 use helva::kit::{Kit, pdk_root, read_thresholds};
 use helva::liberty;
 use helva::nldm;
+use helva::paths;
 use helva::threshold::figures::Outcome;
 use helva::threshold::probe;
 
@@ -171,6 +172,27 @@ enum Command {
         #[arg(long, default_value = "sky130hd")]
         kit: String,
     },
+    /// Time the path cases under tests/cases/paths with ngspice, with OpenSTA on HELVA's and the kit's
+    /// Liberty, and with the effort model, and judge HELVA's library against ngspice. A sign-off bench
+    /// with no --corner judges SIGNOFF_CORNER.
+    Paths {
+        /// Case to time; every case of the kit's [paths] settings when none is given
+        #[arg(long)]
+        case: Vec<String>,
+        /// Corner to time; every corner of the kit when none is given and SIGNOFF_CORNER is unset
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Write every case of the kit's [paths] settings under tests/cases/paths from its seed, choosing
+        /// side states from the tt tables in BUILD/nldm, and time nothing
+        #[arg(long, conflicts_with_all = ["case", "corner"])]
+        generate: bool,
+        /// Pending list whose rows name the arcs and effort edges left out
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Kit description under kit/
+        #[arg(long, default_value = "sky130hd")]
+        kit: String,
+    },
     /// Compare the corner rows of the pending list with the kit medians of a corner study's sign-off report
     Study {
         /// report.json of `signoff run signoff/corner_study.toml`
@@ -222,6 +244,10 @@ fn run(cli: Cli) -> Result<i32> {
         }
         Command::Lib { corner, cell, left_out, out, pending, kit } => lib_command(&engine, &kit, corner, cell, left_out, out, &pending),
         Command::Map { lib, left_out, out, design, kit } => map_command(&engine, &kit, lib, left_out, out, &design),
+        Command::Paths { case, corner, generate, pending, kit } => match generate {
+            true => generate_command(&engine, &kit),
+            false => paths_command(&engine, &kit, case, corner, &pending),
+        },
         Command::Study { report, pending } => study_command(&report, &pending),
         Command::Run { decks, measure } => run_command(&engine, &decks, &measure),
     }
@@ -349,6 +375,29 @@ fn map_command(engine: &Engine, kit_name: &str, libraries: Vec<PathBuf>, left_ou
     }
     println!("failures = {failed}");
     Ok(if failed == 0 { 0 } else { 1 })
+}
+
+// Write every path case from its seed
+fn generate_command(engine: &Engine, kit_name: &str) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    let cells = kit.cells.iter().map(|c| c.name.clone()).collect();
+    let tables = paths::load_tables(&engine.build.join("nldm"), "tt", &cells, nldm::bound(&kit.nldm))?;
+    let cases = paths::generate_all(&kit, &tables)?;
+    let folder = root.join(paths::CASES);
+    for case in &cases {
+        for path in case.write(&kit, &folder)? {
+            eprintln!("wrote {}", path.display());
+        }
+        let stages = case.stages(&kit)?;
+        let labels: Vec<String> = stages.iter().map(|s| format!("{} {}", s.cell, s.label)).collect();
+        println!("{}: {} stages, {} side loads: {}", case.name, stages.len(), case.side_loads().count(), labels.join(", "));
+    }
+    Ok(0)
+}
+
+fn paths_command(_engine: &Engine, _kit_name: &str, _cases: Vec<String>, _corners: Vec<String>, _pending: &std::path::Path) -> Result<i32> {
+    bail!("helva paths times nothing yet")
 }
 
 fn study_command(report: &std::path::Path, pending: &std::path::Path) -> Result<i32> {

@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 
 /// Top modules of the library, each with its layer: a module may name its own layer and those below.
-const LAYERS: [(&str, usize); 10] = [
+const LAYERS: [(&str, usize); 11] = [
     ("engine", 0),
     ("table", 0),
     ("pending", 0),
@@ -14,6 +14,7 @@ const LAYERS: [(&str, usize); 10] = [
     ("effort", 3),
     ("nldm", 4),
     ("liberty", 5),
+    ("paths", 6),
 ];
 
 fn layer(module: &str) -> Result<usize, String> {
@@ -76,7 +77,8 @@ fn a_name_one_layer_up_or_an_unknown_module_fails() {
     assert_eq!(violations(&file("effort", "use crate::nldm::grid;")).unwrap(), ["effort: crate::nldm"]);
 
     // A module that the table lacks, as the file's own or as the one named
-    assert!(violations(&file("paths", "")).unwrap_err().contains("paths has no layer"));
+    assert!(violations(&file("report", "")).unwrap_err().contains("report has no layer"));
+    assert_eq!(violations(&file("liberty", "use crate::paths::case::Case;")).unwrap(), ["liberty: crate::paths"]);
     assert!(violations(&file("kit", "use crate::report::x;")).unwrap_err().contains("report has no layer"));
     assert_eq!(module_of(Path::new("nldm/grid.rs")), "nldm");
     assert_eq!(module_of(Path::new("pending.rs")), "pending");

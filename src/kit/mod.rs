@@ -413,8 +413,89 @@ pub struct Kit {
     pub tau: TauSettings,
     pub nldm: NldmSettings,
     pub liberty: LibertySettings,
+    pub paths: PathSettings,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
+}
+
+/// Path cases: the ranges that the generator draws from, the gate, and each case's seed and cells.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathSettings {
+    /// Fewest and most stages of a case
+    pub stages: [usize; 2],
+    /// Fewest and most side loads on each path net
+    pub side_loads: [usize; 2],
+    /// Wire capacitance of each net (fF), drawn evenly in its logarithm, as the two ranges below are
+    pub wire_ff: [f64; 2],
+    /// 20% to 80% time of the input ramp (ns)
+    pub input_transition_ns: [f64; 2],
+    /// Capacitance on the output port (fF)
+    pub output_load_ff: [f64; 2],
+    /// Gate: OpenSTA with HELVA's library within this share of ngspice's arrival (percent)
+    pub error_pct: f64,
+    /// Extra time of each transient past the arrival that HELVA's tables expect, as a share of it
+    pub window_share: f64,
+    /// The largest time step is the fastest slew that HELVA's tables expect over this
+    pub steps_per_slew: f64,
+    #[serde(rename = "case")]
+    pub cases: Vec<PathCase>,
+}
+
+/// One case: its name, the seed that it is drawn from and the cells that it may use.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathCase {
+    pub name: String,
+    pub seed: u64,
+    pub cells: Vec<String>,
+}
+
+impl PathSettings {
+    /// Check the ranges and the cases against the kit's cells.
+    pub fn check(&self, cells: &[Cell]) -> Result<()> {
+        let [fewest, most] = self.stages;
+        if fewest < 1 || most < fewest {
+            bail!("[paths] stages {:?} must be an increasing pair from 1 up", self.stages);
+        }
+        if self.side_loads[1] < self.side_loads[0] {
+            bail!("[paths] side_loads {:?} must be an increasing pair", self.side_loads);
+        }
+        for (name, [low, high]) in [("wire_ff", self.wire_ff), ("input_transition_ns", self.input_transition_ns), ("output_load_ff", self.output_load_ff)] {
+            if !(low > 0.0 && high >= low && high.is_finite()) {
+                bail!("[paths] {name} [{low}, {high}] must be a positive increasing pair");
+            }
+        }
+        for (name, value) in [("error_pct", self.error_pct), ("window_share", self.window_share), ("steps_per_slew", self.steps_per_slew)] {
+            if !(value > 0.0 && value.is_finite()) {
+                bail!("[paths] {name} must be positive, not {value}");
+            }
+        }
+        let mut names = Vec::new();
+        for case in &self.cases {
+            if case.name.is_empty() || !case.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || !case.name.starts_with(|c: char| c.is_ascii_alphabetic()) {
+                bail!("[paths] case name {:?} must be a letter, then letters, digits and '_'", case.name);
+            }
+            if names.contains(&&case.name) {
+                bail!("[paths] names case {} twice", case.name);
+            }
+            names.push(&case.name);
+            if case.cells.is_empty() {
+                bail!("[paths] case {} names no cell", case.name);
+            }
+            if let Some(unknown) = case.cells.iter().find(|c| !cells.iter().any(|k| &k.name == *c)) {
+                bail!("[paths] case {} names {unknown}, which is no cell of the kit", case.name);
+            }
+        }
+        Ok(())
+    }
+
+    pub fn case(&self, name: &str) -> Result<&PathCase> {
+        self.cases.iter().find(|c| c.name == name).with_context(|| {
+            let known: Vec<&str> = self.cases.iter().map(|c| c.name.as_str()).collect();
+            format!("[paths] has no case {name} (it has {})", known.join(", "))
+        })
+    }
 }
 
 /// The folder that holds sky130A, from PDK_ROOT.

@@ -394,7 +394,7 @@ mod tests {
     // A group whose rise_transition is `rise` and whose fall_transition is `fall`
     fn group(rise: [[f64; 3]; 3], fall: [[f64; 3]; 3]) -> GroupTables {
         let delay = table([[0.01, 0.02, 0.03], [0.04, 0.05, 0.06], [0.07, 0.08, 0.09]]);
-        GroupTables { pin: "A".into(), sense: Sense::Negative, tables: [delay.clone(), delay, table(rise), table(fall)], worst: 0.5, lattice: vec![], sides: vec!["B=0".into()], first_slews: SLEWS.to_vec(), first_loads: LOADS.to_vec() }
+        GroupTables { pin: "A".into(), sense: Sense::Negative, tables: [delay.clone(), delay, table(rise), table(fall)], worst: 0.5, lattice: vec![], sides: vec!["B=0".into()], side_tables: vec![], first_slews: SLEWS.to_vec(), first_loads: LOADS.to_vec() }
     }
 
     const RISE: [[f64; 3]; 3] = [[0.2, 0.6, 1.0], [0.4, 0.9, 1.3], [0.8, 1.4, 2.2]];

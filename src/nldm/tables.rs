@@ -21,6 +21,8 @@ pub struct GroupTables {
     pub lattice: Vec<LatticePoint>,
     /// Side states that the group covers, as the CSV names them (`B=0`)
     pub sides: Vec<String>,
+    /// Each side state's own four tables on the group's grid, in the order of `sides`
+    pub side_tables: Vec<[Table; 4]>,
     /// Index values that the grid started from, before refinement added any (ns and pF)
     pub first_slews: Vec<f64>,
     pub first_loads: Vec<f64>,
@@ -480,9 +482,22 @@ pub fn parse(csv: &Csv, bound: Bound) -> Result<CellTables> {
                 bail!("{origin} line {line}: {name} of {label} gives a ratio of {}, but its error over the bound is {ratio:.4}", check.ratio);
             }
         }
+        // Each side state's own tables at the grid points, which the checks above found complete
+        let mut side_tables = Vec::new();
+        for side in &building.sides {
+            let mut own = Vec::new();
+            for (slot, name) in TABLES.iter().enumerate() {
+                let rows = slews
+                    .iter()
+                    .map(|slew| loads.iter().map(|load| building.points[slot].get(&(side.clone(), slew.to_bits(), load.to_bits())).map(|p| p.0).with_context(|| format!("{origin}: {label} with {side} has no {name} point at {slew} ns and {load} pF"))).collect::<Result<Vec<f64>>>())
+                    .collect::<Result<Vec<Vec<f64>>>>()?;
+                own.push(Table::new(slews.clone(), loads.clone(), rows).with_context(|| format!("{origin}: {name} of {label} with {side}"))?);
+            }
+            side_tables.push(own.try_into().expect("four tables"));
+        }
         let first = |axis: &[(f64, usize)]| axis.iter().filter(|v| v.1 == 0).map(|v| v.0).collect();
         let lattice = building.lattice.iter().map(|c| LatticePoint { table: c.table, slew: c.slew, load: c.load, value: c.value, interpolated: c.interpolated, ratio: c.ratio }).collect();
-        result.push(GroupTables { pin, sense, tables, worst, lattice, sides: building.sides, first_slews: first(&building.slews), first_loads: first(&building.loads) });
+        result.push(GroupTables { pin, sense, tables, worst, lattice, sides: building.sides, side_tables, first_slews: first(&building.slews), first_loads: first(&building.loads) });
     }
     if result.is_empty() {
         bail!("{origin} holds no timing group");
@@ -616,6 +631,13 @@ mod tests {
         assert_eq!((group.first_slews.clone(), group.first_loads.clone()), (vec![0.01, 0.1], vec![0.001]));
         assert_eq!(group.tables[1].values, vec![vec![0.02, 0.22], vec![0.12, 0.32]]);
         assert_eq!(group.tables[3].loads, vec![0.001, 0.01]);
+
+        // Each side state keeps its own tables: B=0 gives the written one, B=1 lies 0.001 ns below it
+        assert_eq!(group.side_tables.len(), 2);
+        assert_eq!(group.side_tables[0][1], group.tables[1]);
+        for (own, written) in group.side_tables[1][1].values.iter().flatten().zip(group.tables[1].values.iter().flatten()) {
+            assert!((written - own - 0.001).abs() < 1e-12, "{own} against {written}");
+        }
         assert_eq!(cell.capacitance, vec![PinCapacitance { pin: "A".into(), rise: 0.002, fall: 0.0022, mean: 0.0021 }]);
     }
 

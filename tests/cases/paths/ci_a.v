@@ -1,0 +1,36 @@
+// Written by helva paths --generate from seed 7 and the [paths] settings of the kit; do not edit
+module ci_a (in, out);
+  input in;
+  output out;
+  wire n1, n2, n3, n4, n5, n6, n7, n8, n9, y_s1, y_s2, y_s3, y_s4, y_s5, y_s6, y_s7, y_s8, y_s9, y_s10, y_s11, y_s12, y_s13, y_s14, y_s15, y_s16, y_s17, y_s18, y_s19, y_s20;
+  sky130_fd_sc_hd__inv_2 p1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__nand3_1 p2 (.A(1'b1), .B(n1), .C(1'b1), .Y(n2));
+  sky130_fd_sc_hd__nand3_1 p3 (.A(1'b1), .B(1'b1), .C(n2), .Y(n3));
+  sky130_fd_sc_hd__nand3_1 p4 (.A(1'b1), .B(n3), .C(1'b1), .Y(n4));
+  sky130_fd_sc_hd__nand3_1 p5 (.A(n4), .B(1'b1), .C(1'b1), .Y(n5));
+  sky130_fd_sc_hd__nand3_1 p6 (.A(1'b1), .B(n5), .C(1'b1), .Y(n6));
+  sky130_fd_sc_hd__nand3_1 p7 (.A(1'b1), .B(n6), .C(1'b1), .Y(n7));
+  sky130_fd_sc_hd__nand3_1 p8 (.A(n7), .B(1'b1), .C(1'b1), .Y(n8));
+  sky130_fd_sc_hd__nand3_1 p9 (.A(n8), .B(1'b1), .C(1'b1), .Y(n9));
+  sky130_fd_sc_hd__nand3_1 p10 (.A(1'b1), .B(1'b1), .C(n9), .Y(out));
+  sky130_fd_sc_hd__inv_2 s1 (.A(n2), .Y(y_s1));
+  sky130_fd_sc_hd__inv_2 s2 (.A(n2), .Y(y_s2));
+  sky130_fd_sc_hd__nand3_1 s3 (.A(1'b1), .B(n3), .C(1'b1), .Y(y_s3));
+  sky130_fd_sc_hd__nand3_1 s4 (.A(1'b0), .B(n3), .C(1'b1), .Y(y_s4));
+  sky130_fd_sc_hd__inv_2 s5 (.A(n3), .Y(y_s5));
+  sky130_fd_sc_hd__nand3_1 s6 (.A(1'b0), .B(n4), .C(1'b0), .Y(y_s6));
+  sky130_fd_sc_hd__inv_2 s7 (.A(n4), .Y(y_s7));
+  sky130_fd_sc_hd__nand3_1 s8 (.A(1'b1), .B(1'b1), .C(n4), .Y(y_s8));
+  sky130_fd_sc_hd__nand3_1 s9 (.A(1'b0), .B(n5), .C(1'b0), .Y(y_s9));
+  sky130_fd_sc_hd__inv_2 s10 (.A(n5), .Y(y_s10));
+  sky130_fd_sc_hd__nand3_1 s11 (.A(n5), .B(1'b0), .C(1'b0), .Y(y_s11));
+  sky130_fd_sc_hd__inv_2 s12 (.A(n6), .Y(y_s12));
+  sky130_fd_sc_hd__inv_2 s13 (.A(n6), .Y(y_s13));
+  sky130_fd_sc_hd__inv_2 s14 (.A(n7), .Y(y_s14));
+  sky130_fd_sc_hd__inv_2 s15 (.A(n7), .Y(y_s15));
+  sky130_fd_sc_hd__inv_2 s16 (.A(n7), .Y(y_s16));
+  sky130_fd_sc_hd__inv_2 s17 (.A(n8), .Y(y_s17));
+  sky130_fd_sc_hd__nand3_1 s18 (.A(n8), .B(1'b1), .C(1'b1), .Y(y_s18));
+  sky130_fd_sc_hd__inv_2 s19 (.A(n9), .Y(y_s19));
+  sky130_fd_sc_hd__inv_2 s20 (.A(n9), .Y(y_s20));
+endmodule

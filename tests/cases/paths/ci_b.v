@@ -1,0 +1,30 @@
+// Written by helva paths --generate from seed 8 and the [paths] settings of the kit; do not edit
+module ci_b (in, out);
+  input in;
+  output out;
+  wire n1, n2, n3, n4, n5, n6, n7, n8, n9, y_s1, y_s2, y_s3, y_s4, y_s5, y_s6, y_s7, y_s8, y_s9, y_s10, y_s11, y_s12, y_s13, y_s14;
+  sky130_fd_sc_hd__nand3_1 p1 (.A(in), .B(1'b1), .C(1'b1), .Y(n1));
+  sky130_fd_sc_hd__nand3_1 p2 (.A(n1), .B(1'b1), .C(1'b1), .Y(n2));
+  sky130_fd_sc_hd__inv_2 p3 (.A(n2), .Y(n3));
+  sky130_fd_sc_hd__nand3_1 p4 (.A(1'b1), .B(n3), .C(1'b1), .Y(n4));
+  sky130_fd_sc_hd__inv_2 p5 (.A(n4), .Y(n5));
+  sky130_fd_sc_hd__nand3_1 p6 (.A(1'b1), .B(1'b1), .C(n5), .Y(n6));
+  sky130_fd_sc_hd__nand3_1 p7 (.A(1'b1), .B(n6), .C(1'b1), .Y(n7));
+  sky130_fd_sc_hd__nand3_1 p8 (.A(1'b1), .B(1'b1), .C(n7), .Y(n8));
+  sky130_fd_sc_hd__inv_2 p9 (.A(n8), .Y(n9));
+  sky130_fd_sc_hd__nand3_1 p10 (.A(1'b1), .B(1'b1), .C(n9), .Y(out));
+  sky130_fd_sc_hd__inv_2 s1 (.A(n2), .Y(y_s1));
+  sky130_fd_sc_hd__nand3_1 s2 (.A(1'b1), .B(n4), .C(1'b0), .Y(y_s2));
+  sky130_fd_sc_hd__nand3_1 s3 (.A(1'b1), .B(n5), .C(1'b0), .Y(y_s3));
+  sky130_fd_sc_hd__inv_2 s4 (.A(n5), .Y(y_s4));
+  sky130_fd_sc_hd__nand3_1 s5 (.A(1'b1), .B(n5), .C(1'b1), .Y(y_s5));
+  sky130_fd_sc_hd__inv_2 s6 (.A(n6), .Y(y_s6));
+  sky130_fd_sc_hd__inv_2 s7 (.A(n6), .Y(y_s7));
+  sky130_fd_sc_hd__inv_2 s8 (.A(n6), .Y(y_s8));
+  sky130_fd_sc_hd__inv_2 s9 (.A(n9), .Y(y_s9));
+  sky130_fd_sc_hd__inv_2 s10 (.A(n9), .Y(y_s10));
+  sky130_fd_sc_hd__inv_2 s11 (.A(n9), .Y(y_s11));
+  sky130_fd_sc_hd__inv_2 s12 (.A(out), .Y(y_s12));
+  sky130_fd_sc_hd__inv_2 s13 (.A(out), .Y(y_s13));
+  sky130_fd_sc_hd__inv_2 s14 (.A(out), .Y(y_s14));
+endmodule

@@ -1,0 +1,30 @@
+// Written by helva paths --generate from seed 4 and the [paths] settings of the kit; do not edit
+module no_a21oi_2 (in, out);
+  input in;
+  output out;
+  wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, y_s1, y_s2, y_s3, y_s4, y_s5, y_s6, y_s7, y_s8, y_s9, y_s10, y_s11, y_s12, y_s13;
+  sky130_fd_sc_hd__nor2_4 p1 (.A(in), .B(1'b0), .Y(n1));
+  sky130_fd_sc_hd__xnor2_1 p2 (.A(1'b1), .B(n1), .Y(n2));
+  sky130_fd_sc_hd__mux2i_1 p3 (.A0(1'b0), .A1(1'b1), .S(n2), .Y(n3));
+  sky130_fd_sc_hd__xnor2_1 p4 (.A(1'b1), .B(n3), .Y(n4));
+  sky130_fd_sc_hd__xnor2_1 p5 (.A(n4), .B(1'b1), .Y(n5));
+  sky130_fd_sc_hd__xnor2_1 p6 (.A(1'b0), .B(n5), .Y(n6));
+  sky130_fd_sc_hd__nand3_1 p7 (.A(1'b1), .B(n6), .C(1'b1), .Y(n7));
+  sky130_fd_sc_hd__mux2i_1 p8 (.A0(1'b0), .A1(n7), .S(1'b1), .Y(n8));
+  sky130_fd_sc_hd__nand3_1 p9 (.A(1'b1), .B(1'b1), .C(n8), .Y(n9));
+  sky130_fd_sc_hd__xnor2_1 p10 (.A(n9), .B(1'b0), .Y(n10));
+  sky130_fd_sc_hd__nand3_1 p11 (.A(1'b1), .B(1'b1), .C(n10), .Y(out));
+  sky130_fd_sc_hd__inv_2 s1 (.A(n3), .Y(y_s1));
+  sky130_fd_sc_hd__nor2_4 s2 (.A(n5), .B(1'b1), .Y(y_s2));
+  sky130_fd_sc_hd__nor2_4 s3 (.A(1'b0), .B(n5), .Y(y_s3));
+  sky130_fd_sc_hd__mux2i_1 s4 (.A0(n6), .A1(1'b0), .S(1'b1), .Y(y_s4));
+  sky130_fd_sc_hd__xnor2_1 s5 (.A(1'b1), .B(n7), .Y(y_s5));
+  sky130_fd_sc_hd__nor2_4 s6 (.A(1'b0), .B(n7), .Y(y_s6));
+  sky130_fd_sc_hd__xnor2_1 s7 (.A(n8), .B(1'b1), .Y(y_s7));
+  sky130_fd_sc_hd__nor2_4 s8 (.A(1'b1), .B(n8), .Y(y_s8));
+  sky130_fd_sc_hd__nand3_1 s9 (.A(n8), .B(1'b0), .C(1'b0), .Y(y_s9));
+  sky130_fd_sc_hd__inv_2 s10 (.A(n10), .Y(y_s10));
+  sky130_fd_sc_hd__nor2_4 s11 (.A(1'b1), .B(out), .Y(y_s11));
+  sky130_fd_sc_hd__xnor2_1 s12 (.A(1'b0), .B(out), .Y(y_s12));
+  sky130_fd_sc_hd__mux2i_1 s13 (.A0(out), .A1(1'b0), .S(1'b0), .Y(y_s13));
+endmodule
