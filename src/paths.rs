@@ -2,6 +2,8 @@
 // Liberty, and by the effort model
 
 pub mod case;
+pub mod effort;
+pub mod gate;
 pub mod generate;
 
 use anyhow::{Context, Result};
