@@ -16,13 +16,20 @@ SIGNED_CELLS_ci := xnor2_1 nor2_4 a21oi_2
 TABLE_CELLS := $(CELLS_$(SAMPLE))
 SIGNED_CELLS := $(SIGNED_CELLS_$(SAMPLE))
 LIB_CELLS := $(TABLE_CELLS) $(SIGNED_CELLS)
+
+# Path cases under tests/cases/paths and the cells that they use: the six cells' cases and CI's, which
+# use only the cells that CI measures at every corner
+CASES_full := no_inv_2 no_nand3_1 no_nor2_4 no_a21oi_2 no_mux2i_1 no_xnor2_1 ci_a ci_b
+CASES_ci := ci_a ci_b
+PATH_CASES := $(CASES_$(SAMPLE))
+PATH_CELLS := $(CELLS_$(SAMPLE))
 ifeq ($(TABLE_CELLS),)
 $(error SAMPLE is $(SAMPLE); it must be full or ci)
 endif
 
-.PHONY: all build probe acm extract effort tau nldm liberty lib unseen corner-study test signoff clean
+.PHONY: all build probe acm extract effort tau nldm liberty lib unseen paths corner-study test signoff clean
 
-all: probe acm extract effort tau lib
+all: probe acm extract effort tau lib paths
 
 build:
 	$(CARGO) build --release --locked
@@ -63,6 +70,12 @@ lib: nldm
 unseen: build
 	$(HELVA) unseen $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(TABLE_CELLS)) $(addprefix --signed-cell ,$(SIGNED_CELLS))
 
+# The path cases at every corner: the effort table of their cells, then each case timed by ngspice, by
+# OpenSTA with HELVA's and the kit's library, and by the effort model, in build/paths/CORNER.csv
+paths: lib
+	$(HELVA) effort $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(PATH_CELLS))
+	$(HELVA) paths $(addprefix --corner ,$(CORNERS)) $(addprefix --case ,$(PATH_CASES))
+
 # Liberty of each corner left out for its kit median, under build/report/CORNER/, with alu4 mapped onto
 # it, judged by sign-off's liberty and reference checks in a second configuration, then compares the
 # medians that signoff/pending quotes with the study's. A failed mapping fails the target after the
@@ -73,18 +86,19 @@ corner-study: lib
 	signoff run signoff/corner_study.toml --only liberty,reference; status=$$?; \
 	$(HELVA) study --report build/signoff/helva-study/report.json && exit $$((status || mapped))
 
-# CI: the sample's tables and its Liberty measured afresh, the tests, and sign-off's sample variant,
-# whose effort benches simulate the checked extraction; the unseen-point gate's worst points are printed
-# after sign-off, whatever its verdict
+# CI: the sample's tables, its Liberty and its path cases measured afresh, the tests, and sign-off's
+# sample variant, whose effort benches simulate the checked extraction; the unseen-point gate's worst
+# points are printed after sign-off, whatever its verdict
 test: build
-	$(MAKE) lib SAMPLE=ci
+	$(MAKE) paths SAMPLE=ci
 	$(CARGO) test --release --locked
 	signoff run signoff/helva.toml -D sample=ci; status=$$?; \
 	$(MAKE) --no-print-directory unseen SAMPLE=ci || status=1; exit $$status
 
-# The six cells: tables and Liberty, the tests, and sign-off's whole run, whose printed report is kept
-# as doc/results/signoff.txt under a line that names the commit, read before the report is rewritten
-signoff: lib
+# The six cells: tables, Liberty and every path case, the tests, and sign-off's whole run, whose printed
+# report is kept as doc/results/signoff.txt under a line that names the commit, read before the report
+# is rewritten
+signoff: paths
 	$(CARGO) test --release --locked
 	mkdir -p build/signoff
 	commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \

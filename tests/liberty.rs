@@ -7,6 +7,7 @@ use helva::liberty::read;
 use helva::liberty::sta::read_quietly;
 use helva::liberty::write::{self, CellView, Header};
 use helva::nldm::tables::{self, GroupTables};
+use helva::paths::case::Case;
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {
@@ -419,6 +420,17 @@ fn every_variant_judges_the_cells_that_its_sample_writes() {
         let fault = variant["fault"].as_array().unwrap().iter().find(|f| f["name"].as_str() == Some("xnor2_1_rise_fall_swapped")).unwrap_or_else(|| panic!("signoff/sample.{sample}.toml has no rise and fall fault"));
         assert_eq!(flagged(fault["command"].as_str().unwrap(), "--cell"), written, "the rise and fall fault's command of sample {sample}");
         assert!(effort_cells.iter().all(|c| written.contains(c)), "sample {sample} lacks a cell of an effort bench of signoff/helva.toml ({effort_cells:?})");
+
+        // The path bench times the Makefile's cases, each built only from cells measured at every corner
+        let paths = variant["bench"].as_array().unwrap().iter().find(|b| b["name"].as_str() == Some("paths")).unwrap_or_else(|| panic!("signoff/sample.{sample}.toml has no paths bench"));
+        let cases = flagged(paths["command"].as_str().unwrap(), "--case");
+        assert_eq!(cases, make_list(&makefile, &format!("CASES_{sample}")), "the paths bench of sample {sample} against the Makefile");
+        for name in &cases {
+            let case = Case::read(&kit, &root().join(helva::paths::CASES), name).unwrap_or_else(|e| panic!("{e:#}"));
+            let outside: Vec<String> = case.cells().into_iter().filter(|c| !everywhere.contains(c)).collect();
+            println!("{sample}: case {name} uses {:?}", case.cells());
+            assert!(outside.is_empty(), "case {name} of sample {sample} uses {outside:?}, which the sample does not measure at every corner");
+        }
     }
     assert_eq!(make_list(&makefile, "CELLS_full"), cells, "make lib must measure every cell at every corner");
 }
