@@ -491,3 +491,116 @@ fn parse_sdc(name: &str, text: &str) -> Result<(f64, f64)> {
     }
     Ok((transition.with_context(|| format!("{name}.sdc sets no input transition"))?, load.with_context(|| format!("{name}.sdc sets no output load"))?))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit() -> Kit {
+        Kit::load(Path::new(env!("CARGO_MANIFEST_DIR")), "sky130hd").unwrap()
+    }
+
+    fn pins(list: &[(&str, Pin)]) -> BTreeMap<String, Pin> {
+        list.iter().map(|(pin, joined)| (pin.to_string(), joined.clone())).collect()
+    }
+
+    fn net(name: &str) -> Pin {
+        Pin::Net(name.to_string())
+    }
+
+    // Build an inverter into nand3_1 pin B, with a second inverter hung on n1
+    fn small() -> Case {
+        Case {
+            name: "small".into(),
+            seed: 9,
+            instances: vec![
+                Instance { name: "p1".into(), cell: "inv_2".into(), pins: pins(&[("A", net(INPUT)), ("Y", net("n1"))]) },
+                Instance { name: "p2".into(), cell: "nand3_1".into(), pins: pins(&[("A", Pin::Tied(1)), ("B", net("n1")), ("C", Pin::Tied(1)), ("Y", net(OUTPUT))]) },
+                Instance { name: "s1".into(), cell: "inv_2".into(), pins: pins(&[("A", net("n1")), ("Y", net("y_s1"))]) },
+            ],
+            wires: [(INPUT, 1.5), ("n1", 2.25), (OUTPUT, 0.75), ("y_s1", 4.125)].map(|(net, c)| (net.to_string(), c * 1e-15)).into(),
+            input_transition: 0.05 * 1e-9,
+            output_load: 0.004 * 1e-12,
+        }
+    }
+
+    // Parse and check the three texts, as Case::read does
+    fn check(kit: &Kit, verilog: &str, sdc: &str, case_file: &str) -> Result<Case> {
+        let case = Case::parse(kit, "small", verilog, sdc, case_file)?;
+        case.stages(kit)?;
+        Ok(case)
+    }
+
+    #[test]
+    fn small_case_round_trips() {
+        let kit = kit();
+        let case = small();
+        let stages = case.stages(&kit).unwrap();
+        let labels: Vec<&str> = stages.iter().map(|s| s.label.as_str()).collect();
+        assert_eq!(labels, ["A", "B"]);
+        assert_eq!(case.cells(), ["inv_2", "nand3_1"].map(String::from).into());
+
+        let back = check(&kit, &case.verilog(&kit).unwrap(), &case.sdc(), &case.case_file().unwrap()).unwrap();
+        assert_eq!(back, case);
+        println!("small case: {} stages {labels:?} and one side load read back equal", stages.len());
+    }
+
+    #[test]
+    fn broken_cases_fail_with_their_reason() {
+        let kit = kit();
+        let case = small();
+        let (verilog, sdc, case_file) = (case.verilog(&kit).unwrap(), case.sdc(), case.case_file().unwrap());
+
+        // Edit one text at a time and expect the reason in the error
+        let replace = |text: &str, from: &str, to: &str| {
+            assert!(text.contains(from), "{from:?} is not in\n{text}");
+            text.replacen(from, to, 1)
+        };
+        let fails = |what: &str, edited: (String, String, String), reason: &str| {
+            let error = format!("{:#}", check(&kit, &edited.0, &edited.1, &edited.2).expect_err(what));
+            assert!(error.contains(reason), "{what}: {error}");
+            println!("{what}: {error}");
+        };
+        let v = |from: &str, to: &str| (replace(&verilog, from, to), sdc.clone(), case_file.clone());
+        let s = |from: &str, to: &str| (verilog.clone(), replace(&sdc, from, to), case_file.clone());
+        let t = |from: &str, to: &str| (verilog.clone(), sdc.clone(), replace(&case_file, from, to));
+
+        // Break the path
+        let no_arc = (replace(&verilog, ".A(1'b1), .B(n1)", ".A(1'b0), .B(n1)"), sdc.clone(), replace(&case_file, "\"p2/A\" = 1", "\"p2/A\" = 0"));
+        fails("side state of no arc", no_arc, "p2 (nand3_1) has B on the path with !A&C, which is no arc of the cell");
+        fails("missing wire", t("n1 = 2.25\n", ""), "net n1 has no wire capacitance");
+        fails("wire on an undriven net", t("n1 = 2.25\n", "n1 = 2.25\nn2 = 1.0\n"), "gives a wire to n2, which no instance drives");
+        let undriven = replace(&replace(&verilog, "y_s1;", "y_s1, n2;"), ".A(n1), .Y(y_s1)", ".A(n2), .Y(y_s1)");
+        fails("side load on an undriven net", (undriven, sdc.clone(), case_file.clone()), "side load s1 hangs A on n2, which is not a path net");
+        let reused = (
+            replace(&replace(&verilog, "y_s1;", "y_s1, y_s2;"), "endmodule", "  sky130_fd_sc_hd__inv_2 s2 (.A(y_s1), .Y(y_s2));\nendmodule"),
+            sdc.clone(),
+            replace(&case_file, "y_s1 = 4.125\n", "y_s1 = 4.125\ny_s2 = 1.0\n"),
+        );
+        fails("side load output used elsewhere", reused, "side load s1 drives y_s1, which is used elsewhere");
+        let swapped = verilog.replacen(" p1 ", " px ", 1).replacen(" p2 ", " p1 ", 1).replacen(" px ", " p2 ", 1);
+        let sides_swapped = case_file.replace("p2/", "p1/");
+        fails("p2 before p1", (swapped, sdc.clone(), sides_swapped), "stage p2 stands where p1 belongs");
+        fails("gap after p1", (replace(&verilog, " p2 ", " p3 "), sdc.clone(), case_file.replace("p2/", "p3/")), "stage p3 stands where p2 belongs");
+        let two_inputs = (replace(&verilog, ".C(1'b1), .Y(out)", ".C(n1), .Y(out)"), sdc.clone(), replace(&case_file, "\"p2/C\" = 1\n", ""));
+        fails("two inputs on nets", two_inputs, "stage p2 has 2 inputs on nets, where a stage has one");
+
+        // Garble the Verilog
+        fails("pin joined twice", v(".A(in), .Y(n1)", ".A(in), .A(in), .Y(n1)"), "p1 joins pin A twice");
+        fails("unknown cell", v("sky130_fd_sc_hd__nand3_1 p2", "sky130_fd_sc_hd__nand9_1 p2"), "has no cell nand9_1");
+        fails("garbled line", v("  output out;", "  outptu out;"), "small.v line 4: expected \"output out;\", found \"outptu out;\"");
+        fails("unclosed pin list", v(".Y(y_s1));", ".Y(y_s1)"), "pins of s1 must stand in ( ... );");
+        let constant = (replace(&verilog, ".C(1'b1)", ".C(1'bx)"), sdc.clone(), replace(&case_file, "\"p2/C\" = 1\n", ""));
+        fails("constant 1'bx", constant, "p2.C is joined to \"1'bx\", which is neither a declared net nor 1'b0 or 1'b1");
+
+        // Make the files disagree
+        fails("sides differ from the constants", t("\"p2/C\" = 1", "\"p2/C\" = 0"), "differ from the constants of small.v at [\"p2/C\"");
+        fails("first line without the generator", v("// Written by helva", "// Drawn by hand"), "small.v: the first line must name the generator and seed 9");
+        fails("first line with another seed", s("from seed 9", "from seed 10"), "small.sdc: the first line must name the generator and seed 9");
+
+        // Break the SDC
+        fails("SDC without set_load", s("set_load 0.004 [get_ports out]\n", ""), "small.sdc sets no output load");
+        fails("SDC with an unknown command", s("set_load", "set_max_delay 1 -to [get_ports out]\nset_load"), "small.sdc line 3: \"set_max_delay 1 -to [get_ports out]\" is neither");
+        fails("input transition 0", s("set_input_transition 0.05", "set_input_transition 0"), "input transition 0e0 s and output load 4e-15 F must be positive");
+    }
+}
