@@ -701,6 +701,34 @@ mod tests {
     }
 
     #[test]
+    fn bad_paths_settings_fail() {
+        let kit = Kit::load(&root(), "sky130hd").unwrap();
+        kit.paths.check(&kit.cells).unwrap();
+
+        // Break one range or case at a time
+        let broken = |what: &str, edit: &dyn Fn(&mut PathSettings), reason: &str| {
+            let mut paths = kit.paths.clone();
+            edit(&mut paths);
+            let error = paths.check(&kit.cells).expect_err(what).to_string();
+            assert!(error.contains(reason), "{what}: {error}");
+            println!("{what}: {error}");
+        };
+        broken("stages reversed", &|p| p.stages = [12, 8], "stages [12, 8] must be an increasing pair");
+        broken("no stage", &|p| p.stages = [0, 0], "stages [0, 0] must be an increasing pair from 1 up");
+        broken("side loads reversed", &|p| p.side_loads = [3, 0], "side_loads [3, 0]");
+        broken("negative wire", &|p| p.wire_ff = [-0.5, 10.0], "wire_ff [-0.5, 10] must be a positive increasing pair");
+        broken("zero wire", &|p| p.wire_ff = [0.0, 10.0], "wire_ff [0, 10]");
+        broken("wire reversed", &|p| p.wire_ff = [10.0, 0.5], "wire_ff [10, 0.5]");
+        broken("zero input transition", &|p| p.input_transition_ns = [0.0, 0.2], "input_transition_ns [0, 0.2]");
+        broken("output load reversed", &|p| p.output_load_ff = [20.0, 2.0], "output_load_ff [20, 2]");
+        broken("zero gate", &|p| p.error_pct = 0.0, "error_pct must be positive");
+        broken("unknown cell", &|p| p.cases[0].cells.push("nand9_1".into()), "case no_inv_2 names nand9_1, which is no cell of the kit");
+        broken("no cell", &|p| p.cases[6].cells.clear(), "case ci_a names no cell");
+        broken("duplicate name", &|p| p.cases[7].name = "ci_a".into(), "names case ci_a twice");
+        broken("bad name", &|p| p.cases[7].name = "7b".into(), "case name \"7b\" must be a letter");
+    }
+
+    #[test]
     fn thermal_voltage_at_room_temperature() {
         assert!((thermal_voltage(27.0) - 0.025865).abs() < 2e-6);
     }

@@ -232,3 +232,127 @@ pub fn generate(kit: &Kit, settings: &PathSettings, spec: &PathCase, tables: &BT
     }
     Ok(case)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::nldm::grid::Table;
+
+    #[test]
+    fn draw_follows_its_seed() {
+        let stream = |seed: u64| -> Vec<u64> {
+            let mut draw = Draw::new(seed);
+            (0..8).map(|_| draw.next()).collect()
+        };
+        assert_eq!(stream(1), stream(1));
+        assert_ne!(stream(1), stream(2));
+        assert!(stream(1).iter().zip(stream(2)).all(|(a, b)| *a != b));
+
+        // Match the published first output of SplitMix64 from seed 0
+        assert_eq!(stream(0)[0], 0xE220_A839_7B1D_CDAF);
+        println!("seed 1 starts {:#018x}, seed 2 starts {:#018x}", stream(1)[0], stream(2)[0]);
+    }
+
+    #[test]
+    fn between_reaches_both_ends() {
+        let mut draw = Draw::new(3);
+        let drawn: Vec<usize> = (0..1000).map(|_| draw.between(8, 12)).collect();
+        assert!(drawn.iter().all(|n| (8..=12).contains(n)));
+        assert_eq!((drawn.iter().min(), drawn.iter().max()), (Some(&8), Some(&12)));
+        assert!((0..100).all(|_| draw.between(5, 5) == 5));
+
+        let values: Vec<f64> = (0..10000).map(|_| draw.log_between(0.5, 10.0)).collect();
+        let (low, high) = values.iter().fold((f64::MAX, 0.0f64), |(l, h), v| (l.min(*v), h.max(*v)));
+        assert!(low >= 0.5 && high <= 10.0, "log_between gave {low} to {high}");
+
+        // Expect half of the draws below the geometric mean
+        let below = values.iter().filter(|v| **v < (0.5f64 * 10.0).sqrt()).count();
+        assert!((4700..5300).contains(&below), "{below} of 10000 below the geometric mean");
+        println!("between(8, 12) covers 8 to 12; log_between(0.5, 10) gave {low:.4} to {high:.4}, {below} below the geometric mean");
+    }
+
+    fn table(values: [[f64; 3]; 3]) -> Table {
+        Table::new(vec![0.01, 0.1, 0.5], vec![0.001, 0.01, 0.05], values.iter().map(|row| row.to_vec()).collect()).unwrap()
+    }
+
+    fn four(rise: [[f64; 3]; 3], fall: [[f64; 3]; 3]) -> [Table; 4] {
+        [table(rise), table(fall), table(rise), table(fall)]
+    }
+
+    fn group(written: [Table; 4], states: Vec<(&str, [Table; 4])>) -> GroupTables {
+        GroupTables {
+            pin: "B1".into(),
+            sense: Sense::Negative,
+            tables: written,
+            worst: 0.0,
+            lattice: Vec::new(),
+            sides: states.iter().map(|(name, _)| name.to_string()).collect(),
+            side_tables: states.into_iter().map(|(_, tables)| tables).collect(),
+            first_slews: vec![0.01, 0.5],
+            first_loads: vec![0.001, 0.05],
+        }
+    }
+
+    const RISE: [[f64; 3]; 3] = [[0.02, 0.05, 0.15], [0.04, 0.20, 0.40], [0.10, 0.50, 1.10]];
+    const FALL: [[f64; 3]; 3] = [[0.03, 0.06, 0.20], [0.05, 0.30, 0.80], [0.12, 0.60, 1.60]];
+
+    fn scaled(values: [[f64; 3]; 3], factor: f64) -> [[f64; 3]; 3] {
+        values.map(|row| row.map(|v| v * factor))
+    }
+
+    #[test]
+    fn state_distance_matches_a_hand_bilinear() {
+        // Change the own tables in the last interval only
+        let mut rise = RISE;
+        (rise[1][1], rise[1][2], rise[2][1], rise[2][2]) = (0.25, 0.50, 0.45, 1.30);
+        let mut fall = FALL;
+        fall[1][2] = 0.70;
+        let group = group(four(RISE, FALL), vec![("A1=0 A2=0", four(rise, fall))]);
+
+        // Rise at slew 0.3, load 0.02 (u 0.5, v 0.25): written 0.45, own 0.4875
+        // Fall at slew 0.2, load 0.04 (u 0.25, v 0.75): written 0.84375, own 0.7875
+        let written_rise = 0.375 * 0.20 + 0.375 * 0.50 + 0.125 * 0.40 + 0.125 * 1.10;
+        let own_rise = 0.375 * 0.25 + 0.375 * 0.45 + 0.125 * 0.50 + 0.125 * 1.30;
+        let written_fall = 0.1875 * 0.30 + 0.0625 * 0.60 + 0.5625 * 0.80 + 0.1875 * 1.60;
+        let own_fall = 0.1875 * 0.30 + 0.0625 * 0.60 + 0.5625 * 0.70 + 0.1875 * 1.60;
+        assert!((written_rise - 0.45f64).abs() < 1e-12 && (own_fall - 0.7875f64).abs() < 1e-12);
+        let hand = (own_rise / written_rise - 1.0f64).abs().max((own_fall / written_fall - 1.0f64).abs());
+        let distance = state_distance(&group, 0, [(0.3, 0.02), (0.2, 0.04)]).unwrap();
+        assert!((distance - hand).abs() < 1e-12 && (distance - 1.0 / 12.0).abs() < 1e-12, "{distance} against {hand}");
+
+        // Put the rise point on a grid point where both tables agree
+        let fall_only = state_distance(&group, 0, [(0.1, 0.001), (0.2, 0.04)]).unwrap();
+        assert!((fall_only - (1.0 - own_fall / written_fall)).abs() < 1e-12, "{fall_only}");
+
+        // Hold a point past the index at the corner, 1.30 against 1.10
+        let beyond = state_distance(&group, 0, [(1.0, 0.1), (1.0, 0.1)]).unwrap();
+        assert!((beyond - 2.0 / 11.0).abs() < 1e-12, "{beyond}");
+        assert!(state_distance(&group, 1, [(0.3, 0.02), (0.2, 0.04)]).is_err());
+        println!("state distance {distance:.6} (hand {hand:.6}), fall edge alone {fall_only:.6}, held at the corner {beyond:.6}");
+    }
+
+    #[test]
+    fn choose_state_takes_the_nearest_on_both_edges() {
+        let edges = [(0.3, 0.02), (0.2, 0.04)];
+        let near = || four(scaled(RISE, 0.995), scaled(FALL, 0.99));
+        let far = || four(scaled(RISE, 0.9), scaled(FALL, 1.0));
+        let nearer_on_fall_only = || four(scaled(RISE, 0.95), scaled(FALL, 1.0));
+
+        // Take the nearer state in either order
+        let (side, distance) = choose_state(&group(four(RISE, FALL), vec![("A1=0 A2=0", near()), ("A1=1 A2=0", far())]), edges).unwrap();
+        assert_eq!(side, 0);
+        assert!((distance - 0.01).abs() < 1e-12, "{distance}");
+        let (side, _) = choose_state(&group(four(RISE, FALL), vec![("A1=1 A2=0", far()), ("A1=0 A2=0", near())]), edges).unwrap();
+        assert_eq!(side, 1);
+
+        // Judge by the larger edge, so a state exact on fall and 5% off on rise loses
+        let (side, _) = choose_state(&group(four(RISE, FALL), vec![("A1=1 A2=0", nearer_on_fall_only()), ("A1=0 A2=0", near())]), edges).unwrap();
+        assert_eq!(side, 1);
+
+        // Take the first of two equal states
+        let (side, distance) = choose_state(&group(four(RISE, FALL), vec![("A1=0 A2=1", near()), ("A1=0 A2=0", near())]), edges).unwrap();
+        assert_eq!((side, distance > 0.0), (0, true));
+        assert!(choose_state(&group(four(RISE, FALL), Vec::new()), edges).is_err());
+        println!("choose_state: nearer state in both orders, larger edge decides, first of equals");
+    }
+}
