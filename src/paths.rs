@@ -8,12 +8,12 @@ pub mod generate;
 
 use anyhow::{Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::kit::Kit;
 use crate::nldm::grid::Bound;
 use crate::nldm::tables::{self, CellTables};
-use case::Case;
+use case::{Case, Stage};
 
 /// Folder of the committed cases, below the project root.
 pub const CASES: &str = "tests/cases/paths";
@@ -36,4 +36,38 @@ pub fn generate_all(kit: &Kit, tables: &BTreeMap<String, CellTables>) -> Result<
     kit.paths.check(&kit.cells)?;
     let mut covered = BTreeSet::new();
     kit.paths.cases.iter().map(|spec| generate::generate(kit, &kit.paths, spec, tables, &mut covered)).collect()
+}
+
+/// HELVA's library of a corner: the signed one, or at a corner left out for its kit median the one
+/// that `make lib` writes from the same tables for this stage.
+pub fn helva_library(build: &Path, kit: &Kit, corner: &str) -> PathBuf {
+    let folder = if kit.liberty.corners.iter().any(|c| c == corner) { build.join("lib") } else { build.join("paths").join("lib") };
+    folder.join(corner).join(format!("helva_{corner}.lib"))
+}
+
+/// Check that a library holds exactly the tables of `build/nldm/CORNER` for the cells that it holds,
+/// and give those cells.
+pub fn check_library(kit: &Kit, library: &Path, tables_folder: &Path, corner: &str, listed: &[String]) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(library).with_context(|| format!("HELVA's library {} of {corner} can't be read (run make lib)", library.display()))?;
+    let prefix = format!("{}__", kit.library.name);
+    let parsed = crate::liberty::read::parse(&text).with_context(|| format!("library {}", library.display()))?;
+    let cells: Vec<String> = parsed.groups("cell").filter_map(|cell| cell.args.first()).map(|name| name.trim_start_matches(&prefix).to_string()).collect();
+    crate::liberty::read::check_tables(library, tables_folder, corner, &prefix, crate::nldm::bound(&kit.nldm), listed, &cells).with_context(|| format!("{} does not hold the tables of {} as they stand; run make lib", library.display(), tables_folder.display()))?;
+    Ok(cells)
+}
+
+/// The pending row that leaves out an arc that a case's path takes at a corner, if any: a group listed
+/// as a miss between grid points or at the lattice.
+pub fn held_back_by(kit: &Kit, stages: &[Stage], corner: &str, listed: &[String]) -> Result<Option<String>> {
+    for stage in stages {
+        let cell = kit.cell(&stage.cell)?;
+        let label = format!("{}/{}", stage.pin, cell.arcs[stage.arc].sense.liberty());
+        for kind in ["helva-nldm", "helva-unseen"] {
+            let key = format!("{kind}:{}/{label}/{corner}", stage.cell);
+            if listed.contains(&key) {
+                return Ok(Some(key));
+            }
+        }
+    }
+    Ok(None)
 }

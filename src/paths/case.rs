@@ -215,7 +215,7 @@ impl Case {
             }
         }
         if self.input_transition <= 0.0 || !self.input_transition.is_finite() || self.output_load < 0.0 || !self.output_load.is_finite() {
-            bail!("case {name}: input transition {:e} s and output load {:e} F must be positive", self.input_transition, self.output_load);
+            bail!("case {name}: the input transition ({:e} s) must be positive and the output load ({:e} F) must not be negative", self.input_transition, self.output_load);
         }
 
         // Every net has one driver (the input port drives `in`) and a wire
@@ -383,7 +383,7 @@ impl Case {
         let case = Case { name: name.to_string(), seed: file.seed, instances, wires: file.wires.iter().map(|(net, c)| (net.clone(), c * 1e-15)).collect(), input_transition, output_load };
         let sides = case.sides();
         if sides != file.sides {
-            let differ: Vec<&String> = sides.keys().chain(file.sides.keys()).filter(|k| sides.get(*k) != file.sides.get(*k)).collect();
+            let differ: BTreeSet<&String> = sides.keys().chain(file.sides.keys()).filter(|k| sides.get(*k) != file.sides.get(*k)).collect();
             bail!("case {name}: the side inputs of {name}.toml differ from the constants of {name}.v at {:?}", differ);
         }
         Ok(case)
@@ -601,6 +601,6 @@ mod tests {
         // Break the SDC
         fails("SDC without set_load", s("set_load 0.004 [get_ports out]\n", ""), "small.sdc sets no output load");
         fails("SDC with an unknown command", s("set_load", "set_max_delay 1 -to [get_ports out]\nset_load"), "small.sdc line 3: \"set_max_delay 1 -to [get_ports out]\" is neither");
-        fails("input transition 0", s("set_input_transition 0.05", "set_input_transition 0"), "input transition 0e0 s and output load 4e-15 F must be positive");
+        fails("input transition 0", s("set_input_transition 0.05", "set_input_transition 0"), "the input transition (0e0 s) must be positive");
     }
 }
