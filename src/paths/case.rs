@@ -594,7 +594,7 @@ mod tests {
         fails("constant 1'bx", constant, "p2.C is joined to \"1'bx\", which is neither a declared net nor 1'b0 or 1'b1");
 
         // Make the files disagree
-        fails("sides differ from the constants", t("\"p2/C\" = 1", "\"p2/C\" = 0"), "differ from the constants of small.v at [\"p2/C\"");
+        fails("sides differ from the constants", t("\"p2/C\" = 1", "\"p2/C\" = 0"), "differ from the constants of small.v at {\"p2/C\"}");
         fails("first line without the generator", v("// Written by helva", "// Drawn by hand"), "small.v: the first line must name the generator and seed 9");
         fails("first line with another seed", s("from seed 9", "from seed 10"), "small.sdc: the first line must name the generator and seed 9");
 
