@@ -2,6 +2,7 @@
 // Liberty, and by the effort model
 
 pub mod case;
+pub mod deck;
 pub mod effort;
 pub mod gate;
 pub mod generate;
