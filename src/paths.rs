@@ -6,6 +6,7 @@ pub mod deck;
 pub mod effort;
 pub mod gate;
 pub mod generate;
+pub mod state;
 
 use anyhow::{Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
