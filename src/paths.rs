@@ -6,6 +6,7 @@ pub mod deck;
 pub mod effort;
 pub mod gate;
 pub mod generate;
+pub mod spef;
 pub mod state;
 
 use anyhow::{Context, Result};
