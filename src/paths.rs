@@ -7,6 +7,7 @@ pub mod effort;
 pub mod gate;
 pub mod generate;
 pub mod spef;
+pub mod sta;
 pub mod state;
 
 use anyhow::{Context, Result};

@@ -180,7 +180,7 @@ pub fn library_cells(text: &str) -> Vec<String> {
 }
 
 // Run a command with its output captured, and stop its whole process group at the time limit
-fn run_limited(mut command: Command, limit: Duration) -> Result<(ExitStatus, String)> {
+pub(crate) fn run_limited(mut command: Command, limit: Duration) -> Result<(ExitStatus, String)> {
     let mut child = command.stdin(Stdio::null()).stdout(Stdio::piped()).stderr(Stdio::piped()).process_group(0).spawn().context("can't start")?;
     let mut stdout = child.stdout.take().expect("piped stdout");
     let mut stderr = child.stderr.take().expect("piped stderr");
