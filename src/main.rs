@@ -396,8 +396,56 @@ fn generate_command(engine: &Engine, kit_name: &str) -> Result<i32> {
     Ok(0)
 }
 
-fn paths_command(_engine: &Engine, _kit_name: &str, _cases: Vec<String>, _corners: Vec<String>, _pending: &std::path::Path) -> Result<i32> {
-    bail!("helva paths times nothing yet")
+// Time the cases at each corner; a sign-off bench with no --corner judges SIGNOFF_CORNER and prints its figure
+fn paths_command(engine: &Engine, kit_name: &str, names: Vec<String>, corners: Vec<String>, pending: &std::path::Path) -> Result<i32> {
+    let root = std::env::current_dir()?;
+    let kit = Kit::load(&root, kit_name)?;
+    kit.paths.check(&kit.cells)?;
+    let names = if names.is_empty() { kit.paths.cases.iter().map(|c| c.name.clone()).collect() } else { names };
+    let mut cases = Vec::new();
+    for name in &names {
+        kit.paths.case(name)?;
+        cases.push(paths::case::Case::read(&kit, &root.join(paths::CASES), name)?);
+    }
+    let signoff_corner = std::env::var("SIGNOFF_CORNER").ok().filter(|c| !c.is_empty());
+    let bench = corners.is_empty() && signoff_corner.is_some();
+    let corners = match (corners.is_empty(), signoff_corner) {
+        (false, _) => corners,
+        (true, Some(corner)) => vec![corner],
+        (true, None) => kit.corners.iter().map(|c| c.name.clone()).collect(),
+    };
+    let pending_text = std::fs::read_to_string(pending).with_context(|| format!("pending list {} can't be read", pending.display()))?;
+
+    let mut failed = 0;
+    for corner in &corners {
+        eprintln!("paths at {corner}: {}", names.join(", "));
+        let run = match paths::time_corner(&root, &kit, engine, corner, &cases, &pending_text) {
+            Ok(run) => run,
+            Err(err) => {
+                eprintln!("helva: paths at {corner} can't be timed: {err:#}");
+                failed += 1;
+                continue;
+            }
+        };
+        let path = engine.build.join("paths").join(format!("{corner}.csv"));
+        helva::engine::write_whole(&path, &paths::gate::csv(&run.verdict), &std::process::id().to_string())?;
+        eprintln!("wrote {}", path.display());
+        for check in &run.states {
+            eprintln!("side state of {} {} ({} {}) {}: own {:.2} ps against the written {:.2} ps, {:.3} of the 1% limit", check.case, check.instance, check.cell, check.label, if check.rising { "rise" } else { "fall" }, check.own * 1e3, check.written * 1e3, check.ratio());
+        }
+        for line in &run.state_faults {
+            eprintln!("helva: {line}");
+            failed += 1;
+        }
+        let summary = paths::gate::summary(&run.verdict);
+        if bench {
+            print!("{}", paths::gate::figures(&run.verdict));
+            eprint!("{summary}");
+        } else {
+            print!("{summary}");
+        }
+    }
+    Ok(if failed == 0 { 0 } else { 1 })
 }
 
 fn study_command(report: &std::path::Path, pending: &std::path::Path) -> Result<i32> {
