@@ -14,7 +14,7 @@ use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use crate::kit::{self, Kit};
+use crate::kit::Kit;
 use crate::nldm::grid::Bound;
 use crate::nldm::tables::{self, CellTables};
 use case::{Case, Stage};
@@ -148,12 +148,12 @@ pub fn time_corner(root: &Path, kit: &Kit, engine: &crate::engine::Engine, corne
         let kit_run = sta.run(&kit_lib, &root.join(CASES), case, stages, &spef_path).with_context(|| format!("OpenSTA with the kit's library on case {} at {corner_name}", case.name))?.paths;
         for (edge, input_rising) in deck::EDGES.into_iter().enumerate() {
             let predicted = effort::predict(kit, case, stages, &tables, &effort_table, &listed_effort, corner_name, input_rising)?;
+            let names: Vec<String> = stages.iter().map(|s| s.instance.clone()).collect();
+            let edges: Vec<[bool; 3]> = (0..stages.len()).map(|k| [helva[edge].stages[k].rising, kit_run[edge].stages[k].rising, spice[edge][k].rising]).collect();
+            gate::same_edges(&case.name, input_rising, &names, &edges).with_context(|| format!("at {corner_name}"))?;
             let mut rows = Vec::new();
             for (k, stage) in stages.iter().enumerate() {
                 let (ours, theirs, simulated) = (&helva[edge].stages[k], &kit_run[edge].stages[k], &spice[edge][k]);
-                if ours.rising != simulated.rising || theirs.rising != simulated.rising {
-                    bail!("case {} {} input at {corner_name}: OpenSTA switches {} {} with HELVA's library and {} with the kit's, where ngspice switches it {}", case.name, kit::edge_name(input_rising), stage.instance, kit::edge_name(ours.rising), kit::edge_name(theirs.rising), kit::edge_name(simulated.rising));
-                }
                 let cell = kit.cell(&stage.cell)?;
                 let group = generate::group_of(&tables[&stage.cell], &stage.pin, cell.arcs[stage.arc].sense)?;
                 states.extend(state::check(&case.name, &stage.instance, cell, stage.arc, group, ours.rising, ours.input_slew * 1e9, ours.load * 1e12)?);
