@@ -95,11 +95,12 @@ test: build
 	signoff run signoff/helva.toml -D sample=ci; status=$$?; \
 	$(MAKE) --no-print-directory unseen SAMPLE=ci || status=1; exit $$status
 
-# The six cells: tables, Liberty and every path case, the tests, and sign-off's whole run, whose printed
-# report is kept as doc/results/signoff.txt under a line that names the commit, read before the report
-# is rewritten
+# The six cells: tables, Liberty and every path case, the tests with those that need the six cells'
+# tables at every corner, and sign-off's whole run, whose printed report is kept as
+# doc/results/signoff.txt under a line that names the commit, read before the report is rewritten
 signoff: paths
 	$(CARGO) test --release --locked
+	$(CARGO) test --release --locked --test paths_cases -- --ignored
 	mkdir -p build/signoff
 	commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
 	signoff run signoff/helva.toml | tee build/signoff/full.txt; status=$${PIPESTATUS[0]}; \

@@ -122,6 +122,7 @@ fn assert_same_files(kit: &Kit, case: &Case) {
 }
 
 #[test]
+#[ignore = "needs the tt tables of the six cells, which CI's sample does not measure; make signoff runs it"]
 fn every_case_regenerates_from_the_tt_tables() {
     let kit = kit();
     let tables = corner_tables(&kit, "tt");
@@ -189,6 +190,7 @@ fn edge_differences(written: &GroupTables, side: usize, edges: [(f64, f64); 2]) 
 }
 
 #[test]
+#[ignore = "needs the tables of the six cells at every corner, which CI's sample does not measure; make signoff runs it"]
 fn chosen_states_against_the_written_tables() {
     let kit = kit();
     let cases = read_all(&kit);
