@@ -544,22 +544,22 @@ The plan's sections on path correlation and the findings report were reviewed be
      - A group without ``when`` holds the slowest side state, but a path generator could tie a21oi_2's side inputs to any passing state. B1 falling at tt with 10 fF gives 106.0 ps with A1 = A2 = 0 and 153.5 ps with A1 = 1, so OpenSTA would be 45% slow at that stage, and a clean library would pass or fail the path gate by the seed alone. mux2i_1 is built the same way.
      - high
      - The side inputs of a multi-state group take the state that gives the written value at the stage's slew and load, read from that state's own table in ``build/nldm/CORNER/CELL.csv``, and a test checks that table against the written value within 1%.
-     - not built; the paths issue's stage test (pending ``helva-todo:paths:*``)
+     - ``choose_state_takes_the_nearest_on_both_edges`` in ``src/paths/generate.rs``; the state check of ``helva paths`` (``src/paths/state.rs``), which holds every multi-state stage edge to 1% at OpenSTA's slew and load, with ``chosen_state_just_inside_and_just_past_one_percent``; ``chosen_states_against_the_written_tables`` in ``tests/paths_cases.rs`` (``make signoff``). a21oi_2 B1 meets it on every stage (only A1 = 1, A2 = 0 gives the written table), and mux2i_1 A0 and A1 miss on one edge, listed as ``helva-paths:mux2i_1/*`` (``doc/paths.rst``)
    * - 20
      - OpenSTA 3.1 reads a lumped SPEF (a ``*D_NET`` with no ``*CAP``, or a ``*CAP`` with no ``*RES``) with no message and then loses the wire or the pins: 4.64 fF or 50.0 fF driven instead of 6.64 fF, 10.5% fast on two stages. The planned test, the kit's arrival unchanged with its wire-load lines removed, passes with or without a correct SPEF.
      - high
      - Each net's wire capacitance sits on its driver's node with a 1 mohm ``*RES`` to every load pin, and ``report_net`` is held to pins plus wire within 0.1 fF on a net whose wire is smaller than its pins and one whose wire is larger.
-     - not built; the paths issue's SPEF test
+     - ``opensta_reads_each_wire_and_pin_from_the_spef`` in ``tests/paths_sta.rs``, which also fails a SPEF written without ``*RES``; ``every_net_has_its_wire_on_the_driver_and_a_resistor_to_each_load`` in ``src/paths/spef.rs``
    * - 21
      - inv_2 was left out at ss (a between-point miss of 1.002 with both axes at 12 values), so a case that holds inv_2 anywhere, a side load included, could not be timed there. With the sample's three cells a 10-stage case avoids inv_2 with a chance of 1.7%, so the ss gate would time no case. A review's draw also found inv_2 A cell_fall at ff 5.1% off at 1.1887 ns and 270.3 fF, in an interval whose centre passed.
      - high
      - A check that passes within 0.75 of its bound is followed up at the quarter points of its intervals, an axis may hold 16 values, and refinement may split in five rounds. A side-load cell counts as used, and each of the six cells has a case that does not use it (the paths issue).
-     - ``close_passes_alone_are_followed_up_at_quarter_points`` in ``src/nldm/grid.rs``; ``close_pass_is_followed_up_and_a_miss_there_splits_its_interval`` in ``src/nldm.rs``; ``review_point_of_inv_2_cell_fall_in_the_last_ff_interval`` in ``tests/nldm.rs``; the unseen-point gate at ss and ff; the case set is the paths issue's
+     - ``close_passes_alone_are_followed_up_at_quarter_points`` in ``src/nldm/grid.rs``; ``close_pass_is_followed_up_and_a_miss_there_splits_its_interval`` in ``src/nldm.rs``; ``review_point_of_inv_2_cell_fall_in_the_last_ff_interval`` in ``tests/nldm.rs``; the unseen-point gate at ss and ff; ``no_cases_cover_every_group`` in ``tests/paths_cases.rs``, which also finds a case without each cell, side loads counted
    * - 22
      - The ss and ff libraries that the path gate reads were written only by ``make corner-study``, which CI does not run, so a fresh clone had none, and a working tree held a stale one from the last study.
      - medium
      - ``make lib`` writes the left-out corners' libraries on every run under ``build/paths/lib/CORNER/`` (no simulation), OpenSTA reads each with no message, and ``check_tables`` in ``src/liberty/read.rs`` refuses a library whose tables are not those of ``build/nldm/CORNER/``. ``helva lib`` applies it to every library that it writes. The report's refusal of a stale reference CSV is the report issue's.
-     - ``left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused`` in ``tests/liberty.rs``; ``garbled_or_cut_short_files_fail_with_their_line`` in ``src/liberty/read.rs``; the report issue for the reference CSV
+     - ``left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused`` in ``tests/liberty.rs``; ``garbled_or_cut_short_files_fail_with_their_line`` in ``src/liberty/read.rs``; ``check_library`` in ``src/paths.rs``, which ``helva paths`` applies to HELVA's library of each corner before it times a case; the report issue for the reference CSV
 
 Review of the review repairs as built
 -------------------------------------
