@@ -90,7 +90,7 @@ Effort model
 
 The effort model's delay of a stage is tau (g h + p), with g and p of the stage's arc and output edge and tau of that edge from ``build/effort/CORNER.csv``. The electrical effort h is the stage's output load (its wire, the pins on its net and, on ``out``, the output load) over its own input pin, each pin at its mean capacitance from ``build/nldm/CORNER/CELL.csv``, because the effort sweeps load a stage with copies of its own pin. A stage whose arc edge stands in ``signoff/pending`` as an effort miss at that corner is not predicted, and the case's effort figure is printed as held back with that row. The model has no input slew, so it is accurate only inside its own domain, the equal-effort chain that its hold-out bound gates.
 
-The prediction of ``ci_b`` at tt was worked out by hand from the effort table of ``make paths`` at 89ee069 (tau 25.8119 ps rising and 17.4917 ps falling) and the pin capacitances of the tt tables (inv_2 A 4.706 fF, nand3_1 A, B and C 2.494, 2.568 and 2.448 fF). For the rising input, the stages fall and rise in turn:
+The prediction of ``ci_b`` at tt was worked out by hand from the effort table that ``helva effort`` wrote at ec2de82 (tau 25.8119 ps rising and 17.4917 ps falling) and the pin capacitances of the tt tables (inv_2 A 4.706 fF, nand3_1 A, B and C 2.494, 2.568 and 2.448 fF). For the rising input, the stages fall and rise in turn:
 
 =====  =======  ===  ======  ==========  ========  =======  ======  ======  ==========
 Stage  Cell     Pin  Output  Load (fF)   Cin (fF)  h        g       p       Delay (ps)
