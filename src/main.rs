@@ -437,12 +437,17 @@ fn paths_command(engine: &Engine, kit_name: &str, names: Vec<String>, corners: V
             eprintln!("helva: {line}");
             failed += 1;
         }
+        // A sign-off bench leaves the verdict to its row; a run of its own fails on a miss
         let summary = paths::gate::summary(&run.verdict);
         if bench {
             print!("{}", paths::gate::figures(&run.verdict));
             eprint!("{summary}");
         } else {
             print!("{summary}");
+            if !run.verdict.passes() {
+                eprintln!("helva: a path at {corner} misses the {}% bound", kit.paths.error_pct);
+                failed += 1;
+            }
         }
     }
     Ok(if failed == 0 { 0 } else { 1 })

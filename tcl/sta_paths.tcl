@@ -9,6 +9,7 @@ set parasitics $env(HELVA_SPEF)
 set from $env(HELVA_FROM)
 set to $env(HELVA_TO)
 set sides $env(HELVA_SIDES)
+set arcs $env(HELVA_ARCS)
 set nets $env(HELVA_NETS)
 set paths $env(HELVA_PATHS)
 
@@ -28,6 +29,17 @@ read_spef $parasitics
 # Hold every tied input at its level
 foreach {pin level} $sides {
     set_case_analysis $level [get_pins $pin]
+}
+
+# Disable each stage's edge of the other sense. OpenSTA 3.1 drops that edge's delay under the tied
+# inputs but still takes the greater of both edges' slews at the output, so an xnor2_1 or mux2i_1 S
+# stage would pass the slew of its other side state to the next stage.
+foreach {pin sense} $arcs {
+    foreach edge [get_timing_edges -from [get_pins $pin]] {
+        if {[get_property $edge sense] != $sense} {
+            set_disable_timing $edge
+        }
+    }
 }
 
 # Report the nets asked for

@@ -37,20 +37,6 @@ pub struct Timed {
     pub stages: Vec<StageRow>,
 }
 
-/// Check that both OpenSTA runs switch every stage the way ngspice does: `edges` holds, stage by stage,
-/// the output edge of HELVA's library, of the kit's and of ngspice (true for rising).
-pub fn same_edges(case: &str, input_rising: bool, stages: &[String], edges: &[[bool; 3]]) -> Result<()> {
-    if stages.len() != edges.len() {
-        bail!("case {case}: {} stages but {} stage edges", stages.len(), edges.len());
-    }
-    for (instance, [helva, kit, ngspice]) in stages.iter().zip(edges) {
-        if helva != ngspice || kit != ngspice {
-            bail!("case {case} {} input: OpenSTA switches {instance} {} with HELVA's library and {} with the kit's, where ngspice switches it {}", edge_name(input_rising), edge_name(*helva), edge_name(*kit), edge_name(*ngspice));
-        }
-    }
-    Ok(())
-}
-
 /// Relative error of a model's arrival against ngspice's.
 pub fn error(model: f64, ngspice: f64) -> f64 {
     (model - ngspice) / ngspice
@@ -244,18 +230,6 @@ mod tests {
             assert!(!verdict.worst().0.input_rising);
         }
         println!("the worst case and edge is found in either order");
-    }
-
-    #[test]
-    fn a_stage_that_opensta_switches_otherwise_fails() {
-        let stages = ["p1".to_string(), "p2".to_string()];
-        assert!(same_edges("a", true, &stages, &[[false, false, false], [true, true, true]]).is_ok());
-        for wrong in [[true, false, false], [false, true, false], [false, false, true]] {
-            let err = same_edges("a", true, &stages, &[wrong, [true, true, true]]).unwrap_err().to_string();
-            println!("{err}");
-            assert!(err.contains("p1"));
-        }
-        assert!(same_edges("a", false, &stages, &[[true, true, true]]).is_err());
     }
 
     #[test]

@@ -114,6 +114,7 @@ impl Sta {
         }
         let absolute = |path: &Path| path.canonicalize().with_context(|| format!("can't resolve {}", path.display()));
         let sides: Vec<String> = case.sides().iter().map(|(pin, level)| format!("{pin} {level}")).collect();
+        let arcs: Vec<String> = stages.unwrap_or(&[]).iter().map(|s| format!("{}/{} {}", s.instance, s.pin, if s.inverting { "negative_unate" } else { "positive_unate" })).collect();
 
         // Run the script with its inputs in the environment
         let mut command = Command::new(&self.sta);
@@ -128,6 +129,7 @@ impl Sta {
             .env("HELVA_FROM", INPUT)
             .env("HELVA_TO", OUTPUT)
             .env("HELVA_SIDES", sides.join(" "))
+            .env("HELVA_ARCS", arcs.join(" "))
             .env("HELVA_NETS", nets.join(" "))
             .env("HELVA_PATHS", if stages.is_some() { "1" } else { "0" });
         let started = Instant::now();
@@ -312,8 +314,9 @@ pub fn parse_report(text: &str, stages: &[Stage], rising: bool) -> Result<StaPat
         if (arrived_out - arrived - delay).abs() > ROUNDING {
             bail!("stage {}'s output time {arrived_out} ns is not its input's {arrived} ns plus its delay {delay} ns", stage.instance);
         }
-        if load < 0.0 || slew <= 0.0 || delay <= 0.0 || input[0] <= 0.0 {
-            bail!("stage {} has a load of {load} pF, a slew of {slew} ns, an input slew of {} ns and a delay of {delay} ns, which must be positive", stage.instance, input[0]);
+        // A stage's delay may be negative, where a slow input meets a light load, as the tables hold it
+        if load < 0.0 || slew <= 0.0 || input[0] <= 0.0 {
+            bail!("stage {} has a load of {load} pF, a slew of {slew} ns and an input slew of {} ns, which must be positive", stage.instance, input[0]);
         }
         result.push(StaStage { instance: stage.instance.clone(), rising: output_rising, delay: delay * NS, slew: slew * NS, load: load * PF, input_slew: input[0] * NS });
         time = arrived_out;
