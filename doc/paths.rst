@@ -83,7 +83,9 @@ The rising arrival against the hand deck's falling one is 8.6% off, and twice an
 OpenSTA
 -------
 
-``tcl/sta_paths.tcl`` reads one library, the case's Verilog and SDC, and its SPEF, sets ``set_case_analysis`` on every tied input and reports the path from ``in`` to ``out`` for each input edge, with each stage's delay, slew and load. At tt, HELVA's library is the signed one, ``build/lib/tt/helva_tt.lib``. ss and ff are left out of the signed library for their kit medians, so there OpenSTA reads the library that ``make lib`` writes from the same tables under ``build/paths/lib/CORNER/``. ``helva paths`` first checks that HELVA's library holds exactly the tables of ``build/nldm/CORNER/``, and refuses one from an earlier run. Any line that OpenSTA prints outside its reports, a report with no path, an unparsed line and a stage missing or out of order fail the run. OpenSTA must also switch every stage the way ngspice does, with both libraries.
+``tcl/sta_paths.tcl`` reads one library, the case's Verilog and SDC, and its SPEF, sets ``set_case_analysis`` on every tied input and reports the path from ``in`` to ``out`` for each input edge, with each stage's delay, slew and load.
+
+The script also disables, with ``set_disable_timing``, each stage's timing edge of the other sense. xnor2_1 A and B and mux2i_1 S have a group of each sense, and OpenSTA 3.1 drops the delay of the group that the tied input turns off but still passes on the greater of both groups' output slews. On an xnor2_1 stage with B high at tt (28.65 ps in, 7.82 fF) it gave 77.60 ps where the positive-unate group gives 73.96 ps, and on no_nor2_4 at ss it gave 667.6 ps where the stage's own group gives 306.2 ps, so that the next stage came out 50% slow. The kit's library is read the same way, because its groups have the same form. ``helva paths`` checks every stage that OpenSTA times with HELVA's library: its load must be the net's wire, pins and port load within 0.1 fF, and its output slew the stage's own transition table at OpenSTA's input slew and load within 0.1%. ``opensta_takes_each_binate_stage_slew_from_its_own_group`` in ``tests/paths.rs`` runs a short case through xnor2_1 and a21oi_2 B1 at tt, which CI's library holds, and shows that the check fails without the disabled edges. At tt, HELVA's library is the signed one, ``build/lib/tt/helva_tt.lib``. ss and ff are left out of the signed library for their kit medians, so there OpenSTA reads the library that ``make lib`` writes from the same tables under ``build/paths/lib/CORNER/``. ``helva paths`` first checks that HELVA's library holds exactly the tables of ``build/nldm/CORNER/``, and refuses one from an earlier run. Any line that OpenSTA prints outside its reports, a report with no path, an unparsed line and a stage missing or out of order fail the run. OpenSTA must also switch every stage the way ngspice does, with both libraries.
 
 Effort model
 ------------
@@ -119,16 +121,18 @@ The gate's own tests are in ``src/paths/gate.rs``: the gate just inside and just
 Results
 -------
 
-Every case meets the gate at every corner. The worst error of each way, over the eight cases and both input edges, from ``helva paths`` at 89ee069:
+Every case meets the gate at every corner. The worst error of each way, over the eight cases and both input edges, from ``helva paths`` at ec72974:
 
 ======  ==============================  ===============================  ===============================
 Corner  HELVA's library                 Kit's library                    Effort model
 ======  ==============================  ===============================  ===============================
-tt      +5.61% (no_a21oi_2, fall)       -16.52% (ci_a, fall)             +29.41% (no_inv_2, rise)
-ss      +6.45% (no_nand3_1, rise)       +28.27% (no_nand3_1, rise)       +34.93% (no_inv_2, rise)
-ff      +6.97% (no_a21oi_2, fall)       -28.89% (ci_b, rise)             +20.87% (no_inv_2, rise)
+tt      -3.79% (ci_a, fall)             -16.52% (ci_a, fall)             +29.41% (no_inv_2, rise)
+ss      -4.99% (ci_a, fall)             +23.04% (no_a21oi_2, fall)       +34.93% (no_inv_2, rise)
+ff      +5.04% (no_a21oi_2, fall)       -28.89% (ci_b, rise)             +20.87% (no_inv_2, rise)
 ======  ==============================  ===============================  ===============================
 
-The gate's figures are 0.561, 0.645 and 0.697 of the bound. The kit's library is slow at ss and fast at ff on every case, as its tables are against HELVA's in the corner study. At ff the effort model is held back on four case edges by ``helva-effort:nor2_4/B/fall/ff``. ``doc/results/paths.rst`` gives every case and one stage table.
+The gate's figures are 0.379, 0.499 and 0.504 of the bound. Before the path script disabled the edges of the other sense, the same cases gave 0.561, 0.645 and 0.697, because OpenSTA passed on the slower slew at xnor2_1 and mux2i_1 S stages. The kit's library is slow at ss and fast at ff on every case, as its tables are against HELVA's in the corner study. At ff the effort model is held back on four case edges by ``helva-effort:nor2_4/B/fall/ff``. ``doc/results/paths.rst`` gives every case and one stage table.
 
-The stage table of no_a21oi_2 with a falling input at ff shows where the path error comes from. At p2 (xnor2_1 B with A = 1, rising output) the delay agrees within 1.2 ps, but HELVA's table gives a 158.0 ps output slew where the path's ngspice run gives 78.0 ps, because the table's ramp input and the previous stage's real edge give that output a different shape. p3 then takes 17.5 ps longer in OpenSTA than in ngspice. At p8 (mux2i_1 A1 with A0 = 0, rising output) OpenSTA is 17% slow, and 6.4% of it is the written table's own, which holds the other side state (a listed side-state miss).
+The stage table of no_a21oi_2 with a falling input at ff, the worst case of HELVA's library, shows where the path error comes from. Most stages agree within 10 ps. At p8 (mux2i_1 A1 with A0 = 0, rising output) OpenSTA is 54 ps (17%) slow, and 6.4% of it is the written table's own, which holds the other side state (a listed side-state miss).
+
+The gate judges arrivals, and a chain of inverting stages alternates output edges, so an error of rising outputs can cancel one of falling outputs. A library with rise and fall exchanged in every table came within 9.9% of ngspice at tt in a trial of the review, with the path script of the time. Such a library never reaches the gate, because ``helva paths`` refuses a library whose tables are not those of ``build/nldm``, the tables are held to ngspice at the unseen-point lattice, and sign-off's arcs check reruns the signed library. Each stage's delay from both libraries stands in ``build/paths/CORNER.csv`` beside ngspice's.
