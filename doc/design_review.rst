@@ -606,58 +606,6 @@ The layering move, the effort chain's single edges, the follow-ups of refinement
      - It compares each input's three capacitances and the output's max_capacitance with what the writer gives from the CSV, takes the list of cells written, and refuses a left-out group that is present and a table group that stands twice.
      - ``left_out_libraries_hold_the_current_tables_and_a_stale_one_is_refused`` in ``tests/liberty.rs``
 
-Review of the path stage as built
---------------------------------
-
-The path stage at commit e43b768 was reviewed by one reviewer who had no part in it, in a copy of the project, with runs of ``helva paths`` and OpenSTA on the cases, libraries with exchanged or edited tables, one-line changes to the code and hand calculations from the stage tables.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 34 8 30 24
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix or reason
-     - Covered by
-   * - P1
-     - On a pin with a group of each sense (xnor2_1 A and B, mux2i_1 S), OpenSTA 3.1 drops the delay of the group that a tied input turns off, but passes on the greater of both groups' output slews. On no_nor2_4 at ss, p9 passed on 667.6 ps where its own group gives 306.2 ps and ngspice 310.6 ps, and p10 came out 50% slow. ``set_case_analysis`` and ``when`` did not change it.
-     - high
-     - ``tcl/sta_paths.tcl`` disables each stage's timing edge of the other sense. ``helva paths`` holds every stage's OpenSTA slew to its own group's transition table within 0.1% and its load to the net's within 0.1 fF. The gate's figures fell from 0.561, 0.645 and 0.697 to 0.379, 0.499 and 0.504.
-     - ``opensta_takes_each_binate_stage_slew_from_its_own_group`` in ``tests/paths.rs`` (CI, at tt), which fails without the disabled edges; ``opensta_slew_and_load_against_the_stage_tables`` in ``src/paths.rs``
-   * - P2
-     - The gate judges arrivals, and inverting chains alternate edges, so a library with rise and fall exchanged in every table came within 9.9% at tt and 4.9% at ff when fed to OpenSTA by hand.
-     - high
-     - Not gated by the path stage. Such a library never reaches it: ``helva paths`` refuses a library whose tables differ from ``build/nldm``, the unseen-point gate holds those tables to ngspice at every corner, and sign-off's arcs check and the rise and fall fault cover the signed library. A separate gate on rising and falling stage sums is not in the specification and was not added.
-     - ``check_library`` in ``src/paths.rs``; the unseen-point rows; the ``xnor2_1_rise_fall_swapped`` fault; the stage rows of ``build/paths/CORNER.csv``
-   * - P3
-     - The 10% bound stands in ``[paths]`` of the kit file and the path rows in the project's configuration, not in the locked limits, so a change to 20% halved the figure and nothing failed.
-     - high
-     - The locked file is the specification's and was not edited. A test holds ``error_pct`` to 10 and each of ``paths_tt``, ``paths_ss`` and ``paths_ff`` to ``paths.worst`` at most 1 at its own corner.
-     - ``the_path_bound_is_the_specifications_ten_percent_at_each_corner`` in ``src/paths.rs``
-   * - P4
-     - A cell left out whole at a corner and used only as a side load made the corner fail, where the case should be held back.
-     - medium
-     - A case whose cell the library lacks is held back with the first row when every group of that cell is listed at that corner, and fails otherwise.
-     - ``a_cell_is_left_out_whole_only_when_every_group_is_listed`` in ``src/paths.rs``
-   * - P5
-     - CI's cases hold no binate stage and no group of several side states.
-     - medium
-     - A short case through xnor2_1 A with B high and a21oi_2 B1 runs through OpenSTA at tt in CI, with the slew check and the side-state check. The eight cases, with mux2i_1, run in ``make signoff``, which the pending row of CI's sample states.
-     - ``opensta_takes_each_binate_stage_slew_from_its_own_group`` in ``tests/paths.rs``; ``helva-todo:paths:ci-sample``
-   * - P6
-     - ``helva paths`` run on its own exited 0 on a miss.
-     - low
-     - It exits 1 on a miss outside a sign-off bench, where the row judges the figure.
-     - ``paths_command`` in ``src/main.rs``
-   * - P7
-     - The edge comparison could never fail, because both sides took their edges from the arc senses; a stage delay of zero or less was refused, though the tables hold negative delays.
-     - low
-     - The comparison was removed, the deck's rise and fall measures and the report parser's edge check hold the edges, and a stage delay may be negative.
-     - ``reader_takes_good_measures_and_refuses_bad_ones`` in ``src/paths/deck.rs``; ``an_edge_against_the_arcs_fails`` in ``src/paths/sta.rs``
-
-The review found the ramp, thresholds and units, the single-edge transients, the wires and ports, the refusal of a stale library, the effort prediction's h and tau per edge (one stage recomputed by hand, 80.74 ps) and the worst pick sound.
-
 Review of the hdll and temperature plan
 ---------------------------------------
 
@@ -717,3 +665,55 @@ The change that took the locked gates, cut CI's sample, ordered the extracted ne
      - medium
      - The group is judged on its new grid at once, as a round of its own with no deck, and its round may run ahead of its cell's without passing ``[nldm] rounds``.
      - ``a_split_whose_points_are_all_simulated_is_judged_at_once`` in ``src/nldm.rs``
+
+Review of the path stage as built
+--------------------------------
+
+The path stage at commit e43b768 was reviewed by one reviewer who had no part in it, in a copy of the project, with runs of ``helva paths`` and OpenSTA on the cases, libraries with exchanged or edited tables, one-line changes to the code and hand calculations from the stage tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - On a pin with a group of each sense (xnor2_1 A and B, mux2i_1 S), OpenSTA 3.1 drops the delay of the group that a tied input turns off, but passes on the greater of both groups' output slews. On no_nor2_4 at ss, p9 passed on 667.6 ps where its own group gives 306.2 ps and ngspice 310.6 ps, and p10 came out 50% slow. ``set_case_analysis`` and ``when`` did not change it.
+     - high
+     - ``tcl/sta_paths.tcl`` disables each stage's timing edge of the other sense. ``helva paths`` holds every stage's OpenSTA slew to its own group's transition table within 0.1% and its load to the net's within 0.1 fF. The gate's figures fell from 0.561, 0.645 and 0.697 to 0.379, 0.499 and 0.504.
+     - ``opensta_takes_each_binate_stage_slew_from_its_own_group`` in ``tests/paths.rs`` (CI, at tt), which fails without the disabled edges; ``opensta_slew_and_load_against_the_stage_tables`` in ``src/paths.rs``
+   * - P2
+     - The gate judges arrivals, and inverting chains alternate edges, so a library with rise and fall exchanged in every table came within 9.9% at tt and 4.9% at ff when fed to OpenSTA by hand.
+     - high
+     - Not gated by the path stage. Such a library never reaches it: ``helva paths`` refuses a library whose tables differ from ``build/nldm``, the unseen-point gate holds those tables to ngspice at every corner, and sign-off's arcs check and the rise and fall fault cover the signed library. A separate gate on rising and falling stage sums is not in the specification and was not added.
+     - ``check_library`` in ``src/paths.rs``; the unseen-point rows; the ``xnor2_1_rise_fall_swapped`` fault; the stage rows of ``build/paths/CORNER.csv``
+   * - P3
+     - The 10% bound stands in ``[paths]`` of the kit file and the path rows in the project's configuration, not in the locked limits, so a change to 20% halved the figure and nothing failed.
+     - high
+     - The locked file is the specification's and was not edited. A test holds ``error_pct`` to 10 and each of ``paths_tt``, ``paths_ss`` and ``paths_ff`` to ``paths.worst`` at most 1 at its own corner.
+     - ``the_path_bound_is_the_specifications_ten_percent_at_each_corner`` in ``src/paths.rs``
+   * - P4
+     - A cell left out whole at a corner and used only as a side load made the corner fail, where the case should be held back.
+     - medium
+     - A case whose cell the library lacks is held back with the first row when every group of that cell is listed at that corner, and fails otherwise.
+     - ``a_cell_is_left_out_whole_only_when_every_group_is_listed`` in ``src/paths.rs``
+   * - P5
+     - CI's cases hold no binate stage and no group of several side states.
+     - medium
+     - A short case through xnor2_1 A with B high and a21oi_2 B1 runs through OpenSTA at tt in CI, with the slew check and the side-state check. The eight cases, with mux2i_1, run in ``make signoff``, which the pending row of CI's sample states.
+     - ``opensta_takes_each_binate_stage_slew_from_its_own_group`` in ``tests/paths.rs``; ``helva-todo:paths:ci-sample``
+   * - P6
+     - ``helva paths`` run on its own exited 0 on a miss.
+     - low
+     - It exits 1 on a miss outside a sign-off bench, where the row judges the figure.
+     - ``paths_command`` in ``src/main.rs``
+   * - P7
+     - The edge comparison could never fail, because both sides took their edges from the arc senses; a stage delay of zero or less was refused, though the tables hold negative delays.
+     - low
+     - The comparison was removed, the deck's rise and fall measures and the report parser's edge check hold the edges, and a stage delay may be negative.
+     - ``reader_takes_good_measures_and_refuses_bad_ones`` in ``src/paths/deck.rs``; ``an_edge_against_the_arcs_fails`` in ``src/paths/sta.rs``
+
+The review found the ramp, thresholds and units, the single-edge transients, the wires and ports, the refusal of a stale library, the effort prediction's h and tau per edge (one stage recomputed by hand, 80.74 ps) and the worst pick sound.
