@@ -14,7 +14,7 @@ Effort model                  the sum over the stages of tau (g h + p)          
 
 The arrival at ``out`` that OpenSTA gives with HELVA's library must lie within 10% of ngspice's on every case and input edge, at each corner. This is the accuracy gate over whole timed paths. The kit's library and the effort model are printed and written beside it, never gated.
 
-You run the stage with ``make paths``, which first writes the effort table of the cells that the cases use (``helva effort``) and then runs ``helva paths`` on the cases of the sample. ``helva paths --case NAME --corner CORNER`` narrows a run. Each corner ends with a table of the cases, and ``build/paths/CORNER.csv`` holds every stage of every case and edge: the cell, arc and output edge, the load, the delay and slew from ngspice and from both OpenSTA runs, and the effort model's delay.
+You run the stage with ``make paths``, which first writes the effort table of the cells that the cases use (``helva effort``) and then runs ``helva paths`` on the cases of the sample. ``helva paths --case NAME --corner CORNER`` narrows a run. Each corner ends with a table of the cases, and ``build/paths/CORNER.csv`` holds every stage of every case and edge: the cell, arc, side state and output edge, the load, the delay and slew from ngspice and from both OpenSTA runs, and the effort model's delay.
 
 Cases
 -----

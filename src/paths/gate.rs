@@ -11,6 +11,8 @@ pub struct StageRow {
     pub instance: String,
     pub cell: String,
     pub arc: String,
+    /// Every other input's level, such as `B=1 C=1`
+    pub side: String,
     /// The output edge rises
     pub rising: bool,
     pub load: f64,
@@ -158,7 +160,7 @@ pub fn summary(verdict: &CornerVerdict) -> String {
 /// `build/paths/CORNER.csv`: a row per case, input edge and stage (ps and fF), then a row per case and
 /// edge with the arrivals.
 pub fn csv(verdict: &CornerVerdict) -> String {
-    let mut text = String::from("corner,case,input,stage,instance,cell,arc,output,load_ff,ngspice_delay_ps,ngspice_slew_ps,helva_delay_ps,helva_slew_ps,kit_delay_ps,kit_slew_ps,effort_delay_ps,effort_held_back_by\n");
+    let mut text = String::from("corner,case,input,stage,instance,cell,arc,side,output,load_ff,ngspice_delay_ps,ngspice_slew_ps,helva_delay_ps,helva_slew_ps,kit_delay_ps,kit_slew_ps,effort_delay_ps,effort_held_back_by\n");
     let effort = |e: &std::result::Result<f64, String>| match e {
         Ok(delay) => (format!("{:.3}", delay * 1e12), String::new()),
         Err(row) => (String::new(), row.clone()),
@@ -168,7 +170,7 @@ pub fn csv(verdict: &CornerVerdict) -> String {
             let (delay, held) = effort(&s.effort);
             let _ = writeln!(
                 text,
-                "{},{},{},{},{},{},{},{},{:.4},{:.3},{:.3},{:.3},{:.3},{:.3},{:.3},{delay},{held}",
+                "{},{},{},{},{},{},{},{},{},{:.4},{:.3},{:.3},{:.3},{:.3},{:.3},{:.3},{delay},{held}",
                 verdict.corner,
                 t.case,
                 t.edge(),
@@ -176,6 +178,7 @@ pub fn csv(verdict: &CornerVerdict) -> String {
                 s.instance,
                 s.cell,
                 s.arc,
+                s.side,
                 edge_name(s.rising),
                 s.load * 1e15,
                 s.ngspice_delay * 1e12,
@@ -187,7 +190,7 @@ pub fn csv(verdict: &CornerVerdict) -> String {
             );
         }
         let (delay, held) = effort(&t.effort);
-        let _ = writeln!(text, "{},{},{},arrival,,,,,,{:.3},,{:.3},,{:.3},,{delay},{held}", verdict.corner, t.case, t.edge(), t.ngspice * 1e12, t.helva * 1e12, t.kit * 1e12);
+        let _ = writeln!(text, "{},{},{},arrival,,,,,,,{:.3},,{:.3},,{:.3},,{delay},{held}", verdict.corner, t.case, t.edge(), t.ngspice * 1e12, t.helva * 1e12, t.kit * 1e12);
     }
     text
 }
@@ -230,6 +233,21 @@ mod tests {
             assert!(!verdict.worst().0.input_rising);
         }
         println!("the worst case and edge is found in either order");
+    }
+
+    #[test]
+    fn the_stage_table_holds_every_stage_and_the_arrivals() {
+        let stage = StageRow { instance: "p1".into(), cell: "a21oi_2".into(), arc: "B1.A1=1.A2=0".into(), side: "A1=1 A2=0".into(), rising: false, load: 4.5e-15, ngspice_delay: 61.9e-12, ngspice_slew: 55.2e-12, helva_delay: 67.9e-12, helva_slew: 62.6e-12, kit_delay: 63.8e-12, kit_slew: 56.5e-12, effort: Err("helva-effort:a21oi_2/B1.A1=1.A2=0/fall/ff".into()) };
+        let mut one = timed("a", true, 61.9, 67.9);
+        one.stages = vec![stage];
+        let text = csv(&CornerVerdict::new("ff", 10.0, vec![one], vec![]).unwrap());
+        println!("{text}");
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 3);
+        let columns = lines[0].split(',').count();
+        assert!(lines.iter().all(|l| l.split(',').count() == columns), "every row has {columns} columns");
+        assert_eq!(lines[1], "ff,a,rise,1,p1,a21oi_2,B1.A1=1.A2=0,A1=1 A2=0,fall,4.5000,61.900,55.200,67.900,62.600,63.800,56.500,,helva-effort:a21oi_2/B1.A1=1.A2=0/fall/ff");
+        assert_eq!(lines[2], "ff,a,rise,arrival,,,,,,,61.900,,67.900,,74.280,,55.710,");
     }
 
     #[test]
