@@ -4,6 +4,7 @@ use anyhow::{Context, Result, bail};
 
 use super::generate::side_name;
 use crate::kit::Cell;
+use crate::nldm::Listed;
 use crate::nldm::tables::GroupTables;
 
 /// Largest relative difference between the chosen state's own delay table and the written one.
@@ -56,13 +57,8 @@ pub fn check(case: &str, instance: &str, cell: &Cell, arc: usize, group: &GroupT
     Ok(Some(StateCheck { case: case.to_string(), instance: instance.to_string(), cell: cell.name.clone(), label: cell.arc_label(arc), rising, own, written }))
 }
 
-/// A listed state miss: `helva-paths:CELL/LABEL/CORNER  ratio R; ...`
-#[derive(Clone, Debug, PartialEq)]
-pub struct Listed {
-    pub key: String,
-    pub ratio: f64,
-}
-
+/// The listed state misses, `helva-paths:CELL/LABEL/CORNER  ratio R; ...`, in the form of the table
+/// stage's listed misses.
 pub fn listed_misses(pending: &str) -> Result<Vec<Listed>> {
     let mut rows = Vec::new();
     for (key, rest, ratio) in crate::pending::ratio_rows(pending, "helva-paths:")? {
