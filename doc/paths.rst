@@ -131,7 +131,7 @@ ss      -4.99% (ci_a, fall)             +23.04% (no_a21oi_2, fall)       +34.93%
 ff      +5.04% (no_a21oi_2, fall)       -28.89% (ci_b, rise)             +20.87% (no_inv_2, rise)
 ======  ==============================  ===============================  ===============================
 
-The gate's figures are 0.379, 0.499 and 0.504 of the bound, as sign-off's ``paths_tt``, ``paths_ss`` and ``paths_ff`` rows print them in ``doc/results/signoff.txt``. CI times ci_a and ci_b alone, whose worst figures are 0.379, 0.499 and 0.258. Before the path script disabled the edges of the other sense, the same cases gave 0.561, 0.645 and 0.697, because OpenSTA passed on the slower slew at xnor2_1 and mux2i_1 S stages. The kit's library is slow at ss and fast at ff on every case, as its tables are against HELVA's in the corner study. At ff the effort model is held back on four case edges by ``helva-effort:nor2_4/B/fall/ff``. ``doc/results/paths.rst`` gives every case and one stage table.
+The gate's figures are 0.379, 0.499 and 0.504 of the bound, which sign-off's ``paths_tt``, ``paths_ss`` and ``paths_ff`` rows passed in that run (its ``report.json``; ``doc/results/signoff.txt`` prints failed items alone). CI times ci_a and ci_b alone, whose worst figures are 0.379, 0.499 and 0.258. Before the path script disabled the edges of the other sense, the same cases gave 0.561, 0.645 and 0.697, because OpenSTA passed on the slower slew at xnor2_1 and mux2i_1 S stages. The kit's library is slow at ss and fast at ff on every case, as its tables are against HELVA's in the corner study. At ff the effort model is held back on four case edges by ``helva-effort:nor2_4/B/fall/ff``. ``doc/results/paths.rst`` gives every case and one stage table.
 
 The stage table of no_a21oi_2 with a falling input at ff, the worst case of HELVA's library, shows where the path error comes from. Most stages agree within 10 ps. At p8 (mux2i_1 A1 with A0 = 0, rising output) OpenSTA is 54 ps (17%) slow, and 6.4% of it is the written table's own, which holds the other side state (a listed side-state miss).
 
