@@ -210,7 +210,7 @@ pub fn time_corner(root: &Path, kit: &Kit, engine: &crate::engine::Engine, corne
                     instance: stage.instance.clone(),
                     cell: stage.cell.clone(),
                     arc: stage.label.clone(),
-                    side: crate::paths::generate::side_name(&cell.arcs[stage.arc]),
+                    side: generate::side_name(&cell.arcs[stage.arc]),
                     rising: simulated.rising,
                     load: ours.load,
                     ngspice_delay: simulated.delay,

@@ -15,8 +15,8 @@ use crate::kit::{Corner, Kit, Thresholds};
 pub const INPUT_SOURCE: &str = "vin";
 pub const LOAD: &str = "cload";
 
-/// Input edge of each run, in the order of the runs.
-pub const EDGES: [bool; 2] = [true, false];
+/// Input edge of each run, in the order of the runs: the kit's edges, rising first.
+pub use crate::kit::EDGES;
 
 /// One stage's time for one input edge of the path (s).
 #[derive(Clone, Copy, Debug, PartialEq)]

@@ -226,9 +226,9 @@ pub fn generate(kit: &Kit, settings: &PathSettings, spec: &PathCase, tables: &BT
             }
         }
     }
-    case.stages(kit).with_context(|| format!("generated case {}", spec.name))?;
-    if case.stages(kit)?.len() != count {
-        bail!("generated case {} has {} stages where it drew {count}", spec.name, case.stages(kit)?.len());
+    let stages = case.stages(kit).with_context(|| format!("generated case {}", spec.name))?;
+    if stages.len() != count {
+        bail!("generated case {} has {} stages where it drew {count}", spec.name, stages.len());
     }
     Ok(case)
 }

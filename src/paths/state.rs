@@ -76,7 +76,6 @@ pub fn listed_misses(pending: &str) -> Result<Vec<Listed>> {
 pub fn compare(checks: &[StateCheck], listed: &[Listed], corner: &str) -> Vec<String> {
     let mut lines = Vec::new();
     let mut keys: Vec<String> = checks.iter().map(|c| c.key(corner)).collect();
-    keys.dedup();
     keys.sort();
     keys.dedup();
     for key in keys {
