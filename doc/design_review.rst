@@ -435,7 +435,7 @@ The table stage at commit 80deab6 was reviewed by one reviewer who had no part i
      - The lattice follows the final grid and runs from the logarithmic centre of the first interval to that of the last on each axis, so it reaches both ends, and the gate judges only the groups that are written. It finds two groups past the bound that refinement passed, xnor2_1 A positive at ss (1.028, the slowest slews and lightest loads) and inv_2 A at ff (1.076, the slowest slews and heaviest loads), which are left out and listed.
      - ``lattice_lies_off_the_index_in_the_first_and_last_interval`` in ``src/nldm/grid.rs``; sign-off's ``unseen`` items; ``helva-unseen:xnor2_1/A/positive_unate/ss`` and ``helva-unseen:inv_2/A/negative_unate/ff``
    * - N3
-     - The charge over a full settled swing is the same up as down, so rise and fall capacitance agree within 1.2% on every pin and an exchange of the two passes the 2% cross-check. The charge over the input ramp alone gives 9.52 fF and 8.12 fF on nor2_4 B at tt, 17% apart, where the kit's file has 9.29 fF and 8.09 fF.
+     - The charge over a full settled swing is the same up as down, so rise and fall capacitance agree within 1.5% on every pin of the six cells at tt, ss and ff (xnor2_1 A at ss), and an exchange of the two passes the 2% cross-check. The charge over the input ramp alone gives 9.52 fF and 8.12 fF on nor2_4 B at tt, 17% apart, where the kit's file has 9.29 fF and 8.09 fF.
      - medium
      - The full swing is kept, as the plan defines the quantity, and the resistor step checks the same quantity. The exchanged-edge case stays in the test and is listed while it passes.
      - ``nor2_4_b_against_a_step_through_the_resistor`` in ``tests/capacitance.rs``; pending ``helva-capacitance:nor2_4/B/exchanged_edges``

@@ -158,7 +158,7 @@ rise_capacitance and fall_capacitance of each input are the charge that the inpu
 
 Each edge of nor2_4 B is compared with a second simulation of the same quantity in ``tests/capacitance.rs``: a step through 10 kohm into the pin, the resistor's current integrated until the input settles. At tt the charge gives 9.5274 fF rising and 9.5295 fF falling, and the resistor 9.5321 fF and 9.5316 fF, within 0.05%. The check allows 2%, and a factor of 2 fails it.
 
-Rise and fall agree within 1.2% on every pin of the six cells (0.022% on nor2_4 B), because a settled full swing moves the same charge onto the pin as off it. The kit's files give rise and fall that differ by up to 14.9% (nor2_4 B at tt, 9.29 fF and 8.09 fF), which points to a charge taken over a shorter window. In the review of the tables, the charge of the same run taken over the input ramp alone gave 9.52 fF and 8.12 fF on nor2_4 B at tt. Exchanged rise and fall capacitances therefore pass the 2% cross-check. That case stays in ``tests/capacitance.rs`` and is listed in ``signoff/pending`` as ``helva-capacitance:nor2_4/B/exchanged_edges`` while it passes.
+Rise and fall agree within 1.5% on every pin of the six cells at tt, ss and ff (xnor2_1 A at ss), and within 0.022% on nor2_4 B at tt, because a settled full swing moves the same charge onto the pin as off it. The kit's files give rise and fall that differ by up to 14.9% (nor2_4 B at tt, 9.29 fF and 8.09 fF), which points to a charge taken over a shorter window. In the review of the tables, the charge of the same run taken over the input ramp alone gave 9.52 fF and 8.12 fF on nor2_4 B at tt. Exchanged rise and fall capacitances therefore pass the 2% cross-check. That case stays in ``tests/capacitance.rs`` and is listed in ``signoff/pending`` as ``helva-capacitance:nor2_4/B/exchanged_edges`` while it passes.
 
 Liberty
 -------

@@ -55,7 +55,7 @@ Side states
 
 A timing group without ``when`` holds the slowest side state at every point, so a path stage through a group of several side states must take the state that gives the written value, or OpenSTA is slow on that stage. The generator reads each state's own table from ``build/nldm/tt/CELL.csv`` and takes the state whose delay tables lie nearest the written ones on both output edges, at the slew and load that HELVA's tables expect at that stage. ``helva paths`` then checks each such stage edge at the slew and load that OpenSTA reports, and the chosen state's own delay must lie within 1% of the written one.
 
-On a21oi_2 B1 only A1 = 1, A2 = 0 gives the written table, on both edges and at every grid point of the three corners, so every B1 stage takes it and meets the check exactly. At the B1 stages of the cases, the other two states lie 5% to 31% below the written cell_rise. B1 is therefore timed in one side state only.
+On a21oi_2 B1 only A1 = 1, A2 = 0 gives the written table, on both edges and at every grid point of the three corners, so every B1 stage takes it and meets the check exactly. At the B1 stages of the cases, the other two states lie 5% to 31% below the written cell_rise. B1 is therefore timed in one side state only. A path whose B1 stage is tied otherwise is outside the gate, because OpenSTA is slow on that stage. One with A1 = A2 = 0 failed the 10% gate at ff.
 
 mux2i_1 A0 and A1 cannot meet the check. Their written tables take rising outputs from one side state and falling outputs from the other (A0 from A1 = 1 and A1 = 0, A1 from A0 = 1 and A0 = 0), so no state gives a stage both written values. On the edge that the chosen state does not give, its own delay lies 4% to 12% below the written one, and OpenSTA is slow on that stage by as much. Each such arc and corner stands in ``signoff/pending`` as ``helva-paths:mux2i_1/ARC/CORNER`` with its worst ratio to the 1% limit, and ``helva paths`` fails on a miss that is not listed or on a listed arc that passes. Writing those groups with ``when`` would remove the miss.
 

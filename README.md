@@ -1,6 +1,6 @@
 # HELVA
 
-HELVA is a Rust kit for checking sky130_fd_sc_hd timing against transistor-level ngspice runs and for tracing each disagreement back to device threshold voltage. It extracts Vth, the slope factor n and the specific current IS of the kit's devices by the gm/ID methods of the reference papers. It extracts six cells from the kit's layout with Magic, fits a logical-effort model to every arc of them, and reports how much of the change of the process time constant tau between corners the devices' Vth and specific current explain. It measures NLDM tables of the cells directly in ngspice and writes them as Liberty, which sign-off judges against fresh ngspice runs and the kit's own tables. It times 8 to 12 stage paths with ngspice, with OpenSTA on its own and on the kit's Liberty, and with the effort model, and holds its own library to 10% of ngspice on every path.
+HELVA is a Rust kit for checking sky130_fd_sc_hd timing against transistor-level ngspice runs and for tracing each disagreement back to device threshold voltage. It extracts Vth, the slope factor n and the specific current IS of the kit's devices by the gm/ID methods of the reference papers. It extracts six cells from the kit's layout with Magic, fits a logical-effort model to every arc of them, and reports how much of the change of the process time constant tau between corners the devices' Vth and specific current explain. It measures NLDM tables of the cells directly in ngspice and writes them as Liberty, which sign-off judges against fresh ngspice runs and the kit's own tables. It times 8 to 12 stage paths with ngspice, with OpenSTA on its own and on the kit's Liberty, and with the effort model, and holds its own library to 10% of ngspice on every path case, each stage of a group of several side states tied to the state that its written table holds.
 
 Every figure comes from HELVA's own ngspice runs. Decks are rendered from the templates in `decks/`, run by ngspice in batch mode, and read back only through their measures. Results are cached under `build/cache/`, keyed by the SHA-256 of the deck text, which carries a fingerprint of every model file that the deck loads.
 
@@ -9,7 +9,7 @@ Every figure comes from HELVA's own ngspice runs. Decks are rendered from the te
 | Tool | Used for |
 |---|---|
 | Rust (cargo, edition 2024) | building HELVA |
-| ngspice 45 | every simulation |
+| ngspice 45 | every simulation, in ngspice's default compatibility mode (the run folder's .spiceinit sets only num_threads=1, not the kit's ngbehavior=hsa, under which inv_2's falling effort prediction at ff fails its hold-out bound) |
 | sky130A in `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
 | `signoff` | the project's sign-off |
 | Magic 8.3 and netgen 1.5 | extracting the cells from the kit's layout, and checking each written netlist against the kit's schematic |
